@@ -1,0 +1,16 @@
+"""The primitives' own sign-off cells, three sizes of each."""
+
+UNIT = {"w": 1000, "l": 500, "fingers": 2}
+SIZES = {"s": 2, "m": 4, "l": 8}
+RING_BOXES = {"s": 5000, "m": 10000, "l": 20000}
+
+
+def cells(kind="nmos"):
+    table = {}
+    for size, units in SIZES.items():
+        table[f"pair_{size}"] = ("pair", dict(UNIT, kind=kind, units=units, sources="merged"))
+        table[f"spair_{size}"] = ("pair", dict(UNIT, kind=kind, units=units, sources="separate"))
+    for size, box in RING_BOXES.items():
+        table[f"ring_p_{size}"] = ("ring", {"box": box, "ring_type": "p"})
+        table[f"ring_n_{size}"] = ("ring", {"box": box, "ring_type": "n"})
+    return table

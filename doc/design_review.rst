@@ -1,0 +1,196 @@
+Design review
+=============
+
+The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, the plan was reviewed by reviewers who read only the requirements and the plan. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Only step 1 of the plan's order of work is under way at present, so most findings are still open and name the step that will cover them.
+
+Findings of the first review
+----------------------------
+
+Steps refer to the numbered order of work in the architecture plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 32 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - R1
+     - The Miller capacitor runs to the folding node (about 8 kOhm), where the gain is only about 2, so it acts as a shunt capacitor at A. With 0.4 pF the unity-gain frequency lands near 106 MHz among parasitic poles that lag about 175 degrees together, and the phase margin at tt is near -85 degrees.
+     - serious
+     - The full pole list is kept in ``sizing.py``. The capacitor is sized for 55 degrees at every corner (about 1.6 pF per side, Rz near 6.5 kOhm), with Rz > (1 + gm15/gm_fold)/gm15 at the slowest gm15 and the lowest resistor corner. The 100 MHz stretch row is expected out of reach.
+     - Open until step 2 (``pm`` row on the schematic at all corners) and step 5 (after extraction), with the passives-against-transistors crossing in steps 3 and 7. The ``pm_deg`` definition now follows case 3 of the next section.
+   * - R2
+     - Rin per side is about 1/((gm1 + gmb1) gm2 (ro1 || r_src)), so M1's own ro1 of about 1 MOhm sets the limit and a cascoded IB1 source does not help. Rin is 46 Ohm at tt and about 84 Ohm at ``ss_hot``, too close to the 100 Ohm row.
+     - serious
+     - M1 is made long enough for ro1 of 4 MOhm or more at ``ss_hot``, or its gate is boosted, keeping a factor of 2 of margin there. The loop expression goes into ``sizing.py`` and the equations study, and the input-node pole of the larger M1 is checked.
+     - Open until step 2 (``rin`` row at all corners) and step 3 (equations study).
+   * - R3
+     - Four copy currents share 40 uA, so the copy ratio is k = 0.5 (unit copies would cost 240 uA in all). The gain is then 60.0 dB at tt and about 58 dB at ``ss_hot``, under the 60 dB row.
+     - serious
+     - One copy ratio k drives both the current table and Eq. 4 in ``sizing.py``. Node A is cascoded in the baseline (about 8 MOhm), the design target is 63 dB at ``ss_hot``, and the cascode window is checked at ss, -40 C and 1.62 V.
+     - Open until step 2 (``aid`` and ``idd`` rows at all corners) and step 3 (slow-and-cold crossing).
+   * - R4
+     - Copy mismatch x turns a common-mode input into a differential signal at A and B, and output mirror mismatch y turns the amplified signal back into output common mode, so CMRR is about 16/(x y). With 20/1 um mirrors the worst of 30 samples is near 68 dB at tt, under the 70 dB row.
+     - serious
+     - Every mirror on the path is sized for sigma of 2.5 % per ratio or less (near 78 dB at the worst sample at tt), the x y term is printed beside Eq. 6, and mirror sizes are settled before the compensation. One 300-sample run at ``ff_cold`` is made outside CI.
+     - Open until step 3 (``cmrr`` row with 30 samples at the three corners, and the 300-sample run) and step 5 (after extraction).
+   * - R5
+     - The SKY130 fold inverts the gain-stage current and a PMOS diode load does not, so a shared DC servo turns positive on one kit. A margin read as 180 plus the phase is then 180 degrees high and no design could fail the row.
+     - serious
+     - One sign of Aid on both kits, set by the output mirror wiring, and the servo's DC current printed. The ideal COA is run with both signs of gain and the inverted one must fail. The phase-margin definition first chosen here is replaced by the rule of case 3 below.
+     - Open until step 2 (bench proofs on the ideal COA).
+   * - R6
+     - On SG13G2 the input follower needs Vgs2 >= (Vdsat2 + 50 mV) + (Vdsat1 + 50 mV). With the NMOS threshold at 0.22 to 0.24 V at ss and 125 C it is 0 to 60 mV short (60 to 140 mV at the fast-and-hot crossing), M1 leaves saturation and Rin rises to about 0.9 kOhm per side.
+     - serious
+     - A level shift of about 0.15 V between M1's drain and M2's gate, inside the loop, with the IB1 source keeping 0.3 V at 1.08 V.
+     - Open until step 9 (``rin`` row on ``coa_sg13g2`` and the fast-and-hot crossing with its margins printed).
+   * - R7
+     - M1's sources are ``inp`` and ``inn``. A merged-source pair joins them, and because schematic and layout would both follow the primitive, LVS passes on a shorted input.
+     - serious
+     - The separate-source common-centroid pair ``spair`` (pins ``da db sa sb g b``), with a shared gate and no diffusion shared between A and B units, signed off at three sizes before the COA uses it.
+     - Addressed in step 1 by the spair cells in ``prims_sky130``; the ``aid`` row that would collapse on joined inputs is open until step 2/5.
+   * - R8
+     - A mirror's reference and output devices share one gate net, so a rule that tells members apart by gate net passes the order R R O O O O. MiM arrays and resistor strings have no gates at all.
+     - serious
+     - Members are grouped by the net that separates them (drain, top plate or resistor terminal), dummies are required for units and segments as well, and a rule-file entry that finds no group fails.
+     - Open until step 4 (a displaced-member case and a scrambled-order case for each primitive, each required to fail), and step 8 for SG13G2.
+   * - R9
+     - The servo loop crosses over at Aid k fc and not at fc, so a 0.1 Hz corner reads the gain 0.2 to 0.4 dB low and Rin 2 to 7 % low at 1 kHz.
+     - minor
+     - fc <= 1 kHz/(100 Aid k), sweeps from 10 Hz, and unity gain taken at the last falling 0 dB crossing.
+     - Open until step 2 (bench proofs on the ideal COA).
+   * - R10
+     - Eq. 3 (1/gm1 - 1/gm2) vanishes at gm1 = gm2 and describes the paper's buffer, not ours, so its ratio to the bench carries no information.
+     - minor
+     - Eq. 3 is printed as written, and the bench is compared with the loop expression.
+     - Open until step 3 (equations study).
+   * - R11
+     - The area budget left out the MiM dummy ring and undercounted the guard rings. With 1.6 pF per side the array alone is about 50 x 50 um, and there are at least twelve ringed groups.
+     - minor
+     - The area budget is computed from the array pitch and the group list, the array is placed across the axis for equal routes to A and B, and the area rows are expected out of reach.
+     - Open until step 5 (``width`` and ``height`` stretch rows).
+   * - R12
+     - At a fixed 20 uA, narrowing M2 alone keeps Rin under 100 Ohm until the IB1 source leaves saturation, so the planned Rin fault would not be caught for the stated reason.
+     - minor
+     - The patch sets M2's sizes so that gm2 falls far enough, its first lines say which sizes it sets and what they do, and the corner that catches it is recorded.
+     - Open until step 5 (``rin`` fault in ``coa_sky130``).
+   * - R13
+     - About 400 extracted COA runs per kit (90 per mismatch row and as many again for the CMRR fault) fit in 60 minutes on 2 cores only below about 14 s per run, and no run had been timed.
+     - minor
+     - One extracted ``cm`` run is timed before the COA is wired into CI, and CI prints the time of each configuration.
+     - Open until step 5 (the timed ``cm`` run and the CI time table).
+
+The 14 s limit of R13 holds for one kit (400 runs at 14 s on 2 cores take 47 minutes). When ``coa_sg13g2`` joins CI in step 9 the count doubles, and 800 runs at 14 s take 93 minutes, so the same budget then needs about 7 s per run, or the mismatch rows of one kit moved out of CI.
+
+Cases from the second review
+----------------------------
+
+A second reviewer read the plan and raised four cases that no row of the specification catches. Nothing was simulated for that review. All four concern parts that are not built yet, because the COA benches come in steps 2 and 3, a transient and stability bench would come with steps 3 and 5, and the PTAT front end is step 10. The arithmetic of each case was checked by hand and is shown below.
+
+Internal loops without a stability check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The COA has three local loops besides the differential path. These are the common-mode loop at A and B, the auxiliary amplifier of the regulated tail (Fig. 4 in section 2 of the COA paper) and the M1 and M2 follower at each input. An internal loop can oscillate while every row passes. The ``op`` bench is a DC solution, ``ac`` and ``noise`` are linearised around it, and a linear analysis returns finite figures even at an unstable operating point. The ``pm`` row sees only the differential gain, which by symmetry does not contain the common-mode loop, and the ``cm`` row reads a single frequency.
+
+For common mode the high-impedance tail holds the drain currents of M15 and M16, and with them the far end of each Miller capacitor, nearly still, so A sees about 1.6 pF rather than the 4.8 pF it sees differentially. The first pole of the common-mode loop is then at f = 1/(2 pi x 8 MOhm x 1.6 pF) = 12.4 kHz, as the reviewer found. The error amplifier adds a second pole at its high-resistance output. With two poles far apart, the margin is about 90 - atan(fc/fp2) degrees, so 55 degrees needs the second pole at least 1/tan(35 deg) = 1.43 times above the crossover. As an example, 40 dB of loop gain puts the crossover near 1.24 MHz with one pole. An error amplifier output of 1 MOhm into 1 pF (a pole at 159 kHz) moves the crossover down to 431 kHz with 22 degrees of margin, computed numerically for that two-pole loop. The case holds for the plan. For the follower the plan checks only the input-node pole against the loop's crossover during sizing, and the regulated tail has no check at all.
+
+The fix is a transient bench on the extracted netlist at every corner. It ramps the supply from 0 V, then applies small common-mode and differential input current steps, and fails unless every node settles. Each internal loop's phase margin is printed from a loop-gain probe in an AC run. The transient runs count against the CI budget of R13.
+
+Status: not built yet; rule written here; listed in signoff/pending as unbuilt:coa_stability.
+
+PTAT start-up
+~~~~~~~~~~~~~
+
+The PTAT loop has a second operating point at zero current, and the plan has no start-up circuit. The ``ptat`` bench only sweeps DC, and a DC solution can land on either point without saying which.
+
+The zero-current state holds for the plan. The offset mechanism holds only in part. Once the mirror carries equal currents well above the junctions' saturation current, however small, the amplifier sees (kT/q) ln 8 in the direction that starts the loop, which is 41.8 mV at -40 C, 53.8 mV at 27 C and 71.3 mV at 125 C. A few millivolts of offset cannot reverse that. In the off state, however, the branch currents are leakage and not mirrored, and the amplifier sees (kT/q) ln(8 I1/I2) + Vos, where I1 is the current into the single-unit device. The loop stays off if leakage into the resistor branch exceeds about eight times the leakage into the single unit, and a wrong-sign offset of 3 mV lowers that threshold by only a factor of exp(3 mV/20.1 mV) = 1.16 at -40 C. The amplifier's input range matters more. With both inputs near ``vss`` at zero current, an NMOS input pair on SKY130 (0.57 to 0.67 V of gate-source voltage at 10 uA in the plan's table) is off and its output rests at a rail. If that rail holds the PMOS mirror off, the loop stays off regardless of offset.
+
+The fix is a start-up circuit that injects current at zero current and switches off once current flows, and a transient from zero current with a supply ramp at -40 C and 125 C in every corner, with the amplifier's offset forced to each sign in turn. A start-up circuit removes every one of these mechanisms, so the fix stands even though the offset alone is a weak one.
+
+Status: not built yet; rule written here; listed in signoff/pending as unbuilt:ptat_startup.
+
+Phase margin counted from DC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's ``pm_deg`` is 180 minus the phase lag from 1 kHz to the unity-gain frequency, with an assertion that the phase at 1 kHz is within 10 degrees of 0. The lag already present at 1 kHz is left out, so the printed figure is the true margin plus that lag.
+
+Node A sees about 3 x 1.6 pF = 4.8 pF through the Miller gain of about 2. The figures were checked by hand as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_A
+     - pole at A, 1/(2 pi R_A 4.8 pF)
+     - lag at 1 kHz, atan(1 kHz/fp)
+     - effect on the plan's definition
+   * - 5.6 MOhm
+     - 5.92 kHz
+     - 9.59 degrees
+     - passes the 10 degree assertion, and a true margin of 46 degrees prints as 55.6 and passes the 55 degree row
+   * - 8 MOhm
+     - 4.14 kHz
+     - 13.56 degrees
+     - fails the 10 degree assertion, so a sound circuit is rejected
+
+The case holds for the plan. One ngspice-45 AC run in batch mode with one thread was made to check it. The deck drove a 500 uS transconductance (the plan's 60 dB at 2 MOhm) into R_A in parallel with 4.8 pF, followed by two equal buffered RC poles, and was not kept in the repository. The high poles were placed by a numerical calculation for true margins of 46 and 60 degrees, and a third copy inverted the sign of the second circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - Aid at 1 kHz
+     - phase at 1 kHz
+     - unity gain
+     - plan's ``pm_deg``
+     - 10 degree assertion
+     - ``pm_deg`` from DC
+     - sign of Re(Aid) at 1 kHz
+   * - 5.6 MOhm, poles at 35.25 MHz
+     - 68.8 dB
+     - -9.59 deg
+     - 14.25 MHz
+     - 55.59 deg
+     - passes
+     - 46.00 deg
+     - positive
+   * - 8 MOhm, poles at 57.69 MHz
+     - 71.8 dB
+     - -13.57 deg
+     - 15.47 MHz
+     - 73.57 deg
+     - fails
+     - 60.00 deg
+     - positive
+   * - 8 MOhm, sign inverted
+     - 71.8 dB
+     - 166.43 deg
+     - 15.47 MHz
+     - 73.57 deg
+     - fails
+     - not read
+     - negative
+
+The run matches the hand figures. The plan's definition passes a 46 degree circuit and rejects a 60 degree one, and the rule below reads both exactly and rejects the inverted sign.
+
+Every COA bench that prints ``pm_deg`` must follow this rule:
+
+- Aid is swept from 10 Hz, and its phase is unwrapped continuously from 10 Hz upward.
+- The unwrapped phase is shifted by a whole multiple of 360 degrees so that the phase at 1 kHz lies between -180 and +180 degrees, which takes the DC phase as 0.
+- Polarity is judged by the sign of Re(Aid) at 1 kHz, and the bench fails unless it is positive. This sign check replaces the 10 degree assertion at 1 kHz.
+- ``pm_deg`` is 180 plus the unwrapped phase at the last falling 0 dB crossing.
+
+The sign check assumes less than 90 degrees of lag at 1 kHz, which holds while a single pole lies below 1 kHz. The DC servo of R9 crosses over at 10 Hz or below, so its phase lead is about 0.6 degree at 1 kHz and negligible at unity gain.
+
+Status: not built yet; rule written here; listed in signoff/pending as unbuilt:coa_pm_from_dc.
+
+PTAT current into an open-loop COA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan mirrors the PTAT current straight into the COA's input with no feedback around the COA. The plan does not set the PTAT current, and the reviewer's 1 uA is used here. At 60 dB a 1 uA input would need 1 uA x 1000 = 1 mA at the output, five times the whole 200 uA supply budget. The 65 uA of the folded branches and output mirrors, shared evenly over six branches (two folded branches, two PMOS diode branches and two output branches), gives 65/6 = 10.8 uA each. The open-loop COA therefore stays linear only for inputs below about 10.8 uA/1000 = 10.8 nA at 60 dB, or 7.7 nA at the 63 dB target. The case holds for the plan. The ``ptat`` bench fits delta-VBE only and never looks at the COA, so the saturation would pass unseen.
+
+The fix is a feedback network around the COA that sets its closed-loop current gain in the front end, and a ``ptat`` bench that also prints the COA's output current over temperature against the expected line. With a fixed resistor the PTAT current rises by 398 K/300 K = 1.33 from 27 C to 125 C, so for 1 uA at 27 C the closed-loop gain must stay below 10.8/1.33 = 8.2 before any margin is allowed.
+
+Status: not built yet; rule written here; listed in signoff/pending as unbuilt:ptat_closed_loop.

@@ -1,0 +1,14 @@
+import importlib
+
+KITS = {"sky130": "finmatch.kit.sky130"}
+
+
+class KitError(ValueError):
+    pass
+
+
+def get_kit(name):
+    if name not in KITS:
+        known = ", ".join(sorted(KITS))
+        raise KitError(f"unknown kit '{name}', known kits: {known}")
+    return importlib.import_module(KITS[name]).KIT

@@ -1,0 +1,44 @@
+import os
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Layer:
+    number: int
+    datatype: int
+    label: int = -1     # datatype of the text purpose, -1 when the layer takes no label
+
+
+@dataclass
+class Kit:
+    name: str
+    grid: int                           # nm
+    layers: dict                        # logical name -> Layer
+    rules: dict                         # "layer.rule" -> nm
+    devices: dict                       # kind -> model name
+    generator: str                      # "magic" or "klayout"
+    implants: dict = field(default_factory=dict)   # device kind -> implant layer
+    files: dict = field(default_factory=dict)
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise KeyError(f"kit {self.name} has no layer '{name}'") from None
+
+    def rule(self, name):
+        try:
+            return self.rules[name]
+        except KeyError:
+            raise KeyError(f"kit {self.name} has no rule '{name}'") from None
+
+    def model(self, kind):
+        try:
+            return self.devices[kind]
+        except KeyError:
+            known = ", ".join(sorted(self.devices))
+            raise KeyError(f"kit {self.name} has no device kind '{kind}', known: {known}") from None
+
+    def path(self, key):
+        root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        return os.path.join(root, self.files[key])

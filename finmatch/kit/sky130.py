@@ -1,0 +1,83 @@
+from finmatch.kit.base import Kit, Layer
+
+# GDS layer numbers of the SKY130 layer map
+LAYERS = {
+    "nwell": Layer(64, 20),
+    "diff": Layer(65, 20),
+    "tap": Layer(65, 44),
+    "psdm": Layer(94, 20),
+    "nsdm": Layer(93, 44),
+    "poly": Layer(66, 20),
+    "licon": Layer(66, 44),
+    "li": Layer(67, 20, label=5),
+    "mcon": Layer(67, 44),
+    "metal1": Layer(68, 20, label=5),
+    "via1": Layer(68, 44),
+    "metal2": Layer(69, 20, label=5),
+    "via2": Layer(69, 44),
+    "metal3": Layer(70, 20, label=5),
+}
+
+# Rules in nm (nm2 for areas), named layer.rule
+RULES = {
+    "diff.width": 150,
+    "diff.space": 270,
+    "tap.width": 150,
+    "tap.diff_space": 270,
+    "tap.poly_space": 55,
+    "licon.size": 170,
+    "licon.space": 170,
+    "licon.tap_enclosure": 120,
+    "implant.width": 380,
+    "implant.tap_enclosure": 125,
+    "nwell.width": 840,
+    "nwell.space": 1270,
+    "nwell.tap_enclosure": 180,
+    "nwell.diff_enclosure": 180,
+    "nwell.ndiff_space": 340,
+    "li.width": 170,
+    "li.space": 170,
+    "li.licon_enclosure": 80,
+    "mcon.size": 170,
+    "mcon.space": 190,
+    "metal1.width": 140,
+    "metal1.space": 140,
+    "metal1.area": 83000,
+    "metal1.mcon_enclosure": 30,
+    "metal1.mcon_enclosure_end": 60,
+    "via1.size": 150,
+    "via1.space": 170,
+    "metal1.via1_enclosure": 55,
+    "metal1.via1_enclosure_end": 85,
+    "metal2.width": 140,
+    "metal2.space": 140,
+    "metal2.area": 67600,
+    "metal2.via1_enclosure": 55,
+    "metal2.via1_enclosure_end": 85,
+    "via2.size": 200,
+    "via2.space": 200,
+    "metal2.via2_enclosure": 40,
+    "metal2.via2_enclosure_end": 85,
+    "metal3.width": 300,
+    "metal3.space": 300,
+    "metal3.area": 240000,
+    "metal3.via2_enclosure": 65,
+    "mos.min_width": 420,
+    "mos.min_length": 150,
+}
+
+DEVICES = {
+    "nmos": "sky130_fd_pr__nfet_01v8",
+    "pmos": "sky130_fd_pr__pfet_01v8",
+}
+
+KIT = Kit(
+    name="sky130",
+    grid=5,
+    layers=LAYERS,
+    rules=RULES,
+    devices=DEVICES,
+    generator="magic",
+    implants={"nmos": "nsdm", "pmos": "psdm"},
+    files={"magicrc": "sky130A/libs.tech/magic/sky130A.magicrc"},
+)

@@ -1,0 +1,28 @@
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Instance:
+    name: str
+    device: object          # finmatch.device.Device
+    nets: dict              # terminal -> net, terminals d g s b
+    group: str              # "A", "B" or "dummy"
+    x: int
+    y: int
+    orientation: str
+
+
+@dataclass
+class Primitive:
+    """What a primitive drew: its pins in order, its devices and their groups."""
+
+    cell: object            # finmatch.geometry.Cell
+    pins: list
+    instances: list = field(default_factory=list)
+
+    @property
+    def dummies(self):
+        return [i for i in self.instances if i.group == "dummy"]
+
+    def group(self, name):
+        return [i for i in self.instances if i.group == name]

@@ -1,0 +1,215 @@
+"""Common-centroid pairs: two rows, ABBA over BAAB, inside one guard ring."""
+
+from finmatch import device as devices
+from finmatch.geometry import Cell, Rect, bounding, centred, snap_up
+from finmatch.primitives import Instance, Primitive
+from finmatch.primitives.guard import draw_ring, ring_width
+
+MARGIN = 300        # between a row and its channels, nm
+JOIN_PITCH = 600    # between vertical joins at the sides, nm
+
+# Net layout per source style: pins, sources channel slots, gate channel slots,
+# and the joins at the left and right sides (the right ones mirror the left)
+STYLES = {
+    "merged": {
+        "pins": ["da", "db", "ga", "gb", "s", "b"],
+        "sd_slots": ["da", "s", "db"],
+        "gate_slots": ["ga", "gb"],
+        "left": ["ga", "da", "s"],
+    },
+    "separate": {
+        "pins": ["da", "db", "sa", "sb", "g", "b"],
+        "sd_slots": ["da", "sa", "sb", "db"],
+        "gate_slots": ["g"],
+        "left": ["g", "da", "sa"],
+    },
+}
+
+SWAP = {"da": "db", "db": "da", "ga": "gb", "gb": "ga", "sa": "sb", "sb": "sa"}
+
+
+def swap(net):
+    return SWAP.get(net, net)
+
+
+def row_pattern(units):
+    """First row, ABBA repeated and cut at `units`; the second row is its complement."""
+    return ["A" if i % 4 in (0, 3) else "B" for i in range(units)]
+
+
+def requests(kit, kind, w, l, fingers):
+    unit = devices.DeviceRequest(kit.name, kind, w, l, fingers)
+    dummy = devices.DeviceRequest(kit.name, kind, w, l, 1)
+    return unit, dummy
+
+
+def check(kit, kind, w, l, fingers, units, sources):
+    devices.validate(kit, kind, w, l, fingers)
+    if sources not in STYLES:
+        raise ValueError(f"sources '{sources}' is not one of {sorted(STYLES)}")
+    if not isinstance(units, int) or units < 2 or units % 2:
+        raise ValueError(f"{units} units per device cannot form ABBA over BAAB: "
+                         "it must be an even whole number of at least 2")
+
+
+class _Router:
+    """Rectangles of metal, vias and their nets, drawn in the upper half."""
+
+    def __init__(self, kit):
+        self.kit = kit
+        self.shapes = []        # (layer, rect, net)
+
+    def add(self, layer, rect, net=None):
+        self.shapes.append((layer, rect, net))
+
+    def via1(self, cx2, cy2, net):
+        """A via1 at a doubled centre, with its metal1 and metal2 pads."""
+        kit = self.kit
+        size = kit.rule("via1.size")
+        self.add("via1", centred(cx2, cy2, size, size), net)
+        self.add("metal1", centred(cx2, cy2, size + 2 * kit.rule("metal1.via1_enclosure"),
+                                   size + 2 * kit.rule("metal1.via1_enclosure_end")), net)
+
+    def via2(self, cx2, cy2, net):
+        kit = self.kit
+        size = kit.rule("via2.size")
+        self.add("via2", centred(cx2, cy2, size, size), net)
+        self.add("metal2", centred(cx2, cy2, size + 2 * kit.rule("metal2.via2_enclosure"),
+                                   size + 2 * kit.rule("metal2.via2_enclosure_end")), net)
+
+
+def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units=4,
+                         sources="merged", ring_gap=None, device_dir="build/devices"):
+    """Draw the pair and return its Primitive; the devices must have been drawn.
+
+    ring_gap is the space from the end dummies to the ring, the kit's tap
+    spacing when not given.
+    """
+    check(kit, kind, w, l, fingers, units, sources)
+    style = STYLES[sources]
+    unit_request, dummy_request = requests(kit, kind, w, l, fingers)
+    outdir = f"{device_dir}/{kit.name}"
+    unit = devices.load(kit, unit_request, outdir)
+    dummy = devices.load(kit, dummy_request, outdir)
+    ring_type = "p" if kind == "nmos" else "n"
+    gap = kit.rule("tap.diff_space") if ring_gap is None else ring_gap
+
+    # SIZES
+    diff_space = kit.rule("diff.space")
+    pitch = snap_up(unit.diff.width + diff_space, 2 * kit.grid)
+    stub = kit.rule("via2.size") + 2 * kit.rule("metal2.via2_enclosure")
+    track = kit.rule("via2.size") + 2 * kit.rule("metal3.via2_enclosure")
+    track_pitch = snap_up(track + kit.rule("metal3.space") + 30, 2 * kit.grid)
+    v2_end = kit.rule("via2.size") // 2 + kit.rule("metal2.via2_enclosure_end")
+    v1_end = kit.rule("via1.size") // 2 + kit.rule("metal2.via1_enclosure_end")
+
+    # ROWS
+    first = row_pattern(units)
+    xs = [(2 * i - (units - 1)) * pitch // 2 for i in range(units)]
+    sd_tracks = {net: (track_pitch // 2 + k * track_pitch) for k, net in enumerate(style["sd_slots"])}
+    sd_top = max(sd_tracks.values()) + track // 2
+    row_y = snap_up(sd_top + MARGIN - min(unit.bbox.y0, dummy.bbox.y0), kit.grid)
+    device_top = row_y + max(unit.bbox.y1, dummy.bbox.y1)
+    gate_base = snap_up(device_top + MARGIN + track // 2, kit.grid)
+    gate_tracks = {net: gate_base + k * track_pitch for k, net in enumerate(reversed(style["gate_slots"]))}
+
+    dummy_x = snap_up(xs[-1] + unit.diff.x1 + diff_space - dummy.diff.x0, kit.grid)
+    hole_x = dummy_x + dummy.diff.x1 + gap
+    hole_y = max(gate_tracks.values()) + track // 2 + MARGIN
+
+    router = _Router(kit)
+    instances = []
+
+    # UPPER ROW, drawn once; the lower row is its mirror with A and B swapped
+    for index, (x, letter) in enumerate(zip(xs, first)):
+        drain = "da" if letter == "A" else "db"
+        source = {"merged": "s", "separate": "sa" if letter == "A" else "sb"}[sources]
+        gate = {"merged": "ga" if letter == "A" else "gb", "separate": "g"}[sources]
+        instances.append(Instance(f"{letter}1{index}", unit, {"d": drain, "g": gate, "s": source},
+                                  letter, x, row_y, "R0"))
+
+        pads = [r.move(x, row_y) for r in unit.gate_pads("top")]
+        strap = bounding(pads)
+        strap = Rect(strap.x0, strap.y0, strap.x1,
+                     strap.y0 + kit.rule("via1.size") + 2 * kit.rule("metal1.via1_enclosure_end"))
+        router.add("metal1", strap, gate)
+        via_y2 = strap.cy2
+        router.via1(2 * x, via_y2, gate)
+        router.add("metal2", Rect(x - stub // 2, via_y2 // 2 - v1_end, x + stub // 2,
+                                  gate_tracks[gate] + v2_end), gate)
+        router.via2(2 * x, 2 * gate_tracks[gate], gate)
+
+        for terminal, column in unit.columns():
+            column = column.move(x, row_y)
+            net = drain if terminal == "d" else source
+            router.via1(column.cx2, column.cy2, net)
+            top = column.cy2 // 2 + v1_end
+            router.add("metal2", Rect(column.cx2 // 2 - stub // 2, sd_tracks[net] - v2_end,
+                                      column.cx2 // 2 + stub // 2, top), net)
+            router.via2(column.cx2, 2 * sd_tracks[net], net)
+
+    # END DUMMIES, every terminal on the ring
+    for side, x in (("L", -dummy_x), ("R", dummy_x)):
+        instances.append(Instance(f"D{side}1", dummy, {"d": "b", "g": "b", "s": "b"}, "dummy", x, row_y, "R0"))
+        metal = bounding(r.move(x, row_y) for rects in dummy.terminals.values() for r in rects)
+        if x < 0:
+            metal = Rect(-hole_x - ring_width(kit), metal.y0, metal.x1, metal.y1)
+        else:
+            metal = Rect(metal.x0, metal.y0, hole_x + ring_width(kit), metal.y1)
+        router.add("metal1", metal, "b")
+
+    # ROW IMPLANT, one piece so that no gap is left between units
+    implant = kit.rule("implant.tap_enclosure")
+    router.add(kit.implants[kind], Rect(-dummy_x + dummy.diff.x0 - implant, row_y + unit.diff.y0 - implant,
+                                        dummy_x + dummy.diff.x1 + implant, row_y + unit.diff.y1 + implant))
+
+    # CHANNEL TRACKS, as wide as the side joins reach
+    join_x0 = dummy_x
+    span = join_x0 + (len(style["left"]) - 1) * JOIN_PITCH + stub // 2 + kit.rule("metal3.via2_enclosure")
+    tracks = {**sd_tracks, **gate_tracks}
+    for net, y in tracks.items():
+        router.add("metal3", Rect(-span, y - track // 2, span, y + track // 2), net)
+
+    # LOWER ROW, the upper one mirrored with A and B swapped
+    cell = Cell(name)
+    for layer, rect, net in router.shapes:
+        cell.add(layer, rect)
+        cell.add(layer, rect.transformed("MX", 0, 0))
+    for instance in list(instances):
+        lower_name = (instance.name[:2] + "2" if instance.group == "dummy"
+                      else {"A": "B", "B": "A"}[instance.group] + "2" + instance.name[2:])
+        lower = Instance(lower_name,
+                         instance.device, {t: swap(n) for t, n in instance.nets.items()},
+                         {"A": "B", "B": "A"}.get(instance.group, "dummy"),
+                         instance.x, -instance.y, "MX")
+        instances.append(lower)
+    for instance in instances:
+        instance.nets["b"] = "b"
+        cell.place(instance.device, instance.x, instance.y, instance.orientation)
+
+    # SIDE JOINS between the two rows' channels, left nets and their mirrors on the right
+    joins = {}
+    for k, net in enumerate(style["left"]):
+        x = join_x0 + k * JOIN_PITCH
+        for sign, this in ((-1, net), (1, swap(net))):
+            upper = tracks[this]
+            lower = -tracks[swap(this)]
+            rect = cell.add("metal2", Rect(sign * x - stub // 2, lower - v2_end,
+                                           sign * x + stub // 2, upper + v2_end))
+            joins.setdefault(this, rect)
+            for y in (upper, lower):
+                join_via = _Router(kit)
+                join_via.via2(2 * sign * x, 2 * y, this)
+                for layer, shape, _ in join_via.shapes:
+                    cell.add(layer, shape)
+
+    # GUARD RING
+    _, sides = draw_ring(kit, cell, Rect(-hole_x, -hole_y, hole_x, hole_y), ring_type)
+
+    # PINS
+    for net in style["pins"]:
+        if net == "b":
+            cell.label("metal1", "b", sides[0])
+        else:
+            cell.label("metal2", net, joins[net])
+    return Primitive(cell=cell, pins=style["pins"], instances=instances)

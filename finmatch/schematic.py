@@ -1,0 +1,23 @@
+"""SPICE subcircuits written from the same instance list as the layout."""
+
+
+def _number(nm):
+    return f"{nm / 1000:g}"
+
+
+def subcircuit(primitive, ports=None):
+    ports = ports or primitive.pins
+    lines = [f".subckt {primitive.cell.name} {' '.join(ports)}"]
+    for instance in primitive.instances:
+        request = instance.device.request
+        nets = " ".join(instance.nets[t] for t in ("d", "g", "s", "b"))
+        total = request.w * request.fingers
+        lines.append(f"X{instance.name} {nets} {instance.device.model} "
+                     f"w={_number(total)} l={_number(request.l)} nf={request.fingers}")
+    lines.append(f".ends {primitive.cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def write(primitive, path, ports=None):
+    with open(path, "w") as handle:
+        handle.write(subcircuit(primitive, ports))
