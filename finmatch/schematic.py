@@ -11,9 +11,12 @@ def subcircuit(primitive, ports=None):
     for instance in primitive.instances:
         request = instance.device.request
         nets = " ".join(instance.nets[t] for t in ("d", "g", "s", "b"))
-        total = request.w * request.fingers
-        lines.append(f"X{instance.name} {nets} {instance.device.model} "
-                     f"w={_number(total)} l={_number(request.l)} nf={request.fingers}")
+        # One line a finger, as Magic extracts them: at the kit's ss and ff
+        # corners a unit written as nf=2 draws about 1.6 % more or less
+        # current than its two fingers do
+        for finger in range(request.fingers):
+            lines.append(f"X{instance.name}F{finger} {nets} {instance.device.model} "
+                         f"w={_number(request.w)} l={_number(request.l)} nf=1")
     lines.append(f".ends {primitive.cell.name}")
     return "\n".join(lines) + "\n"
 

@@ -3,38 +3,53 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path[:0] = [HERE, os.path.dirname(os.path.dirname(HERE))]
 
 from cells import UNIT, cells  # noqa: E402
 
 from finmatch import device, gds, schematic  # noqa: E402
+from finmatch.geometry import Rect, bounding  # noqa: E402
 from finmatch.kit import get_kit  # noqa: E402
 from finmatch.primitives import Instance  # noqa: E402
 from finmatch.primitives.guard import guard_ring  # noqa: E402
 from finmatch.primitives.pair import common_centroid_pair, requests  # noqa: E402
+from finmatch.primitives.route import Router  # noqa: E402
 
 WITNESS = {"p": "nmos", "n": "pmos"}
 
 
 def witness_request(kit, ring_type):
-    return device.DeviceRequest(kit.name, WITNESS[ring_type], UNIT["w"], UNIT["l"], 1)
+    return device.DeviceRequest(kit.name, WITNESS[ring_type], UNIT["w"], UNIT["l"], UNIT["fingers"])
 
 
 def ring_cell(kit, name, box, ring_type, device_dir):
-    """A ring with one transistor in the middle of its box, whose body the ring ties.
+    """A ring with one pair unit in the middle of its box, whose body the ring ties.
 
-    signoff's lvs refuses a schematic without a device, and the transistor
-    lets it check that the ring is the body of what it surrounds.
+    signoff's lvs refuses a schematic without a device, and the unit lets it
+    check that the ring is the body of what it surrounds. The pair bench also
+    takes the unit's current as the reference for the pairs' halves.
     """
     primitive = guard_ring(kit, name, box, ring_type)
     witness = device.load(kit, witness_request(kit, ring_type), f"{device_dir}/{kit.name}")
     net = primitive.pins[0]
-    primitive.cell.place(witness, 0, 0)
+    cell = primitive.cell
+    cell.place(witness, 0, 0)
     primitive.instances.append(Instance("W", witness, {"d": "d", "g": "g", "s": "s", "b": net}, "witness", 0, 0, "R0"))
-    (source,), (drain,) = witness.terminals["s"], witness.terminals["d"]
-    primitive.cell.label("metal1", "s", source)
-    primitive.cell.label("metal1", "d", drain)
-    primitive.cell.label("metal1", "g", witness.gate_pads("top")[0])
+
+    router = Router(kit)
+    gate = bounding(witness.gate_pads("top"))
+    router.add("metal1", gate)
+    sources = witness.terminals["s"]
+    for column in sources:
+        router.via1(column.cx2, column.cy2, "s")
+    half = (kit.rule("via1.size") + 2 * kit.rule("metal2.via1_enclosure_end")) // 2
+    strap = router.add("metal2", Rect(sources[0].cx2 // 2, sources[0].cy2 // 2 - half,
+                                      sources[-1].cx2 // 2, sources[0].cy2 // 2 + half))
+    router.draw(cell)
+    cell.label("metal2", "s", strap)
+    cell.label("metal1", "d", witness.terminals["d"][0])
+    cell.label("metal1", "g", gate)
     primitive.pins = ["d", "g", "s", net]
     return primitive
 

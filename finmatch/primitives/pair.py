@@ -1,21 +1,25 @@
 """Common-centroid pairs: two rows, ABBA over BAAB, inside one guard ring."""
 
 from finmatch import device as devices
-from finmatch.geometry import Cell, Rect, bounding, centred, snap_up
+from finmatch.geometry import Cell, Rect, bounding, snap_up
 from finmatch.primitives import Instance, Primitive
 from finmatch.primitives.guard import draw_ring, ring_width
+from finmatch.primitives.route import Router
 
 MARGIN = 300        # between a row and its channels, nm
 JOIN_PITCH = 600    # between vertical joins at the sides, nm
 
-# Net layout per source style: pins, sources channel slots, gate channel slots,
-# and the joins at the left and right sides (the right ones mirror the left)
+# Net layout per source style: pins, the slots of the source and drain channel
+# from the axis outwards, the slots of the gate channel, the joins at the left
+# side (the right ones mirror them), and a net whose two tracks merge across
+# the axis
 STYLES = {
     "merged": {
         "pins": ["da", "db", "ga", "gb", "s", "b"],
-        "sd_slots": ["da", "s", "db"],
+        "sd_slots": ["s", "da", "db"],
         "gate_slots": ["ga", "gb"],
-        "left": ["ga", "da", "s"],
+        "left": ["ga", "da"],
+        "axis": "s",
     },
     "separate": {
         "pins": ["da", "db", "sa", "sb", "g", "b"],
@@ -50,32 +54,6 @@ def check(kit, kind, w, l, fingers, units, sources):
     if not isinstance(units, int) or units < 2 or units % 2:
         raise ValueError(f"{units} units per device cannot form ABBA over BAAB: "
                          "it must be an even whole number of at least 2")
-
-
-class _Router:
-    """Rectangles of metal, vias and their nets, drawn in the upper half."""
-
-    def __init__(self, kit):
-        self.kit = kit
-        self.shapes = []        # (layer, rect, net)
-
-    def add(self, layer, rect, net=None):
-        self.shapes.append((layer, rect, net))
-
-    def via1(self, cx2, cy2, net):
-        """A via1 at a doubled centre, with its metal1 and metal2 pads."""
-        kit = self.kit
-        size = kit.rule("via1.size")
-        self.add("via1", centred(cx2, cy2, size, size), net)
-        self.add("metal1", centred(cx2, cy2, size + 2 * kit.rule("metal1.via1_enclosure"),
-                                   size + 2 * kit.rule("metal1.via1_enclosure_end")), net)
-
-    def via2(self, cx2, cy2, net):
-        kit = self.kit
-        size = kit.rule("via2.size")
-        self.add("via2", centred(cx2, cy2, size, size), net)
-        self.add("metal2", centred(cx2, cy2, size + 2 * kit.rule("metal2.via2_enclosure"),
-                                   size + 2 * kit.rule("metal2.via2_enclosure_end")), net)
 
 
 def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units=4,
@@ -117,7 +95,7 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
     hole_x = dummy_x + dummy.diff.x1 + gap
     hole_y = max(gate_tracks.values()) + track // 2 + MARGIN
 
-    router = _Router(kit)
+    router = Router(kit)
     instances = []
 
     # UPPER ROW, drawn once; the lower row is its mirror with A and B swapped
@@ -198,10 +176,14 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
                                            sign * x + stub // 2, upper + v2_end))
             joins.setdefault(this, rect)
             for y in (upper, lower):
-                join_via = _Router(kit)
+                join_via = Router(kit)
                 join_via.via2(2 * sign * x, 2 * y, this)
-                for layer, shape, _ in join_via.shapes:
-                    cell.add(layer, shape)
+                join_via.draw(cell)
+
+    # SHARED SOURCE, one wide track across the axis, as it carries both halves
+    if "axis" in style:
+        y = sd_tracks[style["axis"]] + track // 2
+        joins[style["axis"]] = cell.add("metal3", Rect(-span, -y, span, y))
 
     # GUARD RING
     _, sides = draw_ring(kit, cell, Rect(-hole_x, -hole_y, hole_x, hole_y), ring_type)
@@ -210,6 +192,8 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
     for net in style["pins"]:
         if net == "b":
             cell.label("metal1", "b", sides[0])
+        elif net == style.get("axis"):
+            cell.label("metal3", net, joins[net])
         else:
             cell.label("metal2", net, joins[net])
     return Primitive(cell=cell, pins=style["pins"], instances=instances)

@@ -1,0 +1,100 @@
+import dataclasses
+
+import gdstk
+import pytest
+
+from finmatch import device
+from finmatch.device import DeviceError, DeviceRequest
+
+REQUESTS = {kind: DeviceRequest("sky130", kind, 1000, 500, 2) for kind in ("nmos", "pmos")}
+
+# Read with klayout.db from the files Magic drew (metal1 68/20, diff 65/20), in nm
+TERMINALS = {
+    "nmos": {
+        "s": [(-905, -500, -675, 500), (675, -500, 905, 500)],
+        "d": [(-115, -500, 115, 500)],
+        "g": [(-625, -890, -165, -660), (-625, 660, -165, 890),
+              (165, -890, 625, -660), (165, 660, 625, 890)],
+    },
+    "pmos": {
+        "s": [(-905, -500, -675, 500), (675, -500, 905, 500)],
+        "d": [(-115, -500, 115, 500)],
+        "g": [(-625, -935, -165, -705), (-625, 705, -165, 935),
+              (165, -935, 625, -705), (165, 705, 625, 935)],
+    },
+}
+DIFF = (-935, -500, 935, 500)
+MODELS = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
+
+
+@pytest.fixture(scope="module")
+def drawn(kit, tmp_path_factory):
+    outdir = tmp_path_factory.mktemp("devices")
+    device.draw_all(kit, list(REQUESTS.values()), str(outdir))
+    return outdir
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_terminal_map(kit, drawn, kind):
+    loaded = device.load(kit, REQUESTS[kind], str(drawn))
+    found = {terminal: sorted(dataclasses.astuple(rect) for rect in rects)
+             for terminal, rects in loaded.terminals.items()}
+    assert found == TERMINALS[kind]
+    assert dataclasses.astuple(loaded.diff) == DIFF
+    assert loaded.model == MODELS[kind]
+
+
+def test_missing_gds(kit, tmp_path):
+    with pytest.raises(DeviceError, match="is missing"):
+        device.load(kit, REQUESTS["nmos"], str(tmp_path))
+
+
+def test_garbled_gds(kit, tmp_path):
+    wanted = REQUESTS["nmos"]
+    with open(device.gds_path(wanted, str(tmp_path)), "w") as handle:
+        handle.write("not a GDS file\n")
+    with pytest.raises(DeviceError, match="cannot be read"):
+        device.load(kit, wanted, str(tmp_path))
+
+
+def test_two_top_cells(kit, tmp_path):
+    wanted = REQUESTS["nmos"]
+    library = gdstk.Library()
+    for name in ("first", "second"):
+        cell = library.new_cell(name)
+        cell.add(gdstk.rectangle((0, 0), (1, 1), layer=65, datatype=20))
+    library.write_gds(device.gds_path(wanted, str(tmp_path)))
+    with pytest.raises(DeviceError, match="holds 2 top cells"):
+        device.load(kit, wanted, str(tmp_path))
+
+
+@pytest.mark.xfail(strict=True, reason="draw_all does not pass the kit's default PDK_ROOT on to Magic, "
+                                       "whose magicrc then looks for the PDK under HOME and draws nothing")
+def test_draw_without_pdk_root(kit, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setenv("HOME", str(tmp_path))
+    device.draw_all(kit, [REQUESTS["nmos"]], str(tmp_path / "devices"))
+    assert device.load(kit, REQUESTS["nmos"], str(tmp_path / "devices")).diff
+
+
+# BAD SIZES
+BAD_SIZES = [
+    pytest.param(1003, 500, "width 1003 nm is not on the 5 nm grid", id="off-grid-width"),
+    pytest.param(415, 500, "width 415 nm is under the kit's minimum of 420 nm", id="narrow"),
+    pytest.param(1000, 145, "length 145 nm is under the kit's minimum of 150 nm", id="short"),
+]
+
+
+@pytest.mark.parametrize("width, length, message", BAD_SIZES)
+def test_validate_refuses(kit, width, length, message):
+    with pytest.raises(ValueError, match=message):
+        device.validate(kit, "nmos", width, length, 2)
+
+
+@pytest.mark.xfail(strict=True, reason="draw_all never calls validate, so Magic draws the bad request "
+                                       "(1003 nm as 1000 nm, 415 nm as 420 nm) and caches it")
+@pytest.mark.parametrize("width, length, message", BAD_SIZES)
+def test_draw_all_refuses(kit, tmp_path, width, length, message):
+    with pytest.raises(ValueError, match=message):
+        device.draw_all(kit, [DeviceRequest("sky130", "nmos", width, length, 2)], str(tmp_path))
+    assert not list(tmp_path.rglob("*.gds"))
