@@ -4,7 +4,7 @@ import datetime
 
 import gdstk
 
-from finmatch.geometry import GeometryError
+from finmatch.geometry import GeometryError, snap_down
 
 # A fixed stamp, so that two builds write the same bytes
 STAMP = datetime.datetime(2000, 1, 1)
@@ -30,12 +30,17 @@ def to_gdstk(kit, cell, devices):
         devices[device.name] = device.cell
         out.add(gdstk.Reference(device.cell, (_um(x, kit.grid), _um(y, kit.grid)),
                                 rotation=rotation, x_reflection=reflection))
-    for layer_name, text, x, y in cell.labels:
+    for layer_name, text, rect in cell.pins:
         layer = kit.layer(layer_name)
-        if layer.label < 0:
-            raise GeometryError(f"layer {layer_name} takes no label")
+        if layer.pin < 0:
+            raise GeometryError(f"layer {layer_name} takes no pin")
+        out.add(gdstk.rectangle((_um(rect.x0, kit.grid), _um(rect.y0, kit.grid)),
+                                (_um(rect.x1, kit.grid), _um(rect.y1, kit.grid)),
+                                layer=layer.number, datatype=layer.pin))
+        x = snap_down(rect.cx2 // 2, kit.grid)
+        y = snap_down(rect.cy2 // 2, kit.grid)
         out.add(gdstk.Label(text, (_um(x, kit.grid), _um(y, kit.grid)),
-                            layer=layer.number, texttype=layer.label))
+                            layer=layer.number, texttype=layer.pin))
     return out
 
 

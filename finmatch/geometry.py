@@ -111,12 +111,12 @@ def snap_up(value, grid):
 
 @dataclass
 class Cell:
-    """A layout cell: own rectangles by logical layer, placed device cells and labels."""
+    """A layout cell: own rectangles by logical layer, placed device cells and pins."""
 
     name: str
     rects: list = field(default_factory=list)      # (layer, Rect)
     refs: list = field(default_factory=list)       # (device, x, y, orientation)
-    labels: list = field(default_factory=list)     # (layer, text, x, y)
+    pins: list = field(default_factory=list)       # (layer, text, Rect)
 
     def add(self, layer, rect):
         self.rects.append((layer, rect))
@@ -128,7 +128,5 @@ class Cell:
         self.refs.append((device, x, y, orientation))
 
     def label(self, layer, text, rect):
-        """A label at the centre of a drawn rectangle, snapped to the grid."""
-        x = snap_down(rect.cx2 // 2, 5)
-        y = snap_down(rect.cy2 // 2, 5)
-        self.labels.append((layer, text, x, y))
+        """A pin over a drawn rectangle, labelled at its centre."""
+        self.pins.append((layer, text, rect))

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 class Layer:
     number: int
     datatype: int
-    label: int = -1     # datatype of the text purpose, -1 when the layer takes no label
+    pin: int = -1       # datatype of the pin purpose, -1 when the layer takes no pin
 
 
 @dataclass

@@ -1,6 +1,7 @@
 from finmatch.kit.base import Kit, Layer
 
-# GDS layer numbers of the SKY130 layer map
+# GDS layer numbers of the SKY130 layer map. Magic reads text on the pin
+# purpose (16) as a port and text on the label purpose (5) as a plain label.
 LAYERS = {
     "nwell": Layer(64, 20),
     "diff": Layer(65, 20),
@@ -9,13 +10,13 @@ LAYERS = {
     "nsdm": Layer(93, 44),
     "poly": Layer(66, 20),
     "licon": Layer(66, 44),
-    "li": Layer(67, 20, label=5),
+    "li": Layer(67, 20, pin=16),
     "mcon": Layer(67, 44),
-    "metal1": Layer(68, 20, label=5),
+    "metal1": Layer(68, 20, pin=16),
     "via1": Layer(68, 44),
-    "metal2": Layer(69, 20, label=5),
+    "metal2": Layer(69, 20, pin=16),
     "via2": Layer(69, 44),
-    "metal3": Layer(70, 20, label=5),
+    "metal3": Layer(70, 20, pin=16),
 }
 
 # Rules in nm (nm2 for areas), named layer.rule

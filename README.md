@@ -1,0 +1,35 @@
+# finmatch
+
+finmatch is a Python library of matched analog layout primitives that draws the same structures on SKY130 and, later, on SG13G2. Devices come from each kit's own generator, and the library places them in matched patterns with dummies, routes them symmetrically, rings them with taps and writes a SPICE schematic beside every layout. Its first customer is a fully differential current operational amplifier, followed by a PTAT front end.
+
+What is drawn today, on SKY130:
+
+| primitive | function | pins |
+|---|---|---|
+| common-centroid pair | `finmatch.primitives.pair.common_centroid_pair(sources="merged")` | `da db ga gb s b` |
+| common-centroid pair, separate sources | `common_centroid_pair(sources="separate")` | `da db sa sb g b` |
+| guard ring | `finmatch.primitives.guard.guard_ring`, P+ in the substrate or N+ in an N-well | `vss` or `vdd` |
+
+A pair has two rows, ABBA over BAAB, with one dummy finger at each row end tied to the ring. The lower row is the upper one mirrored with A and B swapped, so every net of one half has an image in the other half with the same length, layers and vias. The merged source of the first pair is one wide track across the axis.
+
+## Set-up
+
+The project needs Magic, ngspice, KLayout's Python module, the SKY130 kit under `PDK_ROOT` and the sign-off command `signoff`, all on the `chip` machine. `signoff` judges every layout (DRC, LVS, extraction, the benches over corners and the planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+    make            # installs the package if needed and builds every layout and schematic into build/
+    make test       # the unit tests and the bench proofs
+
+`make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `finmatch/kit/` | layer numbers, rules and device names of each kit |
+| `finmatch/device.py` | device cells drawn by the kit's generator, with their terminal maps |
+| `finmatch/primitives/` | the matched structures |
+| `designs/prims/` | the primitives' own sign-off cells |
+| `benches/` | ngspice benches run by `signoff` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | unit tests, bench proofs, test cases and fault patches |
+| `doc/` | design notes |
