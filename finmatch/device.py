@@ -87,6 +87,8 @@ def _magic_script(kit, requests, outdir):
 
 def draw_all(kit, requests, outdir):
     """Draw every request not drawn yet in one generator process."""
+    for request in requests:
+        validate(kit, request.kind, request.w, request.l, request.fingers)
     os.makedirs(outdir, exist_ok=True)
     missing = sorted({r for r in requests if not os.path.exists(gds_path(r, outdir))},
                      key=lambda r: r.name)
@@ -99,8 +101,11 @@ def draw_all(kit, requests, outdir):
         with open(script, "w") as handle:
             handle.write(_magic_script(kit, missing, os.path.abspath(outdir)))
         command = ["magic", "-dnull", "-noconsole", "-rcfile", kit.path("magicrc"), script]
+        # the kit's magicrc finds the kit through PDK_ROOT, and looks under HOME without it
+        environment = dict(os.environ, PDK_ROOT=kit.root())
         try:
-            result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=600)
+            result = subprocess.run(command, cwd=work, env=environment, capture_output=True,
+                                    text=True, timeout=600)
         except FileNotFoundError:
             raise DeviceError("magic is not on the PATH") from None
         if result.returncode != 0:

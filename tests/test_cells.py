@@ -152,8 +152,6 @@ def test_pair_refuses(kit, tmp_path, change, message):
     assert not list(tmp_path.rglob("*.gds"))
 
 
-@pytest.mark.xfail(strict=True, reason="build draws the devices of every cell before it checks "
-                                       "any cell, so a bad cell leaves device GDS files behind")
 @pytest.mark.parametrize("change, message", BAD_PARAMETERS)
 def test_build_refuses(monkeypatch, tmp_path, change, message):
     monkeypatch.setattr(prims, "cells", lambda: {"pair_bad": ("pair", bad_pair(change))})

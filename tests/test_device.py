@@ -68,8 +68,6 @@ def test_two_top_cells(kit, tmp_path):
         device.load(kit, wanted, str(tmp_path))
 
 
-@pytest.mark.xfail(strict=True, reason="draw_all does not pass the kit's default PDK_ROOT on to Magic, "
-                                       "whose magicrc then looks for the PDK under HOME and draws nothing")
 def test_draw_without_pdk_root(kit, tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     monkeypatch.setenv("HOME", str(tmp_path))
@@ -91,8 +89,6 @@ def test_validate_refuses(kit, width, length, message):
         device.validate(kit, "nmos", width, length, 2)
 
 
-@pytest.mark.xfail(strict=True, reason="draw_all never calls validate, so Magic draws the bad request "
-                                       "(1003 nm as 1000 nm, 415 nm as 420 nm) and caches it")
 @pytest.mark.parametrize("width, length, message", BAD_SIZES)
 def test_draw_all_refuses(kit, tmp_path, width, length, message):
     with pytest.raises(ValueError, match=message):

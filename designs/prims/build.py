@@ -13,7 +13,7 @@ from finmatch.geometry import Rect, bounding  # noqa: E402
 from finmatch.kit import get_kit  # noqa: E402
 from finmatch.primitives import Instance  # noqa: E402
 from finmatch.primitives.guard import guard_ring  # noqa: E402
-from finmatch.primitives.pair import common_centroid_pair, requests  # noqa: E402
+from finmatch.primitives.pair import check, common_centroid_pair, requests  # noqa: E402
 from finmatch.primitives.route import Router  # noqa: E402
 
 WITNESS = {"p": "nmos", "n": "pmos"}
@@ -58,6 +58,12 @@ def build(kit_name, out="build", only=None):
     kit = get_kit(kit_name)
     device_dir = os.path.join(out, "devices")
     table = {name: spec for name, spec in cells().items() if not only or name in only}
+
+    for name, (kind, params) in table.items():
+        if kind == "pair":
+            check(kit, params["kind"], params["w"], params["l"], params["fingers"], params["units"], params["sources"])
+        elif params["ring_type"] not in WITNESS:
+            raise ValueError(f"{name}: ring type '{params['ring_type']}' is not one of {sorted(WITNESS)}")
 
     wanted = []
     for kind, params in table.values():

@@ -39,6 +39,9 @@ class Kit:
             known = ", ".join(sorted(self.devices))
             raise KeyError(f"kit {self.name} has no device kind '{kind}', known: {known}") from None
 
+    @staticmethod
+    def root():
+        return os.environ.get("PDK_ROOT", "/opt/pdk")
+
     def path(self, key):
-        root = os.environ.get("PDK_ROOT", "/opt/pdk")
-        return os.path.join(root, self.files[key])
+        return os.path.join(self.root(), self.files[key])

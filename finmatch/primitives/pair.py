@@ -77,7 +77,7 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
     pitch = snap_up(unit.diff.width + diff_space, 2 * kit.grid)
     stub = kit.rule("via2.size") + 2 * kit.rule("metal2.via2_enclosure")
     track = kit.rule("via2.size") + 2 * kit.rule("metal3.via2_enclosure")
-    track_pitch = snap_up(track + kit.rule("metal3.space") + 30, 2 * kit.grid)
+    track_pitch = snap_up(track + kit.rule("metal3.space"), 2 * kit.grid)
     v2_end = kit.rule("via2.size") // 2 + kit.rule("metal2.via2_enclosure_end")
     v1_end = kit.rule("via1.size") // 2 + kit.rule("metal2.via1_enclosure_end")
 
