@@ -1,0 +1,44 @@
+# SKY130 primitives: pairs and guard rings
+
+The first primitives are the two common-centroid pairs and the guard rings. Each pair places its units in two rows, ABBA over BAAB, with a one-finger dummy at each row end tied to the ring. The lower row is the upper one mirrored about the horizontal axis with A and B swapped, so every route of one half has an image in the other with the same length, layers and via count. Source and drain stubs drop on metal2 to metal3 tracks between the rows, gate stubs rise to tracks above and below the rows, and vertical metal2 joins at the sides tie each net's two tracks together, A's joins on the left and B's mirrored on the right.
+
+The merged-source pair carries both halves' current in its source, so its two source tracks are the ones next to the axis and merge into one wide metal3 track across it, with the `s` pin at its centre. In the separate-source pair the sources `sa` and `sb` reach their pins through 280 nm side joins.
+
+## Sign-off cells
+
+| cell | contents | pins |
+|---|---|---|
+| `pair_s`, `pair_m`, `pair_l` | merged-source pair, 2, 4 and 8 units per device | `da db ga gb s b` |
+| `spair_s`, `spair_m`, `spair_l` | separate-source pair, 2, 4 and 8 units per device | `da db sa sb g b` |
+| `ring_p_s`, `ring_p_m`, `ring_p_l` | P+ ring around a 5, 10 and 20 um box, with one NMOS unit in the middle | `d g s vss` |
+| `ring_n_s`, `ring_n_m`, `ring_n_l` | N+ ring in an N-well around the same boxes, with one PMOS unit | `d g s vdd` |
+
+A unit is `nfet_01v8` with two fingers of w = 1 um and l = 0.5 um. `signoff` refuses a schematic that holds no device, so each ring cell holds one unit whose body the ring ties. LVS then checks that tie, and the pair bench takes the NMOS unit of `ring_p_s` as its reference.
+
+The schematic writer gives every finger its own line, as Magic extracts them. At the kit's ss and ff corners a unit written as one `nf=2` instance drew about 1.6 % more or less current than its two fingers, seen in the pair bench on the schematic before the change.
+
+## Figures
+
+From `signoff run signoff/prims_sky130.toml` at commit 1eb1101 on 2026-12-24, which ended in SIGNOFF PASS. DRC, LVS and extraction (with wire resistance) pass on all twelve cells, and the cut ring spacing fault fails DRC as it must.
+
+The pair bench biases every finger from one diode-connected finger at 10 uA, holds the drains at the supply and compares each half's current with that many units of the reference drawn alone. The limit of 1 % is a row of our own, since the locked table of the primitives has stretch rows only and `signoff` needs one binding row measured by a bench.
+
+| row | figure | worst corner | limit |
+|---|---|---|---|
+| `pair_current_s` | 0.064 % | `ff_cold` | 1 % |
+| `pair_current_m` | 0.071 % | `ff_cold` | 1 % |
+| `pair_current_l` | 0.097 % | `ff_cold` | 1 % |
+| `spair_current_s` | 0.19 % | `ff_cold` | 1 % |
+| `spair_current_m` | 0.32 % | `ff_cold` | 1 % |
+| `spair_current_l` | 0.63 % | `ff_cold` | 1 % |
+| `pair_offset_s` (stretch) | 0.0031 uV | `tt` | 50 uV |
+| `pair_offset_m` (stretch) | 0.0015 uV | `tt` | 50 uV |
+| `pair_offset_l` (stretch) | 0.00077 uV | `ff_cold` | 50 uV |
+
+The systematic offsets are near zero because both halves extract to identical devices and mirrored wiring. They say nothing of gradients across the die, which the extraction does not model, nor of random mismatch, which no row of the primitives asks for.
+
+## Known weaknesses
+
+- The separate-source pair loses 0.63 % of its current in `spair_l` at `ff_cold`, mostly in the source joins. In the COA its sources are the inputs, where this resistance adds to the input resistance, so the source joins should be widened before the COA uses the pair.
+- With only the merged pair's source on a wide track, its first version lost 1.15 % in `pair_l` at `ff_cold` when all of its current entered at one end of a side join.
+- The library's own layout rules (centroid, dummies, closed ring) come in step 4, so nothing yet checks a displaced member or a broken ring. Magic's substrate and well join the pieces of a broken ring electrically, so LVS does not see one either.
