@@ -31,9 +31,9 @@ The pair bench biases every finger from one diode-connected finger at 10 uA, hol
 | `spair_current_s` | 0.19 % | `ff_cold` | 1 % |
 | `spair_current_m` | 0.32 % | `ff_cold` | 1 % |
 | `spair_current_l` | 0.63 % | `ff_cold` | 1 % |
-| `pair_offset_s` (stretch) | 0.0031 uV | `tt` | 50 uV |
-| `pair_offset_m` (stretch) | 0.0015 uV | `tt` | 50 uV |
-| `pair_offset_l` (stretch) | 0.00077 uV | `ff_cold` | 50 uV |
+| `pair_offset_s` (stretch) | 0.0031 uV | `ff_cold` | 50 uV |
+| `pair_offset_m` (stretch) | 0.0015 uV | `ff_cold` | 50 uV |
+| `pair_offset_l` (stretch) | 0.00077 uV | `tt` | 50 uV |
 
 The systematic offsets are near zero because both halves extract to identical devices and mirrored wiring. They say nothing of gradients across the die, which the extraction does not model, nor of random mismatch, which no row of the primitives asks for.
 
