@@ -10,6 +10,8 @@ def cells(kind="nmos"):
     for size, units in SIZES.items():
         table[f"pair_{size}"] = ("pair", dict(UNIT, kind=kind, units=units, sources="merged"))
         table[f"spair_{size}"] = ("pair", dict(UNIT, kind=kind, units=units, sources="separate"))
+    table["pair_pmos_m"] = ("pair", dict(UNIT, kind="pmos", units=SIZES["m"], sources="merged"))
+    table["spair_pmos_m"] = ("pair", dict(UNIT, kind="pmos", units=SIZES["m"], sources="separate"))
     for size, box in RING_BOXES.items():
         table[f"ring_p_{size}"] = ("ring", {"box": box, "ring_type": "p"})
         table[f"ring_n_{size}"] = ("ring", {"box": box, "ring_type": "n"})

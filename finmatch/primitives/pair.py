@@ -1,13 +1,17 @@
 """Common-centroid pairs: two rows, ABBA over BAAB, inside one guard ring."""
 
 from finmatch import device as devices
-from finmatch.geometry import Cell, Rect, bounding, snap_up
+from finmatch.geometry import Cell, Rect, bounding, cut_array, snap_up
 from finmatch.primitives import Instance, Primitive
 from finmatch.primitives.guard import draw_ring, ring_width
 from finmatch.primitives.route import Router
 
 MARGIN = 300        # between a row and its channels, nm
-JOIN_PITCH = 600    # between vertical joins at the sides, nm
+JOIN_SPACE = 320    # between vertical joins at the sides, nm
+
+# Nets that carry a half's whole current to its pin get tracks twice as wide
+# and joins three stubs wide
+WIDE_NETS = ("sa", "sb")
 
 # Net layout per source style: pins, the slots of the source and drain channel
 # from the axis outwards, the slots of the gate channel, the joins at the left
@@ -84,8 +88,13 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
     # ROWS
     first = row_pattern(units)
     xs = [(2 * i - (units - 1)) * pitch // 2 for i in range(units)]
-    sd_tracks = {net: (track_pitch // 2 + k * track_pitch) for k, net in enumerate(style["sd_slots"])}
-    sd_top = max(sd_tracks.values()) + track // 2
+    sd_tracks, widths = {}, {}
+    edge = kit.rule("metal3.space") // 2
+    for net in style["sd_slots"]:
+        widths[net] = 2 * track if net in WIDE_NETS else track
+        sd_tracks[net] = edge + widths[net] // 2
+        edge += widths[net] + kit.rule("metal3.space")
+    sd_top = edge - kit.rule("metal3.space")
     row_y = snap_up(sd_top + MARGIN - min(unit.bbox.y0, dummy.bbox.y0), kit.grid)
     device_top = row_y + max(unit.bbox.y1, dummy.bbox.y1)
     gate_base = snap_up(device_top + MARGIN + track // 2, kit.grid)
@@ -141,12 +150,21 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
     router.add(kit.implants[kind], Rect(-dummy_x + dummy.diff.x0 - implant, row_y + unit.diff.y0 - implant,
                                         dummy_x + dummy.diff.x1 + implant, row_y + unit.diff.y1 + implant))
 
+    # SIDE JOIN PLACES, from the end dummy outwards
+    places = []
+    x = dummy_x
+    for net in style["left"]:
+        width = stub * (3 if net in WIDE_NETS else 1)
+        if places:
+            x += places[-1][2] // 2 + JOIN_SPACE + width // 2
+        places.append((net, x, width))
+
     # CHANNEL TRACKS, as wide as the side joins reach
-    join_x0 = dummy_x
-    span = join_x0 + (len(style["left"]) - 1) * JOIN_PITCH + stub // 2 + kit.rule("metal3.via2_enclosure")
+    span = x + width // 2 + kit.rule("metal3.via2_enclosure")
     tracks = {**sd_tracks, **gate_tracks}
     for net, y in tracks.items():
-        router.add("metal3", Rect(-span, y - track // 2, span, y + track // 2), net)
+        half = widths.get(net, track) // 2
+        router.add("metal3", Rect(-span, y - half, span, y + half), net)
 
     # LOWER ROW, the upper one mirrored with A and B swapped
     cell = Cell(name)
@@ -167,22 +185,23 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
 
     # SIDE JOINS between the two rows' channels, left nets and their mirrors on the right
     joins = {}
-    for k, net in enumerate(style["left"]):
-        x = join_x0 + k * JOIN_PITCH
+    for net, x, width in places:
         for sign, this in ((-1, net), (1, swap(net))):
             upper = tracks[this]
             lower = -tracks[swap(this)]
-            rect = cell.add("metal2", Rect(sign * x - stub // 2, lower - v2_end,
-                                           sign * x + stub // 2, upper + v2_end))
+            rect = cell.add("metal2", Rect(sign * x - width // 2, lower - v2_end,
+                                           sign * x + width // 2, upper + v2_end))
             joins.setdefault(this, rect)
             for y in (upper, lower):
-                join_via = Router(kit)
-                join_via.via2(2 * sign * x, 2 * y, this)
-                join_via.draw(cell)
+                half = widths.get(this, track) // 2
+                crossing = Rect(sign * x - width // 2, y - half, sign * x + width // 2, y + half)
+                for cut in cut_array(crossing, kit.rule("via2.size"), kit.rule("via2.space"),
+                                     kit.rule("metal2.via2_enclosure")):
+                    cell.add("via2", cut)
 
     # SHARED SOURCE, one wide track across the axis, as it carries both halves
     if "axis" in style:
-        y = sd_tracks[style["axis"]] + track // 2
+        y = sd_tracks[style["axis"]] + widths[style["axis"]] // 2
         joins[style["axis"]] = cell.add("metal3", Rect(-span, -y, span, y))
 
     # GUARD RING
