@@ -9,13 +9,15 @@ from finmatch.kit import KitError
 from finmatch.primitives.pair import check, common_centroid_pair
 
 NAMES = [
-    "pair_s", "pair_m", "pair_l", "spair_s", "spair_m", "spair_l",
+    "pair_s", "pair_m", "pair_l", "spair_s", "spair_m", "spair_l", "pair_pmos_m", "spair_pmos_m",
     "ring_p_s", "ring_p_m", "ring_p_l", "ring_n_s", "ring_n_m", "ring_n_l",
 ]
 PAIRS = [name for name in NAMES if "pair" in name]
 PORTS = {
     "pair": "da db ga gb s b",
     "spair": "da db sa sb g b",
+    "pair_pmos": "da db ga gb s b",
+    "spair_pmos": "da db sa sb g b",
     "ring_p": "d g s vss",
     "ring_n": "d g s vdd",
 }
@@ -97,6 +99,26 @@ def test_pair_groups(kit, built, name):
     # equal counts, so equal sums mean equal centroids
     assert sum(i.x for i in first) == sum(i.x for i in second)
     assert sum(i.y for i in first) == sum(i.y for i in second)
+
+
+@pytest.mark.parametrize("name, well, implant", [
+    ("pair_m", None, (94, 20)),
+    ("pair_pmos_m", (64, 20), (93, 44)),
+])
+def test_ring_type_follows_devices(built, name, well, implant):
+    layout = read(built / "gds" / f"{name}.gds")
+    top = layout.top_cell()
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    tap, diff = region((65, 44)), region((65, 20))
+    assert (tap - region(implant)).is_empty()
+    if well:
+        assert (tap - region(well)).is_empty()
+        assert (diff - region(well)).is_empty()
+    else:
+        assert region((64, 20)).is_empty()
 
 
 def test_cut_ring_gap(kit, built, tmp_path):
