@@ -2,7 +2,7 @@
 
 The first primitives are the two common-centroid pairs and the guard rings. Each pair places its units in two rows, ABBA over BAAB, with a one-finger dummy at each row end tied to the ring. The lower row is the upper one mirrored about the horizontal axis with A and B swapped, so every route of one half has an image in the other with the same length, layers and via count. Source and drain stubs drop on metal2 to metal3 tracks between the rows, gate stubs rise to tracks above and below the rows, and vertical metal2 joins at the sides tie each net's two tracks together, A's joins on the left and B's mirrored on the right.
 
-The merged-source pair carries both halves' current in its source, so its two source tracks are the ones next to the axis and merge into one wide metal3 track across it, with the `s` pin at its centre. In the separate-source pair the sources `sa` and `sb` reach their pins through 280 nm side joins.
+The merged-source pair carries both halves' current in its source, so its two source tracks are the ones next to the axis and merge into one wide metal3 track across it, with the `s` pin at its centre. In the separate-source pair each source carries one half's current, so its tracks are twice as wide as the others and its side joins three times, with a row of via2 cuts at every crossing.
 
 ## Sign-off cells
 
@@ -10,16 +10,17 @@ The merged-source pair carries both halves' current in its source, so its two so
 |---|---|---|
 | `pair_s`, `pair_m`, `pair_l` | merged-source pair, 2, 4 and 8 units per device | `da db ga gb s b` |
 | `spair_s`, `spair_m`, `spair_l` | separate-source pair, 2, 4 and 8 units per device | `da db sa sb g b` |
+| `pair_pmos_m`, `spair_pmos_m` | both pairs of `pfet_01v8` units in an N-well ring, 4 units per device | as above |
 | `ring_p_s`, `ring_p_m`, `ring_p_l` | P+ ring around a 5, 10 and 20 um box, with one NMOS unit in the middle | `d g s vss` |
 | `ring_n_s`, `ring_n_m`, `ring_n_l` | N+ ring in an N-well around the same boxes, with one PMOS unit | `d g s vdd` |
 
-A unit is `nfet_01v8` with two fingers of w = 1 um and l = 0.5 um. `signoff` refuses a schematic that holds no device, so each ring cell holds one unit whose body the ring ties. LVS then checks that tie, and the pair bench takes the NMOS unit of `ring_p_s` as its reference.
+A unit has two fingers of w = 1 um and l = 0.5 um. `signoff` refuses a schematic that holds no device, so each ring cell holds one unit whose body the ring ties. LVS then checks that tie, and the pair bench takes the NMOS unit of `ring_p_s` as its reference.
 
 The schematic writer gives every finger its own line, as Magic extracts them. At the kit's ss and ff corners a unit written as one `nf=2` instance drew about 1.6 % more or less current than its two fingers, seen in the pair bench on the schematic before the change.
 
 ## Figures
 
-From `signoff run signoff/prims_sky130.toml` at commit 1eb1101 on 2026-12-24, which ended in SIGNOFF PASS. DRC, LVS and extraction (with wire resistance) pass on all twelve cells, and the cut ring spacing fault fails DRC as it must.
+From `signoff run signoff/prims_sky130.toml` at commit 486dbc2 on 2026-12-24, which ended in SIGNOFF PASS. DRC, LVS and extraction (with wire resistance) pass on all fourteen cells, and the cut ring spacing fault fails DRC as it must. The bench measures the NMOS pairs only.
 
 The pair bench biases every finger from one diode-connected finger at 10 uA, holds the drains at the supply and compares each half's current with that many units of the reference drawn alone. The limit of 1 % is a row of our own, since the locked table of the primitives has stretch rows only and `signoff` needs one binding row measured by a bench.
 
@@ -28,17 +29,21 @@ The pair bench biases every finger from one diode-connected finger at 10 uA, hol
 | `pair_current_s` | 0.064 % | `ff_cold` | 1 % |
 | `pair_current_m` | 0.071 % | `ff_cold` | 1 % |
 | `pair_current_l` | 0.097 % | `ff_cold` | 1 % |
-| `spair_current_s` | 0.19 % | `ff_cold` | 1 % |
-| `spair_current_m` | 0.32 % | `ff_cold` | 1 % |
-| `spair_current_l` | 0.63 % | `ff_cold` | 1 % |
+| `spair_current_s` | 0.12 % | `ff_cold` | 1 % |
+| `spair_current_m` | 0.19 % | `ff_cold` | 1 % |
+| `spair_current_l` | 0.34 % | `ff_cold` | 1 % |
 | `pair_offset_s` (stretch) | 0.0031 uV | `ff_cold` | 50 uV |
 | `pair_offset_m` (stretch) | 0.0015 uV | `ff_cold` | 50 uV |
 | `pair_offset_l` (stretch) | 0.00077 uV | `tt` | 50 uV |
 
 The systematic offsets are near zero because both halves extract to identical devices and mirrored wiring. They say nothing of gradients across the die, which the extraction does not model, nor of random mismatch, which no row of the primitives asks for.
 
+## History of the source routing
+
+The first layout labelled every source at the end of a 280 nm side join. In that version `pair_l` lost 1.15 % of its current at `ff_cold`, over the row's limit, because all of its current entered at one end of a join, and `spair_l` lost 0.63 %. The merged pair's wide axis track brought `pair_l` to 0.097 %. The wide source joins brought `spair_l` to 0.40 % and the wide source tracks to 0.34 %. What remains is spread over the single via1 and via2 cuts of each source column's stub.
+
 ## Known weaknesses
 
-- The separate-source pair loses 0.63 % of its current in `spair_l` at `ff_cold`, mostly in the source joins. In the COA its sources are the inputs, where this resistance adds to the input resistance, so the source joins should be widened before the COA uses the pair.
-- With only the merged pair's source on a wide track, its first version lost 1.15 % in `pair_l` at `ff_cold` when all of its current entered at one end of a side join.
 - The library's own layout rules (centroid, dummies, closed ring) come in step 4, so nothing yet checks a displaced member or a broken ring. Magic's substrate and well join the pieces of a broken ring electrically, so LVS does not see one either.
+- No bench measures the PMOS pairs yet. `signoff` checks their DRC, LVS and extraction only.
+- The gate and drain joins are single 280 nm metal2 lines with one via2 cut at each track. That is enough for the gates and for drains in saturation, but not for a pair used as a switch.
