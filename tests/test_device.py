@@ -5,6 +5,7 @@ import pytest
 
 from finmatch import device
 from finmatch.device import DeviceError, DeviceRequest
+from finmatch.kit import KitError
 
 REQUESTS = {kind: DeviceRequest("sky130", kind, 1000, 500, 2) for kind in ("nmos", "pmos")}
 
@@ -68,11 +69,17 @@ def test_two_top_cells(kit, tmp_path):
         device.load(kit, wanted, str(tmp_path))
 
 
-def test_draw_without_pdk_root(kit, tmp_path, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
+def test_draw_in_empty_home(kit, tmp_path, monkeypatch):
     monkeypatch.setenv("HOME", str(tmp_path))
     device.draw_all(kit, [REQUESTS["nmos"]], str(tmp_path / "devices"))
     assert device.load(kit, REQUESTS["nmos"], str(tmp_path / "devices")).diff
+
+
+def test_draw_without_pdk_root(kit, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        device.draw_all(kit, [REQUESTS["nmos"]], str(tmp_path / "devices"))
+    assert not list(tmp_path.rglob("*.gds"))
 
 
 # BAD SIZES

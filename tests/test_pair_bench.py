@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "prims" / "pair.sp"
 CASE = ROOT / "tests" / "cases" / "pair_extra_finger.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 EXPECTED = {"s": 25.0, "m": 12.5, "l": 6.25}     # one finger over 4, 8 and 16
 

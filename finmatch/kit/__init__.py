@@ -1,10 +1,8 @@
 import importlib
 
+from finmatch.kit.base import KitError  # noqa: F401
+
 KITS = {"sky130": "finmatch.kit.sky130"}
-
-
-class KitError(ValueError):
-    pass
 
 
 def get_kit(name):

@@ -2,6 +2,10 @@ import os
 from dataclasses import dataclass, field
 
 
+class KitError(ValueError):
+    pass
+
+
 @dataclass(frozen=True)
 class Layer:
     number: int
@@ -41,7 +45,10 @@ class Kit:
 
     @staticmethod
     def root():
-        return os.environ.get("PDK_ROOT", "/opt/pdk")
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set, so the kit's files cannot be found")
+        return root
 
     def path(self, key):
         return os.path.join(self.root(), self.files[key])
