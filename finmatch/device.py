@@ -73,13 +73,13 @@ def _magic_script(kit, requests, outdir):
     lines = []
     for request in requests:
         model = kit.model(request.kind)
-        lines.append(f"set p [sky130::{model}_defaults]")
+        lines.append(f"set p [{kit.procedures}{model}_defaults]")
         params = {"w": request.w / 1000, "l": request.l / 1000, "nf": request.fingers}
         params.update(GENERATOR_OPTIONS)
         for key, value in params.items():
             lines.append(f"dict set p {key} {value}")
         lines.append(f"load {request.name} -silent")
-        lines.append(f"sky130::{model}_draw $p")
+        lines.append(f"{kit.procedures}{model}_draw $p")
         lines.append(f"gds write {os.path.join(outdir, request.name)}.part.gds")
     lines.append("quit -noprompt")
     return "\n".join(lines) + "\n"

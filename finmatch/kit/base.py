@@ -21,6 +21,7 @@ class Kit:
     rules: dict                         # "layer.rule" -> nm
     devices: dict                       # kind -> model name
     generator: str                      # "magic" or "klayout"
+    procedures: str = ""                # prefix of the generator's drawing procedures
     implants: dict = field(default_factory=dict)   # device kind -> implant layer
     files: dict = field(default_factory=dict)
 

@@ -79,6 +79,7 @@ KIT = Kit(
     rules=RULES,
     devices=DEVICES,
     generator="magic",
+    procedures="sky130::",
     implants={"nmos": "nsdm", "pmos": "psdm"},
     files={"magicrc": "sky130A/libs.tech/magic/sky130A.magicrc"},
 )
