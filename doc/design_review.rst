@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, the plan was reviewed by reviewers who read only the requirements and the plan. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Only step 1 of the plan's order of work is under way at present, so most findings are still open and name the step that will cover them.
+The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Only step 1 of the plan's order of work is under way at present, so most findings are still open and name the step that will cover them.
 
 Findings of the first review
 ----------------------------
