@@ -127,6 +127,6 @@ class Cell:
             raise GeometryError(f"orientation {orientation} is not one of {ORIENTATIONS}")
         self.refs.append((device, x, y, orientation))
 
-    def label(self, layer, text, rect):
+    def pin(self, layer, text, rect):
         """A pin over a drawn rectangle, labelled at its centre."""
         self.pins.append((layer, text, rect))

@@ -47,9 +47,9 @@ def ring_cell(kit, name, box, ring_type, device_dir):
     strap = router.add("metal2", Rect(sources[0].cx2 // 2, sources[0].cy2 // 2 - half,
                                       sources[-1].cx2 // 2, sources[0].cy2 // 2 + half))
     router.draw(cell)
-    cell.label("metal2", "s", strap)
-    cell.label("metal1", "d", witness.terminals["d"][0])
-    cell.label("metal1", "g", gate)
+    cell.pin("metal2", "s", strap)
+    cell.pin("metal1", "d", witness.terminals["d"][0])
+    cell.pin("metal1", "g", gate)
     primitive.pins = ["d", "g", "s", net]
     return primitive
 

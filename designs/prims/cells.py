@@ -1,15 +1,15 @@
-"""The primitives' own sign-off cells, three sizes of each."""
+"""The primitives' own sign-off cells: three sizes of each NMOS pair and ring, one of each PMOS pair."""
 
 UNIT = {"w": 1000, "l": 500, "fingers": 2}
 SIZES = {"s": 2, "m": 4, "l": 8}
 RING_BOXES = {"s": 5000, "m": 10000, "l": 20000}
 
 
-def cells(kind="nmos"):
+def cells():
     table = {}
     for size, units in SIZES.items():
-        table[f"pair_{size}"] = ("pair", dict(UNIT, kind=kind, units=units, sources="merged"))
-        table[f"spair_{size}"] = ("pair", dict(UNIT, kind=kind, units=units, sources="separate"))
+        table[f"pair_{size}"] = ("pair", dict(UNIT, kind="nmos", units=units, sources="merged"))
+        table[f"spair_{size}"] = ("pair", dict(UNIT, kind="nmos", units=units, sources="separate"))
     table["pair_pmos_m"] = ("pair", dict(UNIT, kind="pmos", units=SIZES["m"], sources="merged"))
     table["spair_pmos_m"] = ("pair", dict(UNIT, kind="pmos", units=SIZES["m"], sources="separate"))
     for size, box in RING_BOXES.items():

@@ -57,5 +57,5 @@ def guard_ring(kit, name, box, ring_type):
     half = box // 2
     _, sides = draw_ring(kit, cell, Rect(-half, -half, half, half), ring_type)
     net = RING_TYPES[ring_type][1]
-    cell.label("metal1", net, sides[0])
+    cell.pin("metal1", net, sides[0])
     return Primitive(cell=cell, pins=[net])

@@ -163,6 +163,8 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
     span = x + width // 2 + kit.rule("metal3.via2_enclosure")
     tracks = {**sd_tracks, **gate_tracks}
     for net, y in tracks.items():
+        if net == style.get("axis"):
+            continue        # drawn below as one track across the axis
         half = widths.get(net, track) // 2
         router.add("metal3", Rect(-span, y - half, span, y + half), net)
 
@@ -184,14 +186,14 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
         cell.place(instance.device, instance.x, instance.y, instance.orientation)
 
     # SIDE JOINS between the two rows' channels, left nets and their mirrors on the right
-    joins = {}
+    pins = {"b": None}
     for net, x, width in places:
         for sign, this in ((-1, net), (1, swap(net))):
             upper = tracks[this]
             lower = -tracks[swap(this)]
             rect = cell.add("metal2", Rect(sign * x - width // 2, lower - v2_end,
                                            sign * x + width // 2, upper + v2_end))
-            joins.setdefault(this, rect)
+            pins.setdefault(this, ("metal2", rect))
             for y in (upper, lower):
                 half = widths.get(this, track) // 2
                 crossing = Rect(sign * x - width // 2, y - half, sign * x + width // 2, y + half)
@@ -202,17 +204,14 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
     # SHARED SOURCE, one wide track across the axis, as it carries both halves
     if "axis" in style:
         y = sd_tracks[style["axis"]] + widths[style["axis"]] // 2
-        joins[style["axis"]] = cell.add("metal3", Rect(-span, -y, span, y))
+        pins[style["axis"]] = ("metal3", cell.add("metal3", Rect(-span, -y, span, y)))
 
     # GUARD RING
     _, sides = draw_ring(kit, cell, Rect(-hole_x, -hole_y, hole_x, hole_y), ring_type)
+    pins["b"] = ("metal1", sides[0])
 
     # PINS
     for net in style["pins"]:
-        if net == "b":
-            cell.label("metal1", "b", sides[0])
-        elif net == style.get("axis"):
-            cell.label("metal3", net, joins[net])
-        else:
-            cell.label("metal2", net, joins[net])
+        layer, rect = pins[net]
+        cell.pin(layer, net, rect)
     return Primitive(cell=cell, pins=style["pins"], instances=instances)
