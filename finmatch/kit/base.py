@@ -24,6 +24,8 @@ class Kit:
     procedures: str = ""                # prefix of the generator's drawing procedures
     implants: dict = field(default_factory=dict)   # device kind -> implant layer
     files: dict = field(default_factory=dict)
+    passives: dict = field(default_factory=dict)   # kind -> {width in nm, or 0 for any -> model name}
+    models: list = field(default_factory=list)     # model files of a corner, relative to files["models"]
 
     def layer(self, name):
         try:
@@ -43,6 +45,17 @@ class Kit:
         except KeyError:
             known = ", ".join(sorted(self.devices))
             raise KeyError(f"kit {self.name} has no device kind '{kind}', known: {known}") from None
+
+    def passive(self, kind, width=0):
+        models = self.passives.get(kind)
+        if models is None:
+            raise KeyError(f"kit {self.name} has no passive kind '{kind}'")
+        if width in models:
+            return models[width]
+        if 0 in models:
+            return models[0]
+        known = ", ".join(str(w) for w in sorted(models))
+        raise KeyError(f"kit {self.name} has no {kind} {width} nm wide, known widths: {known}")
 
     @staticmethod
     def root():

@@ -72,14 +72,49 @@ DEVICES = {
     "pmos": "sky130_fd_pr__pfet_01v8",
 }
 
+# Passives are not drawn by the library yet; the block schematics name them.
+# The 2 kOhm/sq poly resistor comes in fixed widths, one model each.
+PASSIVES = {
+    "res": {350: "sky130_fd_pr__res_xhigh_po_0p35", 690: "sky130_fd_pr__res_xhigh_po_0p69",
+            1410: "sky130_fd_pr__res_xhigh_po_1p41", 2850: "sky130_fd_pr__res_xhigh_po_2p85",
+            5730: "sky130_fd_pr__res_xhigh_po_5p73"},
+    "cap": {0: "sky130_fd_pr__cap_mim_m3_1"},
+}
+
+# Model files of one corner under the kit's combined library, in the order the
+# library's own sections include them. {res} and {cap} are nom, high or low.
+MODELS = [
+    ".param MC_MM_SWITCH=0",
+    ".param MC_PR_SWITCH=0",
+    ".param corner_factor=1",
+    ".param process_mc_factor=1",
+    ".param mismatch_factor=1",
+    "continuous/parameters_fet_{process}.spice",
+    "continuous/parameters_res_{res}.spice",
+    "continuous/parameters_cap_{cap}.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/{process}.spice",
+    "corners/{process}/specialized_cells.spice",
+    "rescap/res_{rescap_res}__cap_{rescap_cap}.spice",
+    "rescap/res_{rescap_res}__cap_{rescap_cap}__lin.spice",
+]
+
 KIT = Kit(
     name="sky130",
     grid=5,
     layers=LAYERS,
     rules=RULES,
     devices=DEVICES,
+    passives=PASSIVES,
     generator="magic",
     procedures="sky130::",
     implants={"nmos": "nsdm", "pmos": "psdm"},
-    files={"magicrc": "sky130A/libs.tech/magic/sky130A.magicrc"},
+    files={"magicrc": "sky130A/libs.tech/magic/sky130A.magicrc",
+           "models": "sky130A/libs.tech/combined"},
+    models=MODELS,
 )

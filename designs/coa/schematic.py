@@ -1,0 +1,89 @@
+"""Write the COA's SPICE schematic from the topology and a kit's size table."""
+
+import argparse
+import os
+import sys
+import tomllib
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path[:0] = [HERE, os.path.dirname(os.path.dirname(HERE))]
+
+import topology  # noqa: E402
+
+from finmatch.kit import get_kit  # noqa: E402
+
+
+def _um(nm):
+    return f"{nm / 1000:g}"
+
+
+def read_sizes(path):
+    with open(path, "rb") as handle:
+        sizes = tomllib.load(handle)
+    missing = [key for key in topology.size_keys() if key not in sizes]
+    if missing:
+        raise KeyError(f"{path} has no size for: {', '.join(missing)}")
+    return sizes
+
+
+def _transistor(kit, device, size):
+    if size.get("kind") != device.kind:
+        raise ValueError(f"size '{device.size}' is for {size.get('kind')}, device {device.name} is {device.kind}")
+    model = kit.model(device.kind)
+    nets = " ".join(device.nets)
+    # One line a finger, as the primitives' schematics and Magic's extraction have them
+    return [f"X{device.name}F{finger} {nets} {model} w={_um(size['w'])} l={_um(size['l'])} nf=1"
+            for finger in range(size["fingers"])]
+
+
+def _resistor(kit, device, size):
+    model = kit.passive("res", size["w"])
+    top, bottom, body = device.nets
+    segments = size.get("segments", 1)
+    ends = [top] + [f"{device.name}_{index}" for index in range(1, segments)] + [bottom]
+    return [f"X{device.name}S{index} {ends[index]} {ends[index + 1]} {body} {model} l={_um(size['l'])}"
+            for index in range(segments)]
+
+
+def _capacitor(kit, device, size):
+    model = kit.passive("cap")
+    top, bottom = device.nets
+    return [f"X{device.name}U{unit} {top} {bottom} {model} w={_um(size['w'])} l={_um(size['l'])}"
+            for unit in range(size.get("units", 1))]
+
+
+WRITERS = {"nmos": _transistor, "pmos": _transistor, "res": _resistor, "cap": _capacitor}
+
+
+def subcircuit(kit, sizes, name="coa"):
+    lines = [f".subckt {name} {' '.join(topology.PORTS)}"]
+    for device in topology.devices():
+        lines.append(f"* {device.role}")
+        lines.extend(WRITERS[device.kind](kit, device, sizes[device.size]))
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def write(kit_name, sizes_path, out="build"):
+    kit = get_kit(kit_name)
+    text = subcircuit(kit, read_sizes(sizes_path))
+    folder = os.path.join(out, "spice", kit_name)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "coa.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kit")
+    parser.add_argument("--sizes", help="size table, designs/coa/<kit>.toml by default")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args()
+    sizes = args.sizes or os.path.join(HERE, f"{args.kit}.toml")
+    print(write(args.kit, sizes, args.out))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,454 @@
+"""Size the COA on SKY130 from its budgets and gm/ID tables, and write designs/coa/sky130.toml."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path[:0] = [HERE, ROOT]
+
+import schematic  # noqa: E402
+import topology  # noqa: E402
+
+from finmatch import spice  # noqa: E402
+from finmatch.kit import get_kit  # noqa: E402
+
+KIT = "sky130"
+LIMITS = os.path.join(ROOT, "signoff", "coa_sky130.limits.toml")
+SIZES = os.path.join(HERE, "sky130.toml")
+REPORT = os.path.join(ROOT, "doc", "coa_sizing_sky130.md")
+
+# BUDGETS, amperes
+REFERENCE = 10e-6
+IB1 = 25e-6
+COPY_RATIO = 0.5                 # k, copy current over IB1
+GAIN_CURRENT = 5e-6              # each of M15 and M16
+FOLD_CURRENT = 5e-6
+OUTPUT_RATIO = 1                 # lambda3 and lambda4
+CM_CURRENT = 2.5e-6              # each fixed source and each controlled sink at A and B
+AMPLIFIER_CURRENT = 2.5e-6       # tail of the auxiliary and of the common-mode amplifier
+BIAS_CURRENT = 5e-6              # each bias branch
+
+# BIAS LEVELS, volts
+CASCODE_DROP = 0.30              # vdd to the source of every PMOS cascode
+INPUT_LEVEL = 0.18               # V(inp), M2's drain and the NMOS cascodes' sources
+TAIL_LEVEL = 0.30                # the gain pair's common source node
+T1_LEVEL = TAIL_LEVEL / 2        # the regulated tail's lower node; the string halves TAIL_LEVEL
+
+# TARGETS
+UGF_TARGET = 10e6
+PM_TARGET = 60.0
+HEADROOM = 0.050                 # volts above each device's saturation voltage
+HEADROOM_CORNER = {"name": "ss_cold", "process": "ss", "temp": -40, "vdd": 1.62}
+MIM_UNIT = 10000                 # nm, side of one square MiM unit
+MIM_DENSITY = 2.0                # fF/um2
+MAX_MIM_UNITS = 40
+FINGER_GRID = 10                 # nm
+
+# FAMILIES
+# Devices that mirror or track each other share a family: one kind, one
+# length, one finger width and one current per finger. The finger width is
+# chosen for the family's gm/ID at tt.
+FAMILIES = {
+    "nsource": ("nmos", 2000, 1.25e-6, 20),
+    "psource": ("pmos", 2000, 1.25e-6, 12),
+    "pcascode": ("pmos", 500, 1.25e-6, 16),
+    "ncommongate": ("nmos", 2000, 1.25e-6, 16),
+    "ncascode": ("nmos", 2000, 1.25e-6, 20),
+    "ninput": ("nmos", 1000, 1.25e-6, 21),
+    "pmirror": ("pmos", 1000, 1.25e-6, 15),
+    "ngain": ("nmos", 500, 1.25e-6, 21),
+    "ntail": ("nmos", 500, 2.5e-6, 19),
+    "nfold": ("nmos", 500, 1.25e-6, 21),
+    "pout": ("pmos", 500, 1.25e-6, 16),
+    "pamplifier": ("pmos", 1000, 0.15625e-6, 17),
+    "nload": ("nmos", 1000, 1.25e-6, 20),
+}
+
+
+def currents():
+    """Current of every size key, each derived from the budgets above."""
+    copy = COPY_RATIO * IB1
+    return {
+        "m1": ("ncommongate", IB1), "m2": ("ninput", IB1),
+        "ib1": ("psource", IB1), "ib1c": ("pcascode", IB1),
+        "copy": ("ninput", copy), "copyc": ("ncascode", copy),
+        "pmirror": ("pmirror", copy), "pmirrorc": ("pcascode", copy),
+        "cmsource": ("psource", CM_CURRENT), "cmsourcec": ("pcascode", CM_CURRENT),
+        "cmsink": ("nload", CM_CURRENT), "cmsinkc": ("ncascode", CM_CURRENT),
+        "gain": ("ngain", GAIN_CURRENT),
+        "foldsource": ("psource", GAIN_CURRENT + FOLD_CURRENT), "fold": ("pcascode", FOLD_CURRENT),
+        "ndiode": ("nfold", FOLD_CURRENT), "outn": ("nfold", OUTPUT_RATIO * FOLD_CURRENT),
+        "outp": ("pout", OUTPUT_RATIO * FOLD_CURRENT),
+        "tail": ("nsource", 2 * GAIN_CURRENT), "tailc": ("ntail", 2 * GAIN_CURRENT),
+        "auxin": ("pamplifier", AMPLIFIER_CURRENT / 2), "auxtail": ("psource", AMPLIFIER_CURRENT),
+        "auxload": ("nload", AMPLIFIER_CURRENT / 2),
+        "cmin": ("pamplifier", AMPLIFIER_CURRENT / 2), "cmtail": ("psource", AMPLIFIER_CURRENT),
+        "cmload": ("nload", AMPLIFIER_CURRENT / 2),
+        "biasn": ("nsource", BIAS_CURRENT), "biasp": ("psource", BIAS_CURRENT),
+        "biaspc": ("pcascode", BIAS_CURRENT), "biascp": ("pcascode", BIAS_CURRENT),
+        "biascg": ("ncommongate", BIAS_CURRENT),
+    }
+
+
+def branch_table():
+    """Supply current by branch at nominal currents."""
+    copy = COPY_RATIO * IB1
+    return [
+        ("input buffers, 2 x IB1", 2 * IB1),
+        ("signal copies, 4 k IB1", 4 * copy),
+        ("common-mode sources and amplifier", 2 * CM_CURRENT + AMPLIFIER_CURRENT),
+        ("gain-stage sources (tail and folds)", 2 * (GAIN_CURRENT + FOLD_CURRENT)),
+        ("tail's auxiliary amplifier", AMPLIFIER_CURRENT),
+        ("output PMOS diodes and mirrors", 4 * OUTPUT_RATIO * FOLD_CURRENT),
+        ("reference", REFERENCE),
+        ("bias branches (PMOS reference, vcasp, vbcg, string)", 4 * BIAS_CURRENT),
+    ]
+
+
+# GM/ID TABLES
+
+SWEEP_WIDTH = 4          # um
+SWEEP_DRAIN = 0.6        # V
+
+
+def run_ngspice(deck, folder, name):
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=600)
+    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        raise RuntimeError(f"ngspice failed on {path}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def sweep(kit, corner, kind, lengths, folder):
+    """Sweep Vgs at a fixed Vds for each length and write one CSV per length."""
+    model = kit.model(kind)
+    sign = 1 if kind == "nmos" else -1
+    lines, saves = [], []
+    for index, length in enumerate(lengths):
+        lines.append(f"X{index} d g 0 0 {model} w={SWEEP_WIDTH} l={length / 1000:g} nf=1")
+        device = f"@m.x{index}.m{model}"
+        saves += [f"{device}[{p}]" for p in ("id", "gm", "gds", "gmbs", "vdsat", "cgg", "cgs")]
+    deck = (f"gm/ID sweep {kind} {corner['name']}\n{spice.corner_header(kit, corner)}"
+            + "\n".join(lines)
+            + f"\nVD d 0 {sign * SWEEP_DRAIN}\nVG g 0 0\n.control\nset num_threads=1\n"
+            + f"save {' '.join(saves)}\ndc VG 0 {sign * 1.8} {sign * 0.005}\n"
+            + f"wrdata {kind}.txt {' '.join(saves)}\n.endc\n.end\n")
+    run_ngspice(deck, folder, f"sweep_{kind}")
+    data = np.loadtxt(os.path.join(folder, f"{kind}.txt"))
+    tables = {}
+    for index, length in enumerate(lengths):
+        columns = data[:, [1 + 2 * (7 * index + k) for k in range(7)]]
+        current, gm, gds, gmbs, vdsat, cgg, cgs = np.abs(columns.T)
+        vgs = np.abs(data[:, 0])
+        keep = current > 1e-12
+        table = np.column_stack([vgs, current / SWEEP_WIDTH, gm / current, gds / current,
+                                 gmbs / current, vdsat, cgg / SWEEP_WIDTH, cgs / SWEEP_WIDTH])[keep]
+        np.savetxt(os.path.join(folder, f"{kind}_l{length}.csv"), table, delimiter=",",
+                   header="vgs,id_per_um,gm_id,gds_id,gmbs_id,vdsat,cgg_per_um,cgs_per_um", comments="")
+        tables[length] = table
+    return tables
+
+
+class Tables:
+    """gm/ID tables at each corner, looked up by current density."""
+
+    COLUMNS = {"vgs": 0, "gm_id": 2, "gds_id": 3, "gmbs_id": 4, "vdsat": 5, "cgg_per_um": 6, "cgs_per_um": 7}
+
+    def __init__(self, kit, corners, out):
+        self.data = {}
+        lengths = {}
+        for kind, length, _, _ in FAMILIES.values():
+            lengths.setdefault(kind, set()).add(length)
+        for corner in corners:
+            folder = os.path.join(out, "gmid", KIT, corner["name"])
+            for kind, values in lengths.items():
+                for length, table in sweep(kit, corner, kind, sorted(values), folder).items():
+                    self.data[(corner["name"], kind, length)] = table
+
+    def at(self, corner, kind, length, density, what):
+        table = self.data[(corner, kind, length)]
+        order = np.argsort(table[:, 1])
+        log_density = np.log(table[order, 1])
+        if not log_density[0] <= math.log(density) <= log_density[-1]:
+            raise ValueError(f"{density:.3g} A/um lies outside the {kind} table at {corner}")
+        return float(np.interp(math.log(density), log_density, table[order, self.COLUMNS[what]]))
+
+    def density_for(self, corner, kind, length, gm_id):
+        """Greatest current density at which gm/ID still reaches the target."""
+        table = self.data[(corner, kind, length)]
+        reached = table[table[:, 2] >= gm_id]
+        if not len(reached):
+            raise ValueError(f"{kind} at l = {length} nm never reaches gm/ID {gm_id} at {corner}")
+        return float(reached[:, 1].max())
+
+
+# SIZES
+
+def finger_widths(tables):
+    widths = {}
+    for family, (kind, length, finger_current, gm_id) in FAMILIES.items():
+        density = tables.density_for("tt", kind, length, gm_id)
+        width = finger_current / density * 1e3
+        widths[family] = int(round(width / FINGER_GRID)) * FINGER_GRID
+    return widths
+
+
+def resistor_length(kit, resistance, width, out):
+    """Length of a poly resistor of the given resistance at tt, from two lengths of the model."""
+    model = kit.passive("res", width)
+    probes = (5000, 20000)
+    deck = ["resistor length", spice.header(kit, "tt", 27, 1.8)]
+    for index, length in enumerate(probes):
+        deck.append(f"V{index} a{index} 0 0.1\nX{index} a{index} 0 0 {model} l={length / 1000:g}")
+    deck.append(".control\nset num_threads=1\nop\n"
+                + "\n".join(f'echo "R{index} = $&i(v{index})"' for index in range(len(probes)))
+                + "\n.endc\n.end\n")
+    output = run_ngspice("\n".join(deck), os.path.join(out, "gmid", KIT), "resistor")
+    values = [0.1 / -float(re.search(rf"^R{index} = (\S+)", output, re.M).group(1))
+              for index in range(len(probes))]
+    slope = (values[1] - values[0]) / (probes[1] - probes[0])
+    length = probes[0] + (resistance - values[0]) / slope
+    return int(round(length / FINGER_GRID)) * FINGER_GRID
+
+
+def transistor_sizes(widths):
+    sizes = {}
+    for key, (family, current) in currents().items():
+        kind, length, finger_current, _ = FAMILIES[family]
+        fingers = current / finger_current
+        if abs(fingers - round(fingers)) > 1e-6 or round(fingers) < 1:
+            raise ValueError(f"{key}: {current * 1e6:g} uA is no whole number of {family} fingers")
+        sizes[key] = {"kind": kind, "w": widths[family], "l": length, "fingers": int(round(fingers)),
+                      "family": family}
+    return sizes
+
+
+# SMALL-SIGNAL ESTIMATES
+
+class Device:
+    """gm, output conductance and gate capacitance of one size key at one corner."""
+
+    def __init__(self, tables, corner, size, current):
+        kind, length, finger_current, _ = FAMILIES[size["family"]]
+        density = finger_current / (size["w"] / 1000)
+        self.gm = tables.at(corner, kind, length, density, "gm_id") * current
+        self.gds = tables.at(corner, kind, length, density, "gds_id") * current
+        self.gmbs = tables.at(corner, kind, length, density, "gmbs_id") * current
+        width = size["w"] / 1000 * size["fingers"]
+        self.cgg = tables.at(corner, kind, length, density, "cgg_per_um") * width
+        self.cgs = tables.at(corner, kind, length, density, "cgs_per_um") * width
+
+
+def cascode_conductance(bottom, cascode):
+    return bottom.gds * cascode.gds / (cascode.gm + cascode.gmbs + cascode.gds)
+
+
+def estimates(tables, sizes, corner, capacitance):
+    """Eq. 4 gain, the loop expression for Rin, and the pole list at one corner."""
+    amps = currents()
+    dev = {key: Device(tables, corner, sizes[key], amps[key][1]) for key in amps}
+
+    # high-impedance node A
+    conductance = (cascode_conductance(dev["pmirror"], dev["pmirrorc"])
+                   + cascode_conductance(dev["copy"], dev["copyc"])
+                   + cascode_conductance(dev["cmsource"], dev["cmsourcec"])
+                   + cascode_conductance(dev["cmsink"], dev["cmsinkc"]))
+    resistance_a = 1 / conductance
+    gain = (2 * COPY_RATIO) * resistance_a * dev["gain"].gm * OUTPUT_RATIO * (1 + OUTPUT_RATIO)
+    capacitance_a = capacitance + dev["gain"].cgg
+
+    # input follower, per side
+    source = cascode_conductance(dev["ib1"], dev["ib1c"])
+    load = 1 / (dev["m1"].gds + source)
+    rin = 2 / ((dev["m1"].gm + dev["m1"].gmbs) * dev["m2"].gm * load)
+
+    # poles above A; the copy's PMOS diode and the output PMOS diode carry
+    # half of their signal, so each is a pole with a zero at twice its frequency
+    two_pi = 2 * math.pi
+    gate_x1 = dev["m2"].cgg + 2 * dev["copy"].cgg
+    poles = [
+        ("input follower loop, gm2 / C(x1)", dev["m2"].gm / (two_pi * gate_x1), False),
+        ("input node, (gm1 + gmb1) / C(in)", (dev["m1"].gm + dev["m1"].gmbs) / (two_pi * (dev["m1"].cgs + dev["m2"].cgs)), False),
+        ("PMOS diode of the copies", dev["pmirror"].gm / (two_pi * 2 * dev["pmirror"].cgg), True),
+        ("gain-stage drain, fold source", dev["fold"].gm / (two_pi * dev["fold"].cgs), False),
+        ("NMOS diode of the fold", dev["ndiode"].gm / (two_pi * (dev["ndiode"].cgg + 2 * dev["outn"].cgg)), False),
+        ("output PMOS diode", dev["outp"].gm / (two_pi * 2 * dev["outp"].cgg), True),
+    ]
+    dominant = 1 / (two_pi * resistance_a * capacitance_a)
+    return {"resistance_a": resistance_a, "gain": gain, "rin": rin, "dominant": dominant,
+            "capacitance_a": capacitance_a, "poles": poles, "gm15": dev["gain"].gm}
+
+
+def response(estimate, frequency):
+    s = 2j * math.pi * frequency
+    value = estimate["gain"] / (1 + s / (2 * math.pi * estimate["dominant"]))
+    for _, pole, doublet in estimate["poles"]:
+        term = 1 / (1 + s / (2 * math.pi * pole))
+        value *= (1 + term) / 2 if doublet else term
+    return value
+
+
+def margin(estimate, steps=200):
+    """Unity-gain frequency and phase margin of the estimate, by bisection in log frequency."""
+    low, high = math.log(1e3), math.log(1e10)
+    if abs(response(estimate, math.exp(low))) < 1:
+        return None, None
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if abs(response(estimate, math.exp(middle))) > 1:
+            low = middle
+        else:
+            high = middle
+    unity = math.exp(low)
+    phase = 0.0
+    phase += -math.degrees(math.atan(unity / estimate["dominant"]))
+    for _, pole, doublet in estimate["poles"]:
+        phase -= math.degrees(math.atan(unity / pole))
+        if doublet:
+            phase += math.degrees(math.atan(unity / (2 * pole)))
+    return unity, 180 + phase
+
+
+def compensation(tables, sizes, corners):
+    """MiM units per side: the fewest that put every corner's estimated margin at the target."""
+    unit = MIM_DENSITY * (MIM_UNIT / 1000) ** 2 * 1e-15
+    gm15 = Device(tables, "tt", sizes["gain"], GAIN_CURRENT).gm
+    units = max(1, math.ceil(OUTPUT_RATIO * gm15 / (math.pi * UGF_TARGET) / unit))
+    for _ in range(MAX_MIM_UNITS):
+        worst = min(margin(estimates(tables, sizes, c["name"], units * unit))[1] for c in corners)
+        if worst >= PM_TARGET:
+            return units, unit
+        units += 1
+    raise RuntimeError(f"no compensation up to {MAX_MIM_UNITS} MiM units reaches {PM_TARGET} degrees")
+
+
+# HEADROOM
+
+def headroom(kit, sizes_path, sizes, out):
+    """Every transistor's margin over its saturation voltage at ss, -40 C and 1.62 V."""
+    netlist = schematic.write(KIT, sizes_path, out)
+    with open(os.path.join(ROOT, "benches", "coa", "op.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    body = body[:body.index(".control")]
+    probes = []
+    for device in topology.devices():
+        if device.kind in ("nmos", "pmos"):
+            model = kit.model(device.kind)
+            probe = f"@m.xdut.x{device.name}f0.m{model}"
+            probes.append((device, f'echo "{device.name} $&{probe}[id] $&{probe}[vds] $&{probe}[vdsat]"'))
+    corner = HEADROOM_CORNER
+    deck = (f"{title}\n{spice.corner_header(kit, corner)}.include \"{os.path.abspath(netlist)}\"\n{body}"
+            + ".control\nset num_threads=1\nop\n" + "\n".join(line for _, line in probes) + "\n.endc\n.end\n")
+    output = run_ngspice(deck, os.path.join(out, "gmid", KIT, corner["name"]), "headroom")
+    rows = []
+    for device, _ in probes:
+        match = re.search(rf"^{device.name} (\S+) (\S+) (\S+)$", output, re.M)
+        if not match:
+            raise RuntimeError(f"no operating point for {device.name} in the headroom run")
+        current, vds, vdsat = (abs(float(value)) for value in match.groups())
+        rows.append((device, current * sizes[device.size]["fingers"], vds, vdsat, vds - vdsat))
+    return rows
+
+
+# REPORT
+
+def write_sizes(path, sizes, resistors, units):
+    lines = ["# Generated by designs/coa/sizing.py from the budgets and gm/ID tables in it; edit that, not this file.",
+             "# Transistor widths are per finger in nm; every finger is one instance in the schematic.", ""]
+    for key in sorted(sizes):
+        size = sizes[key]
+        lines += [f"[{key}]  # {size['family']}", f'kind = "{size["kind"]}"', f"w = {size['w']}",
+                  f"l = {size['l']}", f"fingers = {size['fingers']}", ""]
+    for key, (width, length) in sorted(resistors.items()):
+        lines += [f"[{key}]", 'kind = "res"', f"w = {width}", f"l = {length}", "segments = 1", ""]
+    lines += ["[cc]", 'kind = "cap"', f"w = {MIM_UNIT}", f"l = {MIM_UNIT}", f"units = {units}", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def report(corners, results, units, unit, rows):
+    out = ["# COA on SKY130: sizing estimates and headroom", "",
+           "Generated by `designs/coa/sizing.py`, which sizes the block from its budgets and the gm/ID tables "
+           "it sweeps with ngspice. The estimates below come from those tables and are compared with the "
+           "benches in `doc/coa_sky130.md`.", "",
+           "## Supply current by branch", "", "| branch | current (uA) |", "|---|---|"]
+    table = branch_table()
+    out += [f"| {name} | {value * 1e6:.1f} |" for name, value in table]
+    out += [f"| total | {sum(value for _, value in table) * 1e6:.1f} |", ""]
+    out += [f"Copy ratio k = {COPY_RATIO}, so lambda1 + alpha gm11/gm2 = 2k = {2 * COPY_RATIO:g}. "
+            f"Compensation: {units} MiM units of {MIM_UNIT / 1000:g} x {MIM_UNIT / 1000:g} um "
+            f"({units * unit * 1e12:.2f} pF) from each of A and B to vss.", "",
+            "## Gain, input resistance and margin, estimated", "",
+            "| corner | R_A (MOhm) | gm15 (uS) | Aid, Eq. 4 (dB) | Rin, loop (Ohm) | pole at A (kHz) "
+            "| unity gain (MHz) | margin (deg) |", "|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        result = results[corner["name"]]
+        unity, phase = margin(result)
+        out.append(f"| {corner['name']} | {result['resistance_a'] / 1e6:.1f} | {result['gm15'] * 1e6:.0f} "
+                   f"| {20 * math.log10(result['gain']):.1f} | {result['rin']:.1f} "
+                   f"| {result['dominant'] / 1e3:.2f} | {unity / 1e6:.2f} | {phase:.1f} |")
+    out += ["", "## Poles above A", "", "| pole | " + " | ".join(c["name"] for c in corners) + " |",
+            "|---" * (len(corners) + 1) + "|"]
+    for index, (name, _, doublet) in enumerate(results[corners[0]["name"]]["poles"]):
+        label = name + (" (zero at twice)" if doublet else "")
+        out.append(f"| {label} | " + " | ".join(f"{results[c['name']]['poles'][index][1] / 1e6:.0f} MHz"
+                                                  for c in corners) + " |")
+    out += ["", f"## Headroom at ss, {HEADROOM_CORNER['temp']} C, {HEADROOM_CORNER['vdd']} V", "",
+            f"Every transistor must sit {HEADROOM * 1e3:.0f} mV or more above the saturation voltage that "
+            "the model reports. Finger 0 of each device is read.", "",
+            "| device | role | current (uA) | Vds (V) | Vdsat (V) | margin (mV) |", "|---|---|---|---|---|---|"]
+    for device, current, vds, vdsat, spare in rows:
+        out.append(f"| {device.name} | {device.role} | {current * 1e6:.2f} "
+                   f"| {vds:.3f} | {vdsat:.3f} | {spare * 1e3:.0f} |")
+    return "\n".join(out) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--sizes", default=SIZES)
+    parser.add_argument("--report", default=REPORT)
+    args = parser.parse_args()
+
+    kit = get_kit(KIT)
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    tables = Tables(kit, corners, args.out)
+
+    widths = finger_widths(tables)
+    sizes = transistor_sizes(widths)
+    resistors = {
+        "rcasp": (350, resistor_length(kit, CASCODE_DROP / BIAS_CURRENT, 350, args.out)),
+        "rcg": (350, resistor_length(kit, INPUT_LEVEL / BIAS_CURRENT, 350, args.out)),
+        "rref": (350, resistor_length(kit, T1_LEVEL / BIAS_CURRENT, 350, args.out)),
+    }
+    units, unit = compensation(tables, sizes, corners)
+    write_sizes(args.sizes, sizes, resistors, units)
+
+    results = {c["name"]: estimates(tables, sizes, c["name"], units * unit) for c in corners}
+    rows = headroom(kit, args.sizes, sizes, args.out)
+    text = report(corners, results, units, unit, rows)
+    with open(args.report, "w") as handle:
+        handle.write(text)
+    print(text)
+
+    short = [row for row in rows if row[4] < HEADROOM]
+    for device, _, vds, vdsat, spare in short:
+        print(f"headroom: {device.name} has {spare * 1e3:.0f} mV over Vdsat ({vds:.3f} V against {vdsat:.3f} V)")
+    return 1 if short else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

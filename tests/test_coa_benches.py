@@ -1,0 +1,218 @@
+"""Proofs of benches/coa on an ideal COA whose figures are known in closed form."""
+
+import cmath
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "coa"
+CASE = ROOT / "tests" / "cases" / "ideal_coa.spice"
+FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+REQUIRED = {"op": ("idd_ua", "servo_ua"), "ac": ("aid_db", "ugf_mhz", "pm_deg", "rin_ohm", "servo_ua")}
+SHARE = 0.7                                     # outp carries more, so a single-ended reading is off
+
+
+def pole(resistance, capacitance):
+    return 1 / (2 * math.pi * resistance * capacitance)
+
+
+def response(model, frequency):
+    value = model["gain"]
+    for name in ("pole1", "pole2", "pole3"):
+        value /= 1 + 1j * frequency / model[name]
+    ratio = frequency / model["resonance"]
+    value += model["peak"] * 1j * ratio / model["quality"] / (1 + 1j * ratio / model["quality"] - ratio ** 2)
+    return model["polarity"] * value
+
+
+def margin(model):
+    """180 degrees plus the phase at the first unity gain, counted from DC, for a positive gain and no peak."""
+    low, high = 1e3, 1e11
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(response(model, middle)) > 1 else (low, middle)
+    return 180 - sum(math.degrees(math.atan(low / model[name])) for name in ("pole1", "pole2", "pole3"))
+
+
+def by_hand(model):
+    """aid_db, ugf_mhz and pm_deg by the bench's rules, on a fine grid from 10 Hz to 10 GHz."""
+    grid = [10 * 10 ** (step / 2000) for step in range(18001)]
+    values = [response(model, frequency) for frequency in grid]
+    phases = [math.degrees(cmath.phase(values[0]))]
+    for value in values[1:]:
+        turn = math.degrees(cmath.phase(value)) - phases[-1]
+        phases.append(phases[-1] + (turn + 180) % 360 - 180)
+    shift = 360 * math.floor((phases[4000] + 180) / 360)          # grid[4000] is 1 kHz
+    last = max(index for index in range(len(grid) - 1) if abs(values[index]) >= 1 > abs(values[index + 1]))
+    low, high = grid[last], grid[last + 1]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(response(model, middle)) >= 1 else (low, middle)
+    turn = math.degrees(cmath.phase(response(model, low))) - phases[last]
+    phase = phases[last] + (turn + 180) % 360 - 180 - shift
+    return {"aid_db": 20 * math.log10(abs(values[4000])), "ugf_mhz": low / 1e6, "pm_deg": 180 + phase}
+
+
+def with_margin(model, degrees):
+    """The model with equal second and third poles placed for this phase margin."""
+    low, high = 1e5, 1e11
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        trial = dict(model, pole2=middle, pole3=middle)
+        low, high = (middle, high) if margin(trial) < degrees else (low, middle)
+    return dict(model, pole2=low, pole3=low)
+
+
+def model(**changes):
+    base = {"gain": 4000, "pole1": 4e3, "pole2": 50e6, "pole3": 50e6, "rin": 37, "isupply": 137e-6,
+            "ioffset": 0, "polarity": 1, "share": SHARE, "peak": 0, "resonance": 1e9, "quality": 2}
+    return base | changes
+
+
+POLE_4K = with_margin(model(gain=4000, pole1=pole(8e6, 4.8e-12), rin=37), 60)
+POLE_6K = with_margin(model(gain=2800, pole1=pole(5.6e6, 4.8e-12), rin=61), 46)
+
+
+def parse(output, bench):
+    """The figures of a run. A figure line without one finite number, or a missing figure, is an error."""
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+            raise ValueError(f"{name} has no number: {line.strip()!r}")
+        if name in figures:
+            raise ValueError(f"{name} is printed twice")
+        figures[name] = float(text)
+    if missing := [name for name in REQUIRED[bench] if name not in figures]:
+        raise ValueError(f"missing figures: {', '.join(missing)}")
+    return figures
+
+
+def run(tmp_path, bench, coa):
+    """Run the bench as signoff would: title, header, cells, then the deck's body."""
+    title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+    overrides = "".join(f".param {name} = {value!r}\n" for name, value in coa.items())
+    (tmp_path / "cells.spice").write_text(CASE.read_text() + overrides)
+    (tmp_path / "bench.sp").write_text(f"{title}\n.param vdd = 1.8\n.include cells.spice\n{body}")
+    return subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+
+
+# SUPPLY AND SERVO
+
+def test_supply_current_counts_reference(tmp_path):
+    result = run(tmp_path, "op", model())
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout, "op")
+    assert figures["idd_ua"] == pytest.approx(137 + 10, rel=0.01)
+    assert figures["servo_ua"] < 1e-6
+
+
+@pytest.mark.parametrize("bench", ["op", "ac"])
+def test_servo_reads_offset(tmp_path, bench):
+    result = run(tmp_path, bench, POLE_4K | {"ioffset": 1.3e-6})
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout, bench)["servo_ua"] == pytest.approx(1.3, rel=0.01)
+
+
+@pytest.mark.parametrize("bench", ["op", "ac"])
+def test_servo_is_negative_feedback_of_unit_gain(tmp_path, bench):
+    """At a gain of 3 the servo holds back 3/4 of the offset; with its sign swapped it would draw 3/2."""
+    result = run(tmp_path, bench, model(gain=3, ioffset=1.3e-6))
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout, bench)["servo_ua"] == pytest.approx(1.3 * 3 / 4, rel=0.01)
+
+
+# GAIN, MARGIN AND INPUT RESISTANCE
+
+@pytest.mark.parametrize("coa, degrees", [(POLE_4K, 60), (POLE_6K, 46)], ids=["pole_4k", "pole_6k"])
+def test_ac_figures(tmp_path, coa, degrees):
+    result = run(tmp_path, "ac", coa)
+    assert result.returncode == 0, result.stderr
+    figures, expected = parse(result.stdout, "ac"), by_hand(coa)
+    assert expected["pm_deg"] == pytest.approx(degrees, abs=1e-6)
+    assert figures["aid_db"] == pytest.approx(expected["aid_db"], abs=0.05)
+    assert figures["ugf_mhz"] == pytest.approx(expected["ugf_mhz"], rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(degrees, abs=0.5)
+    assert figures["rin_ohm"] == pytest.approx(coa["rin"], rel=0.01)
+    assert figures["servo_ua"] < 1e-6
+
+
+def test_pole_4k_margin_counts_from_dc(tmp_path):
+    """Counted from the phase at 1 kHz, this model would read 73.6 degrees."""
+    from_1k = margin(POLE_4K) - math.degrees(cmath.phase(response(POLE_4K, 1e3)))
+    assert from_1k == pytest.approx(73.6, abs=0.1)
+    result = run(tmp_path, "ac", POLE_4K)
+    assert parse(result.stdout, "ac")["pm_deg"] < from_1k - 10
+
+
+def test_pole_6k_fails_margin_row(tmp_path):
+    result = run(tmp_path, "ac", POLE_6K)
+    assert parse(result.stdout, "ac")["pm_deg"] < 55
+
+
+def test_last_falling_crossing(tmp_path):
+    coa = POLE_4K | {"peak": 4}
+    expected = by_hand(coa)
+    assert expected["ugf_mhz"] > 100 * by_hand(POLE_4K)["ugf_mhz"]
+    result = run(tmp_path, "ac", coa)
+    figures = parse(result.stdout, "ac")
+    assert figures["ugf_mhz"] == pytest.approx(expected["ugf_mhz"], rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=0.5)
+
+
+def test_phase_shifted_by_whole_turn(tmp_path):
+    """Three poles at 10 Hz and a band-pass at 1 kHz: the phase from DC is -360 degrees at 1 kHz."""
+    coa = model(pole1=10, pole2=10, pole3=10, peak=10, resonance=1e3)
+    assert math.degrees(cmath.phase(response(coa, 1e3))) == pytest.approx(0, abs=1)
+    expected = by_hand(coa)
+    result = run(tmp_path, "ac", coa)
+    figures = parse(result.stdout, "ac")
+    assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=0.5)
+    assert 0 < figures["pm_deg"] < 180
+
+
+# POLARITY
+
+def test_inverted_gain_fails_run(tmp_path):
+    result = run(tmp_path, "ac", POLE_4K | {"polarity": -1})
+    printed = [line.split("=")[0].strip() for line in result.stdout.splitlines() if "=" in line]
+    assert "polarity = failed" in result.stdout
+    assert "aid_db" not in printed and "pm_deg" not in printed
+    with pytest.raises(ValueError, match="polarity"):
+        parse(result.stdout, "ac")
+
+
+# GARBLED OUTPUT
+
+def test_no_crossing_fails_parse(tmp_path):
+    result = run(tmp_path, "ac", POLE_4K | {"gain": 0.5})
+    with pytest.raises(ValueError, match="ugf_mhz"):
+        parse(result.stdout, "ac")
+
+
+@pytest.fixture(scope="module")
+def good_output(tmp_path_factory):
+    result = run(tmp_path_factory.mktemp("good"), "ac", POLE_4K)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_missing_figure_fails_parse(good_output):
+    output = "\n".join(line for line in good_output.splitlines() if not line.startswith("pm_deg"))
+    with pytest.raises(ValueError, match="missing figures: pm_deg"):
+        parse(output, "ac")
+
+
+@pytest.mark.parametrize("value", ["nan", "-inf", "6o.0", "60.0 deg", ""])
+def test_unparsed_figure_fails_parse(good_output, value):
+    output = re.sub(r"(?m)^pm_deg = .*$", f"pm_deg = {value}", good_output)
+    with pytest.raises(ValueError, match="pm_deg has no number"):
+        parse(output, "ac")
