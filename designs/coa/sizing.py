@@ -55,21 +55,22 @@ FINGER_GRID = 10                 # nm
 # FAMILIES
 # Devices that mirror or track each other share a family: one kind, one
 # length, one finger width and one current per finger. The finger width is
-# chosen for the family's gm/ID at tt.
+# chosen for the family's gm/ID at tt, and the tables are swept at the
+# family's working Vds.
 FAMILIES = {
-    "nsource": ("nmos", 2000, 1.25e-6, 20),
-    "psource": ("pmos", 2000, 1.25e-6, 12),
-    "pcascode": ("pmos", 500, 1.25e-6, 16),
-    "ncommongate": ("nmos", 2000, 1.25e-6, 16),
-    "ncascode": ("nmos", 2000, 1.25e-6, 20),
-    "ninput": ("nmos", 1000, 1.25e-6, 21),
-    "pmirror": ("pmos", 1000, 1.25e-6, 15),
-    "ngain": ("nmos", 500, 1.25e-6, 21),
-    "ntail": ("nmos", 500, 2.5e-6, 19),
-    "nfold": ("nmos", 500, 1.25e-6, 21),
-    "pout": ("pmos", 500, 1.25e-6, 16),
-    "pamplifier": ("pmos", 1000, 0.15625e-6, 17),
-    "nload": ("nmos", 1000, 1.25e-6, 20),
+    "nsource": ("nmos", 2000, 1.25e-6, 20, 0.20),
+    "psource": ("pmos", 2000, 1.25e-6, 12, 0.30),
+    "pcascode": ("pmos", 500, 1.25e-6, 16, 0.60),
+    "ncommongate": ("nmos", 2000, 1.25e-6, 16, 0.40),
+    "ncascode": ("nmos", 2000, 1.25e-6, 20, 0.60),
+    "ninput": ("nmos", 1000, 1.25e-6, 21, 0.20),
+    "pmirror": ("pmos", 1000, 1.25e-6, 15, 0.30),
+    "ngain": ("nmos", 500, 1.25e-6, 21, 0.60),
+    "ntail": ("nmos", 500, 2.5e-6, 19, 0.15),
+    "nfold": ("nmos", 500, 1.25e-6, 21, 0.60),
+    "pout": ("pmos", 500, 1.25e-6, 16, 0.60),
+    "pamplifier": ("pmos", 1000, 0.15625e-6, 17, 0.60),
+    "nload": ("nmos", 1000, 1.25e-6, 20, 0.60),
 }
 
 
@@ -116,7 +117,6 @@ def branch_table():
 # GM/ID TABLES
 
 SWEEP_WIDTH = 4          # um
-SWEEP_DRAIN = 0.6        # V
 
 
 def run_ngspice(deck, folder, name):
@@ -131,33 +131,34 @@ def run_ngspice(deck, folder, name):
     return result.stdout
 
 
-def sweep(kit, corner, kind, lengths, folder):
-    """Sweep Vgs at a fixed Vds for each length and write one CSV per length."""
+def sweep(kit, corner, kind, points, folder):
+    """Sweep Vgs at a fixed Vds for each length and drain voltage, and write one CSV each."""
     model = kit.model(kind)
     sign = 1 if kind == "nmos" else -1
     lines, saves = [], []
-    for index, length in enumerate(lengths):
-        lines.append(f"X{index} d g 0 0 {model} w={SWEEP_WIDTH} l={length / 1000:g} nf=1")
+    for index, (length, drain) in enumerate(points):
+        lines.append(f"X{index} d{index} g 0 0 {model} w={SWEEP_WIDTH} l={length / 1000:g} nf=1")
+        lines.append(f"VD{index} d{index} 0 {sign * drain}")
         device = f"@m.x{index}.m{model}"
         saves += [f"{device}[{p}]" for p in ("id", "gm", "gds", "gmbs", "vdsat", "cgg", "cgs")]
     deck = (f"gm/ID sweep {kind} {corner['name']}\n{spice.corner_header(kit, corner)}"
             + "\n".join(lines)
-            + f"\nVD d 0 {sign * SWEEP_DRAIN}\nVG g 0 0\n.control\nset num_threads=1\n"
+            + "\nVG g 0 0\n.control\nset num_threads=1\n"
             + f"save {' '.join(saves)}\ndc VG 0 {sign * 1.8} {sign * 0.005}\n"
             + f"wrdata {kind}.txt {' '.join(saves)}\n.endc\n.end\n")
     run_ngspice(deck, folder, f"sweep_{kind}")
     data = np.loadtxt(os.path.join(folder, f"{kind}.txt"))
     tables = {}
-    for index, length in enumerate(lengths):
+    for index, (length, drain) in enumerate(points):
         columns = data[:, [1 + 2 * (7 * index + k) for k in range(7)]]
         current, gm, gds, gmbs, vdsat, cgg, cgs = np.abs(columns.T)
         vgs = np.abs(data[:, 0])
         keep = current > 1e-12
         table = np.column_stack([vgs, current / SWEEP_WIDTH, gm / current, gds / current,
                                  gmbs / current, vdsat, cgg / SWEEP_WIDTH, cgs / SWEEP_WIDTH])[keep]
-        np.savetxt(os.path.join(folder, f"{kind}_l{length}.csv"), table, delimiter=",",
+        np.savetxt(os.path.join(folder, f"{kind}_l{length}_vds{drain:g}.csv"), table, delimiter=",",
                    header="vgs,id_per_um,gm_id,gds_id,gmbs_id,vdsat,cgg_per_um,cgs_per_um", comments="")
-        tables[length] = table
+        tables[(length, drain)] = table
     return tables
 
 
@@ -168,29 +169,31 @@ class Tables:
 
     def __init__(self, kit, corners, out):
         self.data = {}
-        lengths = {}
-        for kind, length, _, _ in FAMILIES.values():
-            lengths.setdefault(kind, set()).add(length)
+        points = {}
+        for kind, length, _, _, drain in FAMILIES.values():
+            points.setdefault(kind, set()).add((length, drain))
         for corner in corners:
             folder = os.path.join(out, "gmid", KIT, corner["name"])
-            for kind, values in lengths.items():
-                for length, table in sweep(kit, corner, kind, sorted(values), folder).items():
-                    self.data[(corner["name"], kind, length)] = table
+            for kind, values in points.items():
+                for (length, drain), table in sweep(kit, corner, kind, sorted(values), folder).items():
+                    self.data[(corner["name"], kind, length, drain)] = table
 
-    def at(self, corner, kind, length, density, what):
-        table = self.data[(corner, kind, length)]
+    def at(self, corner, family, density, what):
+        kind, length, _, _, drain = FAMILIES[family]
+        table = self.data[(corner, kind, length, drain)]
         order = np.argsort(table[:, 1])
         log_density = np.log(table[order, 1])
         if not log_density[0] <= math.log(density) <= log_density[-1]:
-            raise ValueError(f"{density:.3g} A/um lies outside the {kind} table at {corner}")
+            raise ValueError(f"{density:.3g} A/um lies outside the {family} table at {corner}")
         return float(np.interp(math.log(density), log_density, table[order, self.COLUMNS[what]]))
 
-    def density_for(self, corner, kind, length, gm_id):
+    def density_for(self, corner, family, gm_id):
         """Greatest current density at which gm/ID still reaches the target."""
-        table = self.data[(corner, kind, length)]
+        kind, length, _, _, drain = FAMILIES[family]
+        table = self.data[(corner, kind, length, drain)]
         reached = table[table[:, 2] >= gm_id]
         if not len(reached):
-            raise ValueError(f"{kind} at l = {length} nm never reaches gm/ID {gm_id} at {corner}")
+            raise ValueError(f"{family} ({kind}, l = {length} nm) never reaches gm/ID {gm_id} at {corner}")
         return float(reached[:, 1].max())
 
 
@@ -198,8 +201,8 @@ class Tables:
 
 def finger_widths(tables):
     widths = {}
-    for family, (kind, length, finger_current, gm_id) in FAMILIES.items():
-        density = tables.density_for("tt", kind, length, gm_id)
+    for family, (_, _, finger_current, gm_id, _) in FAMILIES.items():
+        density = tables.density_for("tt", family, gm_id)
         width = finger_current / density * 1e3
         widths[family] = int(round(width / FINGER_GRID)) * FINGER_GRID
     return widths
@@ -226,7 +229,7 @@ def resistor_length(kit, resistance, width, out):
 def transistor_sizes(widths):
     sizes = {}
     for key, (family, current) in currents().items():
-        kind, length, finger_current, _ = FAMILIES[family]
+        kind, length, finger_current, _, _ = FAMILIES[family]
         fingers = current / finger_current
         if abs(fingers - round(fingers)) > 1e-6 or round(fingers) < 1:
             raise ValueError(f"{key}: {current * 1e6:g} uA is no whole number of {family} fingers")
@@ -241,14 +244,14 @@ class Device:
     """gm, output conductance and gate capacitance of one size key at one corner."""
 
     def __init__(self, tables, corner, size, current):
-        kind, length, finger_current, _ = FAMILIES[size["family"]]
-        density = finger_current / (size["w"] / 1000)
-        self.gm = tables.at(corner, kind, length, density, "gm_id") * current
-        self.gds = tables.at(corner, kind, length, density, "gds_id") * current
-        self.gmbs = tables.at(corner, kind, length, density, "gmbs_id") * current
+        family = size["family"]
+        density = FAMILIES[family][2] / (size["w"] / 1000)
+        self.gm = tables.at(corner, family, density, "gm_id") * current
+        self.gds = tables.at(corner, family, density, "gds_id") * current
+        self.gmbs = tables.at(corner, family, density, "gmbs_id") * current
         width = size["w"] / 1000 * size["fingers"]
-        self.cgg = tables.at(corner, kind, length, density, "cgg_per_um") * width
-        self.cgs = tables.at(corner, kind, length, density, "cgs_per_um") * width
+        self.cgg = tables.at(corner, family, density, "cgg_per_um") * width
+        self.cgs = tables.at(corner, family, density, "cgs_per_um") * width
 
 
 def cascode_conductance(bottom, cascode):

@@ -22,17 +22,17 @@ Copy ratio k = 0.5, so lambda1 + alpha gm11/gm2 = 2k = 1. Compensation: 17 MiM u
 
 | corner | R_A (MOhm) | gm15 (uS) | Aid, Eq. 4 (dB) | Rin, loop (Ohm) | pole at A (kHz) | unity gain (MHz) | margin (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 69.4 | 106 | 83.3 | 16.9 | 0.67 | 9.65 | 69.8 |
-| ss_hot | 74.2 | 85 | 82.0 | 22.0 | 0.63 | 7.75 | 70.9 |
-| ff_cold | 61.6 | 123 | 83.6 | 14.7 | 0.75 | 11.22 | 69.1 |
+| tt | 34.6 | 106 | 77.3 | 20.5 | 1.34 | 9.64 | 69.0 |
+| ss_hot | 31.6 | 85 | 74.6 | 29.2 | 1.47 | 7.74 | 70.2 |
+| ff_cold | 34.0 | 123 | 78.5 | 17.0 | 1.37 | 11.20 | 68.3 |
 
 ## Poles above A
 
 | pole | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| input follower loop, gm2 / C(x1) | 93 MHz | 78 MHz | 103 MHz |
-| input node, (gm1 + gmb1) / C(in) | 113 MHz | 95 MHz | 126 MHz |
-| PMOS diode of the copies (zero at twice) | 71 MHz | 62 MHz | 81 MHz |
+| input follower loop, gm2 / C(x1) | 85 MHz | 71 MHz | 95 MHz |
+| input node, (gm1 + gmb1) / C(in) | 108 MHz | 91 MHz | 121 MHz |
+| PMOS diode of the copies (zero at twice) | 69 MHz | 60 MHz | 80 MHz |
 | gain-stage drain, fold source | 445 MHz | 403 MHz | 498 MHz |
 | NMOS diode of the fold | 198 MHz | 164 MHz | 220 MHz |
 | output PMOS diode (zero at twice) | 190 MHz | 168 MHz | 218 MHz |
@@ -43,44 +43,44 @@ Every transistor must sit 50 mV or more above the saturation voltage that the mo
 
 | device | role | current (uA) | Vds (V) | Vdsat (V) | margin (mV) |
 |---|---|---|---|---|---|
-| m1p | input device M1, common gate | 23.98 | 0.477 | 0.088 | 389 |
-| m2p | source-grounded input device M2 | 23.98 | 0.175 | 0.048 | 127 |
-| mibp | IB1 source | 23.98 | 0.271 | 0.115 | 156 |
-| mibcp | IB1 source cascode | 23.98 | 0.697 | 0.073 | 624 |
-| mcdp | copy of M2 into the PMOS diode | 12.76 | 0.442 | 0.048 | 394 |
-| mpdp | PMOS diode of the copy | 12.76 | 0.269 | 0.085 | 184 |
-| mpdcp | PMOS diode cascode | 12.76 | 0.908 | 0.075 | 833 |
-| mpmp | PMOS mirror into the own high-impedance node | 12.76 | 0.266 | 0.085 | 181 |
-| mpmcp | PMOS mirror cascode | 12.76 | 0.323 | 0.076 | 247 |
-| mcxp | copy of M2 from the opposite high-impedance node | 12.18 | 0.227 | 0.048 | 179 |
-| mcxcp | cross copy cascode | 12.18 | 0.804 | 0.058 | 747 |
-| mcfp | common-mode fixed source | 2.40 | 0.268 | 0.115 | 154 |
+| m1p | input device M1, common gate | 23.98 | 0.473 | 0.087 | 386 |
+| m2p | source-grounded input device M2 | 23.98 | 0.175 | 0.047 | 127 |
+| mibp | IB1 source | 23.98 | 0.271 | 0.114 | 157 |
+| mibcp | IB1 source cascode | 23.98 | 0.701 | 0.073 | 628 |
+| mcdp | copy of M2 into the PMOS diode | 12.76 | 0.443 | 0.047 | 396 |
+| mpdp | PMOS diode of the copy | 12.76 | 0.269 | 0.085 | 185 |
+| mpdcp | PMOS diode cascode | 12.76 | 0.907 | 0.075 | 833 |
+| mpmp | PMOS mirror into the own high-impedance node | 12.75 | 0.266 | 0.085 | 181 |
+| mpmcp | PMOS mirror cascode | 12.75 | 0.322 | 0.076 | 247 |
+| mcxp | copy of M2 from the opposite high-impedance node | 12.18 | 0.226 | 0.047 | 179 |
+| mcxcp | cross copy cascode | 12.18 | 0.805 | 0.057 | 748 |
+| mcfp | common-mode fixed source | 2.40 | 0.268 | 0.114 | 154 |
 | mcfcp | common-mode fixed source cascode | 2.40 | 0.320 | 0.074 | 246 |
-| mcsp | common-mode controlled sink | 2.98 | 0.220 | 0.060 | 160 |
-| mcscp | common-mode controlled sink cascode | 2.98 | 0.811 | 0.061 | 750 |
-| mfsp | PMOS source at the gain-stage drain | 9.59 | 0.269 | 0.115 | 154 |
+| mcsp | common-mode controlled sink | 2.98 | 0.219 | 0.060 | 159 |
+| mcscp | common-mode controlled sink cascode | 2.98 | 0.812 | 0.061 | 751 |
+| mfsp | PMOS source at the gain-stage drain | 9.59 | 0.269 | 0.114 | 155 |
 | mfcp | folded PMOS cascode | 5.03 | 0.672 | 0.074 | 597 |
 | mndp | NMOS diode of the fold | 5.03 | 0.679 | 0.045 | 634 |
 | monp | output NMOS mirror | 5.14 | 0.810 | 0.045 | 764 |
 | mocp | NMOS copy into the output PMOS diode | 4.88 | 0.500 | 0.045 | 455 |
 | mqdp | output PMOS diode | 4.88 | 1.120 | 0.072 | 1048 |
 | mopp | output PMOS mirror, cross-coupled | 4.69 | 0.810 | 0.071 | 739 |
-| m1n | input device M1, common gate | 23.98 | 0.477 | 0.088 | 389 |
-| m2n | source-grounded input device M2 | 23.98 | 0.175 | 0.048 | 127 |
-| mibn | IB1 source | 23.98 | 0.271 | 0.115 | 156 |
-| mibcn | IB1 source cascode | 23.98 | 0.697 | 0.073 | 624 |
-| mcdn | copy of M2 into the PMOS diode | 12.76 | 0.442 | 0.048 | 394 |
-| mpdn | PMOS diode of the copy | 12.76 | 0.269 | 0.085 | 184 |
-| mpdcn | PMOS diode cascode | 12.76 | 0.908 | 0.075 | 833 |
-| mpmn | PMOS mirror into the own high-impedance node | 12.76 | 0.266 | 0.085 | 181 |
-| mpmcn | PMOS mirror cascode | 12.76 | 0.323 | 0.076 | 247 |
-| mcxn | copy of M2 from the opposite high-impedance node | 12.18 | 0.227 | 0.048 | 179 |
-| mcxcn | cross copy cascode | 12.18 | 0.804 | 0.058 | 747 |
-| mcfn | common-mode fixed source | 2.40 | 0.268 | 0.115 | 154 |
+| m1n | input device M1, common gate | 23.98 | 0.473 | 0.087 | 386 |
+| m2n | source-grounded input device M2 | 23.98 | 0.175 | 0.047 | 127 |
+| mibn | IB1 source | 23.98 | 0.271 | 0.114 | 157 |
+| mibcn | IB1 source cascode | 23.98 | 0.701 | 0.073 | 628 |
+| mcdn | copy of M2 into the PMOS diode | 12.76 | 0.443 | 0.047 | 396 |
+| mpdn | PMOS diode of the copy | 12.76 | 0.269 | 0.085 | 185 |
+| mpdcn | PMOS diode cascode | 12.76 | 0.907 | 0.075 | 833 |
+| mpmn | PMOS mirror into the own high-impedance node | 12.75 | 0.266 | 0.085 | 181 |
+| mpmcn | PMOS mirror cascode | 12.75 | 0.322 | 0.076 | 247 |
+| mcxn | copy of M2 from the opposite high-impedance node | 12.18 | 0.226 | 0.047 | 179 |
+| mcxcn | cross copy cascode | 12.18 | 0.805 | 0.057 | 748 |
+| mcfn | common-mode fixed source | 2.40 | 0.268 | 0.114 | 154 |
 | mcfcn | common-mode fixed source cascode | 2.40 | 0.320 | 0.074 | 246 |
-| mcsn | common-mode controlled sink | 2.98 | 0.220 | 0.060 | 160 |
-| mcscn | common-mode controlled sink cascode | 2.98 | 0.811 | 0.061 | 750 |
-| mfsn | PMOS source at the gain-stage drain | 9.59 | 0.269 | 0.115 | 154 |
+| mcsn | common-mode controlled sink | 2.98 | 0.219 | 0.060 | 159 |
+| mcscn | common-mode controlled sink cascode | 2.98 | 0.812 | 0.061 | 751 |
+| mfsn | PMOS source at the gain-stage drain | 9.59 | 0.269 | 0.114 | 155 |
 | mfcn | folded PMOS cascode | 5.03 | 0.672 | 0.074 | 597 |
 | mndn | NMOS diode of the fold | 5.03 | 0.679 | 0.045 | 634 |
 | monn | output NMOS mirror | 5.14 | 0.810 | 0.045 | 764 |
@@ -89,24 +89,24 @@ Every transistor must sit 50 mV or more above the saturation voltage that the mo
 | mopn | output PMOS mirror, cross-coupled | 4.69 | 0.810 | 0.071 | 739 |
 | m15 | gain-stage pair M15 | 4.56 | 1.055 | 0.045 | 1010 |
 | m16 | gain-stage pair M16 | 4.56 | 1.055 | 0.045 | 1010 |
-| mt1 | tail current source | 9.12 | 0.146 | 0.057 | 89 |
-| mt2 | tail cascode, regulated | 9.12 | 0.150 | 0.059 | 91 |
+| mt1 | tail current source | 9.12 | 0.146 | 0.058 | 88 |
+| mt2 | tail cascode, regulated | 9.12 | 0.150 | 0.057 | 93 |
 | mta | auxiliary amplifier input at the reference | 1.18 | 0.647 | 0.059 | 587 |
-| mtb | auxiliary amplifier input at the tail source node | 1.22 | 0.412 | 0.060 | 352 |
-| mtt | auxiliary amplifier tail | 2.40 | 0.309 | 0.115 | 194 |
+| mtb | auxiliary amplifier input at the tail source node | 1.22 | 0.418 | 0.060 | 357 |
+| mtt | auxiliary amplifier tail | 2.41 | 0.309 | 0.114 | 195 |
 | mtl | auxiliary amplifier load diode | 1.18 | 0.665 | 0.055 | 610 |
-| mtm | auxiliary amplifier load mirror | 1.22 | 0.899 | 0.055 | 845 |
+| mtm | auxiliary amplifier load mirror | 1.22 | 0.894 | 0.055 | 839 |
 | mea | common-mode amplifier input at the sense | 1.18 | 0.768 | 0.059 | 709 |
 | meb | common-mode amplifier input at the reference | 1.19 | 0.754 | 0.059 | 695 |
-| met | common-mode amplifier tail | 2.37 | 0.187 | 0.115 | 73 |
+| met | common-mode amplifier tail | 2.37 | 0.187 | 0.114 | 73 |
 | mel | common-mode amplifier load diode | 1.18 | 0.665 | 0.055 | 610 |
 | mem | common-mode amplifier load mirror | 1.19 | 0.679 | 0.055 | 624 |
-| mbn | reference diode | 10.00 | 0.656 | 0.057 | 599 |
-| mbp | bias NMOS into the PMOS reference | 4.80 | 0.379 | 0.057 | 322 |
-| mpr | PMOS reference diode | 4.80 | 0.272 | 0.115 | 158 |
-| mprc | PMOS reference cascode | 4.80 | 0.969 | 0.073 | 896 |
-| mbc | bias NMOS into the PMOS cascode diode | 4.59 | 0.165 | 0.057 | 108 |
+| mbn | reference diode | 10.00 | 0.659 | 0.058 | 601 |
+| mbp | bias NMOS into the PMOS reference | 4.80 | 0.380 | 0.058 | 321 |
+| mpr | PMOS reference diode | 4.80 | 0.272 | 0.114 | 158 |
+| mprc | PMOS reference cascode | 4.80 | 0.968 | 0.073 | 895 |
+| mbc | bias NMOS into the PMOS cascode diode | 4.59 | 0.165 | 0.058 | 107 |
 | mcp | PMOS cascode bias diode | 4.59 | 1.179 | 0.072 | 1108 |
-| mgs | PMOS source into the cascode bias diode | 4.87 | 0.687 | 0.115 | 573 |
-| mgd | NMOS cascode bias diode, vbcg | 4.87 | 0.757 | 0.087 | 670 |
-| mrs | PMOS source into the reference string | 4.93 | 1.324 | 0.115 | 1210 |
+| mgs | PMOS source into the cascode bias diode | 4.87 | 0.688 | 0.114 | 574 |
+| mgd | NMOS cascode bias diode, vbcg | 4.87 | 0.756 | 0.087 | 670 |
+| mrs | PMOS source into the reference string | 4.93 | 1.324 | 0.114 | 1210 |
