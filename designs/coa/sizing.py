@@ -324,14 +324,23 @@ def margin(estimate, steps=200):
     return unity, 180 + phase
 
 
+def worst_margin(results):
+    """The corner with the least estimated margin, and that margin."""
+    margins = {name: margin(result)[1] for name, result in results.items()}
+    if any(value is None for value in margins.values()):
+        return next(name for name, value in margins.items() if value is None), -math.inf
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
 def compensation(tables, sizes, corners):
     """MiM units per side: the fewest that put every corner's estimated margin at the target."""
     unit = MIM_DENSITY * (MIM_UNIT / 1000) ** 2 * 1e-15
     gm15 = Device(tables, "tt", sizes["gain"], GAIN_CURRENT).gm
     units = max(1, math.ceil(OUTPUT_RATIO * gm15 / (math.pi * UGF_TARGET) / unit))
     for _ in range(MAX_MIM_UNITS):
-        worst = min(margin(estimates(tables, sizes, c["name"], units * unit))[1] for c in corners)
-        if worst >= PM_TARGET:
+        results = {c["name"]: estimates(tables, sizes, c["name"], units * unit) for c in corners}
+        if worst_margin(results)[1] >= PM_TARGET:
             return units, unit
         units += 1
     raise RuntimeError(f"no compensation up to {MAX_MIM_UNITS} MiM units reaches {PM_TARGET} degrees")
@@ -418,12 +427,16 @@ def report(corners, results, units, unit, rows):
     return "\n".join(out) + "\n"
 
 
-def main():
+def short_of_headroom(rows, limit=HEADROOM):
+    return [row for row in rows if row[4] < limit]
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
     parser.add_argument("--sizes", default=SIZES)
     parser.add_argument("--report", default=REPORT)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     kit = get_kit(KIT)
     with open(LIMITS, "rb") as handle:
@@ -447,7 +460,7 @@ def main():
         handle.write(text)
     print(text)
 
-    short = [row for row in rows if row[4] < HEADROOM]
+    short = short_of_headroom(rows)
     for device, _, vds, vdsat, spare in short:
         print(f"headroom: {device.name} has {spare * 1e3:.0f} mV over Vdsat ({vds:.3f} V against {vdsat:.3f} V)")
     return 1 if short else 0
