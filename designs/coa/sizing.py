@@ -37,16 +37,19 @@ AMPLIFIER_CURRENT = 2.5e-6       # tail of the auxiliary and of the common-mode 
 BIAS_CURRENT = 5e-6              # each bias branch
 
 # BIAS LEVELS, volts
-CASCODE_DROP = 0.30              # vdd to the source of every PMOS cascode
+CASCODE_DROP = 0.25              # vdd to the source of every PMOS cascode
 INPUT_LEVEL = 0.18               # V(inp), M2's drain and the NMOS cascodes' sources
-TAIL_LEVEL = 0.30                # the gain pair's common source node
+TAIL_LEVEL = 0.26                # the gain pair's common source node
 T1_LEVEL = TAIL_LEVEL / 2        # the regulated tail's lower node; the string halves TAIL_LEVEL
 
 # TARGETS
 UGF_TARGET = 10e6
 PM_TARGET = 60.0
 HEADROOM = 0.050                 # volts above each device's saturation voltage
-HEADROOM_CORNER = {"name": "ss_cold", "process": "ss", "temp": -40, "vdd": 1.62}
+HEADROOM_CORNERS = [
+    {"name": "ss_cold", "process": "ss", "temp": -40, "vdd": 1.62},
+    {"name": "ss_cold_res_high", "process": "ss", "temp": -40, "vdd": 1.62, "res": "high", "cap": "high"},
+]
 MIM_UNIT = 10000                 # nm, side of one square MiM unit
 MIM_DENSITY = 2.0                # fF/um2
 MAX_MIM_UNITS = 40
@@ -348,30 +351,41 @@ def compensation(tables, sizes, corners):
 
 # HEADROOM
 
-def headroom(kit, sizes_path, sizes, out):
-    """Every transistor's margin over its saturation voltage at ss, -40 C and 1.62 V."""
-    netlist = schematic.write(KIT, sizes_path, out)
+def headroom(kit, sizes, out):
+    """Every transistor's margin over its saturation voltage at each headroom corner.
+
+    The poly resistors are lengthened by their temperature factor, which
+    ngspice leaves out of the kit's model.
+    """
     with open(os.path.join(ROOT, "benches", "coa", "op.sp")) as handle:
         title, body = handle.read().split("\n", 1)
     body = body[:body.index(".control")]
+    devices = [device for device in topology.devices() if device.kind in ("nmos", "pmos")]
     probes = []
-    for device in topology.devices():
-        if device.kind in ("nmos", "pmos"):
-            model = kit.model(device.kind)
-            probe = f"@m.xdut.x{device.name}f0.m{model}"
-            probes.append((device, f'echo "{device.name} $&{probe}[id] $&{probe}[vds] $&{probe}[vdsat]"'))
-    corner = HEADROOM_CORNER
-    deck = (f"{title}\n{spice.corner_header(kit, corner)}.include \"{os.path.abspath(netlist)}\"\n{body}"
-            + ".control\nset num_threads=1\nop\n" + "\n".join(line for _, line in probes) + "\n.endc\n.end\n")
-    output = run_ngspice(deck, os.path.join(out, "gmid", KIT, corner["name"]), "headroom")
-    rows = []
-    for device, _ in probes:
-        match = re.search(rf"^{device.name} (\S+) (\S+) (\S+)$", output, re.M)
-        if not match:
-            raise RuntimeError(f"no operating point for {device.name} in the headroom run")
-        current, vds, vdsat = (abs(float(value)) for value in match.groups())
-        rows.append((device, current * sizes[device.size]["fingers"], vds, vdsat, vds - vdsat))
-    return rows
+    for device in devices:
+        probe = f"@m.xdut.x{device.name}f0.m{kit.model(device.kind)}"
+        probes.append(f'echo "{device.name} $&{probe}[id] $&{probe}[vds] $&{probe}[vdsat]"')
+    table = {}
+    for corner in HEADROOM_CORNERS:
+        folder = os.path.join(out, "gmid", KIT, corner["name"])
+        factor = kit.resistor_factor(corner["temp"])
+        scaled = {key: dict(size, l=int(round(size["l"] * factor / FINGER_GRID)) * FINGER_GRID)
+                  if size["kind"] == "res" else size for key, size in sizes.items()}
+        os.makedirs(folder, exist_ok=True)
+        netlist = os.path.join(folder, "coa.spice")
+        with open(netlist, "w") as handle:
+            handle.write(schematic.subcircuit(kit, scaled))
+        deck = (f"{title}\n{spice.corner_header(kit, corner)}.include \"{os.path.abspath(netlist)}\"\n{body}"
+                + ".control\nset num_threads=1\nop\n" + "\n".join(probes) + "\n.endc\n.end\n")
+        output = run_ngspice(deck, folder, "headroom")
+        for device in devices:
+            match = re.search(rf"^{device.name} (\S+) (\S+) (\S+)$", output, re.M)
+            if not match:
+                raise RuntimeError(f"no operating point for {device.name} at {corner['name']}")
+            current, vds, vdsat = (abs(float(value)) for value in match.groups())
+            table.setdefault(device.name, (device, []))[1].append(
+                (current * sizes[device.size]["fingers"], vds, vdsat, vds - vdsat))
+    return [(device, points) for device, points in table.values()]
 
 
 # REPORT
@@ -417,18 +431,30 @@ def report(corners, results, units, unit, rows):
         label = name + (" (zero at twice)" if doublet else "")
         out.append(f"| {label} | " + " | ".join(f"{results[c['name']]['poles'][index][1] / 1e6:.0f} MHz"
                                                   for c in corners) + " |")
-    out += ["", f"## Headroom at ss, {HEADROOM_CORNER['temp']} C, {HEADROOM_CORNER['vdd']} V", "",
+    first, second = HEADROOM_CORNERS
+    out += ["", f"## Headroom at ss, {first['temp']} C, {first['vdd']} V", "",
             f"Every transistor must sit {HEADROOM * 1e3:.0f} mV or more above the saturation voltage that "
-            "the model reports. Finger 0 of each device is read.", "",
-            "| device | role | current (uA) | Vds (V) | Vdsat (V) | margin (mV) |", "|---|---|---|---|---|---|"]
-    for device, current, vds, vdsat, spare in rows:
-        out.append(f"| {device.name} | {device.role} | {current * 1e6:.2f} "
-                   f"| {vds:.3f} | {vdsat:.3f} | {spare * 1e3:.0f} |")
+            "the model reports. Finger 0 of each device is read. The poly resistors are lengthened by "
+            f"{kit_factor(first['temp']):.3f}, their temperature factor at {first['temp']} C, which ngspice "
+            "leaves out of the kit's model. The last column repeats the run with the high resistor and "
+            "capacitor corner.", "",
+            "| device | role | current (uA) | Vds (V) | Vdsat (V) | margin (mV) | margin, high resistors (mV) |",
+            "|---|---|---|---|---|---|---|"]
+    for device, points in rows:
+        (current, vds, vdsat, spare), (_, _, _, spare_high) = points
+        out.append(f"| {device.name} | {device.role} | {current * 1e6:.2f} | {vds:.3f} | {vdsat:.3f} "
+                   f"| {spare * 1e3:.0f} | {spare_high * 1e3:.0f} |")
     return "\n".join(out) + "\n"
 
 
+def kit_factor(temp):
+    return get_kit(KIT).resistor_factor(temp)
+
+
 def short_of_headroom(rows, limit=HEADROOM):
-    return [row for row in rows if row[4] < limit]
+    """(device, corner, margin) of every point under the limit."""
+    return [(device, corner["name"], point[3]) for device, points in rows
+            for corner, point in zip(HEADROOM_CORNERS, points) if point[3] < limit]
 
 
 def main(argv=None):
@@ -454,15 +480,16 @@ def main(argv=None):
     write_sizes(args.sizes, sizes, resistors, units)
 
     results = {c["name"]: estimates(tables, sizes, c["name"], units * unit) for c in corners}
-    rows = headroom(kit, args.sizes, sizes, args.out)
+    sized = schematic.read_sizes(args.sizes)
+    rows = headroom(kit, sized, args.out)
     text = report(corners, results, units, unit, rows)
     with open(args.report, "w") as handle:
         handle.write(text)
     print(text)
 
     short = short_of_headroom(rows)
-    for device, _, vds, vdsat, spare in short:
-        print(f"headroom: {device.name} has {spare * 1e3:.0f} mV over Vdsat ({vds:.3f} V against {vdsat:.3f} V)")
+    for device, corner, spare in short:
+        print(f"headroom: {device.name} has {spare * 1e3:.0f} mV over Vdsat at {corner}")
     return 1 if short else 0
 
 

@@ -81,12 +81,17 @@ SHARED = [
     ("mtm", "auxiliary amplifier load mirror", "nmos", ("vt2", "tl", "vss", "vss"), "auxload"),
 
     # common-mode error amplifier; the pair's common source (the tail node)
-    # follows the common mode of A and B and is the sense
-    ("mea", "common-mode amplifier input at the sense", "pmos", ("el", "tail", "es", "vdd"), "cmin"),
-    ("meb", "common-mode amplifier input at the reference", "pmos", ("vcm", "vrc", "es", "vdd"), "cmin"),
+    # follows the common mode of A and B and is the sense. Both loads are
+    # diodes and the sinks at A and B mirror the reference side's, so A and B
+    # hold the loop's only slow pole: a mirror load would add a second
+    # high-impedance node, and the loop then rings near 6 MHz. The input pair
+    # sits in its own well tied to its sources, so that its inputs near 0.3 V
+    # leave the tail source its headroom at ss and -40 C.
+    ("mea", "common-mode amplifier input at the sense", "pmos", ("el", "tail", "es", "es"), "cmin"),
+    ("meb", "common-mode amplifier input at the reference", "pmos", ("vcm", "vrc", "es", "es"), "cmin"),
     ("met", "common-mode amplifier tail", "pmos", ("es", "vbp", "vdd", "vdd"), "cmtail"),
-    ("mel", "common-mode amplifier load diode", "nmos", ("el", "el", "vss", "vss"), "cmload"),
-    ("mem", "common-mode amplifier load mirror", "nmos", ("vcm", "el", "vss", "vss"), "cmload"),
+    ("mel", "common-mode amplifier load diode at the sense side", "nmos", ("el", "el", "vss", "vss"), "cmload"),
+    ("mem", "common-mode amplifier load diode, mirrored by the sinks", "nmos", ("vcm", "vcm", "vss", "vss"), "cmload"),
 
     # bias from the reference current
     ("mbn", "reference diode", "nmos", ("iref", "iref", "vss", "vss"), "tail"),

@@ -81,6 +81,12 @@ PASSIVES = {
     "cap": {0: "sky130_fd_pr__cap_mim_m3_1"},
 }
 
+# tc1, tc2 and their reference temperature of the 2 kOhm/sq poly body, from
+# the kit's model. ngspice drops them there, because the body's resistance is
+# an expression of node voltages, so a simulation shows no temperature
+# dependence and a study that needs it applies them by hand.
+RESISTOR_TC = (-1.47e-3, 2.7e-6, 25)
+
 # Model files of one corner under the kit's combined library, in the order the
 # library's own sections include them. {res} and {cap} are nom, high or low.
 MODELS = [
@@ -111,6 +117,7 @@ KIT = Kit(
     rules=RULES,
     devices=DEVICES,
     passives=PASSIVES,
+    resistor_tc=RESISTOR_TC,
     generator="magic",
     procedures="sky130::",
     implants={"nmos": "nsdm", "pmos": "psdm"},

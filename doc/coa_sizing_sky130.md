@@ -39,74 +39,74 @@ Copy ratio k = 0.5, so lambda1 + alpha gm11/gm2 = 2k = 1. Compensation: 17 MiM u
 
 ## Headroom at ss, -40 C, 1.62 V
 
-Every transistor must sit 50 mV or more above the saturation voltage that the model reports. Finger 0 of each device is read.
+Every transistor must sit 50 mV or more above the saturation voltage that the model reports. Finger 0 of each device is read. The poly resistors are lengthened by 1.107, their temperature factor at -40 C, which ngspice leaves out of the kit's model. The last column repeats the run with the high resistor and capacitor corner.
 
-| device | role | current (uA) | Vds (V) | Vdsat (V) | margin (mV) |
-|---|---|---|---|---|---|
-| m1p | input device M1, common gate | 23.98 | 0.473 | 0.087 | 386 |
-| m2p | source-grounded input device M2 | 23.98 | 0.175 | 0.047 | 127 |
-| mibp | IB1 source | 23.98 | 0.271 | 0.114 | 157 |
-| mibcp | IB1 source cascode | 23.98 | 0.701 | 0.073 | 628 |
-| mcdp | copy of M2 into the PMOS diode | 12.76 | 0.443 | 0.047 | 396 |
-| mpdp | PMOS diode of the copy | 12.76 | 0.269 | 0.085 | 185 |
-| mpdcp | PMOS diode cascode | 12.76 | 0.907 | 0.075 | 833 |
-| mpmp | PMOS mirror into the own high-impedance node | 12.75 | 0.266 | 0.085 | 181 |
-| mpmcp | PMOS mirror cascode | 12.75 | 0.322 | 0.076 | 247 |
-| mcxp | copy of M2 from the opposite high-impedance node | 12.18 | 0.226 | 0.047 | 179 |
-| mcxcp | cross copy cascode | 12.18 | 0.805 | 0.057 | 748 |
-| mcfp | common-mode fixed source | 2.40 | 0.268 | 0.114 | 154 |
-| mcfcp | common-mode fixed source cascode | 2.40 | 0.320 | 0.074 | 246 |
-| mcsp | common-mode controlled sink | 2.98 | 0.219 | 0.060 | 159 |
-| mcscp | common-mode controlled sink cascode | 2.98 | 0.812 | 0.061 | 751 |
-| mfsp | PMOS source at the gain-stage drain | 9.59 | 0.269 | 0.114 | 155 |
-| mfcp | folded PMOS cascode | 5.03 | 0.672 | 0.074 | 597 |
-| mndp | NMOS diode of the fold | 5.03 | 0.679 | 0.045 | 634 |
-| monp | output NMOS mirror | 5.14 | 0.810 | 0.045 | 764 |
-| mocp | NMOS copy into the output PMOS diode | 4.88 | 0.500 | 0.045 | 455 |
-| mqdp | output PMOS diode | 4.88 | 1.120 | 0.072 | 1048 |
-| mopp | output PMOS mirror, cross-coupled | 4.69 | 0.810 | 0.071 | 739 |
-| m1n | input device M1, common gate | 23.98 | 0.473 | 0.087 | 386 |
-| m2n | source-grounded input device M2 | 23.98 | 0.175 | 0.047 | 127 |
-| mibn | IB1 source | 23.98 | 0.271 | 0.114 | 157 |
-| mibcn | IB1 source cascode | 23.98 | 0.701 | 0.073 | 628 |
-| mcdn | copy of M2 into the PMOS diode | 12.76 | 0.443 | 0.047 | 396 |
-| mpdn | PMOS diode of the copy | 12.76 | 0.269 | 0.085 | 185 |
-| mpdcn | PMOS diode cascode | 12.76 | 0.907 | 0.075 | 833 |
-| mpmn | PMOS mirror into the own high-impedance node | 12.75 | 0.266 | 0.085 | 181 |
-| mpmcn | PMOS mirror cascode | 12.75 | 0.322 | 0.076 | 247 |
-| mcxn | copy of M2 from the opposite high-impedance node | 12.18 | 0.226 | 0.047 | 179 |
-| mcxcn | cross copy cascode | 12.18 | 0.805 | 0.057 | 748 |
-| mcfn | common-mode fixed source | 2.40 | 0.268 | 0.114 | 154 |
-| mcfcn | common-mode fixed source cascode | 2.40 | 0.320 | 0.074 | 246 |
-| mcsn | common-mode controlled sink | 2.98 | 0.219 | 0.060 | 159 |
-| mcscn | common-mode controlled sink cascode | 2.98 | 0.812 | 0.061 | 751 |
-| mfsn | PMOS source at the gain-stage drain | 9.59 | 0.269 | 0.114 | 155 |
-| mfcn | folded PMOS cascode | 5.03 | 0.672 | 0.074 | 597 |
-| mndn | NMOS diode of the fold | 5.03 | 0.679 | 0.045 | 634 |
-| monn | output NMOS mirror | 5.14 | 0.810 | 0.045 | 764 |
-| mocn | NMOS copy into the output PMOS diode | 4.88 | 0.500 | 0.045 | 455 |
-| mqdn | output PMOS diode | 4.88 | 1.120 | 0.072 | 1048 |
-| mopn | output PMOS mirror, cross-coupled | 4.69 | 0.810 | 0.071 | 739 |
-| m15 | gain-stage pair M15 | 4.56 | 1.055 | 0.045 | 1010 |
-| m16 | gain-stage pair M16 | 4.56 | 1.055 | 0.045 | 1010 |
-| mt1 | tail current source | 9.12 | 0.146 | 0.058 | 88 |
-| mt2 | tail cascode, regulated | 9.12 | 0.150 | 0.057 | 93 |
-| mta | auxiliary amplifier input at the reference | 1.18 | 0.647 | 0.059 | 587 |
-| mtb | auxiliary amplifier input at the tail source node | 1.22 | 0.418 | 0.060 | 357 |
-| mtt | auxiliary amplifier tail | 2.41 | 0.309 | 0.114 | 195 |
-| mtl | auxiliary amplifier load diode | 1.18 | 0.665 | 0.055 | 610 |
-| mtm | auxiliary amplifier load mirror | 1.22 | 0.894 | 0.055 | 839 |
-| mea | common-mode amplifier input at the sense | 1.18 | 0.768 | 0.059 | 709 |
-| meb | common-mode amplifier input at the reference | 1.19 | 0.754 | 0.059 | 695 |
-| met | common-mode amplifier tail | 2.37 | 0.187 | 0.114 | 73 |
-| mel | common-mode amplifier load diode | 1.18 | 0.665 | 0.055 | 610 |
-| mem | common-mode amplifier load mirror | 1.19 | 0.679 | 0.055 | 624 |
-| mbn | reference diode | 10.00 | 0.659 | 0.058 | 601 |
-| mbp | bias NMOS into the PMOS reference | 4.80 | 0.380 | 0.058 | 321 |
-| mpr | PMOS reference diode | 4.80 | 0.272 | 0.114 | 158 |
-| mprc | PMOS reference cascode | 4.80 | 0.968 | 0.073 | 895 |
-| mbc | bias NMOS into the PMOS cascode diode | 4.59 | 0.165 | 0.058 | 107 |
-| mcp | PMOS cascode bias diode | 4.59 | 1.179 | 0.072 | 1108 |
-| mgs | PMOS source into the cascode bias diode | 4.87 | 0.688 | 0.114 | 574 |
-| mgd | NMOS cascode bias diode, vbcg | 4.87 | 0.756 | 0.087 | 670 |
-| mrs | PMOS source into the reference string | 4.93 | 1.324 | 0.114 | 1210 |
+| device | role | current (uA) | Vds (V) | Vdsat (V) | margin (mV) | margin, high resistors (mV) |
+|---|---|---|---|---|---|---|
+| m1p | input device M1, common gate | 23.98 | 0.454 | 0.087 | 366 | 338 |
+| m2p | source-grounded input device M2 | 23.98 | 0.194 | 0.047 | 147 | 175 |
+| mibp | IB1 source | 23.98 | 0.252 | 0.114 | 138 | 172 |
+| mibcp | IB1 source cascode | 23.98 | 0.720 | 0.073 | 647 | 613 |
+| mcdp | copy of M2 into the PMOS diode | 12.68 | 0.443 | 0.047 | 396 | 397 |
+| mpdp | PMOS diode of the copy | 12.68 | 0.251 | 0.084 | 166 | 201 |
+| mpdcp | PMOS diode cascode | 12.68 | 0.926 | 0.074 | 851 | 817 |
+| mpmp | PMOS mirror into the own high-impedance node | 12.68 | 0.247 | 0.084 | 163 | 197 |
+| mpmcp | PMOS mirror cascode | 12.68 | 0.319 | 0.075 | 243 | 164 |
+| mcxp | copy of M2 from the opposite high-impedance node | 12.16 | 0.246 | 0.047 | 198 | 227 |
+| mcxcp | cross copy cascode | 12.16 | 0.808 | 0.058 | 751 | 768 |
+| mcfp | common-mode fixed source | 2.40 | 0.249 | 0.114 | 135 | 169 |
+| mcfcp | common-mode fixed source cascode | 2.40 | 0.316 | 0.074 | 242 | 163 |
+| mcsp | common-mode controlled sink | 2.91 | 0.240 | 0.059 | 180 | 210 |
+| mcscp | common-mode controlled sink cascode | 2.91 | 0.814 | 0.061 | 753 | 770 |
+| mfsp | PMOS source at the gain-stage drain | 9.59 | 0.250 | 0.114 | 136 | 170 |
+| mfcp | folded PMOS cascode | 5.04 | 0.691 | 0.074 | 616 | 582 |
+| mndp | NMOS diode of the fold | 5.04 | 0.679 | 0.045 | 634 | 634 |
+| monp | output NMOS mirror | 5.15 | 0.809 | 0.045 | 764 | 764 |
+| mocp | NMOS copy into the output PMOS diode | 4.88 | 0.500 | 0.045 | 455 | 455 |
+| mqdp | output PMOS diode | 4.88 | 1.120 | 0.072 | 1048 | 1048 |
+| mopp | output PMOS mirror, cross-coupled | 4.70 | 0.810 | 0.071 | 739 | 739 |
+| m1n | input device M1, common gate | 23.98 | 0.454 | 0.087 | 366 | 338 |
+| m2n | source-grounded input device M2 | 23.98 | 0.194 | 0.047 | 147 | 175 |
+| mibn | IB1 source | 23.98 | 0.252 | 0.114 | 138 | 172 |
+| mibcn | IB1 source cascode | 23.98 | 0.720 | 0.073 | 647 | 613 |
+| mcdn | copy of M2 into the PMOS diode | 12.68 | 0.443 | 0.047 | 396 | 397 |
+| mpdn | PMOS diode of the copy | 12.68 | 0.251 | 0.084 | 166 | 201 |
+| mpdcn | PMOS diode cascode | 12.68 | 0.926 | 0.074 | 851 | 817 |
+| mpmn | PMOS mirror into the own high-impedance node | 12.68 | 0.247 | 0.084 | 163 | 197 |
+| mpmcn | PMOS mirror cascode | 12.68 | 0.319 | 0.075 | 243 | 164 |
+| mcxn | copy of M2 from the opposite high-impedance node | 12.16 | 0.246 | 0.047 | 198 | 227 |
+| mcxcn | cross copy cascode | 12.16 | 0.808 | 0.058 | 751 | 768 |
+| mcfn | common-mode fixed source | 2.40 | 0.249 | 0.114 | 135 | 169 |
+| mcfcn | common-mode fixed source cascode | 2.40 | 0.316 | 0.074 | 242 | 163 |
+| mcsn | common-mode controlled sink | 2.91 | 0.240 | 0.059 | 180 | 210 |
+| mcscn | common-mode controlled sink cascode | 2.91 | 0.814 | 0.061 | 753 | 770 |
+| mfsn | PMOS source at the gain-stage drain | 9.59 | 0.250 | 0.114 | 136 | 170 |
+| mfcn | folded PMOS cascode | 5.04 | 0.691 | 0.074 | 616 | 582 |
+| mndn | NMOS diode of the fold | 5.04 | 0.679 | 0.045 | 634 | 634 |
+| monn | output NMOS mirror | 5.15 | 0.809 | 0.045 | 764 | 764 |
+| mocn | NMOS copy into the output PMOS diode | 4.88 | 0.500 | 0.045 | 455 | 455 |
+| mqdn | output PMOS diode | 4.88 | 1.120 | 0.072 | 1048 | 1048 |
+| mopn | output PMOS mirror, cross-coupled | 4.70 | 0.810 | 0.071 | 739 | 739 |
+| m15 | gain-stage pair M15 | 4.55 | 1.055 | 0.045 | 1010 | 938 |
+| m16 | gain-stage pair M16 | 4.55 | 1.055 | 0.045 | 1010 | 938 |
+| mt1 | tail current source | 9.10 | 0.140 | 0.058 | 82 | 102 |
+| mt2 | tail cascode, regulated | 9.10 | 0.175 | 0.057 | 118 | 135 |
+| mta | auxiliary amplifier input at the reference | 1.19 | 0.642 | 0.060 | 582 | 600 |
+| mtb | auxiliary amplifier input at the tail source node | 1.22 | 0.420 | 0.060 | 360 | 352 |
+| mtt | auxiliary amplifier tail | 2.41 | 0.313 | 0.114 | 199 | 183 |
+| mtl | auxiliary amplifier load diode | 1.19 | 0.665 | 0.055 | 610 | 610 |
+| mtm | auxiliary amplifier load mirror | 1.22 | 0.886 | 0.055 | 831 | 856 |
+| mea | common-mode amplifier input at the sense | 0.81 | 0.741 | 0.052 | 689 | 726 |
+| meb | common-mode amplifier input at the reference | 1.58 | 0.712 | 0.063 | 649 | 691 |
+| met | common-mode amplifier tail | 2.39 | 0.230 | 0.114 | 116 | 77 |
+| mel | common-mode amplifier load diode at the sense side | 0.81 | 0.649 | 0.049 | 599 | 601 |
+| mem | common-mode amplifier load diode, mirrored by the sinks | 1.58 | 0.677 | 0.059 | 618 | 617 |
+| mbn | reference diode | 10.00 | 0.659 | 0.058 | 601 | 601 |
+| mbp | bias NMOS into the PMOS reference | 4.80 | 0.379 | 0.058 | 321 | 321 |
+| mpr | PMOS reference diode | 4.80 | 0.253 | 0.114 | 139 | 173 |
+| mprc | PMOS reference cascode | 4.80 | 0.987 | 0.073 | 914 | 880 |
+| mbc | bias NMOS into the PMOS cascode diode | 4.62 | 0.188 | 0.058 | 130 | 89 |
+| mcp | PMOS cascode bias diode | 4.62 | 1.176 | 0.072 | 1104 | 1111 |
+| mgs | PMOS source into the cascode bias diode | 4.88 | 0.665 | 0.114 | 551 | 517 |
+| mgd | NMOS cascode bias diode, vbcg | 4.88 | 0.760 | 0.087 | 674 | 679 |
+| mrs | PMOS source into the reference string | 4.94 | 1.336 | 0.114 | 1222 | 1181 |
