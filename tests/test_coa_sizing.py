@@ -175,24 +175,43 @@ def test_worst_margin_takes_a_corner_without_crossing():
 
 # HEADROOM
 
-def row(spare):
-    return (None, 1e-6, 0.2, 0.2 - spare, spare)
+def points(*margins):
+    return [(1e-6, 0.2, 0.2 - spare, spare) for spare in margins]
 
 
 @pytest.mark.parametrize("order", [(0.0501, 0.0499), (0.0499, 0.0501)])
 def test_headroom_just_past_limit(order):
-    rows = [row(value) for value in order]
+    rows = [("first", points(order[0], 0.2)), ("second", points(order[1], 0.2))]
     short = sizing.short_of_headroom(rows)
-    assert [entry[4] for entry in short] == [0.0499]
+    assert [(name, spare) for name, _, spare in short] == [(("first", "second")[order.index(0.0499)], 0.0499)]
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.0499), (0.0499, 0.2)])
+def test_headroom_short_at_either_corner(order):
+    short = sizing.short_of_headroom([("device", points(*order))])
+    corner = sizing.HEADROOM_CORNERS[order.index(0.0499)]["name"]
+    assert short == [("device", corner, 0.0499)]
 
 
 def test_headroom_row_against_node_voltage(kit, sized):
     """M2's drain is the input pin: its Vds in the table equals V(inp) read from a second run."""
     _, sizes, report, folder = sized
     vds = float(report_row(report.read_text(), "| device |", "m2p")["Vds (V)"])
-    netlist = folder / "build" / "spice" / "sky130" / "coa.spice"
-    output = run_deck(folder, sizing.HEADROOM_CORNER, kit, netlist, "op", 'op\necho "inp $&v(inp)"')
+    corner = sizing.HEADROOM_CORNERS[0]
+    netlist = folder / "build" / "gmid" / "sky130" / corner["name"] / "coa.spice"
+    output = run_deck(folder, corner, kit, netlist, "op", 'op\necho "inp $&v(inp)"')
     assert float(re.search(r"^inp (\S+)$", output, re.M).group(1)) == pytest.approx(vds, abs=0.001)
+
+
+def test_headroom_resistors_carry_temperature_factor(sized):
+    """The headroom netlist's resistors are the sized ones times the kit's factor at -40 C."""
+    _, sizes, _, folder = sized
+    corner = sizing.HEADROOM_CORNERS[0]
+    netlist = (folder / "build" / "gmid" / "sky130" / corner["name"] / "coa.spice").read_text()
+    length = tomllib.loads(sizes.read_text())["rcasp"]["l"]
+    written = float(re.search(r"^Xrcp\S* .* l=(\S+)$", netlist, re.M).group(1)) * 1000
+    # tc1 = -1.47e-3 and tc2 = 2.7e-6 about 25 C: 1 + 0.09555 + 0.01141 at -40 C
+    assert written == pytest.approx(length * 1.10696, abs=5)
 
 
 # ESTIMATES AGAINST THE BENCH
@@ -202,7 +221,7 @@ def test_estimates_track_ac_bench(kit, sized):
     _, sizes, report, folder = sized
     estimate = report_row(report.read_text(), "| corner | R_A", "tt")
     rin, unity = float(estimate["Rin, loop (Ohm)"]), float(estimate["unity gain (MHz)"])
-    netlist = folder / "build" / "spice" / "sky130" / "coa.spice"
+    netlist = sizing.schematic.write("sky130", str(sizes), str(folder / "build"))
     control = ("ac dec 100 10 10g\nlet aid = (i(voutp) - i(voutn)) / (i(vsensep) - i(vsensen))\n"
                "let resistance = mag(v(inp) - v(inn)) / mag((i(vsensep) - i(vsensen)) / 2)\n"
                "let gain = db(aid)\nmeas ac rin_1k FIND resistance AT=1k\nmeas ac ugf WHEN gain=0 FALL=LAST\n"

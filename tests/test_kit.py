@@ -1,5 +1,6 @@
 import pytest
 
+from finmatch import spice
 from finmatch.kit import KitError, get_kit
 
 
@@ -29,3 +30,38 @@ def test_unknown_rule(kit):
 def test_unknown_device_kind(kit):
     with pytest.raises(KeyError, match=r"no device kind 'npn', known: nmos, pmos"):
         kit.model("npn")
+
+
+# PASSIVES, TEMPERATURE FACTOR AND MODEL HEADERS
+
+def test_passive_models(kit):
+    assert kit.passive("res", 350) == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert kit.passive("cap") == "sky130_fd_pr__cap_mim_m3_1"
+
+
+@pytest.mark.parametrize("kind, width", [("res", 400), ("inductor", 0)])
+def test_unknown_passive_fails(kit, kind, width):
+    with pytest.raises(KeyError):
+        kit.passive(kind, width)
+
+
+@pytest.mark.parametrize("temp, factor", [(25, 1.0), (125, 1 - 0.147 + 0.027), (-40, 1 + 0.09555 + 0.0114075)])
+def test_resistor_factor_by_hand(kit, temp, factor):
+    assert kit.resistor_factor(temp) == pytest.approx(factor, abs=1e-9)
+
+
+def test_header_names_corner_files(kit):
+    text = spice.header(kit, "ss", 125, 1.62, "high", "high")
+    assert "parameters_fet_ss.spice" in text and "parameters_res_high.spice" in text
+    assert "rescap/res_high__cap_high.spice" in text
+    assert ".temp 125" in text and ".param vdd = 1.62" in text
+
+
+def test_header_of_unknown_process_fails(kit):
+    with pytest.raises(FileNotFoundError, match="process xx"):
+        spice.header(kit, "xx", 27, 1.8)
+
+
+def test_header_of_unknown_resistor_corner_fails(kit):
+    with pytest.raises(ValueError, match="nom, high or low"):
+        spice.header(kit, "tt", 27, 1.8, res="typical")
