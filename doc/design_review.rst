@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Only step 1 of the plan's order of work is under way at present, so most findings are still open and name the step that will cover them.
+The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Steps 1 and 2 of the plan's order of work are done, so findings about later steps are still open and name the step that will cover them.
 
 Findings of the first review
 ----------------------------
@@ -21,17 +21,17 @@ Steps refer to the numbered order of work in the architecture plan.
      - The Miller capacitor runs to the folding node (about 8 kOhm), where the gain is only about 2, so it acts as a shunt capacitor at A. With 0.4 pF the unity-gain frequency lands near 106 MHz among parasitic poles that lag about 175 degrees together, and the phase margin at tt is near -85 degrees.
      - serious
      - The full pole list is kept in ``sizing.py``. The capacitor is sized for 55 degrees at every corner (about 1.6 pF per side, Rz near 6.5 kOhm), with Rz > (1 + gm15/gm_fold)/gm15 at the slowest gm15 and the lowest resistor corner. The 100 MHz stretch row is expected out of reach.
-     - Open until step 2 (``pm`` row on the schematic at all corners) and step 5 (after extraction), with the passives-against-transistors crossing in steps 3 and 7. The ``pm_deg`` definition now follows case 3 of the next section.
+     - The fix itself was replaced: the Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry shunt MiM capacitors to ``vss`` and no nulling resistor. The ``pm`` row is met on the schematic at all three corners (65.8 to 71.9 degrees, ``signoff run`` of ``coa_sky130``, see ``doc/coa_sky130.md``). Open until step 5 (after extraction) and the passives-against-transistors crossing in steps 3 and 7. The 100 MHz stretch row is missed (6.6 to 12.1 MHz).
    * - R2
      - Rin per side is about 1/((gm1 + gmb1) gm2 (ro1 || r_src)), so M1's own ro1 of about 1 MOhm sets the limit and a cascoded IB1 source does not help. Rin is 46 Ohm at tt and about 84 Ohm at ``ss_hot``, too close to the 100 Ohm row.
      - serious
      - M1 is made long enough for ro1 of 4 MOhm or more at ``ss_hot``, or its gate is boosted, keeping a factor of 2 of margin there. The loop expression goes into ``sizing.py`` and the equations study, and the input-node pole of the larger M1 is checked.
-     - Open until step 2 (``rin`` row at all corners) and step 3 (equations study).
+     - The ``rin`` row is met on the schematic at all three corners, 40.3 Ohm at ``ss_hot`` (``doc/coa_sky130.md``). ``sizing.py`` evaluates the loop expression with M1's output resistance (20.5 Ohm at tt against 21.7 Ohm from the bench). A longer M1 was not the fix: at L = 4 um its source capacitance put the input-node pole under the follower loop's crossover and the gain peaked above 0 dB near 88 MHz, so M1 stays at L = 2 um, V(inp) was lowered to 0.18 V and IB1 raised to 25 uA. Open until step 3 (equations study) and step 5 (after extraction).
    * - R3
      - Four copy currents share 40 uA, so the copy ratio is k = 0.5 (unit copies would cost 240 uA in all). The gain is then 60.0 dB at tt and about 58 dB at ``ss_hot``, under the 60 dB row.
      - serious
      - One copy ratio k drives both the current table and Eq. 4 in ``sizing.py``. Node A is cascoded in the baseline (about 8 MOhm), the design target is 63 dB at ``ss_hot``, and the cascode window is checked at ss, -40 C and 1.62 V.
-     - Open until step 2 (``aid`` and ``idd`` rows at all corners) and step 3 (slow-and-cold crossing).
+     - ``sizing.py`` derives the current table and Eq. 4 from one k. The ``aid`` row is met on the schematic with 71.5 dB at ``ss_hot``, over the 63 dB target, and ``idd`` with 193.8 uA at ``ff_cold``. The cascode window at A is in the headroom table of ``doc/coa_sizing_sky130.md`` at ss, -40 C and 1.62 V. Open until step 3 (slow-and-cold crossing) and step 5 (after extraction).
    * - R4
      - Copy mismatch x turns a common-mode input into a differential signal at A and B, and output mirror mismatch y turns the amplified signal back into output common mode, so CMRR is about 16/(x y). With 20/1 um mirrors the worst of 30 samples is near 68 dB at tt, under the 70 dB row.
      - serious
@@ -41,7 +41,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - The SKY130 fold inverts the gain-stage current and a PMOS diode load does not, so a shared DC servo turns positive on one kit. A margin read as 180 plus the phase is then 180 degrees high and no design could fail the row.
      - serious
      - One sign of Aid on both kits, set by the output mirror wiring, and the servo's DC current printed. The ideal COA is run with both signs of gain and the inverted one must fail. The phase-margin definition first chosen here is replaced by the rule of case 3 below.
-     - Open until step 2 (bench proofs on the ideal COA).
+     - Closed by ``tests/test_coa_benches.py``: the ideal COA with inverted gain fails the polarity check of ``benches/coa/ac.sp``, and Re(Aid) at 1 kHz is positive at all three corners on the SKY130 schematic. The SG13G2 wiring comes in step 9.
    * - R6
      - On SG13G2 the input follower needs Vgs2 >= (Vdsat2 + 50 mV) + (Vdsat1 + 50 mV). With the NMOS threshold at 0.22 to 0.24 V at ss and 125 C it is 0 to 60 mV short (60 to 140 mV at the fast-and-hot crossing), M1 leaves saturation and Rin rises to about 0.9 kOhm per side.
      - serious
@@ -61,7 +61,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - The servo loop crosses over at Aid k fc and not at fc, so a 0.1 Hz corner reads the gain 0.2 to 0.4 dB low and Rin 2 to 7 % low at 1 kHz.
      - minor
      - fc <= 1 kHz/(100 Aid k), sweeps from 10 Hz, and unity gain taken at the last falling 0 dB crossing.
-     - Open until step 2 (bench proofs on the ideal COA).
+     - Closed by ``tests/test_coa_benches.py``. The servo has k = 1 and its corner at 0.1 mHz, below 1 kHz/(100 Aid k) for Aid up to 1e5, and the tests show it reads a known offset and holds back 3/4 of it at a gain of 3.
    * - R10
      - Eq. 3 (1/gm1 - 1/gm2) vanishes at gm1 = gm2 and describes the paper's buffer, not ours, so its ratio to the bench carries no information.
      - minor
@@ -99,7 +99,7 @@ For common mode the high-impedance tail holds the drain currents of M15 and M16,
 
 The fix is a transient bench on the extracted netlist at every corner. It ramps the supply from 0 V, then applies small common-mode and differential input current steps, and fails unless every node settles. Each internal loop's phase margin is printed from a loop-gain probe in an AC run. The transient runs count against the CI budget of R13.
 
-Status: not built yet; rule written here; listed in signoff/pending as unbuilt:coa_stability.
+Status: the ``tran`` bench is not built yet and the row stays in ``signoff/pending`` as ``unbuilt:coa_stability``. The case is real for this design: the first common-mode loop oscillated while every AC row passed (case F1 below).
 
 PTAT start-up
 ~~~~~~~~~~~~~
@@ -184,7 +184,7 @@ Every COA bench that prints ``pm_deg`` must follow this rule:
 
 The sign check assumes less than 90 degrees of lag at 1 kHz, which holds while a single pole lies below 1 kHz. The DC servo of R9 crosses over at 10 Hz or below, so its phase lead is about 0.6 degree at 1 kHz and negligible at unity gain.
 
-Status: not built yet; rule written here; listed in signoff/pending as unbuilt:coa_pm_from_dc.
+Status: built in ``benches/coa/ac.sp`` and proved by ``tests/test_coa_benches.py``. The ideal COA with its pole at 4.14 kHz reads 60.0 degrees, the one at 5.92 kHz reads 46.0 and fails the row, and the inverted one fails the polarity check. The row ``unbuilt:coa_pm_from_dc`` left ``signoff/pending``.
 
 PTAT current into an open-loop COA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -194,3 +194,52 @@ The plan mirrors the PTAT current straight into the COA's input with no feedback
 The fix is a feedback network around the COA that sets its closed-loop current gain in the front end, and a ``ptat`` bench that also prints the COA's output current over temperature against the expected line. With a fixed resistor the PTAT current rises by 398 K/300 K = 1.33 from 27 C to 125 C, so for 1 uA at 27 C the closed-loop gain must stay below 10.8/1.33 = 8.2 before any margin is allowed.
 
 Status: not built yet; rule written here; listed in signoff/pending as unbuilt:ptat_closed_loop.
+
+COA revision on SKY130
+----------------------
+
+Sizing the COA on SKY130 changed three parts of the plan's circuit. The changes were written up as a revision of section "The COA" and read by a reviewer who had no part in them, together with the plan and the locked limits and nothing else. The reviewer worked concrete cases by hand and with ngspice decks of its own on the kit's models, with sizes it assumed where the revision gave none. Its figures below are marked as runs or hand estimates as it gave them.
+
+The revision:
+
+- Compensation by one MiM capacitor from A to ``vss`` and one from B, with no Miller capacitor and no nulling resistor (case C1).
+- The common-mode loop senses the common source node of M15 and M16, which follows the common mode of A and B one gate-source voltage down and draws nothing from them. A PMOS-input error amplifier compares it with a reference near 0.3 V (0.26 V after case F2) and drives cascoded NMOS sinks at A and B. Cascoded PMOS sources give A and B a fixed current that the sinks take back.
+- The regulated tail's auxiliary amplifier has a PMOS input pair and holds the tail source node near half the tail level.
+- Bias levels come from poly resistors: the PMOS cascode drop above a PMOS diode, V(inp) below an NMOS diode of M1's density (that diode's gate, vbcg, also biases every NMOS cascode), and a two-resistor string for the two references. No stack holds a PMOS diode in series with an NMOS diode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Case
+     - Fix
+     - Status
+   * - C1
+     - Found in sizing, and confirmed by the reviewer's own derivation. The gain-stage drain is a current node that feeds the fold. Above the dominant pole the current into A leaves through Rz and the Miller capacitor straight into that node and on to the output, so \|Aid\| stops falling at about 2 gm_fold (gm15 Rz - 1)/(gm_fold + gm15). R1's rule Rz > (1 + gm15/gm_fold)/gm15 makes that floor at least 2 gm15/(gm_fold + gm15), about 1. The first sizing (gm15 about 108 uS, gm_fold about 80 uS, Rz 20 kOhm, Cc 1 pF) was flat between +6 and +0.6 dB from 10 to 70 MHz and printed -52 degrees at tt. The reviewer found that the plan's Rz of 6.5 kOhm gives an inverted floor of -0.26.
+     - Shunt capacitors at A and B. Aid is then about 2 lambda3 gm15/(s C_A), and the unity-gain frequency lambda3 gm15/(pi C_A). ``sizing.py`` picks the fewest 10 x 10 um units that give 60 degrees at every corner in its pole estimate: 17 units (3.4 pF) a side.
+     - Met on the schematic: 65.8 to 71.9 degrees at the three corners.
+   * - F1
+     - The common-mode loop was unstable. A five-transistor error amplifier with a mirror load has a second high-impedance node at its output, so the loop held two slow poles. Reviewer's loop-break run: crossover 25 to 46 MHz with -18 to -31 degrees, and a 7.2 MHz limit cycle in a transient. A transient run on our schematic showed the same oscillation near 6.5 MHz, growing before any step.
+     - Diode loads on both sides of the error amplifier, and the sinks mirror the diode on the reference side 2:1, so A and B hold the loop's only slow pole. Reviewer's run of the same fix: 89 degrees at all three corners.
+     - Fixed. After the fix, a transient on the schematic at the three corners, with a 5 % step of ``iref`` and a 20 mV step of ``vdd``, settles with about 15 % overshoot on the tail node and nothing left ringing. The deck of that run was not kept. The ``tran`` bench of step 3 is to judge it.
+   * - F2
+     - Headroom at ss, -40 C and 1.62 V with the resistor spread. The cascode drop and the tail reference both scale with the sheet resistance, and the common-mode amplifier's tail PMOS had 112 to 149 mV against 165 mV needed (reviewer's run). The vcasp branch and the window at A were short at the high resistor corner.
+     - The amplifier's input pair in its own well, tied to its sources; the cascode drop lowered to 0.25 V and the tail level to 0.26 V; the headroom table repeated at the high resistor corner, with the resistors' temperature factor applied by hand (case F5).
+     - Fixed. Every device keeps 77 mV or more in both runs of the headroom table in ``doc/coa_sizing_sky130.md``.
+   * - F3
+     - M1 at L = 2 um: Rin of 58 to 66 Ohm at ``ss_hot`` and 26 to 28 degrees of margin in the M1 and M2 follower loop, in the reviewer's runs with its own sizes (M2 10/1, copies 5/1).
+     - The reviewer proposed a gate-boosted M1 and 0.3 pF at M1's drain. Neither was needed with our sizes. IB1 went to 25 uA and V(inp) to 0.18 V, and the larger M2 and copies load M1's drain.
+     - Rin is 40.3 Ohm at ``ss_hot``. A loop-break run on our schematic (an inductor at M2's gate, with a replica of M2 keeping its load on M1's drain; deck not kept) gave 61.6 to 62.0 degrees at 56 to 78 MHz at the three corners.
+   * - F4
+     - M2 and the copies at L = 1 um: their flicker noise at 100 kHz may not fit the noise budget (reviewer's runs, 8.6 to 12.1 pA/sqrt(Hz) from M2 alone at L = 1 um with its sizes, against 4.4 at L = 4 um).
+     - L of 3 to 4 um for M2 and the copies, with the mirror poles and the compensation checked again.
+     - Open until step 3. One ``.noise`` run on our schematic (deck not kept) gave 8.6, 8.0 and 9.4 pA/sqrt(Hz) input-referred at 100 kHz at tt, ``ss_hot`` and ``ff_cold``, against the 15 pA/sqrt(Hz) row. The mirror sizes of the CMRR budget will change these devices in step 3 anyway.
+   * - F5
+     - Found while checking F2. ngspice 45 leaves out the temperature coefficients of ``res_xhigh_po``, because the kit writes its body resistance as an expression of node voltages. A 0.35 x 8 um resistor reads the same value at -40, 27 and 125 C. The sign-off corners therefore see only the sheet corners, so ``ss_hot`` simulates a resistor about 13 % higher than the kit's tc1 gives at 125 C, and ``ff_cold`` one about 10 % lower than at -40 C.
+     - ``finmatch/kit/sky130.py`` keeps tc1 and tc2 from the model, and a study that needs them applies them by hand, as the headroom table does. The PTAT plan counts on tc1 (T4) and must do the same.
+     - Recorded. It is a property of the kit's model in ngspice, not of ``signoff``.
+   * - F6
+     - The reviewer's hand estimate put the margin at ``ff_cold`` near 45 to 50 degrees, from the plan's PMOS diode poles near 35 MHz.
+     - None needed.
+     - The ``ac`` bench reads 65.8 degrees at ``ff_cold``. The sizing estimate has the copies' PMOS diode at 81 MHz there.
