@@ -12,14 +12,27 @@ What is drawn today, on SKY130:
 
 A pair has two rows, ABBA over BAAB, with one dummy finger at each row end tied to the ring. The lower row is the upper one mirrored with A and B swapped, so every net of one half has an image in the other half with the same length, layers and vias. The merged source of the first pair is one wide track across the axis.
 
+The COA is sized and characterised on SKY130 at schematic level (`designs/coa/`, notes in `doc/coa_sky130.md`); its layout is not drawn yet.
+
 ## Set-up
 
-The project needs Magic, ngspice, KLayout's Python module, the SKY130 kit under `PDK_ROOT` and the sign-off command `signoff`, all on the `chip` machine. `signoff` judges every layout (DRC, LVS, extraction, the benches over corners and the planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs these tools, at the versions it is run with:
+
+| tool | version | used for |
+|---|---|---|
+| Magic | 8.3.629 | the kit's device generators, and `signoff`'s extraction |
+| ngspice | 45 | benches, gm/ID tables and sizing runs |
+| KLayout | 0.30.8, and its Python module 0.30.12 | reading layouts in the tests |
+| Netgen | 1.5.321 | `signoff`'s LVS |
+| `signoff` | 1.6c | the project's sign-off |
+| SKY130 kit (`sky130A`) | as installed under `PDK_ROOT` | models in `libs.tech/combined`, Magic's technology and generators |
+
+`signoff` judges every layout and schematic (DRC, LVS, extraction, the benches over corners and the planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off.
 
     make            # installs the package if needed and builds every layout and schematic into build/
     make test       # the unit tests and the bench proofs
 
-`make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason.
+`make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `make sizing` sizes the COA again and rewrites `designs/coa/sky130.toml` and `doc/coa_sizing_sky130.md`, which are committed.
 
 ## Layout of the repository
 
@@ -29,6 +42,7 @@ The project needs Magic, ngspice, KLayout's Python module, the SKY130 kit under 
 | `finmatch/device.py` | device cells drawn by the kit's generator, with their terminal maps |
 | `finmatch/primitives/` | the matched structures |
 | `designs/prims/` | the primitives' own sign-off cells |
+| `designs/coa/` | the COA: topology, sizing code, size table and schematic writer |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, bench proofs, test cases and fault patches |
