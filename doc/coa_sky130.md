@@ -34,6 +34,19 @@ From `signoff run signoff/coa_sky130.toml` at commit f7aca05, 2026-12-24, on the
 
 The `servo` row holds the bench servo's DC current under 1 % of IB1 (20 uA, the plan's figure, 0.2 uA). The phase of Aid at 1 kHz lies between -25 and -35 degrees, because the pole at A lies between about 1.4 and 2.1 kHz, so the polarity check (Re(Aid) > 0) passes at every corner. One `ac` run of the schematic takes about 6 s on this machine, for 900 frequency points from 10 Hz to 10 GHz.
 
+## Estimates against the benches
+
+`sizing.py` estimates the gain from Eq. 4, Rin from the loop expression and the margin from its pole list, all from gm/ID tables swept at each device family's working Vds. The gain estimate is the DC value, so the table gives it at 1 kHz with the estimated pole at A. The bench figures are those of the run above.
+
+| figure | tt, estimate / bench | ss_hot, estimate / bench | ff_cold, estimate / bench |
+|---|---|---|---|
+| Aid at 1 kHz (dB) | 75.4 / 73.9 | 72.9 / 71.5 | 76.7 / 74.3 |
+| Rin (Ohm) | 20.5 / 21.8 | 29.2 / 40.3 | 17.0 / 16.7 |
+| unity gain (MHz) | 9.6 / 9.1 | 7.7 / 6.6 | 11.2 / 12.1 |
+| margin (deg) | 69.0 / 68.9 | 70.2 / 71.9 | 68.3 / 65.8 |
+
+The estimates hold within 2.5 dB and 3 degrees. Rin at `ss_hot` is the exception, 28 % low, because the tables do not see that the high resistor corner raises V(inp) and so takes Vds from M1.
+
 ## Benches
 
 `benches/coa/op.sp` prints `idd_ua` and `servo_ua`, and `benches/coa/ac.sp` prints `aid_db`, `ugf_mhz`, `pm_deg`, `rin_ohm` and `servo_ua`. Both load each output with 1 kOhm to half the supply, feed `iref` from an ideal 10 uA source and hold the operating point with a DC servo of unit gain and a 0.1 mHz corner. The `ac` bench counts the phase margin from DC and prints `polarity = failed` in place of `aid_db` and `pm_deg` when Re(Aid) at 1 kHz is not positive, which `signoff` reads as a failed run.
