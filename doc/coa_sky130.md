@@ -45,7 +45,7 @@ The `servo` row holds the bench servo's DC current under 1 % of IB1 (20 uA, the 
 | unity gain (MHz) | 9.6 / 9.1 | 7.7 / 6.6 | 11.2 / 12.1 |
 | margin (deg) | 69.0 / 68.9 | 70.2 / 71.9 | 68.3 / 65.8 |
 
-The estimates hold within 2.5 dB and 3 degrees. Rin at `ss_hot` is the exception, 28 % low, because the tables do not see that the high resistor corner raises V(inp) and so takes Vds from M1.
+The estimates hold within 2.5 dB and 3 degrees. Rin at `ss_hot` is the exception, 28 % low. The tables sweep M1 at 0.40 V of Vds, which it has at tt, but at `ss_hot` the high resistor corner raises V(inp) to 0.21 V and M2's gate falls to 0.54 V, so M1 has 0.33 V and its gm ro drops from 141 to 95 (operating points of the schematic at the two corners).
 
 ## Benches
 
