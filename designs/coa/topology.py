@@ -5,7 +5,7 @@ from dataclasses import dataclass
 PORTS = ("inp", "inn", "outp", "outn", "iref", "vdd", "vss")
 
 # Nets of each side. The p side takes inp, feeds node A and its M15 drives
-# the fold of the p side. {o} names the opposite side's net.
+# the fold of the p side.
 SIDES = {
     "p": {"in": "inp", "hi": "a", "out": "outp"},
     "n": {"in": "inn", "hi": "b", "out": "outn"},
@@ -85,7 +85,7 @@ SHARED = [
     # diodes and the sinks at A and B mirror the reference side's, so A and B
     # hold the loop's only slow pole: a mirror load would add a second
     # high-impedance node, and the loop then rings near 6 MHz. The input pair
-    # sits in its own well tied to its sources, so that its inputs near 0.3 V
+    # sits in its own well tied to its sources, so that its inputs near 0.26 V
     # leave the tail source its headroom at ss and -40 C.
     ("mea", "common-mode amplifier input at the sense", "pmos", ("el", "tail", "es", "es"), "cmin"),
     ("meb", "common-mode amplifier input at the reference", "pmos", ("vcm", "vrc", "es", "es"), "cmin"),
@@ -101,8 +101,8 @@ SHARED = [
     ("mbc", "bias NMOS into the PMOS cascode diode", "nmos", ("vcasp", "iref", "vss", "vss"), "biasn"),
     ("mcp", "PMOS cascode bias diode", "pmos", ("vcasp", "vcasp", "cp", "vdd"), "biascp"),
     ("rcp", "PMOS cascode bias drop", "res", ("vdd", "cp", "vss"), "rcasp"),
-    ("mgs", "PMOS source into the cascode bias diode", "pmos", ("gs", "pc", "vdd", "vdd"), "biasp"),
-    ("mgd", "NMOS cascode bias diode, vbcg", "nmos", ("gs", "gs", "gr", "vss"), "biascg"),
+    ("mgs", "PMOS source into the vbcg diode", "pmos", ("gs", "pc", "vdd", "vdd"), "biasp"),
+    ("mgd", "vbcg diode, at M1's current density", "nmos", ("gs", "gs", "gr", "vss"), "biascg"),
     ("rgd", "vbcg drop", "res", ("gr", "vss", "vss"), "rcg"),
     ("mrs", "PMOS source into the reference string", "pmos", ("rs", "pc", "vdd", "vdd"), "biasp"),
     ("rrc", "upper resistor of the reference string", "res", ("rs", "rm", "vss"), "rref"),

@@ -107,6 +107,6 @@ Every transistor must sit 50 mV or more above the saturation voltage that the mo
 | mprc | PMOS reference cascode | 4.80 | 0.987 | 0.073 | 914 | 880 |
 | mbc | bias NMOS into the PMOS cascode diode | 4.62 | 0.188 | 0.058 | 130 | 89 |
 | mcp | PMOS cascode bias diode | 4.62 | 1.176 | 0.072 | 1104 | 1111 |
-| mgs | PMOS source into the cascode bias diode | 4.88 | 0.665 | 0.114 | 551 | 517 |
-| mgd | NMOS cascode bias diode, vbcg | 4.88 | 0.760 | 0.087 | 674 | 679 |
+| mgs | PMOS source into the vbcg diode | 4.88 | 0.665 | 0.114 | 551 | 517 |
+| mgd | vbcg diode, at M1's current density | 4.88 | 0.760 | 0.087 | 674 | 679 |
 | mrs | PMOS source into the reference string | 4.94 | 1.336 | 0.114 | 1222 | 1181 |
