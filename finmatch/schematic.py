@@ -1,8 +1,18 @@
 """SPICE subcircuits written from the same instance list as the layout."""
 
 
-def _number(nm):
+def micrometres(nm):
     return f"{nm / 1000:g}"
+
+
+def finger_lines(name, nets, model, w, l, fingers):
+    """One instance a finger, as Magic extracts them.
+
+    At the kit's ss and ff corners a unit written as nf=2 draws about 1.6 %
+    more or less current than its two fingers do.
+    """
+    return [f"X{name}F{finger} {nets} {model} w={micrometres(w)} l={micrometres(l)} nf=1"
+            for finger in range(fingers)]
 
 
 def subcircuit(primitive, ports=None):
@@ -11,12 +21,8 @@ def subcircuit(primitive, ports=None):
     for instance in primitive.instances:
         request = instance.device.request
         nets = " ".join(instance.nets[t] for t in ("d", "g", "s", "b"))
-        # One line a finger, as Magic extracts them: at the kit's ss and ff
-        # corners a unit written as nf=2 draws about 1.6 % more or less
-        # current than its two fingers do
-        for finger in range(request.fingers):
-            lines.append(f"X{instance.name}F{finger} {nets} {instance.device.model} "
-                         f"w={_number(request.w)} l={_number(request.l)} nf=1")
+        lines.extend(finger_lines(instance.name, nets, instance.device.model,
+                                  request.w, request.l, request.fingers))
     lines.append(f".ends {primitive.cell.name}")
     return "\n".join(lines) + "\n"
 

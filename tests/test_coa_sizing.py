@@ -49,10 +49,7 @@ def report_row(text, header_start, first):
 
 
 def run_deck(folder, corner, kit, netlist, bench, control):
-    title, body = (ROOT / "benches" / "coa" / f"{bench}.sp").read_text().split("\n", 1)
-    body = body[:body.index(".control")]
-    deck = (f"{title}\n{spice.corner_header(kit, corner)}.include \"{netlist}\"\n{body}"
-            f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    deck = sizing.bench_deck(kit, corner, str(netlist), bench, control)
     return sizing.run_ngspice(deck, str(folder), f"check_{bench}")
 
 

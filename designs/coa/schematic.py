@@ -11,10 +11,7 @@ sys.path[:0] = [HERE, os.path.dirname(os.path.dirname(HERE))]
 import topology  # noqa: E402
 
 from finmatch.kit import get_kit  # noqa: E402
-
-
-def _um(nm):
-    return f"{nm / 1000:g}"
+from finmatch.schematic import finger_lines, micrometres  # noqa: E402
 
 
 def read_sizes(path):
@@ -29,11 +26,8 @@ def read_sizes(path):
 def _transistor(kit, device, size):
     if size.get("kind") != device.kind:
         raise ValueError(f"size '{device.size}' is for {size.get('kind')}, device {device.name} is {device.kind}")
-    model = kit.model(device.kind)
-    nets = " ".join(device.nets)
-    # One line a finger, as the primitives' schematics and Magic's extraction have them
-    return [f"X{device.name}F{finger} {nets} {model} w={_um(size['w'])} l={_um(size['l'])} nf=1"
-            for finger in range(size["fingers"])]
+    return finger_lines(device.name, " ".join(device.nets), kit.model(device.kind),
+                        size["w"], size["l"], size["fingers"])
 
 
 def _resistor(kit, device, size):
@@ -41,14 +35,14 @@ def _resistor(kit, device, size):
     top, bottom, body = device.nets
     segments = size.get("segments", 1)
     ends = [top] + [f"{device.name}_{index}" for index in range(1, segments)] + [bottom]
-    return [f"X{device.name}S{index} {ends[index]} {ends[index + 1]} {body} {model} l={_um(size['l'])}"
+    return [f"X{device.name}S{index} {ends[index]} {ends[index + 1]} {body} {model} l={micrometres(size['l'])}"
             for index in range(segments)]
 
 
 def _capacitor(kit, device, size):
     model = kit.passive("cap")
     top, bottom = device.nets
-    return [f"X{device.name}U{unit} {top} {bottom} {model} w={_um(size['w'])} l={_um(size['l'])}"
+    return [f"X{device.name}U{unit} {top} {bottom} {model} w={micrometres(size['w'])} l={micrometres(size['l'])}"
             for unit in range(size.get("units", 1))]
 
 

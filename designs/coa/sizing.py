@@ -351,15 +351,21 @@ def compensation(tables, sizes, corners):
 
 # HEADROOM
 
+def bench_deck(kit, corner, netlist, bench, control):
+    """A COA bench's circuit at a corner, with its own control section in place of the bench's."""
+    with open(os.path.join(ROOT, "benches", "coa", f"{bench}.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    body = body[:body.index(".control")]
+    return (f"{title}\n{spice.corner_header(kit, corner)}.include \"{os.path.abspath(netlist)}\"\n{body}"
+            f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+
+
 def headroom(kit, sizes, out):
     """Every transistor's margin over its saturation voltage at each headroom corner.
 
     The poly resistors are lengthened by their temperature factor, which
     ngspice leaves out of the kit's model.
     """
-    with open(os.path.join(ROOT, "benches", "coa", "op.sp")) as handle:
-        title, body = handle.read().split("\n", 1)
-    body = body[:body.index(".control")]
     devices = [device for device in topology.devices() if device.kind in ("nmos", "pmos")]
     probes = []
     for device in devices:
@@ -375,8 +381,7 @@ def headroom(kit, sizes, out):
         netlist = os.path.join(folder, "coa.spice")
         with open(netlist, "w") as handle:
             handle.write(schematic.subcircuit(kit, scaled))
-        deck = (f"{title}\n{spice.corner_header(kit, corner)}.include \"{os.path.abspath(netlist)}\"\n{body}"
-                + ".control\nset num_threads=1\nop\n" + "\n".join(probes) + "\n.endc\n.end\n")
+        deck = bench_deck(kit, corner, netlist, "op", "op\n" + "\n".join(probes))
         output = run_ngspice(deck, folder, "headroom")
         for device in devices:
             match = re.search(rf"^{device.name} (\S+) (\S+) (\S+)$", output, re.M)
