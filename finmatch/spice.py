@@ -5,26 +5,31 @@ import os
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
 
-def header(kit, process, temp, vdd, res="nom", cap="nom"):
+def header(kit, process, temp, vdd, res="nom", cap="nom", seed=None):
+    """Models of one corner. A seed of 1 or more draws one mismatch sample."""
     if res not in RESCAP or cap not in RESCAP:
         raise ValueError(f"res and cap must be nom, high or low, not {res} and {cap}")
-    names = {"process": process, "res": res, "cap": cap,
+    if seed is not None and (not isinstance(seed, int) or seed < 1):
+        raise ValueError(f"a mismatch seed is a whole number from 1, not {seed!r}")
+    names = {"process": process, "res": res, "cap": cap, "mismatch": int(seed is not None),
              "rescap_res": RESCAP[res], "rescap_cap": RESCAP[cap]}
     folder = kit.path("models")
     lines = []
     for entry in kit.models:
         if entry.startswith("."):
-            lines.append(entry)
+            lines.append(entry.format(**names))
             continue
         path = os.path.join(folder, entry.format(**names))
         if not os.path.exists(path):
             raise FileNotFoundError(f"kit {kit.name} has no model file {path} (process {process})")
         lines.append(f'.include "{path}"')
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines += [f".temp {temp}", f".param vdd = {vdd}"]
     return "\n".join(lines) + "\n"
 
 
-def corner_header(kit, corner):
+def corner_header(kit, corner, seed=None):
     """Header for a corner as the locked limits give it."""
     return header(kit, corner["process"], corner["temp"], corner["vdd"],
-                  corner.get("res", "nom"), corner.get("cap", "nom"))
+                  corner.get("res", "nom"), corner.get("cap", "nom"), seed)

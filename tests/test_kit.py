@@ -57,6 +57,22 @@ def test_header_names_corner_files(kit):
     assert ".temp 125" in text and ".param vdd = 1.62" in text
 
 
+def test_header_without_seed_has_no_mismatch(kit):
+    text = spice.header(kit, "tt", 27, 1.8)
+    assert ".param MC_MM_SWITCH=0" in text and ".option seed" not in text
+
+
+def test_header_with_seed_draws_mismatch(kit):
+    text = spice.header(kit, "ff", -40, 1.98, "low", "low", seed=7)
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=7" in text
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2.5, "3"])
+def test_header_with_bad_seed_fails(kit, seed):
+    with pytest.raises(ValueError, match="mismatch seed"):
+        spice.header(kit, "tt", 27, 1.8, seed=seed)
+
+
 def test_header_of_unknown_process_fails(kit):
     with pytest.raises(FileNotFoundError, match="process xx"):
         spice.header(kit, "xx", 27, 1.8)

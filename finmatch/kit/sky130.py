@@ -88,9 +88,10 @@ PASSIVES = {
 RESISTOR_TC = (-1.47e-3, 2.7e-6, 25)
 
 # Model files of one corner under the kit's combined library, in the order the
-# library's own sections include them. {res} and {cap} are nom, high or low.
+# library's own sections include them. {res} and {cap} are nom, high or low;
+# {mismatch} is 1 for a mismatch sample, as in the library's *_mm sections.
 MODELS = [
-    ".param MC_MM_SWITCH=0",
+    ".param MC_MM_SWITCH={mismatch}",
     ".param MC_PR_SWITCH=0",
     ".param corner_factor=1",
     ".param process_mc_factor=1",
