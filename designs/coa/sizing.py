@@ -44,7 +44,7 @@ T1_LEVEL = TAIL_LEVEL / 2        # the regulated tail's lower node; the string h
 
 # TARGETS
 UGF_TARGET = 10e6
-PM_TARGET = 60.0
+PM_TARGET = 63.0                 # the pole list reads 2 to 3 degrees over the ac bench
 HEADROOM = 0.050                 # volts above each device's saturation voltage
 HEADROOM_CORNERS = [
     {"name": "ss_cold", "process": "ss", "temp": -40, "vdd": 1.62},
@@ -53,13 +53,16 @@ HEADROOM_CORNERS = [
 MIM_UNIT = 10000                 # nm, side of one square MiM unit
 MIM_DENSITY = 2.0                # fF/um2
 MAX_MIM_UNITS = 40
+TAIL_UNITS = 1                   # MiM units at the tail amplifier's output, vt2
 FINGER_GRID = 10                 # nm
 
 # FAMILIES
 # Devices that mirror or track each other share a family: one kind, one
 # length, one finger width and one current per finger. The finger width is
 # chosen for the family's gm/ID at tt, and the tables are swept at the
-# family's working Vds.
+# family's working Vds. The copies' PMOS mirror and the output mirrors are
+# long and in strong inversion, because the product of their side-to-side
+# mismatches sets the CMRR under mismatch.
 FAMILIES = {
     "nsource": ("nmos", 2000, 1.25e-6, 20, 0.20),
     "psource": ("pmos", 2000, 1.25e-6, 12, 0.30),
@@ -67,11 +70,11 @@ FAMILIES = {
     "ncommongate": ("nmos", 2000, 1.25e-6, 16, 0.40),
     "ncascode": ("nmos", 2000, 1.25e-6, 20, 0.60),
     "ninput": ("nmos", 1000, 1.25e-6, 21, 0.20),
-    "pmirror": ("pmos", 1000, 1.25e-6, 15, 0.30),
+    "pmirror": ("pmos", 2000, 1.25e-6, 15, 0.30),
     "ngain": ("nmos", 500, 1.25e-6, 21, 0.60),
     "ntail": ("nmos", 500, 2.5e-6, 19, 0.15),
-    "nfold": ("nmos", 500, 1.25e-6, 21, 0.60),
-    "pout": ("pmos", 500, 1.25e-6, 16, 0.60),
+    "nfold": ("nmos", 3000, 1.25e-6, 12, 0.60),
+    "pout": ("pmos", 2000, 1.25e-6, 12, 0.60),
     "pamplifier": ("pmos", 1000, 0.15625e-6, 17, 0.60),
     "nload": ("nmos", 1000, 1.25e-6, 20, 0.60),
 }
@@ -405,6 +408,7 @@ def write_sizes(path, sizes, resistors, units):
     for key, (width, length) in sorted(resistors.items()):
         lines += [f"[{key}]", 'kind = "res"', f"w = {width}", f"l = {length}", "segments = 1", ""]
     lines += ["[cc]", 'kind = "cap"', f"w = {MIM_UNIT}", f"l = {MIM_UNIT}", f"units = {units}", ""]
+    lines += ["[ct]", 'kind = "cap"', f"w = {MIM_UNIT}", f"l = {MIM_UNIT}", f"units = {TAIL_UNITS}", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
 
@@ -420,7 +424,8 @@ def report(kit, corners, results, units, unit, rows):
     out += [f"| total | {sum(value for _, value in table) * 1e6:.1f} |", ""]
     out += [f"Copy ratio k = {COPY_RATIO}, so lambda1 + alpha gm11/gm2 = 2k = {2 * COPY_RATIO:g}. "
             f"Compensation: {units} MiM units of {MIM_UNIT / 1000:g} x {MIM_UNIT / 1000:g} um "
-            f"({units * unit * 1e12:.2f} pF) from each of A and B to vss.", "",
+            f"({units * unit * 1e12:.2f} pF) from each of A and B to vss, and {TAIL_UNITS} at the output "
+            "of the tail's auxiliary amplifier.", "",
             "## Gain, input resistance and margin, estimated", "",
             "| corner | R_A (MOhm) | gm15 (uS) | Aid, Eq. 4 (dB) | Rin, loop (Ohm) | pole at A (kHz) "
             "| unity gain (MHz) | margin (deg) |", "|---|---|---|---|---|---|---|---|"]

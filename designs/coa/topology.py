@@ -79,6 +79,9 @@ SHARED = [
     ("mtt", "auxiliary amplifier tail", "pmos", ("ts", "vbp", "vdd", "vdd"), "auxtail"),
     ("mtl", "auxiliary amplifier load diode", "nmos", ("tl", "tl", "vss", "vss"), "auxload"),
     ("mtm", "auxiliary amplifier load mirror", "nmos", ("vt2", "tl", "vss", "vss"), "auxload"),
+    # Without ct the tail loop crosses over near 100 MHz, past the pole at t1,
+    # with 9 to 18 degrees of margin.
+    ("ct", "auxiliary amplifier compensation", "cap", ("vt2", "vss"), "ct"),
 
     # common-mode error amplifier; the pair's common source (the tail node)
     # follows the common mode of A and B and is the sense. Both loads are
