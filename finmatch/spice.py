@@ -33,3 +33,28 @@ def corner_header(kit, corner, seed=None):
     """Header for a corner as the locked limits give it."""
     return header(kit, corner["process"], corner["temp"], corner["vdd"],
                   corner.get("res", "nom"), corner.get("cap", "nom"), seed)
+
+
+def read_deck(path):
+    """(title, body) of a bench deck, with the .include files beside it read in, as signoff reads them."""
+    folder = os.path.dirname(os.path.abspath(path))
+    with open(path) as handle:
+        title, body = handle.read().split("\n", 1)
+    return title, _inlined(body, folder, (os.path.abspath(path),))
+
+
+def _inlined(text, folder, parents):
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1].strip("\"'")):
+            name = os.path.abspath(os.path.join(folder, words[1].strip("\"'")))
+            if not os.path.isfile(name):
+                raise FileNotFoundError(f"no file {name} to include")
+            if name in parents:
+                raise ValueError(f"{name} includes itself")
+            with open(name) as handle:
+                lines.append(_inlined(handle.read(), os.path.dirname(name), parents + (name,)))
+            continue
+        lines.append(line)
+    return "\n".join(lines)

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from finmatch import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "coa"
 CASE = ROOT / "tests" / "cases" / "ideal_coa.spice"
@@ -98,7 +100,7 @@ def parse(output, bench):
 
 def run(tmp_path, bench, coa):
     """Run the bench as signoff would: title, header, cells, then the deck's body."""
-    title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+    title, body = spice.read_deck(BENCHES / f"{bench}.sp")
     overrides = "".join(f".param {name} = {value!r}\n" for name, value in coa.items())
     (tmp_path / "cells.spice").write_text(CASE.read_text() + overrides)
     (tmp_path / "bench.sp").write_text(f"{title}\n.param vdd = 1.8\n.include cells.spice\n{body}")

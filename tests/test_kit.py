@@ -81,3 +81,27 @@ def test_header_of_unknown_process_fails(kit):
 def test_header_of_unknown_resistor_corner_fails(kit):
     with pytest.raises(ValueError, match="nom, high or low"):
         spice.header(kit, "tt", 27, 1.8, res="typical")
+
+
+# BENCH DECKS
+
+def test_deck_reads_includes_beside_it(tmp_path):
+    (tmp_path / "part.inc").write_text("R1 a 0 1k\n.include inner.inc\n")
+    (tmp_path / "inner.inc").write_text("C1 a 0 1p\n")
+    (tmp_path / "deck.sp").write_text("title\n.include part.inc\n.include \"/abs/models.spice\"\n.end\n")
+    title, body = spice.read_deck(tmp_path / "deck.sp")
+    assert title == "title"
+    assert [line for line in body.split("\n") if line] == ["R1 a 0 1k", "C1 a 0 1p", '.include "/abs/models.spice"', ".end"]
+
+
+def test_deck_with_missing_include_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include gone.inc\n.end\n")
+    with pytest.raises(FileNotFoundError, match="gone.inc"):
+        spice.read_deck(tmp_path / "deck.sp")
+
+
+def test_deck_that_includes_itself_fails(tmp_path):
+    (tmp_path / "loop.inc").write_text(".include loop.inc\n")
+    (tmp_path / "deck.sp").write_text("title\n.include loop.inc\n.end\n")
+    with pytest.raises(ValueError, match="includes itself"):
+        spice.read_deck(tmp_path / "deck.sp")

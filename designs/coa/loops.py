@@ -158,8 +158,7 @@ def _vectors(loop):
 
 def deck(header, netlist, loops):
     """The ac bench's circuit around the broken block, with two AC runs a loop."""
-    with open(BENCH) as handle:
-        body = handle.read().split("\n", 1)[1]
+    body = spice.read_deck(BENCH)[1]
     if ".control" not in body:
         raise ValueError(f"{BENCH} has no control section")
     body = _quiet(body[:body.index(".control")])

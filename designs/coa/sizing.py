@@ -356,8 +356,7 @@ def compensation(tables, sizes, corners):
 
 def bench_deck(kit, corner, netlist, bench, control):
     """A COA bench's circuit at a corner, with its own control section in place of the bench's."""
-    with open(os.path.join(ROOT, "benches", "coa", f"{bench}.sp")) as handle:
-        title, body = handle.read().split("\n", 1)
+    title, body = spice.read_deck(os.path.join(ROOT, "benches", "coa", f"{bench}.sp"))
     body = body[:body.index(".control")]
     return (f"{title}\n{spice.corner_header(kit, corner)}.include \"{os.path.abspath(netlist)}\"\n{body}"
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
