@@ -4,6 +4,7 @@ import cmath
 import math
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -15,7 +16,11 @@ BENCHES = ROOT / "benches" / "coa"
 CASE = ROOT / "tests" / "cases" / "ideal_coa.spice"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-REQUIRED = {"op": ("idd_ua", "servo_ua"), "ac": ("aid_db", "ugf_mhz", "pm_deg", "rin_ohm", "servo_ua")}
+REQUIRED = {"op": ("idd_ua", "servo_ua"), "ac": ("aid_db", "ugf_mhz", "pm_deg", "rin_ohm", "servo_ua"),
+            "cm": ("servo_ua", "cmrr_db", "cmrr_dc_db"), "noise": ("servo_ua", "in_pa"),
+            "psrr": ("servo_ua", "vdd_db", "vss_db")}
+BOLTZMANN = 1.380649e-23
+ROOM = 300.15                                   # ngspice's default temperature, 27 C
 SHARE = 0.7                                     # outp carries more, so a single-ended reading is off
 
 
@@ -100,6 +105,7 @@ def parse(output, bench):
 
 def run(tmp_path, bench, coa):
     """Run the bench as signoff would: title, header, cells, then the deck's body."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
     title, body = spice.read_deck(BENCHES / f"{bench}.sp")
     overrides = "".join(f".param {name} = {value!r}\n" for name, value in coa.items())
     (tmp_path / "cells.spice").write_text(CASE.read_text() + overrides)
@@ -130,6 +136,27 @@ def test_servo_is_negative_feedback_of_unit_gain(tmp_path, bench):
     result = run(tmp_path, bench, model(gain=3, ioffset=1.3e-6))
     assert result.returncode == 0, result.stderr
     assert parse(result.stdout, bench)["servo_ua"] == pytest.approx(1.3 * 3 / 4, rel=0.01)
+
+
+def servo_limits():
+    """(bench, limit in uA) of every row that holds the servo's current."""
+    rows = tomllib.loads((ROOT / "signoff" / "coa_sky130.toml").read_text())["spec"]
+    return [(row["figure"].split(".")[0], row["max"]) for row in rows if row["figure"].endswith(".servo_ua")]
+
+
+def test_servo_rows_without_and_with_mismatch():
+    assert sorted(servo_limits()) == [("cm", 3), ("op", 0.2)]
+
+
+@pytest.mark.parametrize("bench, limit", servo_limits())
+@pytest.mark.parametrize("side", [0.99, 1.01])
+def test_servo_limit_seen_just_past(tmp_path, bench, limit, side):
+    coa = POLE_4K | {"ioffset": side * limit * 1e-6, "cmgain": 0.01, "conversion": 0.05}
+    result = run(tmp_path, bench, coa)
+    assert result.returncode == 0, result.stderr
+    reading = parse(result.stdout, bench)["servo_ua"]
+    assert reading == pytest.approx(side * limit, rel=0.002)
+    assert (reading > limit) == (side > 1)
 
 
 # GAIN, MARGIN AND INPUT RESISTANCE
@@ -181,6 +208,58 @@ def test_phase_shifted_by_whole_turn(tmp_path):
     assert 0 < figures["pm_deg"] < 180
 
 
+# COMMON MODE
+
+def gain_1k(coa):
+    return abs(response(coa, 1e3))
+
+
+def test_cm_figures(tmp_path):
+    """Output common mode and conversion unequal, so that a swap of the two is seen."""
+    coa = POLE_4K | {"cmgain": 0.01, "conversion": 0.05}
+    result = run(tmp_path, "cm", coa)
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout, "cm")
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(gain_1k(coa) / 0.01), abs=0.1)
+    assert figures["cmrr_dc_db"] == pytest.approx(20 * math.log10(gain_1k(coa) / 0.05), abs=0.1)
+
+
+def test_cm_reads_both_outputs(tmp_path):
+    """outp alone carries cmgain plus half the conversion, 10.9 dB more than the common mode."""
+    coa = POLE_4K | {"cmgain": 0.01, "conversion": 0.05}
+    single_ended = 20 * math.log10(gain_1k(coa) / (0.01 + 0.05 / 2))
+    figures = parse(run(tmp_path, "cm", coa).stdout, "cm")
+    assert abs(figures["cmrr_db"] - single_ended) > 3
+
+
+# NOISE
+
+@pytest.mark.parametrize("resistance", [1.66e3, 1.66e3 / 4], ids=["source", "source_doubled"])
+def test_noise_reads_input_resistor(tmp_path, resistance):
+    result = run(tmp_path, "noise", POLE_4K | {"rnoise": resistance})
+    assert result.returncode == 0, result.stderr
+    expected = math.sqrt(4 * BOLTZMANN * ROOM / resistance) * 1e12
+    assert parse(result.stdout, "noise")["in_pa"] == pytest.approx(expected, rel=0.02)
+
+
+def test_noise_sees_factor_of_two(tmp_path):
+    low = parse(run(tmp_path / "low", "noise", POLE_4K | {"rnoise": 1.66e3}).stdout, "noise")["in_pa"]
+    high = parse(run(tmp_path / "high", "noise", POLE_4K | {"rnoise": 1.66e3 / 4}).stdout, "noise")["in_pa"]
+    assert high / low == pytest.approx(2, rel=0.02)
+
+
+# SUPPLY REJECTION
+
+@pytest.mark.parametrize("vdd_coupling, vss_coupling", [(2e-4, 5e-4), (5e-4, 2e-4)])
+def test_psrr_figures(tmp_path, vdd_coupling, vss_coupling):
+    coa = POLE_4K | {"vdd_coupling": vdd_coupling, "vss_coupling": vss_coupling}
+    result = run(tmp_path, "psrr", coa)
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout, "psrr")
+    assert figures["vdd_db"] == pytest.approx(20 * math.log10(gain_1k(coa) / (vdd_coupling * 1e3)), abs=0.1)
+    assert figures["vss_db"] == pytest.approx(20 * math.log10(gain_1k(coa) / (vss_coupling * 1e3)), abs=0.1)
+
+
 # POLARITY
 
 def test_inverted_gain_fails_run(tmp_path):
@@ -218,3 +297,18 @@ def test_unparsed_figure_fails_parse(good_output, value):
     output = re.sub(r"(?m)^pm_deg = .*$", f"pm_deg = {value}", good_output)
     with pytest.raises(ValueError, match="pm_deg has no number"):
         parse(output, "ac")
+
+
+RIGGED = POLE_4K | {"cmgain": 0.01, "conversion": 0.05, "rnoise": 1.66e3, "vdd_coupling": 2e-4, "vss_coupling": 5e-4}
+
+
+@pytest.mark.parametrize("bench, figure", [(bench, figure) for bench in ("cm", "noise", "psrr")
+                                           for figure in REQUIRED[bench]])
+def test_missing_or_garbled_figure_of_each_bench_fails(tmp_path, bench, figure):
+    result = run(tmp_path, bench, RIGGED)
+    assert result.returncode == 0, result.stderr
+    parse(result.stdout, bench)
+    with pytest.raises(ValueError, match=f"missing figures: {figure}"):
+        parse(re.sub(rf"(?m)^{figure} = .*\n?", "", result.stdout), bench)
+    with pytest.raises(ValueError, match=f"{figure} has no number"):
+        parse(re.sub(rf"(?m)^{figure} = .*$", f"{figure} = ", result.stdout), bench)
