@@ -78,7 +78,7 @@ RREF iref vss 10k
 * The nets a, b, tail, x1p and x1n stand in for the block's own. Each follows
 * either ring, the output of a common-mode loop, or still, its reference, which
 * moves with iref and vdd as the bias loops of the block do. The loop is an
-* integrator and one pole, so it crosses over at cm_crossover with exactly
+* integrator and one pole, so it crosses over at cm_crossover with
 * cm_margin of phase margin. cm_at_x1 = 1 puts the ring on M1's drains in
 * place of A, B and the tail.
 .param cm_ratio = {tan((90 - cm_margin) * 3.141592653589793 / 180)}
