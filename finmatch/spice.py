@@ -1,6 +1,11 @@
 """ngspice model headers of a kit's corners."""
 
+import math
 import os
+import re
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
@@ -58,3 +63,22 @@ def _inlined(text, folder, parents):
             continue
         lines.append(line)
     return "\n".join(lines)
+
+
+def figures(output, required=()):
+    """{name: value} of the 'name = value' lines of a run. A value that is not one finite
+    number, a name printed twice or a required figure that is missing is an error."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+            raise ValueError(f"{name} has no number: {line.strip()!r}")
+        if name in found:
+            raise ValueError(f"{name} is printed twice")
+        found[name] = float(text)
+    if missing := [name for name in required if name not in found]:
+        raise ValueError(f"missing figures: {', '.join(missing)}")
+    return found

@@ -14,8 +14,6 @@ from finmatch import spice
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "coa"
 CASE = ROOT / "tests" / "cases" / "ideal_coa.spice"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 REQUIRED = {"op": ("idd_ua", "servo_ua"), "ac": ("aid_db", "ugf_mhz", "pm_deg", "rin_ohm", "servo_ua"),
             "cm": ("servo_ua", "cmrr_db", "cmrr_dc_db"), "noise": ("servo_ua", "in_pa"),
             "psrr": ("servo_ua", "vdd_db", "vss_db")}
@@ -86,21 +84,8 @@ POLE_6K = with_margin(model(gain=2800, pole1=pole(5.6e6, 4.8e-12), rin=61), 46)
 
 
 def parse(output, bench):
-    """The figures of a run. A figure line without one finite number, or a missing figure, is an error."""
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            raise ValueError(f"{name} has no number: {line.strip()!r}")
-        if name in figures:
-            raise ValueError(f"{name} is printed twice")
-        figures[name] = float(text)
-    if missing := [name for name in REQUIRED[bench] if name not in figures]:
-        raise ValueError(f"missing figures: {', '.join(missing)}")
-    return figures
+    """The figures of a run of one of the open-loop benches."""
+    return spice.figures(output, REQUIRED[bench])
 
 
 def run(tmp_path, bench, coa):

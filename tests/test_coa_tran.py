@@ -3,21 +3,23 @@
 import math
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from finmatch import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "coa" / "tran.sp"
 CASE = ROOT / "tests" / "cases" / "ideal_coa.spice"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 REQUIRED = ("start_mv", "start_idd_pct", "start_ok", "settle_dm_pct", "settle_bias_pct")
 
-# PROPOSED ROWS
-SETTLE_DM_MAX = 1                               # %
-SETTLE_BIAS_MAX = 1                             # %
+# ROWS
+ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "coa_sky130.toml").read_text())["spec"]}
+SETTLE_DM_MAX = ROWS["settle_dm"]["max"]        # %
+SETTLE_BIAS_MAX = ROWS["settle_bias"]["max"]    # %
 
 # BENCH, as benches/coa/tran.sp sets it
 CROSSOVER = 200e3
@@ -45,20 +47,8 @@ SLOW = {"pole1": 10e6, "pole2": 10e9, "pole3": 10e9}
 
 
 def parse(output):
-    """The figures of a run. A figure line without one finite number, or a missing figure, is an error."""
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            raise ValueError(f"{name} has no number: {line.strip()!r}")
-        if name in figures:
-            raise ValueError(f"{name} is printed twice")
-        figures[name] = float(text)
-    if missing := [name for name in REQUIRED if name not in figures]:
-        raise ValueError(f"missing figures: {', '.join(missing)}")
+    """The figures of a run. start_ok must be 0 or 1."""
+    figures = spice.figures(output, REQUIRED)
     if figures["start_ok"] not in (0, 1):
         raise ValueError(f"start_ok is {figures['start_ok']}, not 0 or 1")
     return figures
