@@ -2,7 +2,7 @@ PYTHON ?= python3
 KITS ?= sky130
 CONFIGS ?= $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all install layouts schematics sizing test signoff clean
+.PHONY: all install layouts schematics sizing equations test signoff clean
 
 all: install layouts schematics
 
@@ -18,6 +18,10 @@ schematics:
 # Rewrites designs/coa/sky130.toml and doc/coa_sizing_sky130.md, both committed
 sizing:
 	$(PYTHON) designs/coa/sizing.py
+
+# Rewrites doc/coa_equations.md, committed
+equations: schematics
+	$(PYTHON) designs/coa/equations.py
 
 test: install
 	$(PYTHON) -m pytest -q tests

@@ -16,6 +16,7 @@ import loops  # noqa: E402
 import schematic  # noqa: E402
 import topology  # noqa: E402
 
+from finmatch import spice  # noqa: E402
 from finmatch.kit import KitError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "two_pole_loop.spice"
@@ -323,9 +324,11 @@ def test_loops_apply_to_schematic(kit):
 
 @pytest.mark.parametrize("line", ["XDUT inp inn outp outn iref vdd vss coa", ".param servo_corner = 1e-4"])
 def test_bench_without_instance_or_servo_raises(tmp_path, monkeypatch, line):
-    bench = tmp_path / "ac.sp"
-    bench.write_text((ROOT / "benches" / "coa" / "ac.sp").read_text().replace(line, ""))
-    monkeypatch.setattr(loops, "BENCH", str(bench))
+    for name in ("ac.sp", "open_loop.inc"):
+        text = (ROOT / "benches" / "coa" / name).read_text()
+        (tmp_path / name).write_text(text.replace(line, ""))
+    assert line not in spice.read_deck(tmp_path / "ac.sp")[1]
+    monkeypatch.setattr(loops, "BENCH", str(tmp_path / "ac.sp"))
     with pytest.raises(ValueError, match="no instance|no servo_corner"):
         loops.deck(HEADER, str(CASE), IDEAL)
 
