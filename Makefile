@@ -21,7 +21,7 @@ sizing:
 
 # Rewrites doc/coa_equations.md, committed
 equations: schematics
-	$(PYTHON) designs/coa/equations.py
+	$(PYTHON) designs/coa/equations.py $(if $(WORKERS),--workers $(WORKERS))
 
 test: install
 	$(PYTHON) -m pytest -q tests

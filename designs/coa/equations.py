@@ -30,7 +30,7 @@ REPORT = os.path.join(ROOT, "doc", "coa_equations.md")
 BENCHES = os.path.join(ROOT, "benches", "coa")
 
 SEEDS = range(1, 31)
-MAX_WORKERS = 3
+WORKERS = 3                      # ngspice runs at once, one thread each
 LOOP_TARGET = 45.0               # degrees, every internal loop at every corner
 GAIN_TOLERANCE = 1.0             # dB, prediction against bench
 RESISTANCE_TOLERANCE = 0.20      # relative, prediction against bench
@@ -297,7 +297,6 @@ def run(deck, folder):
 
 
 def simulate(table, workers):
-    workers = min(workers, MAX_WORKERS)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(run, deck, folder) for key, deck, folder in table}
         return {key: future.result() for key, future in futures.items()}
@@ -710,12 +709,12 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("--samples", type=int, default=len(SEEDS))
-    parser.add_argument("--workers", type=int, default=MAX_WORKERS)
+    parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
     if not 1 <= args.samples <= len(SEEDS):
         parser.error(f"--samples must lie between 1 and {len(SEEDS)}")
-    if not 1 <= args.workers <= MAX_WORKERS:
-        parser.error(f"--workers must lie between 1 and {MAX_WORKERS}")
+    if not 1 <= args.workers <= (os.cpu_count() or 1):
+        parser.error(f"--workers must lie between 1 and {os.cpu_count()}")
 
     began = time.monotonic()
     kit = get_kit(KIT)
