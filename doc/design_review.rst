@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Steps 1 and 2 of the plan's order of work are done, so findings about later steps are still open and name the step that will cover them.
+The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Steps 1 to 3 of the plan's order of work are done, step 3 on the schematic, so findings about later steps are still open and name the step that will cover them.
 
 Findings of the first review
 ----------------------------
@@ -21,22 +21,22 @@ Steps refer to the numbered order of work in the architecture plan.
      - The Miller capacitor runs to the folding node (about 8 kOhm), where the gain is only about 2, so it acts as a shunt capacitor at A. With 0.4 pF the unity-gain frequency lands near 106 MHz among parasitic poles that lag about 175 degrees together, and the phase margin at tt is near -85 degrees.
      - serious
      - The full pole list is kept in ``sizing.py``. The capacitor is sized for 55 degrees at every corner (about 1.6 pF per side, Rz near 6.5 kOhm), with Rz > (1 + gm15/gm_fold)/gm15 at the slowest gm15 and the lowest resistor corner. The 100 MHz stretch row is expected out of reach.
-     - The fix itself was replaced: the Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry shunt MiM capacitors to ``vss`` and no nulling resistor. The ``pm`` row is met on the schematic at all three corners (65.8 to 71.9 degrees, ``signoff run`` of ``coa_sky130``, see ``doc/coa_sky130.md``). Open until step 5 (after extraction) and the passives-against-transistors crossing in steps 3 and 7. The 100 MHz stretch row is missed (6.6 to 12.1 MHz).
+     - The fix itself was replaced: the Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry shunt MiM capacitors to ``vss`` and no nulling resistor. After the mirror sizes of R4 the capacitors were sized again, to 32 units a side. The ``pm`` row is met on the schematic at all three corners (61.9 to 68.9 degrees, ``signoff run`` of ``coa_sky130`` at 99364bb, see ``doc/coa_sky130.md``), and at the passives-against-transistors crossings (61.9 and 67.9 degrees). Open until step 5 (after extraction). The 100 MHz stretch row is missed (3.4 to 6.1 MHz).
    * - R2
      - Rin per side is about 1/((gm1 + gmb1) gm2 (ro1 || r_src)), so M1's own ro1 of about 1 MOhm sets the limit and a cascoded IB1 source does not help. Rin is 46 Ohm at tt and about 84 Ohm at ``ss_hot``, too close to the 100 Ohm row.
      - serious
      - M1 is made long enough for ro1 of 4 MOhm or more at ``ss_hot``, or its gate is boosted, keeping a factor of 2 of margin there. The loop expression goes into ``sizing.py`` and the equations study, and the input-node pole of the larger M1 is checked.
-     - The ``rin`` row is met on the schematic at all three corners, 40.3 Ohm at ``ss_hot`` (``doc/coa_sky130.md``). ``sizing.py`` evaluates the loop expression with M1's output resistance (20.5 Ohm at tt against 21.7 Ohm from the bench). A longer M1 was not the fix: at L = 4 um its source capacitance put the input-node pole under the follower loop's crossover and the gain peaked above 0 dB near 88 MHz, so M1 stays at L = 2 um, V(inp) was lowered to 0.18 V and IB1 raised to 25 uA. Open until step 3 (equations study) and step 5 (after extraction).
+     - The ``rin`` row is met on the schematic at all three corners, 40.3 Ohm at ``ss_hot`` (``doc/coa_sky130.md``). ``sizing.py`` evaluates the loop expression with M1's output resistance (20.5 Ohm at tt against 21.7 Ohm from the bench). A longer M1 was not the fix: at L = 4 um its source capacitance put the input-node pole under the follower loop's crossover and the gain peaked above 0 dB near 88 MHz, so M1 stays at L = 2 um, V(inp) was lowered to 0.18 V and IB1 raised to 25 uA. The equations study (``doc/coa_equations.md``) puts the loop expression within 1 % of the ``ac`` bench at all three corners. Open until step 5 (after extraction).
    * - R3
      - Four copy currents share 40 uA, so the copy ratio is k = 0.5 (unit copies would cost 240 uA in all). The gain is then 60.0 dB at tt and about 58 dB at ``ss_hot``, under the 60 dB row.
      - serious
      - One copy ratio k drives both the current table and Eq. 4 in ``sizing.py``. Node A is cascoded in the baseline (about 8 MOhm), the design target is 63 dB at ``ss_hot``, and the cascode window is checked at ss, -40 C and 1.62 V.
-     - ``sizing.py`` derives the current table and Eq. 4 from one k. The ``aid`` row is met on the schematic with 71.5 dB at ``ss_hot``, over the 63 dB target, and ``idd`` with 193.8 uA at ``ff_cold``. The cascode window at A is in the headroom table of ``doc/coa_sizing_sky130.md`` at ss, -40 C and 1.62 V. Open until step 3 (slow-and-cold crossing) and step 5 (after extraction).
+     - ``sizing.py`` derives the current table and Eq. 4 from one k. The ``aid`` row is met on the schematic with 69.4 dB at ``ss_hot``, over the 63 dB target, and ``idd`` with 192.8 uA at ``ff_cold`` (run at 99364bb). The larger compensation of R4 moved the pole at A under 1 kHz, so Aid at 1 kHz sits 3 to 6 dB under its DC value. The cascode window at A is in the headroom table of ``doc/coa_sizing_sky130.md`` at ss, -40 C and 1.62 V, and the slow-and-cold crossing reads 72.6 dB. Open until step 5 (after extraction).
    * - R4
      - Copy mismatch x turns a common-mode input into a differential signal at A and B, and output mirror mismatch y turns the amplified signal back into output common mode, so CMRR is about 16/(x y). With 20/1 um mirrors the worst of 30 samples is near 68 dB at tt, under the 70 dB row.
      - serious
      - Every mirror on the path is sized for sigma of 2.5 % per ratio or less (near 78 dB at the worst sample at tt), the x y term is printed beside Eq. 6, and mirror sizes are settled before the compensation. One 300-sample run at ``ff_cold`` is made outside CI.
-     - Open until step 3 (``cmrr`` row with 30 samples at the three corners, and the 300-sample run) and step 5 (after extraction).
+     - The first sizing read 68.0 dB at the worst of 30 samples at tt, as predicted. The copies' PMOS mirror went to L = 2 um, the output NMOS mirrors to L = 3 um and the output PMOS mirrors to L = 2 um, both at gm/ID of 12. The ``cmrr`` row is met on the schematic with 77.6, 80.5 and 75.3 dB at tt, ``ss_hot`` and ``ff_cold`` (run at 99364bb). The 300-sample run at ``ff_cold`` reads 74.4 dB at its worst sample, with a mean of 97.1 dB and a sigma of 14.0 dB. The equations study prints the x y term beside Eq. 6 and finds the coefficient 4 where x and y are side-to-side differences (the plan's 16 counts one mirror's error, half of such a difference). Open until step 5 (after extraction).
    * - R5
      - The SKY130 fold inverts the gain-stage current and a PMOS diode load does not, so a shared DC servo turns positive on one kit. A margin read as 180 plus the phase is then 180 degrees high and no design could fail the row.
      - serious
@@ -66,7 +66,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - Eq. 3 (1/gm1 - 1/gm2) vanishes at gm1 = gm2 and describes the paper's buffer, not ours, so its ratio to the bench carries no information.
      - minor
      - Eq. 3 is printed as written, and the bench is compared with the loop expression.
-     - Open until step 3 (equations study).
+     - Closed by the equations study. Eq. 3 is printed as written and reads 37 to 69 times the bench, while the loop expression holds within 1 % (``doc/coa_equations.md``).
    * - R11
      - The area budget left out the MiM dummy ring and undercounted the guard rings. With 1.6 pF per side the array alone is about 50 x 50 um, and there are at least twelve ringed groups.
      - minor
@@ -99,7 +99,11 @@ For common mode the high-impedance tail holds the drain currents of M15 and M16,
 
 The fix is a transient bench on the extracted netlist at every corner. It ramps the supply from 0 V, then applies small common-mode and differential input current steps, and fails unless every node settles. Each internal loop's phase margin is printed from a loop-gain probe in an AC run. The transient runs count against the CI budget of R13.
 
-Status: the ``tran`` bench is not built yet and the row stays in ``signoff/pending`` as ``unbuilt:coa_stability``. The case is real for this design: the first common-mode loop oscillated while every AC row passed (case F1 below).
+Status: covered on the schematic. The case was real for this design twice. The first common-mode loop oscillated while every AC row passed (case F1 below), and the tail's loop had 9 to 18 degrees of margin while every row passed, the ``tran`` bench included (case L1 below).
+
+- ``benches/coa/tran.sp`` runs the block in unity current feedback, ramps the supply, and steps the input, ``iref`` and ``vdd`` (case T2). Its rows ``start``, ``settle_dm`` and ``settle_bias`` are met at the three corners, and ``unbuilt:coa_stability`` left ``signoff/pending``.
+- ``designs/coa/loops.py`` measures each internal loop's margin with Tian's probe on a copy of the schematic, and ``make equations`` prints the table in ``doc/coa_equations.md``. Our design target is 45 degrees for each loop at every corner. The common-mode loop has about 90 degrees near 0.3 MHz, the tail's loop 74 to 80 degrees near 9 to 17 MHz, and each input follower 59 to 60 degrees near 55 to 75 MHz.
+- The ``tran`` bench reads the damping of the slowest loop only. Its window is ten time constants of the common-mode loop's crossover, so a fast loop with a poor margin that does not oscillate has died out before the window ends. Without its capacitor the tail's loop passes ``tran``. Only the loops study sees such a loop, and only on the schematic, because an extracted netlist cannot be cut open.
 
 PTAT start-up
 ~~~~~~~~~~~~~
@@ -195,6 +199,40 @@ The fix is a feedback network around the COA that sets its closed-loop current g
 
 Status: not built yet; rule written here; listed in signoff/pending as unbuilt:ptat_closed_loop.
 
+Cases from the review of the revised benches
+--------------------------------------------
+
+A third reviewer read the second review's fixes (the ``tran`` bench, the PTAT start-up and feedback network, the phase margin counted from DC) against the requirements, by hand arithmetic only, and raised five cases. All five hold for the plan as it then stood and were taken into it. In our words:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Case
+     - Fix
+     - Status
+   * - T1
+     - On a mismatch sample the DC servo supplies the block's input-referred offset, about 3 % of IB1 at one sigma with mirrors at 2.5 % each. A servo limit of 1 % of IB1 would fail nearly every sample, so the ``cm`` row could never pass.
+     - Two limits: 1 % of IB1 (0.2 uA) without mismatch and 15 % (3 uA, about 5 sigma) on mismatch samples, both proved on an ideal COA with a known offset.
+     - Covered. The rows ``servo`` (``op`` bench) and ``servo_mismatch`` (``cm`` bench, 30 samples) hold the two limits, and ``tests/test_coa_benches.py`` reads an offset 1 % past and 1 % short of each. On the schematic the worst of 30 samples is 0.84 uA at ``ff_cold``, and 0.95 uA in the 300-sample run.
+   * - T2
+     - A common-mode input current cancels at A and B, so it reaches the common-mode loop only through mirror lag, and the tail's swing is rejected at the outputs. A loop with 20 degrees of margin would barely show in the outputs after a common-mode step.
+     - The ``tran`` bench steps ``iref`` by 5 % and ``vdd`` by 20 mV, which drive the bias loops directly, and watches A, B, the tail node and M1's drains as internal nets.
+     - Covered. ``settle_bias_pct`` takes each node's residual after the window per its own excursion, so it does not scale with how hard a step drives a node. The ideal COA with a 20-degree common-mode loop driven by ``iref`` and ``vdd`` reads 14.1 % and fails the 1 % row, a 40-degree loop fails and a 42-degree loop passes (``tests/test_coa_tran.py``). The schematic reads 1e-4 % or less.
+   * - T3
+     - A dead or latched block passes a settling check, because nothing moves, and an ideal COA ignores the supply ramp, so a start-up check stuck at 1 would pass every proof.
+     - The differential step is judged against the value that the closed-loop circuit predicts, ``start_ok`` against the node voltages and supply current of ``op``, and proof cases must read 0.
+     - Covered for the COA. ``settle_dm_pct`` compares the output with an operating point of the same closed-loop circuit with the step applied, so a block that does not respond reads 99.975 %. The ideal COA that stays latched off after the ramp reads ``start_ok`` 0. The PTAT part of the case (a front end with its start-up removed, a limit on the leftover start-up current) is open until step 10.
+   * - T4
+     - ``res_xhigh_po`` falls to 0.88 of its 27 C value at 125 C, so the PTAT current rises by 1.5 and not 1.33, and a closed-loop gain of 8 clips the COA's output. The COA's offset times that gain is comparable with the signal.
+     - The closed-loop gain set for the PTAT current at 125 C plus 3 sigma of offset, near 3 on SKY130, and an output-current row run on mismatch samples at 125 C.
+     - Open until step 10. Note that ngspice leaves out the resistor's temperature coefficient (case F5), so this must be applied by hand.
+   * - T5
+     - The CI budget held for one kit only. Both COA configurations with their mismatch rows, and the ``tran`` and ``startup`` transients at several points each, come near 128 minutes on 2 cores.
+     - One budget for every configuration, an extracted ``tran`` and ``startup`` run timed beside the ``cm`` run, and about 5 s per ``cm``-run equivalent on 2 cores with 15 minutes kept for builds.
+     - Open until step 5. On the schematic, times are in ``doc/coa_sky130.md``.
+
 COA revision on SKY130
 ----------------------
 
@@ -218,11 +256,11 @@ The revision:
    * - C1
      - Found in sizing, and confirmed by the reviewer's own derivation. The gain-stage drain is a current node that feeds the fold. Above the dominant pole the current into A leaves through Rz and the Miller capacitor straight into that node and on to the output, so \|Aid\| stops falling at about 2 gm_fold (gm15 Rz - 1)/(gm_fold + gm15). R1's rule Rz > (1 + gm15/gm_fold)/gm15 makes that floor at least 2 gm15/(gm_fold + gm15), about 1. The first sizing (gm15 about 108 uS, gm_fold about 80 uS, Rz 20 kOhm, Cc 1 pF) was flat between +6 and +0.6 dB from 10 to 70 MHz and printed -52 degrees at tt. The reviewer found that the plan's Rz of 6.5 kOhm gives an inverted floor of -0.26.
      - Shunt capacitors at A and B. Aid is then about 2 lambda3 gm15/(s C_A), and the unity-gain frequency lambda3 gm15/(pi C_A). ``sizing.py`` picks the fewest 10 x 10 um units that give 60 degrees at every corner in its pole estimate: 17 units (3.4 pF) a side.
-     - Met on the schematic: 65.8 to 71.9 degrees at the three corners.
+     - Met on the schematic: 61.9 to 68.9 degrees at the three corners, with 32 units a side after the mirror sizes of R4 and a target of 63 degrees in the pole estimate, which reads 2 to 3 degrees over the bench.
    * - F1
      - The common-mode loop was unstable. A five-transistor error amplifier with a mirror load has a second high-impedance node at its output, so the loop held two slow poles. Reviewer's loop-break run: crossover 25 to 46 MHz with -18 to -31 degrees, and a 7.2 MHz limit cycle in a transient. A transient run on our schematic showed the same oscillation near 6.5 MHz, growing before any step.
      - Diode loads on both sides of the error amplifier, and the sinks mirror the diode on the reference side 2:1, so A and B hold the loop's only slow pole. Reviewer's run of the same fix: 89 degrees at all three corners.
-     - Fixed. After the fix, a transient on the schematic at the three corners, with a 5 % step of ``iref`` and a 20 mV step of ``vdd``, settles with about 15 % overshoot on the tail node and nothing left ringing. The deck of that run was not kept. The ``tran`` bench of step 3 is to judge it.
+     - Fixed. The loops study reads 89 to 90 degrees for the common-mode loop at the three corners, and the ``tran`` bench's ``settle_bias`` reads 1e-4 % or less against its 1 % row (run at 99364bb).
    * - F2
      - Headroom at ss, -40 C and 1.62 V with the resistor spread. The cascode drop and the tail reference both scale with the sheet resistance, and the common-mode amplifier's tail PMOS had 112 to 149 mV against 165 mV needed (reviewer's run). The vcasp branch and the window at A were short at the high resistor corner.
      - The amplifier's input pair in its own well, tied to its sources; the cascode drop lowered to 0.25 V and the tail level to 0.26 V; the headroom table repeated at the high resistor corner, with the resistors' temperature factor applied by hand (case F5).
@@ -230,11 +268,11 @@ The revision:
    * - F3
      - M1 at L = 2 um: Rin of 58 to 66 Ohm at ``ss_hot`` and 26 to 28 degrees of margin in the M1 and M2 follower loop, in the reviewer's runs with its own sizes (M2 10/1, copies 5/1).
      - The reviewer proposed a gate-boosted M1 and 0.3 pF at M1's drain. Neither was needed with our sizes. IB1 went to 25 uA and V(inp) to 0.18 V, and the larger M2 and copies load M1's drain.
-     - Rin is 40.3 Ohm at ``ss_hot``. A loop-break run on our schematic (an inductor at M2's gate, with a replica of M2 keeping its load on M1's drain; deck not kept) gave 61.6 to 62.0 degrees at 56 to 78 MHz at the three corners.
+     - Rin is 40.3 Ohm at ``ss_hot``. The loops study, with Tian's probe at M2's gate, reads 59.2 to 60.1 degrees at 55 to 75 MHz at the three corners.
    * - F4
      - M2 and the copies at L = 1 um: their flicker noise at 100 kHz may not fit the noise budget (reviewer's runs, 8.6 to 12.1 pA/sqrt(Hz) from M2 alone at L = 1 um with its sizes, against 4.4 at L = 4 um).
      - L of 3 to 4 um for M2 and the copies, with the mirror poles and the compensation checked again.
-     - Open until step 3. One ``.noise`` run on our schematic (deck not kept) gave 8.6, 8.0 and 9.4 pA/sqrt(Hz) input-referred at 100 kHz at tt, ``ss_hot`` and ``ff_cold``, against the 15 pA/sqrt(Hz) row. The mirror sizes of the CMRR budget will change these devices in step 3 anyway.
+     - Closed without the change. The ``noise`` bench reads 8.5, 7.9 and 9.3 pA/sqrt(Hz) at tt, ``ss_hot`` and ``ff_cold`` against the 15 pA/sqrt(Hz) row (run at 99364bb), with M2 and the copies at L = 1 um. A longer M2 would move the input follower's pole, which lies in the signal path, down by the square of the length.
    * - F5
      - Found while checking F2. ngspice 45 leaves out the temperature coefficients of ``res_xhigh_po``, because the kit writes its body resistance as an expression of node voltages. A 0.35 x 8 um resistor reads the same value at -40, 27 and 125 C. The sign-off corners therefore see only the sheet corners, so ``ss_hot`` simulates a resistor about 13 % higher than the kit's tc1 gives at 125 C, and ``ff_cold`` one about 10 % lower than at -40 C.
      - ``finmatch/kit/sky130.py`` keeps tc1 and tc2 from the model, and a study that needs them applies them by hand, as the headroom table does. The PTAT plan counts on tc1 (T4) and must do the same.
@@ -242,4 +280,31 @@ The revision:
    * - F6
      - The reviewer's hand estimate put the margin at ``ff_cold`` near 45 to 50 degrees, from the plan's PMOS diode poles near 35 MHz.
      - None needed.
-     - The ``ac`` bench reads 65.8 degrees at ``ff_cold``. The sizing estimate has the copies' PMOS diode at 81 MHz there.
+     - The ``ac`` bench reads 61.9 degrees at ``ff_cold`` with the longer mirrors of R4, which put the copies' PMOS diode near 20 MHz in the sizing estimate.
+
+Characterisation on the schematic
+---------------------------------
+
+Step 3 added the ``cm``, ``noise``, ``psrr`` and ``tran`` benches, the loops study and the equations study. Three cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Case
+     - Fix
+     - Status
+   * - L1
+     - Found by the loops study. The tail's auxiliary amplifier had 13.2, 18.1 and 9.4 degrees of margin at tt, ``ss_hot`` and ``ff_cold``, crossing over at 73 to 109 MHz, past the pole at the tail source node. About 38 dB of loop gain over a first pole near 1.3 MHz at the amplifier's output put the crossover there. Every row passed, ``tran`` included, because the loop's ringing dies out within tens of nanoseconds.
+     - One MiM unit of 10 x 10 um (0.2 pF) from the amplifier's output ``vt2`` to ``vss``, which lowers the crossover to 9 to 17 MHz.
+     - Fixed. The loops study reads 73.8 to 80.3 degrees.
+   * - L2
+     - The ``psrr`` rows read 226 to 274 dB on the schematic. The two sides are exact copies, so a supply step gives no differential output beyond numerical residue, and the locked rows draw no mismatch samples.
+     - A run with 30 mismatch samples at tt, outside CI.
+     - Recorded. It reads 74.7 dB at the worst sample on each rail, over the 70 dB stretch rows. Both rails give the same figure, because the block sees its supplies only as vdd - vss: its inputs and outputs face high impedances to ground.
+   * - L3
+     - The stretch row ``cmrr_conversion`` reads 24.8 dB at the worst of 30 samples at ``ff_cold``, just under the 25 to 40 dB that the plan expected from about 2/x.
+     - None. The conversion is set by the copies' mismatch x, and halving x would need four times the copies' gate area, which moves the input follower's pole, part of the signal path, down by four.
+     - Listed as missed in ``signoff/pending``.
+

@@ -12,7 +12,7 @@ What is drawn today, on SKY130:
 
 A pair has two rows, ABBA over BAAB, with one dummy finger at each row end tied to the ring. The lower row is the upper one mirrored with A and B swapped, so every net of one half has an image in the other half with the same length, layers and vias. The merged source of the first pair is one wide track across the axis.
 
-The COA is sized and characterised on SKY130 at schematic level (`designs/coa/`, notes in `doc/coa_sky130.md`); its layout is not drawn yet.
+The COA is sized and characterised on SKY130 at schematic level, over corners and mismatch (`designs/coa/`, notes in `doc/coa_sky130.md`). Its layout is not drawn yet.
 
 ## Set-up
 
@@ -32,7 +32,7 @@ The project needs these tools, at the versions it is run with:
     make            # installs the package if needed and builds every layout and schematic into build/
     make test       # the unit tests and the bench proofs
 
-`make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `make sizing` sizes the COA again and rewrites `designs/coa/sky130.toml` and `doc/coa_sizing_sky130.md`, which are committed.
+`make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `make sizing` sizes the COA again and rewrites `designs/coa/sky130.toml` and `doc/coa_sizing_sky130.md`. `make equations` evaluates the reference paper's Eqs. 3, 4 and 6 and the internal loop margins on the schematic and rewrites `doc/coa_equations.md` (about 2 minutes with `WORKERS=7`). All three files are committed.
 
 ## Layout of the repository
 
@@ -42,7 +42,7 @@ The project needs these tools, at the versions it is run with:
 | `finmatch/device.py` | device cells drawn by the kit's generator, with their terminal maps |
 | `finmatch/primitives/` | the matched structures |
 | `designs/prims/` | the primitives' own sign-off cells |
-| `designs/coa/` | the COA: topology, sizing code, size table and schematic writer |
+| `designs/coa/` | the COA: topology, sizing code, size table, schematic writer, the equations and loops studies, and the crossing corners |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, bench proofs, test cases and fault patches |
