@@ -81,7 +81,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - About 400 extracted COA runs per kit (90 per mismatch row and as many again for the CMRR fault) fit in 60 minutes on 2 cores only below about 14 s per run, and no run had been timed.
      - minor
      - One extracted ``cm`` run is timed before the COA is wired into CI, and CI prints the time of each configuration.
-     - Open until step 5 (the timed ``cm`` run and the CI time table).
+     - Open until step 5 (the timed extracted ``cm`` run). CI prints the time of each configuration. On the schematic one ``cm`` sample takes 5.6 s and one ``tran`` run 8.9 s on this machine, and the whole ``coa_sky130`` sign-off, 105 runs, about 580 s of CPU time (``doc/coa_sky130.md``).
 
 The 14 s limit of R13 holds for one kit (400 runs at 14 s on 2 cores take 47 minutes). When ``coa_sg13g2`` joins CI in step 9 the count doubles, and 800 runs at 14 s take 93 minutes, so the same budget then needs about 7 s per run, or the mismatch rows of one kit moved out of CI.
 
