@@ -46,6 +46,8 @@ The phase of Aid at 1 kHz lies between -45 and -59 degrees, because the pole at 
 
 The two sides of the schematic are exact copies, so a supply step gives no differential output, and the `psrr` rows print what is left of the arithmetic. The locked rows draw no mismatch samples.
 
+The equations study (`doc/coa_equations.md`) draws its 30 samples with the same seeds through `finmatch.spice`'s header. ngspice draws mismatch in the order of the deck's devices, and the study's decks differ from those of `signoff`, so its samples are other samples: its worst `cmrr_db` is 79.5, 82.7 and 76.8 dB where the row's is 77.6, 80.5 and 75.3 dB.
+
 ## Estimates against the benches
 
 `sizing.py` estimates the gain from Eq. 4, Rin from the loop expression and the margin from its pole list, all from gm/ID tables swept at each device family's working Vds. The gain estimate is the DC value, so the table gives it at 1 kHz with the estimated pole at A. The bench figures are those of the run above.
