@@ -46,7 +46,7 @@ The phase of Aid at 1 kHz lies between -45 and -59 degrees, because the pole at 
 
 The two sides of the schematic are exact copies, so a supply step gives no differential output, and the `psrr` rows print what is left of the arithmetic. The locked rows draw no mismatch samples.
 
-The equations study (`doc/coa_equations.md`) draws its 30 samples with the same seeds through `finmatch.spice`'s header. ngspice draws mismatch in the order of the deck's devices, and the study's decks differ from those of `signoff`, so its samples are other samples: its worst `cmrr_db` is 79.5, 82.7 and 76.8 dB where the row's is 77.6, 80.5 and 75.3 dB.
+The equations study (`doc/coa_equations.md`) draws its 30 samples with the same seeds through `finmatch.spice`'s header. Its decks differ from those of `signoff` in their model header and their probes, and with the same seeds its samples come out different: its worst `cmrr_db` is 79.5, 82.7 and 76.8 dB where the row's is 77.6, 80.5 and 75.3 dB.
 
 ## Estimates against the benches
 
