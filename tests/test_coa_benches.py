@@ -3,17 +3,15 @@
 import cmath
 import math
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from finmatch import spice
+from ideal import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches" / "coa"
-CASE = ROOT / "tests" / "cases" / "ideal_coa.spice"
 REQUIRED = {"op": ("idd_ua", "servo_ua"), "ac": ("aid_db", "ugf_mhz", "pm_deg", "rin_ohm", "servo_ua"),
             "cm": ("servo_ua", "cmrr_db", "cmrr_dc_db"), "noise": ("servo_ua", "in_pa"),
             "psrr": ("servo_ua", "vdd_db", "vss_db")}
@@ -89,13 +87,7 @@ def parse(output, bench):
 
 
 def run(tmp_path, bench, coa):
-    """Run the bench as signoff would: title, header, cells, then the deck's body."""
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    title, body = spice.read_deck(BENCHES / f"{bench}.sp")
-    overrides = "".join(f".param {name} = {value!r}\n" for name, value in coa.items())
-    (tmp_path / "cells.spice").write_text(CASE.read_text() + overrides)
-    (tmp_path / "bench.sp").write_text(f"{title}\n.param vdd = 1.8\n.include cells.spice\n{body}")
-    return subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    return run_bench(tmp_path, bench, coa)
 
 
 # SUPPLY AND SERVO

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "designs" / "coa"), str(ROOT)]
 
 import equations  # noqa: E402
+import sizing  # noqa: E402
 
 from finmatch import spice  # noqa: E402
 
@@ -271,7 +272,7 @@ def test_gain_within_tolerance_needs_no_reason():
 # DECKS
 
 def test_bench_deck_places_probes_and_seed(kit):
-    deck = equations.bench_deck(kit, {"name": "tt", "process": "tt", "temp": 27, "vdd": 1.8}, "coa.spice", "cm",
+    deck = sizing.bench_deck(kit, {"name": "tt", "process": "tt", "temp": 27, "vdd": 1.8}, "coa.spice", "cm",
                                 seed=7, after_op=["echo probe"], before_end=["echo last"])
     lines = deck.splitlines()
     assert ".option seed=7" in lines
@@ -284,9 +285,9 @@ def test_bench_deck_places_probes_and_seed(kit):
 
 def test_bench_without_op_fails(kit, tmp_path, monkeypatch):
     (tmp_path / "bad.sp").write_text("title\nR1 a 0 1k\n.control\nset num_threads=1\nac lin 1 1k 1k\n.endc\n.end\n")
-    monkeypatch.setattr(equations, "BENCHES", str(tmp_path))
+    monkeypatch.setattr(sizing, "BENCHES", str(tmp_path))
     with pytest.raises(ValueError, match="no 'op' line"):
-        equations.bench_deck(kit, {"name": "tt", "process": "tt", "temp": 27, "vdd": 1.8}, "coa.spice", "bad",
+        sizing.bench_deck(kit, {"name": "tt", "process": "tt", "temp": 27, "vdd": 1.8}, "coa.spice", "bad",
                              after_op=["echo probe"])
 
 

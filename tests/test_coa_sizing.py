@@ -48,8 +48,8 @@ def report_row(text, header_start, first):
     raise KeyError(f"no row {first} under {header_start}")
 
 
-def run_deck(folder, corner, kit, netlist, bench, control):
-    deck = sizing.bench_deck(kit, corner, str(netlist), bench, control)
+def run_deck(folder, corner, kit, netlist, bench, **extra):
+    deck = sizing.bench_deck(kit, corner, str(netlist), bench, **extra)
     return sizing.run_ngspice(deck, str(folder), f"check_{bench}")
 
 
@@ -196,7 +196,7 @@ def test_headroom_row_against_node_voltage(kit, sized):
     vds = float(report_row(report.read_text(), "| device |", "m2p")["Vds (V)"])
     corner = sizing.HEADROOM_CORNERS[0]
     netlist = folder / "build" / "gmid" / "sky130" / corner["name"] / "coa.spice"
-    output = run_deck(folder, corner, kit, netlist, "op", 'op\necho "inp $&v(inp)"')
+    output = run_deck(folder, corner, kit, netlist, "op", after_op=['echo "inp $&v(inp)"'])
     assert float(re.search(r"^inp (\S+)$", output, re.M).group(1)) == pytest.approx(vds, abs=0.001)
 
 
@@ -219,11 +219,7 @@ def test_estimates_track_ac_bench(kit, sized):
     estimate = report_row(report.read_text(), "| corner | R_A", "tt")
     rin, unity = float(estimate["Rin, loop (Ohm)"]), float(estimate["unity gain (MHz)"])
     netlist = sizing.schematic.write("sky130", str(sizes), str(folder / "build"))
-    control = ("ac dec 100 10 10g\nlet aid = (i(voutp) - i(voutn)) / (i(vsensep) - i(vsensen))\n"
-               "let resistance = mag(v(inp) - v(inn)) / mag((i(vsensep) - i(vsensen)) / 2)\n"
-               "let gain = db(aid)\nmeas ac rin_1k FIND resistance AT=1k\nmeas ac ugf WHEN gain=0 FALL=LAST\n"
-               'echo "bench $&rin_1k $&ugf"')
-    output = run_deck(folder, TT, kit, netlist, "ac", control)
-    bench_rin, bench_unity = (float(value) for value in re.search(r"^bench (\S+) (\S+)$", output, re.M).groups())
+    figures = spice.figures(run_deck(folder, TT, kit, netlist, "ac"), ("rin_ohm", "ugf_mhz"))
+    bench_rin, bench_unity = figures["rin_ohm"], figures["ugf_mhz"] * 1e6
     assert rin == pytest.approx(bench_rin, rel=0.15)
     assert unity * 1e6 == pytest.approx(bench_unity, rel=0.15)

@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -10,10 +9,10 @@ import numpy as np
 import pytest
 
 from finmatch import spice
+from ideal import CASE, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "coa" / "tran.sp"
-CASE = ROOT / "tests" / "cases" / "ideal_coa.spice"
 REQUIRED = ("start_mv", "start_idd_pct", "start_ok", "settle_dm_pct", "settle_bias_pct")
 
 # ROWS
@@ -55,12 +54,7 @@ def parse(output):
 
 
 def run(folder, coa, case=None):
-    """Run the bench as signoff would: title, header, cells, then the deck's body."""
-    title, body = BENCH.read_text().split("\n", 1)
-    overrides = "".join(f".param {name} = {value!r}\n" for name, value in coa.items())
-    (folder / "cells.spice").write_text((case or CASE.read_text()) + overrides)
-    (folder / "bench.sp").write_text(f"{title}\n.param vdd = {VDD}\n.include cells.spice\n{body}")
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    result = run_bench(folder, "tran", coa, case, VDD, timeout=120)
     assert result.returncode == 0, result.stderr
     return result.stdout
 

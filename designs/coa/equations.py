@@ -12,6 +12,7 @@ import subprocess
 import sys
 import time
 import tomllib
+import types
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
@@ -27,7 +28,6 @@ KIT = "sky130"
 LIMITS = os.path.join(ROOT, "signoff", "coa_sky130.limits.toml")
 NETLIST = os.path.join(ROOT, "build", "spice", KIT, "coa.spice")
 REPORT = os.path.join(ROOT, "doc", "coa_equations.md")
-BENCHES = os.path.join(ROOT, "benches", "coa")
 
 SEEDS = range(1, 31)
 WORKERS = 3                      # ngspice runs at once, one thread each
@@ -119,9 +119,8 @@ def parse_operating_point(output, fingers, devices=DEVICES):
 # EXPRESSIONS
 
 def cascode_conductance(op, bottom, cascode):
-    """Output conductance of a cascoded source, r_b + r_c + (gm_c + gmbs_c) r_b r_c inverted."""
-    gds_b, cascode = op[bottom]["gds"], op[cascode]
-    return gds_b * cascode["gds"] / (gds_b + cascode["gds"] + cascode["gm"] + cascode["gmbs"])
+    """Output conductance of a cascoded source at the operating point."""
+    return sizing.cascode_conductance(types.SimpleNamespace(**op[bottom]), types.SimpleNamespace(**op[cascode]))
 
 
 def node_resistance(op, side):
@@ -240,23 +239,6 @@ def summary(values):
     return {"worst": min(values), "mean": sum(values) / len(values)}
 
 
-# DECKS
-
-def bench_deck(kit, corner, netlist, bench, seed=None, after_op=(), before_end=()):
-    """A bench deck at a corner with its own control section, probes added after its op and before its end."""
-    title, body = spice.read_deck(os.path.join(BENCHES, f"{bench}.sp"))
-    lines = body.split("\n")
-    if "set num_threads=1" not in lines:
-        raise ValueError(f"{bench}.sp does not set one thread")
-    for marker, extra in (("op", after_op), (".endc", before_end)):
-        if marker not in lines:
-            raise ValueError(f"{bench}.sp has no '{marker}' line")
-        index = lines.index(marker) + (marker == "op")
-        lines[index:index] = list(extra)
-    return (f"{title}\n{spice.corner_header(kit, corner, seed)}"
-            f".include \"{os.path.abspath(netlist)}\"\n" + "\n".join(lines))
-
-
 # EXTRA FIGURES
 # The ac bench's gain at 10 Hz stands for DC, well above the servo's crossover
 # and well below the pole at A. The common-mode voltage at A and B shows what the
@@ -277,14 +259,13 @@ def jobs(kit, corners, netlist, fingers, seeds, out):
     table = []
     for corner in corners:
         folder = os.path.join(out, corner["name"])
-        table.append(((corner["name"], "op"), bench_deck(kit, corner, netlist, "op", after_op=probes),
-                      os.path.join(folder, "op")))
-        table.append(((corner["name"], "ac"), bench_deck(kit, corner, netlist, "ac", before_end=AC_EXTRA),
-                      os.path.join(folder, "ac")))
-        table.append(((corner["name"], "cm"), bench_deck(kit, corner, netlist, "cm", before_end=CM_EXTRA),
-                      os.path.join(folder, "cm")))
+        def deck(bench, **extra):
+            return sizing.bench_deck(kit, corner, netlist, bench, **extra)
+        table.append(((corner["name"], "op"), deck("op", after_op=probes), os.path.join(folder, "op")))
+        table.append(((corner["name"], "ac"), deck("ac", before_end=AC_EXTRA), os.path.join(folder, "ac")))
+        table.append(((corner["name"], "cm"), deck("cm", before_end=CM_EXTRA), os.path.join(folder, "cm")))
         for seed in seeds:
-            table.append(((corner["name"], seed), bench_deck(kit, corner, netlist, "cm", seed, after_op=probes),
+            table.append(((corner["name"], seed), deck("cm", seed=seed, after_op=probes),
                           os.path.join(folder, f"cm_seed{seed}")))
     return table
 

@@ -24,6 +24,7 @@ KIT = "sky130"
 LIMITS = os.path.join(ROOT, "signoff", "coa_sky130.limits.toml")
 SIZES = os.path.join(HERE, "sky130.toml")
 REPORT = os.path.join(ROOT, "doc", "coa_sizing_sky130.md")
+BENCHES = os.path.join(ROOT, "benches", "coa")
 
 # BUDGETS, amperes
 REFERENCE = 10e-6
@@ -261,7 +262,8 @@ class Device:
 
 
 def cascode_conductance(bottom, cascode):
-    return bottom.gds * cascode.gds / (cascode.gm + cascode.gmbs + cascode.gds)
+    """Output conductance of a source under its cascode, each with gm, gds and gmbs."""
+    return bottom.gds * cascode.gds / (bottom.gds + cascode.gds + cascode.gm + cascode.gmbs)
 
 
 def estimates(tables, sizes, corner, capacitance):
@@ -354,12 +356,19 @@ def compensation(tables, sizes, corners):
 
 # HEADROOM
 
-def bench_deck(kit, corner, netlist, bench, control):
-    """A COA bench's circuit at a corner, with its own control section in place of the bench's."""
-    title, body = spice.read_deck(os.path.join(ROOT, "benches", "coa", f"{bench}.sp"))
-    body = body[:body.index(".control")]
-    return (f"{title}\n{spice.corner_header(kit, corner)}.include \"{os.path.abspath(netlist)}\"\n{body}"
-            f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+def bench_deck(kit, corner, netlist, bench, seed=None, after_op=(), before_end=()):
+    """A COA bench at a corner, with lines added after its op and before the end of its control section."""
+    title, body = spice.read_deck(os.path.join(BENCHES, f"{bench}.sp"))
+    lines = body.split("\n")
+    if "set num_threads=1" not in lines:
+        raise ValueError(f"{bench}.sp does not set one thread")
+    for marker, extra in (("op", after_op), (".endc", before_end)):
+        if marker not in lines:
+            raise ValueError(f"{bench}.sp has no '{marker}' line")
+        index = lines.index(marker) + (marker == "op")
+        lines[index:index] = list(extra)
+    return (f"{title}\n{spice.corner_header(kit, corner, seed)}"
+            f".include \"{os.path.abspath(netlist)}\"\n" + "\n".join(lines))
 
 
 def headroom(kit, sizes, out):
@@ -383,7 +392,7 @@ def headroom(kit, sizes, out):
         netlist = os.path.join(folder, "coa.spice")
         with open(netlist, "w") as handle:
             handle.write(schematic.subcircuit(kit, scaled))
-        deck = bench_deck(kit, corner, netlist, "op", "op\n" + "\n".join(probes))
+        deck = bench_deck(kit, corner, netlist, "op", after_op=probes)
         output = run_ngspice(deck, folder, "headroom")
         for device in devices:
             match = re.search(rf"^{device.name} (\S+) (\S+) (\S+)$", output, re.M)

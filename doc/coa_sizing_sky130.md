@@ -22,9 +22,9 @@ Copy ratio k = 0.5, so lambda1 + alpha gm11/gm2 = 2k = 1. Compensation: 32 MiM u
 
 | corner | R_A (MOhm) | gm15 (uS) | Aid, Eq. 4 (dB) | Rin, loop (Ohm) | pole at A (kHz) | unity gain (MHz) | margin (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 38.3 | 106 | 78.2 | 20.5 | 0.65 | 5.00 | 64.0 |
-| ss_hot | 34.6 | 85 | 75.4 | 29.2 | 0.72 | 4.03 | 65.4 |
-| ff_cold | 37.5 | 123 | 79.3 | 17.0 | 0.66 | 5.81 | 63.5 |
+| tt | 38.6 | 106 | 78.3 | 20.5 | 0.64 | 5.00 | 64.0 |
+| ss_hot | 35.1 | 85 | 75.5 | 29.2 | 0.71 | 4.03 | 65.4 |
+| ff_cold | 37.8 | 123 | 79.4 | 17.0 | 0.66 | 5.81 | 63.5 |
 
 ## Poles above A
 

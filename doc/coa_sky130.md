@@ -54,7 +54,7 @@ The equations study (`doc/coa_equations.md`) draws its 30 samples with the same 
 
 | figure | tt, estimate / bench | ss_hot, estimate / bench | ff_cold, estimate / bench |
 |---|---|---|---|
-| Aid at 1 kHz (dB) | 72.9 / 72.0 | 70.7 / 69.4 | 74.1 / 73.2 |
+| Aid at 1 kHz (dB) | 72.9 / 72.0 | 70.7 / 69.4 | 74.2 / 73.2 |
 | Rin (Ohm) | 20.5 / 21.8 | 29.2 / 40.3 | 17.0 / 16.7 |
 | unity gain (MHz) | 5.0 / 4.7 | 4.0 / 3.4 | 5.8 / 6.1 |
 | margin (deg) | 64.0 / 65.1 | 65.4 / 68.9 | 63.5 / 61.9 |
