@@ -1,5 +1,13 @@
 """SPICE subcircuits written from the same instance list as the layout."""
 
+# Terminal order of each kind's model, the MiM unit's top plate first
+TERMINALS = {
+    "nmos": ("d", "g", "s", "b"),
+    "pmos": ("d", "g", "s", "b"),
+    "cap": ("c0", "c1"),
+    "res": ("r0", "r1", "b"),
+}
+
 
 def micrometres(nm):
     return f"{nm / 1000:g}"
@@ -15,14 +23,27 @@ def finger_lines(name, nets, model, w, l, fingers):
             for finger in range(fingers)]
 
 
+def device_lines(instance):
+    request = instance.device.request
+    try:
+        order = TERMINALS[request.kind]
+    except KeyError:
+        raise KeyError(f"instance {instance.name}: no schematic for device kind '{request.kind}'") from None
+    nets = " ".join(instance.nets[t] for t in order)
+    model = instance.device.model
+    if request.kind == "cap":
+        return [f"X{instance.name} {nets} {model} w={micrometres(request.w)} l={micrometres(request.l)}"]
+    if request.kind == "res":
+        # the model's width is in its name; it takes the body's length only
+        return [f"X{instance.name} {nets} {model} l={micrometres(request.l)}"]
+    return finger_lines(instance.name, nets, model, request.w, request.l, request.fingers)
+
+
 def subcircuit(primitive, ports=None):
     ports = ports or primitive.pins
     lines = [f".subckt {primitive.cell.name} {' '.join(ports)}"]
     for instance in primitive.instances:
-        request = instance.device.request
-        nets = " ".join(instance.nets[t] for t in ("d", "g", "s", "b"))
-        lines.extend(finger_lines(instance.name, nets, instance.device.model,
-                                  request.w, request.l, request.fingers))
+        lines.extend(device_lines(instance))
     lines.append(f".ends {primitive.cell.name}")
     return "\n".join(lines) + "\n"
 

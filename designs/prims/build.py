@@ -54,32 +54,46 @@ def ring_cell(kit, name, box, ring_type, device_dir):
     return primitive
 
 
+def _ring_check(kit, ring_type, box):
+    if ring_type not in WITNESS:
+        raise ValueError(f"ring type '{ring_type}' is not one of {sorted(WITNESS)}")
+
+
+# For each kind of cell: a check of its parameters that runs before any
+# drawing, the device requests it needs, and the function that draws it.
+KINDS = {
+    "pair": (
+        lambda kit, p: check(kit, p["kind"], p["w"], p["l"], p["fingers"], p["units"], p["sources"]),
+        lambda kit, p: requests(kit, p["kind"], p["w"], p["l"], p["fingers"]),
+        lambda kit, name, device_dir, p: common_centroid_pair(kit, name, device_dir=device_dir, **p),
+    ),
+    "ring": (
+        lambda kit, p: _ring_check(kit, **p),
+        lambda kit, p: [witness_request(kit, p["ring_type"])],
+        lambda kit, name, device_dir, p: ring_cell(kit, name, p["box"], p["ring_type"], device_dir),
+    ),
+}
+
+
 def build(kit_name, out="build", only=None):
     kit = get_kit(kit_name)
     device_dir = os.path.join(out, "devices")
     table = {name: spec for name, spec in cells().items() if not only or name in only}
 
     for name, (kind, params) in table.items():
-        if kind == "pair":
-            check(kit, params["kind"], params["w"], params["l"], params["fingers"], params["units"], params["sources"])
-        elif params["ring_type"] not in WITNESS:
-            raise ValueError(f"{name}: ring type '{params['ring_type']}' is not one of {sorted(WITNESS)}")
+        if kind not in KINDS:
+            raise ValueError(f"{name}: cell kind '{kind}' is not one of {sorted(KINDS)}")
+        KINDS[kind][0](kit, params)
 
     wanted = []
     for kind, params in table.values():
-        if kind == "pair":
-            wanted.extend(requests(kit, params["kind"], params["w"], params["l"], params["fingers"]))
-        else:
-            wanted.append(witness_request(kit, params["ring_type"]))
+        wanted.extend(KINDS[kind][1](kit, params))
     device.draw_all(kit, wanted, os.path.join(device_dir, kit.name))
 
     os.makedirs(os.path.join(out, "gds"), exist_ok=True)
     os.makedirs(os.path.join(out, "spice"), exist_ok=True)
     for name, (kind, params) in table.items():
-        if kind == "pair":
-            primitive = common_centroid_pair(kit, name, device_dir=device_dir, **params)
-        else:
-            primitive = ring_cell(kit, name, params["box"], params["ring_type"], device_dir)
+        primitive = KINDS[kind][2](kit, name, device_dir, params)
         gds.write(kit, primitive.cell, os.path.join(out, "gds", f"{name}.gds"))
         schematic.write(primitive, os.path.join(out, "spice", f"{name}.spice"))
         print(f"built {name}")

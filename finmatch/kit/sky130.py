@@ -17,6 +17,10 @@ LAYERS = {
     "metal2": Layer(69, 20, pin=16),
     "via2": Layer(69, 44),
     "metal3": Layer(70, 20, pin=16),
+    "via3": Layer(70, 44),
+    "metal4": Layer(71, 20, pin=16),
+    "mim": Layer(89, 44),           # the MiM capacitor's dielectric, capm
+    "poly_res": Layer(66, 13),      # marks a poly resistor's body
 }
 
 # Rules in nm (nm2 for areas), named layer.rule
@@ -65,6 +69,10 @@ RULES = {
     "metal3.via2_enclosure": 65,
     "mos.min_width": 420,
     "mos.min_length": 150,
+    # the kit generator's own bounds for one MiM unit and one resistor body
+    "mim.min_size": 2000,
+    "mim.max_size": 30000,
+    "res.min_length": 500,
 }
 
 DEVICES = {
@@ -72,7 +80,6 @@ DEVICES = {
     "pmos": "sky130_fd_pr__pfet_01v8",
 }
 
-# Passives are not drawn by the library yet; the block schematics name them.
 # The 2 kOhm/sq poly resistor comes in fixed widths, one model each.
 PASSIVES = {
     "res": {350: "sky130_fd_pr__res_xhigh_po_0p35", 690: "sky130_fd_pr__res_xhigh_po_0p69",

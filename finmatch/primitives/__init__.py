@@ -5,8 +5,8 @@ from dataclasses import dataclass, field
 class Instance:
     name: str
     device: object          # finmatch.device.Device
-    nets: dict              # terminal -> net, terminals d g s b
-    group: str              # "A", "B" or "dummy"
+    nets: dict              # terminal -> net: d g s b, c0 c1 or r0 r1 b
+    group: str              # "A", "B", "R", "O", "dummy" or "witness"
     x: int
     y: int
     orientation: str
