@@ -1,0 +1,23 @@
+"""Runs of the primitive benches on cells whose answer is known, put together as signoff puts a run together."""
+
+import subprocess
+from pathlib import Path
+
+from finmatch import spice
+from finmatch.kit import get_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "prims"
+TT = {"process": "tt", "temp": 27, "vdd": 1.8}
+
+
+def run_bench(folder, bench, cells, corner=TT, timeout=120):
+    """Title, the corner's models, the cells, then the deck's body; returns the finished ngspice run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    title, body = spice.read_deck(BENCHES / f"{bench}.sp")
+    (folder / "cells.spice").write_text(cells)
+    header = spice.corner_header(get_kit("sky130"), corner)
+    (folder / "bench.sp").write_text(f"{title}\n{header}.include cells.spice\n{body}")
+    return subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=timeout)
