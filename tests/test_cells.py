@@ -11,6 +11,7 @@ from finmatch.primitives.pair import check, common_centroid_pair
 NAMES = [
     "pair_s", "pair_m", "pair_l", "spair_s", "spair_m", "spair_l", "pair_pmos_m", "spair_pmos_m",
     "ring_p_s", "ring_p_m", "ring_p_l", "ring_n_s", "ring_n_m", "ring_n_l",
+    "mirror_s", "mirror_m", "mirror_l", "mirror_pmos_m",
 ]
 PAIRS = [name for name in NAMES if "pair" in name]
 PORTS = {
@@ -20,6 +21,8 @@ PORTS = {
     "spair_pmos": "da db sa sb g b",
     "ring_p": "d g s vss",
     "ring_n": "d g s vdd",
+    "mirror": "iref iout vcas s b",
+    "mirror_pmos": "iref iout vcas s b",
 }
 
 
@@ -104,6 +107,8 @@ def test_pair_groups(kit, built, name):
 @pytest.mark.parametrize("name, well, implant", [
     ("pair_m", None, (94, 20)),
     ("pair_pmos_m", (64, 20), (93, 44)),
+    ("mirror_m", None, (94, 20)),
+    ("mirror_pmos_m", (64, 20), (93, 44)),
 ])
 def test_ring_type_follows_devices(built, name, well, implant):
     layout = read(built / "gds" / f"{name}.gds")

@@ -12,6 +12,7 @@ from finmatch import device, gds, schematic  # noqa: E402
 from finmatch.geometry import Rect, bounding  # noqa: E402
 from finmatch.kit import get_kit  # noqa: E402
 from finmatch.primitives import Instance  # noqa: E402
+from finmatch.primitives import mirror  # noqa: E402
 from finmatch.primitives.guard import guard_ring  # noqa: E402
 from finmatch.primitives.pair import check, common_centroid_pair, requests  # noqa: E402
 from finmatch.primitives.route import Router  # noqa: E402
@@ -71,6 +72,11 @@ KINDS = {
         lambda kit, p: _ring_check(kit, **p),
         lambda kit, p: [witness_request(kit, p["ring_type"])],
         lambda kit, name, device_dir, p: ring_cell(kit, name, p["box"], p["ring_type"], device_dir),
+    ),
+    "mirror": (
+        lambda kit, p: mirror.check(kit, **p),
+        lambda kit, p: mirror.requests(kit, p["kind"], p["w"], p["l"], p["fingers"]),
+        lambda kit, name, device_dir, p: mirror.cascode_mirror(kit, name, device_dir=device_dir, **p),
     ),
 }
 

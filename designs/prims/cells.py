@@ -1,8 +1,10 @@
-"""The primitives' own sign-off cells: three sizes of each NMOS pair and ring, one of each PMOS pair."""
+"""The primitives' own sign-off cells: three sizes of each NMOS primitive and of the passives, one of each PMOS one."""
 
 UNIT = {"w": 1000, "l": 500, "fingers": 2}
 SIZES = {"s": 2, "m": 4, "l": 8}
 RING_BOXES = {"s": 5000, "m": 10000, "l": 20000}
+MIRROR_UNIT = {"w": 1000, "l": 1000, "fingers": 2}
+RATIOS = {"s": 1, "m": 2, "l": 4}
 
 
 def cells():
@@ -15,4 +17,7 @@ def cells():
     for size, box in RING_BOXES.items():
         table[f"ring_p_{size}"] = ("ring", {"box": box, "ring_type": "p"})
         table[f"ring_n_{size}"] = ("ring", {"box": box, "ring_type": "n"})
+    for size, ratio in RATIOS.items():
+        table[f"mirror_{size}"] = ("mirror", dict(MIRROR_UNIT, kind="nmos", ratio=ratio))
+    table["mirror_pmos_m"] = ("mirror", dict(MIRROR_UNIT, kind="pmos", ratio=RATIOS["m"]))
     return table

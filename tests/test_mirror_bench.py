@@ -1,0 +1,62 @@
+"""Proofs of benches/prims/mirror.sp on mirrors whose ratio error is known by hand."""
+
+import pytest
+
+from finmatch import spice
+from tests.prims import ROOT, run_bench
+
+EXTRA = ROOT / "tests" / "cases" / "mirror_extra_finger.spice"
+IDEAL = ROOT / "tests" / "cases" / "mirror_ideal.spice"
+FIGURES = [f"ratio_err_{size}_pct" for size in "sml"]
+
+# one extra finger in both rows of the output side reads 1/(4m); of the reference side 1/5 of every ratio
+OUTPUT_SIDE = {"s": 25.0, "m": 12.5, "l": 6.25}
+REFERENCE_SIDE = {"s": 20.0, "m": 20.0, "l": 20.0}
+
+
+def figures(tmp_path, cells):
+    result = run_bench(tmp_path, "mirror", cells)
+    assert result.returncode == 0, result.stderr
+    return spice.figures(result.stdout, FIGURES)
+
+
+@pytest.mark.parametrize("side, expected", [("output", OUTPUT_SIDE), ("reference", REFERENCE_SIDE)])
+def test_extra_finger(tmp_path, side, expected):
+    cells = EXTRA.read_text()
+    if side == "reference":
+        cells = (cells.replace("XEXTRA xo iref s b finger", "XEXTRA xr iref s b finger")
+                      .replace("XEXTRAC iout vcas xo b finger", "XEXTRAC iref vcas xr b finger"))
+    found = figures(tmp_path, cells)
+    for size, value in expected.items():
+        # the kit's devices add the few hundredths of a percent that the cascode leaves
+        assert found[f"ratio_err_{size}_pct"] == pytest.approx(value, abs=0.1)
+
+
+@pytest.mark.parametrize("gain_error", [0.01, -0.01])
+def test_ideal_mirror_in_both_senses(tmp_path, gain_error):
+    found = figures(tmp_path, IDEAL.read_text() + f".param gain_error = {gain_error}\n")
+    for name in FIGURES:
+        assert found[name] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_exact_ratio_reads_zero(tmp_path):
+    found = figures(tmp_path, IDEAL.read_text() + ".param gain_error = 0\n")
+    for name in FIGURES:
+        assert found[name] < 1e-9
+
+
+def test_missing_cell_fails(tmp_path):
+    cells = IDEAL.read_text() + ".param gain_error = 0\n"
+    start = cells.index(".subckt mirror_m")
+    end = cells.index(".ends mirror_m") + len(".ends mirror_m")
+    result = run_bench(tmp_path, "mirror", cells[:start] + cells[end:])
+    assert "mirror_m" in result.stdout + result.stderr
+    with pytest.raises(ValueError, match="missing figures"):
+        spice.figures(result.stdout, FIGURES)
+
+
+def test_garbled_output_fails(tmp_path):
+    result = run_bench(tmp_path, "mirror", IDEAL.read_text() + ".param gain_error = 0\n")
+    garbled = result.stdout.replace("ratio_err_m_pct = ", "ratio_err_m_pct = 1.2.3 ")
+    with pytest.raises(ValueError, match="ratio_err_m_pct has no number"):
+        spice.figures(garbled, FIGURES)
