@@ -7,11 +7,11 @@ from tests.prims import ROOT, run_bench
 
 EXTRA = ROOT / "tests" / "cases" / "mirror_extra_finger.spice"
 IDEAL = ROOT / "tests" / "cases" / "mirror_ideal.spice"
-FIGURES = [f"ratio_err_{size}_pct" for size in "sml"]
+FIGURES = [f"ratio_err_{size}_pct" for size in ("s", "m", "l", "pmos_m")]
 
 # one extra finger in both rows of the output side reads 1/(4m); of the reference side 1/5 of every ratio
-OUTPUT_SIDE = {"s": 25.0, "m": 12.5, "l": 6.25}
-REFERENCE_SIDE = {"s": 20.0, "m": 20.0, "l": 20.0}
+OUTPUT_SIDE = {"s": 25.0, "m": 12.5, "l": 6.25, "pmos_m": 12.5}
+REFERENCE_SIDE = {"s": 20.0, "m": 20.0, "l": 20.0, "pmos_m": 20.0}
 
 
 def figures(tmp_path, cells):
@@ -24,8 +24,8 @@ def figures(tmp_path, cells):
 def test_extra_finger(tmp_path, side, expected):
     cells = EXTRA.read_text()
     if side == "reference":
-        cells = (cells.replace("XEXTRA xo iref s b finger", "XEXTRA xr iref s b finger")
-                      .replace("XEXTRAC iout vcas xo b finger", "XEXTRAC iref vcas xr b finger"))
+        cells = (cells.replace("XEXTRA xo iref", "XEXTRA xr iref")
+                      .replace("XEXTRAC iout vcas xo", "XEXTRAC iref vcas xr"))
     found = figures(tmp_path, cells)
     for size, value in expected.items():
         # the kit's devices add the few hundredths of a percent that the cascode leaves

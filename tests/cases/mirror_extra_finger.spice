@@ -3,8 +3,8 @@
 * both rows, so that the output cascode keeps its current density and the mirror
 * row its drain voltage. The reference's four fingers set a finger's current, so the
 * output reads 1/(4m) over m times the reference: 25, 12.5 and 6.25 % for
-* m = 1, 2 and 4. The test moves the finger to the reference side, where every
-* size reads 4/5 of the ratio, an error of 20 %.
+* m = 1, 2 and 4, and 12.5 % for the PMOS mirror. The test moves the fingers to
+* the reference side, where every size reads 4/5 of the ratio, an error of 20 %.
 
 .subckt finger d g s b
 X1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
@@ -14,6 +14,15 @@ X1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 X1 d g s b finger
 X2 d g s b finger
 .ends unit
+
+.subckt pfinger d g s b
+X1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1
+.ends pfinger
+
+.subckt punit d g s b
+X1 d g s b pfinger
+X2 d g s b pfinger
+.ends punit
 
 .subckt mirror_s iref iout vcas s b
 XMR1 xr iref s b unit
@@ -69,3 +78,20 @@ XCO8 iout vcas xo b unit
 XEXTRA xo iref s b finger
 XEXTRAC iout vcas xo b finger
 .ends mirror_l
+
+.subckt mirror_pmos_m iref iout vcas s b
+XMR1 xr iref s b punit
+XCR1 iref vcas xr b punit
+XMR2 xr iref s b punit
+XCR2 iref vcas xr b punit
+XMO1 xo iref s b punit
+XCO1 iout vcas xo b punit
+XMO2 xo iref s b punit
+XCO2 iout vcas xo b punit
+XMO3 xo iref s b punit
+XCO3 iout vcas xo b punit
+XMO4 xo iref s b punit
+XCO4 iout vcas xo b punit
+XEXTRA xo iref s b pfinger
+XEXTRAC iout vcas xo b pfinger
+.ends mirror_pmos_m
