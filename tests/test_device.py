@@ -101,3 +101,51 @@ def test_draw_all_refuses(kit, tmp_path, width, length, message):
     with pytest.raises(ValueError, match=message):
         device.draw_all(kit, [DeviceRequest("sky130", "nmos", width, length, 2)], str(tmp_path))
     assert not list(tmp_path.rglob("*.gds"))
+
+
+# RESISTOR SEGMENT
+SEGMENT = DeviceRequest("sky130", "res", 690, 5000, 1)
+
+# Read with klayout.db from the file Magic drew (metal1 68/20, body 66/13), in nm
+SEGMENT_TERMINALS = {"r0": [(-295, 2445, 295, 4550)], "r1": [(-295, -4550, 295, -2445)]}
+SEGMENT_BODY = (-345, -2500, 345, 2500)
+
+
+def test_resistor_terminal_map(kit, tmp_path):
+    device.draw_all(kit, [SEGMENT], str(tmp_path))
+    loaded = device.load(kit, SEGMENT, str(tmp_path))
+    found = {terminal: [dataclasses.astuple(rect) for rect in rects]
+             for terminal, rects in loaded.terminals.items()}
+    assert found == SEGMENT_TERMINALS
+    assert dataclasses.astuple(loaded.diff) == SEGMENT_BODY
+    assert loaded.model == "sky130_fd_pr__res_xhigh_po_0p69"
+
+
+BAD_SEGMENTS = [
+    pytest.param("res", 400, 5000, 1, KeyError, "has no res 400 nm wide", id="no-model"),
+    pytest.param("res", 690, 5003, 1, ValueError, "length 5003 nm is not on the 5 nm grid", id="off-grid-length"),
+    pytest.param("res", 690, 495, 1, ValueError, "length 495 nm is under the kit's minimum of 500 nm",
+                 id="short"),
+    pytest.param("res", 690, 5000, 2, ValueError, "a res request has one finger, not 2", id="two-fingers"),
+    pytest.param("diode", 690, 5000, 1, KeyError, "has no device kind 'diode'", id="unknown-kind"),
+]
+
+
+@pytest.fixture
+def no_magic(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("the generator was started")
+    monkeypatch.setattr(device.subprocess, "run", refuse)
+
+
+@pytest.mark.parametrize("kind, width, length, fingers, error, message", BAD_SEGMENTS)
+def test_validate_refuses_segment(kit, kind, width, length, fingers, error, message):
+    with pytest.raises(error, match=message):
+        device.validate(kit, kind, width, length, fingers)
+
+
+@pytest.mark.parametrize("kind, width, length, fingers, error, message", BAD_SEGMENTS)
+def test_draw_all_refuses_segment(kit, tmp_path, no_magic, kind, width, length, fingers, error, message):
+    with pytest.raises(error, match=message):
+        device.draw_all(kit, [SEGMENT, DeviceRequest("sky130", kind, width, length, fingers)], str(tmp_path))
+    assert not list(tmp_path.rglob("*.gds"))

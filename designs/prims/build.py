@@ -13,6 +13,7 @@ from finmatch.geometry import Rect, bounding  # noqa: E402
 from finmatch.kit import get_kit  # noqa: E402
 from finmatch.primitives import Instance  # noqa: E402
 from finmatch.primitives import mirror  # noqa: E402
+from finmatch.primitives import resistor  # noqa: E402
 from finmatch.primitives.guard import guard_ring  # noqa: E402
 from finmatch.primitives.pair import check, common_centroid_pair, requests  # noqa: E402
 from finmatch.primitives.route import Router  # noqa: E402
@@ -77,6 +78,11 @@ KINDS = {
         lambda kit, p: mirror.check(kit, **p),
         lambda kit, p: mirror.requests(kit, p["kind"], p["w"], p["l"], p["fingers"]),
         lambda kit, name, device_dir, p: mirror.cascode_mirror(kit, name, device_dir=device_dir, **p),
+    ),
+    "res": (
+        lambda kit, p: resistor.check(kit, **p),
+        lambda kit, p: resistor.requests(kit, **p),
+        lambda kit, name, device_dir, p: resistor.resistor_string(kit, name, device_dir=device_dir, **p),
     ),
 }
 

@@ -73,6 +73,9 @@ RULES = {
     "mim.min_size": 2000,
     "mim.max_size": 30000,
     "res.min_length": 500,
+    # poly.9, between a 2 kOhm/sq body or head and other poly or diffusion
+    "res.space": 480,
+    "res.diff_space": 480,
 }
 
 DEVICES = {

@@ -1,8 +1,24 @@
-# SKY130 primitives: pairs and guard rings
+# SKY130 primitives
+
+## Pairs and guard rings
 
 The first primitives are the two common-centroid pairs and the guard rings. Each pair places its units in two rows, ABBA over BAAB, with a one-finger dummy at each row end tied to the ring. The lower row is the upper one mirrored about the horizontal axis with A and B swapped, so every route of one half has an image in the other with the same length, layers and via count. Source and drain stubs drop on metal2 to metal3 tracks between the rows, gate stubs rise to tracks above and below the rows, and vertical metal2 joins at the sides tie each net's two tracks together, A's joins on the left and B's mirrored on the right.
 
 The merged-source pair carries both halves' current in its source, so its two source tracks are the ones next to the axis and merge into one wide metal3 track across it, with the `s` pin at its centre. In the separate-source pair each source carries one half's current, so its tracks are twice as wide as the others and its side joins three times, with a row of via2 cuts at every crossing.
+
+## Cascode mirror
+
+The mirror is a low-voltage cascode mirror in two rows of equal units. The lower row holds the mirror devices and the row above it their cascodes, unit over unit in the same order. The two reference units R sit among the 2m output units O, each half of the row being O repeated ceil(m/2) times, R, then O repeated floor(m/2) times, and the other half its mirror image (O R R O for m = 1, O R O O R O for m = 2, O O R O O O O R O O for m = 4). Every row ends in a one-finger dummy with all terminals on the ring, and one ring surrounds both rows.
+
+| pin | net |
+|---|---|
+| `iref` | reference input, drains of the reference cascodes and gates of the whole mirror row |
+| `iout` | output, drains of the output cascodes |
+| `vcas` | gates of the cascode row |
+| `s` | sources of the mirror row |
+| `b` | the ring and every body |
+
+Each mirror unit's drain meets the sources of the cascode unit above it on a metal3 track between the rows, `xr` for the reference units and `xo` for the outputs. `vcas` is the track next to the cascode row, so the cascode gate stubs end above the mirror drain stubs at the same x. The mirror gates go down to a track below the row beside the wide source track, and a metal2 join over each end dummy ties that track to the `iref` track above the cascodes. The COA's PMOS mirrors have the same circuit, with `vcasp` on `vcas`.
 
 ## Sign-off cells
 
@@ -13,8 +29,10 @@ The merged-source pair carries both halves' current in its source, so its two so
 | `pair_pmos_m`, `spair_pmos_m` | both pairs of `pfet_01v8` units in an N-well ring, 4 units per device | as above |
 | `ring_p_s`, `ring_p_m`, `ring_p_l` | P+ ring around a 5, 10 and 20 um box, with one NMOS unit in the middle | `d g s vss` |
 | `ring_n_s`, `ring_n_m`, `ring_n_l` | N+ ring in an N-well around the same boxes, with one PMOS unit | `d g s vdd` |
+| `mirror_s`, `mirror_m`, `mirror_l` | NMOS cascode mirror, m = 1, 2 and 4 | `iref iout vcas s b` |
+| `mirror_pmos_m` | PMOS cascode mirror in an N-well ring, m = 2 | `iref iout vcas s b` |
 
-A unit has two fingers of w = 1 um and l = 0.5 um. `signoff` refuses a schematic that holds no device, so each ring cell holds one unit whose body the ring ties. LVS then checks that tie, and the pair bench takes the NMOS unit of `ring_p_s` as its reference.
+A pair unit has two fingers of w = 1 um and l = 0.5 um, and a mirror unit two fingers of w = 1 um and l = 1 um. `signoff` refuses a schematic that holds no device, so each ring cell holds one unit whose body the ring ties. LVS then checks that tie, and the pair bench takes the NMOS unit of `ring_p_s` as its reference.
 
 The schematic writer gives every finger its own line, as Magic extracts them. At the kit's ss and ff corners a unit written as one `nf=2` instance drew about 1.6 % more or less current than its two fingers, seen in the pair bench on the schematic before the change.
 
