@@ -20,6 +20,14 @@ The mirror is a low-voltage cascode mirror in two rows of equal units. The lower
 
 Each mirror unit's drain meets the sources of the cascode unit above it on a metal3 track between the rows, `xr` for the reference units and `xo` for the outputs. `vcas` is the track next to the cascode row, so the cascode gate stubs end above the mirror drain stubs at the same x. The mirror gates go down to a track below the row beside the wide source track, and a metal2 join over each end dummy ties that track to the `iref` track above the cascodes. The COA's PMOS mirrors have the same circuit, with `vcasp` on `vcas`.
 
+## Resistor string
+
+The resistor string places equal segments of `res_xhigh_po_0p69` in one row at the generator's own pitch of 1.17 um. R1 and R2 are interleaved ABBA repeated, with one dummy segment at each end. Each resistor's segments are joined in series head to head from left to right, so both chains start and end at a lower head, with `r1a` and `r2a` on the left and `r1b` and `r2b` on the right. The joins alternate above and below the row. They are drawn on metal1 alone, with no vias, as one horizontal track per join as wide as a head (0.59 um) with both heads drawn out to it. Where two joins overlap in x, the inner one takes the track next to the row and the outer one the track beyond it.
+
+The model has a body terminal and the dummies need a rail, so the cell has a fifth pin `b`, the closed P+ ring around the row. It ties the body and both heads of each dummy.
+
+With ABBA, R1 has one outer join more than R2 and one inner join fewer. That is 2.34 um more track and 1.46 um more stub, or 6.4 squares of metal1, which is 0.8 Ohm at 0.125 Ohm/sq at every size. Against 29, 58 and 116 kOhm per resistor this is 0.0028, 0.0014 and 0.0007 %, and Magic's extraction gives the same 0.805 Ohm between the two kinds of join.
+
 ## Sign-off cells
 
 | cell | contents | pins |
@@ -31,8 +39,9 @@ Each mirror unit's drain meets the sources of the cascode unit above it on a met
 | `ring_n_s`, `ring_n_m`, `ring_n_l` | N+ ring in an N-well around the same boxes, with one PMOS unit | `d g s vdd` |
 | `mirror_s`, `mirror_m`, `mirror_l` | NMOS cascode mirror, m = 1, 2 and 4 | `iref iout vcas s b` |
 | `mirror_pmos_m` | PMOS cascode mirror in an N-well ring, m = 2 | `iref iout vcas s b` |
+| `res_s`, `res_m`, `res_l` | resistor string of 4, 8 and 16 segments, half of them each resistor's | `r1a r1b r2a r2b b` |
 
-A pair unit has two fingers of w = 1 um and l = 0.5 um, and a mirror unit two fingers of w = 1 um and l = 1 um. `signoff` refuses a schematic that holds no device, so each ring cell holds one unit whose body the ring ties. LVS then checks that tie, and the pair bench takes the NMOS unit of `ring_p_s` as its reference.
+A pair unit has two fingers of w = 1 um and l = 0.5 um, and a mirror unit two fingers of w = 1 um and l = 1 um. A resistor segment is 0.69 um wide and 5 um long, about 14.5 kOhm. `signoff` refuses a schematic that holds no device, so each ring cell holds one unit whose body the ring ties. LVS then checks that tie, and the pair bench takes the NMOS unit of `ring_p_s` as its reference.
 
 The schematic writer gives every finger its own line, as Magic extracts them. At the kit's ss and ff corners a unit written as one `nf=2` instance drew about 1.6 % more or less current than its two fingers, seen in the pair bench on the schematic before the change.
 
