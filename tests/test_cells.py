@@ -12,6 +12,7 @@ NAMES = [
     "pair_s", "pair_m", "pair_l", "spair_s", "spair_m", "spair_l", "pair_pmos_m", "spair_pmos_m",
     "ring_p_s", "ring_p_m", "ring_p_l", "ring_n_s", "ring_n_m", "ring_n_l",
     "mirror_s", "mirror_m", "mirror_l", "mirror_pmos_m",
+    "mim_s", "mim_m", "mim_l",
     "res_s", "res_m", "res_l",
 ]
 PAIRS = [name for name in NAMES if "pair" in name]
@@ -24,6 +25,7 @@ PORTS = {
     "ring_n": "d g s vdd",
     "mirror": "iref iout vcas s b",
     "mirror_pmos": "iref iout vcas s b",
+    "mim": "c1t c1b c2t c2b",
     "res": "r1a r1b r2a r2b b",
 }
 

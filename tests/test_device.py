@@ -27,11 +27,21 @@ TERMINALS = {
 DIFF = (-935, -500, 935, 500)
 MODELS = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
 
+# One MiM unit of 10 um x 10 um, read with klayout.db from the file Magic drew
+# (metal4 71/20, capm 89/44, metal3 70/20), in nm
+CAP = DeviceRequest("sky130", "cap", 10000, 10000, 1)
+CAP_TERMINALS = {
+    "c0": [(-5535, -4805, 4075, 4805)],
+    "c1": [(5430, -5140, 5910, 5140)],
+}
+CAP_DIELECTRIC = (-5730, -5000, 4270, 5000)
+CAP_PLATE = (-5930, -5200, 5930, 5200)
+
 
 @pytest.fixture(scope="module")
 def drawn(kit, tmp_path_factory):
     outdir = tmp_path_factory.mktemp("devices")
-    device.draw_all(kit, list(REQUESTS.values()), str(outdir))
+    device.draw_all(kit, list(REQUESTS.values()) + [CAP], str(outdir))
     return outdir
 
 
@@ -43,6 +53,16 @@ def test_terminal_map(kit, drawn, kind):
     assert found == TERMINALS[kind]
     assert dataclasses.astuple(loaded.diff) == DIFF
     assert loaded.model == MODELS[kind]
+
+
+def test_cap_terminal_map(kit, drawn):
+    loaded = device.load(kit, CAP, str(drawn))
+    found = {terminal: sorted(dataclasses.astuple(rect) for rect in rects)
+             for terminal, rects in loaded.terminals.items()}
+    assert found == CAP_TERMINALS
+    assert dataclasses.astuple(loaded.diff) == CAP_DIELECTRIC
+    assert dataclasses.astuple(loaded.plate) == CAP_PLATE
+    assert loaded.model == "sky130_fd_pr__cap_mim_m3_1"
 
 
 def test_missing_gds(kit, tmp_path):
@@ -148,4 +168,35 @@ def test_validate_refuses_segment(kit, kind, width, length, fingers, error, mess
 def test_draw_all_refuses_segment(kit, tmp_path, no_magic, kind, width, length, fingers, error, message):
     with pytest.raises(error, match=message):
         device.draw_all(kit, [SEGMENT, DeviceRequest("sky130", kind, width, length, fingers)], str(tmp_path))
+    assert not list(tmp_path.rglob("*.gds"))
+
+
+BAD_CAPS = [
+    pytest.param(10003, 10000, 1, "width 10003 nm is not on the 5 nm grid", id="off-grid"),
+    pytest.param(10000, 1995, 1, "length 1995 nm is under the kit's minimum of 2000 nm", id="under-minimum"),
+    pytest.param(30005, 10000, 1, "width 30005 nm is over the kit's maximum of 30000 nm", id="over-maximum"),
+    pytest.param(10000, 10000, 2, "a cap request has one finger, not 2", id="two-fingers"),
+]
+
+
+@pytest.mark.parametrize("width, length", [(2000, 30000), (30000, 2000)])
+def test_validate_takes_cap_bounds(kit, width, length):
+    device.validate(kit, "cap", width, length, 1)
+
+
+@pytest.mark.parametrize("width, length, fingers, message", BAD_CAPS)
+def test_validate_refuses_cap(kit, width, length, fingers, message):
+    with pytest.raises(ValueError, match=message):
+        device.validate(kit, "cap", width, length, fingers)
+
+
+@pytest.mark.parametrize("width, length, fingers, message", BAD_CAPS)
+def test_draw_all_refuses_cap(kit, tmp_path, monkeypatch, width, length, fingers, message):
+    def no_magic(*args, **kwargs):
+        raise AssertionError("Magic started")
+
+    monkeypatch.setattr(device.subprocess, "run", no_magic)
+    good = DeviceRequest("sky130", "cap", 10000, 10000, 1)
+    with pytest.raises(ValueError, match=message):
+        device.draw_all(kit, [good, DeviceRequest("sky130", "cap", width, length, fingers)], str(tmp_path))
     assert not list(tmp_path.rglob("*.gds"))

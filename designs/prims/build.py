@@ -12,6 +12,7 @@ from finmatch import device, gds, schematic  # noqa: E402
 from finmatch.geometry import Rect, bounding  # noqa: E402
 from finmatch.kit import get_kit  # noqa: E402
 from finmatch.primitives import Instance  # noqa: E402
+from finmatch.primitives import mim  # noqa: E402
 from finmatch.primitives import mirror  # noqa: E402
 from finmatch.primitives import resistor  # noqa: E402
 from finmatch.primitives.guard import guard_ring  # noqa: E402
@@ -78,6 +79,11 @@ KINDS = {
         lambda kit, p: mirror.check(kit, **p),
         lambda kit, p: mirror.requests(kit, p["kind"], p["w"], p["l"], p["fingers"]),
         lambda kit, name, device_dir, p: mirror.cascode_mirror(kit, name, device_dir=device_dir, **p),
+    ),
+    "mim": (
+        lambda kit, p: mim.check(kit, p["w"], p["l"], p["size"]),
+        lambda kit, p: mim.requests(kit, p["w"], p["l"], p["size"]),
+        lambda kit, name, device_dir, p: mim.mim_array(kit, name, device_dir=device_dir, **p),
     ),
     "res": (
         lambda kit, p: resistor.check(kit, **p),

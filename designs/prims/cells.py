@@ -5,6 +5,8 @@ SIZES = {"s": 2, "m": 4, "l": 8}
 RING_BOXES = {"s": 5000, "m": 10000, "l": 20000}
 MIRROR_UNIT = {"w": 1000, "l": 1000, "fingers": 2}
 RATIOS = {"s": 1, "m": 2, "l": 4}
+MIM_UNIT = {"w": 10000, "l": 10000}
+MIM_SIZES = {"s": 2, "m": 4, "l": 6}     # active units a side
 SEGMENT = {"w": 690, "l": 5000}
 STRINGS = {"s": 4, "m": 8, "l": 16}   # segments, half of them each resistor's
 
@@ -22,6 +24,8 @@ def cells():
     for size, ratio in RATIOS.items():
         table[f"mirror_{size}"] = ("mirror", dict(MIRROR_UNIT, kind="nmos", ratio=ratio))
     table["mirror_pmos_m"] = ("mirror", dict(MIRROR_UNIT, kind="pmos", ratio=RATIOS["m"]))
+    for size, units in MIM_SIZES.items():
+        table[f"mim_{size}"] = ("mim", dict(MIM_UNIT, size=units))
     for size, segments in STRINGS.items():
         table[f"res_{size}"] = ("res", dict(SEGMENT, segments=segments))
     return table

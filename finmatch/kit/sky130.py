@@ -72,6 +72,8 @@ RULES = {
     # the kit generator's own bounds for one MiM unit and one resistor body
     "mim.min_size": 2000,
     "mim.max_size": 30000,
+    "mim.metal3_space": 1340,   # capm.11 in Magic's rules, from any metal3 that is not the plate
+    "mim.via2_space": 100,      # capm.8
     "res.min_length": 500,
     # poly.9, between a 2 kOhm/sq body or head and other poly or diffusion
     "res.space": 480,

@@ -1,0 +1,72 @@
+"""Proofs of benches/prims/mim.sp on arrays of ideal capacitors whose ratio is known by hand."""
+
+from pathlib import Path
+
+import pytest
+from prims import run_bench
+
+from finmatch import spice
+
+CASE = Path(__file__).resolve().parent / "cases" / "mim_ratio.spice"
+SIZES = ("s", "m", "l")
+REQUIRED = tuple(f"ratio_err_{size}_pct" for size in SIZES)
+
+
+def swapped(cells):
+    """The same arrays with C1 and C2 exchanged."""
+    cells = cells.replace("C1 c1t c1b 1.00p", "C1 c1t c1b 1.01p")
+    return cells.replace("C2 c2t c2b 1.01p", "C2 c2t c2b 1.00p")
+
+
+def measure(folder, cells):
+    result = run_bench(folder, "mim", cells)
+    assert result.returncode == 0, result.stderr
+    return spice.figures(result.stdout, REQUIRED)
+
+
+# 100 |C1/C2 - 1| with C1 = 1.00 pF and C2 = 1.01 pF is 0.990 %, and 1.000 % the other way
+@pytest.mark.parametrize("order, expected", [("c2_larger", 0.990), ("c1_larger", 1.000)])
+def test_ratio_error(tmp_path, order, expected):
+    cells = CASE.read_text()
+    if order == "c1_larger":
+        cells = swapped(cells)
+    assert cells.count("1.01p") == 3
+    figures = measure(tmp_path, cells)
+    for name in REQUIRED:
+        assert figures[name] == pytest.approx(expected, abs=0.0005)
+
+
+def test_equal_capacitors_read_zero(tmp_path):
+    figures = measure(tmp_path, CASE.read_text().replace("1.01p", "1.00p"))
+    for name in REQUIRED:
+        assert figures[name] < 1e-9
+
+
+def test_one_array_differs(tmp_path):
+    """Only the medium array is unequal, so a figure read from the wrong array shows."""
+    cells = CASE.read_text().replace("1.01p", "1.00p")
+    start = cells.index(".subckt mim_m")
+    cells = cells[:start] + cells[start:].replace("C2 c2t c2b 1.00p", "C2 c2t c2b 1.01p", 1)
+    figures = measure(tmp_path, cells)
+    assert figures["ratio_err_m_pct"] == pytest.approx(0.990, abs=0.0005)
+    assert figures["ratio_err_s_pct"] < 1e-9
+    assert figures["ratio_err_l_pct"] < 1e-9
+
+
+def test_missing_cell_fails(tmp_path):
+    cells = CASE.read_text()
+    start = cells.index(".subckt mim_m")
+    end = cells.index(".ends mim_m") + len(".ends mim_m")
+    result = run_bench(tmp_path, "mim", cells[:start] + cells[end:])
+    assert "mim_m" in result.stdout + result.stderr
+    with pytest.raises(ValueError):
+        spice.figures(result.stdout, REQUIRED)
+
+
+def test_garbled_output_fails(tmp_path):
+    result = run_bench(tmp_path, "mim", CASE.read_text())
+    assert result.returncode == 0, result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith("ratio_err_m_pct"))
+    broken = result.stdout.replace(line, line[:-3] + "#.x")
+    with pytest.raises(ValueError, match="ratio_err_m_pct has no number"):
+        spice.figures(broken, REQUIRED)
