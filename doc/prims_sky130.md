@@ -20,6 +20,14 @@ The mirror is a low-voltage cascode mirror in two rows of equal units. The lower
 
 Each mirror unit's drain meets the sources of the cascode unit above it on a metal3 track between the rows, `xr` for the reference units and `xo` for the outputs. `vcas` is the track next to the cascode row, so the cascode gate stubs end above the mirror drain stubs at the same x. The mirror gates go down to a track below the row beside the wide source track, and a metal2 join over each end dummy ties that track to the `iref` track above the cascodes. The COA's PMOS mirrors have the same circuit, with `vcasp` on `vcas`.
 
+## MiM capacitor array
+
+The array places 10 um x 10 um units of `sky130_fd_pr__cap_mim_m3_1` with every dielectric on one grid of 15.98 um by 11.54 um. C1 and C2 fill size x size active units in a checkerboard, which for 2 x 2 is the diagonal pair. Each capacitor is point-symmetric about the centre of the array, so the two centroids coincide exactly. A closed ring of dummy units surrounds the active units, and every dummy has its top plate tied to its bottom plate by metal4. The dummies of the left half of the ring are on `c1b` and those of the right half on `c2b`, so each bottom net carries 2 (size + 1) dummies, placed as mirror images of the other net's. LVS drops them as shorted devices.
+
+C1's units are placed as the generator draws them, with the bottom-plate strip on the right, and C2's are mirrored. Each top plate reaches a vertical metal4 lane through one stub, C1's lane in the gap left of its column and C2's in the gap right of it, so no two nets cross on one layer. C1's lanes rise to a metal4 bus above the array and C2's fall to one below. Each bottom plate drops through one column of 26 via2 cuts to a metal2 line that runs the full height of its column, and the lines meet a metal2 bus above (`c1b`) or below (`c2b`). Every lane, line and bus of one capacitor has the same length, layer and cut count as the other's, and only their direction differs. Metal3 carries only the plates. Magic's capm.11 rule (1.34 um from the dielectric to unrelated metal3) sets the row pitch.
+
+The array holds no substrate device and none of its pins is a ring net, so it has no guard ring.
+
 ## Resistor string
 
 The resistor string places equal segments of `res_xhigh_po_0p69` in one row at the generator's own pitch of 1.17 um. R1 and R2 are interleaved ABBA repeated, with one dummy segment at each end. Each resistor's segments are joined in series head to head from left to right, so both chains start and end at a lower head, with `r1a` and `r2a` on the left and `r1b` and `r2b` on the right. The joins alternate above and below the row. They are drawn on metal1 alone, with no vias, as one horizontal track per join as wide as a head (0.59 um) with both heads drawn out to it. Where two joins overlap in x, the inner one takes the track next to the row and the outer one the track beyond it.
@@ -39,6 +47,7 @@ With ABBA, R1 has one outer join more than R2 and one inner join fewer. That is 
 | `ring_n_s`, `ring_n_m`, `ring_n_l` | N+ ring in an N-well around the same boxes, with one PMOS unit | `d g s vdd` |
 | `mirror_s`, `mirror_m`, `mirror_l` | NMOS cascode mirror, m = 1, 2 and 4 | `iref iout vcas s b` |
 | `mirror_pmos_m` | PMOS cascode mirror in an N-well ring, m = 2 | `iref iout vcas s b` |
+| `mim_s`, `mim_m`, `mim_l` | 2 x 2, 4 x 4 and 6 x 6 active units of 10 um x 10 um in a ring of dummy units | `c1t c1b c2t c2b` |
 | `res_s`, `res_m`, `res_l` | resistor string of 4, 8 and 16 segments, half of them each resistor's | `r1a r1b r2a r2b b` |
 
 A pair unit has two fingers of w = 1 um and l = 0.5 um, and a mirror unit two fingers of w = 1 um and l = 1 um. A resistor segment is 0.69 um wide and 5 um long, about 14.5 kOhm. `signoff` refuses a schematic that holds no device, so each ring cell holds one unit whose body the ring ties. LVS then checks that tie, and the pair bench takes the NMOS unit of `ring_p_s` as its reference.
