@@ -9,8 +9,11 @@ What is drawn today, on SKY130:
 | common-centroid pair | `finmatch.primitives.pair.common_centroid_pair(sources="merged")` | `da db ga gb s b` |
 | common-centroid pair, separate sources | `common_centroid_pair(sources="separate")` | `da db sa sb g b` |
 | guard ring | `finmatch.primitives.guard.guard_ring`, P+ in the substrate or N+ in an N-well | `vss` or `vdd` |
+| interdigitated cascode mirror, ratio m | `finmatch.primitives.mirror.cascode_mirror` | `iref iout vcas s b` |
+| MiM capacitor array | `finmatch.primitives.mim.mim_array` | `c1t c1b c2t c2b` |
+| poly resistor string | `finmatch.primitives.resistor.resistor_string` | `r1a r1b r2a r2b b` |
 
-A pair has two rows, ABBA over BAAB, with one dummy finger at each row end tied to the ring. The lower row is the upper one mirrored with A and B swapped, so every net of one half has an image in the other half with the same length, layers and vias. The merged source of the first pair is one wide track across the axis.
+A pair has two rows, ABBA over BAAB, with one dummy finger at each row end tied to the ring. The lower row is the upper one mirrored with A and B swapped, so every net of one half has an image in the other half with the same length, layers and vias. The merged source of the first pair is one wide track across the axis. The mirror interleaves its two reference units among the 2m outputs (O R O O R O for m = 2) with the cascode row above in the same order. The MiM array is a checkerboard of C1 and C2 in a ring of dummy units, and the resistor string interleaves R1 and R2 as ABBA in one row with a dummy segment at each end. `doc/prims_sky130.md` describes each pattern and its sign-off figures.
 
 The COA is sized and characterised on SKY130 at schematic level, over corners and mismatch (`designs/coa/`, notes in `doc/coa_sky130.md`). Its layout is not drawn yet.
 
