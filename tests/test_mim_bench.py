@@ -70,3 +70,13 @@ def test_garbled_output_fails(tmp_path):
     broken = result.stdout.replace(line, line[:-3] + "#.x")
     with pytest.raises(ValueError, match="ratio_err_m_pct has no number"):
         spice.figures(broken, REQUIRED)
+
+
+# C1 of 1.0049 and 1.0051 pF against 1.00 pF read 0.49 and 0.51 %, on either side of the 0.5 % row
+@pytest.mark.parametrize("c1, expected", [("1.0049p", 0.49), ("1.0051p", 0.51)])
+def test_either_side_of_the_row(tmp_path, c1, expected):
+    cells = CASE.read_text().replace("C2 c2t c2b 1.01p", "C2 c2t c2b 1.00p")
+    cells = cells.replace("C1 c1t c1b 1.00p", f"C1 c1t c1b {c1}")
+    figures = measure(tmp_path, cells)
+    for name in REQUIRED:
+        assert figures[name] == pytest.approx(expected, abs=1e-4)

@@ -32,11 +32,32 @@ def test_extra_finger(tmp_path, side, expected):
         assert found[f"ratio_err_{size}_pct"] == pytest.approx(value, abs=0.1)
 
 
+# A resistance in the source of mirror_l's outputs carries four times the
+# reference's current; 3 Ohm stays under the 0.5 % row and 12 Ohm passes it.
+@pytest.mark.parametrize("ohms, over", [(3, False), (12, True)])
+def test_source_resistance_of_the_outputs(tmp_path, ohms, over):
+    cells = "\n".join(line for line in EXTRA.read_text().splitlines() if not line.startswith("XEXTRA"))
+    start = cells.index(".subckt mirror_l")
+    end = cells.index(".ends mirror_l")
+    body = cells[start:end].replace("xo iref s b unit", "xo iref so b unit") + f"RSOURCE so s {ohms}\n"
+    found = figures(tmp_path, cells[:start] + body + cells[end:])
+    assert (found["ratio_err_l_pct"] > 0.5) == over
+    assert found["ratio_err_s_pct"] < 0.1
+
+
 @pytest.mark.parametrize("gain_error", [0.01, -0.01])
 def test_ideal_mirror_in_both_senses(tmp_path, gain_error):
     found = figures(tmp_path, IDEAL.read_text() + f".param gain_error = {gain_error}\n")
     for name in FIGURES:
         assert found[name] == pytest.approx(1.0, abs=1e-6)
+
+
+# gain errors of 0.49 and 0.51 % in either sense read on either side of the 0.5 % row
+@pytest.mark.parametrize("gain_error", [0.0049, 0.0051, -0.0049, -0.0051])
+def test_either_side_of_the_row(tmp_path, gain_error):
+    found = figures(tmp_path, IDEAL.read_text() + f".param gain_error = {gain_error}\n")
+    for name in FIGURES:
+        assert found[name] == pytest.approx(100 * abs(gain_error), abs=1e-6)
 
 
 def test_exact_ratio_reads_zero(tmp_path):

@@ -60,3 +60,12 @@ def test_garbled_output_fails(tmp_path):
     lines[index] = "ratio_err_m_pct = 1.00e-"
     with pytest.raises(ValueError):
         spice.figures("\n".join(lines), FIGURES)
+
+
+# R1 of 10.049 and 10.051 kOhm against 10.000 read 0.49 and 0.51 %, on either side of the 0.5 % row
+@pytest.mark.parametrize("r1, expected", [("10.049k", 0.49), ("10.051k", 0.51)])
+def test_either_side_of_the_row(tmp_path, r1, expected):
+    cells = (CASES / "res_r1_high.spice").read_text().replace("R1 r1a r1b 10.1k", f"R1 r1a r1b {r1}")
+    figures = measure(tmp_path, cells)
+    for name in FIGURES:
+        assert figures[name] == pytest.approx(expected, abs=1e-4)

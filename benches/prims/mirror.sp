@@ -1,21 +1,19 @@
 finmatch cascode mirrors: output current against m times the reference
 
-* Unit of designs/prims/cells.py: two fingers of w = 1 um and l = 1 um.
-* Every mirror has two reference units, mirror_s m = 1, mirror_m m = 2 and mirror_l m = 4,
-* and mirror_pmos_m m = 2 of PMOS units.
+* Unit of designs/prims/cells.py: two fingers of w = 1 um and l = 1 um, or
+* w = 2 um for PMOS. Every mirror has two reference units, mirror_s m = 1,
+* mirror_m m = 2 and mirror_l m = 4, and mirror_pmos_m m = 2 of PMOS units.
 .param iunit = 10u
 
 VDD sup 0 {vdd}
 
-* CASCODE BIAS, one diode of a quarter of a finger's W/L at a unit's current,
-* which leaves the mirror row a few tenths of a volt of drain voltage. The
-* PMOS units run at half the current: at a whole unit's current the PMOS mirror
-* needs 1.24 V of source-gate voltage at ss_hot, which leaves its output cascode
-* 0.2 V at half the supply and reads 0.9 % on the schematic.
+* NMOS CASCODE BIAS, one diode of a quarter of a finger's W/L at a unit's
+* current, which leaves the mirror row a few tenths of a volt of drain voltage.
+* The PMOS cascodes have their gates on ground and the PMOS units run at half
+* a unit's current. A PMOS diode cannot bias them: at ss_hot a quarter-size
+* one needs more than the supply, and its node sits below ground.
 IVB sup vcas {iunit}
 XVB vcas vcas 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
-IVBP vcasp 0 {iunit / 2}
-XVBP vcasp vcasp sup sup sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 
 * MIRRORS, outputs held at half the supply
 IRS sup frs {2 * iunit}
@@ -32,7 +30,7 @@ XL irl iol vcas 0 0 mirror_l
 VOL iol 0 {vdd / 2}
 VRP irp frp 0
 IRP frp 0 {iunit}
-XP irp iop vcasp sup sup mirror_pmos_m
+XP irp iop 0 sup sup mirror_pmos_m
 VOP iop 0 {vdd / 2}
 
 .control

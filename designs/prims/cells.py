@@ -23,7 +23,8 @@ def cells():
         table[f"ring_n_{size}"] = ("ring", {"box": box, "ring_type": "n"})
     for size, ratio in RATIOS.items():
         table[f"mirror_{size}"] = ("mirror", dict(MIRROR_UNIT, kind="nmos", ratio=ratio))
-    table["mirror_pmos_m"] = ("mirror", dict(MIRROR_UNIT, kind="pmos", ratio=RATIOS["m"]))
+    # twice as wide, so that the PMOS mirror keeps its cascode in saturation at 1.62 V
+    table["mirror_pmos_m"] = ("mirror", dict(MIRROR_UNIT, w=2 * MIRROR_UNIT["w"], kind="pmos", ratio=RATIOS["m"]))
     for size, units in MIM_SIZES.items():
         table[f"mim_{size}"] = ("mim", dict(MIM_UNIT, size=units))
     for size, segments in STRINGS.items():

@@ -16,7 +16,7 @@ X2 d g s b finger
 .ends unit
 
 .subckt pfinger d g s b
-X1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1
+X1 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
 .ends pfinger
 
 .subckt punit d g s b
