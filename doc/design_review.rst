@@ -308,3 +308,44 @@ Step 3 added the ``cm``, ``noise``, ``psrr`` and ``tran`` benches, the loops stu
      - None. The conversion is set by the copies' mismatch x, and halving x would need four times the copies' gate area, which moves the input follower's pole, part of the signal path, down by four.
      - Listed as missed in ``signoff/pending``.
 
+
+Primitives on SKY130
+--------------------
+
+Step 4 drew the cascode mirror, the MiM array and the resistor string. Their patterns, the two pins added to the plan's table and the three benches were written up as a revision and read by a reviewer who had no part in them, together with the plan, the issue and the locked limits of the primitives and nothing else. The reviewer worked cases by hand and with ngspice decks of its own on the kit's models, and its figures below are marked as runs or hand estimates as it gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Case
+     - Fix
+     - Status
+   * - P1
+     - The mirror bench first biased the PMOS cascodes from a diode of a quarter of a finger's W/L. In the reviewer's runs that diode needs 1.74 to 1.80 V of source-gate voltage at 5 uA a unit, so its node sat at -0.125 V at ss 125 C and -0.183 V at ss -40 C, which only an ideal current source can reach, and the output cascode was 38 mV into triode at ``ss_hot`` while the bench read 0.087 %. The NMOS mirror holds, with 99 mV or more of margin at every corner in the reviewer's runs.
+     - PMOS units twice as wide (w = 2 um a finger) at 5 uA a unit, with the cascode gates on ground. In the reviewer's runs every device then keeps 88 mV or more at the four corners it ran.
+     - Fixed. On the schematic at ``ss_hot`` the output cascode has 0.34 V from source to drain (``signoff sim`` at 2bea8cb). The bench does not print a saturation margin of its own. The COA's PMOS mirrors sit at their real node voltages in the COA's headroom table, where every device keeps 77 mV or more (F2).
+   * - P2
+     - The MiM unit of 10 x 10 um gives 6.6 pF for 32 units a side, where the plan's Miller capacitor is 1.6 pF, and the array is over 100 um a side.
+     - None. The COA's compensation changed to shunt capacitors of 32 such units a side (C1), and the primitive follows the COA's unit.
+     - Recorded. The area stretch rows were expected out of reach (R11).
+   * - P3
+     - The MiM dummies are tied to ``c1b`` and ``c2b``, which are signal nets of the sign-off cells, and the array has no ring. The plan's dummies rule asks for a rail and its guard-ring rule for a ring around every matched group. Hand estimate of the load: the dummies multiply each bottom plate's parasitic capacitance by 4, 2.25 and 1.78 at the three sizes.
+     - The issue and the plan's table ask for dummies on the bottom-plate net and pins ``c1t c1b c2t c2b``, so the cells keep them. In the COA both capacitors run from A and B to ``vss``, and with the bottom plates on ``vss`` the dummies' net is a rail there.
+     - Open for the library's layout rules: the dummies and guard-ring rules must name the MiM's bottom-plate nets as its dummies' rail and say how an array is ringed. Covered by ``unbuilt:rules`` in ``signoff/pending``.
+   * - P4
+     - The three benches read the systematic ratio of an extracted cell, so a swapped placement that LVS accepts reads the same as the right one, and the bench proofs were cases of 6 to 50 %. Reviewer's runs: a resistance in the source of the outputs of the m = 4 mirror reaches 0.5 % at about 6 Ohm at tt.
+     - Proofs on either side of each 0.5 % row (0.49 and 0.51 %) for all three benches, and the m = 4 mirror with 3 and 12 Ohm in its outputs' source. Placement and gradients are left to the centroid rule.
+     - Built. The mirror proof reads 0.224 % at 3 Ohm and 0.984 % at 12 Ohm, and 0.479 % at 6 Ohm in a run beside it, next to the reviewer's 6 Ohm.
+   * - P5
+     - Two segments of 0.69 x 5 um make 31.5 kOhm, far above the plan's nulling resistor of about 6.5 kOhm (reviewer's run: 15.77 kOhm a segment at tt).
+     - None. The COA has had no nulling resistor since C1, and the segment's length is a parameter of the string.
+     - Recorded. Our run of one segment at 0.1 V and tt reads 15.77 kOhm too.
+
+The reviewer's minor cases:
+
+- The string's fifth pin ``b`` is needed, because the model has a body terminal and the dummies need a rail. The plan's table lists four pins.
+- The jumpers of R1 and R2 differ. The extraction gives 0.805 Ohm more metal on R1 at every size, which is 0.0026, 0.0013 and 0.00064 % of 31.5, 63 and 126 kOhm, and the bench reads 0.0025, 0.0013 and 0.00064 % at tt.
+- No row of the primitives covers random mismatch. The reviewer's hand estimate for a mirror unit is a sigma of about 2.4 % a ratio (NMOS) and 3 % (PMOS).
+- The extracted MiM array has no substrate pin, so its capacitance to the substrate ends on a floating node. In ``mim_l`` each bottom plate has 131 fF to it and each top plate 17 fF (extraction in the sign-off run at 2bea8cb).
