@@ -50,15 +50,17 @@ With ABBA, R1 has one outer join more than R2 and one inner join fewer. That is 
 | `mim_s`, `mim_m`, `mim_l` | 2 x 2, 4 x 4 and 6 x 6 active units of 10 um x 10 um in a ring of dummy units | `c1t c1b c2t c2b` |
 | `res_s`, `res_m`, `res_l` | resistor string of 4, 8 and 16 segments, half of them each resistor's | `r1a r1b r2a r2b b` |
 
-A pair unit has two fingers of w = 1 um and l = 0.5 um, and a mirror unit two fingers of w = 1 um and l = 1 um. A resistor segment is 0.69 um wide and 5 um long, about 14.5 kOhm. `signoff` refuses a schematic that holds no device, so each ring cell holds one unit whose body the ring ties. LVS then checks that tie, and the pair bench takes the NMOS unit of `ring_p_s` as its reference.
+A pair unit has two fingers of w = 1 um and l = 0.5 um, and a mirror unit two fingers of w = 1 um and l = 1 um. A PMOS mirror unit is twice as wide, so that its cascode stays in saturation at 1.62 V. A resistor segment is 0.69 um wide and 5 um long, 15.77 kOhm at tt and 0.1 V in an ngspice run of one segment on the kit's model. `signoff` refuses a schematic that holds no device, so each ring cell holds one unit whose body the ring ties. LVS then checks that tie, and the pair bench takes the NMOS unit of `ring_p_s` as its reference.
 
 The schematic writer gives every finger its own line, as Magic extracts them. At the kit's ss and ff corners a unit written as one `nf=2` instance drew about 1.6 % more or less current than its two fingers, seen in the pair bench on the schematic before the change.
 
 ## Figures
 
-From `signoff run signoff/prims_sky130.toml` at commit 486dbc2 on 2026-12-24, which ended in SIGNOFF PASS. DRC, LVS and extraction (with wire resistance) pass on all fourteen cells, and the cut ring spacing fault fails DRC as it must. The bench measures the NMOS pairs only.
+From `signoff run signoff/prims_sky130.toml` at commit 2bea8cb on a clean build, which ended in SIGNOFF PASS in 24 s on 8 cores. DRC, LVS and extraction pass on all 24 cells, with wire resistance everywhere except the three MiM arrays, which keep capacitance only because Magic's resistance extraction can fail on cells with no MOS. The cut ring spacing fault fails DRC as it must.
 
-The pair bench biases every finger from one diode-connected finger at 10 uA, holds the drains at the supply and compares each half's current with that many units of the reference drawn alone. The limit of 1 % is a row of our own, since the locked table of the primitives has stretch rows only and `signoff` needs one binding row measured by a bench.
+The pair bench biases every finger from one diode-connected finger at 10 uA, holds the drains at the supply and compares each half's current with that many units of the reference drawn alone. Its limit of 1 % is a row of our own, since the locked table of the primitives has stretch rows only and `signoff` needs one binding row measured by a bench.
+
+The mirror bench feeds 10 uA a unit into `iref`, biases `vcas` from an NMOS diode of a quarter of a finger's W/L at a unit's current, holds `iout` at half the supply and reads 100 |Iout/(m Iref) - 1|. The PMOS mirror runs at 5 uA a unit with its cascode gates on ground, and its figure `ratio_err_pmos_m_pct` is printed beside the rows. The MiM bench drives both top plates with equal 1 MHz sources and reads each capacitor's current in its own bottom plate. The resistor bench puts the same drop (vdd/18, 0.1 V at tt) across both chains with the `a` ends and the ring at 0 V.
 
 | row | figure | worst corner | limit |
 |---|---|---|---|
@@ -70,9 +72,20 @@ The pair bench biases every finger from one diode-connected finger at 10 uA, hol
 | `spair_current_l` | 0.34 % | `ff_cold` | 1 % |
 | `pair_offset_s` (stretch) | 0.0031 uV | `ff_cold` | 50 uV |
 | `pair_offset_m` (stretch) | 0.0015 uV | `ff_cold` | 50 uV |
-| `pair_offset_l` (stretch) | 0.00077 uV | `tt` | 50 uV |
+| `pair_offset_l` (stretch) | 0.00077 uV | `ff_cold` | 50 uV |
+| `mirror_ratio_s` (stretch) | 0.059 % | `ff_cold` | 0.5 % |
+| `mirror_ratio_m` (stretch) | 0.064 % | `ff_cold` | 0.5 % |
+| `mirror_ratio_l` (stretch) | 0.066 % | `ff_cold` | 0.5 % |
+| `cap_ratio_s` (stretch) | 0.031 % | `ff_cold` | 0.5 % |
+| `cap_ratio_m` (stretch) | 0.0079 % | `ff_cold` | 0.5 % |
+| `cap_ratio_l` (stretch) | 0.0035 % | `ff_cold` | 0.5 % |
+| `res_ratio_s` (stretch) | 0.0030 % | `ff_cold` | 0.5 % |
+| `res_ratio_m` (stretch) | 0.0015 % | `ff_cold` | 0.5 % |
+| `res_ratio_l` (stretch) | 0.00075 % | `ff_cold` | 0.5 % |
 
-The systematic offsets are near zero because both halves extract to identical devices and mirrored wiring. They say nothing of gradients across the die, which the extraction does not model, nor of random mismatch, which no row of the primitives asks for.
+The PMOS mirror reads 0.0065, 0.012 and 0.0043 % at tt, `ss_hot` and `ff_cold`. The NMOS mirrors read about 0.03 % on the schematic at every size, which is the output cascode's finite resistance between the reference drain at one gate-source voltage and the output at half the supply, and the extraction adds what the wiring brings. The resistor figures are the 0.8 Ohm of metal by which R1 exceeds R2, and the capacitor figures shrink with the array as the unequal edges of the two capacitors' wiring become a smaller part of each.
+
+Every figure is systematic. Extraction models no gradient across the die, so a swapped placement that LVS accepts reads the same as the right one, and no row of the primitives draws random mismatch. The bench proofs show what the figures do catch: a mirror unit with one finger more reads 1/(4m) on either side, 3 Ohm in the source of the m = 4 mirror's outputs reads 0.22 % and 12 Ohm 0.98 %, and unequal capacitors or resistors read their ratio within 0.0001 %.
 
 ## History of the source routing
 
@@ -80,6 +93,10 @@ The first layout labelled every source at the end of a 280 nm side join. In that
 
 ## Known weaknesses
 
-- The library's own layout rules (centroid, dummies, closed ring) come in step 4, so nothing yet checks a displaced member or a broken ring. Magic's substrate and well join the pieces of a broken ring electrically, so LVS does not see one either.
+- The library's own layout rules (centroid, dummies, closed ring) are not written yet, so nothing checks a displaced member, a scrambled order or a broken ring. Magic's substrate and well join the pieces of a broken ring electrically, so LVS does not see one either.
+- The MiM dummies sit on `c1b` and `c2b`, which the plan's dummies rule does not count as a rail, and the array has no ring. Its extraction leaves the substrate on a floating node, with 131 fF to each bottom plate and 17 fF to each top plate in `mim_l`.
+- The two capacitors of an array couple to each other. In `mim_l` the extraction gives 37.5 fF from `c1t` to `c2t` and 29.2 fF from each top plate to the other bottom plate, about 1 % and 0.8 % of a capacitor, because each lane runs 0.5 um beside the other capacitor's strips. The bench drives both top plates alike, so the first does not show in its figure, and the second adds to both capacitors alike.
+- The resistor string's end pins sit on lower heads inside the ring on metal1 and have no metal2 access. Its joins run on metal1 against that layer's preferred direction.
+- The mirror bench prints no saturation margin of its own. At `ss_hot` the PMOS output cascode has 0.34 V across it on the schematic.
 - No bench measures the PMOS pairs yet. `signoff` checks their DRC, LVS and extraction only.
 - The gate and drain joins are single 280 nm metal2 lines with one via2 cut at each track. That is enough for the gates and for drains in saturation, but not for a pair used as a switch.
