@@ -83,9 +83,9 @@ The mirror bench feeds 10 uA a unit into `iref`, biases `vcas` from an NMOS diod
 | `res_ratio_m` (stretch) | 0.0015 % | `ff_cold` | 0.5 % |
 | `res_ratio_l` (stretch) | 0.00075 % | `ff_cold` | 0.5 % |
 
-The PMOS mirror reads 0.0065, 0.012 and 0.0043 % at tt, `ss_hot` and `ff_cold`. The NMOS mirrors read about 0.03 % on the schematic at every size, which is the output cascode's finite resistance between the reference drain at one gate-source voltage and the output at half the supply, and the extraction adds what the wiring brings. The resistor figures are the 0.8 Ohm of metal by which R1 exceeds R2, and the capacitor figures shrink with the array as the unequal edges of the two capacitors' wiring become a smaller part of each.
+The PMOS mirror reads 0.0065, 0.012 and 0.0043 % at tt, `ss_hot` and `ff_cold`. The NMOS mirrors read 0.033 % at tt on the schematic at every size, because the reference drain sits at one gate-source voltage and the output at half the supply, and the extraction adds what the wiring brings. The resistor figures are the 0.8 Ohm of metal by which R1 exceeds R2.
 
-Every figure is systematic. Extraction models no gradient across the die, so a swapped placement that LVS accepts reads the same as the right one, and no row of the primitives draws random mismatch. The bench proofs show what the figures do catch: a mirror unit with one finger more reads 1/(4m) on either side, 3 Ohm in the source of the m = 4 mirror's outputs reads 0.22 % and 12 Ohm 0.98 %, and unequal capacitors or resistors read their ratio within 0.0001 %.
+Every figure is systematic. Extraction models no gradient across the die, so a swapped placement that LVS accepts reads the same as the right one, and no row of the primitives draws random mismatch. The bench proofs show what the figures do catch: one finger more in a mirror's output reads 1/(4m) and in its reference 20 %, 3 Ohm in the source of the m = 4 mirror's outputs reads 0.22 % and 12 Ohm 0.98 %, and unequal capacitors or resistors read their ratio within 0.0005 %.
 
 ## History of the source routing
 
