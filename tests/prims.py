@@ -21,3 +21,10 @@ def run_bench(folder, bench, cells, corner=TT, timeout=120):
     (folder / "bench.sp").write_text(f"{title}\n{header}.include cells.spice\n{body}")
     return subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
                           timeout=timeout)
+
+
+def measure(folder, bench, cells, required):
+    """The figures of a run that ends cleanly and prints every required one."""
+    result = run_bench(folder, bench, cells)
+    assert result.returncode == 0, result.stderr
+    return spice.figures(result.stdout, required)

@@ -3,7 +3,8 @@
 from pathlib import Path
 
 import pytest
-from prims import run_bench
+from tests.prims import measure as measure_bench
+from tests.prims import run_bench
 
 from finmatch import spice
 
@@ -19,9 +20,7 @@ def swapped(cells):
 
 
 def measure(folder, cells):
-    result = run_bench(folder, "mim", cells)
-    assert result.returncode == 0, result.stderr
-    return spice.figures(result.stdout, REQUIRED)
+    return measure_bench(folder, "mim", cells, REQUIRED)
 
 
 # 100 |C1/C2 - 1| with C1 = 1.00 pF and C2 = 1.01 pF is 0.990 %, and 1.000 % the other way

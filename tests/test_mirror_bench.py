@@ -3,7 +3,7 @@
 import pytest
 
 from finmatch import spice
-from tests.prims import ROOT, run_bench
+from tests.prims import ROOT, measure, run_bench
 
 EXTRA = ROOT / "tests" / "cases" / "mirror_extra_finger.spice"
 IDEAL = ROOT / "tests" / "cases" / "mirror_ideal.spice"
@@ -15,9 +15,7 @@ REFERENCE_SIDE = {"s": 20.0, "m": 20.0, "l": 20.0, "pmos_m": 20.0}
 
 
 def figures(tmp_path, cells):
-    result = run_bench(tmp_path, "mirror", cells)
-    assert result.returncode == 0, result.stderr
-    return spice.figures(result.stdout, FIGURES)
+    return measure(tmp_path, "mirror", cells, FIGURES)
 
 
 @pytest.mark.parametrize("side, expected", [("output", OUTPUT_SIDE), ("reference", REFERENCE_SIDE)])

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from finmatch import spice
+from tests.prims import measure as measure_bench
 from tests.prims import run_bench
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -13,9 +14,7 @@ FIGURES = [f"ratio_err_{size}_pct" for size in SIZES]
 
 
 def measure(tmp_path, cells):
-    result = run_bench(tmp_path, "res", cells)
-    assert result.returncode == 0, result.stderr
-    return spice.figures(result.stdout, FIGURES)
+    return measure_bench(tmp_path, "res", cells, FIGURES)
 
 
 @pytest.mark.parametrize("case, expected", [("res_r1_high", 1.000), ("res_r2_high", 0.990)])

@@ -3,8 +3,9 @@
 from finmatch import device as devices
 from finmatch.geometry import Cell, Rect, bounding, cut_array, snap_up
 from finmatch.primitives import Instance, Primitive
-from finmatch.primitives.guard import draw_ring, ring_width
+from finmatch.primitives.guard import draw_ring
 from finmatch.primitives.route import Router
+from finmatch.primitives.row import dummy_tie, row_implant
 
 MARGIN = 300        # between a row and its channels, nm
 PINS = ["iref", "iout", "vcas", "s", "b"]
@@ -147,17 +148,8 @@ def cascode_mirror(kit, name, kind="nmos", w=1000, l=1000, fingers=2, ratio=2, r
         for side, x in (("L", -dummy_x), ("R", dummy_x)):
             instances.append(Instance(f"{row}D{side}", dummy, {"d": "b", "g": "b", "s": "b", "b": "b"},
                                       "dummy", x, y, "R0"))
-            metal = bounding(r.move(x, y) for rects in dummy.terminals.values() for r in rects)
-            if x < 0:
-                metal = Rect(-hole_x - ring_width(kit), metal.y0, metal.x1, metal.y1)
-            else:
-                metal = Rect(metal.x0, metal.y0, hole_x + ring_width(kit), metal.y1)
-            router.add("metal1", metal, "b")
-
-        # one implant across the row, so that no gap is left between units
-        implant = kit.rule("implant.tap_enclosure")
-        router.add(kit.implants[kind], Rect(-dummy_x + dummy.diff.x0 - implant, y + unit.diff.y0 - implant,
-                                            dummy_x + dummy.diff.x1 + implant, y + unit.diff.y1 + implant))
+            router.add("metal1", dummy_tie(kit, dummy, x, y, hole_x), "b")
+        router.add(kit.implants[kind], row_implant(kit, unit, dummy, dummy_x, y))
 
     # CHANNEL TRACKS, reaching the iref joins over the dummies
     span = dummy_x + stub // 2 + kit.rule("metal3.via2_enclosure")

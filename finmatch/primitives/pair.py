@@ -3,8 +3,9 @@
 from finmatch import device as devices
 from finmatch.geometry import Cell, Rect, bounding, cut_array, snap_up
 from finmatch.primitives import Instance, Primitive
-from finmatch.primitives.guard import draw_ring, ring_width
+from finmatch.primitives.guard import draw_ring
 from finmatch.primitives.route import Router
+from finmatch.primitives.row import dummy_tie, row_implant
 
 MARGIN = 300        # between a row and its channels, nm
 JOIN_SPACE = 320    # between vertical joins at the sides, nm
@@ -138,17 +139,10 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
     # END DUMMIES, every terminal on the ring
     for side, x in (("L", -dummy_x), ("R", dummy_x)):
         instances.append(Instance(f"D{side}1", dummy, {"d": "b", "g": "b", "s": "b"}, "dummy", x, row_y, "R0"))
-        metal = bounding(r.move(x, row_y) for rects in dummy.terminals.values() for r in rects)
-        if x < 0:
-            metal = Rect(-hole_x - ring_width(kit), metal.y0, metal.x1, metal.y1)
-        else:
-            metal = Rect(metal.x0, metal.y0, hole_x + ring_width(kit), metal.y1)
-        router.add("metal1", metal, "b")
+        router.add("metal1", dummy_tie(kit, dummy, x, row_y, hole_x), "b")
 
-    # ROW IMPLANT, one piece so that no gap is left between units
-    implant = kit.rule("implant.tap_enclosure")
-    router.add(kit.implants[kind], Rect(-dummy_x + dummy.diff.x0 - implant, row_y + unit.diff.y0 - implant,
-                                        dummy_x + dummy.diff.x1 + implant, row_y + unit.diff.y1 + implant))
+    # ROW IMPLANT
+    router.add(kit.implants[kind], row_implant(kit, unit, dummy, dummy_x, row_y))
 
     # SIDE JOIN PLACES, from the end dummy outwards
     places = []
