@@ -3,10 +3,10 @@
 from pathlib import Path
 
 import pytest
-from tests.prims import measure as measure_bench
-from tests.prims import run_bench
 
 from finmatch import spice
+from tests.prims import measure as measure_bench
+from tests.prims import run_bench
 
 CASE = Path(__file__).resolve().parent / "cases" / "mim_ratio.spice"
 SIZES = ("s", "m", "l")
