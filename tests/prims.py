@@ -28,3 +28,10 @@ def measure(folder, bench, cells, required):
     result = run_bench(folder, bench, cells)
     assert result.returncode == 0, result.stderr
     return spice.figures(result.stdout, required)
+
+
+def without_cell(cells, name):
+    """The cells' text with one subcircuit left out."""
+    start = cells.index(f".subckt {name} ")
+    end = cells.index(f".ends {name}") + len(f".ends {name}")
+    return cells[:start] + cells[end:]

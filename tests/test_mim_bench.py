@@ -6,7 +6,7 @@ import pytest
 
 from finmatch import spice
 from tests.prims import measure as measure_bench
-from tests.prims import run_bench
+from tests.prims import run_bench, without_cell
 
 CASE = Path(__file__).resolve().parent / "cases" / "mim_ratio.spice"
 SIZES = ("s", "m", "l")
@@ -53,12 +53,9 @@ def test_one_array_differs(tmp_path):
 
 
 def test_missing_cell_fails(tmp_path):
-    cells = CASE.read_text()
-    start = cells.index(".subckt mim_m")
-    end = cells.index(".ends mim_m") + len(".ends mim_m")
-    result = run_bench(tmp_path, "mim", cells[:start] + cells[end:])
+    result = run_bench(tmp_path, "mim", without_cell(CASE.read_text(), "mim_m"))
     assert "mim_m" in result.stdout + result.stderr
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="missing figures"):
         spice.figures(result.stdout, REQUIRED)
 
 

@@ -3,7 +3,7 @@
 import pytest
 
 from finmatch import spice
-from tests.prims import ROOT, measure, run_bench
+from tests.prims import ROOT, measure, run_bench, without_cell
 
 EXTRA = ROOT / "tests" / "cases" / "mirror_extra_finger.spice"
 IDEAL = ROOT / "tests" / "cases" / "mirror_ideal.spice"
@@ -66,9 +66,7 @@ def test_exact_ratio_reads_zero(tmp_path):
 
 def test_missing_cell_fails(tmp_path):
     cells = IDEAL.read_text() + ".param gain_error = 0\n"
-    start = cells.index(".subckt mirror_m")
-    end = cells.index(".ends mirror_m") + len(".ends mirror_m")
-    result = run_bench(tmp_path, "mirror", cells[:start] + cells[end:])
+    result = run_bench(tmp_path, "mirror", without_cell(cells, "mirror_m"))
     assert "mirror_m" in result.stdout + result.stderr
     with pytest.raises(ValueError, match="missing figures"):
         spice.figures(result.stdout, FIGURES)

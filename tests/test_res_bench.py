@@ -6,7 +6,7 @@ import pytest
 
 from finmatch import spice
 from tests.prims import measure as measure_bench
-from tests.prims import run_bench
+from tests.prims import run_bench, without_cell
 
 CASES = Path(__file__).resolve().parent / "cases"
 SIZES = ("s", "m", "l")
@@ -42,12 +42,9 @@ def test_each_figure_reads_its_own_cell(tmp_path, size):
 
 
 def test_missing_cell_fails(tmp_path):
-    cells = (CASES / "res_r1_high.spice").read_text()
-    start = cells.index(".subckt res_m")
-    end = cells.index(".ends res_m") + len(".ends res_m")
-    result = run_bench(tmp_path, "res", cells[:start] + cells[end:])
+    result = run_bench(tmp_path, "res", without_cell((CASES / "res_r1_high.spice").read_text(), "res_m"))
     assert "res_m" in result.stdout + result.stderr
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="missing figures"):
         spice.figures(result.stdout, FIGURES)
 
 
