@@ -8,7 +8,7 @@ sys.path[:0] = [HERE, os.path.dirname(os.path.dirname(HERE))]
 
 from cells import UNIT, cells  # noqa: E402
 
-from finmatch import device, gds, schematic  # noqa: E402
+from finmatch import device, gds, rulefile, schematic  # noqa: E402
 from finmatch.geometry import Rect, bounding  # noqa: E402
 from finmatch.kit import get_kit  # noqa: E402
 from finmatch.primitives import Instance  # noqa: E402
@@ -54,6 +54,7 @@ def ring_cell(kit, name, box, ring_type, device_dir):
     cell.pin("metal1", "d", witness.terminals["d"][0])
     cell.pin("metal1", "g", gate)
     primitive.pins = ["d", "g", "s", net]
+    primitive.groups = [rulefile.Group("witness", "sd", ["d"], [net])]
     return primitive
 
 
@@ -114,6 +115,7 @@ def build(kit_name, out="build", only=None):
         primitive = KINDS[kind][2](kit, name, device_dir, params)
         gds.write(kit, primitive.cell, os.path.join(out, "gds", f"{name}.gds"))
         schematic.write(primitive, os.path.join(out, "spice", f"{name}.spice"))
+        rulefile.write(os.path.join(out, "gds", f"{name}.rules.json"), name, kit.name, primitive.groups)
         print(f"built {name}")
 
 

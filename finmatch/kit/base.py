@@ -27,6 +27,7 @@ class Kit:
     passives: dict = field(default_factory=dict)   # kind -> {width in nm, or 0 for any -> model name}
     models: list = field(default_factory=list)     # model files of a corner, relative to files["models"]
     resistor_tc: tuple = (0.0, 0.0, 25)             # tc1 (/K), tc2 (/K2), reference temperature (C)
+    trace: dict = field(default_factory=dict)       # layers by role for finmatch.rules
 
     def resistor_factor(self, temp):
         tc1, tc2, reference = self.resistor_tc

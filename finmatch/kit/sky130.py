@@ -123,6 +123,27 @@ MODELS = [
     "rescap/res_{rescap_res}__cap_{rescap_cap}__lin.spice",
 ]
 
+# Layers by role for the library's layout rules. Each cut joins the layers
+# before it to the one after it. A cut lands on the first of its lower layers
+# that lies under it, so a via3 over the MiM dielectric reaches the top plate
+# and not the metal3 plate below it.
+TRACE = {
+    "well": "nwell",
+    "diff": "diff",
+    "tap": "tap",
+    "poly": "poly",
+    "implants": {"n": "nsdm", "p": "psdm"},
+    "resistor": "poly_res",
+    "cap": ("mim", "metal3"),
+    "cuts": [
+        ("licon", ("diff", "tap", "poly"), "li"),
+        ("mcon", ("li",), "metal1"),
+        ("via1", ("metal1",), "metal2"),
+        ("via2", ("metal2",), "metal3"),
+        ("via3", ("mim", "metal3"), "metal4"),
+    ],
+}
+
 KIT = Kit(
     name="sky130",
     grid=5,
@@ -137,4 +158,5 @@ KIT = Kit(
     files={"magicrc": "sky130A/libs.tech/magic/sky130A.magicrc",
            "models": "sky130A/libs.tech/combined"},
     models=MODELS,
+    trace=TRACE,
 )

@@ -14,11 +14,12 @@ class Instance:
 
 @dataclass
 class Primitive:
-    """What a primitive drew: its pins in order, its devices and their groups."""
+    """What a primitive drew: its pins in order, its devices, and its matched groups by net for the rule file."""
 
     cell: object            # finmatch.geometry.Cell
     pins: list
     instances: list = field(default_factory=list)
+    groups: list = field(default_factory=list)      # finmatch.rulefile.Group
 
     @property
     def dummies(self):

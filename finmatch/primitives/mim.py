@@ -3,6 +3,7 @@
 from finmatch import device as devices
 from finmatch.geometry import Cell, Rect, cut_array, snap_down, snap_up
 from finmatch.primitives import Instance, Primitive
+from finmatch.rulefile import Group
 
 PINS = ["c1t", "c1b", "c2t", "c2b"]
 
@@ -159,4 +160,5 @@ def mim_array(kit, name, w=10000, l=10000, size=2, device_dir="build/devices"):
     for net in PINS:
         cell.add(layers[net], buses[net])
         cell.pin(layers[net], net, buses[net])
-    return Primitive(cell=cell, pins=list(PINS), instances=instances)
+    groups = [Group("array", "top", ["c1t", "c2t"], ["c1b", "c2b"])]
+    return Primitive(cell=cell, pins=list(PINS), instances=instances, groups=groups)

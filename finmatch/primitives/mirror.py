@@ -6,6 +6,7 @@ from finmatch.primitives import Instance, Primitive
 from finmatch.primitives.guard import draw_ring
 from finmatch.primitives.route import Router
 from finmatch.primitives.row import dummy_tie, row_implant
+from finmatch.rulefile import Group
 
 MARGIN = 300        # between a row and its channels, nm
 PINS = ["iref", "iout", "vcas", "s", "b"]
@@ -180,4 +181,9 @@ def cascode_mirror(kit, name, kind="nmos", w=1000, l=1000, fingers=2, ratio=2, r
     for net in PINS:
         layer, rect = pins[net]
         cell.pin(layer, net, rect)
-    return Primitive(cell=cell, pins=list(PINS), instances=instances)
+    # the mirror row below each cascode row member, reached through xr or xo
+    groups = [
+        Group("mirror", "sd", ["iref", "iout"], ["b"], follow=True, only={"g": "iref"}),
+        Group("cascode", "sd", ["iref", "iout"], ["b"], only={"g": "vcas"}),
+    ]
+    return Primitive(cell=cell, pins=list(PINS), instances=instances, groups=groups)

@@ -6,6 +6,7 @@ from finmatch.primitives import Instance, Primitive
 from finmatch.primitives.guard import draw_ring
 from finmatch.primitives.route import Router
 from finmatch.primitives.row import dummy_tie, row_implant
+from finmatch.rulefile import Group
 
 MARGIN = 300        # between a row and its channels, nm
 JOIN_SPACE = 320    # between vertical joins at the sides, nm
@@ -25,12 +26,14 @@ STYLES = {
         "gate_slots": ["ga", "gb"],
         "left": ["ga", "da"],
         "axis": "s",
+        "split": ("g", ["ga", "gb"]),
     },
     "separate": {
         "pins": ["da", "db", "sa", "sb", "g", "b"],
         "sd_slots": ["da", "sa", "sb", "db"],
         "gate_slots": ["g"],
         "left": ["g", "da", "sa"],
+        "split": ("sd", ["da", "db"]),
     },
 }
 
@@ -208,4 +211,6 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
     for net in style["pins"]:
         layer, rect = pins[net]
         cell.pin(layer, net, rect)
-    return Primitive(cell=cell, pins=style["pins"], instances=instances)
+    split, members = style["split"]
+    return Primitive(cell=cell, pins=style["pins"], instances=instances,
+                     groups=[Group("pair", split, members, ["b"])])

@@ -5,6 +5,7 @@ from finmatch.geometry import Cell, Rect, snap_up
 from finmatch.primitives import Instance, Primitive
 from finmatch.primitives.guard import draw_ring, ring_width
 from finmatch.primitives.route import Router
+from finmatch.rulefile import Group
 
 PINS = ["r1a", "r1b", "r2a", "r2b", "b"]
 GROUPS = {"A": "r1", "B": "r2"}
@@ -131,4 +132,5 @@ def resistor_string(kit, name, w=690, l=5000, segments=4, device_dir="build/devi
         for index, net in ((first, f"{prefix}a"), (last, f"{prefix}b")):
             cell.pin("metal1", net, cell.add("metal1", lower_head.move(xs[index], 0)))
     cell.pin("metal1", "b", sides[0])
-    return Primitive(cell=cell, pins=list(PINS), instances=instances)
+    groups = [Group("string", "end", ["r1a", "r2a"], ["b"], follow=True)]
+    return Primitive(cell=cell, pins=list(PINS), instances=instances, groups=groups)

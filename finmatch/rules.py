@@ -1,0 +1,439 @@
+"""The library's own layout rules on a written GDS: centroid, dummies and guard ring."""
+
+import argparse
+import glob
+import os
+import sys
+from dataclasses import dataclass
+from fractions import Fraction
+
+import klayout.db as db
+
+from finmatch import rulefile
+from finmatch.kit import KitError, get_kit
+from finmatch.rulefile import RuleError
+
+# Terminals of each traced kind by the names that a rule file uses, and the
+# terminals along which a series chain runs
+TERMINALS = {
+    "nmos": {"g": ("G",), "sd": ("S", "D")},
+    "pmos": {"g": ("G",), "sd": ("S", "D")},
+    "res": {"end": ("A", "B")},
+    "cap": {"top": ("A",), "bottom": ("B",)},
+}
+CHAINS = {"nmos": ("S", "D"), "pmos": ("S", "D"), "res": ("A", "B"), "cap": ()}
+WORDS = {
+    "nmos": {"G": "gate", "S": "diffusion", "D": "diffusion"},
+    "pmos": {"G": "gate", "S": "diffusion", "D": "diffusion"},
+    "res": {"A": "head", "B": "head"},
+    "cap": {"A": "top plate", "B": "bottom plate"},
+}
+
+# Tap kinds, and the ring that guards each kind of device. A MiM array has no
+# junction to guard: its ring is its ring of dummy units.
+TAPS = {
+    "p": "P+ in the substrate",
+    "n": "N+ in an N-well",
+    "p_in_well": "P+ in an N-well",
+    "n_in_substrate": "N+ in the substrate",
+}
+RING_FOR = {"nmos": "p", "pmos": "n", "res": "p"}
+
+# Tap of the right kind this near a group without enclosing it is reported
+# as an open ring rather than a missing one
+OPEN_REACH = 5000       # nm
+
+
+@dataclass
+class Device:
+    kind: str
+    nets: dict          # terminal -> net; a net with no label keeps KLayout's $ name
+    box: db.Box
+    moments: tuple      # twice the body's area, and its first moments in x and y times six
+
+
+def moments(polygon):
+    """Twice the area and six times the first moments of a polygon, from its outline (shoelace)."""
+    total = [0, 0, 0]
+    loops = [list(polygon.each_point_hull())]
+    loops += [list(polygon.each_point_hole(n)) for n in range(polygon.holes())]
+    sign = 0
+    for loop in loops:
+        area2 = sx = sy = 0
+        for a, b in zip(loop, loop[1:] + loop[:1]):
+            cross = a.x * b.y - b.x * a.y
+            area2 += cross
+            sx += (a.x + b.x) * cross
+            sy += (a.y + b.y) * cross
+        sign = sign or (1 if area2 > 0 else -1)
+        total = [total[0] + sign * area2, total[1] + sign * sx, total[2] + sign * sy]
+    return tuple(total)
+
+
+def body_moments(region):
+    total = (0, 0, 0)
+    for polygon in region.each_merged():
+        total = tuple(t + m for t, m in zip(total, moments(polygon)))
+    return total
+
+
+class Trace:
+    """The devices and nets of one GDS, flattened and traced on the kit's layers."""
+
+    def __init__(self, kit, path):
+        layout = db.Layout()
+        try:
+            layout.read(path)
+        except RuntimeError as error:
+            raise RuleError(f"cannot read {path}: {error}") from None
+        if abs(layout.dbu - 0.001) > 1e-12:
+            raise RuleError(f"{path}: database unit is {layout.dbu} um, not 1 nm")
+        tops = list(layout.each_top_cell())
+        if len(tops) != 1:
+            raise RuleError(f"{path}: {len(tops)} top cells, not one")
+        top = layout.cell(tops[0])
+        self.cell = top.name
+        top.flatten(-1, True)
+        self.l2n = l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        trace = kit.trace
+        if not trace:
+            raise RuleError(f"kit {kit.name} has no layers for the layout rules")
+
+        drawn = {}
+
+        def layer(name):
+            if name not in drawn:
+                info = kit.layer(name)
+                drawn[name] = l2n.make_polygon_layer(layout.layer(info.number, info.datatype), name)
+            return drawn[name]
+
+        def derived(region, name):
+            l2n.register(region, name)
+            return region
+
+        # DEVICE LAYERS
+        well, diff, tap, poly = (layer(trace[role]) for role in ("well", "diff", "tap", "poly"))
+        n_implant, p_implant = layer(trace["implants"]["n"]), layer(trace["implants"]["p"])
+        marker = layer(trace["resistor"])
+        cap_top, cap_bottom = (layer(name) for name in trace["cap"])
+        wire = derived(poly - marker, "poly_wire")
+        gate = poly & diff
+        gates = {
+            "nmos": derived(gate & n_implant - well, "n_gate"),
+            "pmos": derived(gate & p_implant & well, "p_gate"),
+        }
+        self.stray_gates = gate - gates["nmos"] - gates["pmos"]
+        sd = diff - poly
+        sds = {
+            "nmos": derived(sd & n_implant - well, "n_sd"),
+            "pmos": derived(sd & p_implant & well, "p_sd"),
+        }
+        self.taps = {
+            "p": derived(tap & p_implant - well, "p_tap"),
+            "n": derived(tap & n_implant & well, "n_tap"),
+            "p_in_well": derived(tap & p_implant & well, "p_tap_in_well"),
+            "n_in_substrate": derived(tap & n_implant - well, "n_tap_in_substrate"),
+        }
+        resistor_body = derived(poly & marker, "resistor_body")
+
+        for kind in ("nmos", "pmos"):
+            l2n.extract_devices(db.DeviceExtractorMOS3Transistor(kind.upper()),
+                                {"SD": sds[kind], "G": gates[kind], "P": wire})
+        l2n.extract_devices(db.DeviceExtractorResistor("RES", 1.0), {"R": resistor_body, "C": wire})
+        l2n.extract_devices(db.DeviceExtractorCapacitor("CAP", 1.0), {"P1": cap_top, "P2": cap_bottom})
+
+        # CONNECTIVITY, each cut on the first of its lower layers under it
+        stand_ins = {trace["diff"]: list(sds.values()), trace["tap"]: list(self.taps.values()),
+                     trace["poly"]: [wire]}
+        for cut_name, lowers, upper in trace["cuts"]:
+            rest = layer(cut_name)
+            top_layer = layer(upper)
+            l2n.connect(top_layer)
+            for lower in lowers:
+                regions = stand_ins.get(lower, [layer(lower)])
+                under = regions[0].dup()
+                for region in regions[1:]:
+                    under += region
+                part = derived(rest & under, f"{cut_name}_{lower}")
+                rest = rest - under
+                l2n.connect(part)
+                l2n.connect(part, top_layer)
+                for region in regions:
+                    l2n.connect(region)
+                    l2n.connect(part, region)
+        for name, region in drawn.items():
+            info = kit.layer(name)
+            if info.pin >= 0:
+                text = l2n.make_text_layer(layout.layer(info.number, info.pin), f"{name}_pin")
+                l2n.connect(region, text)
+        l2n.extract_netlist()
+
+        # DEVICES AND LABELS
+        circuit = l2n.netlist().circuit_by_name(top.name)
+        if circuit is None:
+            raise RuleError(f"{path}: no circuit traced for {top.name}")
+        self.labels, self.shorts = {}, []
+        for net in circuit.each_net():
+            names = [name for name in net.name.split(",") if name] if net.name else []
+            if len(names) > 1:
+                self.shorts.append(names)
+            for name in names:
+                self.labels[name] = net.expanded_name()
+        self.devices = []
+        for device in circuit.each_device():
+            kind = device.device_class().name.lower()
+            nets, shapes = {}, db.Region()
+            for definition in device.device_class().terminal_definitions():
+                net = device.net_for_terminal(definition.id())
+                nets[definition.name] = net.expanded_name() if net else ""
+                for region in l2n.shapes_of_terminal(device.terminal_ref(definition.id())).values():
+                    shapes += region
+            if kind == "res":
+                body = resistor_body.interacting(shapes)
+            elif kind == "cap":
+                body = shapes.merged()
+            else:
+                body = db.Region()
+                terminal = device.terminal_ref(device.device_class().terminal_id("G"))
+                for region in l2n.shapes_of_terminal(terminal).values():
+                    body += region
+                body = body & gates[kind]
+            if body.is_empty():
+                raise RuleError(f"{path}: no body found for a {kind} device at {device.trans}")
+            self.devices.append(Device(kind, nets, body.bbox(), body_moments(body)))
+
+    def labelled(self, net):
+        return not net.startswith("$")
+
+    def net(self, label, what):
+        if label not in self.labels:
+            raise RuleError(f"{what} names net {label}, which is not in the layout")
+        return self.labels[label]
+
+    def ring_net(self, kind, polygon):
+        piece = next(iter(db.Region(polygon).decompose_convex_to_region().each()))
+        centre = piece.bbox().center()
+        net = self.l2n.probe_net(self.taps[kind], centre)
+        return net.name if net is not None and net.name else (net.expanded_name() if net else "")
+
+
+# MEMBERS OF A GROUP
+
+def members(trace, group):
+    """Each member net's devices, following series chains and keeping `only`."""
+    found = {}
+    only = {terminal: trace.net(label, f"group {group.name}") for terminal, label in group.only.items()}
+    for label in group.rails:
+        trace.net(label, f"group {group.name}: rails")
+    for label in group.members:
+        net = trace.net(label, f"group {group.name}")
+        chosen = [d for d in trace.devices
+                  if any(d.nets.get(t) == net for t in TERMINALS[d.kind].get(group.split, ()))]
+        if group.follow:
+            queue = list(chosen)
+            while queue:
+                device = queue.pop()
+                for terminal in CHAINS[device.kind]:
+                    inner = device.nets[terminal]
+                    if trace.labelled(inner):
+                        continue
+                    for other in trace.devices:
+                        if other not in chosen and any(other.nets.get(t) == inner for t in CHAINS[other.kind]):
+                            chosen.append(other)
+                            queue.append(other)
+        for terminal, net_only in only.items():
+            chosen = [d for d in chosen
+                      if any(d.nets.get(t) == net_only for t in TERMINALS[d.kind].get(terminal, ()))]
+        if not chosen:
+            raise RuleError(f"group {group.name} finds no device for member {label}")
+        found[label] = chosen
+    kinds = {d.kind for chosen in found.values() for d in chosen}
+    if len(kinds) > 1:
+        raise RuleError(f"group {group.name} mixes devices of kinds {', '.join(sorted(kinds))}")
+    return found, kinds.pop()
+
+
+def _nm(value):
+    return f"{float(value):.6g}"
+
+
+def centroid(found):
+    """The members' area-weighted centroids must coincide exactly; compared as integers."""
+    messages = []
+    sums = {label: tuple(sum(d.moments[i] for d in devices) for i in range(3))
+            for label, devices in found.items()}
+    labels = list(found)
+    first = sums[labels[0]]
+    for label in labels[1:]:
+        other = sums[label]
+        for axis, i in (("x", 1), ("y", 2)):
+            if first[i] * other[0] != other[i] * first[0]:
+                difference = abs(Fraction(other[i], 3 * other[0]) - Fraction(first[i], 3 * first[0]))
+                messages.append(f"centroid of {labels[0]} and {label} differ by {_nm(difference)} nm in {axis}")
+    counts = {}
+    for devices in found.values():
+        for device in devices:
+            counts[id(device)] = counts.get(id(device), 0) + 1
+    shared = sum(count > 1 for count in counts.values())
+    if shared:
+        messages.append(f"{shared} devices belong to more than one member of {', '.join(labels)}")
+    return messages
+
+
+# DUMMIES
+
+def _lines(devices, along):
+    """Devices in rows (along x) or columns (along y): clusters that overlap across."""
+    low, high = ("bottom", "top") if along == "x" else ("left", "right")
+    ordered = sorted(devices, key=lambda d: getattr(d.box, low))
+    lines = []
+    for device in ordered:
+        if lines and getattr(device.box, low) < lines[-1][1]:
+            lines[-1][0].append(device)
+            lines[-1][1] = max(lines[-1][1], getattr(device.box, high))
+        else:
+            lines.append([[device], getattr(device.box, high)])
+    return [line for line, _ in lines]
+
+
+def _span(box, along):
+    return (box.left, box.right) if along == "x" else (box.bottom, box.top)
+
+
+def _across(box, along):
+    return (box.bottom, box.top) if along == "x" else (box.left, box.right)
+
+
+def dummies(trace, group, found, kind):
+    """A dummy at each end of every row (and, for a MiM array, every column), on rails only."""
+    messages, ends = [], []
+    rails = {trace.labels[label] for label in group.rails}
+    inside = {id(d) for devices in found.values() for d in devices}
+    matched = [d for devices in found.values() for d in devices]
+    others = [d for d in trace.devices if d.kind == kind and id(d) not in inside]
+    for along in ("x", "y") if kind == "cap" else ("x",):
+        lines = [sorted(line, key=lambda d: _span(d.box, along)[0]) for line in _lines(matched, along)]
+        gaps = [_span(b.box, along)[0] - _span(a.box, along)[1]
+                for line in lines for a, b in zip(line, line[1:])]
+        reach = max(gaps) if gaps else max(_span(d.box, along)[1] - _span(d.box, along)[0] for d in matched)
+        for line in lines:
+            low = min(_across(d.box, along)[0] for d in line)
+            high = max(_across(d.box, along)[1] for d in line)
+            where = (f"row at y = {_nm(Fraction(low + high, 2000))} um" if along == "x"
+                     else f"column at x = {_nm(Fraction(low + high, 2000))} um")
+            beside = [d for d in others if _across(d.box, along)[0] < high and low < _across(d.box, along)[1]]
+            for sign in (-1, 1):
+                name = {"x": {-1: "left", 1: "right"}, "y": {-1: "bottom", 1: "top"}}[along][sign]
+                edge = _span(line[0].box, along)[0] if sign < 0 else _span(line[-1].box, along)[1]
+                if sign < 0:
+                    candidates = [(edge - _span(d.box, along)[1], d) for d in beside if _span(d.box, along)[1] <= edge]
+                else:
+                    candidates = [(_span(d.box, along)[0] - edge, d) for d in beside if _span(d.box, along)[0] >= edge]
+                if not candidates or min(c[0] for c in candidates) > reach:
+                    messages.append(f"no dummy at the {name} end of the {where} of group {group.name}")
+                    continue
+                dummy = min(candidates, key=lambda c: c[0])[1]
+                ends.append(dummy)
+                for terminal, net in sorted(dummy.nets.items()):
+                    word = WORDS[kind][terminal]
+                    if net in rails:
+                        continue
+                    if trace.labelled(net):
+                        messages.append(f"dummy at the {name} end of the {where} of group {group.name} "
+                                        f"is tied to signal net {net} by its {word}")
+                    else:
+                        messages.append(f"dummy at the {name} end of the {where} of group {group.name} "
+                                        f"has its {word} on no rail")
+    return messages, ends
+
+
+# GUARD RING
+
+def ring(trace, group, kind, devices):
+    """The group must lie in the hole of one closed tap ring of the kind that guards it."""
+    if kind not in RING_FOR:
+        return []
+    want = RING_FOR[kind]
+    extent = db.Region()
+    for device in devices:
+        extent.insert(device.box)
+    enclosing = []
+    for tap_kind, region in trace.taps.items():
+        for polygon in region.each_merged():
+            for n in range(polygon.holes()):
+                hole = db.Region(db.Polygon(list(polygon.each_point_hole(n))))
+                if (extent - hole).is_empty():
+                    enclosing.append((tap_kind, polygon))
+    right = [polygon for tap_kind, polygon in enclosing if tap_kind == want]
+    if right:
+        rails = set(group.rails)
+        nets = [trace.ring_net(want, polygon) for polygon in right]
+        if not rails & set(nets):
+            return [f"guard ring of group {group.name} is on net {nets[0] or 'of no name'}, which is no rail"]
+        return []
+    if enclosing:
+        return [f"guard ring of group {group.name} is {TAPS[enclosing[0][0]]}, "
+                f"where {kind.upper()} needs {TAPS[want]}"]
+    if not trace.taps[want].interacting(extent.sized(OPEN_REACH)).is_empty():
+        return [f"guard ring of group {group.name} is open"]
+    return [f"guard ring missing around group {group.name}"]
+
+
+# ONE CELL AND A FOLDER OF CELLS
+
+def check(gds_path, rules_path):
+    """Every rule on one cell; returns the violations. A cell that cannot be judged raises RuleError."""
+    cell, kit_name, groups = rulefile.read(rules_path)
+    try:
+        kit = get_kit(kit_name)
+    except KitError as error:
+        raise RuleError(f"rule file {rules_path}: {error}") from None
+    trace = Trace(kit, gds_path)
+    if trace.cell != cell:
+        raise RuleError(f"rule file {rules_path} is for cell {cell}, the layout's top cell is {trace.cell}")
+    messages = [f"nets {' and '.join(names)} are shorted" for names in trace.shorts]
+    if not trace.stray_gates.is_empty():
+        box = trace.stray_gates.bbox()
+        messages.append(f"poly crosses diffusion that is neither NMOS nor PMOS near "
+                        f"({_nm(Fraction(box.center().x, 1000))}, {_nm(Fraction(box.center().y, 1000))}) um")
+    for group in groups:
+        found, kind = members(trace, group)
+        devices = [d for chosen in found.values() for d in chosen]
+        if len(found) > 1:
+            messages += centroid(found)
+            found_messages, ends = dummies(trace, group, found, kind)
+            messages += found_messages
+            devices += ends
+        messages += ring(trace, group, kind, devices)
+    return messages
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the library's layout rules on every built layout.")
+    parser.add_argument("folder", nargs="?", default="build/gds")
+    args = parser.parse_args(argv)
+
+    layouts = sorted(glob.glob(os.path.join(args.folder, "*.gds")))
+    if not layouts:
+        print(f"rules: no layout in {args.folder}")
+        return 1
+    failed = 0
+    for path in layouts:
+        cell = os.path.basename(path)[:-4]
+        try:
+            messages = check(path, os.path.join(args.folder, f"{cell}.rules.json"))
+        except RuleError as error:
+            messages = [str(error)]
+        for message in messages:
+            print(f"{cell}: {message}")
+        failed += bool(messages)
+    for path in sorted(glob.glob(os.path.join(args.folder, "*.rules.json"))):
+        if not os.path.exists(path[:-len(".rules.json")] + ".gds"):
+            print(f"{os.path.basename(path)}: a rule file with no layout")
+            failed += 1
+    print(f"rules: {len(layouts)} layouts, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
