@@ -1,8 +1,10 @@
 PYTHON ?= python3
+# the layout rules run on the KLayout module of the machine's EDA Python where there is one
+RULES_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 KITS ?= sky130
 CONFIGS ?= $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all install layouts schematics sizing equations test signoff clean
+.PHONY: all install layouts schematics rules sizing equations test signoff clean
 
 all: install layouts schematics
 
@@ -14,6 +16,10 @@ layouts:
 
 schematics:
 	@for kit in $(KITS); do $(PYTHON) designs/coa/schematic.py $$kit || exit 1; done
+
+# Centroid, dummies and guard ring on every layout in build/gds, by its rule file
+rules:
+	PYTHONPATH=$(CURDIR) $(RULES_PYTHON) -m finmatch.rules build/gds
 
 # Rewrites designs/coa/sky130.toml and doc/coa_sizing_sky130.md, both committed
 sizing:

@@ -257,7 +257,7 @@ def _nm(value):
     return f"{float(value):.6g}"
 
 
-def centroid(found):
+def centroid(group, found):
     """The members' area-weighted centroids must coincide exactly; compared as integers."""
     messages = []
     sums = {label: tuple(sum(d.moments[i] for d in devices) for i in range(3))
@@ -269,14 +269,15 @@ def centroid(found):
         for axis, i in (("x", 1), ("y", 2)):
             if first[i] * other[0] != other[i] * first[0]:
                 difference = abs(Fraction(other[i], 3 * other[0]) - Fraction(first[i], 3 * first[0]))
-                messages.append(f"centroid of {labels[0]} and {label} differ by {_nm(difference)} nm in {axis}")
+                messages.append(f"centroid of {labels[0]} and {label} differ by {_nm(difference)} nm in {axis} "
+                                f"(group {group.name})")
     counts = {}
     for devices in found.values():
-        for device in devices:
-            counts[id(device)] = counts.get(id(device), 0) + 1
+        for key in {id(device) for device in devices}:
+            counts[key] = counts.get(key, 0) + 1
     shared = sum(count > 1 for count in counts.values())
     if shared:
-        messages.append(f"{shared} devices belong to more than one member of {', '.join(labels)}")
+        messages.append(f"{shared} devices belong to more than one member of group {group.name}")
     return messages
 
 
@@ -304,46 +305,78 @@ def _across(box, along):
     return (box.bottom, box.top) if along == "x" else (box.left, box.right)
 
 
+def _ties(trace, rails, kind, dummy, where):
+    messages = []
+    for terminal, net in sorted(dummy.nets.items()):
+        word = WORDS[kind][terminal]
+        if net in rails:
+            continue
+        if trace.labelled(net):
+            message = f"dummy at the {where} is tied to signal net {net} by its {word}"
+        else:
+            message = f"dummy at the {where} has its {word} on no rail"
+        if message not in messages:
+            messages.append(message)
+    return messages
+
+
 def dummies(trace, group, found, kind):
-    """A dummy at each end of every row (and, for a MiM array, every column), on rails only."""
+    """A dummy at each end of every row on rails only, and for a MiM array at each end of every column
+    and at the corners, no farther out than the members are from each other."""
     messages, ends = [], []
     rails = {trace.labels[label] for label in group.rails}
-    inside = {id(d) for devices in found.values() for d in devices}
     matched = [d for devices in found.values() for d in devices]
+    inside = {id(d) for d in matched}
     others = [d for d in trace.devices if d.kind == kind and id(d) not in inside]
+    reaches = {}
     for along in ("x", "y") if kind == "cap" else ("x",):
         lines = [sorted(line, key=lambda d: _span(d.box, along)[0]) for line in _lines(matched, along)]
-        gaps = [_span(b.box, along)[0] - _span(a.box, along)[1]
-                for line in lines for a, b in zip(line, line[1:])]
-        reach = max(gaps) if gaps else max(_span(d.box, along)[1] - _span(d.box, along)[0] for d in matched)
+        gaps = [_span(b.box, along)[0] - _span(a.box, along)[1] for line in lines for a, b in zip(line, line[1:])]
+        reach = reaches[along] = max(gaps, default=0)
         for line in lines:
             low = min(_across(d.box, along)[0] for d in line)
             high = max(_across(d.box, along)[1] for d in line)
-            where = (f"row at y = {_nm(Fraction(low + high, 2000))} um" if along == "x"
-                     else f"column at x = {_nm(Fraction(low + high, 2000))} um")
+            middle = _nm(Fraction(low + high, 2000))
             beside = [d for d in others if _across(d.box, along)[0] < high and low < _across(d.box, along)[1]]
             for sign in (-1, 1):
-                name = {"x": {-1: "left", 1: "right"}, "y": {-1: "bottom", 1: "top"}}[along][sign]
-                edge = _span(line[0].box, along)[0] if sign < 0 else _span(line[-1].box, along)[1]
+                side = {"x": {-1: "left", 1: "right"}, "y": {-1: "bottom", 1: "top"}}[along][sign]
+                where = (f"{side} end of the row at y = {middle} um" if along == "x"
+                         else f"{side} end of the column at x = {middle} um") + f" of group {group.name}"
                 if sign < 0:
+                    edge = _span(line[0].box, along)[0]
                     candidates = [(edge - _span(d.box, along)[1], d) for d in beside if _span(d.box, along)[1] <= edge]
                 else:
+                    edge = _span(line[-1].box, along)[1]
                     candidates = [(_span(d.box, along)[0] - edge, d) for d in beside if _span(d.box, along)[0] >= edge]
-                if not candidates or min(c[0] for c in candidates) > reach:
-                    messages.append(f"no dummy at the {name} end of the {where} of group {group.name}")
+                if not candidates:
+                    messages.append(f"no dummy at the {where}")
                     continue
-                dummy = min(candidates, key=lambda c: c[0])[1]
+                gap, dummy = min(candidates, key=lambda c: c[0])
+                if gap > reach:
+                    messages.append(f"the nearest device at the {where} is {_nm(gap - reach)} nm farther out "
+                                    f"than the members are from each other")
+                    continue
                 ends.append(dummy)
-                for terminal, net in sorted(dummy.nets.items()):
-                    word = WORDS[kind][terminal]
-                    if net in rails:
-                        continue
-                    if trace.labelled(net):
-                        messages.append(f"dummy at the {name} end of the {where} of group {group.name} "
-                                        f"is tied to signal net {net} by its {word}")
-                    else:
-                        messages.append(f"dummy at the {name} end of the {where} of group {group.name} "
-                                        f"has its {word} on no rail")
+                messages += _ties(trace, rails, kind, dummy, where)
+
+    # CORNERS OF A MIM ARRAY
+    if kind == "cap":
+        box = db.Box()
+        for device in matched:
+            box += device.box
+        for name, sx, sy in (("lower left", -1, -1), ("lower right", 1, -1),
+                             ("upper left", -1, 1), ("upper right", 1, 1)):
+            corner_x = box.left if sx < 0 else box.right
+            corner_y = box.bottom if sy < 0 else box.top
+            near = [d for d in others
+                    if 0 <= sx * ((d.box.left if sx > 0 else d.box.right) - corner_x) <= reaches["x"]
+                    and 0 <= sy * ((d.box.bottom if sy > 0 else d.box.top) - corner_y) <= reaches["y"]]
+            where = f"{name} corner of group {group.name}"
+            if not near:
+                messages.append(f"no dummy at the {where}")
+                continue
+            ends.append(near[0])
+            messages += _ties(trace, rails, kind, near[0], where)
     return messages, ends
 
 
@@ -375,7 +408,7 @@ def ring(trace, group, kind, devices):
         return [f"guard ring of group {group.name} is {TAPS[enclosing[0][0]]}, "
                 f"where {kind.upper()} needs {TAPS[want]}"]
     if not trace.taps[want].interacting(extent.sized(OPEN_REACH)).is_empty():
-        return [f"guard ring of group {group.name} is open"]
+        return [f"guard ring around group {group.name} is not closed"]
     return [f"guard ring missing around group {group.name}"]
 
 
@@ -400,7 +433,7 @@ def check(gds_path, rules_path):
         found, kind = members(trace, group)
         devices = [d for chosen in found.values() for d in chosen]
         if len(found) > 1:
-            messages += centroid(found)
+            messages += centroid(group, found)
             found_messages, ends = dummies(trace, group, found, kind)
             messages += found_messages
             devices += ends

@@ -30,14 +30,6 @@ PORTS = {
 }
 
 
-# One build for the whole session; the reproducibility test makes the only other one
-@pytest.fixture(scope="session")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    prims.build("sky130", out=str(out))
-    return out
-
-
 def read(path):
     layout = db.Layout()
     layout.read(str(path))
