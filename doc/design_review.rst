@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Steps 1 to 3 of the plan's order of work are done, step 3 on the schematic, so findings about later steps are still open and name the step that will cover them.
+The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Steps 1 to 4 of the plan's order of work are done, step 3 on the schematic, so findings about later steps are still open and name the step that will cover them.
 
 Findings of the first review
 ----------------------------
@@ -56,7 +56,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - A mirror's reference and output devices share one gate net, so a rule that tells members apart by gate net passes the order R R O O O O. MiM arrays and resistor strings have no gates at all.
      - serious
      - Members are grouped by the net that separates them (drain, top plate or resistor terminal), dummies are required for units and segments as well, and a rule-file entry that finds no group fails.
-     - Open until step 4 (a displaced-member case and a scrambled-order case for each primitive, each required to fail), and step 8 for SG13G2.
+     - Closed on SKY130 by the library's layout rules (``finmatch.rules``, ``make rules``, notes in ``doc/layout_rules.md``). Members are told apart by gate net in the pair, by drain net in the separate-source pair, by top plate in the MiM array and by resistor chain in the string. The mirror's two rows are two groups told apart by drain net, the mirror row reached through ``xr`` and ``xo``. ``tests/test_rules.py`` builds a displaced-member case (one unit moved by 5 nm) and a scrambled-order case for ``pair_m``, ``spair_m``, ``mirror_m``, ``mim_m`` and ``res_m``, and a mirror whose two rows are scrambled in opposite directions. Each fails with its own line, and the displaced ones print the difference worked out by hand (0.625 to 2.5 nm). A rule-file entry that finds no device fails the cell. Open for SG13G2 until step 8.
    * - R9
      - The servo loop crosses over at Aid k fc and not at fc, so a 0.1 Hz corner reads the gain 0.2 to 0.4 dB low and Rin 2 to 7 % low at 1 kHz.
      - minor
@@ -333,7 +333,7 @@ Step 4 drew the cascode mirror, the MiM array and the resistor string. Their pat
    * - P3
      - The MiM dummies are tied to ``c1b`` and ``c2b``, which are signal nets of the sign-off cells, and the array has no ring. The plan's dummies rule asks for a rail and its guard-ring rule for a ring around every matched group. Hand estimate of the load: the dummies multiply each bottom plate's parasitic capacitance by 4, 2.25 and 1.78 at the three sizes.
      - The issue and the plan's table ask for dummies on the bottom-plate net and pins ``c1t c1b c2t c2b``, so the cells keep them. In the COA both capacitors run from A and B to ``vss``, and with the bottom plates on ``vss`` the dummies' net is a rail there.
-     - Open for the library's layout rules: the dummies and guard-ring rules must name the MiM's bottom-plate nets as its dummies' rail and say how an array is ringed. Covered by ``unbuilt:rules`` in ``signoff/pending``.
+     - Closed by the library's layout rules. The MiM group's rule file names ``c1b`` and ``c2b`` as its rails, and the array's ring of dummy units is judged at both ends of every row and column and at the four corners. An array holds no junction in the substrate, so no tap ring is asked of it. Covered by the case ``mim_dummy_missing`` and the corner test in ``tests/test_rules.py``.
    * - P4
      - The three benches read the systematic ratio of an extracted cell, so a swapped placement that LVS accepts reads the same as the right one, and the bench proofs were cases of 6 to 50 %. Reviewer's runs: a resistance in the source of the outputs of the m = 4 mirror reaches 0.5 % at about 6 Ohm at tt.
      - Proofs on either side of each 0.5 % row (0.49 and 0.51 %) for all three benches, and the m = 4 mirror with 3 and 12 Ohm in its outputs' source. Placement and gradients are left to the centroid rule.

@@ -31,6 +31,9 @@ PLANTED = [
     # pitch of 3.14 um (a unit's diffusion of 2.87 um and 0.27 um of diffusion space)
     ("mirror_scrambled", "mirror_m", "centroid of iref and iout differ by 9420 nm in x (group mirror)"),
     ("mirror_scrambled", "mirror_m", "centroid of iref and iout differ by 9420 nm in x (group cascode)"),
+    # each row alone is R R O O O O or its reverse, while whole stacks share one centroid
+    ("mirror_rows_cancel", "mirror_m", "centroid of iref and iout differ by 9420 nm in x (group mirror)"),
+    ("mirror_rows_cancel", "mirror_m", "centroid of iref and iout differ by 9420 nm in x (group cascode)"),
     # C1 of mim_m has 8 units, 5/8
     ("mim_displaced", "mim_m", "centroid of c1t and c2t differ by 0.625 nm in x (group array)"),
     # C1 in columns 0 and 1, C2 in columns 2 and 3, at a column pitch of 15.98 um
@@ -106,6 +109,14 @@ def test_planted_case_fails(built, tmp_path, patch, cell, line):
         pytest.xfail(MISSES[patch])
     gds_path, rules_path = build_patched(built, tmp_path, CASES / f"{patch}.patch", cell)
     assert line in rules.check(str(gds_path), str(rules_path))
+
+
+def test_whole_stacks_miss_rows_that_cancel(built, tmp_path):
+    """Why the mirror's rows are two groups: one group of whole stacks passes mirror_rows_cancel."""
+    gds_path, rules_path = build_patched(built, tmp_path, CASES / "mirror_rows_cancel.patch", "mirror_m")
+    name, kit, groups = rulefile.read(rules_path)
+    rulefile.write(rules_path, name, kit, [Group("stacks", "sd", ["iref", "iout"], ["b"], follow=True)])
+    assert rules.check(str(gds_path), str(rules_path)) == []
 
 
 def test_every_case_patch_is_planted():

@@ -15,6 +15,8 @@ What is drawn today, on SKY130:
 
 A pair has two rows, ABBA over BAAB, with one dummy finger at each row end tied to the ring. The lower row is the upper one mirrored with A and B swapped, so every net of one half has an image in the other half with the same length, layers and vias. The merged source of the first pair is one wide track across the axis. The mirror interleaves its two reference units among the 2m outputs (O R O O R O for m = 2) with the cascode row above in the same order. The MiM array is a checkerboard of C1 and C2 in a ring of dummy units, and the resistor string interleaves R1 and R2 as ABBA in one row with a dummy segment at each end. `doc/prims_sky130.md` describes each pattern and its sign-off figures.
 
+Every layout is also judged by the library's own layout rules (`finmatch.rules`): the members of each matched group share one centroid to the nanometre, every row ends in a dummy on a rail, and each transistor or resistor group sits in a closed tap ring of the right type. `doc/layout_rules.md` says what each rule checks and what it cannot see.
+
 The COA is sized and characterised on SKY130 at schematic level, over corners and mismatch (`designs/coa/`, notes in `doc/coa_sky130.md`). Its layout is not drawn yet.
 
 ## Set-up
@@ -25,7 +27,7 @@ The project needs these tools, at the versions it is run with:
 |---|---|---|
 | Magic | 8.3.629 | the kit's device generators, and `signoff`'s extraction |
 | ngspice | 45 | benches, gm/ID tables and sizing runs |
-| KLayout | 0.30.8, and its Python module 0.30.12 | reading layouts in the tests |
+| KLayout | 0.30.8, and its Python module 0.30.12 | the layout rules, and reading layouts in the tests |
 | Netgen | 1.5.321 | `signoff`'s LVS |
 | `signoff` | 1.6c | the project's sign-off |
 | SKY130 kit (`sky130A`) | as installed under `PDK_ROOT` | models in `libs.tech/combined`, Magic's technology and generators |
@@ -34,8 +36,9 @@ The project needs these tools, at the versions it is run with:
 
     make            # installs the package if needed and builds every layout and schematic into build/
     make test       # the unit tests and the bench proofs
+    make rules      # the library's layout rules on every layout in build/gds
 
-`make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `make sizing` sizes the COA again and rewrites `designs/coa/sky130.toml` and `doc/coa_sizing_sky130.md`. `make equations` evaluates the reference paper's Eqs. 3, 4 and 6 and the internal loop margins on the schematic and rewrites `doc/coa_equations.md` (about 2 minutes with `WORKERS=7`). All three files are committed.
+`make rules` reads the rule file that the build writes beside each layout (`build/gds/<cell>.rules.json`) and prints one line per violation. It runs on the KLayout module of `$PYTHON_EXE` where that is set, and of `python3` otherwise. `make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `make sizing` sizes the COA again and rewrites `designs/coa/sky130.toml` and `doc/coa_sizing_sky130.md`. `make equations` evaluates the reference paper's Eqs. 3, 4 and 6 and the internal loop margins on the schematic and rewrites `doc/coa_equations.md` (about 2 minutes with `WORKERS=7`). All three files are committed.
 
 ## Layout of the repository
 
@@ -44,6 +47,7 @@ The project needs these tools, at the versions it is run with:
 | `finmatch/kit/` | layer numbers, rules and device names of each kit |
 | `finmatch/device.py` | device cells drawn by the kit's generator, with their terminal maps |
 | `finmatch/primitives/` | the matched structures |
+| `finmatch/rules.py`, `finmatch/rulefile.py` | the layout rules and the rule files that name each cell's groups |
 | `designs/prims/` | the primitives' own sign-off cells |
 | `designs/coa/` | the COA: topology, sizing code, size table, schematic writer, the equations and loops studies, and the crossing corners |
 | `benches/` | ngspice benches run by `signoff` |
