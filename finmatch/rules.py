@@ -50,6 +50,7 @@ class Device:
     nets: dict          # terminal -> net; a net with no label keeps KLayout's $ name
     box: db.Box
     moments: tuple      # twice the body's area, and its first moments in x and y times six
+    extent: db.Box = None   # the body with its terminals' diffusion, heads or plates
 
 
 def moments(polygon):
@@ -182,25 +183,25 @@ class Trace:
         self.devices = []
         for device in circuit.each_device():
             kind = device.device_class().name.lower()
-            nets, shapes = {}, db.Region()
+            nets, shapes = {}, {}
             for definition in device.device_class().terminal_definitions():
                 net = device.net_for_terminal(definition.id())
-                nets[definition.name] = net.expanded_name() if net else ""
+                nets[definition.name] = net.expanded_name() if net else "$"
+                shapes[definition.name] = db.Region()
                 for region in l2n.shapes_of_terminal(device.terminal_ref(definition.id())).values():
-                    shapes += region
+                    shapes[definition.name] += region
             if kind == "res":
-                body = resistor_body.interacting(shapes)
+                body = resistor_body.interacting(shapes["A"]).interacting(shapes["B"])
             elif kind == "cap":
-                body = shapes.merged()
+                body = shapes["A"].merged()
             else:
-                body = db.Region()
-                terminal = device.terminal_ref(device.device_class().terminal_id("G"))
-                for region in l2n.shapes_of_terminal(terminal).values():
-                    body += region
-                body = body & gates[kind]
+                body = shapes["G"] & gates[kind]
             if body.is_empty():
                 raise RuleError(f"{path}: no body found for a {kind} device at {device.trans}")
-            self.devices.append(Device(kind, nets, body.bbox(), body_moments(body)))
+            extent = body.bbox()
+            for region in shapes.values():
+                extent += region.bbox()
+            self.devices.append(Device(kind, nets, body.bbox(), body_moments(body), extent))
 
     def labelled(self, net):
         return not net.startswith("$")
@@ -389,7 +390,7 @@ def ring(trace, group, kind, devices):
     want = RING_FOR[kind]
     extent = db.Region()
     for device in devices:
-        extent.insert(device.box)
+        extent.insert(device.extent or device.box)
     enclosing = []
     for tap_kind, region in trace.taps.items():
         for polygon in region.each_merged():
