@@ -56,7 +56,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - A mirror's reference and output devices share one gate net, so a rule that tells members apart by gate net passes the order R R O O O O. MiM arrays and resistor strings have no gates at all.
      - serious
      - Members are grouped by the net that separates them (drain, top plate or resistor terminal), dummies are required for units and segments as well, and a rule-file entry that finds no group fails.
-     - Closed on SKY130 by the library's layout rules (``finmatch.rules``, ``make rules``, notes in ``doc/layout_rules.md``). Members are told apart by gate net in the pair, by drain net in the separate-source pair, by top plate in the MiM array and by resistor chain in the string. The mirror's two rows are two groups told apart by drain net, the mirror row reached through ``xr`` and ``xo``. ``tests/test_rules.py`` builds a displaced-member case (one unit moved by 5 nm) and a scrambled-order case for ``pair_m``, ``spair_m``, ``mirror_m``, ``mim_m`` and ``res_m``, and a mirror whose two rows are scrambled in opposite directions. Each fails with its own line, and the displaced ones print the difference worked out by hand (0.625 to 2.5 nm). A rule-file entry that finds no device fails the cell. Open for SG13G2 until step 8.
+     - Closed on SKY130 by the library's layout rules (``finmatch.rules``, ``make rules``, notes in ``doc/layout_rules.md``). Members are told apart by gate net in the pair, by drain net in the separate-source pair, by top plate in the MiM array and by resistor chain in the string. The mirror's two rows are two groups told apart by drain net, the mirror row reached through ``xr`` and ``xo``. ``tests/test_rules.py`` builds a displaced-member case (one unit moved by 5 nm) and a scrambled-order case for ``pair_m``, ``spair_m``, ``mirror_m``, ``mim_m`` and ``res_m``, and a mirror whose two rows are scrambled in opposite directions. Each fails with its own line, and the displaced ones print the difference worked out by hand (0.625 to 2.5 nm). A rule-file entry that finds no device fails the cell. A probe of the rules with layouts made to slip past them found ten more cases, among them a tap that ties a signal to the substrate, PMOS units in a well that the ring does not tie, an empty slot in a row and a matched group of one member. Seven are mended, and three stay in the tests as listed misses (``doc/layout_rules.md``). Open for SG13G2 until step 8.
    * - R9
      - The servo loop crosses over at Aid k fc and not at fc, so a 0.1 Hz corner reads the gain 0.2 to 0.4 dB low and Rin 2 to 7 % low at 1 kHz.
      - minor

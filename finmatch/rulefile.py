@@ -11,8 +11,8 @@ class RuleError(ValueError):
 # Terminals that can tell the members of a group apart
 SPLITS = ("g", "sd", "end", "top", "bottom")
 
-GROUP_KEYS = {"name", "split", "members", "rails", "follow", "only"}
-FILE_KEYS = {"cell", "kit", "groups"}
+GROUP_KEYS = {"name", "split", "members", "rails", "follow", "only", "ratio"}
+FILE_KEYS = {"cell", "kit", "groups", "guarded"}
 
 
 @dataclass
@@ -24,7 +24,8 @@ class Group:
     with it through a net that carries no label (the mirror row below a
     cascode, the segments of a resistor chain). `only` keeps the devices
     whose terminal is on the given net, such as the gate net of one row.
-    The group's dummies and ring must be on one of `rails`.
+    The members' areas stand in `ratio`, equal when it is empty. The group's
+    dummies and ring must be on one of `rails`.
     """
 
     name: str
@@ -33,10 +34,13 @@ class Group:
     rails: list
     follow: bool = False
     only: dict = field(default_factory=dict)
+    ratio: list = field(default_factory=list)
 
 
-def write(path, cell, kit, groups):
-    data = {"cell": cell, "kit": kit, "groups": [asdict(group) for group in groups]}
+def write(path, cell, kit, groups, guarded=()):
+    """A rule file: matched groups of two or more members, and devices that need only a ring."""
+    data = {"cell": cell, "kit": kit, "groups": [asdict(group) for group in groups],
+            "guarded": [asdict(group) for group in guarded]}
     with open(path, "w") as handle:
         json.dump(data, handle, indent=1)
         handle.write("\n")
@@ -68,8 +72,12 @@ def _group(entry, index):
         raise RuleError(f"group {name}: follow must be true or false")
     if not isinstance(only, dict) or any(k not in SPLITS or not isinstance(v, str) for k, v in only.items()):
         raise RuleError(f"group {name}: only must map a terminal to a net")
-    return Group(name, entry["split"], _names(entry["members"], f"group {name}: members"),
-                 _names(entry["rails"], f"group {name}: rails"), follow, only)
+    members = _names(entry["members"], f"group {name}: members")
+    ratio = entry.get("ratio", [])
+    if ratio and (not isinstance(ratio, list) or len(ratio) != len(members)
+                  or not all(isinstance(r, int) and not isinstance(r, bool) and r > 0 for r in ratio)):
+        raise RuleError(f"group {name}: ratio must give a whole number above zero for each member")
+    return Group(name, entry["split"], members, _names(entry["rails"], f"group {name}: rails"), follow, only, ratio)
 
 
 def read(path):
@@ -85,10 +93,19 @@ def read(path):
         raise RuleError(f"rule file {path} is not JSON: {error}") from None
     if not isinstance(data, dict) or set(data) != FILE_KEYS:
         raise RuleError(f"rule file {path} must hold exactly the keys {', '.join(sorted(FILE_KEYS))}")
-    if not isinstance(data["groups"], list):
-        raise RuleError(f"rule file {path}: groups must be a list")
+    if not isinstance(data["groups"], list) or not isinstance(data["guarded"], list):
+        raise RuleError(f"rule file {path}: groups and guarded must be lists")
     groups = [_group(entry, index) for index, entry in enumerate(data["groups"])]
-    names = [group.name for group in groups]
+    guarded = [_group(entry, index) for index, entry in enumerate(data["guarded"])]
+    if not groups and not guarded:
+        raise RuleError(f"rule file {path} names no group")
+    for group in groups:
+        if len(group.members) < 2:
+            raise RuleError(f"group {group.name} has one member, and a matched group needs two or more")
+    for group in guarded:
+        if group.ratio:
+            raise RuleError(f"group {group.name} needs only a ring, so it takes no ratio")
+    names = [group.name for group in groups + guarded]
     if len(set(names)) != len(names):
         raise RuleError(f"rule file {path} names a group twice")
-    return data["cell"], data["kit"], groups
+    return data["cell"], data["kit"], groups, guarded

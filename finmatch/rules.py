@@ -162,6 +162,13 @@ class Trace:
                 for region in regions:
                     l2n.connect(region)
                     l2n.connect(part, region)
+
+        # N+ tap reaches its N-well and P+ tap the substrate, so a tap joins a
+        # net to the body of every device around it
+        self.well = well
+        l2n.connect(well)
+        l2n.connect(self.taps["n"], well)
+        l2n.connect_global(self.taps["p"], "substrate")
         for name, region in drawn.items():
             info = kit.layer(name)
             if info.pin >= 0:
@@ -173,12 +180,14 @@ class Trace:
         circuit = l2n.netlist().circuit_by_name(top.name)
         if circuit is None:
             raise RuleError(f"{path}: no circuit traced for {top.name}")
-        self.labels, self.shorts = {}, []
+        self.labels, self.shorts, self.opens = {}, [], []
         for net in circuit.each_net():
             names = [name for name in net.name.split(",") if name] if net.name else []
             if len(names) > 1:
                 self.shorts.append(names)
             for name in names:
+                if name in self.labels and name not in self.opens:
+                    self.opens.append(name)
                 self.labels[name] = net.expanded_name()
         self.devices = []
         for device in circuit.each_device():
@@ -211,11 +220,16 @@ class Trace:
             raise RuleError(f"{what} names net {label}, which is not in the layout")
         return self.labels[label]
 
+    def _probe(self, region, point):
+        net = self.l2n.probe_net(region, point)
+        return net.expanded_name() if net is not None else "$"
+
     def ring_net(self, kind, polygon):
         piece = next(iter(db.Region(polygon).decompose_convex_to_region().each()))
-        centre = piece.bbox().center()
-        net = self.l2n.probe_net(self.taps[kind], centre)
-        return net.name if net is not None and net.name else (net.expanded_name() if net else "")
+        return self._probe(self.taps[kind], piece.bbox().center())
+
+    def well_net(self, device):
+        return self._probe(self.well, device.box.center())
 
 
 # MEMBERS OF A GROUP
@@ -282,6 +296,34 @@ def centroid(group, found):
     return messages
 
 
+SHORTED = {"nmos": "source and drain", "pmos": "source and drain", "res": "heads"}
+
+
+def shorted(group, found):
+    """Member devices whose chain terminals all sit on one net carry nothing."""
+    messages = []
+    for label, devices in found.items():
+        count = sum(1 for d in devices if CHAINS[d.kind] and len({d.nets[t] for t in CHAINS[d.kind]}) == 1)
+        if count:
+            kind = devices[0].kind
+            messages.append(f"{count} of the {len(devices)} devices of member {label} in group {group.name} "
+                            f"have their {SHORTED[kind]} on one net")
+    return messages
+
+
+def areas(group, found):
+    """The members' areas must stand exactly in the group's ratio, equal when it gives none."""
+    messages = []
+    ratio = group.ratio or [1] * len(group.members)
+    twice = [sum(d.moments[0] for d in found[label]) for label in group.members]
+    for i in range(1, len(twice)):
+        if twice[0] * ratio[i] != twice[i] * ratio[0]:
+            messages.append(f"areas of {group.members[0]} and {group.members[i]} are "
+                            f"{_nm(Fraction(twice[0], 2000000))} and {_nm(Fraction(twice[i], 2000000))} um2, "
+                            f"not {ratio[0]} to {ratio[i]} (group {group.name})")
+    return messages
+
+
 # DUMMIES
 
 def _lines(devices, along):
@@ -306,6 +348,17 @@ def _across(box, along):
     return (box.bottom, box.top) if along == "x" else (box.left, box.right)
 
 
+def _units(line, along):
+    """Spans of one row's members whose extents touch or overlap, such as the fingers of one unit."""
+    units = []
+    for low, high in sorted(_span(d.extent or d.box, along) for d in line):
+        if units and low <= units[-1][1]:
+            units[-1][1] = max(units[-1][1], high)
+        else:
+            units.append([low, high])
+    return units
+
+
 def _ties(trace, rails, kind, dummy, where):
     messages = []
     for terminal, net in sorted(dummy.nets.items()):
@@ -318,12 +371,15 @@ def _ties(trace, rails, kind, dummy, where):
             message = f"dummy at the {where} has its {word} on no rail"
         if message not in messages:
             messages.append(message)
+    nets = sorted(set(dummy.nets.values()))
+    if not messages and len(nets) > 1:
+        messages.append(f"dummy at the {where} joins rails {' and '.join(nets)}")
     return messages
 
 
 def dummies(trace, group, found, kind):
-    """A dummy at each end of every row on rails only, and for a MiM array at each end of every column
-    and at the corners, no farther out than the members are from each other."""
+    """Evenly spaced units in every row, and a dummy on one rail at each end, no farther out than the
+    units are from each other. A MiM array is judged along its columns and at its corners too."""
     messages, ends = [], []
     rails = {trace.labels[label] for label in group.rails}
     matched = [d for devices in found.values() for d in devices]
@@ -331,31 +387,50 @@ def dummies(trace, group, found, kind):
     others = [d for d in trace.devices if d.kind == kind and id(d) not in inside]
     reaches = {}
     for along in ("x", "y") if kind == "cap" else ("x",):
-        lines = [sorted(line, key=lambda d: _span(d.box, along)[0]) for line in _lines(matched, along)]
-        gaps = [_span(b.box, along)[0] - _span(a.box, along)[1] for line in lines for a, b in zip(line, line[1:])]
-        reach = reaches[along] = max(gaps, default=0)
-        for line in lines:
+        lines = []
+        for line in _lines(matched, along):
             low = min(_across(d.box, along)[0] for d in line)
             high = max(_across(d.box, along)[1] for d in line)
             middle = _nm(Fraction(low + high, 2000))
-            beside = [d for d in others if _across(d.box, along)[0] < high and low < _across(d.box, along)[1]]
+            name = f"row at y = {middle} um" if along == "x" else f"column at x = {middle} um"
+            units = _units(line, along)
+            gaps = [b[0] - a[1] for a, b in zip(units, units[1:])]
+            if gaps and min(gaps) != max(gaps):
+                messages.append(f"the units of the {name} of group {group.name} are not evenly spaced, "
+                                f"gaps of {min(gaps)} to {max(gaps)} nm")
+            lines.append((low, high, name, units, gaps))
+        spacing = [max(gaps) for _, _, _, _, gaps in lines if gaps]
+        if not spacing:
+            messages.append(f"no {'row' if along == 'x' else 'column'} of group {group.name} holds two units, "
+                            f"so its dummies cannot be judged")
+            return messages, ends
+        reaches[along] = max(spacing)
+        for low, high, name, units, gaps in lines:
+            reach = max(gaps) if gaps else reaches[along]
+            beside = [d for d in others
+                      if _across(d.box, along)[0] < high and low < _across(d.box, along)[1]]
             for sign in (-1, 1):
                 side = {"x": {-1: "left", 1: "right"}, "y": {-1: "bottom", 1: "top"}}[along][sign]
-                where = (f"{side} end of the row at y = {middle} um" if along == "x"
-                         else f"{side} end of the column at x = {middle} um") + f" of group {group.name}"
+                where = f"{side} end of the {name} of group {group.name}"
                 if sign < 0:
-                    edge = _span(line[0].box, along)[0]
-                    candidates = [(edge - _span(d.box, along)[1], d) for d in beside if _span(d.box, along)[1] <= edge]
+                    edge = units[0][0]
+                    candidates = [(edge - _span(d.extent or d.box, along)[1], d) for d in beside
+                                  if _span(d.extent or d.box, along)[1] <= edge]
                 else:
-                    edge = _span(line[-1].box, along)[1]
-                    candidates = [(_span(d.box, along)[0] - edge, d) for d in beside if _span(d.box, along)[0] >= edge]
+                    edge = units[-1][1]
+                    candidates = [(_span(d.extent or d.box, along)[0] - edge, d) for d in beside
+                                  if _span(d.extent or d.box, along)[0] >= edge]
                 if not candidates:
                     messages.append(f"no dummy at the {where}")
                     continue
                 gap, dummy = min(candidates, key=lambda c: c[0])
+                cover = min(high, _across(dummy.box, along)[1]) - max(low, _across(dummy.box, along)[0])
+                if 2 * cover < high - low:
+                    messages.append(f"the nearest device at the {where} covers {cover} nm of its {high - low} nm across")
+                    continue
                 if gap > reach:
                     messages.append(f"the nearest device at the {where} is {_nm(gap - reach)} nm farther out "
-                                    f"than the members are from each other")
+                                    f"than the units are from each other")
                     continue
                 ends.append(dummy)
                 messages += _ties(trace, rails, kind, dummy, where)
@@ -384,7 +459,8 @@ def dummies(trace, group, found, kind):
 # GUARD RING
 
 def ring(trace, group, kind, devices):
-    """The group must lie in the hole of one closed tap ring of the kind that guards it."""
+    """The group must lie within one closed tap ring of the kind that guards it, clear of the tap, and
+    the ring must be on a rail and, around PMOS, in the devices' own N-well."""
     if kind not in RING_FOR:
         return []
     want = RING_FOR[kind]
@@ -394,16 +470,24 @@ def ring(trace, group, kind, devices):
     enclosing = []
     for tap_kind, region in trace.taps.items():
         for polygon in region.each_merged():
-            for n in range(polygon.holes()):
-                hole = db.Region(db.Polygon(list(polygon.each_point_hole(n))))
-                if (extent - hole).is_empty():
-                    enclosing.append((tap_kind, polygon))
+            if not polygon.holes():
+                continue
+            # the area the ring closes around, so a bar across it still counts
+            within = db.Region(db.Polygon(list(polygon.each_point_hull()))) - db.Region(polygon)
+            if (extent - within).is_empty():
+                enclosing.append((tap_kind, polygon))
     right = [polygon for tap_kind, polygon in enclosing if tap_kind == want]
     if right:
-        rails = set(group.rails)
+        rails = {trace.labels[label] for label in group.rails}
         nets = [trace.ring_net(want, polygon) for polygon in right]
-        if not rails & set(nets):
-            return [f"guard ring of group {group.name} is on net {nets[0] or 'of no name'}, which is no rail"]
+        on_rail = [net for net in nets if net in rails]
+        if not on_rail:
+            return [f"guard ring of group {group.name} is on net {nets[0]}, which is no rail"]
+        if kind == "pmos":
+            apart = sum(1 for device in devices if trace.well_net(device) not in on_rail)
+            if apart:
+                return [f"{apart} of the {len(devices)} devices of group {group.name} "
+                        f"sit in an N-well that is not its ring's"]
         return []
     if enclosing:
         return [f"guard ring of group {group.name} is {TAPS[enclosing[0][0]]}, "
@@ -417,7 +501,7 @@ def ring(trace, group, kind, devices):
 
 def check(gds_path, rules_path):
     """Every rule on one cell; returns the violations. A cell that cannot be judged raises RuleError."""
-    cell, kit_name, groups = rulefile.read(rules_path)
+    cell, kit_name, groups, guarded = rulefile.read(rules_path)
     try:
         kit = get_kit(kit_name)
     except KitError as error:
@@ -426,19 +510,21 @@ def check(gds_path, rules_path):
     if trace.cell != cell:
         raise RuleError(f"rule file {rules_path} is for cell {cell}, the layout's top cell is {trace.cell}")
     messages = [f"nets {' and '.join(names)} are shorted" for names in trace.shorts]
+    messages += [f"label {name} stands on pieces of metal that are not joined" for name in trace.opens]
     if not trace.stray_gates.is_empty():
         box = trace.stray_gates.bbox()
         messages.append(f"poly crosses diffusion that is neither NMOS nor PMOS near "
                         f"({_nm(Fraction(box.center().x, 1000))}, {_nm(Fraction(box.center().y, 1000))}) um")
     for group in groups:
         found, kind = members(trace, group)
-        devices = [d for chosen in found.values() for d in chosen]
-        if len(found) > 1:
-            messages += centroid(group, found)
-            found_messages, ends = dummies(trace, group, found, kind)
-            messages += found_messages
-            devices += ends
-        messages += ring(trace, group, kind, devices)
+        messages += centroid(group, found) + areas(group, found) + shorted(group, found)
+        dummy_messages, ends = dummies(trace, group, found, kind)
+        messages += dummy_messages
+        messages += ring(trace, group, kind, [d for chosen in found.values() for d in chosen] + ends)
+    for group in guarded:
+        found, kind = members(trace, group)
+        messages += shorted(group, found)
+        messages += ring(trace, group, kind, [d for chosen in found.values() for d in chosen])
     return messages
 
 

@@ -2,6 +2,7 @@ import json
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -49,10 +50,27 @@ PLANTED = [
     ("mirror_dummy_missing", "mirror_m", "no dummy at the right end of the row at y = 6.66 um of group cascode"),
     ("pair_dummy_floating", "pair_m", "dummy at the left end of the row at y = 3 um of group pair has its gate on no rail"),
     ("mim_dummy_missing", "mim_m", "no dummy at the left end of the row at y = -17.31 um of group array"),
+    # A's centroid stays put, but two of the row's gaps grow by 5 nm and two shrink
+    ("pair_spread", "pair_m", "the units of the row at y = 3 um of group pair are not evenly spaced, gaps of 270 to 275 nm"),
+    ("pair_row_gap", "pair_m", "the units of the row at y = 3 um of group pair are not evenly spaced, gaps of 270 to 8270 nm"),
+    ("pair_dummy_off_row", "pair_m", "the nearest device at the left end of the row at y = 3 um of group pair "
+                                     "covers 50 nm of its 1000 nm across"),
+    ("pmos_well_apart", "pair_pmos_m", "20 of the 20 devices of group pair sit in an N-well that is not its ring's"),
+    ("pair_small_dummies", "pair_m", "the nearest device at the left end of the row at y = 3 um of group pair "
+                                     "covers 420 nm of its 1000 nm across"),
+    # "" asks for any line at all, None for none
+    ("ring_metal_cut", "pair_m", ""),
+    ("res_inner_label", "res_m", None),
 ]
 
-# Cases that the rules let through, kept in and listed with the reason
-MISSES = {}
+# Cases that the rules judge wrongly, kept in and listed with the reason
+MISSES = {
+    "ring_metal_cut": "only the tap of a ring is judged, and its metal is still one net the other way round",
+    "res_inner_label": "follow stops at every labelled net, so a probe label on a join cuts R1's chain",
+    "turned": "rows are searched along x only; the library places cells in R0, MX, MY and R180",
+}
+
+EDITS = tomllib.loads((CASES / "edits.toml").read_text())["edit"]
 
 
 def build_patched(built, tmp_path, patch, cell):
@@ -91,9 +109,9 @@ def test_rule_files_name_the_groups(built):
         "ring_n_m": [("witness", "sd", ["d"])],
     }
     for cell, groups in expected.items():
-        name, kit, found = rulefile.read(built / "gds" / f"{cell}.rules.json")
+        name, kit, found, guarded = rulefile.read(built / "gds" / f"{cell}.rules.json")
         assert (name, kit) == (cell, "sky130")
-        assert [(g.name, g.split, g.members) for g in found] == groups
+        assert [(g.name, g.split, g.members) for g in found + guarded] == groups
 
 
 def test_make_rules_passes_on_the_sign_off_cells(built, capsys):
@@ -103,19 +121,63 @@ def test_make_rules_passes_on_the_sign_off_cells(built, capsys):
 
 # PLANTED CASES
 
-@pytest.mark.parametrize("patch, cell, line", PLANTED, ids=[f"{p}-{c}-{i}" for i, (p, c, _) in enumerate(PLANTED)])
-def test_planted_case_fails(built, tmp_path, patch, cell, line):
-    if patch in MISSES:
-        pytest.xfail(MISSES[patch])
+def judged_as(messages, line):
+    if line is None:
+        return messages == []
+    if line == "":
+        return messages != []
+    return line in messages
+
+
+def listed(cases, name):
+    """Parameters of each case, a listed miss marked so that it runs and must still miss."""
+    return [pytest.param(*case, marks=pytest.mark.xfail(reason=MISSES[name(case)], strict=True))
+            if name(case) in MISSES else pytest.param(*case) for case in cases]
+
+
+@pytest.mark.parametrize("patch, cell, line", listed(PLANTED, lambda case: case[0]),
+                         ids=[f"{p}-{c}-{i}" for i, (p, c, _) in enumerate(PLANTED)])
+def test_planted_case(built, tmp_path, patch, cell, line):
     gds_path, rules_path = build_patched(built, tmp_path, CASES / f"{patch}.patch", cell)
-    assert line in rules.check(str(gds_path), str(rules_path))
+    assert judged_as(rules.check(str(gds_path), str(rules_path)), line)
+
+
+def edited(built, folder, edit):
+    """A copy of a built cell with the edit applied to its flattened top cell."""
+    for suffix in (".gds", ".rules.json"):
+        shutil.copy(built / "gds" / f"{edit['cell']}{suffix}", folder / f"{edit['cell']}{suffix}")
+    path = str(folder / f"{edit['cell']}.gds")
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    for change in edit.get("remove", []):
+        index = layout.layer(*change["layer"])
+        region = db.Region(top.shapes(index)) - db.Region(db.Box(*change["box"]))
+        top.shapes(index).clear()
+        top.shapes(index).insert(region)
+    for change in edit.get("add", []):
+        top.shapes(layout.layer(*change["layer"])).insert(db.Box(*change["box"]))
+    for text in edit.get("texts", []):
+        top.shapes(layout.layer(*text["layer"])).insert(db.Text(text["text"], db.Trans(db.Point(*text["at"]))))
+    if edit.get("turn"):
+        top.transform(db.Trans(db.Trans.R90))
+    layout.write(path)
+    return folder
+
+
+@pytest.mark.parametrize("edit", listed([(edit,) for edit in EDITS], lambda case: case[0]["name"]),
+                         ids=[edit["name"] for edit in EDITS])
+def test_edited_cell(built, tmp_path, edit):
+    messages = judge(edited(built, tmp_path, edit), edit["cell"])
+    assert judged_as(messages, edit.get("says"))
 
 
 def test_whole_stacks_miss_rows_that_cancel(built, tmp_path):
     """Why the mirror's rows are two groups: one group of whole stacks passes mirror_rows_cancel."""
     gds_path, rules_path = build_patched(built, tmp_path, CASES / "mirror_rows_cancel.patch", "mirror_m")
-    name, kit, groups = rulefile.read(rules_path)
-    rulefile.write(rules_path, name, kit, [Group("stacks", "sd", ["iref", "iout"], ["b"], follow=True)])
+    name, kit, groups, _ = rulefile.read(rules_path)
+    rulefile.write(rules_path, name, kit, [Group("stacks", "sd", ["iref", "iout"], ["b"], follow=True, ratio=[1, 2])])
     assert rules.check(str(gds_path), str(rules_path)) == []
 
 
@@ -179,6 +241,12 @@ def test_garbled_rule_file_fails(pair_copy):
     (lambda d: d["groups"][0].update(follow="yes"), "follow must be true or false"),
     (lambda d: d["groups"][0].update(only={"drain": "da"}), "only must map a terminal to a net"),
     (lambda d: d["groups"].append(dict(d["groups"][0])), "names a group twice"),
+    (lambda d: d["groups"][0].update(members=["ga"]), "group pair has one member, and a matched group needs two"),
+    (lambda d: d.update(groups=[]), "names no group"),
+    (lambda d: d.pop("guarded"), "exactly the keys"),
+    (lambda d: d["groups"][0].update(ratio=[1]), "ratio must give a whole number above zero for each member"),
+    (lambda d: d["groups"][0].update(ratio=[1, 0]), "ratio must give a whole number above zero for each member"),
+    (lambda d: d.update(guarded=[dict(d["groups"][0], ratio=[1, 1])]), "needs only a ring, so it takes no ratio"),
 ])
 def test_bad_rule_file_entry_fails(pair_copy, change, match):
     edit_rules(pair_copy, change)
@@ -200,6 +268,20 @@ def test_rule_file_that_finds_nothing_fails(pair_copy, change, match):
     edit_rules(pair_copy, change)
     with pytest.raises(RuleError, match=match):
         judge(pair_copy, "pair_m")
+
+
+def test_member_areas_in_the_wrong_ratio_fail(built, tmp_path):
+    # a mirror unit is two fingers of 1 um by 1 um: the two reference units make 4 um2, the four outputs 8 um2
+    for suffix in (".gds", ".rules.json"):
+        shutil.copy(built / "gds" / f"mirror_m{suffix}", tmp_path / f"mirror_m{suffix}")
+    path = tmp_path / "mirror_m.rules.json"
+    data = json.loads(path.read_text())
+    data["groups"][0]["ratio"] = [1, 1]
+    path.write_text(json.dumps(data))
+    assert judge(tmp_path, "mirror_m") == ["areas of iref and iout are 4 and 8 um2, not 1 to 1 (group mirror)"]
+    data["groups"][0]["ratio"] = [2, 1]
+    path.write_text(json.dumps(data))
+    assert judge(tmp_path, "mirror_m") == ["areas of iref and iout are 4 and 8 um2, not 2 to 1 (group mirror)"]
 
 
 def test_ring_and_dummies_off_the_rails_fail(pair_copy):
@@ -269,9 +351,10 @@ def test_main_prints_one_line_per_violation(pair_copy, capsys):
 
 
 def test_rule_file_round_trip(tmp_path):
-    groups = [Group("mirror", "sd", ["iref", "iout"], ["b"], follow=True, only={"g": "iref"})]
-    rulefile.write(tmp_path / "x.rules.json", "x", "sky130", groups)
-    assert rulefile.read(tmp_path / "x.rules.json") == ("x", "sky130", groups)
+    groups = [Group("mirror", "sd", ["iref", "iout"], ["b"], follow=True, only={"g": "iref"}, ratio=[1, 2])]
+    guarded = [Group("witness", "sd", ["d"], ["vss"])]
+    rulefile.write(tmp_path / "x.rules.json", "x", "sky130", groups, guarded)
+    assert rulefile.read(tmp_path / "x.rules.json") == ("x", "sky130", groups, guarded)
 
 
 # CENTROID ARITHMETIC
@@ -336,6 +419,9 @@ class Drawn:
     def ring_net(self, kind, polygon):
         return self.ring_nets[0]
 
+    def well_net(self, device):
+        return self.ring_nets[-1]
+
 
 def mos(net, x, gate="$g"):
     return unit("nmos", {"S": net, "D": net, "G": gate}, x, 0, x + 100, 1000)
@@ -361,7 +447,7 @@ def test_dummy_just_past_the_pitch_fails():
     found, devices = row(-305, 1200)
     messages, _ = rules.dummies(Drawn(devices), Group("g", "sd", ["a", "b"], ["r"]), found, "nmos")
     assert messages == ["the nearest device at the left end of the row at y = 0.5 um of group g "
-                        "is 5 nm farther out than the members are from each other"]
+                        "is 5 nm farther out than the units are from each other"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -380,6 +466,19 @@ def test_dummy_on_a_member_net_is_tied_to_a_signal():
     found, devices = row(-300, None, extra=[mos("r", 1200, gate="a")])
     messages, _ = rules.dummies(Drawn(devices), Group("g", "sd", ["a", "b"], ["r"]), found, "nmos")
     assert messages == ["dummy at the right end of the row at y = 0.5 um of group g is tied to signal net a by its gate"]
+
+
+def test_dummy_across_two_rails_fails():
+    found, devices = row(-300, None, extra=[unit("nmos", {"S": "r", "D": "s", "G": "r"}, 1200, 0, 1300, 1000)])
+    messages, _ = rules.dummies(Drawn(devices), Group("g", "sd", ["a", "b"], ["r", "s"]), found, "nmos")
+    assert messages == ["dummy at the right end of the row at y = 0.5 um of group g joins rails r and s"]
+
+
+def test_rows_of_one_unit_cannot_be_judged():
+    found = {"a": [mos("a", 0)], "b": [unit("nmos", {"S": "b", "D": "b", "G": "$g"}, 0, 2000, 100, 3000)]}
+    devices = [d for chosen in found.values() for d in chosen]
+    messages, _ = rules.dummies(Drawn(devices), Group("g", "sd", ["a", "b"], ["r"]), found, "nmos")
+    assert messages == ["no row of group g holds two units, so its dummies cannot be judged"]
 
 
 def plate(net, x, y):
@@ -438,6 +537,12 @@ def test_ring_of_the_wrong_kind_fails():
 
 def test_ring_touching_the_group_does_not_enclose_it():
     assert ring_of("nmos", {"p": ring_region(GROUP_BOX.enlarged(-5, -5))}) == ["guard ring around group g is not closed"]
+
+
+def test_pmos_in_another_well_than_its_ring_fails():
+    taps = {"n": ring_region(GROUP_BOX.enlarged(300, 300))}
+    assert ring_of("pmos", taps, ring_nets=("r", "$7")) == [
+        "1 of the 1 devices of group g sit in an N-well that is not its ring's"]
 
 
 def test_ring_on_no_rail_fails():

@@ -54,7 +54,7 @@ def ring_cell(kit, name, box, ring_type, device_dir):
     cell.pin("metal1", "d", witness.terminals["d"][0])
     cell.pin("metal1", "g", gate)
     primitive.pins = ["d", "g", "s", net]
-    primitive.groups = [rulefile.Group("witness", "sd", ["d"], [net])]
+    primitive.guarded = [rulefile.Group("witness", "sd", ["d"], [net])]
     return primitive
 
 
@@ -115,7 +115,8 @@ def build(kit_name, out="build", only=None):
         primitive = KINDS[kind][2](kit, name, device_dir, params)
         gds.write(kit, primitive.cell, os.path.join(out, "gds", f"{name}.gds"))
         schematic.write(primitive, os.path.join(out, "spice", f"{name}.spice"))
-        rulefile.write(os.path.join(out, "gds", f"{name}.rules.json"), name, kit.name, primitive.groups)
+        rulefile.write(os.path.join(out, "gds", f"{name}.rules.json"), name, kit.name,
+                       primitive.groups, primitive.guarded)
         print(f"built {name}")
 
 

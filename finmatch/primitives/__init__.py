@@ -19,7 +19,8 @@ class Primitive:
     cell: object            # finmatch.geometry.Cell
     pins: list
     instances: list = field(default_factory=list)
-    groups: list = field(default_factory=list)      # finmatch.rulefile.Group
+    groups: list = field(default_factory=list)      # finmatch.rulefile.Group, matched
+    guarded: list = field(default_factory=list)     # finmatch.rulefile.Group, ring only
 
     @property
     def dummies(self):

@@ -183,7 +183,7 @@ def cascode_mirror(kit, name, kind="nmos", w=1000, l=1000, fingers=2, ratio=2, r
         cell.pin(layer, net, rect)
     # the mirror row below each cascode row member, reached through xr or xo
     groups = [
-        Group("mirror", "sd", ["iref", "iout"], ["b"], follow=True, only={"g": "iref"}),
-        Group("cascode", "sd", ["iref", "iout"], ["b"], only={"g": "vcas"}),
+        Group("mirror", "sd", ["iref", "iout"], ["b"], follow=True, only={"g": "iref"}, ratio=[1, ratio]),
+        Group("cascode", "sd", ["iref", "iout"], ["b"], only={"g": "vcas"}, ratio=[1, ratio]),
     ]
     return Primitive(cell=cell, pins=list(PINS), instances=instances, groups=groups)
