@@ -22,6 +22,7 @@ TERMINALS = {
     "cap": {"top": ("A",), "bottom": ("B",)},
 }
 CHAINS = {"nmos": ("S", "D"), "pmos": ("S", "D"), "res": ("A", "B"), "cap": ()}
+SHORTED = {"nmos": "source and drain", "pmos": "source and drain", "res": "heads"}
 WORDS = {
     "nmos": {"G": "gate", "S": "diffusion", "D": "diffusion"},
     "pmos": {"G": "gate", "S": "diffusion", "D": "diffusion"},
@@ -212,6 +213,12 @@ class Trace:
                 extent += region.bbox()
             self.devices.append(Device(kind, nets, body.bbox(), body_moments(body), extent))
 
+        # devices by the nets of their chain terminals, for following series chains
+        self.chained = {}
+        for device in self.devices:
+            for net in {device.nets[t] for t in CHAINS[device.kind]}:
+                self.chained.setdefault(net, []).append(device)
+
     def labelled(self, net):
         return not net.startswith("$")
 
@@ -245,6 +252,7 @@ def members(trace, group):
         chosen = [d for d in trace.devices
                   if any(d.nets.get(t) == net for t in TERMINALS[d.kind].get(group.split, ()))]
         if group.follow:
+            taken = {id(d) for d in chosen}
             queue = list(chosen)
             while queue:
                 device = queue.pop()
@@ -252,8 +260,9 @@ def members(trace, group):
                     inner = device.nets[terminal]
                     if trace.labelled(inner):
                         continue
-                    for other in trace.devices:
-                        if other not in chosen and any(other.nets.get(t) == inner for t in CHAINS[other.kind]):
+                    for other in trace.chained.get(inner, []):
+                        if id(other) not in taken:
+                            taken.add(id(other))
                             chosen.append(other)
                             queue.append(other)
         for terminal, net_only in only.items():
@@ -294,9 +303,6 @@ def centroid(group, found):
     if shared:
         messages.append(f"{shared} devices belong to more than one member of group {group.name}")
     return messages
-
-
-SHORTED = {"nmos": "source and drain", "pmos": "source and drain", "res": "heads"}
 
 
 def shorted(group, found):

@@ -401,6 +401,21 @@ def test_a_fraction_of_a_nanometre_is_a_difference():
     assert rules.centroid(group, {"a": a, "b": b}) == ["centroid of a and b differ by 0.625 nm in y (group g)"]
 
 
+def test_device_in_two_members_is_reported():
+    group = Group("g", "sd", ["a", "b"], ["r"])
+    both = unit("nmos", {"S": "a", "D": "b", "G": "$g"}, 0, 0, 10, 10)
+    assert rules.centroid(group, {"a": [both], "b": [both]}) == ["1 devices belong to more than one member of group g"]
+
+
+def test_shorted_member_devices_are_counted():
+    group = Group("g", "sd", ["a", "b"], ["r"])
+    found = {"a": [unit("nmos", {"S": "a", "D": "a", "G": "$g"}, 0, 0, 10, 10),
+                   unit("nmos", {"S": "a", "D": "$d", "G": "$g"}, 20, 0, 30, 10)],
+             "b": [unit("res", {"A": "b", "B": "$5"}, 0, 0, 10, 10)]}
+    assert rules.shorted(group, found) == [
+        "1 of the 2 devices of member a in group g have their source and drain on one net"]
+
+
 # DUMMIES AND RING ON A TRACE MADE HERE
 
 class Drawn:
