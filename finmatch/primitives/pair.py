@@ -17,8 +17,8 @@ WIDE_NETS = ("sa", "sb")
 
 # Net layout per source style: pins, the slots of the source and drain channel
 # from the axis outwards, the slots of the gate channel, the joins at the left
-# side (the right ones mirror them), and a net whose two tracks merge across
-# the axis
+# side (the right ones mirror them), a net whose two tracks merge across the
+# axis, and the terminal and nets that tell A from B in the rule file
 STYLES = {
     "merged": {
         "pins": ["da", "db", "ga", "gb", "s", "b"],
