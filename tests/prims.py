@@ -3,6 +3,9 @@
 import subprocess
 from pathlib import Path
 
+import pytest
+
+from designs.prims import build as prims
 from finmatch import spice
 from finmatch.kit import get_kit
 
@@ -35,3 +38,10 @@ def without_cell(cells, name):
     start = cells.index(f".subckt {name} ")
     end = cells.index(f".ends {name}") + len(f".ends {name}")
     return cells[:start] + cells[end:]
+
+
+def build_refuses(tmp_path, error, message, kit="sky130", only=None):
+    """The build stops with the error before any GDS is written."""
+    with pytest.raises(error, match=message):
+        prims.build(kit, out=str(tmp_path), only=only)
+    assert not list(tmp_path.rglob("*.gds"))

@@ -7,6 +7,7 @@ from designs.prims import build as prims
 from finmatch import gds
 from finmatch.kit import KitError
 from finmatch.primitives.pair import check, common_centroid_pair
+from tests.prims import build_refuses
 
 NAMES = [
     "pair_s", "pair_m", "pair_l", "spair_s", "spair_m", "spair_l", "pair_pmos_m", "spair_pmos_m",
@@ -178,12 +179,8 @@ def test_pair_refuses(kit, tmp_path, change, message):
 @pytest.mark.parametrize("change, message", BAD_PARAMETERS)
 def test_build_refuses(monkeypatch, tmp_path, change, message):
     monkeypatch.setattr(prims, "cells", lambda: {"pair_bad": ("pair", bad_pair(change))})
-    with pytest.raises(ValueError, match=message):
-        prims.build("sky130", out=str(tmp_path))
-    assert not list(tmp_path.rglob("*.gds"))
+    build_refuses(tmp_path, ValueError, message)
 
 
 def test_build_refuses_unknown_kit(tmp_path):
-    with pytest.raises(KitError, match="known kits: sky130"):
-        prims.build("nokit", out=str(tmp_path))
-    assert not list(tmp_path.rglob("*.gds"))
+    build_refuses(tmp_path, KitError, "known kits: sky130", kit="nokit")

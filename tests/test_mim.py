@@ -6,6 +6,7 @@ from finmatch import gds
 from finmatch.geometry import Rect
 from finmatch.kit import KitError
 from finmatch.primitives.mim import check, mim_array, pattern
+from tests.prims import build_refuses
 
 SIZES = {"mim_s": 2, "mim_m": 4, "mim_l": 6}
 MIM = (89, 44)
@@ -230,12 +231,8 @@ def test_array_refuses(kit, tmp_path, change, message):
 @pytest.mark.parametrize("change, message", BAD_PARAMETERS)
 def test_build_refuses(monkeypatch, tmp_path, change, message):
     monkeypatch.setattr(prims, "cells", lambda: {"mim_bad": ("mim", bad_array(change))})
-    with pytest.raises(ValueError, match=message):
-        prims.build("sky130", out=str(tmp_path))
-    assert not list(tmp_path.rglob("*.gds"))
+    build_refuses(tmp_path, ValueError, message)
 
 
 def test_unknown_kit_refused(tmp_path):
-    with pytest.raises(KitError, match="unknown kit 'nokit'"):
-        prims.build("nokit", out=str(tmp_path), only=["mim_s"])
-    assert not list(tmp_path.rglob("*.gds"))
+    build_refuses(tmp_path, KitError, "unknown kit 'nokit'", kit="nokit", only=["mim_s"])

@@ -5,6 +5,7 @@ from designs.prims import build as prims
 from finmatch.kit import KitError
 from finmatch.primitives import resistor
 from finmatch.primitives.resistor import check, resistor_string
+from tests.prims import build_refuses
 
 NAMES = ["res_s", "res_m", "res_l"]
 ORDERS = {
@@ -147,12 +148,8 @@ def test_string_refuses(kit, tmp_path, change, error, message):
 @pytest.mark.parametrize("change, error, message", BAD_PARAMETERS)
 def test_build_refuses(monkeypatch, tmp_path, change, error, message):
     monkeypatch.setattr(prims, "cells", lambda: {"res_bad": ("res", bad_string(change))})
-    with pytest.raises(error, match=message):
-        prims.build("sky130", out=str(tmp_path))
-    assert not list(tmp_path.rglob("*.gds"))
+    build_refuses(tmp_path, error, message)
 
 
 def test_build_refuses_unknown_kit(tmp_path):
-    with pytest.raises(KitError, match="unknown kit 'nokit'"):
-        prims.build("nokit", out=str(tmp_path), only=NAMES)
-    assert not list(tmp_path.rglob("*.gds"))
+    build_refuses(tmp_path, KitError, "unknown kit 'nokit'", kit="nokit", only=NAMES)

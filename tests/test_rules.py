@@ -10,7 +10,7 @@ import pytest
 
 from finmatch import rulefile, rules
 from finmatch.rulefile import Group, RuleError
-from test_cells import NAMES
+from tests.test_cells import NAMES
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "rules"
