@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from finmatch import spice
-from ideal import run_bench
+from ideal import CASE, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 REQUIRED = {"op": ("idd_ua", "servo_ua"), "ac": ("aid_db", "ugf_mhz", "pm_deg", "rin_ohm", "servo_ua"),
@@ -24,8 +24,13 @@ def pole(resistance, capacitance):
     return 1 / (2 * math.pi * resistance * capacitance)
 
 
+def zero(model):
+    """The zero of a resistor under C1: the first stage flattens from gain to floor_gain above it."""
+    return model["gain"] * model["pole1"] / model["floor_gain"] if "floor_gain" in model else math.inf
+
+
 def response(model, frequency):
-    value = model["gain"]
+    value = model["gain"] * (1 + 1j * frequency / zero(model))
     for name in ("pole1", "pole2", "pole3"):
         value /= 1 + 1j * frequency / model[name]
     ratio = frequency / model["resonance"]
@@ -39,7 +44,8 @@ def margin(model):
     for _ in range(100):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if abs(response(model, middle)) > 1 else (low, middle)
-    return 180 - sum(math.degrees(math.atan(low / model[name])) for name in ("pole1", "pole2", "pole3"))
+    lag = sum(math.degrees(math.atan(low / model[name])) for name in ("pole1", "pole2", "pole3"))
+    return 180 - lag + math.degrees(math.atan(low / zero(model)))
 
 
 def by_hand(model):
@@ -183,6 +189,59 @@ def test_phase_shifted_by_whole_turn(tmp_path):
     figures = parse(result.stdout, "ac")
     assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=0.5)
     assert 0 < figures["pm_deg"] < 180
+
+
+# GAIN FLOOR
+
+SHUNT = "C1 n1 vss {1 / (6.283185307179586 * pole1)}\n"
+SERIES = ("C1 n1 n1_zero {(1 - floor_gain / gain) / (6.283185307179586 * pole1)}\n"
+          "RZ n1_zero vss {floor_gain / (gain - floor_gain)} noisy=0\n")
+FLOOR_HALF = with_margin(model(floor_gain=0.5), 60)
+
+
+def run_floored(tmp_path, bench, coa):
+    """The ideal COA with a resistor under C1, so that the pole stays at pole1 and gain falls to floor_gain."""
+    text = CASE.read_text()
+    assert text.count(SHUNT) == 1
+    return run_bench(tmp_path, bench, coa, case=text.replace(SHUNT, SERIES))
+
+
+def test_floor_above_unity_fails_run(tmp_path):
+    coa = model(floor_gain=2, pole2=1e12, pole3=1e12)
+    assert abs(response(coa, 10e9)) == pytest.approx(2, rel=0.001)
+    result = run_floored(tmp_path, "ac", coa)
+    assert result.returncode == 0, result.stderr
+    assert "meas ac ugf when aid_gain=0 fall=last failed" in result.stdout
+    printed = re.findall(r"(?m)^(ugf_mhz|pm_deg) =(.*)$", result.stdout)
+    assert [(name, value.strip()) for name, value in printed] == [("ugf_mhz", ""), ("pm_deg", "")]
+    with pytest.raises(ValueError, match="ugf_mhz has no number"):
+        parse(result.stdout, "ac")
+    with pytest.raises(ValueError, match="pm_deg has no number"):
+        parse(re.sub(r"(?m)^ugf_mhz = .*\n", "", result.stdout), "ac")
+
+
+def test_floor_below_unity_margin(tmp_path):
+    expected = by_hand(FLOOR_HALF)
+    assert zero(FLOOR_HALF) == pytest.approx(32e6)
+    assert expected["pm_deg"] == pytest.approx(margin(FLOOR_HALF), abs=1e-6)
+    assert expected["pm_deg"] == pytest.approx(60, abs=1e-6)
+    result = run_floored(tmp_path, "ac", FLOOR_HALF)
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout, "ac")
+    assert figures["ugf_mhz"] == pytest.approx(expected["ugf_mhz"], rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=1)
+
+
+def test_floor_without_zero_reads_lower_margin(tmp_path):
+    """The same poles without the zero cross at 13.1 MHz with 39.3 degrees."""
+    coa = {name: value for name, value in FLOOR_HALF.items() if name != "floor_gain"}
+    expected = by_hand(coa)
+    assert expected["pm_deg"] < by_hand(FLOOR_HALF)["pm_deg"] - 20
+    result = run(tmp_path, "ac", coa)
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout, "ac")
+    assert figures["ugf_mhz"] == pytest.approx(expected["ugf_mhz"], rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=1)
 
 
 # COMMON MODE
