@@ -104,6 +104,14 @@ def test_greatest_density_at_target(tables):
 
 # RESISTORS AGAINST A SECOND SIMULATION
 
+def test_resistor_capacitance_by_hand(kit, tmp_path):
+    """The kit's parasitic model at typical values: (l + 4.16 um) w 1.06e-4 F/m2 plus 2 (l + 4.16 um + w) 5.04e-11 F/m."""
+    resistance, capacitance = sizing.resistor_figures(kit, 2850, 1050, TT, str(tmp_path))
+    area = (1.05 + 4.16) * 2.85 * 1e-12 * 1.06e-4
+    edge = 2 * (1.05 + 4.16 + 2.85) * 1e-6 * 5.04e-11
+    assert capacitance == pytest.approx(area + edge, rel=0.02)
+    assert 500 < resistance < 1500
+
 def test_resistor_length_gives_resistance(kit, tmp_path):
     length = sizing.resistor_length(kit, 30e3, 350, str(tmp_path))
     model = kit.passive("res", 350)
@@ -112,6 +120,44 @@ def test_resistor_length_gives_resistance(kit, tmp_path):
     output = sizing.run_ngspice(deck, str(tmp_path), "check")
     current = -float(re.search(r"^current (\S+)$", output, re.M).group(1))
     assert 0.1 / current == pytest.approx(30e3, rel=0.01)
+
+
+def test_floor_bound_just_held(kit, sized):
+    """The floor corner's row reads at most the limit, and segments one grid step longer would pass it."""
+    _, sizes, report, folder = sized
+    floor = float(report_row(report.read_text(), "| case |", "ff_cold_res_high")["floor"])
+    length = tomllib.loads(sizes.read_text())["rz"]["l"]
+    corner = sizing.floor_corner(CORNERS)
+    factor = kit.resistor_factor(corner["temp"])
+    chosen, longer = (sizing.resistor_figures(kit, sizing.RZ_WIDTH, sizing.scaled_length(value, factor), corner,
+                                              str(folder / "floor"))[0]
+                      for value in (length, length + sizing.FINGER_GRID))
+    assert floor <= sizing.FLOOR_LIMIT
+    assert floor * longer / chosen > sizing.FLOOR_LIMIT
+
+
+def test_fewest_units(kit, tables, sized):
+    """The chosen count holds the target in every case, and one unit fewer does not."""
+    _, sizes, _, folder = sized
+    table = tomllib.loads(sizes.read_text())
+    transistors = sizing.transistor_sizes(sizing.finger_widths(tables))
+    nulling = sizing.nulling_values(kit, CORNERS, table["rz"]["l"], str(folder / "build"))
+    units = table["cc"]["units"]
+    assert sizing.worst_margin(sizing.cases(tables, transistors, CORNERS, units, nulling))[1] >= sizing.PM_TARGET
+    assert sizing.worst_margin(sizing.cases(tables, transistors, CORNERS, units - 1, nulling))[1] < sizing.PM_TARGET
+
+
+def test_resistors_written_at_temperature(kit, tmp_path):
+    """schematic.py --resistor-temp 125 writes each segment 0.88 times as long, on the 10 nm grid."""
+    sizes = ROOT / "designs" / "coa" / "sky130.toml"
+    plain = sizing.schematic.write("sky130", str(sizes), str(tmp_path / "plain"))
+    hot = sizing.schematic.write("sky130", str(sizes), str(tmp_path / "hot"), resistor_temp=125)
+    length = tomllib.loads(sizes.read_text())["rz"]["l"]
+    pattern = r"^XrzpS0 .* l=(\S+)$"
+    written = [float(re.search(pattern, Path(path).read_text(), re.M).group(1)) * 1000 for path in (plain, hot)]
+    # tc1 = -1.47e-3 and tc2 = 2.7e-6 about 25 C: 1 - 0.147 + 0.027 at 125 C
+    assert written[0] == length
+    assert written[1] == pytest.approx(round(length * 0.88 / 10) * 10, abs=0.5)
 
 
 # WHOLE FINGERS
@@ -130,8 +176,11 @@ def test_current_between_fingers_fails(monkeypatch):
 
 # MARGIN AND THE WORST CORNER
 
-def two_poles(gain, dominant, second):
-    return {"gain": gain, "dominant": dominant, "poles": [("second", second, False)]}
+def two_poles(gain, dominant, second, nulling=0.0):
+    """An estimate of R_A = 1 Ohm whose capacitor puts the first pole at dominant, with Rz in series."""
+    capacitance = 1 / (2 * math.pi * (1 + nulling) * dominant)
+    return {"gain": gain, "resistance_a": 1.0, "capacitance": capacitance, "capacitance_a": 0.0,
+            "nulling": nulling, "poles": [("second", second, False)]}
 
 
 def test_margin_of_two_poles_by_hand():
@@ -155,6 +204,47 @@ def test_half_path_pole_is_a_doublet():
 
 def test_gain_under_unity_has_no_margin():
     assert sizing.margin(two_poles(0.5, 1e3, 20e6)) == (None, None)
+
+
+# NULLING RESISTOR
+
+def test_zero_and_floor_of_series_branch():
+    """With Rz in series, the pole lies at 1/(2 pi (R_A + Rz) C), the zero at 1/(2 pi Rz C) and the floor at gain Rz/(R_A + Rz)."""
+    estimate = two_poles(1e4, 1e3, 1e12, nulling=5e-5)
+    assert sizing.dominant(estimate) == pytest.approx(1e3)
+    assert sizing.zero(estimate) == pytest.approx(1e3 * (1 + 5e-5) / 5e-5)
+    assert sizing.floor(estimate) == pytest.approx(1e4 * 5e-5 / (1 + 5e-5))
+    assert abs(sizing.response(estimate, 1e10)) == pytest.approx(sizing.floor(estimate), rel=1e-3)
+
+
+def test_margin_with_zero_by_hand():
+    """The textbook form gain (1 + s/z) / ((1 + s/p1)(1 + s/p2)), solved for |A| = 1 by bisection."""
+    gain, first, second, nulling = 1e4, 1e3, 20e6, 4e-5
+    estimate = two_poles(gain, first, second, nulling)
+    zero = sizing.zero(estimate)
+
+    def magnitude(f):
+        return gain * abs(1 + 1j * f / zero) / abs((1 + 1j * f / first) * (1 + 1j * f / second))
+
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    expected = (180 - math.degrees(math.atan(low / first)) - math.degrees(math.atan(low / second))
+                + math.degrees(math.atan(low / zero)))
+    unity, found = sizing.margin(estimate)
+    assert unity == pytest.approx(low, rel=1e-6)
+    assert found == pytest.approx(expected, abs=0.01)
+    assert found > sizing.margin(two_poles(gain, first, second))[1] + 5
+
+
+def test_floor_above_unity_has_no_margin():
+    """No crossing up to 10 GHz is no margin, as on the ac bench, and the worst case."""
+    estimate = two_poles(1e4, 1e3, 1e12, nulling=2e-4)
+    assert sizing.floor(estimate) == pytest.approx(2, rel=1e-3)
+    assert sizing.margin(estimate) == (None, None)
+    results = {"a": two_poles(1e4, 1e3, 20e6), "b": estimate}
+    assert sizing.worst_margin(results) == ("b", -math.inf)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])

@@ -46,6 +46,17 @@ def _capacitor(kit, device, size):
             for unit in range(size.get("units", 1))]
 
 
+def resistors_at(kit, sizes, temp, grid=10):
+    """The size table with every poly resistor lengthened by the kit's temperature factor at temp.
+
+    ngspice leaves the factor out of the kit's model, so a run at a hot or
+    cold corner needs the lengths scaled to see the resistor it will get.
+    """
+    factor = kit.resistor_factor(temp)
+    return {key: dict(size, l=int(round(size["l"] * factor / grid)) * grid) if size.get("kind") == "res" else size
+            for key, size in sizes.items()}
+
+
 WRITERS = {"nmos": _transistor, "pmos": _transistor, "res": _resistor, "cap": _capacitor}
 
 
@@ -58,9 +69,12 @@ def subcircuit(kit, sizes, name="coa"):
     return "\n".join(lines) + "\n"
 
 
-def write(kit_name, sizes_path, out="build"):
+def write(kit_name, sizes_path, out="build", resistor_temp=None):
     kit = get_kit(kit_name)
-    text = subcircuit(kit, read_sizes(sizes_path))
+    sizes = read_sizes(sizes_path)
+    if resistor_temp is not None:
+        sizes = resistors_at(kit, sizes, resistor_temp)
+    text = subcircuit(kit, sizes)
     folder = os.path.join(out, "spice", kit_name)
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "coa.spice")
@@ -74,9 +88,11 @@ def main():
     parser.add_argument("kit")
     parser.add_argument("--sizes", help="size table, designs/coa/<kit>.toml by default")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--resistor-temp", type=float,
+                        help="lengthen the poly resistors by the kit's temperature factor at this temperature in C")
     args = parser.parse_args()
     sizes = args.sizes or os.path.join(HERE, f"{args.kit}.toml")
-    print(write(args.kit, sizes, args.out))
+    print(write(args.kit, sizes, args.out, args.resistor_temp))
 
 
 if __name__ == "__main__":

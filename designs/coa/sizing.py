@@ -1,6 +1,7 @@
 """Size the COA on SKY130 from its budgets and gm/ID tables, and write designs/coa/sky130.toml."""
 
 import argparse
+import cmath
 import math
 import os
 import re
@@ -44,8 +45,8 @@ TAIL_LEVEL = 0.26                # the gain pair's common source node
 T1_LEVEL = TAIL_LEVEL / 2        # the regulated tail's lower node; the string halves TAIL_LEVEL
 
 # TARGETS
-UGF_TARGET = 10e6
-PM_TARGET = 63.0                 # the pole list reads 2 to 3 degrees over the ac bench
+PM_TARGET = 60.0                 # the estimate at every corner; the ac bench row is 55
+FLOOR_LIMIT = 0.5                # |Aid| above the nulling zero, 2 lambda3 gm15 Rz
 HEADROOM = 0.050                 # volts above each device's saturation voltage
 HEADROOM_CORNERS = [
     {"name": "ss_cold", "process": "ss", "temp": -40, "vdd": 1.62},
@@ -54,6 +55,8 @@ HEADROOM_CORNERS = [
 MIM_UNIT = 10000                 # nm, side of one square MiM unit
 MIM_DENSITY = 2.0                # fF/um2
 MAX_MIM_UNITS = 40
+RZ_WIDTH = 2850                  # nm, the nulling resistor's body
+RZ_SEGMENTS = 2                  # in series, so that both resistors form one ABBA string
 TAIL_UNITS = 1                   # MiM units at the tail amplifier's output, vt2
 FINGER_GRID = 10                 # nm
 
@@ -233,6 +236,62 @@ def resistor_length(kit, resistance, width, out):
     return int(round(length / FINGER_GRID)) * FINGER_GRID
 
 
+def resistor_figures(kit, width, length, corner, out):
+    """Resistance and parasitic capacitance of one poly resistor at a corner, as the kit's model simulates it."""
+    model = kit.passive("res", width)
+    deck = (f"resistor at {corner['name']}\n{spice.corner_header(kit, corner)}"
+            f"VR a 0 0.1\nXR a 0 0 {model} l={length / 1000:g}\n"
+            f"VC b 0 0 ac 1\nXC b b 0 {model} l={length / 1000:g}\n"
+            ".control\nset num_threads=1\nop\n"
+            'let resistance = 0.1 / -i(vr)\necho "resistance = $&resistance"\n'
+            "ac lin 1 1meg 1meg\n"
+            'let capacitance = -imag(i(vc)) / (2 * pi * 1e6)\necho "capacitance = $&capacitance"\n'
+            ".endc\n.end\n")
+    folder = os.path.join(out, "gmid", KIT, corner["name"])
+    found = spice.figures(run_ngspice(deck, folder, f"resistor_{width}_{length}"), ("resistance", "capacitance"))
+    return found["resistance"], found["capacitance"]
+
+
+def floor_corner(corners):
+    """ff_cold with the high resistor corner: gm15 at its highest and the resistor at its largest."""
+    cold = next(corner for corner in corners if corner["name"] == "ff_cold")
+    return dict(cold, name="ff_cold_res_high", res="high")
+
+
+def floor_gain(gm15):
+    """|Aid| per ohm of nulling resistance above the zero."""
+    return (2 * COPY_RATIO) * gm15 * OUTPUT_RATIO * (1 + OUTPUT_RATIO)
+
+
+def scaled_length(length, factor):
+    return int(round(length * factor / FINGER_GRID)) * FINGER_GRID
+
+
+def nulling_resistor(kit, corner, gm15, out):
+    """Segment length of the longest nulling resistor whose floor holds FLOOR_LIMIT at the floor corner.
+
+    The body is lengthened by the temperature factor at the corner, which
+    ngspice leaves out of the kit's model.
+    """
+    factor = kit.resistor_factor(corner["temp"])
+    bound = FLOOR_LIMIT / floor_gain(gm15)
+
+    def at_corner(length):
+        return RZ_SEGMENTS * resistor_figures(kit, RZ_WIDTH, scaled_length(length, factor), corner, out)[0]
+
+    probes = (1000, 4000)
+    values = [at_corner(length) for length in probes]
+    slope = (values[1] - values[0]) / (probes[1] - probes[0])
+    length = int((probes[0] + (bound - values[0]) / slope) // FINGER_GRID) * FINGER_GRID
+    while at_corner(length) > bound:
+        length -= FINGER_GRID
+    while at_corner(length + FINGER_GRID) <= bound:
+        length += FINGER_GRID
+    if length < kit.rule("res.min_length"):
+        raise ValueError(f"the floor bound of {bound:.0f} Ohm needs segments under the kit's shortest")
+    return length
+
+
 def transistor_sizes(widths):
     sizes = {}
     for key, (family, current) in currents().items():
@@ -266,8 +325,12 @@ def cascode_conductance(bottom, cascode):
     return bottom.gds * cascode.gds / (bottom.gds + cascode.gds + cascode.gm + cascode.gmbs)
 
 
-def estimates(tables, sizes, corner, capacitance):
-    """Eq. 4 gain, the loop expression for Rin, and the pole list at one corner."""
+def estimates(tables, sizes, corner, capacitance, nulling=0.0, stray=0.0):
+    """Eq. 4 gain, the loop expression for Rin, and the pole list at one corner.
+
+    capacitance and nulling are the compensation branch at A, and stray the
+    nulling resistor's own capacitance, half of which is taken at A.
+    """
     amps = currents()
     dev = {key: Device(tables, corner, sizes[key], amps[key][1]) for key in amps}
 
@@ -278,15 +341,16 @@ def estimates(tables, sizes, corner, capacitance):
                    + cascode_conductance(dev["cmsink"], dev["cmsinkc"]))
     resistance_a = 1 / conductance
     gain = (2 * COPY_RATIO) * resistance_a * dev["gain"].gm * OUTPUT_RATIO * (1 + OUTPUT_RATIO)
-    capacitance_a = capacitance + dev["gain"].cgg
+    capacitance_a = dev["gain"].cgg + stray / 2
 
     # input follower, per side
     source = cascode_conductance(dev["ib1"], dev["ib1c"])
     load = 1 / (dev["m1"].gds + source)
     rin = 2 / ((dev["m1"].gm + dev["m1"].gmbs) * dev["m2"].gm * load)
 
-    # poles above A; the copy's PMOS diode and the output PMOS diode carry
-    # half of their signal, so each is a pole with a zero at twice its frequency
+    # poles above A; the copy's PMOS diode, the cross copy's cascode and the
+    # output PMOS diode carry half of their signal, so each is a pole with a
+    # zero at twice its frequency
     two_pi = 2 * math.pi
     gate_x1 = dev["m2"].cgg + 2 * dev["copy"].cgg
     input_node = dev["m1"].cgs + dev["m2"].cgs
@@ -294,18 +358,42 @@ def estimates(tables, sizes, corner, capacitance):
         ("input follower loop, gm2 / C(x1)", dev["m2"].gm / (two_pi * gate_x1), False),
         ("input node, (gm1 + gmb1) / C(in)", (dev["m1"].gm + dev["m1"].gmbs) / (two_pi * input_node), False),
         ("PMOS diode of the copies", dev["pmirror"].gm / (two_pi * 2 * dev["pmirror"].cgg), True),
+        ("cross copy cascode source", (dev["copyc"].gm + dev["copyc"].gmbs) / (two_pi * dev["copyc"].cgs), True),
         ("gain-stage drain, fold source", dev["fold"].gm / (two_pi * dev["fold"].cgs), False),
         ("NMOS diode of the fold", dev["ndiode"].gm / (two_pi * (dev["ndiode"].cgg + 2 * dev["outn"].cgg)), False),
         ("output PMOS diode", dev["outp"].gm / (two_pi * 2 * dev["outp"].cgg), True),
     ]
-    dominant = 1 / (two_pi * resistance_a * capacitance_a)
-    return {"resistance_a": resistance_a, "gain": gain, "rin": rin, "dominant": dominant,
-            "capacitance_a": capacitance_a, "poles": poles, "gm15": dev["gain"].gm}
+    return {"resistance_a": resistance_a, "gain": gain, "rin": rin, "capacitance": capacitance,
+            "nulling": nulling, "capacitance_a": capacitance_a, "poles": poles, "gm15": dev["gain"].gm}
+
+
+def dominant(estimate):
+    return 1 / (2 * math.pi * (estimate["resistance_a"] + estimate["nulling"])
+                * (estimate["capacitance"] + estimate["capacitance_a"]))
+
+
+def zero(estimate):
+    if not estimate["nulling"]:
+        return math.inf
+    return 1 / (2 * math.pi * estimate["nulling"] * estimate["capacitance"])
+
+
+def floor(estimate):
+    """|Aid| between the zero and the parasitic poles."""
+    resistance, nulling = estimate["resistance_a"], estimate["nulling"]
+    return estimate["gain"] * nulling / (resistance + nulling)
+
+
+def node(estimate, frequency):
+    """Impedance at A over R_A: R_A, A's own capacitance and the series RC branch in parallel."""
+    s = 2j * math.pi * frequency
+    branch = s * estimate["capacitance"] / (1 + s * estimate["nulling"] * estimate["capacitance"])
+    return 1 / (1 + estimate["resistance_a"] * (s * estimate["capacitance_a"] + branch))
 
 
 def response(estimate, frequency):
     s = 2j * math.pi * frequency
-    value = estimate["gain"] / (1 + s / (2 * math.pi * estimate["dominant"]))
+    value = estimate["gain"] * node(estimate, frequency)
     for _, pole, doublet in estimate["poles"]:
         term = 1 / (1 + s / (2 * math.pi * pole))
         value *= (1 + term) / 2 if doublet else term
@@ -313,9 +401,12 @@ def response(estimate, frequency):
 
 
 def margin(estimate, steps=200):
-    """Unity-gain frequency and phase margin of the estimate, by bisection in log frequency."""
+    """Unity-gain frequency and phase margin of the estimate, by bisection in log frequency.
+
+    Without a crossing from 1 kHz to 10 GHz there is no margin, as on the ac bench.
+    """
     low, high = math.log(1e3), math.log(1e10)
-    if abs(response(estimate, math.exp(low))) < 1:
+    if abs(response(estimate, math.exp(low))) < 1 or abs(response(estimate, math.exp(high))) >= 1:
         return None, None
     for _ in range(steps):
         middle = (low + high) / 2
@@ -324,7 +415,7 @@ def margin(estimate, steps=200):
         else:
             high = middle
     unity = math.exp(low)
-    phase = -math.degrees(math.atan(unity / estimate["dominant"]))
+    phase = math.degrees(cmath.phase(node(estimate, unity)))
     for _, pole, doublet in estimate["poles"]:
         phase -= math.degrees(math.atan(unity / pole))
         if doublet:
@@ -341,16 +432,29 @@ def worst_margin(results):
     return name, margins[name]
 
 
-def compensation(tables, sizes, corners):
-    """MiM units per side: the fewest that put every corner's estimated margin at the target."""
-    unit = MIM_DENSITY * (MIM_UNIT / 1000) ** 2 * 1e-15
-    gm15 = Device(tables, "tt", sizes["gain"], GAIN_CURRENT).gm
-    units = max(1, math.ceil(OUTPUT_RATIO * gm15 / (math.pi * UGF_TARGET) / unit))
-    for _ in range(MAX_MIM_UNITS):
-        results = {c["name"]: estimates(tables, sizes, c["name"], units * unit) for c in corners}
-        if worst_margin(results)[1] >= PM_TARGET:
-            return units, unit
-        units += 1
+MIM_UNIT_FARADS = MIM_DENSITY * (MIM_UNIT / 1000) ** 2 * 1e-15
+
+
+def cases(tables, sizes, corners, units, nulling):
+    """Estimates of every corner, once with the resistor as simulated and once with its temperature factor.
+
+    nulling maps each corner to (resistance as simulated, with the factor, stray capacitance).
+    """
+    results = {}
+    for corner in corners:
+        simulated, real, stray = nulling[corner["name"]]
+        capacitance = units * MIM_UNIT_FARADS
+        results[corner["name"]] = estimates(tables, sizes, corner["name"], capacitance, simulated, stray)
+        results[f"{corner['name']}, temperature factor"] = estimates(tables, sizes, corner["name"], capacitance,
+                                                                     real, stray)
+    return results
+
+
+def compensation(tables, sizes, corners, nulling):
+    """MiM units per side: the fewest that put every case's estimated margin at the target."""
+    for units in range(1, MAX_MIM_UNITS + 1):
+        if worst_margin(cases(tables, sizes, corners, units, nulling))[1] >= PM_TARGET:
+            return units
     raise RuntimeError(f"no compensation up to {MAX_MIM_UNITS} MiM units reaches {PM_TARGET} degrees")
 
 
@@ -385,9 +489,7 @@ def headroom(kit, sizes, out):
     table = {}
     for corner in HEADROOM_CORNERS:
         folder = os.path.join(out, "gmid", KIT, corner["name"])
-        factor = kit.resistor_factor(corner["temp"])
-        scaled = {key: dict(size, l=int(round(size["l"] * factor / FINGER_GRID)) * FINGER_GRID)
-                  if size["kind"] == "res" else size for key, size in sizes.items()}
+        scaled = schematic.resistors_at(kit, sizes, corner["temp"], FINGER_GRID)
         os.makedirs(folder, exist_ok=True)
         netlist = os.path.join(folder, "coa.spice")
         with open(netlist, "w") as handle:
@@ -413,15 +515,26 @@ def write_sizes(path, sizes, resistors, units):
         size = sizes[key]
         lines += [f"[{key}]  # {size['family']}", f'kind = "{size["kind"]}"', f"w = {size['w']}",
                   f"l = {size['l']}", f"fingers = {size['fingers']}", ""]
-    for key, (width, length) in sorted(resistors.items()):
-        lines += [f"[{key}]", 'kind = "res"', f"w = {width}", f"l = {length}", "segments = 1", ""]
+    for key, (width, length, segments) in sorted(resistors.items()):
+        lines += [f"[{key}]", 'kind = "res"', f"w = {width}", f"l = {length}", f"segments = {segments}", ""]
     lines += ["[cc]", 'kind = "cap"', f"w = {MIM_UNIT}", f"l = {MIM_UNIT}", f"units = {units}", ""]
     lines += ["[ct]", 'kind = "cap"', f"w = {MIM_UNIT}", f"l = {MIM_UNIT}", f"units = {TAIL_UNITS}", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
 
 
-def report(kit, corners, results, units, unit, rows):
+def nulling_values(kit, corners, length, out):
+    """(resistance as simulated, with the temperature factor, stray capacitance) of Rz at each corner."""
+    values = {}
+    for corner in corners:
+        resistance, stray = resistor_figures(kit, RZ_WIDTH, length, corner, out)
+        real = resistor_figures(kit, RZ_WIDTH, scaled_length(length, kit.resistor_factor(corner["temp"])),
+                                corner, out)[0]
+        values[corner["name"]] = (RZ_SEGMENTS * resistance, RZ_SEGMENTS * real, RZ_SEGMENTS * stray)
+    return values
+
+
+def report(kit, corners, results, units, rz, floor_case, rows):
     out = ["# COA on SKY130: sizing estimates and headroom", "",
            "Generated by `designs/coa/sizing.py`, which sizes the block from its budgets and the gm/ID tables "
            "it sweeps with ngspice. The estimates below come from those tables and are compared with the "
@@ -430,11 +543,29 @@ def report(kit, corners, results, units, unit, rows):
     table = branch_table()
     out += [f"| {name} | {value * 1e6:.1f} |" for name, value in table]
     out += [f"| total | {sum(value for _, value in table) * 1e6:.1f} |", ""]
-    out += [f"Copy ratio k = {COPY_RATIO}, so lambda1 + alpha gm11/gm2 = 2k = {2 * COPY_RATIO:g}. "
-            f"Compensation: {units} MiM units of {MIM_UNIT / 1000:g} x {MIM_UNIT / 1000:g} um "
-            f"({units * unit * 1e12:.2f} pF) from each of A and B to vss, and {TAIL_UNITS} at the output "
-            "of the tail's auxiliary amplifier.", "",
-            "## Gain, input resistance and margin, estimated", "",
+    tt = results["tt"]
+    out += [f"Copy ratio k = {COPY_RATIO}, so lambda1 + alpha gm11/gm2 = 2k = {2 * COPY_RATIO:g}.", "",
+            "## Compensation", "",
+            f"A and B each carry {units} MiM units of {MIM_UNIT / 1000:g} x {MIM_UNIT / 1000:g} um "
+            f"({tt['capacitance'] * 1e12:.2f} pF) in series with a nulling resistor Rz of {RZ_SEGMENTS} "
+            f"`res_xhigh_po` segments, {RZ_WIDTH / 1000:g} um wide and {rz / 1000:g} um long "
+            f"({tt['nulling'] / 1e3:.2f} kOhm at tt, zero at {zero(tt) / 1e6:.1f} MHz). The output of the "
+            f"tail's auxiliary amplifier carries {TAIL_UNITS} unit to vss.", "",
+            f"Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or under {FLOOR_LIMIT:g} "
+            f"at {floor_case['name']} (ff transistors, -40 C, 1.98 V, high resistor corner) with the body "
+            f"lengthened by {kit.resistor_factor(-40):.3f}, the temperature factor that ngspice leaves out. "
+            f"There it reads {floor_case['nulling'] / 1e3:.2f} kOhm and the floor {floor(floor_case):.4f}. "
+            f"The capacitor is the fewest units that hold {PM_TARGET:g} degrees in every case below, each "
+            "corner taken once with Rz as simulated and once with the temperature factor.", "",
+            "| case | Rz (kOhm) | zero (MHz) | floor | unity gain (MHz) | margin (deg) |",
+            "|---|---|---|---|---|---|"]
+    for name, result in list(results.items()) + [(floor_case["name"], floor_case)]:
+        unity, phase = margin(result)
+        out.append(f"| {name} | {result['nulling'] / 1e3:.2f} | {zero(result) / 1e6:.1f} | {floor(result):.4f} "
+                   f"| {unity / 1e6:.2f} | {phase:.1f} |" if unity else
+                   f"| {name} | {result['nulling'] / 1e3:.2f} | {zero(result) / 1e6:.1f} | {floor(result):.4f} "
+                   "| none | none |")
+    out += ["", "## Gain, input resistance and margin, estimated", "",
             "| corner | R_A (MOhm) | gm15 (uS) | Aid, Eq. 4 (dB) | Rin, loop (Ohm) | pole at A (kHz) "
             "| unity gain (MHz) | margin (deg) |", "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
@@ -442,7 +573,7 @@ def report(kit, corners, results, units, unit, rows):
         unity, phase = margin(result)
         out.append(f"| {corner['name']} | {result['resistance_a'] / 1e6:.1f} | {result['gm15'] * 1e6:.0f} "
                    f"| {20 * math.log10(result['gain']):.1f} | {result['rin']:.1f} "
-                   f"| {result['dominant'] / 1e3:.2f} | {unity / 1e6:.2f} | {phase:.1f} |")
+                   f"| {dominant(result) / 1e3:.2f} | {unity / 1e6:.2f} | {phase:.1f} |")
     out += ["", "## Poles above A", "", "| pole | " + " | ".join(c["name"] for c in corners) + " |",
             "|---" * (len(corners) + 1) + "|"]
     for index, (name, _, doublet) in enumerate(results[corners[0]["name"]]["poles"]):
@@ -485,18 +616,24 @@ def main(argv=None):
 
     widths = finger_widths(tables)
     sizes = transistor_sizes(widths)
+    cold = floor_corner(corners)
+    rz = nulling_resistor(kit, cold, Device(tables, "ff_cold", sizes["gain"], GAIN_CURRENT).gm, args.out)
     resistors = {
-        "rcasp": (350, resistor_length(kit, CASCODE_DROP / BIAS_CURRENT, 350, args.out)),
-        "rcg": (350, resistor_length(kit, INPUT_LEVEL / BIAS_CURRENT, 350, args.out)),
-        "rref": (350, resistor_length(kit, T1_LEVEL / BIAS_CURRENT, 350, args.out)),
+        "rcasp": (350, resistor_length(kit, CASCODE_DROP / BIAS_CURRENT, 350, args.out), 1),
+        "rcg": (350, resistor_length(kit, INPUT_LEVEL / BIAS_CURRENT, 350, args.out), 1),
+        "rref": (350, resistor_length(kit, T1_LEVEL / BIAS_CURRENT, 350, args.out), 1),
+        "rz": (RZ_WIDTH, rz, RZ_SEGMENTS),
     }
-    units, unit = compensation(tables, sizes, corners)
+    nulling = nulling_values(kit, corners + [cold], rz, args.out)
+    units = compensation(tables, sizes, corners, nulling)
     write_sizes(args.sizes, sizes, resistors, units)
 
-    results = {c["name"]: estimates(tables, sizes, c["name"], units * unit) for c in corners}
+    results = cases(tables, sizes, corners, units, nulling)
+    _, real, stray = nulling[cold["name"]]
+    floor_case = dict(estimates(tables, sizes, "ff_cold", units * MIM_UNIT_FARADS, real, stray), name=cold["name"])
     sized = schematic.read_sizes(args.sizes)
     rows = headroom(kit, sized, args.out)
-    text = report(kit, corners, results, units, unit, rows)
+    text = report(kit, corners, results, units, rz, floor_case, rows)
     with open(args.report, "w") as handle:
         handle.write(text)
     print(text)

@@ -59,8 +59,11 @@ SIDED = [
     ("mqd{s}", "output PMOS diode", "pmos", ("q{s}", "q{s}", "vdd", "vdd"), "outp"),
     ("mop{s}", "output PMOS mirror, cross-coupled", "pmos", ("{out_o}", "q{s}", "vdd", "vdd"), "outp"),
 
-    # compensation, the dominant pole at the high-impedance node
-    ("cc{s}", "compensation capacitor", "cap", ("{hi}", "vss"), "cc"),
+    # compensation: the dominant pole at the high-impedance node, and the
+    # nulling resistor's zero. The resistor sits between the node and the top
+    # plate so that every bottom plate, and the array's dummies, stay at vss.
+    ("rz{s}", "nulling resistor", "res", ("{hi}", "z{s}", "vss"), "rz"),
+    ("cc{s}", "compensation capacitor", "cap", ("z{s}", "vss"), "cc"),
 ]
 
 # GAIN STAGE PAIR
