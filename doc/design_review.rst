@@ -21,7 +21,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - The Miller capacitor runs to the folding node (about 8 kOhm), where the gain is only about 2, so it acts as a shunt capacitor at A. With 0.4 pF the unity-gain frequency lands near 106 MHz among parasitic poles that lag about 175 degrees together, and the phase margin at tt is near -85 degrees.
      - serious
      - The full pole list is kept in ``sizing.py``. The capacitor is sized for 55 degrees at every corner (about 1.6 pF per side, Rz near 6.5 kOhm), with Rz > (1 + gm15/gm_fold)/gm15 at the slowest gm15 and the lowest resistor corner. The 100 MHz stretch row is expected out of reach.
-     - The fix itself was replaced: the Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry shunt MiM capacitors to ``vss`` and no nulling resistor. After the mirror sizes of R4 the capacitors were sized again, to 32 units a side. The ``pm`` row is met on the schematic at all three corners (61.9 to 68.9 degrees, ``signoff run`` of ``coa_sky130`` at 99364bb, see ``doc/coa_sky130.md``), and at the passives-against-transistors crossings (61.9 and 67.9 degrees). Open until step 5 (after extraction). The 100 MHz stretch row is missed (3.4 to 6.1 MHz).
+     - The fix itself was replaced: the Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry MiM capacitors to ``vss``, first alone (32 units a side) and now each in series with a nulling resistor (U4 and U5 below), 18 units and 1.61 kOhm a side. The ``pm`` row is met on the schematic at all three corners (58.4 to 68.9 degrees, ``signoff run`` of ``coa_sky130`` at 8fbc364, see ``doc/coa_sky130.md``), and at the passives-against-transistors crossings and the gain-floor crossing (56.6 degrees or more). Open until step 5 (after extraction). The 100 MHz stretch row is missed (6.0 to 10.6 MHz), first of three attempts.
    * - R2
      - Rin per side is about 1/((gm1 + gmb1) gm2 (ro1 || r_src)), so M1's own ro1 of about 1 MOhm sets the limit and a cascoded IB1 source does not help. Rin is 46 Ohm at tt and about 84 Ohm at ``ss_hot``, too close to the 100 Ohm row.
      - serious
@@ -256,7 +256,7 @@ The revision:
    * - C1
      - Found in sizing, and confirmed by the reviewer's own derivation. The gain-stage drain is a current node that feeds the fold. Above the dominant pole the current into A leaves through Rz and the Miller capacitor straight into that node and on to the output, so \|Aid\| stops falling at about 2 gm_fold (gm15 Rz - 1)/(gm_fold + gm15). R1's rule Rz > (1 + gm15/gm_fold)/gm15 makes that floor at least 2 gm15/(gm_fold + gm15), about 1. The first sizing (gm15 about 108 uS, gm_fold about 80 uS, Rz 20 kOhm, Cc 1 pF) was flat between +6 and +0.6 dB from 10 to 70 MHz and printed -52 degrees at tt. The reviewer found that the plan's Rz of 6.5 kOhm gives an inverted floor of -0.26.
      - Shunt capacitors at A and B. Aid is then about 2 lambda3 gm15/(s C_A), and the unity-gain frequency lambda3 gm15/(pi C_A). ``sizing.py`` picks the fewest 10 x 10 um units that give 60 degrees at every corner in its pole estimate: 17 units (3.4 pF) a side.
-     - Met on the schematic: 61.9 to 68.9 degrees at the three corners, with 32 units a side after the mirror sizes of R4 and a target of 63 degrees in the pole estimate, which reads 2 to 3 degrees over the bench.
+     - Superseded by the nulling resistor of U4 and U5 below. The shunt capacitors alone met the row with 32 units a side after the mirror sizes of R4 (61.9 to 68.9 degrees at 99364bb).
    * - F1
      - The common-mode loop was unstable. A five-transistor error amplifier with a mirror load has a second high-impedance node at its output, so the loop held two slow poles. Reviewer's loop-break run: crossover 25 to 46 MHz with -18 to -31 degrees, and a 7.2 MHz limit cycle in a transient. A transient run on our schematic showed the same oscillation near 6.5 MHz, growing before any step.
      - Diode loads on both sides of the error amplifier, and the sinks mirror the diode on the reference side 2:1, so A and B hold the loop's only slow pole. Reviewer's run of the same fix: 89 degrees at all three corners.
@@ -349,3 +349,44 @@ The reviewer's minor cases:
 - The jumpers of R1 and R2 differ. The extraction gives 0.805 Ohm more metal on R1 at every size, which is 0.0026, 0.0013 and 0.00064 % of 31.5, 63 and 126 kOhm, and the bench reads 0.0025, 0.0013 and 0.00064 % at tt.
 - No row of the primitives covers random mismatch. The reviewer's hand estimate for a mirror unit is a sigma of about 2.4 % a ratio (NMOS) and 3 % (PMOS).
 - The extracted MiM array has no substrate pin, so its capacitance to the substrate ends on a floating node. In ``mim_l`` each bottom plate has 131 fF to it and each top plate 17 fF (extraction in the sign-off run at 2bea8cb).
+
+
+Compensation and layout revision
+--------------------------------
+
+With shunt capacitors alone the schematic needed 32 units a side, about 160 x 115 um of MiM array. The plan was revised to put a nulling resistor in series with each capacitor and to lay the block out in three steps: group cells drawn by the library's primitives, a placement and routing layer in the library (``finmatch.block``) and the floorplan of the block. One reviewer who had no part in the revision read it against the requirements, with the schematic netlist and benches at hand, and worked each case by hand. It raised six cases, and all six were taken into the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Case
+     - Fix
+     - Status
+   * - U1
+     - ``outp`` joins side p's NMOS output mirror to side n's PMOS output mirror, and ``outn`` the reverse. The two routes therefore cross the axis, and a router that draws one side as the mirror image of the other puts them on the same tracks.
+     - ``layout.py`` declares each crossing pair. The pair takes two adjacent tracks and is checked for equal length and equal via count, or the crossing is moved inside one centred common-centroid group.
+     - Open until the block is routed (step 5). To be covered by LVS of the block and by a router test with one crossing pair.
+   * - U2
+     - The common-mode amplifier's input pair sits in its own well, tied to its source node ``es``. A guard ring on the ``vdd`` strap would short ``es`` to ``vdd``. Dummies tied to ``vdd`` inside that well would forward-bias by about 0.4 V at ``ss_hot`` and inject 1 to 4 uA into an amplifier of 2.5 uA (reviewer's hand estimate).
+     - The ring and the dummies of every group tie to the group's bulk net. That ring takes no supply strap, and the dummies rule accepts the group's bulk net as its rail.
+     - Open until the group cells are drawn (step 5). To be covered by LVS of the group cell and of the block, and by the dummies rule on that cell.
+   * - U3
+     - A MiM array placed between the input pins and M1 puts about 150 um of metal3 and two via3 cuts, near 30 Ohm a side, outside the follower loop. Rin at ``ss_hot`` then rises from 40.3 to about 101 Ohm (reviewer's hand estimate). An extraction of capacitance alone reads no change.
+     - The array and the resistor string are placed above the output mirrors. The input nets get a budget of a few ohms from pin to the point where M1 and M2 split, and every transistor cell is extracted with ``parasitics = "rc"``.
+     - Open until the block is laid out (step 5). To be covered by the ``rin`` row after RC extraction and by the input route's resistance, which the layout script prints.
+   * - U4
+     - The plan's example of 2 kOhm breaks its own bound on the gain floor. lambda3 gm15 is near 130 uS at ``ff_cold``, so the floor 2 lambda3 gm15 Rz reads 0.52, and 0.61 with the kit's resistor at ff, -40 C and the high resistor corner. ngspice also leaves out the resistor's temperature coefficient there (F5).
+     - The floor is checked at ff, -40 C, 1.98 V with the high resistor corner and the body lengthened by the temperature factor of 1.107. Rz comes out near 1.6 kOhm, and C near 18 units a side.
+     - Built on the schematic. ``sizing.py`` takes Rz as the longest resistor whose floor stays at or under 0.5 at that crossing (``ff_cold_res_high``): two segments of 2.85 x 1.06 um, 1.61 kOhm at tt and 2.02 kOhm at the crossing, with a floor of 0.499 from the gm/ID tables. The ``op`` bench at that crossing, with the resistors at their -40 C length, reads gm15 of 116.2 uS and a current ratio of 1.015 in the output mirror, so the floor there is 0.476. The ``ac`` bench reads 62.7 degrees at that crossing as simulated and 64.2 degrees with the lengths scaled (``doc/coa_sky130.md``). The bench proof ``test_floor_above_unity_fails_run`` shows that an ideal COA whose floor lies above 0 dB fails the ``ac`` bench, and ``test_floor_below_unity_margin`` reads a floor of 0.5 within 1 degree of its hand margin. ``test_floor_bound_just_held`` shows that one grid step more of segment length breaks the bound. Open until step 5 (after extraction).
+   * - U5
+     - With the top plate at A, the bottom plates are the two resistors' nodes, so the MiM array's ring of dummies has no rail to tie to.
+     - The branch runs from A through Rz to the capacitor's top plate, and every bottom plate sits at ``vss``.
+     - Built in ``designs/coa/topology.py`` and tested by ``test_compensation_branch_order`` and ``test_every_capacitor_bottom_on_vss`` in ``tests/test_coa_schematic.py``. The dummies rule on the MiM group cell comes with the group cells (step 5).
+   * - U6
+     - The three mismatch rows share one set of 90 ``cm`` runs, so a kit needs about 200 extracted runs and not 400. The schematic's ``cm`` run already took 5.6 s against the allowance of 5 s.
+     - The CI budget is restated from counted runs: about 11 s per ``cm``-run equivalent on 2 cores, so an RC-extracted ``cm`` run must take 10 s or less on one core.
+     - Open until an extracted ``cm`` run can be timed (step 5).
+
+C1 is superseded. Each high-impedance node now carries a capacitor in series with a nulling resistor to ``vss``, and not a shunt capacitor alone. The Miller form of C1 stays dropped.

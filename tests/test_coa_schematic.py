@@ -167,3 +167,19 @@ def test_cross_connection():
     assert devices["mopp"].nets[0] == "outn"
     assert devices["mcxcp"].nets[0] == "b"
     assert devices["mcxcp"].nets[2] == devices["mcxp"].nets[0]
+
+
+@pytest.mark.parametrize("side, node", [("p", "a"), ("n", "b")])
+def test_compensation_branch_order(side, node):
+    """High-impedance node, nulling resistor, capacitor's top plate; the bottom plate on vss."""
+    devices = by_name()
+    resistor, capacitor = devices[f"rz{side}"], devices[f"cc{side}"]
+    top, bottom = capacitor.nets
+    assert resistor.nets == (node, top, "vss")
+    assert top not in RAILS and bottom == "vss"
+    assert [d.name for d in devices.values() if top in d.nets] == [resistor.name, capacitor.name]
+
+
+def test_every_capacitor_bottom_on_vss():
+    """The MiM arrays' dummies take their bottom-plate net, which must be a rail."""
+    assert [d.name for d in topology.devices() if d.kind == "cap" and d.nets[1] != "vss"] == []

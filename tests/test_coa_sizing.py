@@ -104,13 +104,19 @@ def test_greatest_density_at_target(tables):
 
 # RESISTORS AGAINST A SECOND SIMULATION
 
-def test_resistor_capacitance_by_hand(kit, tmp_path):
-    """The kit's parasitic model at typical values: (l + 4.16 um) w 1.06e-4 F/m2 plus 2 (l + 4.16 um + w) 5.04e-11 F/m."""
+def test_resistor_figures_by_hand(kit, tmp_path):
+    """The kit's model at typical values for a 2.85 x 1.05 um body.
+
+    Two heads of 188.2 / (weff + 1.41) and a body of 2000 (l - 0.0592) / weff
+    Ohm, with weff = w - 0.056 um; the parasitic capacitance is
+    (l + 4.16 um) w 1.06e-4 F/m2 plus 2 (l + 4.16 um + w) 5.04e-11 F/m.
+    """
     resistance, capacitance = sizing.resistor_figures(kit, 2850, 1050, TT, str(tmp_path))
+    width = 2.85 - 0.056
+    assert resistance == pytest.approx(2 * 188.2 / (width + 1.41) + 2000 * (1.05 - 0.0592) / width, rel=0.01)
     area = (1.05 + 4.16) * 2.85 * 1e-12 * 1.06e-4
     edge = 2 * (1.05 + 4.16 + 2.85) * 1e-6 * 5.04e-11
     assert capacitance == pytest.approx(area + edge, rel=0.02)
-    assert 500 < resistance < 1500
 
 def test_resistor_length_gives_resistance(kit, tmp_path):
     length = sizing.resistor_length(kit, 30e3, 350, str(tmp_path))
@@ -134,6 +140,12 @@ def test_floor_bound_just_held(kit, sized):
                       for value in (length, length + sizing.FINGER_GRID))
     assert floor <= sizing.FLOOR_LIMIT
     assert floor * longer / chosen > sizing.FLOOR_LIMIT
+
+
+def test_floor_bound_under_shortest_segment_fails(kit, tmp_path):
+    """A gm15 of 10 mS would bound Rz at 25 Ohm, under two segments of the kit's shortest length."""
+    with pytest.raises(ValueError, match="shortest"):
+        sizing.nulling_resistor(kit, sizing.floor_corner(CORNERS), 10e-3, str(tmp_path))
 
 
 def test_fewest_units(kit, tables, sized):

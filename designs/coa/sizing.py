@@ -282,13 +282,14 @@ def nulling_resistor(kit, corner, gm15, out):
     probes = (1000, 4000)
     values = [at_corner(length) for length in probes]
     slope = (values[1] - values[0]) / (probes[1] - probes[0])
-    length = int((probes[0] + (bound - values[0]) / slope) // FINGER_GRID) * FINGER_GRID
+    shortest = kit.rule("res.min_length")
+    length = max(shortest, int((probes[0] + (bound - values[0]) / slope) // FINGER_GRID) * FINGER_GRID)
     while at_corner(length) > bound:
+        if length == shortest:
+            raise ValueError(f"the floor bound of {bound:.0f} Ohm needs segments under the kit's shortest")
         length -= FINGER_GRID
     while at_corner(length + FINGER_GRID) <= bound:
         length += FINGER_GRID
-    if length < kit.rule("res.min_length"):
-        raise ValueError(f"the floor bound of {bound:.0f} Ohm needs segments under the kit's shortest")
     return length
 
 

@@ -38,7 +38,7 @@ The project needs these tools, at the versions it is run with:
     make test       # the unit tests and the bench proofs
     make rules      # the library's layout rules on every layout in build/gds
 
-`make rules` reads the rule file that the build writes beside each layout (`build/gds/<cell>.rules.json`) and prints one line per violation. It runs on the KLayout module of `$PYTHON_EXE` where that is set, and of `python3` otherwise. `make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `make sizing` sizes the COA again and rewrites `designs/coa/sky130.toml` and `doc/coa_sizing_sky130.md`. `make equations` evaluates the reference paper's Eqs. 3, 4 and 6 and the internal loop margins on the schematic and rewrites `doc/coa_equations.md` (about 2 minutes with `WORKERS=7`). All three files are committed.
+`make rules` reads the rule file that the build writes beside each layout (`build/gds/<cell>.rules.json`) and prints one line per violation. It runs on the KLayout module of `$PYTHON_EXE` where that is set, and of `python3` otherwise. `make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `make sizing` sizes the COA again and rewrites `designs/coa/sky130.toml` and `doc/coa_sizing_sky130.md`. `make equations` evaluates the reference paper's Eqs. 3, 4 and 6 and the internal loop margins on the schematic and rewrites `doc/coa_equations.md` (about 2 minutes with `WORKERS=7`). All three files are committed. `python3 designs/coa/score.py` runs the `cm` bench on the schematic over 300 fresh mismatch seeds at the three sign-off corners and prints the worst samples against the `cmrr` row. It is a study outside CI, and `doc/coa_sky130.md` gives its last result.
 
 ## Layout of the repository
 
@@ -49,7 +49,7 @@ The project needs these tools, at the versions it is run with:
 | `finmatch/primitives/` | the matched structures |
 | `finmatch/rules.py`, `finmatch/rulefile.py` | the layout rules and the rule files that name each cell's groups |
 | `designs/prims/` | the primitives' own sign-off cells |
-| `designs/coa/` | the COA: topology, sizing code, size table, schematic writer, the equations and loops studies, and the crossing corners |
+| `designs/coa/` | the COA: topology, sizing code, size table, schematic writer, the equations and loops studies, the mismatch score, and the crossing corners |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, bench proofs, test cases and fault patches |
