@@ -3,7 +3,7 @@
 
 We evaluate Eqs. 3, 4 and 6 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier (COA)", section 2, "The Proposed COA Structure and Performance" with the gm, gds, gmbs and drain current that ngspice reports at the operating point of the COA schematic, summed over each device's fingers, and set them beside the `ac` and `cm` benches at every corner of `signoff/coa_sky130.limits.toml`. The operating point is taken in the circuit of `benches/coa/op.sp`.
 
-The figures come from commit 78643906a247 with a working tree that was clean, run on 2026-12-24 05:04 UTC from the netlist `build/spice/sky130/coa.spice`. Its 99 ngspice runs took 119 s on 7 workers, and the loop runs 17 s.
+The figures come from commit 61874ba5e937 with a working tree that was clean, run on 2026-12-24 08:20 UTC from the netlist `build/spice/sky130/coa.spice`. Its 99 ngspice runs took 93 s on 7 workers, and the loop runs 14 s.
 
 ## Device mapping
 
@@ -32,13 +32,13 @@ Eq. 4 is evaluated for each side and the two are averaged. The bench's `aid_db` 
 
 | corner | Eq. 4 (dB) | bench at 10 Hz (dB) | ratio (dB) | `aid_db` at 1 kHz | ratio (dB) |
 |---|---|---|---|---|---|
-| tt | 77.21 | 76.85 | +0.36 | 71.97 | +5.24 |
-| ss_hot | 75.69 | 75.31 | +0.38 | 69.46 | +6.24 |
-| ff_cold | 76.41 | 76.05 | +0.36 | 73.04 | +3.37 |
+| tt | 77.21 | 76.85 | +0.36 | 74.63 | +2.59 |
+| ss_hot | 75.69 | 75.31 | +0.38 | 72.48 | +3.21 |
+| ff_cold | 76.41 | 76.05 | +0.36 | 74.84 | +1.57 |
 
-- At tt, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -55.2 degrees, puts the pole at A near 0.69 kHz, and that pole takes 4.88 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.36 dB off.
-- At ss_hot, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -59.4 degrees, puts the pole at A near 0.59 kHz, and that pole takes 5.86 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.38 dB off.
-- At ff_cold, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -45.0 degrees, puts the pole at A near 1.00 kHz, and that pole takes 3.01 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.36 dB off.
+- At tt, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -39.3 degrees, puts the pole at A near 1.22 kHz, and that pole takes 2.23 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.36 dB off.
+- At ss_hot, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -43.8 degrees, puts the pole at A near 1.04 kHz, and that pole takes 2.83 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.38 dB off.
+- At ff_cold, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -29.6 degrees, puts the pole at A near 1.76 kHz, and that pole takes 1.22 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.36 dB off.
 
 ## Input resistance, Eq. 3 and the loop expression
 
@@ -47,8 +47,8 @@ Each expression gives the resistance of one input. The bench's `rin_ohm` divides
 | corner | loop expression (Ohm) | Eq. 3 (Ohm) | `rin_ohm` (Ohm) | loop / bench | Eq. 3 / bench |
 |---|---|---|---|---|---|
 | tt | 21.93 | 1340.3 | 21.84 | 1.004 | 61.4 |
-| ss_hot | 40.54 | 1501.7 | 40.24 | 1.008 | 37.3 |
-| ff_cold | 16.74 | 1157.0 | 16.68 | 1.003 | 69.4 |
+| ss_hot | 40.54 | 1501.7 | 40.24 | 1.007 | 37.3 |
+| ff_cold | 16.74 | 1157.0 | 16.68 | 1.004 | 69.4 |
 
 - At tt, Eq. 3 reads 61.4 times the bench. It leaves out the gain of the M1 and M2 loop, gm2 (ro1 || r_src) = 190, by which the loop divides 1/(gm1 + gmb1). It also vanishes where gm1 = gm2 (here gm1/gm2 = 0.74), so its ratio to the bench says nothing about this circuit.
 - At ss_hot, Eq. 3 reads 37.3 times the bench. It leaves out the gain of the M1 and M2 loop, gm2 (ro1 || r_src) = 125, by which the loop divides 1/(gm1 + gmb1). It also vanishes where gm1 = gm2 (here gm1/gm2 = 0.76), so its ratio to the bench says nothing about this circuit.
@@ -60,13 +60,13 @@ Eq. 6 is the product of the input factor (lambda1 + lambda2 alpha gm11/gm2)/(lam
 
 | corner | input factor | 1 + 2 gm15 R_SS | output factor | Eq. 6 (dB) | `cmrr_db` (dB) | ratio (dB) |
 |---|---|---|---|---|---|---|
-| tt | 31.4 | 1.89e+05 | 556.5 | 190.4 | 228.4 | -38.0 |
-| ss_hot | 42.9 | 9.5e+04 | 579.7 | 187.5 | 221.6 | -34.1 |
-| ff_cold | 22.2 | 2.57e+05 | 604.1 | 190.7 | 213.7 | -22.9 |
+| tt | 31.4 | 1.89e+05 | 556.5 | 190.4 | 231.1 | -40.7 |
+| ss_hot | 42.9 | 9.5e+04 | 579.7 | 187.5 | 224.6 | -37.2 |
+| ff_cold | 22.2 | 2.57e+05 | 604.1 | 190.7 | 215.5 | -24.7 |
 
-- At tt, Eq. 6 gives 190.4 dB against 228.4 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0333 and lambda3 - lambda3 lambda4 = +0.0036. What is left of them comes from drain voltages: the own copy mcdp works at 0.71 V and the cross copy mcxp at 0.24 V, the output PMOS diode mqdp at 1.14 V and its mirror mopp at 0.90 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 2524 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.15 MOhm (53 dB more).
-- At ss_hot, Eq. 6 gives 187.5 dB against 221.6 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0242 and lambda3 - lambda3 lambda4 = +0.0035. What is left of them comes from drain voltages: the own copy mcdp works at 0.68 V and the cross copy mcxp at 0.28 V, the output PMOS diode mqdp at 1.01 V and its mirror mopp at 0.81 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 1930 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 0.86 MOhm (53 dB more).
-- At ff_cold, Eq. 6 gives 190.7 dB against 213.7 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0479 and lambda3 - lambda3 lambda4 = +0.0033. What is left of them comes from drain voltages: the own copy mcdp works at 0.79 V and the cross copy mcxp at 0.21 V, the output PMOS diode mqdp at 1.23 V and its mirror mopp at 0.99 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 4405 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.31 MOhm (49 dB more).
+- At tt, Eq. 6 gives 190.4 dB against 231.1 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0333 and lambda3 - lambda3 lambda4 = +0.0036. What is left of them comes from drain voltages: the own copy mcdp works at 0.71 V and the cross copy mcxp at 0.24 V, the output PMOS diode mqdp at 1.14 V and its mirror mopp at 0.90 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 2524 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.15 MOhm (53 dB more).
+- At ss_hot, Eq. 6 gives 187.5 dB against 224.6 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0242 and lambda3 - lambda3 lambda4 = +0.0035. What is left of them comes from drain voltages: the own copy mcdp works at 0.68 V and the cross copy mcxp at 0.28 V, the output PMOS diode mqdp at 1.01 V and its mirror mopp at 0.81 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 1930 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 0.86 MOhm (53 dB more).
+- At ff_cold, Eq. 6 gives 190.7 dB against 215.5 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0479 and lambda3 - lambda3 lambda4 = +0.0033. What is left of them comes from drain voltages: the own copy mcdp works at 0.79 V and the cross copy mcxp at 0.21 V, the output PMOS diode mqdp at 1.23 V and its mirror mopp at 0.99 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 4405 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.31 MOhm (49 dB more).
 
 ## CMRR under mismatch, the x y term
 
@@ -82,30 +82,27 @@ The currents are read in the same run as `cmrr_db`: the operating point is the `
 
 | corner | term | worst, predicted (dB) | worst, bench (dB) | ratio (dB) | mean, predicted (dB) | mean, bench (dB) | ratio (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 4/\|x y\| from currents, against `cmrr_db` | 75.1 | 79.5 | -4.4 | 93.0 | 98.5 | -5.5 |
-| tt | 4/\|x y\| from gm, against `cmrr_db` | 80.7 | 79.5 | 1.2 | 98.9 | 98.5 | 0.5 |
-| tt | 1/\|x\| from currents, against `cmrr_dc_db` | 29.0 | 30.6 | -1.6 | 40.6 | 41.0 | -0.3 |
-| tt | 1/\|x\| from gm, against `cmrr_dc_db` | 30.3 | 30.6 | -0.4 | 41.4 | 41.0 | 0.4 |
-| ss_hot | 4/\|x y\| from currents, against `cmrr_db` | 78.5 | 82.7 | -4.2 | 96.2 | 101.3 | -5.1 |
-| ss_hot | 4/\|x y\| from gm, against `cmrr_db` | 83.6 | 82.7 | 1.0 | 101.7 | 101.3 | 0.4 |
-| ss_hot | 1/\|x\| from currents, against `cmrr_dc_db` | 30.9 | 32.2 | -1.3 | 42.5 | 42.6 | -0.2 |
-| ss_hot | 1/\|x\| from gm, against `cmrr_dc_db` | 31.9 | 32.2 | -0.3 | 43.0 | 42.6 | 0.4 |
-| ff_cold | 4/\|x y\| from currents, against `cmrr_db` | 72.2 | 76.8 | -4.6 | 90.6 | 95.6 | -5.0 |
-| ff_cold | 4/\|x y\| from gm, against `cmrr_db` | 78.3 | 76.8 | 1.5 | 96.1 | 95.6 | 0.5 |
-| ff_cold | 1/\|x\| from currents, against `cmrr_dc_db` | 27.6 | 29.6 | -2.0 | 39.5 | 39.7 | -0.3 |
-| ff_cold | 1/\|x\| from gm, against `cmrr_dc_db` | 29.1 | 29.6 | -0.5 | 40.3 | 39.7 | 0.5 |
+| tt | 4/\|x y\| from currents, against `cmrr_db` | 78.2 | 83.5 | -5.3 | 95.9 | 100.3 | -4.4 |
+| tt | 4/\|x y\| from gm, against `cmrr_db` | 83.6 | 83.5 | 0.1 | 100.3 | 100.3 | 0.0 |
+| tt | 1/\|x\| from currents, against `cmrr_dc_db` | 28.8 | 30.0 | -1.2 | 44.0 | 44.6 | -0.6 |
+| tt | 1/\|x\| from gm, against `cmrr_dc_db` | 29.9 | 30.0 | -0.1 | 44.7 | 44.6 | 0.1 |
+| ss_hot | 4/\|x y\| from currents, against `cmrr_db` | 81.4 | 86.2 | -4.8 | 99.1 | 103.4 | -4.3 |
+| ss_hot | 4/\|x y\| from gm, against `cmrr_db` | 86.3 | 86.2 | 0.1 | 103.3 | 103.4 | -0.2 |
+| ss_hot | 1/\|x\| from currents, against `cmrr_dc_db` | 30.5 | 31.5 | -1.0 | 45.9 | 46.5 | -0.7 |
+| ss_hot | 1/\|x\| from gm, against `cmrr_dc_db` | 31.4 | 31.5 | -0.1 | 46.4 | 46.5 | -0.2 |
+| ff_cold | 4/\|x y\| from currents, against `cmrr_db` | 75.7 | 81.7 | -6.0 | 94.1 | 98.6 | -4.4 |
+| ff_cold | 4/\|x y\| from gm, against `cmrr_db` | 81.5 | 81.7 | -0.2 | 98.8 | 98.6 | 0.3 |
+| ff_cold | 1/\|x\| from currents, against `cmrr_dc_db` | 27.4 | 28.9 | -1.5 | 43.4 | 43.8 | -0.4 |
+| ff_cold | 1/\|x\| from gm, against `cmrr_dc_db` | 28.7 | 28.9 | -0.1 | 44.1 | 43.8 | 0.3 |
 
-- At tt, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.89 and y 0.64 times the current-based values (median over the samples). With gm the worst sample reads 80.7 dB and the mean 98.9 dB, +1.2 and +0.5 dB from the bench.
-- At tt, the worst sample (seed 4) reads 1.2 dB under its prediction from gm. A path that the term leaves out would account for that if it gave 97 dB of CMRR on its own and added in phase, and the three samples with the least |x| from gm read 94.3 to 99.5 dB on the bench.
-- At tt, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 30.3 dB against 30.6 dB.
-- At tt, the bench reads 3.2 to 9.8 dB under the prediction from gm in seeds 2, 8, where |x| from gm is 0.0007 to 0.0045 and `cmrr_dc_db` reads 43.7 to 53.9 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 3.2% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
-- At ss_hot, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.91 and y 0.65 times the current-based values (median over the samples). With gm the worst sample reads 83.6 dB and the mean 101.7 dB, +1.0 and +0.4 dB from the bench.
-- At ss_hot, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 31.9 dB against 32.2 dB.
-- At ss_hot, the bench reads 8.0 dB under the prediction from gm in seed 2, where |x| from gm is 0.0006 and `cmrr_dc_db` reads 56.9 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 2.3% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
-- At ff_cold, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.87 and y 0.62 times the current-based values (median over the samples). With gm the worst sample reads 78.3 dB and the mean 96.1 dB, +1.5 and +0.5 dB from the bench.
-- At ff_cold, the worst sample (seed 4) reads 1.5 dB under its prediction from gm. A path that the term leaves out would account for that if it gave 93 dB of CMRR on its own and added in phase, and the three samples with the least |x| from gm read 91.7 to 97.0 dB on the bench.
-- At ff_cold, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 29.1 dB against 29.6 dB.
-- At ff_cold, the bench reads 3.0 to 11.9 dB under the prediction from gm in seeds 2, 3, 8, where |x| from gm is 0.0007 to 0.0068 and `cmrr_dc_db` reads 40.3 to 50.8 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 4.5% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At tt, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.88 and y 0.64 times the current-based values (median over the samples). With gm the worst sample reads 83.6 dB and the mean 100.3 dB, +0.1 and +0.0 dB from the bench.
+- At tt, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 29.9 dB against 30.0 dB.
+- At tt, the bench reads 4.3 to 18.7 dB under the prediction from gm in seeds 10, 21, 26, where |x| from gm is 0.0002 to 0.0018 and `cmrr_dc_db` reads 48.9 to 57.2 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 3.2% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At ss_hot, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.91 and y 0.65 times the current-based values (median over the samples). With gm the worst sample reads 86.3 dB and the mean 103.3 dB, +0.1 and -0.2 dB from the bench.
+- At ss_hot, the bench reads 3.4 to 18.7 dB under the prediction from gm in seeds 10, 21, 26, where |x| from gm is 0.0001 to 0.0014 and `cmrr_dc_db` reads 51.7 to 60.8 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 2.3% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At ff_cold, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.86 and y 0.62 times the current-based values (median over the samples). With gm the worst sample reads 81.5 dB and the mean 98.8 dB, -0.2 and +0.3 dB from the bench.
+- At ff_cold, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 28.7 dB against 28.9 dB.
+- At ff_cold, the bench reads 6.0 to 41.3 dB under the prediction from gm in seeds 10, 21, 26, where |x| from gm is 0.0000 to 0.0022 and `cmrr_dc_db` reads 45.9 to 54.2 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 4.5% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
 
 ## Internal loops
 
@@ -113,18 +110,18 @@ The design target is 45 degrees of phase margin for each internal loop at every 
 
 | loop | corner | crossover (MHz) | margin (deg) | `gain_db` |
 |---|---|---|---|---|
-| cm | tt | 0.31 | 89.6 | 53.0 |
-| cm | ss_hot | 0.26 | 89.5 | 52.7 |
-| cm | ff_cold | 0.29 | 90.0 | 49.4 |
+| cm | tt | 0.55 | 90.3 | 53.0 |
+| cm | ss_hot | 0.45 | 90.2 | 52.8 |
+| cm | ff_cold | 0.52 | 90.7 | 49.4 |
 | tail | tt | 12.21 | 77.7 | 37.8 |
 | tail | ss_hot | 8.57 | 80.3 | 35.0 |
 | tail | ff_cold | 17.49 | 73.8 | 39.2 |
-| follower_p | tt | 66.42 | 59.2 | 78.4 |
-| follower_p | ss_hot | 54.75 | 60.1 | 75.2 |
-| follower_p | ff_cold | 74.66 | 59.4 | 78.5 |
-| follower_n | tt | 66.42 | 59.2 | 78.4 |
-| follower_n | ss_hot | 54.75 | 60.1 | 75.2 |
-| follower_n | ff_cold | 74.66 | 59.4 | 78.5 |
+| follower_p | tt | 66.39 | 59.2 | 78.4 |
+| follower_p | ss_hot | 54.73 | 60.1 | 75.2 |
+| follower_p | ff_cold | 74.64 | 59.4 | 78.5 |
+| follower_n | tt | 66.39 | 59.2 | 78.4 |
+| follower_n | ss_hot | 54.73 | 60.1 | 75.2 |
+| follower_n | ff_cold | 74.64 | 59.4 | 78.5 |
 
 Every loop meets the target at every corner.
 
@@ -136,103 +133,103 @@ x and y from drain currents, the CMRR they predict, the same from gm, and the be
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | +0.0092 | +0.0169 | 88.2 | 93.7 | 95.2 | 43.3 | 0.090 |
-| 2 | -0.0004 | +0.0392 | 108.4 | 108.2 | 98.4 | 53.9 | 0.229 |
-| 3 | -0.0063 | +0.0186 | 90.7 | 95.1 | 92.9 | 42.4 | 0.180 |
-| 4 | -0.0174 | -0.0403 | 75.1 | 80.7 | 79.5 | 35.6 | 0.376 |
-| 5 | -0.0041 | -0.0333 | 89.3 | 94.8 | 94.3 | 48.8 | 0.219 |
-| 6 | +0.0141 | +0.0134 | 86.5 | 94.9 | 95.4 | 38.6 | 0.104 |
-| 7 | +0.0265 | +0.0033 | 93.2 | 97.2 | 97.7 | 32.7 | 0.420 |
-| 8 | +0.0048 | -0.0174 | 93.6 | 97.9 | 94.7 | 43.7 | 0.272 |
-| 9 | -0.0253 | +0.0019 | 98.6 | 117.1 | 118.2 | 33.3 | 0.342 |
-| 10 | +0.0160 | +0.0115 | 86.7 | 92.3 | 92.9 | 37.3 | 0.060 |
-| 11 | +0.0354 | -0.0040 | 89.0 | 95.9 | 96.3 | 30.6 | 0.270 |
-| 12 | -0.0088 | -0.0061 | 97.5 | 100.9 | 100.7 | 41.2 | 0.094 |
-| 13 | -0.0051 | +0.0176 | 93.1 | 98.4 | 99.3 | 47.4 | 0.046 |
-| 14 | -0.0064 | -0.0104 | 95.6 | 102.4 | 102.3 | 46.3 | 0.128 |
-| 15 | +0.0177 | +0.0191 | 81.5 | 86.6 | 86.5 | 36.0 | 0.370 |
-| 16 | +0.0170 | -0.0099 | 87.5 | 92.7 | 92.3 | 36.5 | 0.100 |
-| 17 | +0.0037 | -0.0209 | 94.3 | 99.9 | 99.5 | 48.8 | 0.179 |
-| 18 | +0.0249 | +0.0042 | 91.7 | 94.8 | 95.1 | 33.4 | 0.160 |
-| 19 | -0.0162 | +0.0207 | 81.6 | 86.1 | 85.9 | 36.9 | 0.110 |
-| 20 | +0.0054 | -0.0147 | 94.1 | 96.1 | 96.9 | 45.4 | 0.016 |
-| 21 | -0.0131 | +0.0271 | 81.1 | 86.1 | 85.6 | 38.4 | 0.142 |
-| 22 | -0.0064 | -0.0013 | 113.3 | 137.2 | 135.1 | 43.9 | 0.068 |
-| 23 | +0.0076 | -0.0155 | 90.6 | 95.8 | 94.5 | 41.0 | 0.116 |
-| 24 | -0.0066 | +0.0097 | 95.9 | 100.2 | 101.7 | 46.0 | 0.138 |
-| 25 | +0.0141 | -0.0077 | 91.3 | 95.8 | 96.6 | 38.9 | 0.190 |
-| 26 | +0.0162 | +0.0044 | 95.0 | 99.1 | 99.2 | 37.3 | 0.169 |
-| 27 | +0.0059 | +0.0018 | 111.6 | 122.6 | 122.5 | 44.4 | 0.052 |
-| 28 | -0.0111 | +0.0026 | 102.9 | 102.5 | 102.6 | 40.6 | 0.031 |
-| 29 | +0.0087 | +0.0043 | 100.6 | 106.0 | 106.1 | 43.1 | 0.289 |
-| 30 | -0.0069 | +0.0154 | 91.5 | 96.8 | 96.4 | 43.6 | 0.116 |
+| 1 | +0.0212 | +0.0119 | 84.0 | 88.6 | 88.8 | 34.8 | 0.156 |
+| 2 | +0.0141 | +0.0202 | 82.9 | 89.3 | 89.4 | 38.7 | 0.176 |
+| 3 | -0.0013 | +0.0206 | 103.8 | 104.4 | 103.8 | 54.3 | 0.090 |
+| 4 | +0.0031 | -0.0246 | 94.3 | 99.4 | 108.8 | 60.9 | 0.197 |
+| 5 | +0.0038 | -0.0337 | 89.9 | 94.8 | 94.4 | 49.2 | 0.106 |
+| 6 | -0.0112 | +0.0094 | 91.6 | 100.6 | 99.1 | 38.6 | 0.390 |
+| 7 | +0.0186 | -0.0033 | 96.2 | 98.2 | 98.2 | 35.7 | 0.394 |
+| 8 | +0.0059 | -0.0065 | 100.4 | 103.9 | 103.2 | 45.0 | 0.260 |
+| 9 | -0.0036 | +0.0177 | 96.0 | 98.0 | 99.6 | 49.6 | 0.066 |
+| 10 | -0.0002 | -0.0308 | 114.4 | 122.2 | 103.5 | 57.2 | 0.227 |
+| 11 | +0.0289 | -0.0147 | 79.5 | 85.3 | 85.7 | 32.5 | 0.267 |
+| 12 | +0.0170 | -0.0153 | 83.7 | 89.0 | 89.2 | 36.6 | 0.091 |
+| 13 | -0.0354 | -0.0066 | 84.7 | 87.9 | 88.4 | 30.7 | 0.408 |
+| 14 | +0.0326 | -0.0105 | 81.4 | 83.6 | 83.5 | 30.6 | 0.579 |
+| 15 | +0.0045 | +0.0100 | 99.1 | 103.5 | 101.8 | 45.6 | 0.234 |
+| 16 | -0.0028 | -0.0104 | 102.8 | 106.8 | 114.4 | 58.0 | 0.045 |
+| 17 | -0.0011 | -0.0132 | 108.6 | 117.6 | 128.7 | 75.3 | 0.102 |
+| 18 | +0.0365 | -0.0135 | 78.2 | 83.9 | 84.0 | 30.0 | 0.302 |
+| 19 | -0.0083 | +0.0416 | 81.3 | 87.2 | 87.5 | 43.7 | 0.007 |
+| 20 | +0.0042 | +0.0011 | 118.4 | 128.9 | 130.5 | 50.6 | 0.099 |
+| 21 | +0.0003 | +0.0149 | 118.8 | 113.3 | 109.0 | 56.4 | 0.328 |
+| 22 | +0.0075 | +0.0091 | 95.4 | 98.8 | 97.9 | 42.3 | 0.192 |
+| 23 | +0.0058 | +0.0081 | 98.6 | 103.5 | 102.2 | 44.1 | 0.110 |
+| 24 | -0.0253 | +0.0080 | 85.9 | 91.3 | 91.1 | 32.9 | 0.181 |
+| 25 | +0.0085 | -0.0215 | 86.8 | 93.2 | 91.0 | 41.0 | 0.485 |
+| 26 | -0.0018 | -0.0057 | 111.9 | 115.9 | 109.8 | 48.9 | 0.206 |
+| 27 | -0.0068 | +0.0066 | 99.0 | 107.8 | 108.7 | 45.0 | 0.096 |
+| 28 | -0.0055 | -0.0003 | 126.7 | 122.6 | 121.9 | 43.8 | 0.006 |
+| 29 | -0.0249 | -0.0112 | 83.1 | 87.2 | 87.7 | 33.6 | 0.110 |
+| 30 | +0.0043 | +0.0115 | 98.2 | 103.0 | 106.1 | 52.0 | 0.135 |
 
 ### ss_hot
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | +0.0075 | +0.0143 | 91.4 | 96.6 | 97.7 | 44.5 | 0.077 |
-| 2 | -0.0004 | +0.0332 | 110.1 | 110.6 | 102.6 | 56.9 | 0.186 |
-| 3 | -0.0050 | +0.0157 | 94.1 | 98.1 | 96.3 | 44.6 | 0.142 |
-| 4 | -0.0142 | -0.0337 | 78.5 | 83.6 | 82.7 | 37.4 | 0.303 |
-| 5 | -0.0032 | -0.0280 | 92.9 | 97.8 | 97.4 | 50.6 | 0.178 |
-| 6 | +0.0115 | +0.0117 | 89.5 | 97.9 | 98.4 | 40.0 | 0.085 |
-| 7 | +0.0217 | +0.0026 | 96.9 | 100.5 | 101.0 | 34.2 | 0.346 |
-| 8 | +0.0039 | -0.0147 | 96.9 | 100.6 | 97.9 | 45.9 | 0.218 |
-| 9 | -0.0206 | +0.0018 | 100.5 | 116.8 | 117.0 | 34.8 | 0.283 |
-| 10 | +0.0130 | +0.0098 | 90.0 | 95.2 | 95.7 | 38.9 | 0.048 |
-| 11 | +0.0286 | -0.0036 | 91.8 | 98.6 | 99.0 | 32.2 | 0.217 |
-| 12 | -0.0071 | -0.0051 | 100.9 | 103.7 | 103.5 | 42.8 | 0.075 |
-| 13 | -0.0040 | +0.0149 | 96.4 | 101.4 | 102.0 | 48.8 | 0.039 |
-| 14 | -0.0051 | -0.0088 | 99.0 | 105.4 | 105.3 | 48.0 | 0.108 |
-| 15 | +0.0142 | +0.0159 | 85.0 | 89.6 | 89.6 | 37.7 | 0.299 |
-| 16 | +0.0137 | -0.0083 | 90.9 | 95.6 | 95.4 | 38.3 | 0.090 |
-| 17 | +0.0030 | -0.0179 | 97.4 | 102.7 | 102.4 | 50.5 | 0.147 |
-| 18 | +0.0202 | +0.0035 | 95.1 | 97.7 | 97.9 | 34.9 | 0.130 |
-| 19 | -0.0130 | +0.0174 | 85.0 | 89.0 | 88.8 | 38.6 | 0.085 |
-| 20 | +0.0044 | -0.0121 | 97.6 | 98.9 | 99.4 | 46.7 | 0.013 |
-| 21 | -0.0106 | +0.0228 | 84.4 | 88.9 | 88.6 | 40.2 | 0.112 |
-| 22 | -0.0051 | -0.0012 | 116.0 | 139.8 | 137.9 | 45.7 | 0.060 |
-| 23 | +0.0061 | -0.0134 | 93.8 | 98.7 | 97.7 | 42.9 | 0.090 |
-| 24 | -0.0055 | +0.0081 | 99.1 | 102.9 | 104.0 | 47.0 | 0.117 |
-| 25 | +0.0113 | -0.0065 | 94.7 | 98.8 | 99.3 | 40.4 | 0.156 |
-| 26 | +0.0131 | +0.0036 | 98.5 | 102.0 | 102.2 | 38.9 | 0.137 |
-| 27 | +0.0048 | +0.0017 | 114.0 | 125.3 | 125.2 | 45.9 | 0.043 |
-| 28 | -0.0090 | +0.0018 | 107.6 | 105.3 | 105.2 | 42.1 | 0.028 |
-| 29 | +0.0069 | +0.0035 | 104.3 | 109.3 | 109.5 | 44.9 | 0.237 |
-| 30 | -0.0056 | +0.0131 | 94.8 | 99.7 | 99.4 | 45.3 | 0.098 |
+| 1 | +0.0171 | +0.0099 | 87.4 | 91.6 | 91.8 | 36.4 | 0.126 |
+| 2 | +0.0115 | +0.0171 | 86.2 | 92.2 | 92.3 | 40.2 | 0.143 |
+| 3 | -0.0010 | +0.0173 | 107.0 | 107.2 | 106.7 | 56.0 | 0.075 |
+| 4 | +0.0024 | -0.0206 | 98.3 | 102.6 | 109.2 | 60.0 | 0.159 |
+| 5 | +0.0030 | -0.0283 | 93.5 | 97.8 | 97.5 | 51.0 | 0.090 |
+| 6 | -0.0090 | +0.0084 | 94.5 | 103.3 | 102.1 | 40.5 | 0.313 |
+| 7 | +0.0152 | -0.0028 | 99.5 | 100.5 | 100.3 | 37.2 | 0.322 |
+| 8 | +0.0047 | -0.0054 | 103.9 | 106.7 | 106.1 | 46.9 | 0.212 |
+| 9 | -0.0028 | +0.0146 | 99.8 | 100.9 | 102.1 | 51.0 | 0.055 |
+| 10 | -0.0003 | -0.0259 | 115.3 | 127.1 | 108.4 | 60.8 | 0.184 |
+| 11 | +0.0233 | -0.0126 | 82.7 | 88.1 | 88.4 | 34.0 | 0.215 |
+| 12 | +0.0136 | -0.0129 | 87.1 | 92.0 | 92.2 | 38.3 | 0.072 |
+| 13 | -0.0287 | -0.0053 | 88.4 | 90.9 | 91.4 | 32.1 | 0.336 |
+| 14 | +0.0265 | -0.0085 | 85.0 | 86.3 | 86.2 | 32.2 | 0.471 |
+| 15 | +0.0036 | +0.0083 | 102.6 | 106.5 | 105.1 | 47.6 | 0.188 |
+| 16 | -0.0024 | -0.0087 | 105.7 | 109.4 | 114.4 | 56.6 | 0.044 |
+| 17 | -0.0009 | -0.0111 | 112.5 | 121.1 | 143.5 | 88.8 | 0.083 |
+| 18 | +0.0297 | -0.0115 | 81.4 | 86.6 | 86.7 | 31.5 | 0.244 |
+| 19 | -0.0067 | +0.0351 | 84.6 | 90.0 | 90.2 | 45.2 | 0.007 |
+| 20 | +0.0034 | +0.0011 | 121.0 | 131.4 | 132.3 | 51.5 | 0.080 |
+| 21 | +0.0002 | +0.0124 | 123.9 | 116.5 | 113.1 | 59.1 | 0.267 |
+| 22 | +0.0061 | +0.0075 | 98.9 | 101.6 | 101.0 | 44.1 | 0.155 |
+| 23 | +0.0047 | +0.0068 | 101.9 | 106.4 | 105.4 | 46.0 | 0.087 |
+| 24 | -0.0203 | +0.0068 | 89.2 | 94.1 | 94.0 | 34.6 | 0.140 |
+| 25 | +0.0068 | -0.0184 | 90.1 | 96.2 | 94.3 | 43.2 | 0.390 |
+| 26 | -0.0013 | -0.0047 | 116.2 | 119.4 | 114.1 | 51.7 | 0.163 |
+| 27 | -0.0054 | +0.0058 | 102.1 | 110.9 | 111.6 | 46.4 | 0.080 |
+| 28 | -0.0045 | -0.0004 | 126.8 | 124.8 | 124.2 | 45.6 | 0.001 |
+| 29 | -0.0202 | -0.0092 | 86.7 | 90.1 | 90.5 | 35.1 | 0.088 |
+| 30 | +0.0034 | +0.0095 | 101.7 | 106.0 | 108.2 | 52.8 | 0.114 |
 
 ### ff_cold
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | +0.0108 | +0.0194 | 85.6 | 91.4 | 93.4 | 42.8 | 0.101 |
-| 2 | -0.0003 | +0.0452 | 110.1 | 106.1 | 94.2 | 50.8 | 0.277 |
-| 3 | -0.0074 | +0.0214 | 88.0 | 92.7 | 89.7 | 40.3 | 0.222 |
-| 4 | -0.0210 | -0.0469 | 72.2 | 78.3 | 76.8 | 34.0 | 0.460 |
-| 5 | -0.0051 | -0.0385 | 86.2 | 92.2 | 91.7 | 47.1 | 0.266 |
-| 6 | +0.0165 | +0.0149 | 84.3 | 91.5 | 92.3 | 37.6 | 0.117 |
-| 7 | +0.0305 | +0.0040 | 90.2 | 95.2 | 95.7 | 31.7 | 0.488 |
-| 8 | +0.0054 | -0.0201 | 91.3 | 95.9 | 92.0 | 41.9 | 0.329 |
-| 9 | -0.0292 | +0.0019 | 97.3 | 109.7 | 111.0 | 32.4 | 0.391 |
-| 10 | +0.0184 | +0.0132 | 84.4 | 90.0 | 90.8 | 36.5 | 0.062 |
-| 11 | +0.0418 | -0.0045 | 86.6 | 92.9 | 93.5 | 29.6 | 0.318 |
-| 12 | -0.0098 | -0.0071 | 95.2 | 99.1 | 98.7 | 40.0 | 0.105 |
-| 13 | -0.0059 | +0.0202 | 90.5 | 95.7 | 97.1 | 46.5 | 0.053 |
-| 14 | -0.0080 | -0.0120 | 92.4 | 99.7 | 99.7 | 44.9 | 0.145 |
-| 15 | +0.0209 | +0.0222 | 78.7 | 84.3 | 84.1 | 34.7 | 0.444 |
-| 16 | +0.0206 | -0.0116 | 84.5 | 90.4 | 89.9 | 35.1 | 0.109 |
-| 17 | +0.0041 | -0.0238 | 92.3 | 97.7 | 97.0 | 47.7 | 0.212 |
-| 18 | +0.0292 | +0.0049 | 88.9 | 93.0 | 93.3 | 32.3 | 0.187 |
-| 19 | -0.0194 | +0.0240 | 78.7 | 83.9 | 83.6 | 35.5 | 0.136 |
-| 20 | +0.0054 | -0.0173 | 92.7 | 94.7 | 95.8 | 45.1 | 0.033 |
-| 21 | -0.0155 | +0.0314 | 78.3 | 83.8 | 83.1 | 37.0 | 0.174 |
-| 22 | -0.0075 | -0.0014 | 111.5 | 125.1 | 123.8 | 42.4 | 0.082 |
-| 23 | +0.0083 | -0.0175 | 88.8 | 93.3 | 91.6 | 39.6 | 0.135 |
-| 24 | -0.0076 | +0.0112 | 93.4 | 98.2 | 100.3 | 45.6 | 0.159 |
-| 25 | +0.0168 | -0.0090 | 88.5 | 93.5 | 94.5 | 37.9 | 0.223 |
-| 26 | +0.0193 | +0.0052 | 92.1 | 97.0 | 97.2 | 36.1 | 0.203 |
-| 27 | +0.0061 | +0.0019 | 110.8 | 117.7 | 117.8 | 43.7 | 0.073 |
-| 28 | -0.0133 | +0.0034 | 99.0 | 101.7 | 101.8 | 39.3 | 0.036 |
-| 29 | +0.0108 | +0.0051 | 97.2 | 103.4 | 103.5 | 41.7 | 0.351 |
-| 30 | -0.0079 | +0.0177 | 89.1 | 94.5 | 93.9 | 42.3 | 0.140 |
+| 1 | +0.0250 | +0.0139 | 81.2 | 86.4 | 86.6 | 33.7 | 0.184 |
+| 2 | +0.0169 | +0.0232 | 80.2 | 86.8 | 86.9 | 37.5 | 0.212 |
+| 3 | -0.0011 | +0.0239 | 103.9 | 102.6 | 101.7 | 53.2 | 0.102 |
+| 4 | +0.0039 | -0.0287 | 91.0 | 97.0 | 114.9 | 67.9 | 0.239 |
+| 5 | +0.0046 | -0.0391 | 87.0 | 92.4 | 92.0 | 47.8 | 0.124 |
+| 6 | -0.0132 | +0.0103 | 89.4 | 97.2 | 95.3 | 36.9 | 0.472 |
+| 7 | +0.0215 | -0.0039 | 93.6 | 97.2 | 97.3 | 34.7 | 0.464 |
+| 8 | +0.0072 | -0.0076 | 97.3 | 101.9 | 101.0 | 43.4 | 0.314 |
+| 9 | -0.0037 | +0.0209 | 94.3 | 96.4 | 98.7 | 49.4 | 0.070 |
+| 10 | -0.0006 | -0.0358 | 104.7 | 139.2 | 97.9 | 52.8 | 0.282 |
+| 11 | +0.0342 | -0.0168 | 76.9 | 82.9 | 83.5 | 31.4 | 0.317 |
+| 12 | +0.0200 | -0.0176 | 81.1 | 86.6 | 86.9 | 35.5 | 0.105 |
+| 13 | -0.0417 | -0.0080 | 81.6 | 85.9 | 86.6 | 29.7 | 0.479 |
+| 14 | +0.0376 | -0.0125 | 78.6 | 82.1 | 82.1 | 29.5 | 0.680 |
+| 15 | +0.0051 | +0.0116 | 96.6 | 101.3 | 99.1 | 44.0 | 0.281 |
+| 16 | -0.0025 | -0.0122 | 102.4 | 105.5 | 126.6 | 71.4 | 0.037 |
+| 17 | -0.0016 | -0.0154 | 104.2 | 114.3 | 119.6 | 67.1 | 0.123 |
+| 18 | +0.0426 | -0.0154 | 75.7 | 81.5 | 81.7 | 28.9 | 0.353 |
+| 19 | -0.0101 | +0.0480 | 78.3 | 84.8 | 85.2 | 42.5 | 0.003 |
+| 20 | +0.0049 | +0.0012 | 116.5 | 124.9 | 128.1 | 51.0 | 0.123 |
+| 21 | -0.0000 | +0.0174 | 143.2 | 111.7 | 105.6 | 54.2 | 0.391 |
+| 22 | +0.0084 | +0.0108 | 92.8 | 97.0 | 95.8 | 41.0 | 0.229 |
+| 23 | +0.0065 | +0.0093 | 96.3 | 101.3 | 99.7 | 42.7 | 0.131 |
+| 24 | -0.0300 | +0.0092 | 83.2 | 88.9 | 88.7 | 31.6 | 0.218 |
+| 25 | +0.0107 | -0.0245 | 83.7 | 90.4 | 87.6 | 38.8 | 0.597 |
+| 26 | -0.0023 | -0.0067 | 108.4 | 112.7 | 105.8 | 45.9 | 0.256 |
+| 27 | -0.0079 | +0.0073 | 96.8 | 104.2 | 105.6 | 44.4 | 0.120 |
+| 28 | -0.0059 | -0.0002 | 129.0 | 126.0 | 125.3 | 42.5 | 0.004 |
+| 29 | -0.0291 | -0.0132 | 80.4 | 85.3 | 85.8 | 32.6 | 0.125 |
+| 30 | +0.0052 | +0.0134 | 95.2 | 100.8 | 105.5 | 52.4 | 0.156 |

@@ -4,7 +4,7 @@ The COA turns a differential input current into a differential output current wi
 
 We depart from the plan's circuit in four places, each written up with its review in `doc/design_review.rst`:
 
-- A and B carry shunt MiM capacitors to `vss` (32 units of 10 x 10 um, 6.4 pF a side). A Miller capacitor with a nulling resistor to the gain-stage drain feeds the input current forward into the fold and leaves a gain floor near 0 dB (case C1).
+- A and B each carry a MiM capacitor of 18 units of 10 x 10 um (3.6 pF) to `vss` in series with a nulling resistor of 1.61 kOhm (two `res_xhigh_po` segments of 2.85 x 1.06 um). The resistor sits between the node and the capacitor's top plate, so every bottom plate is at `vss` (case U5). A Miller capacitor to the gain-stage drain feeds the input current forward into the fold and leaves a gain floor near 0 dB (case C1).
 - The common-mode loop senses the pair's common source node with a PMOS-input amplifier whose two loads are diodes. The sinks at A and B mirror the reference-side diode, so A and B hold the loop's only slow pole (case F1).
 - The output of the tail's auxiliary amplifier carries one MiM unit (0.2 pF) to `vss`. Without it the tail's loop crosses over near 100 MHz with 9 to 18 degrees of margin (case L1).
 - Bias levels come from poly resistors under or over diodes of the devices they bias, fed from the 10 uA reference.
@@ -22,31 +22,33 @@ The copies' PMOS mirror (L = 2 um) and the output mirrors (L = 3 um NMOS, 2 um P
 
 ## Figures on the schematic
 
-From `signoff run signoff/coa_sky130.toml` at commit 99364bb, 2026-12-24, on the schematic (the layout is not drawn yet). Mismatch rows give the worst of 30 samples. Margin is the distance from the worst corner to the limit.
+From `signoff run signoff/coa_sky130.toml` at commit 8fbc364, 2026-12-24, on the schematic (the layout is not drawn yet). Mismatch rows give the worst of 30 samples. Margin is the distance from the worst corner to the limit.
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| `aid` (dB) | at least 60 | 72.0 | 69.4 | 73.2 | 9.4 dB, and 6.4 dB over the 63 dB target at `ss_hot` |
-| `pm` (deg) | at least 55 | 65.1 | 68.9 | 61.9 | 6.9 degrees |
+| `aid` (dB) | at least 60 | 74.6 | 72.4 | 75.0 | 12.4 dB, and 9.4 dB over the 63 dB target at `ss_hot` |
+| `pm` (deg) | at least 55 | 63.9 | 68.9 | 58.4 | 3.4 degrees |
 | `rin` (Ohm) | at most 100 | 21.8 | 40.3 | 16.7 | a factor of 2.5 at `ss_hot` |
-| `cmrr` (dB), 30 samples | at least 70 | 77.6 | 80.5 | 75.3 | 5.3 dB |
+| `cmrr` (dB), 30 samples | at least 70 | 77.4 | 80.2 | 75.4 | 5.4 dB |
 | `noise` (pA/sqrt(Hz)) | at most 15 | 8.5 | 7.9 | 9.3 | 5.7 pA/sqrt(Hz) |
 | `idd` (uA) | at most 250 | 188.1 | 186.2 | 192.8 | 57 uA |
-| `servo` (uA), ours | at most 0.2 | 2e-10 | 2e-10 | 6e-10 | only numerical error remains |
-| `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.71 | 0.58 | 0.84 | 2.2 uA |
+| `servo` (uA), ours | at most 0.2 | 5e-10 | 2e-10 | 3e-10 | only numerical error remains |
+| `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.43 | 0.35 | 0.50 | 2.5 uA |
 | `start`, ours | at least 1 | 1 | 1 | 1 | |
-| `settle_dm` (%), ours | at most 1 | 2e-7 | 2e-7 | 3e-7 | |
-| `settle_bias` (%), ours | at most 1 | 2e-5 | 1.1e-4 | 3e-5 | |
-| `ugf` (MHz), stretch | at least 100 | 4.7 | 3.4 | 6.1 | missed, expected out of reach |
-| `psrr_vdd` (dB), stretch | at least 70 | 274 | 248 | 250 | numerical residue of a symmetric circuit, see below |
-| `psrr_vss` (dB), stretch | at least 70 | 232 | 226 | 237 | the same |
-| `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 26.0 | 27.6 | 24.8 | missed |
+| `settle_dm` (%), ours | at most 1 | 6e-7 | 7e-7 | 2e-7 | |
+| `settle_bias` (%), ours | at most 1 | 2e-5 | 1e-5 | 3e-5 | |
+| `ugf` (MHz), stretch | at least 100 | 8.2 | 6.0 | 10.6 | missed, expected out of reach |
+| `psrr_vdd` (dB), stretch | at least 70 | 245 | 242 | 241 | numerical residue of a symmetric circuit, see below |
+| `psrr_vss` (dB), stretch | at least 70 | 230 | 226 | 239 | the same |
+| `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 32.0 | 33.6 | 30.7 | missed |
 
-The phase of Aid at 1 kHz lies between -45 and -59 degrees, because the pole at A now lies between 0.6 and 1.0 kHz, so Aid at 1 kHz sits 3 to 6 dB under its DC value. The polarity check (Re(Aid) > 0) passes at every corner.
+Against the earlier compensation of 32 units a side with no resistor (run at 99364bb), the unity-gain frequency rose from 3.4 to 6.0 MHz at `ss_hot` and from 6.1 to 10.6 MHz at `ff_cold`, and the least margin fell from 61.9 to 58.4 degrees at `ff_cold`. The mismatch rows draw other samples now, because each resistor segment added to the netlist draws its own mismatch before the devices that follow it.
+
+The phase of Aid at 1 kHz lies between -30 and -43 degrees, because the pole at A lies near 1.1 to 1.3 kHz, so Aid at 1 kHz sits 1 to 3 dB under its DC value. The polarity check (Re(Aid) > 0) passes at every corner.
 
 The two sides of the schematic are exact copies, so a supply step gives no differential output, and the `psrr` rows print what is left of the arithmetic. The locked rows draw no mismatch samples.
 
-The equations study (`doc/coa_equations.md`) draws its 30 samples with the same seeds through `finmatch.spice`'s header. Its decks differ from those of `signoff` in their model header and their probes, and with the same seeds its samples come out different: its worst `cmrr_db` is 79.5, 82.7 and 76.8 dB where the row's is 77.6, 80.5 and 75.3 dB.
+The equations study (`doc/coa_equations.md`) draws its 30 samples with the same seeds through `finmatch.spice`'s header. Its decks differ from those of `signoff` in their model header and their probes, and with the same seeds its samples come out different.
 
 ## Estimates against the benches
 
@@ -54,12 +56,12 @@ The equations study (`doc/coa_equations.md`) draws its 30 samples with the same 
 
 | figure | tt, estimate / bench | ss_hot, estimate / bench | ff_cold, estimate / bench |
 |---|---|---|---|
-| Aid at 1 kHz (dB) | 72.9 / 72.0 | 70.7 / 69.4 | 74.2 / 73.2 |
+| Aid at 1 kHz (dB) | 75.8 / 74.6 | 73.3 / 72.4 | 77.0 / 75.0 |
 | Rin (Ohm) | 20.5 / 21.8 | 29.2 / 40.3 | 17.0 / 16.7 |
-| unity gain (MHz) | 5.0 / 4.7 | 4.0 / 3.4 | 5.8 / 6.1 |
-| margin (deg) | 64.0 / 65.1 | 65.4 / 68.9 | 63.5 / 61.9 |
+| unity gain (MHz) | 8.5 / 8.2 | 6.9 / 6.0 | 9.9 / 10.6 |
+| margin (deg) | 62.0 / 63.9 | 62.6 / 68.9 | 61.0 / 58.4 |
 
-The estimates hold within 1.3 dB and 3.5 degrees. The pole list reads 1.6 degrees over the bench at `ff_cold`, so it sizes the capacitors for 63 degrees. Rin at `ss_hot` is 28 % low. The tables sweep M1 at 0.40 V of Vds, which it has at tt, but at `ss_hot` the high resistor corner raises V(inp) to 0.21 V and M2's gate falls to 0.54 V, so M1 has 0.33 V and its gm ro drops. The loop expression taken from the schematic's own operating point holds within 1 % at every corner (`doc/coa_equations.md`).
+The estimates hold within 2 dB and 6.3 degrees. At `ff_cold` the pole list reads 2.6 degrees over the bench, and the bench's unity-gain frequency lies 7 % above the estimate there, although the operating point's gm15 (113 uS) lies under the table's 123 uS. The capacitor is sized for 60 degrees in the estimate, so the bench keeps 3.4 degrees over the row at `ff_cold`. Before the cross copy's cascode was added to the pole list, the estimate chose 17 units (with segments of 1.05 um), and `ac` runs of that schematic outside CI read 56.0 degrees at `ff_cold` and 54.2 degrees at the slow-transistor, low-passive crossing, under the row. Rin at `ss_hot` is 28 % low. The tables sweep M1 at 0.40 V of Vds, which it has at tt, but at `ss_hot` the high resistor corner raises V(inp) to 0.21 V and M2's gate falls to 0.54 V, so M1 has 0.33 V and its gm ro drops. The loop expression taken from the schematic's own operating point holds within 1 % at every corner (`doc/coa_equations.md`).
 
 ## Benches
 
@@ -76,7 +78,7 @@ The open-loop benches share one circuit, `benches/coa/open_loop.inc`. It loads e
 
 The `ac` bench prints `polarity = failed` in place of `aid_db` and `pm_deg` when Re(Aid) at 1 kHz is not positive, which `signoff` reads as a failed run.
 
-The `tran` bench returns each output current to its own input through bench-only current-controlled sources. Each step is followed by a window of ten time constants of a 0.2 MHz crossover (7.96 us), under the common-mode loop's 0.26 to 0.31 MHz to leave room for the capacitance that extraction adds at A and B. The residual is read over the half period after each window. The figures are defined as follows:
+The `tran` bench returns each output current to its own input through bench-only current-controlled sources. Each step is followed by a window of ten time constants of a 0.2 MHz crossover (7.96 us), under the common-mode loop's 0.45 to 0.55 MHz (loops study, `doc/coa_equations.md`) to leave room for the capacitance that extraction adds at A and B. The residual is read over the half period after each window. The figures are defined as follows:
 
 - `start_ok` is 1 when, over the span before the first step, A, B, the tail node, M1's drains and both inputs sit within 10 mV of an `op` of the same circuit at full supply, and the supply current within 1 %. The smallest branch of the current table, 2.5 uA, is 1.3 % of the total.
 - `settle_dm_pct` is the differential output current's distance from an `op` of the closed loop with the step applied, per 2 uA step. A block that does not respond reads near 100.
@@ -88,6 +90,7 @@ The decks are proved on the ideal COA of `tests/cases/ideal_coa.spice`, a circui
 
 - Gain within 0.05 dB, margin within 0.5 degree, UGF and Rin within 1 %, supply current within 1 %. A first pole at 4.14 kHz with a true margin of 60 degrees reads 60.0, where the margin counted from 1 kHz would read 73.6, and one at 5.92 kHz with 46 degrees reads 46.0 and fails the row.
 - An inverted gain fails the polarity check, a second 0 dB crossing is read at the last falling one, and a phase a whole turn down at 1 kHz is shifted back.
+- A resistor in series with the ideal COA's first capacitor floors its gain, as the nulling resistor does at A. With the floor at 2 and no other pole under 10 GHz there is no falling 0 dB crossing, and the bench prints `ugf_mhz` and `pm_deg` without a number, which fails the run. With the floor at 0.5 and poles placed for a hand margin of 60.0 degrees, the bench reads 60.0 degrees at 13.91 MHz, and the same poles without the zero read 39.3 degrees.
 - An output common mode of 0.01 and a conversion of 0.05 per input common mode read within 0.1 dB of their hand values. A reading of `outp` alone would differ by 10.9 dB.
 - A resistor of 1.66 kOhm across the inputs, the only noisy element of the ideal COA, reads sqrt(4kT/R) within 2 %, and a quarter of it reads twice that.
 - Supply couplings of 0.2 and 0.5 mS per volt read within 0.1 dB on each rail, in both assignments.
@@ -98,58 +101,62 @@ The decks are proved on the ideal COA of `tests/cases/ideal_coa.spice`, a circui
 
 ## Runs outside CI
 
-Each was made on the schematic at commit 98e4cc2, whose design files are those of the sign-off run above.
+Each was made on the schematic of commit 8fbc364, whose design files are those of the sign-off run above and have not changed since, unless it names another.
 
-The `cmrr` row is the worst of 30 fixed samples. One 300-sample run at `ff_cold`, where gm/ID is highest, shows how far that worst sample can be trusted:
+### Compensation crossings
 
-    signoff sim signoff/coa_sky130.toml cm --corner ff_cold --schematic --samples 300
+The `ac` and `op` benches at the extra corners of `designs/coa/crossings.toml`, once as ngspice simulates the kit and once with every `res_xhigh_po` lengthened by the kit's temperature factor at the corner's temperature (1.107 at -40 C, 0.997 at 27 C, 0.880 at 125 C), which ngspice leaves out (case F5):
 
-| figure | worst | mean | sigma | worst of the first 30 |
-|---|---|---|---|---|
-| `cmrr_db` (dB) | 74.4 | 97.1 | 14.0 | 75.3 |
-| `cmrr_dc_db` (dB) | 24.8 | 41.5 | 10.1 | 24.8 |
-| `servo_ua` (uA) | 0.95 | 0.22 | 0.18 | 0.84 |
+    signoff sim designs/coa/crossings.toml op ac --corner NAME --schematic
+    python3 designs/coa/schematic.py sky130 --resistor-temp T --out build/res_T
+    signoff sim designs/coa/crossings.toml op ac --corner NAME --schematic -D netlists=build/res_T
 
-The worst of 300 sits 0.8 dB under the worst of the 30 that CI runs, and 4.4 dB over the row. The first 30 samples of this run are the samples of the CI row. The distribution is skewed towards high values, because CMRR goes as 1/|x y| and the product often nears zero, so the sigma in dB says little about the low tail.
+| crossing | corner | resistors | `aid_db` | `pm_deg` | `ugf_mhz` | `rin_ohm` | `idd_ua` |
+|---|---|---|---|---|---|---|---|
+| gain floor (`ff_cold_res_high`) | ff, -40 C, 1.98 V, res high, cap low | as simulated | 77.3 | 62.7 | 11.1 | 17.8 | 191.3 |
+| | | x 1.107 | 77.7 | 64.2 | 11.3 | 18.4 | 190.8 |
+| slow transistors, low passives | ss, 27 C, 1.8 V, res and cap low | as simulated | 73.0 | 56.6 | 8.9 | 20.7 | 188.1 |
+| | | x 0.997 | 73.0 | 56.6 | 8.8 | 20.7 | 188.1 |
+| fast transistors, high passives | ff, 27 C, 1.8 V, res and cap high | as simulated | 75.1 | 70.8 | 7.6 | 23.7 | 188.2 |
+| | | x 0.997 | 75.1 | 70.8 | 7.6 | 23.6 | 188.2 |
+| `ss_hot` | ss, 125 C, 1.62 V, res and cap high | x 0.880 | 71.2 | 67.6 | 5.8 | 36.4 | 186.9 |
+| `ff_cold` | ff, -40 C, 1.98 V, res and cap low | x 1.107 | 76.0 | 59.7 | 10.7 | 17.0 | 192.2 |
+| `tt` | tt, 27 C, 1.8 V | x 0.997 | 74.6 | 63.9 | 8.2 | 21.8 | 188.1 |
+| slow and cold | ss, -40 C, 1.62 V | as simulated | 75.2 | 64.1 | 9.0 | 17.4 | 176.5 |
+| | | x 1.107 | 75.8 | 65.5 | 9.2 | 17.7 | 176.0 |
+| fast and hot at low supply | ff, 125 C, 1.62 V | as simulated | 71.9 | 63.7 | 6.6 | 40.6 | 188.3 |
+| | | x 0.880 | 69.9 | 62.8 | 6.4 | 37.2 | 189.1 |
+
+Every crossing holds the `pm` row, and the least margin is 56.6 degrees at slow transistors with low passives, where the low MiM corner raises the unity-gain frequency and the low resistor corner raises the zero. A longer resistor moves the zero down and adds margin, so the crossings with the resistors lengthened at -40 C read 1.3 to 1.5 degrees more than as simulated.
+
+The floor itself, 2 lambda3 gm15 Rz, is 0.499 at the gain-floor crossing in the sizing estimate (gm15 of 123 uS from the gm/ID tables, Rz of 2.02 kOhm with the -40 C length). An `op` of the same crossing with the lengthened resistors reads gm15 of 116.2 uS as the sum over M15's fingers and 1.015 for the output mirror's current ratio, which puts the floor at 0.476.
+
+### CMRR under mismatch
+
+The `cmrr` row is the worst of 30 fixed samples. A score over 300 fresh seeds, drawn through `finmatch.spice`'s model header at each sign-off corner, shows how far that worst sample can be trusted:
+
+    python3 designs/coa/score.py --workers 7 --report FILE
+
+| corner | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma | under 70 dB | worst `cmrr_dc_db` (seed) | worst `servo_ua` (seed) |
+|---|---|---|---|---|---|---|---|
+| tt | 73.7 (9272) | 76.1 (9218) | 100.0 | 14.4 | 0 | 27.8 (9106) | 0.70 (9106) |
+| ss_hot | 76.7 (9272) | 78.8 (9218) | 102.9 | 14.8 | 0 | 29.5 (9106) | 0.57 (9106) |
+| ff_cold | 71.4 (9272) | 74.0 (9040) | 98.2 | 15.4 | 0 | 26.6 (9106) | 0.84 (9106) |
+
+Seeds 9001 to 9300 took 14.6 minutes on 7 workers. Every sample holds the row at every corner, and the worst, seed 9272 at `ff_cold`, sits 1.4 dB over it and 4.0 dB under the worst of the 30 locked samples. The distribution is skewed towards high values, because CMRR goes as 1/|x y| and the product often nears zero, so the sigma in dB says little about the low tail.
+
+The same score on the schematic at 8404617 (32 units a side, no resistor) found seed 9124 at 69.5 dB at `ff_cold`, 71.7 dB at tt and 74.6 dB at `ss_hot`, under the row, and the next worst, seed 9248, at 70.6 dB. That sample stood in `signoff/pending` as held out until this score. The mirrors were not resized for it. The smaller capacitor moved the pole at A from about 0.65 kHz to 1.15 kHz, so Aid at 1 kHz, and with it CMRR, rose by 2 to 3 dB at every sample. Note that a seed does not name the same sample on both netlists: ngspice draws each instance's mismatch in netlist order, and the resistor segments and the changed unit count move the draws of every device after them. Seed 9124 reads 118.7 dB at `ff_cold` on this netlist. The score above is therefore a fresh population of 300, and it was not used to size anything.
 
 The supply rejection with mismatch, 30 samples at tt:
 
     signoff sim signoff/coa_sky130.toml psrr --corner tt --schematic --samples 30
 
-reads 74.7 dB at the worst sample on each rail. Both rails give the same figure, because the block sees only vdd - vss: its inputs face current sources and its outputs face 1 kOhm against a high output resistance.
-
-The first crossings, with the shortest benches, from the extra corners of `designs/coa/crossings.toml`:
-
-    signoff sim designs/coa/crossings.toml op --corner NAME --schematic
-    signoff sim designs/coa/crossings.toml ac --corner NAME --schematic
-
-| crossing | corner | `aid_db` | `pm_deg` | `rin_ohm` | `idd_ua` | `ugf_mhz` |
-|---|---|---|---|---|---|---|
-| slow and cold | ss, -40 C, 1.62 V | 72.6 | 64.5 | 17.4 | 176.5 | 5.1 |
-| fast and hot at low supply | ff, 125 C, 1.62 V | 69.6 | 66.8 | 40.6 | 188.3 | 3.8 |
-| slow transistors, low passives | ss, 27 C, 1.8 V, res and cap low | 71.3 | 61.9 | 20.7 | 188.1 | 5.2 |
-| fast transistors, high passives | ff, 27 C, 1.8 V, res and cap high | 71.7 | 67.9 | 23.7 | 188.2 | 4.2 |
-
-Every crossing meets every row of the two benches. The resistors' temperature coefficients are absent here too, because ngspice leaves them out of the kit's model (case F5).
-
-## Run times
-
-On this 8-core machine, one ngspice run of each bench at tt, started by hand from the decks that the sign-off run above wrote, with the machine otherwise nearly idle:
-
-| bench | seconds |
-|---|---|
-| `op` | 2.4 |
-| `ac` | 4.2 |
-| `cm`, one mismatch sample | 5.6 |
-| `noise` | 3.2 |
-| `psrr` | 5.3 |
-| `tran` | 8.9 |
-
-A `tran` run costs 1.6 `cm` runs. The whole `coa_sky130` sign-off is 105 runs (90 of them `cm` samples) and took 81 s in the run above. The CPU time of those runs, about 580 s, comes to about 5 minutes on 2 cores. The extracted netlist will be slower, and its `cm` run is to be timed in step 5 against the plan's budget of about 5 s per `cm`-run equivalent on 2 cores.
+reads 76.5 dB at the worst sample on each rail (74.7 dB with the earlier compensation at 98e4cc2). Both rails give the same figure, because the block sees only vdd - vss: its inputs face current sources and its outputs face 1 kOhm against a high output resistance.
 
 ## Not covered yet
 
 - No layout exists, so no row is judged after extraction. The `tran` bench will then see the extracted block, but the internal loop margins come from the schematic only.
 - The `tran` bench judges the damping of the slowest loop. A fast internal loop with a poor margin that does not oscillate dies out before the window ends, so only the loops study sees it.
-- The resistors' temperature coefficients are absent from every simulation here, because ngspice leaves them out of the kit's model (case F5). Only the headroom table applies them, by hand.
-- The stretch row `cmrr_conversion` is missed (24.8 dB at the worst sample) and `ugf` is missed (3.4 MHz at `ss_hot`).
+- The resistors' temperature coefficients are absent from every sign-off simulation, because ngspice leaves them out of the kit's model (case F5).
+- The resistors' temperature coefficients are applied by hand in the headroom table, in the sizing of Rz and in the crossings above, and nowhere else.
+- The stretch row `cmrr_conversion` is missed (30.7 dB at the worst sample) and `ugf` is missed (6.0 MHz at `ss_hot`). This sizing is the first of the three attempts at `ugf` that a release needs for a row out of reach. The crossing lies under the first parasitic poles, the copies' PMOS diode near 15 to 20 MHz, and Rz cannot grow past the floor bound of 0.5, so the zero cannot cancel those poles further.
