@@ -206,6 +206,14 @@ def run_floored(tmp_path, bench, coa):
     return run_bench(tmp_path, bench, coa, case=text.replace(SHUNT, SERIES))
 
 
+def assert_crossing(result, expected):
+    """UGF within 1 % and margin within 1 degree of the hand values."""
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout, "ac")
+    assert figures["ugf_mhz"] == pytest.approx(expected["ugf_mhz"], rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=1)
+
+
 def test_floor_above_unity_fails_run(tmp_path):
     coa = model(floor_gain=2, pole2=1e12, pole3=1e12)
     assert abs(response(coa, 10e9)) == pytest.approx(2, rel=0.001)
@@ -225,11 +233,7 @@ def test_floor_below_unity_margin(tmp_path):
     assert zero(FLOOR_HALF) == pytest.approx(32e6)
     assert expected["pm_deg"] == pytest.approx(margin(FLOOR_HALF), abs=1e-6)
     assert expected["pm_deg"] == pytest.approx(60, abs=1e-6)
-    result = run_floored(tmp_path, "ac", FLOOR_HALF)
-    assert result.returncode == 0, result.stderr
-    figures = parse(result.stdout, "ac")
-    assert figures["ugf_mhz"] == pytest.approx(expected["ugf_mhz"], rel=0.01)
-    assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=1)
+    assert_crossing(run_floored(tmp_path, "ac", FLOOR_HALF), expected)
 
 
 def test_floor_without_zero_reads_lower_margin(tmp_path):
@@ -237,11 +241,7 @@ def test_floor_without_zero_reads_lower_margin(tmp_path):
     coa = {name: value for name, value in FLOOR_HALF.items() if name != "floor_gain"}
     expected = by_hand(coa)
     assert expected["pm_deg"] < by_hand(FLOOR_HALF)["pm_deg"] - 20
-    result = run(tmp_path, "ac", coa)
-    assert result.returncode == 0, result.stderr
-    figures = parse(result.stdout, "ac")
-    assert figures["ugf_mhz"] == pytest.approx(expected["ugf_mhz"], rel=0.01)
-    assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=1)
+    assert_crossing(run(tmp_path, "ac", coa), expected)
 
 
 # COMMON MODE

@@ -16,12 +16,11 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path[:0] = [HERE, ROOT]
 
 import sizing  # noqa: E402
+from sizing import KIT, LIMITS  # noqa: E402
 
 from finmatch import spice  # noqa: E402
 from finmatch.kit import get_kit  # noqa: E402
 
-KIT = "sky130"
-LIMITS = os.path.join(ROOT, "signoff", "coa_sky130.limits.toml")
 NETLIST = os.path.join(ROOT, "build", "spice", KIT, "coa.spice")
 
 ROW = "cmrr"
