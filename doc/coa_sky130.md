@@ -145,7 +145,7 @@ The `cmrr` row is the worst of 30 fixed samples. A score over 300 fresh seeds, d
 
 Seeds 9001 to 9300 took 14.6 minutes on 7 workers. Every sample holds the row at every corner, and the worst, seed 9272 at `ff_cold`, sits 1.4 dB over it and 4.0 dB under the worst of the 30 locked samples. The distribution is skewed towards high values, because CMRR goes as 1/|x y| and the product often nears zero, so the sigma in dB says little about the low tail.
 
-The same score on the schematic at 8404617 (32 units a side, no resistor) found seed 9124 at 69.5 dB at `ff_cold`, 71.7 dB at tt and 74.6 dB at `ss_hot`, under the row, and the next worst, seed 9248, at 70.6 dB. That sample stood in `signoff/pending` as held out until this score. The mirrors were not resized for it. The smaller capacitor moved the pole at A from about 0.65 kHz to 1.15 kHz, so Aid at 1 kHz, and with it CMRR, rose by 2 to 3 dB at every sample. Note that a seed does not name the same sample on both netlists: ngspice draws each instance's mismatch in netlist order, and the resistor segments and the changed unit count move the draws of every device after them. Seed 9124 reads 118.7 dB at `ff_cold` on this netlist. The score above is therefore a fresh population of 300, and it was not used to size anything.
+The same score on the schematic at 8404617 (32 units a side, no resistor) found seed 9124 at 69.5 dB at `ff_cold`, 71.7 dB at tt and 74.6 dB at `ss_hot`, under the row, and the next worst, seed 9248, at 70.6 dB. That sample stood in `signoff/pending` as held out until this score. The mirrors were not resized for it. The smaller capacitor moved the pole at A from about 0.65 kHz to 1.15 kHz in the sizing estimate, and Aid at 1 kHz rose by 1.8 to 3.0 dB between the sign-off runs at 99364bb and 8fbc364. CMRR is Aid over the common-mode gain at 1 kHz, so it gains the same on a matched sample. Note that a seed does not name the same sample on both netlists: ngspice draws each instance's mismatch in netlist order, and the resistor segments and the changed unit count move the draws of every device after them. Seed 9124 reads 118.7 dB at `ff_cold` on this netlist. The score above is therefore a fresh population of 300, and it was not used to size anything.
 
 The supply rejection with mismatch, 30 samples at tt:
 
