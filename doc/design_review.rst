@@ -36,7 +36,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - Copy mismatch x turns a common-mode input into a differential signal at A and B, and output mirror mismatch y turns the amplified signal back into output common mode, so CMRR is about 16/(x y). With 20/1 um mirrors the worst of 30 samples is near 68 dB at tt, under the 70 dB row.
      - serious
      - Every mirror on the path is sized for sigma of 2.5 % per ratio or less (near 78 dB at the worst sample at tt), the x y term is printed beside Eq. 6, and mirror sizes are settled before the compensation. One 300-sample run at ``ff_cold`` is made outside CI.
-     - The first sizing read 68.0 dB at the worst of 30 samples at tt, as predicted. The copies' PMOS mirror went to L = 2 um, the output NMOS mirrors to L = 3 um and the output PMOS mirrors to L = 2 um, both at gm/ID of 12. The ``cmrr`` row is met on the schematic with 77.6, 80.5 and 75.3 dB at tt, ``ss_hot`` and ``ff_cold`` (run at 99364bb). The 300-sample run at ``ff_cold`` reads 74.4 dB at its worst sample, with a mean of 97.1 dB and a sigma of 14.0 dB. The equations study prints the x y term beside Eq. 6 and finds the coefficient 4 where x and y are side-to-side differences (the plan's 16 counts one mirror's error, half of such a difference). Open until step 5 (after extraction).
+     - The first sizing read 68.0 dB at the worst of 30 samples at tt, as predicted. The copies' PMOS mirror went to L = 2 um, the output NMOS mirrors to L = 3 um and the output PMOS mirrors to L = 2 um, both at gm/ID of 12. The ``cmrr`` row is met on the schematic with 77.6, 80.5 and 75.3 dB at tt, ``ss_hot`` and ``ff_cold`` (run at 99364bb). The 300-sample run at ``ff_cold`` reads 74.4 dB at its worst sample, with a mean of 97.1 dB and a sigma of 14.0 dB. The equations study prints the x y term beside Eq. 6 and finds the coefficient 4 where x and y are side-to-side differences (the plan's 16 counts one mirror's error, half of such a difference). With the nulling resistors, a score over 300 fresh seeds at each corner (``designs/coa/score.py`` at 8fbc364) reads 71.4 dB at its worst sample. An earlier score of the same kind at 8404617 found one sample at 69.5 dB at ``ff_cold``. That draw still reads 69.46 dB with the new compensation, because the term does not depend on it, and larger output mirrors would need 22 MiM units a side, so the sample stays held out in ``signoff/pending`` (``doc/coa_sky130.md``). Open until step 5 (after extraction).
    * - R5
      - The SKY130 fold inverts the gain-stage current and a PMOS diode load does not, so a shared DC servo turns positive on one kit. A margin read as 180 plus the phase is then 180 degrees high and no design could fail the row.
      - serious

@@ -145,7 +145,12 @@ The `cmrr` row is the worst of 30 fixed samples. A score over 300 fresh seeds, d
 
 Seeds 9001 to 9300 took 14.6 minutes on 7 workers. Every sample holds the row at every corner, and the worst, seed 9272 at `ff_cold`, sits 1.4 dB over it and 4.0 dB under the worst of the 30 locked samples. The distribution is skewed towards high values, because CMRR goes as 1/|x y| and the product often nears zero, so the sigma in dB says little about the low tail.
 
-The same score on the schematic at 8404617 (32 units a side, no resistor) found seed 9124 at 69.5 dB at `ff_cold`, 71.7 dB at tt and 74.6 dB at `ss_hot`, under the row, and the next worst, seed 9248, at 70.6 dB. That sample stood in `signoff/pending` as held out until this score. The mirrors were not resized for it. The smaller capacitor moved the pole at A from about 0.65 kHz to 1.15 kHz in the sizing estimate, and Aid at 1 kHz rose by 1.8 to 3.0 dB between the sign-off runs at 99364bb and 8fbc364. CMRR is Aid over the common-mode gain at 1 kHz, so it gains the same on a matched sample. Note that a seed does not name the same sample on both netlists: ngspice draws each instance's mismatch in netlist order, and the resistor segments and the changed unit count move the draws of every device after them. Seed 9124 reads 118.7 dB at `ff_cold` on this netlist. The score above is therefore a fresh population of 300, and it was not used to size anything.
+A seed does not name the same sample on two netlists. ngspice draws each instance's mismatch in netlist order, and the resistor segments and the changed unit count move the draws of every device after them, so this score is a fresh population. The same score on the schematic at 8404617 (32 units a side, no resistor) found seed 9124 at 69.5 dB at `ff_cold`, 71.7 dB at tt and 74.6 dB at `ss_hot`, under the row, with seed 9248 next at 70.6 dB. That sample is held out in `signoff/pending`, and it still misses with this compensation:
+
+- The worst samples follow the 4/|x y| term, in which the differential gain cancels (`doc/coa_equations.md`). Seed 9272 of this netlist reads 71.3472 dB at `ff_cold`, and 71.3468 dB with every capacitor unit widened to 13.33 x 13.33 um, the capacitance of 32 units. Widening a unit keeps every draw in place.
+- The old sample can be drawn again on a copy of the netlist at 8404617 whose 32 units a side are shrunk to 7.5 x 7.5 um (3.6 pF), with their top plates moved to the resistor nodes and the four resistor segments written last, so that every earlier device keeps its draw. That copy reads 58.5 degrees and 10.5 MHz at `ff_cold` on the `ac` bench, where the sign-off run reads 58.4 degrees and 10.6 MHz. With it seed 9124 reads 69.46 dB at `ff_cold`, 71.64 dB at tt and 74.52 dB at `ss_hot`, and seed 9248 reads 70.58 dB at `ff_cold`.
+
+Raising that sample over the row means smaller x or y, that is larger copy or output mirrors, and their poles lie in the signal path. A sizing run with the output mirrors' gate area 1.5 times larger (L of 3.66 um for the NMOS and 2.44 um for the PMOS, at gm/ID of 12) would gain about 1.8 dB by the square-root law of mismatch, but it puts the fold's NMOS diode at 22 to 30 MHz and asks for 22 units a side, over the 20 that the compensation may use. So the mirrors were left as they are, and the held-out sample stays listed with its figure. Over the two populations, one sample of 600 at `ff_cold` lies under the row.
 
 The supply rejection with mismatch, 30 samples at tt:
 
