@@ -42,7 +42,7 @@ From `signoff run signoff/coa_sky130.toml` at commit 8fbc364, 2026-12-24, on the
 | `psrr_vss` (dB), stretch | at least 70 | 230 | 226 | 239 | the same |
 | `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 32.0 | 33.6 | 30.7 | missed |
 
-Against the earlier compensation of 32 units a side with no resistor (run at 99364bb), the unity-gain frequency rose from 3.4 to 6.0 MHz at `ss_hot` and from 6.1 to 10.6 MHz at `ff_cold`, and the least margin fell from 61.9 to 58.4 degrees at `ff_cold`. The mismatch rows draw other samples now, because each resistor segment added to the netlist draws its own mismatch before the devices that follow it.
+Against the earlier compensation of 32 units a side with no resistor (run at 99364bb), the unity-gain frequency rose from 3.4 to 6.0 MHz at `ss_hot` and from 6.1 to 10.6 MHz at `ff_cold`, and the least margin fell from 61.9 to 58.4 degrees at `ff_cold`. The mismatch rows draw other samples now, because ngspice draws each instance's mismatch in netlist order, and the added resistor segments and the changed unit count move the draws of every device after them.
 
 The phase of Aid at 1 kHz lies between -30 and -43 degrees, because the pole at A lies near 1.1 to 1.3 kHz, so Aid at 1 kHz sits 1 to 3 dB under its DC value. The polarity check (Re(Aid) > 0) passes at every corner.
 
