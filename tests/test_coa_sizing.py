@@ -135,8 +135,8 @@ def test_floor_bound_just_held(kit, sized):
     length = tomllib.loads(sizes.read_text())["rz"]["l"]
     corner = sizing.floor_corner(CORNERS)
     factor = kit.resistor_factor(corner["temp"])
-    chosen, longer = (sizing.resistor_figures(kit, sizing.RZ_WIDTH, sizing.scaled_length(value, factor), corner,
-                                              str(folder / "floor"))[0]
+    chosen, longer = (sizing.resistor_figures(kit, sizing.RZ_WIDTH, sizing.schematic.scaled_length(value, factor),
+                                              corner, str(folder / "floor"))[0]
                       for value in (length, length + sizing.FINGER_GRID))
     assert floor <= sizing.FLOOR_LIMIT
     assert floor * longer / chosen > sizing.FLOOR_LIMIT
@@ -221,7 +221,8 @@ def test_gain_under_unity_has_no_margin():
 # NULLING RESISTOR
 
 def test_zero_and_floor_of_series_branch():
-    """With Rz in series, the pole lies at 1/(2 pi (R_A + Rz) C), the zero at 1/(2 pi Rz C) and the floor at gain Rz/(R_A + Rz)."""
+    """With Rz in series, the pole lies at 1/(2 pi (R_A + Rz) C), the zero at 1/(2 pi Rz C) and the floor
+    at gain Rz/(R_A + Rz)."""
     estimate = two_poles(1e4, 1e3, 1e12, nulling=5e-5)
     assert sizing.dominant(estimate) == pytest.approx(1e3)
     assert sizing.zero(estimate) == pytest.approx(1e3 * (1 + 5e-5) / 5e-5)

@@ -46,6 +46,10 @@ def _capacitor(kit, device, size):
             for unit in range(size.get("units", 1))]
 
 
+def scaled_length(length, factor, grid=10):
+    return int(round(length * factor / grid)) * grid
+
+
 def resistors_at(kit, sizes, temp, grid=10):
     """The size table with every poly resistor lengthened by the kit's temperature factor at temp.
 
@@ -53,7 +57,7 @@ def resistors_at(kit, sizes, temp, grid=10):
     cold corner needs the lengths scaled to see the resistor it will get.
     """
     factor = kit.resistor_factor(temp)
-    return {key: dict(size, l=int(round(size["l"] * factor / grid)) * grid) if size.get("kind") == "res" else size
+    return {key: dict(size, l=scaled_length(size["l"], factor, grid)) if size.get("kind") == "res" else size
             for key, size in sizes.items()}
 
 

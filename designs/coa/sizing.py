@@ -263,10 +263,6 @@ def floor_gain(gm15):
     return (2 * COPY_RATIO) * gm15 * OUTPUT_RATIO * (1 + OUTPUT_RATIO)
 
 
-def scaled_length(length, factor):
-    return int(round(length * factor / FINGER_GRID)) * FINGER_GRID
-
-
 def nulling_resistor(kit, corner, gm15, out):
     """Segment length of the longest nulling resistor whose floor holds FLOOR_LIMIT at the floor corner.
 
@@ -277,7 +273,8 @@ def nulling_resistor(kit, corner, gm15, out):
     bound = FLOOR_LIMIT / floor_gain(gm15)
 
     def at_corner(length):
-        return RZ_SEGMENTS * resistor_figures(kit, RZ_WIDTH, scaled_length(length, factor), corner, out)[0]
+        scaled = schematic.scaled_length(length, factor, FINGER_GRID)
+        return RZ_SEGMENTS * resistor_figures(kit, RZ_WIDTH, scaled, corner, out)[0]
 
     probes = (1000, 4000)
     values = [at_corner(length) for length in probes]
@@ -529,8 +526,8 @@ def nulling_values(kit, corners, length, out):
     values = {}
     for corner in corners:
         resistance, stray = resistor_figures(kit, RZ_WIDTH, length, corner, out)
-        real = resistor_figures(kit, RZ_WIDTH, scaled_length(length, kit.resistor_factor(corner["temp"])),
-                                corner, out)[0]
+        scaled = schematic.scaled_length(length, kit.resistor_factor(corner["temp"]), FINGER_GRID)
+        real = resistor_figures(kit, RZ_WIDTH, scaled, corner, out)[0]
         values[corner["name"]] = (RZ_SEGMENTS * resistance, RZ_SEGMENTS * real, RZ_SEGMENTS * stray)
     return values
 
