@@ -130,3 +130,9 @@ class Cell:
     def pin(self, layer, text, rect):
         """A pin over a drawn rectangle, labelled at its centre."""
         self.pins.append((layer, text, rect))
+
+    def extent(self):
+        """The box around every own rectangle and every placed device."""
+        boxes = [rect for _, rect in self.rects]
+        boxes += [device.bbox.transformed(orientation, x, y) for device, x, y, orientation in self.refs]
+        return bounding(boxes)

@@ -28,3 +28,27 @@ class Primitive:
 
     def group(self, name):
         return [i for i in self.instances if i.group == name]
+
+
+def renamed(primitive, nets):
+    """The primitive with its nets renamed after `nets`: pins, labels, instance terminals and rule-file groups.
+
+    Nets not in `nets` keep their names. Two pins may not become one net,
+    because nothing in the layout joins them.
+    """
+    def new(net):
+        return nets.get(net, net)
+
+    pins = [new(pin) for pin in primitive.pins]
+    if len(set(pins)) != len(pins):
+        raise ValueError(f"renaming {', '.join(primitive.pins)} to {', '.join(pins)} joins two pins")
+    cell = primitive.cell
+    cell.pins = [(layer, new(text), rect) for layer, text, rect in cell.pins]
+    for instance in primitive.instances:
+        instance.nets = {terminal: new(net) for terminal, net in instance.nets.items()}
+    for group in primitive.groups + primitive.guarded:
+        group.members = [new(net) for net in group.members]
+        group.rails = [new(net) for net in group.rails]
+        group.only = {terminal: new(net) for terminal, net in group.only.items()}
+    primitive.pins = pins
+    return primitive

@@ -20,28 +20,35 @@ def _sides(outer, width):
     ]
 
 
-def draw_ring(kit, cell, hole, ring_type):
-    """Draw a ring around `hole` into `cell`; returns the outer edge and the metal1 sides."""
+def draw_ring(kit, cell, hole, ring_type, bars=()):
+    """Draw a ring around `hole` into `cell`; returns the outer edge and the metal1 sides.
+
+    Each entry of `bars` is the lower edge of a tap bar of the ring's width
+    across the hole, joined to both sides.
+    """
     if ring_type not in RING_TYPES:
         raise ValueError(f"ring type '{ring_type}' is not one of {sorted(RING_TYPES)}")
     implant, _ = RING_TYPES[ring_type]
     width = ring_width(kit)
     outer = hole.grow(width)
     sides = _sides(outer, width)
+    strips = sides + [Rect(hole.x0, y, hole.x1, y + width) for y in bars]
 
-    for side in sides:
+    for side in strips:
         cell.add("tap", side)
         cell.add("li", side)
         cell.add("metal1", side)
     enclose = kit.rule("implant.tap_enclosure")
     for side in _sides(outer.grow(enclose), width + 2 * enclose):
         cell.add(implant, side)
+    for y in bars:
+        cell.add(implant, Rect(hole.x0, y, hole.x1, y + width).grow(enclose))
     if ring_type == "n":
         cell.add("nwell", outer.grow(kit.rule("nwell.tap_enclosure")))
 
     # CONTACTS
     tap_enclosure = kit.rule("licon.tap_enclosure")
-    for index, side in enumerate(sides):
+    for side in strips:
         for cut in cut_array(side, kit.rule("licon.size"), kit.rule("licon.space"), tap_enclosure):
             cell.add("licon", cut)
         for cut in cut_array(side, kit.rule("mcon.size"), kit.rule("mcon.space"), tap_enclosure):
