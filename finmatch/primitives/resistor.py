@@ -1,4 +1,6 @@
-"""Poly resistor strings: two resistors interleaved ABBA in one row, inside one guard ring."""
+"""Poly resistors in one row inside one guard ring: two interleaved ABBA, or single segments of their own lengths."""
+
+from itertools import combinations
 
 from finmatch import device as devices
 from finmatch.geometry import Cell, Rect, snap_up
@@ -134,3 +136,179 @@ def resistor_string(kit, name, w=690, l=5000, segments=4, device_dir="build/devi
     cell.pin("metal1", "b", sides[0])
     groups = [Group("string", "end", ["r1a", "r2a"], ["b"], follow=True)]
     return Primitive(cell=cell, pins=list(PINS), instances=instances, groups=groups)
+
+
+# ROW OF SINGLE SEGMENTS
+
+SIDES = {"upper": 1, "lower": -1}
+DUMMIES = ("DL", "DR")
+
+
+def row_requests(kit, w, resistors):
+    lengths = dict.fromkeys(length for _, length, _, _ in resistors)
+    return [devices.DeviceRequest(kit.name, "res", w, length, 1) for length in lengths]
+
+
+def _word(value, what):
+    if not isinstance(value, str) or not value or any(c.isspace() for c in value):
+        raise ValueError(f"{what} {value!r} must be one word")
+
+
+def row_joins(resistors, bulk):
+    """Joins of the heads that share a net on one side, as (side, left, right, net) -> head indices.
+
+    Two joins on one side must not overlap unless one lies between two heads
+    of the other, and a head on `bulk` must have no join over it, because its
+    tie runs straight out to the ring.
+    """
+    heads = {}
+    for index, (_, _, upper, lower) in enumerate(resistors):
+        heads.setdefault(("upper", upper), []).append(index)
+        heads.setdefault(("lower", lower), []).append(index)
+    joins = {(side, taken[0], taken[-1], net): taken
+             for (side, net), taken in heads.items() if net != bulk and len(taken) > 1}
+
+    for first, second in combinations(joins, 2):
+        if first[0] != second[0] or first[2] < second[1] or second[2] < first[1]:
+            continue
+        outer, inner = (first, second) if first[1] < second[1] else (second, first)
+        if inner[2] > outer[2] or any(inner[1] < i < inner[2] for i in joins[outer]):
+            raise ValueError(f"the {outer[0]} joins of {outer[3]} and {inner[3]} cross; order the row "
+                             f"so that one of them lies between two heads of the other")
+
+    for side in SIDES:
+        for index in heads.get((side, bulk), []):
+            for join in joins:
+                if join[0] == side and join[1] < index < join[2]:
+                    raise ValueError(f"the {side} head of {resistors[index][0]} on {bulk} cannot reach "
+                                     f"the ring past the join of {join[3]}")
+    return joins
+
+
+def check_row(kit, w, resistors, bulk="b"):
+    _word(bulk, "bulk net")
+    if not isinstance(resistors, (list, tuple)) or not resistors:
+        raise ValueError("a resistor row needs at least one resistor")
+    names, sides = set(), {}
+    for entry in resistors:
+        if not isinstance(entry, (list, tuple)) or len(entry) != 4:
+            raise ValueError(f"resistor {entry!r} must be (name, length, upper net, lower net)")
+        name, length, upper, lower = entry
+        _word(name, "resistor name")
+        if name in names or name in DUMMIES or name == "dummy":
+            raise ValueError(f"resistor name {name} is taken")
+        names.add(name)
+        _word(upper, f"upper net of {name}")
+        _word(lower, f"lower net of {name}")
+        devices.validate(kit, "res", w, length, 1)
+
+        # The generator centres the body on its origin and draws a half-grid
+        # end outward, so 3555 nm comes out 3560 nm long against a netlist of 3555.
+        if length % (2 * kit.grid):
+            raise ValueError(f"length {length} nm of {name} is not a multiple of {2 * kit.grid} nm, "
+                             f"so the generator would draw it longer")
+        if upper == lower:
+            raise ValueError(f"both heads of {name} are on {upper}")
+        for side, net in (("upper", upper), ("lower", lower)):
+            if net == bulk:
+                continue
+            other_side, other = sides.setdefault(net, (side, name))
+            if other_side != side:
+                raise ValueError(f"net {net} is on the {other_side} head of {other} and the {side} head of "
+                                 f"{name}; swap the heads of one of them so that the net stays on one side")
+    row_joins(resistors, bulk)
+
+
+def resistor_row(kit, name, w, resistors, bulk="b", device_dir="build/devices"):
+    """Draw one segment a resistor, left to right, and return its Primitive; the segments must have been drawn."""
+    check_row(kit, w, resistors, bulk)
+    units = {request.l: devices.load(kit, request, f"{device_dir}/{kit.name}")
+             for request in row_requests(kit, w, resistors)}
+    row = [units[length] for _, length, _, _ in resistors]
+
+    # SIZES
+    pitch = max(snap_up(unit.diff.width + kit.rule("res.space"), 2 * kit.grid) for unit in units.values())
+    space = kit.rule("metal1.space")
+    track = row[0].terminals["r0"][0].width
+    count = len(resistors)
+    xs = [(2 * i - (count - 1)) * pitch // 2 for i in range(count)]
+    dummy_x = xs[-1] + pitch
+
+    def head(index, side):
+        return row[index].terminals["r0" if side == "upper" else "r1"][0].move(xs[index], 0)
+
+    def reach(rect, side):
+        return rect.y1 if side == "upper" else -rect.y0
+
+    # INSTANCES
+    instances = [Instance(resistor, unit, {"r0": upper, "r1": lower, "b": bulk}, resistor, x, 0, "R0")
+                 for (resistor, _, upper, lower), unit, x in zip(resistors, row, xs)]
+    ends = [Instance(DUMMIES[0], row[0], {"r0": bulk, "r1": bulk, "b": bulk}, "dummy", -dummy_x, 0, "R0"),
+            Instance(DUMMIES[1], row[-1], {"r0": bulk, "r1": bulk, "b": bulk}, "dummy", dummy_x, 0, "R0")]
+    instances = ends[:1] + instances + ends[1:]
+
+    # TRACKS, each beyond the heads it passes and the tracks nested in it
+    joins = row_joins(resistors, bulk)
+    near = {}
+    for join in sorted(joins, key=lambda j: j[2] - j[1]):
+        side, left, right, _ = join
+        inner = [near[j] + track for j in near if j[0] == side and left < j[1] and j[2] < right]
+        near[join] = space + max(inner + [reach(head(i, side), side) for i in range(left, right + 1)])
+
+    router = Router(kit)
+    for join, taken in joins.items():
+        side, left, right, net = join
+        sign = SIDES[side]
+        inside, outside = sign * near[join], sign * (near[join] + track)
+        for index in taken:
+            stub = head(index, side)
+            router.add("metal1", Rect(stub.x0, min(stub.y0, outside), stub.x1, max(stub.y1, outside)), net)
+        router.add("metal1", Rect(head(left, side).x0, min(inside, outside),
+                                  head(right, side).x1, max(inside, outside)), net)
+
+    # RING, clear of the poly, the heads and the tracks on each side
+    hole = {}
+    for side in SIDES:
+        edges = [reach(head(i, side), side) + space for i in range(count)]
+        edges += [near[j] + track + space for j in joins if j[0] == side]
+        edges += [reach(unit.bbox, side) + kit.rule("res.diff_space") for unit in units.values()]
+        hole[side] = snap_up(max(edges), kit.grid)
+    hole_x = snap_up(dummy_x + max(unit.diff.x1 for unit in units.values()) + kit.rule("res.diff_space"), kit.grid)
+    cell = Cell(name)
+    outer, sides = draw_ring(kit, cell, Rect(-hole_x, -hole["lower"], hole_x, hole["upper"]), "p")
+    cell.add("psdm", outer)
+
+    # BULK HEADS, straight out to the ring
+    for index, (_, _, upper, lower) in enumerate(resistors):
+        if upper == bulk:
+            stub = head(index, "upper")
+            router.add("metal1", Rect(stub.x0, stub.y0, stub.x1, outer.y1), bulk)
+        if lower == bulk:
+            stub = head(index, "lower")
+            router.add("metal1", Rect(stub.x0, outer.y0, stub.x1, stub.y1), bulk)
+
+    # END DUMMIES, both heads on the ring
+    for dummy in ends:
+        for terminal in ("r0", "r1"):
+            stub = dummy.device.terminals[terminal][0].move(dummy.x, 0)
+            if dummy.x < 0:
+                router.add("metal1", Rect(outer.x0, stub.y0, stub.x1, stub.y1), bulk)
+            else:
+                router.add("metal1", Rect(stub.x0, stub.y0, outer.x1, stub.y1), bulk)
+
+    router.draw(cell)
+    for instance in instances:
+        cell.place(instance.device, instance.x, instance.y, instance.orientation)
+
+    # PINS, each net on its first head
+    pins = []
+    for index, (_, _, upper, lower) in enumerate(resistors):
+        for side, net in (("upper", upper), ("lower", lower)):
+            if net != bulk and net not in pins:
+                pins.append(net)
+                cell.pin("metal1", net, cell.add("metal1", head(index, side)))
+    cell.pin("metal1", bulk, sides[0])
+
+    reached = [upper if upper != bulk else lower for _, _, upper, lower in resistors]
+    guarded = [Group("row", "end", list(dict.fromkeys(reached)), [bulk])]
+    return Primitive(cell=cell, pins=pins + [bulk], instances=instances, groups=[], guarded=guarded)
