@@ -28,6 +28,8 @@ C1's units are placed as the generator draws them, with the bottom-plate strip o
 
 The array holds no substrate device and none of its pins is a ring net, so it has no guard ring.
 
+Two more patterns serve the COA. With `bottom="shared"` every bottom plate and every dummy is on one net `cb` (pins `c1t c2t cb`), so the whole dummy ring sits on the rail that `cb` is wired to. The two bottom buses are joined at the sides. The outermost line of each side runs on past the array to the other bus, which is drawn out to meet it, and the right join is the left one turned about the centre, so C1's and C2's routes keep equal length, layer and cut count. Each bus carries a `cb` label, and the layout rules report that label as standing on unjoined pieces if a join is cut. With `capacitors=1` every active unit is C1 (pins `c1t cb`) and the size can be any whole number from 1. Its units and dummies are all placed as drawn, with one lane a column and a single bottom bus above the array, and the rule file lists it under `guarded` because a matched group needs two members. Magic's full DRC found no error on the shared 6 x 6 and the single 1 x 1 array, and Magic's extraction matched the schematic in netgen for the shared 2 x 2 and 6 x 6 and the single 1 x 1 and 2 x 2.
+
 ## Resistor string
 
 The resistor string places equal segments of `res_xhigh_po_0p69` in one row at the generator's own pitch of 1.17 um. R1 and R2 are interleaved ABBA repeated, with one dummy segment at each end. Each resistor's segments are joined in series head to head from left to right, so both chains start and end at a lower head, with `r1a` and `r2a` on the left and `r1b` and `r2b` on the right. The joins alternate above and below the row. They are drawn on metal1 alone, with no vias, as one horizontal track per join as wide as a head (0.59 um) with both heads drawn out to it. Where two joins overlap in x, the inner one takes the track next to the row and the outer one the track beyond it.
