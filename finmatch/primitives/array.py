@@ -234,6 +234,8 @@ def common_centroid_array(kit, name, kind="nmos", w=1000, l=1000, fingers=2, mem
     pins = {}
     for net, x, join in places:
         ys = [y for y, _ in tracks[net]]
+        if net == bulk:
+            ys += [snap_down(tie.cy2 // 2, kit.grid) for tie in ties]
         for sign in (-1, 1):
             rect = cell.add("metal2", Rect(sign * x - join // 2, min(ys) - v2_end, sign * x + join // 2,
                                            max(ys) + v2_end))
