@@ -144,7 +144,7 @@ def test_resistor_terminal_map(kit, tmp_path):
 BAD_SEGMENTS = [
     pytest.param("res", 400, 5000, 1, KeyError, "has no res 400 nm wide", id="no-model"),
     pytest.param("res", 690, 5003, 1, ValueError, "length 5003 nm is not on the 5 nm grid", id="off-grid-length"),
-    pytest.param("res", 690, 495, 1, ValueError, "length 495 nm is under the kit's minimum of 500 nm",
+    pytest.param("res", 690, 505, 1, ValueError, "length 505 nm is under the kit's minimum of 510 nm",
                  id="short"),
     pytest.param("res", 690, 5000, 2, ValueError, "a res request has one finger, not 2", id="two-fingers"),
     pytest.param("diode", 690, 5000, 1, KeyError, "has no device kind 'diode'", id="unknown-kind"),

@@ -127,7 +127,9 @@ BAD_PARAMETERS = [
     pytest.param({"segments": 0}, ValueError, "0 segments cannot form ABBA", id="none"),
     pytest.param({"w": 400}, KeyError, "has no res 400 nm wide", id="no-model"),
     pytest.param({"l": 5003}, ValueError, "length 5003 nm is not on the 5 nm grid", id="off-grid-length"),
-    pytest.param({"l": 495}, ValueError, "length 495 nm is under the kit's minimum of 500 nm", id="short"),
+    pytest.param({"l": 505}, ValueError, "length 505 nm is under the kit's minimum of 510 nm", id="short"),
+    # drawn 5010 nm long against a netlist of 5005
+    pytest.param({"l": 5005}, ValueError, "length 5005 nm is not a multiple of 10 nm", id="half-grid"),
 ]
 
 

@@ -192,8 +192,8 @@ BAD_ROWS = [
                  "length 3553 nm is not on the 5 nm grid", id="off-grid"),
     pytest.param(changed(2, ("rrt", 3555, "rm", "vss")), 350, ValueError,
                  "length 3555 nm of rrt is not a multiple of 10 nm", id="half-grid"),
-    pytest.param(changed(2, ("rrt", 495, "rm", "vss")), 350, ValueError,
-                 "length 495 nm is under the kit's minimum of 500 nm", id="short"),
+    pytest.param(changed(2, ("rrt", 505, "rm", "vss")), 350, ValueError,
+                 "length 505 nm is under the kit's minimum of 510 nm", id="short"),
     pytest.param(COA, 400, KeyError, "has no res 400 nm wide", id="no-model"),
     pytest.param([], 350, ValueError, "needs at least one resistor", id="empty"),
     pytest.param(changed(3, ("rrt", 3550, "rm", "rs")), 350, ValueError,
@@ -230,6 +230,6 @@ def test_row_refuses_unknown_kit(tmp_path):
     assert not list(tmp_path.rglob("*.gds"))
 
 
-@pytest.mark.parametrize("length", [500, 3550, 3560])
+@pytest.mark.parametrize("length", [510, 3550, 3560])
 def test_lengths_at_the_limits_pass(kit, length):
     check_row(kit, 350, changed(2, ("rrt", length, "rm", "vss")), "vss")

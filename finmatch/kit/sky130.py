@@ -21,6 +21,7 @@ LAYERS = {
     "metal4": Layer(71, 20, pin=16),
     "mim": Layer(89, 44),           # the MiM capacitor's dielectric, capm
     "poly_res": Layer(66, 13),      # marks a poly resistor's body
+    "urpm": Layer(79, 20),          # the 2 kOhm/sq resistor's implant marker
 }
 
 # Rules in nm (nm2 for areas), named layer.rule
@@ -74,9 +75,11 @@ RULES = {
     "mim.max_size": 30000,
     "mim.metal3_space": 1340,   # capm.11 in Magic's rules, from any metal3 that is not the plate
     "mim.via2_space": 100,      # capm.8
-    "res.min_length": 500,
+    # the generator's 500 nm body fails poly.1a in Magic's rules; 510 nm passes
+    "res.min_length": 510,
     # poly.9, between a 2 kOhm/sq body or head and other poly or diffusion
     "res.space": 480,
+    "urpm.space": 840,          # urpm.2
     "res.diff_space": 480,
 }
 

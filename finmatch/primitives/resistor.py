@@ -23,6 +23,8 @@ def requests(kit, w, l, segments):
 
 def check(kit, w, l, segments):
     devices.validate(kit, "res", w, l, 1)
+    if l % (2 * kit.grid):
+        raise ValueError(f"length {l} nm is not a multiple of {2 * kit.grid} nm, so the generator would draw it longer")
     if not isinstance(segments, int) or segments < 4 or segments % 4:
         raise ValueError(f"{segments} segments cannot form ABBA: "
                          "the count must be a multiple of 4 of at least 4")
@@ -59,6 +61,15 @@ def levels(joins):
         inner = [level[j] for j in level if j[0] == side and left < j[1] and j[2] < right]
         level[join] = 1 + max(inner) if inner else 0
     return level
+
+
+def _marker(kit, unit):
+    layer = kit.layer("urpm")
+    boxes = [p.bounding_box() for p in unit.cell.polygons if (p.layer, p.datatype) == (layer.number, layer.datatype)]
+    if len(boxes) != 1:
+        raise devices.DeviceError(f"{unit.name}: {len(boxes)} urpm markers, not one")
+    (x0, y0), (x1, y1) = boxes[0]
+    return Rect(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
 
 
 def resistor_string(kit, name, w=690, l=5000, segments=4, device_dir="build/devices"):
@@ -123,6 +134,12 @@ def resistor_string(kit, name, w=690, l=5000, segments=4, device_dir="build/devi
                 router.add("metal1", Rect(outer.x0, head.y0, head.x1, head.y1), "b")
             else:
                 router.add("metal1", Rect(head.x0, head.y0, outer.x1, head.y1), "b")
+
+    # Markers of wide segments stand closer than urpm.2 allows at the poly
+    # pitch, so one marker is drawn across the row to merge them.
+    marker = _marker(kit, unit)
+    if 0 < pitch - marker.width < kit.rule("urpm.space"):
+        cell.add("urpm", Rect(-dummy_x + marker.x0, marker.y0, dummy_x + marker.x1, marker.y1))
 
     router.draw(cell)
     for instance in instances:
