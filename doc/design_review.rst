@@ -371,7 +371,7 @@ With shunt capacitors alone the schematic needed 32 units a side, about 160 x 11
    * - U2
      - The common-mode amplifier's input pair sits in its own well, tied to its source node ``es``. A guard ring on the ``vdd`` strap would short ``es`` to ``vdd``. Dummies tied to ``vdd`` inside that well would forward-bias by about 0.4 V at ``ss_hot`` and inject 1 to 4 uA into an amplifier of 2.5 uA (reviewer's hand estimate).
      - The ring and the dummies of every group tie to the group's bulk net. That ring takes no supply strap, and the dummies rule accepts the group's bulk net as its rail.
-     - Open until the group cells are drawn (step 5). To be covered by LVS of the group cell and of the block, and by the dummies rule on that cell.
+     - Built in the group cell ``coa_cmin`` (``designs/coa/groups.py``): its N+ ring and its dummies are on ``es``, and its rule file names ``es`` as the rail, so the dummies and ring rules accept it. LVS of ``coa_cmin`` passes in ``prims_sky130`` (SIGNOFF PASS at 28ab329). Open for the block (step 5), where the ring must take no supply strap and LVS of the block must pass.
    * - U3
      - A MiM array placed between the input pins and M1 puts about 150 um of metal3 and two via3 cuts, near 30 Ohm a side, outside the follower loop. Rin at ``ss_hot`` then rises from 40.3 to about 101 Ohm (reviewer's hand estimate). An extraction of capacitance alone reads no change.
      - The array and the resistor string are placed above the output mirrors. The input nets get a budget of a few ohms from pin to the point where M1 and M2 split, and every transistor cell is extracted with ``parasitics = "rc"``.
@@ -383,7 +383,7 @@ With shunt capacitors alone the schematic needed 32 units a side, about 160 x 11
    * - U5
      - With the top plate at A, the bottom plates are the two resistors' nodes, so the MiM array's ring of dummies has no rail to tie to.
      - The branch runs from A through Rz to the capacitor's top plate, and every bottom plate sits at ``vss``.
-     - Built in ``designs/coa/topology.py`` and tested by ``test_compensation_branch_order`` and ``test_every_capacitor_bottom_on_vss`` in ``tests/test_coa_schematic.py``. The dummies rule on the MiM group cell comes with the group cells (step 5).
+     - Built in ``designs/coa/topology.py`` and tested by ``test_compensation_branch_order`` and ``test_every_capacitor_bottom_on_vss`` in ``tests/test_coa_schematic.py``. The group cell ``coa_cc`` draws both capacitors in one 6 x 6 checkerboard with every bottom plate and all 28 dummy units on ``vss``. The layout rules (centroid and dummies on the rail ``vss``) and DRC, LVS and extraction in ``prims_sky130`` pass on it (SIGNOFF PASS at 28ab329).
    * - U6
      - The three mismatch rows share one set of 90 ``cm`` runs, so a kit needs about 200 extracted runs and not 400. The schematic's ``cm`` run already took 5.6 s against the allowance of 5 s.
      - The CI budget is restated from counted runs: about 11 s per ``cm``-run equivalent on 2 cores, so an RC-extracted ``cm`` run must take 10 s or less on one core.

@@ -10,14 +10,16 @@ What is drawn today, on SKY130:
 | common-centroid pair, separate sources | `common_centroid_pair(sources="separate")` | `da db sa sb g b` |
 | guard ring | `finmatch.primitives.guard.guard_ring`, P+ in the substrate or N+ in an N-well | `vss` or `vdd` |
 | interdigitated cascode mirror, ratio m | `finmatch.primitives.mirror.cascode_mirror` | `iref iout vcas s b` |
-| MiM capacitor array | `finmatch.primitives.mim.mim_array` | `c1t c1b c2t c2b` |
+| common-centroid array of several devices | `finmatch.primitives.array.common_centroid_array` | each member's drain, gate and source net, and the bulk net |
+| MiM capacitor array | `finmatch.primitives.mim.mim_array` | `c1t c1b c2t c2b`, or `c1t c2t cb` with shared bottom plates |
 | poly resistor string | `finmatch.primitives.resistor.resistor_string` | `r1a r1b r2a r2b b` |
+| poly resistor row, one segment each | `finmatch.primitives.resistor.resistor_row` | each resistor's head nets and the body net |
 
 A pair has two rows, ABBA over BAAB, with one dummy finger at each row end tied to the ring. The lower row is the upper one mirrored with A and B swapped, so every net of one half has an image in the other half with the same length, layers and vias. The merged source of the first pair is one wide track across the axis. The mirror interleaves its two reference units among the 2m outputs (O R O O R O for m = 2) with the cascode row above in the same order. The MiM array is a checkerboard of C1 and C2 in a ring of dummy units, and the resistor string interleaves R1 and R2 as ABBA in one row with a dummy segment at each end. `doc/prims_sky130.md` describes each pattern and its sign-off figures.
 
 Every layout is also judged by the library's own layout rules (`finmatch.rules`): the members of each matched group share one centroid to the nanometre, every row ends in a dummy on a rail, and each transistor or resistor group sits in a closed tap ring of the right type. `doc/layout_rules.md` says what each rule checks and what it cannot see.
 
-The COA is sized and characterised on SKY130 at schematic level, over corners and mismatch (`designs/coa/`, notes in `doc/coa_sky130.md`). Its layout is not drawn yet.
+The COA is sized and characterised on SKY130 at schematic level, over corners and mismatch (`designs/coa/`, notes in `doc/coa_sky130.md`). Each of its matched groups is drawn as a cell `coa_<group>` by one of these primitives (`designs/coa/groups.py`) and signed off in `prims_sky130`. The block itself is not placed or routed yet.
 
 ## Set-up
 
@@ -34,7 +36,7 @@ The project needs these tools, at the versions it is run with:
 
 `signoff` judges every layout and schematic (DRC, LVS, extraction, the benches over corners and the planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off.
 
-    make            # installs the package if needed and builds every layout and schematic into build/
+    make            # installs the package if needed and builds every layout and schematic into build/, and prints the COA group cells' sizes
     make test       # the unit tests and the bench proofs
     make rules      # the library's layout rules on every layout in build/gds
 

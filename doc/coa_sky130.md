@@ -1,4 +1,4 @@
-# COA on SKY130, schematic level
+# COA on SKY130
 
 The COA turns a differential input current into a differential output current with a gain of about 70 dB. On each side the input device M1 (common gate at `vbcg`) and the source-grounded M2 form a local loop that holds the input node near 0.18 V, so the input resistance is a few ohms per side. NMOS copies of M2 at k = 0.5 carry the signal to the high-impedance nodes A and B. One copy feeds a PMOS diode whose cascoded mirror sources into the own side's node, and the other sinks through a cascode from the opposite side's node, so differential currents add at A and B and common-mode currents cancel. The gain pair M15/M16 turns V(A) and V(B) back into current. Its drains are folded through PMOS cascodes into NMOS diodes, and the output mirrors cross-couple so that a current into `inp` leaves `outp`.
 
@@ -158,9 +158,55 @@ The supply rejection with mismatch, 30 samples at tt:
 
 reads 76.5 dB at the worst sample on each rail (74.7 dB with the earlier compensation at 98e4cc2). Both rails give the same figure, because the block sees only vdd - vss: its inputs face current sources and its outputs face 1 kOhm against a high output resistance.
 
+## Group cells
+
+Every device of the topology belongs to exactly one matched group, and each group is drawn by one primitive of the library as a cell `coa_<group>` (`designs/coa/groups.py`, built by `make`). A group's devices share one width and length from `designs/coa/sky130.toml`. An array unit is one or two of those fingers, so a device of 20 fingers is 20 or 10 equal units. Devices whose ratio sets a row are matched across the two sides in one common centroid, as the CMRR budget assumes: M2 with both copies of both sides, the copies' PMOS mirrors, both output mirrors, and each pair of current sources and cascodes. Every ring and its dummies sit on the group's bulk net. That net is `es` for the common-mode amplifier's input pair (case U2), whose ring therefore takes no supply strap. The two capacitors form one MiM array with every bottom plate and dummy at `vss` (case U5).
+
+| cell | primitive | devices, units each | rows | bulk | width x height (um) | area (um2) |
+|---|---|---|---|---|---|---|
+| `coa_input` | separate-source pair | M1 of both sides, 10 units of 2 fingers | 2 | `vss` | 58.44 x 15.11 | 883 |
+| `coa_copies` | array, 1 finger | M2 20, copy into the diode 10, cross copy 10, both sides | 4 | `vss` | 49.42 x 53.50 | 2644 |
+| `coa_ib` | array, 2 fingers | IB1 sources, 10 | 4 | `vdd` | 33.12 x 36.09 | 1195 |
+| `coa_ibc` | array, 2 fingers | IB1 cascodes, 10 | 2 | `vdd` | 29.64 x 20.15 | 597 |
+| `coa_pmirror` | array, 1 finger | copies' PMOS diodes and mirrors, 10 | 4 | `vdd` | 39.52 x 66.37 | 2623 |
+| `coa_pmirrorc` | array, 1 finger | their cascodes, 10 | 4 | `vdd` | 28.78 x 52.25 | 1504 |
+| `coa_copyc` | array, 1 finger | cross copy cascodes, 10 | 2 | `vss` | 38.24 x 22.94 | 877 |
+| `coa_cmsource` | array, 1 finger | common-mode fixed sources, 2 | 1 | `vdd` | 18.82 x 9.60 | 181 |
+| `coa_cmsourcec` | array, 1 finger | their cascodes, 2 | 1 | `vdd` | 13.64 x 10.46 | 143 |
+| `coa_cmsink` | array, 1 finger | `mem` 1 in the centre, controlled sinks 2 | 1 | `vss` | 15.67 x 9.31 | 146 |
+| `coa_cmsinkc` | array, 1 finger | their cascodes, 2 | 1 | `vss` | 21.14 x 11.80 | 249 |
+| `coa_cmin` | array, 2 fingers | common-mode amplifier inputs, 4 | 2 | `es` | 20.18 x 15.47 | 312 |
+| `coa_gain` | merged-source pair | M15 and M16, 2 units of 2 fingers | 2 | `vss` | 8.32 x 16.49 | 137 |
+| `coa_tailc` | array, 2 fingers | regulated tail cascode, 2 | 1 | `vss` | 9.00 x 7.69 | 69 |
+| `coa_auxin` | array, 2 fingers | auxiliary amplifier inputs, 4 | 2 | `vdd` | 20.18 x 15.47 | 312 |
+| `coa_foldsource` | array, 2 fingers | PMOS sources at the gain-stage drains, 4 | 2 | `vdd` | 27.98 x 18.43 | 516 |
+| `coa_fold` | array, 2 fingers | folded cascodes, 2 | 1 | `vdd` | 16.80 x 10.46 | 176 |
+| `coa_outn` | array, 2 fingers | fold diodes, output NMOS mirrors and copies, 2 | 2 | `vss` | 54.86 x 19.04 | 1045 |
+| `coa_outp` | array, 2 fingers | output PMOS diodes and mirrors, 2 | 2 | `vdd` | 29.18 x 22.11 | 645 |
+| `coa_nbias` | array, 2 fingers | reference diode 4, tail source 4, bias NMOS 2 and 2 | 2 | `vss` | 39.46 x 23.08 | 911 |
+| `coa_pbias` | array, 1 finger | PMOS reference 4, bias sources 4 and 4, amplifier tails 2 and 2 | 2 | `vdd` | 33.82 x 22.21 | 751 |
+| `coa_pcas` | array, 2 fingers | PMOS reference cascode and cascode bias diode, 2 | 1 | `vdd` | 15.60 x 10.46 | 163 |
+| `coa_biascg` | array, 2 fingers | `vbcg` diode, 2 | 1 | `vss` | 17.32 x 6.65 | 115 |
+| `coa_loads` | array without centroid | amplifier load diodes `mel`, `mtl`, `mtm`, 1 | 1 | `vss` | 11.97 x 9.94 | 119 |
+| `coa_rz` | resistor string | both nulling resistors, 2 segments of 2.85 x 1.06 um, ABBA | 1 | `vss` | 21.53 x 18.25 | 393 |
+| `coa_rbias` | resistor row | `rcp`, `rgd`, `rrt`, `rrc`, one segment each | 1 | `vss` | 6.53 x 13.40 | 88 |
+| `coa_cc` | MiM array, shared bottom | both compensation capacitors, 18 units, 6 x 6 checkerboard | 8 | `vss` | 122.26 x 97.06 | 11867 |
+| `coa_ct` | MiM array, one capacitor | tail amplifier capacitor, 1 unit in 8 dummies | 3 | `vss` | 43.82 x 36.42 | 1596 |
+| sum | | | | | | 30256 |
+
+The sizes are each cell's bounding box as `make` printed it at 28ab329, metal that reaches past a ring included. The transistor groups take 16,313 um2, the MiM cells 13,463 um2 and the resistors 481 um2, about 0.030 mm2 before any routing between the cells. The plan put the capacitor array near 180 x 70 um (12,600 um2), and `coa_cc` comes out at 122 x 97 um (11,867 um2). The 60 x 60 um `width` and `height` stretch rows were already out of reach with the array alone, and with the sum of the cells the block will be at least about 175 um on a side. `coa_ct` spends 1596 um2 on a 0.2 pF capacitor because of its ring of eight dummy units. Its unit is not matched to anything, so the floorplan of the next step may place it bare beside `coa_cc` instead.
+
+A few groups cannot be common-centroid as sized:
+
+- `mem`, `mel`, `mtl` and `mtm` have one finger each, and two one-unit members can never share a centroid. `mem` takes the centre of `coa_cmsink` between the sinks that mirror it. The other three stand side by side in `coa_loads`, whose rule file lists them under `guarded`, so only their ring is judged. The common-mode and the auxiliary amplifiers' loads are therefore matched by their size alone, which moves the amplifiers' offsets and not a row.
+- `coa_tailc` and `coa_biascg` hold one device each and are likewise `guarded`.
+- Arrays of one-finger units take 1 finger a unit where 2 would leave more than one member with an odd unit count.
+
+Every group cell passes DRC, LVS and RC extraction in `prims_sky130` (the MiM cells with capacitance only, like `mim_s` to `mim_l`), and the library's layout rules pass on every cell with its rule file. `signoff run signoff/prims_sky130.toml` at 28ab329 ended in SIGNOFF PASS in 56 s on 8 cores, with 52 cells (the 24 of the primitives and the 28 group cells) and both faults caught.
+
 ## Not covered yet
 
-- No layout exists, so no row is judged after extraction. The `tran` bench will then see the extracted block, but the internal loop margins come from the schematic only.
+- The group cells are not placed or routed into a block yet, so no row is judged after extraction. The `tran` bench will then see the extracted block, but the internal loop margins come from the schematic only.
 - The `tran` bench judges the damping of the slowest loop. A fast internal loop with a poor margin that does not oscillate dies out before the window ends, so only the loops study sees it.
 - The resistors' temperature coefficients are absent from every sign-off simulation, because ngspice leaves them out of the kit's model (case F5).
 - The resistors' temperature coefficients are applied by hand in the headroom table, in the sizing of Rz and in the crossings above, and nowhere else.

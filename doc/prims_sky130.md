@@ -20,6 +20,19 @@ The mirror is a low-voltage cascode mirror in two rows of equal units. The lower
 
 Each mirror unit's drain meets the sources of the cascode unit above it on a metal3 track between the rows, `xr` for the reference units and `xo` for the outputs. `vcas` is the track next to the cascode row, so the cascode gate stubs end above the mirror drain stubs at the same x. The mirror gates go down to a track below the row beside the wide source track, and a metal2 join over each end dummy ties that track to the `iref` track above the cascodes. The COA's PMOS mirrors have the same circuit, with `vcasp` on `vcas`.
 
+## Common-centroid array
+
+The array (`finmatch.primitives.array.common_centroid_array`) generalises the pair and the mirror row to any number of devices of one kind. Each member is one device with its own unit count and its own drain, gate and source nets, and every unit is the same request (width, length and fingers), so a member of 20 units is 20 equal units in parallel. The units fill `rows` rows of equal length. Half of each member's units are spread evenly over the first half of the cells in row order, and the second half of the array is the first turned by 180 degrees about the centre. Every member is therefore point-symmetric, and its centroid lies on the array's centre in whole nanometres. One member with an odd count may take the centre cell, which needs an odd number of rows and of columns. With `centroid=False` the members are placed one after another, for devices that cannot share a centroid (two one-unit diodes).
+
+| net | where it runs |
+|---|---|
+| drains and sources of a row | metal3 tracks below the row, sources first and twice as wide |
+| gates of a row | metal3 tracks above the row |
+| every net | a metal2 join at each side, over the end dummies and beyond, with via2 arrays at its own tracks |
+| the bulk net | the ring, every dummy, and a source net on the bulk through via1 onto the dummies' metal1 |
+
+Every unit sits in R0 and reaches its tracks by one metal2 stub a column, as in the pair. Every row ends in a one-finger dummy with all terminals on the bulk net. A P+ ring for NMOS or an N+ ring in an N-well for PMOS surrounds the array, tied to the bulk net, which need not be a supply. The ring also runs a tap bar between every two rows, because units in the inner rows of a large array lie farther than 15 um from the outer ring (LU.2 in Magic's rules). The rule file names one group `array`, its members told apart by drain net and their areas in the ratio of their unit counts. A single member or a row without centroid is listed under `guarded`, so only its ring is judged.
+
 ## MiM capacitor array
 
 The array places 10 um x 10 um units of `sky130_fd_pr__cap_mim_m3_1` with every dielectric on one grid of 15.98 um by 11.54 um. C1 and C2 fill size x size active units in a checkerboard, which for 2 x 2 is the diagonal pair. Each capacitor is point-symmetric about the centre of the array, so the two centroids coincide exactly. A closed ring of dummy units surrounds the active units, and every dummy has its top plate tied to its bottom plate by metal4. The dummies of the left half of the ring are on `c1b` and those of the right half on `c2b`, so each bottom net carries 2 (size + 1) dummies, placed as mirror images of the other net's. LVS drops them as shorted devices.
@@ -34,11 +47,13 @@ Two more patterns serve the COA. With `bottom="shared"` every bottom plate and e
 
 The resistor string places equal segments of `res_xhigh_po_0p69` in one row at the generator's own pitch of 1.17 um. R1 and R2 are interleaved ABBA repeated, with one dummy segment at each end. Each resistor's segments are joined in series head to head from left to right, so both chains start and end at a lower head, with `r1a` and `r2a` on the left and `r1b` and `r2b` on the right. The joins alternate above and below the row. They are drawn on metal1 alone, with no vias, as one horizontal track per join as wide as a head (0.59 um) with both heads drawn out to it. Where two joins overlap in x, the inner one takes the track next to the row and the outer one the track beyond it.
 
+Each 2.85 um segment carries its urpm marker 0.2 um beyond its body, so at the poly pitch two markers stand 0.08 um apart, under the 0.84 um of urpm.2. Where the markers of neighbours neither overlap nor keep that space, the string draws one marker across the row from dummy to dummy (the COA's `coa_rz`). The 0.69 um segments' markers already overlap, and their cells are unchanged.
+
 The model has a body terminal and the dummies need a rail, so the cell has a fifth pin `b`, the closed P+ ring around the row. It ties the body and both heads of each dummy.
 
 With ABBA, R1 has one outer join more than R2 and one inner join fewer. That is 2.34 um more track and 1.46 um more stub, or 6.4 squares of metal1, which is 0.8 Ohm at 0.125 Ohm/sq at every size. Against 29, 58 and 116 kOhm per resistor this is 0.0028, 0.0014 and 0.0007 %, and Magic's extraction gives the same 0.805 Ohm between the two kinds of join.
 
-Resistors that are not matched go into a row of their own (`resistor_row`), one segment each of its own length, such as the COA's four bias resistors of `res_xhigh_po_0p35`. The bodies are centred on the row's axis at the widest generator pitch of the row (0.83 um at 0.35 um), with a dummy as long as its neighbour at each end and tied to the ring like the string's. Heads of one net on one side are joined by a metal1 track beyond every head it passes, a join that spans another takes the track outside it, and a head on the body net runs straight out to the ring. The caller orders the row, and a net on both an upper and a lower head, two joins that cross or a body head under a join is refused. Each net is labelled once on its first head and the body net on the ring. Lengths must be multiples of 10 nm, because the generator centres the body and draws 3555 nm as 3560 nm. The rule file holds no matched group, only a guarded group `row` whose members reach every resistor, so the rules check the ring around them. The COA row has no error in Magic's full DRC, whereas one 0.5 um segment (the kit minimum) fails poly.1a on its own at 0.35 um and 0.69 um width.
+Resistors that are not matched go into a row of their own (`resistor_row`), one segment each of its own length, such as the COA's four bias resistors of `res_xhigh_po_0p35`. The bodies are centred on the row's axis at the widest generator pitch of the row (0.83 um at 0.35 um), with a dummy as long as its neighbour at each end and tied to the ring like the string's. Heads of one net on one side are joined by a metal1 track beyond every head it passes, a join that spans another takes the track outside it, and a head on the body net runs straight out to the ring. The caller orders the row, and a net on both an upper and a lower head, two joins that cross or a body head under a join is refused. Each net is labelled once on its first head and the body net on the ring. Lengths must be multiples of 10 nm, because the generator centres the body and draws 3555 nm as 3560 nm. The rule file holds no matched group, only a guarded group `row` whose members reach every resistor, so the rules check the ring around them. The COA row has no error in Magic's full DRC. One 0.5 um segment fails poly.1a on its own at 0.35 um and 0.69 um width, so the kit table's minimum length is 0.51 um.
 
 ## Sign-off cells
 
