@@ -51,7 +51,7 @@ The project needs these tools, at the versions it is run with:
 | `finmatch/primitives/` | the matched structures |
 | `finmatch/rules.py`, `finmatch/rulefile.py` | the layout rules and the rule files that name each cell's groups |
 | `designs/prims/` | the primitives' own sign-off cells |
-| `designs/coa/` | the COA: topology, sizing code, size table, schematic writer, the equations and loops studies, the mismatch score, and the crossing corners |
+| `designs/coa/` | the COA: topology, sizing code, size table, schematic writer, matched groups and their cells, the equations and loops studies, the mismatch score, and the crossing corners |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, bench proofs, test cases and fault patches |
