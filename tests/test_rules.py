@@ -43,6 +43,12 @@ PLANTED = [
     ("res_displaced", "res_m", "centroid of r1a and r2a differ by 1.25 nm in x (group string)"),
     # R1 in segments 0 to 3, R2 in 4 to 7, at a pitch of 1.17 um
     ("res_scrambled", "res_m", "centroid of r1a and r2a differ by 4680 nm in x (group string)"),
+    # mea of coa_cmin has 4 units of 2 fingers, 5 * 2/8
+    ("array_displaced", "coa_cmin", "centroid of el and vcm differ by 1.25 nm in x (group array)"),
+    # sorted, mea fills the lower row and meb the upper one, a row pitch apart: 1290 nm of source and
+    # drain tracks (es 660 nm, el 330 nm, 300 nm space), 300 nm margin, the 2860 nm unit, 300 nm
+    # margin, one 330 nm gate track, 2 x 300 nm margin and the 410 nm tap bar
+    ("array_scrambled", "coa_cmin", "centroid of el and vcm differ by 6090 nm in y (group array)"),
     ("ring_open", "pair_m", "guard ring around group pair is not closed"),
     ("ring_wrong_type", "pair_pmos_m", "guard ring of group pair is P+ in the substrate, where PMOS needs N+ in an N-well"),
     ("res_dummy_on_signal", "res_m",
@@ -74,16 +80,24 @@ EDITS = tomllib.loads((CASES / "edits.toml").read_text())["edit"]
 
 
 def build_patched(built, tmp_path, patch, cell):
-    """The cell built by a copy of the library with the patch applied, next to the session's devices."""
+    """The cell built by a copy of the library with the patch applied, next to the session's devices.
+
+    A COA group cell (coa_<group>) is built by the COA's groups.py, which
+    draws its own devices into the build folder.
+    """
     tree = tmp_path / "tree"
     for part in ("finmatch", "designs"):
         shutil.copytree(ROOT / part, tree / part, ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "-s", "-d", str(tree), "-i", str(patch)], check=True)
     out = tmp_path / "build"
     out.mkdir()
-    (out / "devices").symlink_to(built / "devices")
-    result = subprocess.run([sys.executable, str(tree / "designs" / "prims" / "build.py"), "sky130", cell],
-                            cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    if cell.startswith("coa_"):
+        command = [str(tree / "designs" / "coa" / "groups.py"), "--out", str(out), "sky130",
+                   cell.removeprefix("coa_")]
+    else:
+        (out / "devices").symlink_to(built / "devices")
+        command = [str(tree / "designs" / "prims" / "build.py"), "sky130", cell]
+    result = subprocess.run([sys.executable] + command, cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     return out / "gds" / f"{cell}.gds", out / "gds" / f"{cell}.rules.json"
 
