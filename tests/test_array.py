@@ -107,19 +107,20 @@ def test_array_refuses(kit, tmp_path, change, message):
     assert not list(tmp_path.rglob("*.gds"))
 
 
-@pytest.mark.xfail(strict=True, reason="check lets a member's drain be another member's source, and the sd group "
-                                        "then takes those units into both members, so the cell fails its own rules")
-def test_stacked_members_are_refused_or_pass(kit, tmp_path):
+def test_stacked_members_are_refused(kit, tmp_path):
+    """A member's drain on another's source would put those units in both members of the sd group."""
     chosen = [Member("a", 2, "x", "g", "vss"), Member("b", 2, "y", "vc", "x")]
-    device.draw_all(kit, list(requests(kit, **UNIT)), str(tmp_path / "devices" / "sky130"))
-    try:
-        array = common_centroid_array(kit, "array_stacked", members=chosen, rows=2, bulk="vss",
-                                      device_dir=str(tmp_path / "devices"), **UNIT)
-    except ValueError:
-        return
-    gds.write(kit, array.cell, str(tmp_path / "array_stacked.gds"))
-    rulefile.write(tmp_path / "array_stacked.rules.json", "array_stacked", kit.name, array.groups, array.guarded)
-    assert rules.check(str(tmp_path / "array_stacked.gds"), str(tmp_path / "array_stacked.rules.json")) == []
+    with pytest.raises(ValueError, match="drain net x of a is the source of b"):
+        common_centroid_array(kit, "array_stacked", members=chosen, rows=2, bulk="vss",
+                              device_dir=str(tmp_path / "devices"), **UNIT)
+    assert not list(tmp_path.rglob("*.gds"))
+
+
+def test_member_named_dummy_is_refused(kit, tmp_path):
+    chosen = [Member("dummy", 2, "x", "g", "vss"), Member("b", 2, "y", "g", "vss")]
+    with pytest.raises(ValueError, match="no member may be named dummy"):
+        common_centroid_array(kit, "array_dummy", members=chosen, rows=1, bulk="vss",
+                              device_dir=str(tmp_path / "devices"), **UNIT)
 
 
 def test_build_refuses_unknown_kit(tmp_path):

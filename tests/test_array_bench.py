@@ -71,7 +71,7 @@ def test_ideal_cells_read_zero(tmp_path):
 # that is the figure. On a reference of n fingers the members mirrored from it
 # read n/(n + 1) of their current. M2n of 20 fingers also reads 21/20 against
 # M2p, which is the larger. The forced diode currents of coa_outn do not move,
-# so an extra diode finger shows only in its own side's mirrors.
+# so an extra finger on mndp leaves monp at 4/5 and monn reads 5/4 of it.
 EXTRA = [
     ("coa_copies", "yp x1p vss vss copy_finger", 100 / 10),
     ("coa_copies", "xcn x1n vss vss copy_finger", 100 / 10),
@@ -79,7 +79,7 @@ EXTRA = [
     ("coa_copies", "inn x1n vss vss copy_finger", 100 / 20),
     ("coa_outn", "outp dp vss vss out_finger", 100 / 4),
     ("coa_outn", "qn dn vss vss out_finger", 100 / 4),
-    ("coa_outn", "dp dp vss vss out_finger", 100 / 5),
+    ("coa_outn", "dp dp vss vss out_finger", 100 / 4),
     ("coa_nbias", "t1 iref vss vss bias_finger", 100 / 8),
     ("coa_nbias", "pc iref vss vss bias_finger", 100 / 4),
     ("coa_nbias", "vcasp iref vss vss bias_finger", 100 / 4),
@@ -97,7 +97,7 @@ def test_extra_finger(tmp_path, cell, finger, expected):
 # EITHER SIDE OF THE ROW
 # A copy whose gain is off by 0.49 or 0.51 %, too strong or too weak, reads
 # exactly that against the 0.5 % row.
-@pytest.mark.parametrize("member", ["mcdp", "monp", "mt1"])
+@pytest.mark.parametrize("member", ["mcdp", "mocp", "mt1"])
 @pytest.mark.parametrize("error", [0.0049, 0.0051, -0.0049, -0.0051])
 def test_either_side_of_the_row(tmp_path, member, error):
     cell = next(cell for cell, members in MEMBERS.items() if member in members)
@@ -110,12 +110,14 @@ def test_either_side_of_the_row(tmp_path, member, error):
 # EVERY MEMBER
 # A gain error e on a copy or mirror reads |e|. On a reference the members
 # mirrored from it read |1/(1 + e) - 1|, and M2n also reads |e| against M2p.
-# The coa_outn diodes take the forced current whatever their gain.
+# The coa_outn diodes take the forced current whatever their gain, and monn
+# against monp reads |e| for an error on mndp or monn and |1/(1 + e) - 1| for
+# one on mndn or monp.
 def hand_value(member, error):
     mirrored = abs(1 / (1 + error) - 1)
-    if member in ("m2p", "mndp", "mndn", "mbn"):
+    if member in ("m2p", "mndn", "mbn"):
         return 100 * mirrored
-    if member == "m2n":
+    if member in ("m2n", "mndp", "monp"):
         return 100 * max(abs(error), mirrored)
     return 100 * abs(error)
 
@@ -130,9 +132,9 @@ def test_every_member(tmp_path, member, error):
 
 
 # The first and the last term of each worst case, one at 0.3 % and the other at
-# 0.8 %, in both orders, read 0.8 %. The last term of coa_outn, the two forced
-# diodes, cannot be moved, so its last copy stands in.
-ENDS = [("coa_copies", "mcdp", "m2n"), ("coa_outn", "monp", "mocn"), ("coa_nbias", "mt1", "mbc")]
+# 0.8 %, in both orders, read 0.8 %. In coa_outn monn against monp reads at
+# most 0.8 % then, since the two errors partly cancel.
+ENDS = [("coa_copies", "mcdp", "m2n"), ("coa_outn", "monp", "monn"), ("coa_nbias", "mt1", "mbc")]
 
 
 @pytest.mark.parametrize("cell, first, last", ENDS)

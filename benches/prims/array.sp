@@ -61,14 +61,14 @@ let cross_n = abs(2 * i(vcxn) / i(v2n) - 1)
 let sides = abs(i(v2n) / i(v2p) - 1)
 let copies_err = 100 * max(max(max(own_p, cross_p), max(own_n, cross_n)), sides)
 
-* The diodes take the forced currents, so their ratio reads zero, and a
-* difference between the two diodes shows in their own side's mirrors.
+* The diodes take the forced currents, so the sides are compared at their
+* output mirrors, which carry outp and outn.
 let mirror_p = abs(i(vonp) / i(vdp) - 1)
 let copy_p = abs(i(vocp) / i(vdp) - 1)
 let mirror_n = abs(i(vonn) / i(vdn) - 1)
 let copy_n = abs(i(vocn) / i(vdn) - 1)
-let diodes = abs(i(vdn) / i(vdp) - 1)
-let outn_err = 100 * max(max(max(mirror_p, copy_p), max(mirror_n, copy_n)), diodes)
+let outputs = abs(i(vonn) / i(vonp) - 1)
+let outn_err = 100 * max(max(max(mirror_p, copy_p), max(mirror_n, copy_n)), outputs)
 
 * tail source against the reference, the half-size mbp and mbc against half of it
 let tail = abs(i(vt1) / i(vref) - 1)

@@ -37,6 +37,8 @@ def check(kit, kind, w, l, fingers, members, rows, bulk, centroid=True):
     names = [m.name for m in members]
     if len(set(names)) != len(names):
         raise ValueError(f"member names repeat: {', '.join(names)}")
+    if "dummy" in names:
+        raise ValueError("no member may be named dummy, the name of the end units")
     for member in members:
         if isinstance(member.units, bool) or not isinstance(member.units, int) or member.units < 1:
             raise ValueError(f"member {member.name}: {member.units!r} units must be a whole number of at least 1")
@@ -50,16 +52,22 @@ def check(kit, kind, w, l, fingers, members, rows, bulk, centroid=True):
         raise ValueError(f"members share a drain net ({', '.join(drains)}), so no rule can tell them apart")
     if bulk in drains:
         raise ValueError(f"drain net {bulk} is the bulk net")
+    for member in members:
+        for other in members:
+            if other.s == member.d:
+                raise ValueError(f"drain net {member.d} of {member.name} is the source of {other.name}, "
+                                 "so no rule can tell the two apart")
     if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
         raise ValueError(f"{rows!r} rows must be a whole number of at least 1")
     total = sum(m.units for m in members)
     if total % rows:
         raise ValueError(f"{total} units do not fill {rows} rows")
+    # one odd member makes the total odd, so its rows and columns are odd too
     if centroid:
         odd = [m.name for m in members if m.units % 2]
-        if len(odd) > 1 or (odd and (rows % 2 == 0 or (total // rows) % 2 == 0)):
+        if len(odd) > 1:
             raise ValueError(f"members {', '.join(odd)} have odd unit counts: a common centroid takes at most "
-                             "one, in the centre cell of an odd number of rows and columns")
+                             "one, in the centre cell")
 
 
 def pattern(members, rows, centroid=True):
