@@ -101,6 +101,11 @@ The mirror bench feeds 10 uA a unit into `iref`, biases `vcas` from an NMOS diod
 | `res_ratio_s` (stretch) | 0.0030 % | `ff_cold` | 0.5 % |
 | `res_ratio_m` (stretch) | 0.0015 % | `ff_cold` | 0.5 % |
 | `res_ratio_l` (stretch) | 0.00075 % | `ff_cold` | 0.5 % |
+| `array_copies` | 0.0023 % | `ff_cold` | 0.5 % |
+| `array_outn` | 0.014 % | `ff_cold` | 0.5 % |
+| `array_nbias` | 0.013 % | `ff_cold` | 0.5 % |
+
+The array bench measures three of the COA's group cells after extraction, every drain held at one voltage so that only the layout shows. In `coa_copies` both gates hang on one diode finger at 1.25 uA, every drain sits at half the supply, and the figure is the worst of each copy against half of its side's M2 and of M2n against M2p. `coa_outn` takes 5 uA into each diode with the mirror drains held at the diode's voltage by a unity VCVS, and the figure is the worst of each mirror and copy against its own diode and of the n side's output mirror against the p side's. `coa_nbias` takes 10 uA into the reference diode, with the same hold, and compares the tail source with it and the two half-size bias devices with half of it. The three array rows are rows of our own at the mirror's 0.5 %, and their figures come from `signoff run` at cf271dd, which ended in SIGNOFF PASS in 43 s with all 52 cells.
 
 The PMOS mirror reads 0.0065, 0.012 and 0.0043 % at tt, `ss_hot` and `ff_cold`. The NMOS mirrors read 0.033 % at tt on the schematic at every size, because the reference drain sits at one gate-source voltage and the output at half the supply, and the extraction adds what the wiring brings. The resistor figures are the 0.8 Ohm of metal by which R1 exceeds R2.
 
