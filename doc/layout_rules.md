@@ -80,7 +80,7 @@ A MiM array has no junction in the substrate, so no tap ring is asked of it. Its
 
 ## Cases
 
-Each case is a patch of a copy of the library in `tests/cases/rules/`, and `tests/test_rules.py` builds the one cell with it and asks for its line. The displaced cases check the printed difference against the area share worked out by hand, and the scrambled ones against whole pitches.
+Each case is a patch of a copy of the library in `tests/cases/rules/`, and `tests/test_rules.py` builds the one cell with it (a `coa_` cell with `designs/coa/groups.py`) and asks for its line. The displaced cases check the printed difference against the area share worked out by hand, and the scrambled ones against whole pitches.
 
 | case | cell | line asked for |
 |---|---|---|
@@ -93,6 +93,8 @@ Each case is a patch of a copy of the library in `tests/cases/rules/`, and `test
 | `mim_scrambled` (C1 left, C2 right) | `mim_m` | centroid differs by 31960 nm in x |
 | `res_displaced` | `res_m` | centroid differs by 1.25 nm in x |
 | `res_scrambled` (R1 left, R2 right) | `res_m` | centroid differs by 4680 nm in x |
+| `array_displaced` | `coa_cmin` | centroid differs by 1.25 nm in x (one unit of 2 of `mea`'s 8 fingers) |
+| `array_scrambled` (`mea` in the lower row, `meb` in the upper) | `coa_cmin` | centroid differs by 6090 nm in y, one row pitch |
 | `ring_open` (right side left out) | `pair_m` | ring not closed |
 | `ring_wrong_type` (P+ ring) | `pair_pmos_m` | P+ in the substrate where PMOS needs N+ in an N-well |
 | `res_dummy_on_signal` | `res_m` | dummy tied to `r1b` |
