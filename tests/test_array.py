@@ -93,6 +93,11 @@ BAD = [
     pytest.param({"w": 1003}, "width 1003 nm is not on the 5 nm grid", id="off-grid"),
     pytest.param({"l": 145}, "length 145 nm is under the kit's minimum of 150 nm", id="short"),
     pytest.param({"rows": 0}, "0 rows must be a whole number of at least 1", id="no-rows"),
+    # units of b would belong to both members of the rule file's sd group
+    pytest.param({"members": [Member("a", 2, "x", "g", "vss"), Member("b", 2, "y", "vc", "x")]},
+                 "drain net x of a is the source of b", id="stacked"),
+    pytest.param({"members": [Member("dummy", 2, "x", "g", "vss"), PAIR[1]]}, "no member may be named dummy",
+                 id="named-dummy"),
 ]
 
 
@@ -105,22 +110,6 @@ def test_array_refuses(kit, tmp_path, change, message):
     with pytest.raises(ValueError, match=re.escape(message)):
         common_centroid_array(kit, "array_bad", device_dir=str(tmp_path), **params)
     assert not list(tmp_path.rglob("*.gds"))
-
-
-def test_stacked_members_are_refused(kit, tmp_path):
-    """A member's drain on another's source would put those units in both members of the sd group."""
-    chosen = [Member("a", 2, "x", "g", "vss"), Member("b", 2, "y", "vc", "x")]
-    with pytest.raises(ValueError, match="drain net x of a is the source of b"):
-        common_centroid_array(kit, "array_stacked", members=chosen, rows=2, bulk="vss",
-                              device_dir=str(tmp_path / "devices"), **UNIT)
-    assert not list(tmp_path.rglob("*.gds"))
-
-
-def test_member_named_dummy_is_refused(kit, tmp_path):
-    chosen = [Member("dummy", 2, "x", "g", "vss"), Member("b", 2, "y", "g", "vss")]
-    with pytest.raises(ValueError, match="no member may be named dummy"):
-        common_centroid_array(kit, "array_dummy", members=chosen, rows=1, bulk="vss",
-                              device_dir=str(tmp_path / "devices"), **UNIT)
 
 
 def test_build_refuses_unknown_kit(tmp_path):

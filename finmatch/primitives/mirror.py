@@ -5,7 +5,7 @@ from finmatch.geometry import Cell, Rect, bounding, cut_array, snap_up
 from finmatch.primitives import Instance, Primitive
 from finmatch.primitives.guard import draw_ring
 from finmatch.primitives.route import Router
-from finmatch.primitives.row import dummy_tie, row_implant
+from finmatch.primitives.row import channel_sizes, dummy_tie, row_implant
 from finmatch.rulefile import Group
 
 MARGIN = 300        # between a row and its channels, nm
@@ -67,11 +67,7 @@ def cascode_mirror(kit, name, kind="nmos", w=1000, l=1000, fingers=2, ratio=2, r
     # SIZES
     diff_space = kit.rule("diff.space")
     pitch = snap_up(unit.diff.width + diff_space, 2 * kit.grid)
-    stub = kit.rule("via2.size") + 2 * kit.rule("metal2.via2_enclosure")
-    track = kit.rule("via2.size") + 2 * kit.rule("metal3.via2_enclosure")
-    space = kit.rule("metal3.space")
-    v2_end = kit.rule("via2.size") // 2 + kit.rule("metal2.via2_enclosure_end")
-    v1_end = kit.rule("via1.size") // 2 + kit.rule("metal2.via1_enclosure_end")
+    stub, track, space, v2_end, v1_end = channel_sizes(kit)
     low = min(unit.bbox.y0, dummy.bbox.y0)
     high = max(unit.bbox.y1, dummy.bbox.y1)
 
