@@ -78,17 +78,22 @@ def test_pattern_is_common_centroid(size):
         assert letters == [["A", "B"], ["B", "A"]]
 
 
-@pytest.mark.parametrize("name", SIZES)
-def test_dummy_ring(kit, built, name):
-    array = draw(kit, built, name)
-    size = SIZES[name]
-    centres = {i.name: (dielectric(i).cx2, dielectric(i).cy2) for i in array.instances}
+def ring_places(instances, size):
+    """Each unit's doubled dielectric centre, the column and row centres, and the places of the ring."""
+    centres = {i.name: (dielectric(i).cx2, dielectric(i).cy2) for i in instances}
     xs = sorted({x for x, _ in centres.values()})
     ys = sorted({y for _, y in centres.values()})
     assert len(xs) == len(ys) == size + 2
     assert len(centres) == len(set(centres.values())) == (size + 2) ** 2
-
     border = {(x, y) for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])}
+    return centres, xs, ys, border
+
+
+@pytest.mark.parametrize("name", SIZES)
+def test_dummy_ring(kit, built, name):
+    array = draw(kit, built, name)
+    size = SIZES[name]
+    centres, xs, ys, border = ring_places(array.instances, size)
     dummies = {centres[i.name]: i for i in array.dummies}
     assert set(dummies) == border
     for instance in array.instances:

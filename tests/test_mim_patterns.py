@@ -8,7 +8,7 @@ from finmatch import device, gds, rulefile, rules, schematic
 from finmatch.kit import KitError
 from finmatch.primitives.mim import check, mim_array, requests
 from tests.prims import build_refuses
-from tests.test_mim import LABELS, METALS, dielectric, foreign_metal, read
+from tests.test_mim import LABELS, METALS, dielectric, foreign_metal, read, ring_places
 
 # name: size, capacitors
 CELLS = {"cb_2": (2, 2), "cb_6": (6, 2), "one_1": (1, 1), "one_2": (2, 1)}
@@ -130,13 +130,7 @@ def test_dummy_ring_is_closed(built, name):
     _, cells = built
     size, capacitors = CELLS[name]
     primitive = cells[name]
-    centres = {i.name: (dielectric(i).cx2, dielectric(i).cy2) for i in primitive.instances}
-    xs = sorted({x for x, _ in centres.values()})
-    ys = sorted({y for _, y in centres.values()})
-    assert len(xs) == len(ys) == size + 2
-    assert len(centres) == len(set(centres.values())) == (size + 2) ** 2
-
-    border = {(x, y) for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])}
+    centres, _, _, border = ring_places(primitive.instances, size)
     assert {centres[i.name] for i in primitive.dummies} == border
     assert all(i.nets == {"c0": "cb", "c1": "cb"} for i in primitive.dummies)
     active = [i for i in primitive.instances if i.group != "dummy"]
