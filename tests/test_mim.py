@@ -48,10 +48,7 @@ def test_cells_build(built):
         assert (built / "spice" / f"{name}.spice").stat().st_size > 0
 
 
-@pytest.mark.parametrize("name", SIZES)
-def test_centroids_coincide(kit, built, name):
-    array = draw(kit, built, name)
-    size = SIZES[name]
+def assert_centroids_coincide(array, size):
     moments = {}
     for group in "AB":
         units = [dielectric(i) for i in array.group(group)]
@@ -64,6 +61,11 @@ def test_centroids_coincide(kit, built, name):
     (area_a, x_a, y_a), (area_b, x_b, y_b) = moments["A"], moments["B"]
     assert x_a * area_b == x_b * area_a
     assert y_a * area_b == y_b * area_a
+
+
+@pytest.mark.parametrize("name", SIZES)
+def test_centroids_coincide(kit, built, name):
+    assert_centroids_coincide(draw(kit, built, name), SIZES[name])
 
 
 @pytest.mark.parametrize("size", [2, 4, 6, 8])

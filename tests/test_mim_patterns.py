@@ -8,7 +8,7 @@ from finmatch import device, gds, rulefile, rules, schematic
 from finmatch.kit import KitError
 from finmatch.primitives.mim import check, mim_array, requests
 from tests.prims import build_refuses
-from tests.test_mim import LABELS, METALS, dielectric, foreign_metal, read, ring_places
+from tests.test_mim import LABELS, METALS, assert_centroids_coincide, dielectric, foreign_metal, read, ring_places
 
 # name: size, capacitors
 CELLS = {"cb_2": (2, 2), "cb_6": (6, 2), "one_1": (1, 1), "one_2": (2, 1)}
@@ -112,17 +112,7 @@ def test_layout_matches_instances(built, name):
 @pytest.mark.parametrize("name", SHARED)
 def test_centroids_coincide(built, name):
     _, cells = built
-    size, _ = CELLS[name]
-    moments = {}
-    for group in "AB":
-        units = [dielectric(i) for i in cells[name].group(group)]
-        assert len(units) == size * size // 2
-        area = sum(u.width * u.height for u in units)
-        moments[group] = (area, sum(u.width * u.height * u.cx2 for u in units),
-                          sum(u.width * u.height * u.cy2 for u in units))
-    (area_a, x_a, y_a), (area_b, x_b, y_b) = moments["A"], moments["B"]
-    assert x_a * area_b == x_b * area_a
-    assert y_a * area_b == y_b * area_a
+    assert_centroids_coincide(cells[name], CELLS[name][0])
 
 
 @pytest.mark.parametrize("name", CELLS)
