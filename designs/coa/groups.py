@@ -16,7 +16,8 @@ from finmatch import device, gds, rulefile, schematic  # noqa: E402
 from finmatch.kit import get_kit  # noqa: E402
 from finmatch.primitives import array, mim, pair, renamed, resistor  # noqa: E402
 
-TRANSISTORS = ("nmos", "pmos")
+# terminal of each kind that the ring and dummies tie to: body, resistor substrate, bottom plate
+BULK = {"nmos": 3, "pmos": 3, "res": 2, "cap": 1}
 
 # GROUPS
 # Each group: the primitive that draws it, its devices from topology.py and
@@ -91,9 +92,7 @@ class Group:
 
     @property
     def bulk(self):
-        """The net of the ring and the dummies: the body, a resistor's substrate or the bottom plate."""
-        index = {"nmos": 3, "pmos": 3, "res": 2, "cap": 1}[self.kind]
-        return self.devices[0].nets[index]
+        return self.devices[0].nets[BULK[self.kind]]
 
 
 def coverage(groups=GROUPS, table=None):
@@ -132,7 +131,7 @@ def resolve(sizes, groups=GROUPS):
         if len(drawn) > 1 or len(keys) > 1:
             raise ValueError(f"group {name}: {', '.join(members)} are not all of one kind, width and length")
         group = Group(name, primitive, chosen, sizes[chosen[0].size], options)
-        if len({d.nets[{"nmos": 3, "pmos": 3, "res": 2, "cap": 1}[group.kind]] for d in chosen}) > 1:
+        if len({d.nets[BULK[group.kind]] for d in chosen}) > 1:
             raise ValueError(f"group {name}: {', '.join(members)} are not on one bulk net")
         resolved.append(group)
     return resolved
