@@ -5,11 +5,11 @@ from fractions import Fraction
 from math import gcd
 
 from finmatch import device as devices
-from finmatch.geometry import Cell, Rect, bounding, cut_array, snap_down, snap_up
+from finmatch.geometry import Cell, Rect, cut_array, snap_down, snap_up
 from finmatch.primitives import Instance, Primitive
 from finmatch.primitives.guard import draw_ring, ring_width
 from finmatch.primitives.route import Router
-from finmatch.primitives.row import channel_sizes, dummy_tie, row_implant
+from finmatch.primitives.row import channel_sizes, column_to_track, dummy_tie, gate_to_track, row_implant
 from finmatch.rulefile import Group
 
 MARGIN = 300        # between a row and its channels, nm
@@ -133,7 +133,7 @@ def common_centroid_array(kit, name, kind="nmos", w=1000, l=1000, fingers=2, mem
     # SIZES
     diff_space = kit.rule("diff.space")
     pitch = snap_up(unit.diff.width + diff_space, 2 * kit.grid)
-    stub, track, space, v2_end, v1_end = channel_sizes(kit)
+    stub, track, space, v2_end, _ = channel_sizes(kit)
     low = min(unit.bbox.y0, dummy.bbox.y0)
     high = max(unit.bbox.y1, dummy.bbox.y1)
 
@@ -189,25 +189,10 @@ def common_centroid_array(kit, name, kind="nmos", w=1000, l=1000, fingers=2, mem
             instances.append(Instance(f"{member.name}_{counts[member.name]}", unit, nets, member.name,
                                       x, y, "R0"))
 
-            gate_y = dict(gates[r][0])[member.g] + y - device_y + gate_base
-            pads = [p.move(x, y) for p in unit.gate_pads("top")]
-            strap = bounding(pads)
-            strap = Rect(strap.x0, strap.y0, strap.x1,
-                         strap.y0 + kit.rule("via1.size") + 2 * kit.rule("metal1.via1_enclosure_end"))
-            router.add("metal1", strap, member.g)
-            router.via1(2 * x, strap.cy2, member.g)
-            router.add("metal2", Rect(x - stub // 2, strap.cy2 // 2 - v1_end, x + stub // 2, gate_y + v2_end),
-                       member.g)
-            router.via2(2 * x, 2 * gate_y, member.g)
-
+            gate_to_track(router, kit, unit, x, y, gates[r][0][member.g] + y - device_y + gate_base, member.g)
             for terminal, column in unit.columns():
-                column = column.move(x, y)
                 net = nets[terminal]
-                track_y = sd[r][0][net] + y - device_y
-                router.via1(column.cx2, column.cy2, net)
-                router.add("metal2", Rect(column.cx2 // 2 - stub // 2, track_y - v2_end,
-                                          column.cx2 // 2 + stub // 2, column.cy2 // 2 + v1_end), net)
-                router.via2(column.cx2, 2 * track_y, net)
+                column_to_track(router, kit, column.move(x, y), sd[r][0][net] + y - device_y, net)
 
     # END DUMMIES, every terminal on the ring
     ties = []
@@ -250,11 +235,11 @@ def common_centroid_array(kit, name, kind="nmos", w=1000, l=1000, fingers=2, mem
                                      kit.rule("metal2.via2_enclosure")):
                     cell.add("via2", cut)
             if net == bulk:
+                cuts = Router(kit)
                 for tie in ties:
                     if tie.x0 <= sign * x <= tie.x1:
-                        cut = Router(kit)
-                        cut.via1(2 * sign * x, 2 * snap_down(tie.cy2 // 2, kit.grid), bulk)
-                        cut.draw(cell)
+                        cuts.via1(2 * sign * x, 2 * snap_down(tie.cy2 // 2, kit.grid), bulk)
+                cuts.draw(cell)
 
     for instance in instances:
         cell.place(instance.device, instance.x, instance.y, instance.orientation)
@@ -269,11 +254,8 @@ def common_centroid_array(kit, name, kind="nmos", w=1000, l=1000, fingers=2, mem
         layer, rect = pins[net]
         cell.pin(layer, net, rect)
 
-    drains = [m.d for m in members]
-    divisor = 0
-    for member in members:
-        divisor = gcd(divisor, member.units)
-    group = Group("array", "sd", drains, [bulk], ratio=[m.units // divisor for m in members])
+    divisor = gcd(*(m.units for m in members))
+    group = Group("array", "sd", [m.d for m in members], [bulk], ratio=[m.units // divisor for m in members])
     if centroid and len(members) > 1:
         return Primitive(cell=cell, pins=order, instances=instances, groups=[group])
     group.ratio = []

@@ -5,7 +5,7 @@ from finmatch.geometry import Cell, Rect, bounding, cut_array, snap_up
 from finmatch.primitives import Instance, Primitive
 from finmatch.primitives.guard import draw_ring
 from finmatch.primitives.route import Router
-from finmatch.primitives.row import channel_sizes, dummy_tie, row_implant
+from finmatch.primitives.row import channel_sizes, column_to_track, dummy_tie, row_implant
 from finmatch.rulefile import Group
 
 MARGIN = 300        # between a row and its channels, nm
@@ -127,18 +127,8 @@ def cascode_mirror(kit, name, kind="nmos", w=1000, l=1000, fingers=2, ratio=2, r
             router.via2(2 * gate_x, 2 * tracks[gate_track], nets["g"])
 
             for terminal, column in unit.columns():
-                column = column.move(x, y)
                 net = nets[terminal]
-                target = tracks[net]
-                router.via1(column.cx2, column.cy2, net)
-                if target < column.cy2 // 2:
-                    rect = Rect(column.cx2 // 2 - stub // 2, target - v2_end,
-                                column.cx2 // 2 + stub // 2, column.cy2 // 2 + v1_end)
-                else:
-                    rect = Rect(column.cx2 // 2 - stub // 2, column.cy2 // 2 - v1_end,
-                                column.cx2 // 2 + stub // 2, target + v2_end)
-                router.add("metal2", rect, net)
-                router.via2(column.cx2, 2 * target, net)
+                column_to_track(router, kit, column.move(x, y), tracks[net], net)
 
     # END DUMMIES, every terminal on the ring
     for y, row in ((mirror_y, "M"), (cascode_y, "C")):

@@ -1,11 +1,11 @@
 """Common-centroid pairs: two rows, ABBA over BAAB, inside one guard ring."""
 
 from finmatch import device as devices
-from finmatch.geometry import Cell, Rect, bounding, cut_array, snap_up
+from finmatch.geometry import Cell, Rect, cut_array, snap_up
 from finmatch.primitives import Instance, Primitive
 from finmatch.primitives.guard import draw_ring
 from finmatch.primitives.route import Router
-from finmatch.primitives.row import dummy_tie, row_implant
+from finmatch.primitives.row import channel_sizes, column_to_track, dummy_tie, gate_to_track, row_implant
 from finmatch.rulefile import Group
 
 MARGIN = 300        # between a row and its channels, nm
@@ -83,11 +83,8 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
     # SIZES
     diff_space = kit.rule("diff.space")
     pitch = snap_up(unit.diff.width + diff_space, 2 * kit.grid)
-    stub = kit.rule("via2.size") + 2 * kit.rule("metal2.via2_enclosure")
-    track = kit.rule("via2.size") + 2 * kit.rule("metal3.via2_enclosure")
+    stub, track, _, v2_end, _ = channel_sizes(kit)
     track_pitch = snap_up(track + kit.rule("metal3.space"), 2 * kit.grid)
-    v2_end = kit.rule("via2.size") // 2 + kit.rule("metal2.via2_enclosure_end")
-    v1_end = kit.rule("via1.size") // 2 + kit.rule("metal2.via1_enclosure_end")
 
     # ROWS
     first = row_pattern(units)
@@ -119,25 +116,10 @@ def common_centroid_pair(kit, name, kind="nmos", w=1000, l=500, fingers=2, units
         instances.append(Instance(f"{letter}1{index}", unit, {"d": drain, "g": gate, "s": source},
                                   letter, x, row_y, "R0"))
 
-        pads = [r.move(x, row_y) for r in unit.gate_pads("top")]
-        strap = bounding(pads)
-        strap = Rect(strap.x0, strap.y0, strap.x1,
-                     strap.y0 + kit.rule("via1.size") + 2 * kit.rule("metal1.via1_enclosure_end"))
-        router.add("metal1", strap, gate)
-        via_y2 = strap.cy2
-        router.via1(2 * x, via_y2, gate)
-        router.add("metal2", Rect(x - stub // 2, via_y2 // 2 - v1_end, x + stub // 2,
-                                  gate_tracks[gate] + v2_end), gate)
-        router.via2(2 * x, 2 * gate_tracks[gate], gate)
-
+        gate_to_track(router, kit, unit, x, row_y, gate_tracks[gate], gate)
         for terminal, column in unit.columns():
-            column = column.move(x, row_y)
             net = drain if terminal == "d" else source
-            router.via1(column.cx2, column.cy2, net)
-            top = column.cy2 // 2 + v1_end
-            router.add("metal2", Rect(column.cx2 // 2 - stub // 2, sd_tracks[net] - v2_end,
-                                      column.cx2 // 2 + stub // 2, top), net)
-            router.via2(column.cx2, 2 * sd_tracks[net], net)
+            column_to_track(router, kit, column.move(x, row_y), sd_tracks[net], net)
 
     # END DUMMIES, every terminal on the ring
     for side, x in (("L", -dummy_x), ("R", dummy_x)):

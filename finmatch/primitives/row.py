@@ -14,6 +14,32 @@ def channel_sizes(kit):
     return stub, track, kit.rule("metal3.space"), v2_end, v1_end
 
 
+def column_to_track(router, kit, column, track_y, net):
+    """A via1 on a source or drain column, a metal2 stub up or down to its track, and a via2 there."""
+    stub, _, _, v2_end, v1_end = channel_sizes(kit)
+    x, centre = column.cx2 // 2, column.cy2 // 2
+    router.via1(column.cx2, column.cy2, net)
+    if track_y < centre:
+        rect = Rect(x - stub // 2, track_y - v2_end, x + stub // 2, centre + v1_end)
+    else:
+        rect = Rect(x - stub // 2, centre - v1_end, x + stub // 2, track_y + v2_end)
+    router.add("metal2", rect, net)
+    router.via2(column.cx2, 2 * track_y, net)
+
+
+def gate_to_track(router, kit, unit, x, y, track_y, net):
+    """Metal1 across a unit's upper gate contacts, a via1 on the unit's centre line and a metal2 stub
+    up to its track."""
+    stub, _, _, v2_end, v1_end = channel_sizes(kit)
+    strap = bounding(pad.move(x, y) for pad in unit.gate_pads("top"))
+    strap = Rect(strap.x0, strap.y0, strap.x1,
+                 strap.y0 + kit.rule("via1.size") + 2 * kit.rule("metal1.via1_enclosure_end"))
+    router.add("metal1", strap, net)
+    router.via1(2 * x, strap.cy2, net)
+    router.add("metal2", Rect(x - stub // 2, strap.cy2 // 2 - v1_end, x + stub // 2, track_y + v2_end), net)
+    router.via2(2 * x, 2 * track_y, net)
+
+
 def dummy_tie(kit, dummy, x, y, hole_x):
     """Metal1 over every terminal of an end dummy at (x, y), out to the ring on its side."""
     metal = bounding(r.move(x, y) for rects in dummy.terminals.values() for r in rects)
