@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from designs.prims import build as prims
+from finmatch import device, gds
 from finmatch.kit import KitError
 from finmatch.primitives import resistor
 from finmatch.primitives.resistor import check, resistor_string
@@ -155,3 +156,30 @@ def test_build_refuses(monkeypatch, tmp_path, change, error, message):
 
 def test_build_refuses_unknown_kit(tmp_path):
     build_refuses(tmp_path, KitError, "unknown kit 'nokit'", kit="nokit", only=NAMES)
+
+
+# URPM MARKERS
+# A 2.85 um segment's marker reaches 0.2 um past its body, so at the poly
+# pitch neighbours stand 0.08 um apart, under the 0.84 um of urpm.2; the
+# 0.69 um segments' markers overlap.
+def urpm_pieces(path):
+    layout = read(path)
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(79, 20))).merged().count()
+
+
+@pytest.mark.parametrize("w, l, resistors", [
+    (2850, 1060, None),
+    (2850, 0, [("ra", 1060, "a", "b"), ("rb", 2000, "c", "d")]),
+    (690, 5000, None),
+])
+def test_wide_markers_merge(kit, tmp_path, w, l, resistors):
+    wanted = (resistor.row_requests(kit, w, resistors) if resistors else resistor.requests(kit, w, l, 4))
+    device.draw_all(kit, wanted, str(tmp_path / "sky130"))
+    if resistors:
+        drawn = resistor.resistor_row(kit, "wide", w, resistors, device_dir=str(tmp_path))
+    else:
+        drawn = resistor_string(kit, "wide", w=w, l=l, segments=4, device_dir=str(tmp_path))
+    bridges = [rect for layer, rect in drawn.cell.rects if layer == "urpm"]
+    assert bool(bridges) == (w == 2850)
+    gds.write(kit, drawn.cell, str(tmp_path / "wide.gds"))
+    assert urpm_pieces(tmp_path / "wide.gds") == 1

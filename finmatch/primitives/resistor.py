@@ -21,10 +21,17 @@ def requests(kit, w, l, segments):
     return [devices.DeviceRequest(kit.name, "res", w, l, 1)]
 
 
+def whole_length(kit, length, of=""):
+    """The generator centres a body on its origin and draws a half-grid end outward, so 3555 nm comes
+    out 3560 nm long against a netlist of 3555."""
+    if length % (2 * kit.grid):
+        raise ValueError(f"length {length} nm{of} is not a multiple of {2 * kit.grid} nm, "
+                         "so the generator would draw it longer")
+
+
 def check(kit, w, l, segments):
     devices.validate(kit, "res", w, l, 1)
-    if l % (2 * kit.grid):
-        raise ValueError(f"length {l} nm is not a multiple of {2 * kit.grid} nm, so the generator would draw it longer")
+    whole_length(kit, l)
     if not isinstance(segments, int) or segments < 4 or segments % 4:
         raise ValueError(f"{segments} segments cannot form ABBA: "
                          "the count must be a multiple of 4 of at least 4")
@@ -70,6 +77,20 @@ def _marker(kit, unit):
         raise devices.DeviceError(f"{unit.name}: {len(boxes)} urpm markers, not one")
     (x0, y0), (x1, y1) = boxes[0]
     return Rect(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
+
+
+def marker_bridges(kit, placed):
+    """Urpm between neighbours of a row, given as (x, unit) from left to right.
+
+    Markers of wide segments stand closer than urpm.2 allows at the poly
+    pitch, so each such gap is filled to merge the two.
+    """
+    bridges = []
+    for (x_left, left), (x_right, right) in zip(placed, placed[1:]):
+        a, b = _marker(kit, left).move(x_left, 0), _marker(kit, right).move(x_right, 0)
+        if 0 < b.x0 - a.x1 < kit.rule("urpm.space"):
+            bridges.append(Rect(a.x1, max(a.y0, b.y0), b.x0, min(a.y1, b.y1)))
+    return bridges
 
 
 def resistor_string(kit, name, w=690, l=5000, segments=4, device_dir="build/devices"):
@@ -135,11 +156,8 @@ def resistor_string(kit, name, w=690, l=5000, segments=4, device_dir="build/devi
             else:
                 router.add("metal1", Rect(head.x0, head.y0, outer.x1, head.y1), "b")
 
-    # Markers of wide segments stand closer than urpm.2 allows at the poly
-    # pitch, so one marker is drawn across the row to merge them.
-    marker = _marker(kit, unit)
-    if 0 < pitch - marker.width < kit.rule("urpm.space"):
-        cell.add("urpm", Rect(-dummy_x + marker.x0, marker.y0, dummy_x + marker.x1, marker.y1))
+    for bridge in marker_bridges(kit, [(instance.x, instance.device) for instance in instances]):
+        cell.add("urpm", bridge)
 
     router.draw(cell)
     for instance in instances:
@@ -218,12 +236,7 @@ def check_row(kit, w, resistors, bulk="b"):
         _word(upper, f"upper net of {name}")
         _word(lower, f"lower net of {name}")
         devices.validate(kit, "res", w, length, 1)
-
-        # The generator centres the body on its origin and draws a half-grid
-        # end outward, so 3555 nm comes out 3560 nm long against a netlist of 3555.
-        if length % (2 * kit.grid):
-            raise ValueError(f"length {length} nm of {name} is not a multiple of {2 * kit.grid} nm, "
-                             f"so the generator would draw it longer")
+        whole_length(kit, length, f" of {name}")
         if upper == lower:
             raise ValueError(f"both heads of {name} are on {upper}")
         for side, net in (("upper", upper), ("lower", lower)):
@@ -312,6 +325,9 @@ def resistor_row(kit, name, w, resistors, bulk="b", device_dir="build/devices"):
                 router.add("metal1", Rect(outer.x0, stub.y0, stub.x1, stub.y1), bulk)
             else:
                 router.add("metal1", Rect(stub.x0, stub.y0, outer.x1, stub.y1), bulk)
+
+    for bridge in marker_bridges(kit, [(instance.x, instance.device) for instance in instances]):
+        cell.add("urpm", bridge)
 
     router.draw(cell)
     for instance in instances:

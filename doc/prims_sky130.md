@@ -47,7 +47,7 @@ Two more patterns serve the COA. With `bottom="shared"` every bottom plate and e
 
 The resistor string places equal segments of `res_xhigh_po_0p69` in one row at the generator's own pitch of 1.17 um. R1 and R2 are interleaved ABBA repeated, with one dummy segment at each end. Each resistor's segments are joined in series head to head from left to right, so both chains start and end at a lower head, with `r1a` and `r2a` on the left and `r1b` and `r2b` on the right. The joins alternate above and below the row. They are drawn on metal1 alone, with no vias, as one horizontal track per join as wide as a head (0.59 um) with both heads drawn out to it. Where two joins overlap in x, the inner one takes the track next to the row and the outer one the track beyond it.
 
-Each 2.85 um segment carries its urpm marker 0.2 um beyond its body, so at the poly pitch two markers stand 0.08 um apart, under the 0.84 um of urpm.2. Where the markers of neighbours neither overlap nor keep that space, the string draws one marker across the row from dummy to dummy (the COA's `coa_rz`). The 0.69 um segments' markers already overlap, and their cells are unchanged.
+Each 2.85 um segment carries its urpm marker 0.2 um beyond its body, so at the poly pitch two markers stand 0.08 um apart, under the 0.84 um of urpm.2. Where the markers of two neighbours neither overlap nor keep that space, the string and the row fill the gap between them with urpm (the COA's `coa_rz`). The 0.69 um and 0.35 um segments' markers already overlap, and their cells are unchanged.
 
 The model has a body terminal and the dummies need a rail, so the cell has a fifth pin `b`, the closed P+ ring around the row. It ties the body and both heads of each dummy.
 
