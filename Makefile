@@ -4,7 +4,7 @@ RULES_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 KITS ?= sky130
 CONFIGS ?= $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all install layouts schematics rules sizing equations test signoff clean
+.PHONY: all install layouts schematics rules picture sizing equations test signoff clean
 
 all: install layouts schematics
 
@@ -22,6 +22,14 @@ schematics:
 # Centroid, dummies and guard ring on every layout in build/gds, by its rule file
 rules:
 	PYTHONPATH=$(CURDIR) $(RULES_PYTHON) -m finmatch.rules build/gds
+
+# Pictures of the placed COA, whole and with only its metal3 to metal4 routes and pin labels
+picture:
+	@if [ -f build/gds/coa.gds ]; then \
+		PYTHONPATH=$(CURDIR) $(RULES_PYTHON) -m finmatch.picture build/gds/coa.gds build/coa.png build/coa_routes.png; \
+	else \
+		echo "picture: no block yet, build/gds/coa.gds is not built"; \
+	fi
 
 # Rewrites designs/coa/sky130.toml and doc/coa_sizing_sky130.md, both committed
 sizing:
