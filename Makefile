@@ -11,10 +11,11 @@ all: install layouts schematics
 install:
 	@$(PYTHON) -c "import finmatch, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -e ".[test]"
 
-# the primitives' own cells, then the COA's group cells with their sizes
+# the primitives' own cells, the COA's group cells with their sizes, then the block
 layouts:
 	@for kit in $(KITS); do $(PYTHON) designs/prims/build.py $$kit || exit 1; done
 	@for kit in $(KITS); do $(PYTHON) designs/coa/groups.py $$kit || exit 1; done
+	@for kit in $(KITS); do $(PYTHON) designs/coa/layout.py $$kit || exit 1; done
 
 schematics:
 	@for kit in $(KITS); do $(PYTHON) designs/coa/schematic.py $$kit || exit 1; done

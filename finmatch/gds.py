@@ -37,11 +37,19 @@ def to_gdstk(kit, cell, devices):
         out.add(gdstk.rectangle((_um(rect.x0, kit.grid), _um(rect.y0, kit.grid)),
                                 (_um(rect.x1, kit.grid), _um(rect.y1, kit.grid)),
                                 layer=layer.number, datatype=layer.pin))
-        x = snap_down(rect.cx2 // 2, kit.grid)
-        y = snap_down(rect.cy2 // 2, kit.grid)
-        out.add(gdstk.Label(text, (_um(x, kit.grid), _um(y, kit.grid)),
-                            layer=layer.number, texttype=layer.pin))
+        out.add(_label(kit, text, rect, layer.number, layer.pin))
+    for layer_name, text, rect in cell.labels:
+        layer = kit.layer(layer_name)
+        if layer.label < 0:
+            raise GeometryError(f"layer {layer_name} takes no label")
+        out.add(_label(kit, text, rect, layer.number, layer.label))
     return out
+
+
+def _label(kit, text, rect, number, texttype):
+    x = snap_down(rect.cx2 // 2, kit.grid)
+    y = snap_down(rect.cy2 // 2, kit.grid)
+    return gdstk.Label(text, (_um(x, kit.grid), _um(y, kit.grid)), layer=number, texttype=texttype)
 
 
 def write(kit, cell, path):

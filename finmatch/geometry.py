@@ -117,6 +117,7 @@ class Cell:
     rects: list = field(default_factory=list)      # (layer, Rect)
     refs: list = field(default_factory=list)       # (device, x, y, orientation)
     pins: list = field(default_factory=list)       # (layer, text, Rect)
+    labels: list = field(default_factory=list)     # (layer, text, Rect), not ports
 
     def add(self, layer, rect):
         self.rects.append((layer, rect))
@@ -130,6 +131,10 @@ class Cell:
     def pin(self, layer, text, rect):
         """A pin over a drawn rectangle, labelled at its centre."""
         self.pins.append((layer, text, rect))
+
+    def label(self, layer, text, rect):
+        """A plain label at the centre of a drawn rectangle, which names a net but makes no port."""
+        self.labels.append((layer, text, rect))
 
     def extent(self):
         """The box around every own rectangle and every placed device."""

@@ -172,9 +172,11 @@ class Trace:
         l2n.connect_global(self.taps["p"], "substrate")
         for name, region in drawn.items():
             info = kit.layer(name)
-            if info.pin >= 0:
-                text = l2n.make_text_layer(layout.layer(info.number, info.pin), f"{name}_pin")
-                l2n.connect(region, text)
+            # a block names its inner nets with plain labels, which make no port
+            for purpose, suffix in ((info.pin, "pin"), (info.label, "label")):
+                if purpose >= 0:
+                    text = l2n.make_text_layer(layout.layer(info.number, purpose), f"{name}_{suffix}")
+                    l2n.connect(region, text)
         l2n.extract_netlist()
 
         # DEVICES AND LABELS

@@ -11,6 +11,7 @@ class Layer:
     number: int
     datatype: int
     pin: int = -1       # datatype of the pin purpose, -1 when the layer takes no pin
+    label: int = -1     # datatype of a plain label, which Magic does not take as a port
 
 
 @dataclass

@@ -10,15 +10,15 @@ LAYERS = {
     "nsdm": Layer(93, 44),
     "poly": Layer(66, 20),
     "licon": Layer(66, 44),
-    "li": Layer(67, 20, pin=16),
+    "li": Layer(67, 20, pin=16, label=5),
     "mcon": Layer(67, 44),
-    "metal1": Layer(68, 20, pin=16),
+    "metal1": Layer(68, 20, pin=16, label=5),
     "via1": Layer(68, 44),
-    "metal2": Layer(69, 20, pin=16),
+    "metal2": Layer(69, 20, pin=16, label=5),
     "via2": Layer(69, 44),
-    "metal3": Layer(70, 20, pin=16),
+    "metal3": Layer(70, 20, pin=16, label=5),
     "via3": Layer(70, 44),
-    "metal4": Layer(71, 20, pin=16),
+    "metal4": Layer(71, 20, pin=16, label=5),
     "mim": Layer(89, 44),           # the MiM capacitor's dielectric, capm
     "poly_res": Layer(66, 13),      # marks a poly resistor's body
     "urpm": Layer(79, 20),          # the 2 kOhm/sq resistor's implant marker
@@ -68,6 +68,16 @@ RULES = {
     "metal3.space": 300,
     "metal3.area": 240000,
     "metal3.via2_enclosure": 65,
+    "via3.size": 200,
+    "via3.space": 200,
+    "metal3.via3_enclosure": 60,
+    "metal4.via3_enclosure": 65,
+    "metal4.width": 300,
+    "metal4.space": 300,
+    "metal4.area": 240000,
+    # sheet resistance in milliohms a square, from Magic's extraction rules
+    "metal3.sheet": 47,
+    "metal4.sheet": 47,
     "mos.min_width": 420,
     "mos.min_length": 150,
     # the kit generator's own bounds for one MiM unit and one resistor body
