@@ -382,7 +382,8 @@ class Block:
                                  f"{self.where(site)}")
             shapes.extend(Shape("via3", cut, name, "via") for cut in cuts)
             landed.append((cell, index, site.cy2 // 2, len(cuts)))
-        return {"length": length, "vias": len(sites), "columns": columns, "sites": landed, "width": width}
+        return {"length": length, "vias": len(sites), "columns": columns, "sites": landed, "width": width,
+                "port": net.port}
 
     def column_for(self, net, access):
         if access.cell in net.attach:
@@ -482,6 +483,8 @@ class Block:
 def port_resistance(kit, report, net, cell):
     """Ohms of metal4 from a net's pin at the bottom of its column up to where it lands on `cell`."""
     route = report[net]
+    if route["port"] != "bottom":
+        raise RouteError(f"net {net} has no pin at the bottom of its column")
     column = route["columns"][0]
     heights = [y for name, index, y, _ in route["sites"] if name == cell and index == 0]
     if not heights:

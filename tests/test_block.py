@@ -141,6 +141,10 @@ def test_port_resistance(kit, drawn):
     with pytest.raises(RouteError, match="net xp does not land on blk_second"):
         port_resistance(kit, report, "xp", "blk_second")
 
+    # xn has a label and no pin, so it has no pin to measure from
+    with pytest.raises(RouteError, match="net xn has no pin at the bottom"):
+        port_resistance(kit, report, "xn", "blk_first")
+
 
 # ORIENTATIONS
 
