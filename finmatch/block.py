@@ -15,6 +15,7 @@ CHECKED = ("metal2", "metal3", "metal4")
 EDGE = 2000         # ports and columns past the outermost cell
 JOG_MARGIN = 1000   # from a row's top to its channel's first jog
 OVERSHOOT = 50      # metal3 past a via3 pad at an end, for the wider enclosure on one side
+CLUSTER = 1200      # length of a strip's cut clusters
 
 
 class RouteError(ValueError):
@@ -229,25 +230,43 @@ class Block:
         return rules.get(f"{metal}.{cut}_enclosure_end", rules.get(f"{metal}.{cut}_enclosure"))
 
     def stack(self, shapes, layer, rect, net, what):
-        """Cuts from a metal1 or metal2 pin up to a metal3 strip over it; returns the strip."""
+        """Cuts from a metal1 or metal2 pin up to metal3; returns the metal3.
+
+        A long pin such as a ring's side takes a metal3 strip along it, with
+        cuts at its ends and in its middle only. Magic's resistance extraction
+        joins every cut of a strip to every other, so a full row of cuts along
+        a ring turns into thousands of resistors. Anything shorter, such as a
+        resistor's head, takes one pad in its middle.
+        """
         kit = self.kit
         steps = (("metal1", "via1", "metal2"), ("metal2", "via2", "metal3"))
-        strip = rect
-        # a strip along a ring's side, and one pad in the middle of anything shorter, such as a resistor's head
-        if rect.width < 4 * rect.height:
+        long = rect.width >= 4 * rect.height
+        if long:
+            middle = rect.cx2 // 2 - (rect.cx2 // 2) % kit.grid - CLUSTER // 2
+            spots = [Rect(x, rect.y0, x + CLUSTER, rect.y1)
+                     for x in sorted({rect.x0, middle, rect.x1 - CLUSTER}) if rect.x0 <= x <= rect.x1 - CLUSTER]
+            spots = spots or [rect]
+        else:
             x = rect.cx2 // 2 - (rect.cx2 // 2) % kit.grid
             y = rect.cy2 // 2 - (rect.cy2 // 2) % kit.grid
-            strip = Rect(x, y, x, y)
+            spots = [Rect(x, y, x, y)]
         for lower, cut, upper in steps[("metal1", "metal2").index(layer):]:
             size = kit.rule(f"{cut}.size")
             margin = max(self.enclosure(lower, cut), self.enclosure(upper, cut))
-            grown = self.at_least(strip, size + 2 * margin)
-            if grown != strip:
-                shapes.append(Shape(lower, grown, net, what))
-            strip = grown
-            for cut_rect in cut_array(strip, size, kit.rule(f"{cut}.space"), margin):
-                shapes.append(Shape(cut, cut_rect, net, what))
-            shapes.append(Shape(upper, strip, net, what))
+            grown = []
+            for spot in spots:
+                bigger = self.at_least(spot, size + 2 * margin)
+                if bigger != spot:
+                    shapes.append(Shape(lower, bigger, net, what))
+                for cut_rect in cut_array(bigger, size, kit.rule(f"{cut}.space"), margin):
+                    shapes.append(Shape(cut, cut_rect, net, what))
+                shapes.append(Shape(upper, bigger, net, what))
+                grown.append(bigger)
+            spots = grown
+        if long:
+            shapes.append(Shape("metal3", rect, net, what))
+            return rect
+        strip = spots[0]
         area = kit.rule("metal3.area")
         if strip.width * strip.height < area:
             strip = self.at_least(strip, snap_up(isqrt(area) + 1, 2 * kit.grid))
@@ -291,6 +310,7 @@ class Block:
     def build(self):
         """The block's cell and each net's route: length, via3 sites and columns."""
         placed = self.place()
+        self.placed = placed
         shapes = []
         found, own = self.accesses(placed, shapes)
         nets = {}

@@ -11,7 +11,7 @@ class RuleError(ValueError):
 # Terminals that can tell the members of a group apart
 SPLITS = ("g", "sd", "end", "top", "bottom")
 
-GROUP_KEYS = {"name", "split", "members", "rails", "follow", "only", "ratio"}
+GROUP_KEYS = {"name", "split", "members", "rails", "follow", "only", "ratio", "box"}
 FILE_KEYS = {"cell", "kit", "groups", "guarded"}
 
 
@@ -25,7 +25,9 @@ class Group:
     cascode, the segments of a resistor chain). `only` keeps the devices
     whose terminal is on the given net, such as the gate net of one row.
     The members' areas stand in `ratio`, equal when it is empty. The group's
-    dummies and ring must be on one of `rails`.
+    dummies and ring must be on one of `rails`. In a block, where one net
+    reaches several groups, `box` (x0, y0, x1, y1 in nm) keeps the devices
+    that lie within the group's own cell.
     """
 
     name: str
@@ -35,6 +37,7 @@ class Group:
     follow: bool = False
     only: dict = field(default_factory=dict)
     ratio: list = field(default_factory=list)
+    box: list = field(default_factory=list)
 
 
 def write(path, cell, kit, groups, guarded=()):
@@ -77,7 +80,13 @@ def _group(entry, index):
     if ratio and (not isinstance(ratio, list) or len(ratio) != len(members)
                   or not all(isinstance(r, int) and not isinstance(r, bool) and r > 0 for r in ratio)):
         raise RuleError(f"group {name}: ratio must give a whole number above zero for each member")
-    return Group(name, entry["split"], members, _names(entry["rails"], f"group {name}: rails"), follow, only, ratio)
+    box = entry.get("box", [])
+    if box and (not isinstance(box, list) or len(box) != 4
+                or not all(isinstance(v, int) and not isinstance(v, bool) for v in box)
+                or box[0] >= box[2] or box[1] >= box[3]):
+        raise RuleError(f"group {name}: box must be four whole nanometres x0, y0, x1, y1 around an area")
+    return Group(name, entry["split"], members, _names(entry["rails"], f"group {name}: rails"), follow, only, ratio,
+                 box)
 
 
 def read(path):

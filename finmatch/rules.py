@@ -243,6 +243,13 @@ class Trace:
 
 # MEMBERS OF A GROUP
 
+def within(devices, group):
+    if not group.box:
+        return devices
+    box = db.Box(*group.box)
+    return [d for d in devices if box.contains(d.box.p1) and box.contains(d.box.p2)]
+
+
 def members(trace, group):
     """Each member net's devices, following series chains and keeping `only`."""
     found = {}
@@ -251,7 +258,7 @@ def members(trace, group):
         trace.net(label, f"group {group.name}: rails")
     for label in group.members:
         net = trace.net(label, f"group {group.name}")
-        chosen = [d for d in trace.devices
+        chosen = [d for d in within(trace.devices, group)
                   if any(d.nets.get(t) == net for t in TERMINALS[d.kind].get(group.split, ()))]
         if group.follow:
             taken = {id(d) for d in chosen}
@@ -392,7 +399,7 @@ def dummies(trace, group, found, kind):
     rails = {trace.labels[label] for label in group.rails}
     matched = [d for devices in found.values() for d in devices]
     inside = {id(d) for d in matched}
-    others = [d for d in trace.devices if d.kind == kind and id(d) not in inside]
+    others = [d for d in within(trace.devices, group) if d.kind == kind and id(d) not in inside]
     reaches = {}
     for along in ("x", "y") if kind == "cap" else ("x",):
         lines = []

@@ -261,6 +261,9 @@ def test_garbled_rule_file_fails(pair_copy):
     (lambda d: d["groups"][0].update(ratio=[1]), "ratio must give a whole number above zero for each member"),
     (lambda d: d["groups"][0].update(ratio=[1, 0]), "ratio must give a whole number above zero for each member"),
     (lambda d: d.update(guarded=[dict(d["groups"][0], ratio=[1, 1])]), "needs only a ring, so it takes no ratio"),
+    (lambda d: d["groups"][0].update(box=[0, 0, 10]), "box must be four whole nanometres"),
+    (lambda d: d["groups"][0].update(box=[5, 0, 5, 10]), "box must be four whole nanometres"),
+    (lambda d: d["groups"][0].update(box=[0, 0, 1.5, 10]), "box must be four whole nanometres"),
 ])
 def test_bad_rule_file_entry_fails(pair_copy, change, match):
     edit_rules(pair_copy, change)
@@ -277,11 +280,19 @@ def test_bad_rule_file_entry_fails(pair_copy, change, match):
     (lambda d: d["groups"][0].update(only={"g": "gb"}), "group pair finds no device for member ga"),
     (lambda d: d.update(kit="nokit"), "unknown kit 'nokit', known kits: sky130"),
     (lambda d: d.update(cell="pair_l"), "is for cell pair_l, the layout's top cell is pair_m"),
+    # a box beside the pair, which holds none of its devices
+    (lambda d: d["groups"][0].update(box=[10 ** 6, 10 ** 6, 2 * 10 ** 6, 2 * 10 ** 6]),
+     "group pair finds no device for member ga"),
 ])
 def test_rule_file_that_finds_nothing_fails(pair_copy, change, match):
     edit_rules(pair_copy, change)
     with pytest.raises(RuleError, match=match):
         judge(pair_copy, "pair_m")
+
+
+def test_box_around_the_cell_keeps_every_device(pair_copy):
+    edit_rules(pair_copy, lambda d: d["groups"][0].update(box=[-10 ** 6, -10 ** 6, 10 ** 6, 10 ** 6]))
+    assert judge(pair_copy, "pair_m") == []
 
 
 def test_member_areas_in_the_wrong_ratio_fail(built, tmp_path):

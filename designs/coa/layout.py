@@ -107,8 +107,16 @@ def build(kit_name, out="build"):
     cell, report = block.build()
     os.makedirs(os.path.join(out, "gds"), exist_ok=True)
     gds.write(kit, cell, os.path.join(out, "gds", "coa.gds"))
-    matched = [g for primitive in drawn.values() for g in primitive.groups]
-    guarded = [g for primitive in drawn.values() for g in primitive.guarded]
+    # every matched group of the block under its own group's name, within its own cell
+    matched, guarded = [], []
+    for placed in block.placed:
+        name = placed.name.removeprefix("coa_")
+        box = placed.box(placed.primitive.cell.extent())
+        for index, group in enumerate(placed.primitive.groups + placed.primitive.guarded):
+            group.name = name if index == 0 else f"{name}_{index}"
+            group.box = [box.x0, box.y0, box.x1, box.y1]
+        matched += placed.primitive.groups
+        guarded += placed.primitive.guarded
     rulefile.write(os.path.join(out, "gds", "coa.rules.json"), "coa", kit.name, matched, guarded)
     return kit, cell, report
 
