@@ -6,7 +6,7 @@ CONFIGS ?= $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: all install layouts schematics rules picture sizing equations test signoff clean
 
-all: install layouts schematics
+all: install layouts schematics picture
 
 install:
 	@$(PYTHON) -c "import finmatch, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -e ".[test]"
