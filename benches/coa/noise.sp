@@ -16,6 +16,9 @@ echo "servo_ua = $&servo_ua"
 * NOISE AT 100 KHZ
 * The output is the differential voltage across the 1 kOhm loads, and ngspice
 * refers it to IDRIVE, so inoise_spectrum is in A/sqrt(Hz).
+* ngspice runs no noise analysis with KLU, which a configuration may choose
+* for its other analyses, so this one is solved with SPARSE.
+option sparse
 noise v(outp, outn) idrive lin 1 100k 100k
 setplot noise1
 let in_pa = 1e12 * inoise_spectrum
