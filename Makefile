@@ -24,13 +24,14 @@ schematics:
 rules:
 	PYTHONPATH=$(CURDIR) $(RULES_PYTHON) -m finmatch.rules build/gds
 
-# Pictures of the placed COA, whole and with only its metal3 to metal4 routes and pin labels
+# Pictures of the placed COA, whole and with only its metal3 to metal4 routes and
+# pin labels, then its inputs at the bottom and its compensation at the top
+PICTURE = PYTHONPATH=$(CURDIR) $(RULES_PYTHON) -m finmatch.picture
+PICTURE_NETS = --kit sky130 --labels inp inn a b zp zn outp outn vdd vss iref
 picture:
-	@if [ -f build/gds/coa.gds ]; then \
-		PYTHONPATH=$(CURDIR) $(RULES_PYTHON) -m finmatch.picture build/gds/coa.gds build/coa.png build/coa_routes.png; \
-	else \
-		echo "picture: no block yet, build/gds/coa.gds is not built"; \
-	fi
+	$(PICTURE) build/gds/coa.gds build/coa.png build/coa_routes.png $(PICTURE_NETS)
+	$(PICTURE) build/gds/coa.gds build/coa_inputs.png build/coa_inputs_routes.png $(PICTURE_NETS) --window -70 -2 70 60
+	$(PICTURE) build/gds/coa.gds build/coa_top.png build/coa_top_routes.png $(PICTURE_NETS) --window -114 560 71 689
 
 # Rewrites designs/coa/sky130.toml and doc/coa_sizing_sky130.md, both committed
 sizing:

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 import klayout.db as db
 import klayout.lay as lay
 
+from finmatch.kit import KitError, get_kit
+
 # LAYER STYLES
 
 # Fill and frame colour and KLayout dither pattern of each SKY130 layer, in
@@ -47,9 +49,8 @@ MARGIN = 0.02               # of the cell's larger side, on every side
 LABEL_PIXELS = 1 / 80       # label height as a share of the picture width
 LABEL_MIN_PIXELS = 14
 
-# Routes picture of a block
-ROUTE_LAYERS = [(70, 20), (71, 20), (70, 44), (89, 44)]
-ROUTE_NETS = ("inp", "inn", "a", "b", "outp", "outn", "vdd", "vss", "iref")
+# Layers of a block's routes picture, by their names in the kit
+ROUTE_LAYERS = ("metal3", "via3", "metal4", "mim")
 
 
 class PictureError(Exception):
@@ -172,11 +173,12 @@ def _label_properties(index, layer, colour):
     return properties
 
 
-def render(gds, png, cell=None, layers=None, width=1600, labels=()):
+def render(gds, png, cell=None, layers=None, width=1600, labels=(), window=None):
     """Draws a cell of a GDS file into a PNG and returns the picture's size.
 
     Every layer of the file is drawn unless layers lists the (layer, datatype)
     pairs to show. Texts are hidden except those whose string is in labels.
+    A window (x0, y0, x1, y1 in um) draws that part of the cell alone.
     """
     if width < 1:
         raise PictureError(f"{png}: width {width} is not a picture width")
@@ -199,6 +201,13 @@ def render(gds, png, cell=None, layers=None, width=1600, labels=()):
     # Frame the whole cell, not the shown layers, to keep a block's two pictures aligned
     box = top.bbox()
     frame = box.enlarged(round(MARGIN * max(box.width(), box.height())))
+    if window is not None:
+        x0, y0, x1, y1 = (round(value / layout.dbu) for value in window)
+        frame = db.Box(x0, y0, x1, y1)
+        if x1 <= x0 or y1 <= y0:
+            raise PictureError(f"{png}: window {' '.join(map(str, window))} is empty")
+        if not frame.overlaps(box):
+            raise PictureError(f"{gds}: window {' '.join(map(str, window))} misses cell {top.name}")
     height = max(1, round(width * frame.height() / frame.width()))
 
     view.clear_layers()
@@ -248,13 +257,22 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("full")
     parser.add_argument("routes")
+    parser.add_argument("--kit", required=True, help="the kit whose metal3, via3, metal4 and MiM layers make the routes")
     parser.add_argument("--cell")
+    parser.add_argument("--labels", nargs="*", default=[], metavar="NET", help="texts drawn on the routes picture")
+    parser.add_argument("--window", nargs=4, type=float, metavar=("X0", "Y0", "X1", "Y1"), help="part of the cell, um")
     args = parser.parse_args(argv)
 
     try:
+        kit = get_kit(args.kit)
+    except KitError as error:
+        print(f"picture: {error}", file=sys.stderr)
+        return 1
+    layers = [(kit.layers[name].number, kit.layers[name].datatype) for name in ROUTE_LAYERS]
+    try:
         pictures = [
-            render(args.gds, args.full, cell=args.cell),
-            render(args.gds, args.routes, cell=args.cell, layers=ROUTE_LAYERS, labels=ROUTE_NETS),
+            render(args.gds, args.full, cell=args.cell, window=args.window),
+            render(args.gds, args.routes, cell=args.cell, layers=layers, labels=args.labels, window=args.window),
         ]
     except PictureError as error:
         print(f"picture: {error}", file=sys.stderr)

@@ -92,6 +92,22 @@ def test_texts_not_asked_are_hidden(routes, tmp_path):
     assert picture.PIN_STYLE[0] not in colours(png)[2]
 
 
+def test_window_draws_that_part_alone(routes, tmp_path):
+    png = tmp_path / "window.png"
+    result = render(str(routes), str(png), width=400, window=(0, 0, 4, 2))
+
+    width, height, counts = colours(png)
+    assert (width, height) == (result.width, result.height) == (400, 200)
+    assert counts.get(picture.STYLE[METAL3][0], 0) > 100
+    assert counts.get(picture.STYLE[METAL4][0], 0) == 0
+
+
+@pytest.mark.parametrize("window, message", [((30, 0, 40, 5), "misses cell top"), ((10, 0, 8, 5), "is empty")])
+def test_bad_window_fails(routes, tmp_path, window, message):
+    with pytest.raises(PictureError, match=message):
+        render(str(routes), str(tmp_path / "window.png"), width=400, window=window)
+
+
 def test_missing_file_fails(tmp_path):
     missing = tmp_path / "none.gds"
     with pytest.raises(PictureError, match="none.gds"):
@@ -136,7 +152,7 @@ def run(*args):
 def test_command_line_writes_both_pictures(routes, tmp_path):
     full = tmp_path / "full.png"
     upper = tmp_path / "upper.png"
-    done = run(routes, full, upper)
+    done = run(routes, full, upper, "--kit", "sky130", "--labels", "inp")
 
     assert done.returncode == 0, done.stderr
     assert f"{full}: 1600 x " in done.stdout
@@ -144,13 +160,16 @@ def test_command_line_writes_both_pictures(routes, tmp_path):
     assert full.exists() and upper.exists()
 
 
-@pytest.mark.parametrize("case", ["missing", "cell"])
+@pytest.mark.parametrize("case", ["missing", "cell", "kit"])
 def test_command_line_fails(routes, tmp_path, case):
     if case == "missing":
-        done = run(tmp_path / "none.gds", tmp_path / "a.png", tmp_path / "b.png")
+        done = run(tmp_path / "none.gds", tmp_path / "a.png", tmp_path / "b.png", "--kit", "sky130")
         expected = "none.gds: no such file"
-    else:
-        done = run(routes, tmp_path / "a.png", tmp_path / "b.png", "--cell", "other")
+    elif case == "cell":
+        done = run(routes, tmp_path / "a.png", tmp_path / "b.png", "--kit", "sky130", "--cell", "other")
         expected = "routes.gds: no cell other"
+    else:
+        done = run(routes, tmp_path / "a.png", tmp_path / "b.png", "--kit", "nokit")
+        expected = "unknown kit 'nokit'"
     assert done.returncode != 0
     assert expected in done.stderr
