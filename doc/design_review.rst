@@ -21,12 +21,12 @@ Steps refer to the numbered order of work in the architecture plan.
      - The Miller capacitor runs to the folding node (about 8 kOhm), where the gain is only about 2, so it acts as a shunt capacitor at A. With 0.4 pF the unity-gain frequency lands near 106 MHz among parasitic poles that lag about 175 degrees together, and the phase margin at tt is near -85 degrees.
      - serious
      - The full pole list is kept in ``sizing.py``. The capacitor is sized for 55 degrees at every corner (about 1.6 pF per side, Rz near 6.5 kOhm), with Rz > (1 + gm15/gm_fold)/gm15 at the slowest gm15 and the lowest resistor corner. The 100 MHz stretch row is expected out of reach.
-     - The fix itself was replaced: the Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry MiM capacitors to ``vss``, first alone (32 units a side) and now each in series with a nulling resistor (U4 and U5 below), 18 units and 1.61 kOhm a side. The ``pm`` row is met on the schematic at all three corners (58.4 to 68.9 degrees, ``signoff run`` of ``coa_sky130`` at 8fbc364, see ``doc/coa_sky130.md``), and at the passives-against-transistors crossings and the gain-floor crossing (56.6 degrees or more). Open until step 5 (after extraction). The 100 MHz stretch row is missed (6.0 to 10.6 MHz), first of three attempts.
+     - The fix itself was replaced: the Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry MiM capacitors to ``vss``, first alone (32 units a side) and now each in series with a nulling resistor (U4 and U5 below), 18 units and 1.61 kOhm a side. The ``pm`` row is met on the schematic at all three corners (58.4 to 68.9 degrees, ``signoff run`` of ``coa_sky130`` at 8fbc364, see ``doc/coa_sky130.md``), and at the passives-against-transistors crossings and the gain-floor crossing (56.6 degrees or more). Open until step 5 (after extraction). The 100 MHz stretch row is missed (6.0 to 10.6 MHz), first of three attempts. After RC extraction the row is missed at ``ff_cold`` with 51.6 degrees, because of the wiring capacitance at the fold and output mirror nodes (``doc/coa_sky130.md``), and it stays listed.
    * - R2
      - Rin per side is about 1/((gm1 + gmb1) gm2 (ro1 || r_src)), so M1's own ro1 of about 1 MOhm sets the limit and a cascoded IB1 source does not help. Rin is 46 Ohm at tt and about 84 Ohm at ``ss_hot``, too close to the 100 Ohm row.
      - serious
      - M1 is made long enough for ro1 of 4 MOhm or more at ``ss_hot``, or its gate is boosted, keeping a factor of 2 of margin there. The loop expression goes into ``sizing.py`` and the equations study, and the input-node pole of the larger M1 is checked.
-     - The ``rin`` row is met on the schematic at all three corners, 40.3 Ohm at ``ss_hot`` (``doc/coa_sky130.md``). ``sizing.py`` evaluates the loop expression with M1's output resistance (20.5 Ohm at tt against 21.7 Ohm from the bench). A longer M1 was not the fix: at L = 4 um its source capacitance put the input-node pole under the follower loop's crossover and the gain peaked above 0 dB near 88 MHz, so M1 stays at L = 2 um, V(inp) was lowered to 0.18 V and IB1 raised to 25 uA. The equations study (``doc/coa_equations.md``) puts the loop expression within 1 % of the ``ac`` bench at all three corners. Open until step 5 (after extraction).
+     - The ``rin`` row is met on the schematic at all three corners, 40.3 Ohm at ``ss_hot`` (``doc/coa_sky130.md``). ``sizing.py`` evaluates the loop expression with M1's output resistance (20.5 Ohm at tt against 21.7 Ohm from the bench). A longer M1 was not the fix: at L = 4 um its source capacitance put the input-node pole under the follower loop's crossover and the gain peaked above 0 dB near 88 MHz, so M1 stays at L = 2 um, V(inp) was lowered to 0.18 V and IB1 raised to 25 uA. The equations study (``doc/coa_equations.md``) puts the loop expression within 1 % of the ``ac`` bench at all three corners. Open until step 5 (after extraction). After RC extraction it reads 40.9 Ohm at ``ss_hot``.
    * - R3
      - Four copy currents share 40 uA, so the copy ratio is k = 0.5 (unit copies would cost 240 uA in all). The gain is then 60.0 dB at tt and about 58 dB at ``ss_hot``, under the 60 dB row.
      - serious
@@ -71,7 +71,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - The area budget left out the MiM dummy ring and undercounted the guard rings. With 1.6 pF per side the array alone is about 50 x 50 um, and there are at least twelve ringed groups.
      - minor
      - The area budget is computed from the array pitch and the group list, the array is placed across the axis for equal routes to A and B, and the area rows are expected out of reach.
-     - Open until step 5 (``width`` and ``height`` stretch rows).
+     - Recorded. The block measures 184.12 x 690.12 um (0.127 mm2), and both stretch rows are missed and listed (``doc/coa_sky130.md``).
    * - R12
      - At a fixed 20 uA, narrowing M2 alone keeps Rin under 100 Ohm until the IB1 source leaves saturation, so the planned Rin fault would not be caught for the stated reason.
      - minor
@@ -81,7 +81,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - About 400 extracted COA runs per kit (90 per mismatch row and as many again for the CMRR fault) fit in 60 minutes on 2 cores only below about 14 s per run, and no run had been timed.
      - minor
      - One extracted ``cm`` run is timed before the COA is wired into CI, and CI prints the time of each configuration.
-     - Open until step 5 (the timed extracted ``cm`` run). CI prints the time of each configuration. On the schematic one ``cm`` sample takes 5.6 s and one ``tran`` run 8.9 s on this machine, and the whole ``coa_sky130`` sign-off, 105 runs, about 580 s of CPU time (``doc/coa_sky130.md``).
+     - Timed, and over the budget. One RC-extracted ``cm`` run takes 74.7 s alone on one core, one extracted ``tran`` run 119 s at tt, and the benches of the extracted ``coa_sky130`` sign-off 52.5 minutes on 8 cores. The supply meshes of the group cells' rings carry 54,267 of the 59,678 resistors, and with them merged the ``cm`` run takes 11.1 s. ``unbuilt:ci_budget`` holds the figure (``doc/coa_sky130.md``).
 
 The 14 s limit of R13 holds for one kit (400 runs at 14 s on 2 cores take 47 minutes). When ``coa_sg13g2`` joins CI in step 9 the count doubles, and 800 runs at 14 s take 93 minutes, so the same budget then needs about 7 s per run, or the mismatch rows of one kit moved out of CI.
 
@@ -367,15 +367,15 @@ With shunt capacitors alone the schematic needed 32 units a side, about 160 x 11
    * - U1
      - ``outp`` joins side p's NMOS output mirror to side n's PMOS output mirror, and ``outn`` the reverse. The two routes therefore cross the axis, and a router that draws one side as the mirror image of the other puts them on the same tracks.
      - ``layout.py`` declares each crossing pair. The pair takes two adjacent tracks and is checked for equal length and equal via count, or the crossing is moved inside one centred common-centroid group.
-     - Open until the block is routed (step 5). To be covered by LVS of the block and by a router test with one crossing pair.
+     - Built. ``designs/coa/layout.py`` declares ``outp`` and ``outn`` a crossing pair on the two tracks either side of the axis, 31.5 and 30.8 um long with 4 via3 sites each, and ``finmatch.block`` checks every pair for equal via count and lengths within 4 um. LVS of the block passes in ``coa_sky130``, and ``tests/test_block.py`` routes a small block with one crossing pair and refuses one on tracks apart.
    * - U2
      - The common-mode amplifier's input pair sits in its own well, tied to its source node ``es``. A guard ring on the ``vdd`` strap would short ``es`` to ``vdd``. Dummies tied to ``vdd`` inside that well would forward-bias by about 0.4 V at ``ss_hot`` and inject 1 to 4 uA into an amplifier of 2.5 uA (reviewer's hand estimate).
      - The ring and the dummies of every group tie to the group's bulk net. That ring takes no supply strap, and the dummies rule accepts the group's bulk net as its rail.
-     - Built in the group cell ``coa_cmin`` (``designs/coa/groups.py``): its N+ ring and its dummies are on ``es``, and its rule file names ``es`` as the rail, so the dummies and ring rules accept it. LVS of ``coa_cmin`` passes in ``prims_sky130`` (SIGNOFF PASS at 28ab329). Open for the block (step 5), where the ring must take no supply strap and LVS of the block must pass.
+     - Built in the group cell ``coa_cmin`` (``designs/coa/groups.py``): its N+ ring and its dummies are on ``es``, and its rule file names ``es`` as the rail, so the dummies and ring rules accept it. LVS of ``coa_cmin`` passes in ``prims_sky130`` (SIGNOFF PASS at 28ab329). In the block the ring of ``coa_cmin`` takes no supply strap, because the router ties only rings on a supply net, and LVS of the block passes in ``coa_sky130``.
    * - U3
      - A MiM array placed between the input pins and M1 puts about 150 um of metal3 and two via3 cuts, near 30 Ohm a side, outside the follower loop. Rin at ``ss_hot`` then rises from 40.3 to about 101 Ohm (reviewer's hand estimate). An extraction of capacitance alone reads no change.
      - The array and the resistor string are placed above the output mirrors. The input nets get a budget of a few ohms from pin to the point where M1 and M2 split, and every transistor cell is extracted with ``parasitics = "rc"``.
-     - Open until the block is laid out (step 5). To be covered by the ``rin`` row after RC extraction and by the input route's resistance, which the layout script prints.
+     - Built. The array and the string sit above the output mirrors and the inputs enter at the bottom edge. The build prints 0.15 and 0.17 Ohm from each input pin to the M1 and M2 split and fails over 3 Ohm. After RC extraction Rin reads 40.9 Ohm at ``ss_hot``, against 40.3 Ohm on the schematic (``doc/coa_sky130.md``).
    * - U4
      - The plan's example of 2 kOhm breaks its own bound on the gain floor. lambda3 gm15 is near 130 uS at ``ff_cold``, so the floor 2 lambda3 gm15 Rz reads 0.52, and 0.61 with the kit's resistor at ff, -40 C and the high resistor corner. ngspice also leaves out the resistor's temperature coefficient there (F5).
      - The floor is checked at ff, -40 C, 1.98 V with the high resistor corner and the body lengthened by the temperature factor of 1.107. Rz comes out near 1.6 kOhm, and C near 18 units a side.
@@ -387,6 +387,6 @@ With shunt capacitors alone the schematic needed 32 units a side, about 160 x 11
    * - U6
      - The three mismatch rows share one set of 90 ``cm`` runs, so a kit needs about 200 extracted runs and not 400. The schematic's ``cm`` run already took 5.6 s against the allowance of 5 s.
      - The CI budget is restated from counted runs: about 11 s per ``cm``-run equivalent on 2 cores, so an RC-extracted ``cm`` run must take 10 s or less on one core.
-     - Open until an extracted ``cm`` run can be timed (step 5).
+     - Timed. The extracted ``cm`` run takes 74.7 s alone on one core, over the 10 s, and 11.1 s with the supply meshes merged. ``unbuilt:ci_budget`` holds the figure, and the next layout step must reduce the supply meshes.
 
 C1 is superseded. Each high-impedance node now carries a capacitor in series with a nulling resistor to ``vss``, and not a shunt capacitor alone. The Miller form of C1 stays dropped.

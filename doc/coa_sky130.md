@@ -20,9 +20,81 @@ The copies' PMOS mirror (L = 2 um) and the output mirrors (L = 3 um NMOS, 2 um P
 | `iref` | 10 uA reference current into the block |
 | `vdd`, `vss` | supply, 1.8 V nominal |
 
+## Figures after RC extraction
+
+From `signoff run signoff/coa_sky130.toml` at commit 49f539e (solver options `klu noopiter`), 2026-12-24, on the block's RC-extracted netlist. The run ended in SIGNOFF OPEN after 52.5 minutes of benches on 8 cores, with DRC, LVS and extraction passed. One `cm` sample (10 at `ff_cold`) did not converge with those options and ran into the 30-minute time-out. With `gminfactor=3` added, as the configuration now holds, the same sample solves in 80 s and reads 105.3 dB of CMRR, 50.4 dB of conversion and 0.11 uA of servo current, inside the worst figures below, and the schematic's `ac` figures are the same to the printed digit. The table takes sample 10 from that run. `signoff` read the servo's 4e-5 uA as a figure that lacks its prefix and failed the `servo` row, so the `op` bench now lists `servo_ua` as printed. The schematic column repeats the table below.
+
+| row | limit | tt, extracted / schematic | ss_hot | ff_cold | margin after extraction |
+|---|---|---|---|---|---|
+| `aid` (dB) | at least 60 | 74.1 / 74.6 | 71.8 / 72.4 | 74.6 / 75.0 | 11.8 dB |
+| `pm` (deg) | at least 55 | 56.2 / 63.9 | 61.1 / 68.9 | 51.6 / 58.4 | missed by 3.4 degrees at `ff_cold` |
+| `rin` (Ohm) | at most 100 | 22.3 / 21.8 | 40.9 / 40.3 | 17.2 / 16.7 | a factor of 2.4 at `ss_hot` |
+| `cmrr` (dB), 30 samples | at least 70 | 77.4 / 77.4 | 80.3 / 80.2 | 75.2 / 75.4 | 5.2 dB |
+| `noise` (pA/sqrt(Hz)) | at most 15 | 8.5 / 8.5 | 7.9 / 7.9 | 9.3 / 9.3 | 5.7 pA/sqrt(Hz) |
+| `idd` (uA) | at most 250 | 187.9 / 188.1 | 186.1 / 186.2 | 192.5 / 192.8 | 57 uA |
+| `servo` (uA), ours | at most 0.2 | 4e-5 / 5e-10 | 3e-5 / 2e-10 | 4e-5 / 3e-10 | |
+| `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.50 / 0.43 | 0.40 / 0.35 | 0.59 / 0.50 | 2.4 uA |
+| `start`, ours | at least 1 | 1 / 1 | 1 / 1 | 1 / 1 | |
+| `settle_dm` (%), ours | at most 1 | 0.025 / 6e-7 | 0.58 / 7e-7 | 0.029 / 2e-7 | 0.42 % at `ss_hot` |
+| `settle_bias` (%), ours | at most 1 | 0.22 / 2e-5 | 8.03 / 1e-5 | 0.11 / 3e-5 | missed by 7.0 % at `ss_hot` |
+| `ugf` (MHz), stretch | at least 100 | 7.0 / 8.2 | 5.2 / 6.0 | 8.9 / 10.6 | missed |
+| `psrr_vdd` (dB), stretch | at least 70 | 136.8 / 245 | 137.2 / 242 | 135.8 / 241 | 66 dB |
+| `psrr_vss` (dB), stretch | at least 70 | 136.0 / 230 | 136.5 / 226 | 135.2 / 239 | 65 dB |
+| `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 29.6 / 32.0 | 31.3 / 33.6 | 28.6 / 30.7 | missed |
+| `width` x `height` (um), stretch | at most 60 each | 184.12 x 690.12 | | | missed |
+
+The `pm` and `settle_bias` rows are missed and listed in `signoff/pending` with these figures. After the 20 mV `vdd` step at `ss_hot` the residual is 8.0 % at B, 6.1 % at A and 7.1 % at the tail node, while the `iref` step leaves at most 0.94 %. The parasitic behind it has not been found yet. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 136 dB.
+
+### `ac` on the extracted block against the schematic
+
+| corner | Aid (dB) | margin (deg) | unity gain (MHz) | Rin (Ohm) |
+|---|---|---|---|---|
+| tt | 74.08 / 74.63 | 56.23 / 63.91 | 7.02 / 8.22 (-14.6 %) | 22.33 / 21.84 |
+| ss_hot | 71.79 / 72.36 | 61.09 / 68.93 | 5.18 / 5.98 (-13.4 %) | 40.90 / 40.32 |
+| ff_cold | 74.61 / 75.01 | 51.64 / 58.42 | 8.90 / 10.58 (-15.9 %) | 17.19 / 16.72 |
+
+Aid moves by at most 0.57 dB and Rin by at most 2.8 %. The margin and the unity-gain frequency move further, and the cause of each was found by running the `ac` bench on copies of the extracted netlist with one kind of parasitic taken out (`python3 -m finmatch.extracted`, run with `designs/coa/parasitics.toml`, on the netlist of that run):
+
+| copy of the extracted netlist | margin at ff_cold (deg) | unity gain at ff_cold (MHz) |
+|---|---|---|
+| as extracted | 51.64 | 8.90 |
+| every resistor, every capacitor and every diffusion area taken out | 58.42 | 10.58 |
+| every wiring capacitor taken out | 58.60 | 10.54 |
+| every resistor merged | 50.95 | 8.87 |
+| diffusion areas and perimeters set to 0 | 52.18 | 8.95 |
+| capacitors of `dp`, `dn`, `fp`, `fn`, `qp`, `qn` taken out | 58.74 | 9.13 |
+| capacitors of `dp` and `dn` | 55.79 | 9.03 |
+| capacitors of `fp` and `fn` | 53.53 | 8.92 |
+| capacitors of `qp` and `qn` | 53.10 | 8.99 |
+| capacitors of `a` and `b` | 51.06 | 9.39 |
+| capacitors of `zp` and `zn` | 47.53 | 9.54 |
+| capacitors of `yp` and `yn` | 53.02 | 9.13 |
+| capacitors of `x1p`, `x1n`, `xcp`, `xcn` | 53.84 | 8.98 |
+
+The copy with every parasitic taken out reads the schematic's figures exactly, so the comparison is sound. The wiring capacitance accounts for the whole loss of margin, and taking out the capacitors of the fold and output mirror nodes gives back 7.1 degrees, a little more than the 6.8 lost. Those are the NMOS diode of the fold (`d`, about 84 fF a side, 4.1 degrees), the gain-stage drain (`f`, 66 to 77 fF, 1.9 degrees) and the output PMOS diode (`q`, 81 to 87 fF, 1.5 degrees). These are the non-dominant poles of the signal path past the crossover. `fp` couples 19.6 fF into B, whose track runs beside it for 176 um, and `fn` has no such neighbour. At tt and `ss_hot` the copy without wiring capacitors reads 63.89 and 68.74 degrees and the copy without the `d`, `f` and `q` capacitors 63.21 and 67.54 degrees, against 63.91 and 68.93 on the schematic. Resistance costs no margin, and merging every resistor even lowers it by 0.7 degrees.
+
+The unity-gain frequency falls with the capacitance that extraction adds in parallel with each compensation branch. No single net carries it: taking out the capacitors of `zp` and `zn` (256 and 237 fF, 7 % of a capacitor) raises it by 0.64 MHz, and those of `a` and `b` by 0.49 MHz. The two top-plate nets also hold margin, and without their capacitors it falls to 47.5 degrees. Rin rises by 0.47 Ohm at `ff_cold`, and merging every resistor takes it back to 16.73 Ohm, so it is the metal in the input and follower loop, as the input routes' 0.15 and 0.17 Ohm predict.
+
+### Run times
+
+Each run below was timed alone on one core of this machine with `signoff`'s own start-up file, from the run folders of `signoff sim` at the configuration's options (`klu noopiter gminfactor=3`):
+
+| run | time (s) |
+|---|---|
+| `cm` on the schematic, tt sample 1 | 2.6 |
+| `cm` on the extracted block, tt sample 1 | 74.7 |
+| `cm` on a copy with the `vss` and `vdd` resistors merged, tt sample 1 | 11.1 |
+| `tran` on the extracted block, tt | 119.2 |
+
+In the sign-off run above, with eight runs sharing eight cores, the extracted `tran` took 147 s at tt and `ff_cold` and 786 s at `ss_hot`, and a `cm` sample 103 to 183 s.
+
+The counted budget allows about 11 s per `cm`-run equivalent on 2 cores, so an extracted `cm` run must take 10 s or less on one core (case U6), and it takes 74.7 s. The extracted netlist holds 59,678 resistors, of which 32,696 are on `vss` and 21,571 on `vdd`. They come from the contacts of the group cells' guard rings and taps, each extracted as its own piece of the ring, and not from the block's routes. With those two nets merged in a copy the run takes 11.1 s and reads 94.48 dB of CMRR against 94.52 dB as extracted. About 200 extracted runs for each kit at 74.7 s need 2.1 hours on 2 cores, so `unbuilt:ci_budget` holds the figure. Bringing the run under 10 s needs the supply meshes reduced, by fewer ring contacts in the group cells or by a reduced extraction of the supply nets that `signoff` would judge in place of its own, together with a cut of another few percent elsewhere.
+
+KLU takes the extracted `cm` run from more than 5 minutes with ngspice's default solver to 75 s. ngspice runs no noise analysis under KLU, so `benches/coa/noise.sp` switches back to SPARSE for its `.noise` line. Every operating point of these benches ends in dynamic gmin stepping, because the direct Newton solve from zero fails, and under KLU that first solve also overflowed the body expression of a `res_xhigh_po` resistor and printed an error at tt and `ss_hot` on the extracted block, and at `ss_hot` on the schematic. `noopiter` starts at gmin stepping, so the error is never reached, and the figures of the runs it affected are the same to the printed digit.
+
 ## Figures on the schematic
 
-From `signoff run signoff/coa_sky130.toml` at commit 8fbc364, 2026-12-24, on the schematic (the layout is not drawn yet). Mismatch rows give the worst of 30 samples. Margin is the distance from the worst corner to the limit.
+From `signoff run signoff/coa_sky130.toml` at commit 8fbc364, 2026-12-24, on the schematic, before the block was laid out. Mismatch rows give the worst of 30 samples. Margin is the distance from the worst corner to the limit.
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
@@ -194,7 +266,7 @@ Every device of the topology belongs to exactly one matched group, and each grou
 | `coa_ct` | MiM array, one capacitor | tail amplifier capacitor, 1 unit in 8 dummies | 3 | `vss` | 43.82 x 36.42 | 1596 |
 | sum | | | | | | 30256 |
 
-The sizes are each cell's bounding box as `make` printed it at 28ab329, metal that reaches past a ring included. The transistor groups take 16,313 um2, the MiM cells 13,463 um2 and the resistors 481 um2, about 0.030 mm2 before any routing between the cells. The plan put the capacitor array near 180 x 70 um (12,600 um2), and `coa_cc` comes out at 122 x 97 um (11,867 um2). The 60 x 60 um `width` and `height` stretch rows were already out of reach with the array alone, and with the sum of the cells the block will be at least about 175 um on a side. `coa_ct` spends 1596 um2 on a 0.2 pF capacitor because of its ring of eight dummy units. Its unit is not matched to anything, so the floorplan of the next step may place it bare beside `coa_cc` instead.
+The sizes are each cell's bounding box as `make` printed it at 28ab329, metal that reaches past a ring included. The transistor groups take 16,313 um2, the MiM cells 13,463 um2 and the resistors 481 um2, about 0.030 mm2 before any routing between the cells. The plan put the capacitor array near 180 x 70 um (12,600 um2), and `coa_cc` comes out at 122 x 97 um (11,867 um2). The 60 x 60 um `width` and `height` stretch rows were already out of reach with the array alone. `coa_ct` spends 1596 um2 on a 0.2 pF capacitor because of its ring of eight dummy units. It keeps that ring in the block, where it sits beside `coa_cc` (see Layout).
 
 A few groups cannot be common-centroid as sized:
 
@@ -204,9 +276,34 @@ A few groups cannot be common-centroid as sized:
 
 Every group cell passes DRC, LVS and RC extraction in `prims_sky130` (the MiM cells with capacitance only, like `mim_s` to `mim_l`), and the library's layout rules pass on every cell with its rule file. `signoff run signoff/prims_sky130.toml` at 28ab329 ended in SIGNOFF PASS in 56 s on 8 cores, with 52 cells (the 24 of the primitives and the 28 group cells) and both faults caught. The array bench of `prims_sky130` reads the current ratios of `coa_copies`, `coa_outn` and `coa_nbias` on their RC-extracted netlists, at worst 0.0023, 0.014 and 0.013 % against the 0.5 % rows (`doc/prims_sky130.md`, run at cf271dd).
 
+## Layout
+
+`designs/coa/layout.py` places the group cells with `finmatch.block` and writes `build/gds/coa.gds` and its rule file. The block measures 184.12 x 690.12 um (0.127 mm2). Every group cell is centred on the vertical axis, one cell a row, in this order from the bottom:
+
+| rows | groups |
+|---|---|
+| input buffer | `input`, `copies`, `ibc`, `ib`, `pmirror`, `pmirrorc`, `copyc` |
+| common-mode loop and gain stage | `cmsinkc`, `cmsink`, `cmsourcec`, `cmsource`, `gain`, `tailc`, `cmin`, `loads`, `auxin` |
+| bias | `nbias`, `pbias`, `pcas`, `rbias`, `biascg` |
+| fold and outputs | `foldsource`, `fold`, `outn`, `outp` |
+| compensation | `rz`, then `cc` on the axis with `ct` beside it at x = -92 um, mirrored so that its top plate faces down |
+
+Rows are 2 um apart, and 3 um under `cc` to leave room for the `zn` bus and the `vss` strap. A single column keeps every net of the two sides a mirror image, and it puts the array above the output mirrors and the inputs at the bottom edge (case U3), at the cost of a tall, narrow block.
+
+Each pin of a group cell is a metal3 strip. The router runs vertical metal4 tracks on a 0.64 um pitch about the axis and drops a via3 cluster wherever a track crosses a strip of its net. A side pair takes tracks -k-1 and k, so side p's net is the image of side n's, and every pair is checked for equal via count and for lengths within 4 um. The largest difference, 3.1 um, is in `x1p` and `x1n`, whose strips in `coa_input` do not lie at mirrored positions. `outp` and `outn` are the only nets that cross the axis. They are declared a crossing pair on the two tracks either side of it, 31.5 and 30.8 um long with 4 via3 sites each, and leave at the block's top edge. Nets with one member on the axis (`a`, `b`, `zn`, the bias and tail nodes) take one track each. `vss` and `vdd` run on metal4 columns 2 um wide at x = +-64 um and +-67 um, tied to the ring strap of every group on that rail, and `iref` enters on a column at x = -73 um. No metal3 or metal4 of another net crosses the MiM array.
+
+The inputs run on 2 um columns from their pins at the bottom edge into `coa_input` (M1) and `coa_copies` (M2). From each pin to the point where the M1 and M2 branches split, `inp` measures 0.15 Ohm and `inn` 0.17 Ohm, against a budget of 3 Ohm that the build enforces. Metal outside the follower loop adds straight to Rin, so 3 Ohm a side adds 6 Ohm to the differential figure, a tenth of the 60 Ohm margin at `ss_hot`.
+
+The nulling resistors' string sits under the array, which holds C1 and C2 in one checkerboard. Its top plates come out on two metal4 combs, `zn` along the array's bottom edge and `zp` along its top. `zn` runs 16 um straight up from the string. `zp` leaves the string on metal3, climbs a column at x = 70 um outside the supplies and comes over the top, 231 um in all. The two sides' compensation branches are therefore not images of each other. The extracted netlist gives `zp` 256 fF to `vss` and `zn` 237 fF, 7 % and 6.6 % of one capacitor, and couples them by 38 fF.
+
+`make picture` renders the block from the GDS with KLayout's Python module into `build/coa.png`, with only metal3, via3, metal4 and the MiM layer and the main pin labels into `build/coa_routes.png`, and the bottom and top of the block into `build/coa_inputs*.png` and `build/coa_top*.png`. The pictures at this commit show the single column of group cells with their rings, the two supply columns a side with a metal3 strap into every ring, and the array and `ct` across the full width at the top. The input columns run straight up from the bottom edge through `coa_input` into `coa_copies`, with a via3 cluster on every strip. A and B run the height of the block from `coa_copies` to the string, on tracks at x = -4.8 and -1.6 um, so both lie on side p's half of the axis, and B runs beside `fp` on the next track for 176 um. The `zp` detour round the right of the array is plain in the top picture.
+
 ## Not covered yet
 
-- The group cells are not placed or routed into a block yet, so no row is judged after extraction. The `tran` bench will then see the extracted block, but the internal loop margins come from the schematic only.
+- The internal loop margins of the loops study come from the schematic only. The `tran` bench sees the extracted block.
+- The `pm` and `settle_bias` rows are missed after extraction, and the extracted run does not fit the CI budget (see Figures after RC extraction).
+- The layout variants of the parasitics study were run on `ac` at `ff_cold`, and two of them at tt and `ss_hot`. No variant was run on `tran`, so the cause of the `settle_bias` residual is open.
+- The fresh-seed score and the crossings have not been run on the extracted block.
 - The `tran` bench judges the damping of the slowest loop. A fast internal loop with a poor margin that does not oscillate dies out before the window ends, so only the loops study sees it.
 - The resistors' temperature coefficients are absent from every sign-off simulation, because ngspice leaves them out of the kit's model (case F5).
 - The resistors' temperature coefficients are applied by hand in the headroom table, in the sizing of Rz and in the crossings above, and nowhere else.
