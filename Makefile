@@ -4,6 +4,10 @@ RULES_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 KITS ?= sky130
 CONFIGS ?= $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
+# the targets of all run in order (install before the layouts, the layouts before
+# their pictures), also under make -j
+.NOTPARALLEL:
+
 .PHONY: all install layouts schematics rules picture sizing equations test signoff clean
 
 all: install layouts schematics picture
