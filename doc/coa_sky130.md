@@ -43,7 +43,7 @@ From `signoff run signoff/coa_sky130.toml` at commit 49f539e (solver options `kl
 | `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 29.6 / 32.0 | 31.3 / 33.6 | 28.6 / 30.7 | missed |
 | `width` x `height` (um), stretch | at most 60 each | 184.12 x 690.12 | | | missed |
 
-The `pm` and `settle_bias` rows are missed and listed in `signoff/pending` with these figures. After the 20 mV `vdd` step at `ss_hot` the residual is 8.0 % at B, 6.1 % at A and 7.1 % at the tail node, while the `iref` step leaves at most 0.94 %. The parasitic behind it has not been found yet. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 136 dB.
+The `pm` and `settle_bias` rows are missed and listed in `signoff/pending` with these figures. After the 20 mV `vdd` step at `ss_hot` the residual is 8.0 % at B, 6.1 % at A and 7.1 % at the tail node, while the `iref` step leaves at most 0.94 %. The next section shows that this residual is not a slow settling. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 136 dB.
 
 ### `ac` on the extracted block against the schematic
 
@@ -74,6 +74,22 @@ Aid moves by at most 0.57 dB and Rin by at most 2.8 %. The margin and the unity-
 The copy with every parasitic taken out reads the schematic's figures exactly, so the comparison is sound. The wiring capacitance accounts for the whole loss of margin, and taking out the capacitors of the fold and output mirror nodes gives back 7.1 degrees, a little more than the 6.8 lost. Those are the NMOS diode of the fold (`d`, about 84 fF a side, 4.1 degrees), the gain-stage drain (`f`, 66 to 77 fF, 1.9 degrees) and the output PMOS diode (`q`, 81 to 87 fF, 1.5 degrees). These are the non-dominant poles of the signal path past the crossover. `fp` couples 19.6 fF into B, whose track runs beside it for 176 um, and `fn` has no such neighbour. At tt and `ss_hot` the copy without wiring capacitors reads 63.89 and 68.74 degrees and the copy without the `d`, `f` and `q` capacitors 63.21 and 67.54 degrees, against 63.91 and 68.93 on the schematic. Resistance costs no margin, and merging every resistor even lowers it by 0.7 degrees.
 
 The unity-gain frequency falls with the capacitance that extraction adds in parallel with each compensation branch. No single net carries it: taking out the capacitors of `zp` and `zn` (256 and 237 fF, 7 % of a capacitor) raises it by 0.64 MHz, and those of `a` and `b` by 0.49 MHz. The two top-plate nets also hold margin, and without their capacitors it falls to 47.5 degrees. Rin rises by 0.47 Ohm at `ff_cold`, and merging every resistor takes it back to 16.73 Ohm, so it is the metal in the input and follower loop, as the input routes' 0.15 and 0.17 Ohm predict.
+
+### `settle_bias` at `ss_hot` on copies of the extracted netlist
+
+The `tran` bench was run at `ss_hot` with `signoff sim designs/coa/parasitics.toml tran --corner ss_hot --schematic -D variant=NAME` at commit 1d9f90e, on copies of a netlist that `signoff run signoff/coa_sky130.toml --only pex` extracted at that commit, with the configuration's options (`klu noopiter gminfactor=3`):
+
+| copy of the extracted netlist | `settle_bias` (%) | `vdd` step, at A / B / tail (%) | run time (s) |
+|---|---|---|---|
+| as extracted | 2.69 | 2.69 / 2.17 / 2.43 | 895 |
+| diffusion areas and perimeters set to 0 | 3.59 | 3.59 / 2.51 / 2.69 | 1178 |
+| `vss` and `vdd` resistors merged | 0.69 | 0.64 / 0.55 / 0.50 | 56 |
+| every resistor merged | 0.003 | 0.003 / 0.002 / 0.003 | 6 |
+| every capacitor taken out | no figure | | |
+
+The run times were taken with five runs sharing eight cores. The copy without capacitors stopped on the `res_xhigh_po` body overflow (`2.97e+179, 2 out of range for ^`), which is case 3 of issue 22 in kind.
+
+The copy as extracted reads 2.69 % with `gminfactor=3`, where the sign-off run above, without that option, read 8.03 % on the same layout. A copy of that run's deck that writes the deviations of A, B and the tail from the final operating point shows that the nodes move by 2.5 mV (A and B) and 2.0 mV (tail) at the step and come within 0.03 mV of the final value 1 us later. For the next 9 us, to the end of the span, they wander between -0.08 and +0.05 mV with no trend. There is no slow tail that a parasitic pole would leave. The figure follows solver options that do not change the circuit and falls with the netlist's count of nodes, so the residual is read as the solution error of the extracted netlist's transient and operating points. ngspice's default relative tolerance of 1e-3 allows up to 1 mV on a node near 1 V, against an excursion of 2.5 mV. The bench measures 1 % of that excursion, 25 uV, so the miss points to the bench's resolution on this netlist rather than to the block. The schematic, with far fewer nodes, reads 1e-5 %. Two runs of the same deck with the relative tolerance at 1e-4 and at 1e-5 had not finished when this commit was made. Mending the row (a tighter tolerance in the bench, or a reduced supply mesh) is left to the next layout step.
 
 ### Run times
 
@@ -302,7 +318,7 @@ The nulling resistors' string sits under the array, which holds C1 and C2 in one
 
 - The internal loop margins of the loops study come from the schematic only. The `tran` bench sees the extracted block.
 - The `pm` and `settle_bias` rows are missed after extraction, and the extracted run does not fit the CI budget (see Figures after RC extraction).
-- The layout variants of the parasitics study were run on `ac` at `ff_cold`, and two of them at tt and `ss_hot`. No variant was run on `tran`, so the cause of the `settle_bias` residual is open.
+- The layout variants of the parasitics study were run on `ac` at `ff_cold`, two of them at tt and `ss_hot`, and four on `tran` at `ss_hot`. None was run on `cm` or `noise`, and the `settle_bias` residual was not run with a tighter solver tolerance to the end.
 - The fresh-seed score and the crossings have not been run on the extracted block.
 - The `tran` bench judges the damping of the slowest loop. A fast internal loop with a poor margin that does not oscillate dies out before the window ends, so only the loops study sees it.
 - The resistors' temperature coefficients are absent from every sign-off simulation, because ngspice leaves them out of the kit's model (case F5).
