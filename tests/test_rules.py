@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from finmatch import rulefile, rules
+from finmatch.kit import get_kit
 from finmatch.rulefile import Group, RuleError
 from tests.test_cells import NAMES
 
@@ -293,6 +294,20 @@ def test_rule_file_that_finds_nothing_fails(pair_copy, change, match):
 def test_box_around_the_cell_keeps_every_device(pair_copy):
     edit_rules(pair_copy, lambda d: d["groups"][0].update(box=[-10 ** 6, -10 ** 6, 10 ** 6, 10 ** 6]))
     assert judge(pair_copy, "pair_m") == []
+
+
+@pytest.mark.parametrize("inset, line", [
+    ((0, 0), None),
+    ((1, 0), "no dummy at the left end of the row at y = 3 um of group pair"),
+    ((0, 1), "no dummy at the right end of the row at y = 3 um of group pair"),
+])
+def test_box_keeps_only_whole_devices(pair_copy, inset, line):
+    # a box just around every device keeps them all; 1 nm in from either side drops that end's dummies
+    trace = rules.Trace(get_kit("sky130"), str(pair_copy / "pair_m.gds"))
+    box = [min(d.box.left for d in trace.devices) + inset[0], min(d.box.bottom for d in trace.devices),
+           max(d.box.right for d in trace.devices) - inset[1], max(d.box.top for d in trace.devices)]
+    edit_rules(pair_copy, lambda d: d["groups"][0].update(box=box))
+    assert judged_as(judge(pair_copy, "pair_m"), line)
 
 
 def test_member_areas_in_the_wrong_ratio_fail(built, tmp_path):
