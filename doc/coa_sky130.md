@@ -89,7 +89,7 @@ The `tran` bench was run at `ss_hot` with `signoff sim designs/coa/parasitics.to
 
 The run times were taken with five runs sharing eight cores. The copy without capacitors stopped on the `res_xhigh_po` body overflow (`2.97e+179, 2 out of range for ^`), which is case 3 of issue 22 in kind.
 
-The copy as extracted reads 2.69 % with `gminfactor=3`, where the sign-off run above, without that option, read 8.03 % on the same layout. A copy of that run's deck that writes the deviations of A, B and the tail from the final operating point shows that the nodes move by 2.5 mV (A and B) and 2.0 mV (tail) at the step and come within 0.03 mV of the final value 1 us later. For the next 9 us, to the end of the span, they wander between -0.08 and +0.05 mV with no trend. There is no slow tail that a parasitic pole would leave. The figure follows solver options that do not change the circuit and falls with the netlist's count of nodes, so the residual is read as the solution error of the extracted netlist's transient and operating points. ngspice's default relative tolerance of 1e-3 allows up to 1 mV on a node near 1 V, against an excursion of 2.5 mV. The bench measures 1 % of that excursion, 25 uV, so the miss points to the bench's resolution on this netlist rather than to the block. The schematic, with far fewer nodes, reads 1e-5 %. Two runs of the same deck with the relative tolerance at 1e-4 and at 1e-5 had not finished when this commit was made. Mending the row (a tighter tolerance in the bench, or a reduced supply mesh) is left to the next layout step.
+The copy as extracted reads 2.69 % with `gminfactor=3`, where the sign-off run above, without that option, read 8.03 % on the same layout. A copy of that run's deck that writes the deviations of A, B and the tail from the final operating point shows that the nodes move by 2.5 mV (A and B) and 2.0 mV (tail) at the step and come within 0.03 mV of the final value 1 us later. For the next 9 us, to the end of the span, they wander between -0.08 and +0.05 mV with no trend. There is no slow tail that a parasitic pole would leave. The figure follows solver options that do not change the circuit and falls with the netlist's count of nodes, so the residual is read as the solution error of the extracted netlist's transient and operating points. ngspice's default relative tolerance of 1e-3 allows up to 1 mV on a node near 1 V, against an excursion of 2.5 mV. The bench measures 1 % of that excursion, 25 uV, so the miss points to the bench's resolution on this netlist rather than to the block. The schematic, with far fewer nodes, reads 1e-5 %. The same deck with the relative tolerance at 1e-4 for the operating points and the transient (run alone on one core in 51 minutes, against 15 minutes at the default) reads 0.99 % at A, 0.83 % at B and 0.93 % at the tail, where the default read 2.69, 2.17 and 2.43 %, with the same 2.5 mV excursion. The wander after the step falls to between -0.01 and +0.04 mV. A run at 1e-5 had not finished when this commit was made. Mending the row (a tighter tolerance in the bench, or a reduced supply mesh) is left to the next layout step.
 
 ### Run times
 
