@@ -102,7 +102,8 @@ def touches(a, b):
 
 
 def traced(cell, layer, rect):
-    """Every rectangle of the cell's own metal and vias that is joined to (layer, rect), by layer."""
+    """Every rectangle of the cell's own metal and vias that is joined to (layer, rect), by layer, in the
+    cell's drawing order, so that the block's GDS is the same from one run to the next."""
     shapes = [(name, r) for name, r in cell.rects if name in LAYERS]
     found = {(layer, rect)}
     todo = [(layer, rect)]
@@ -118,8 +119,11 @@ def traced(cell, layer, rect):
                 found.add((other_name, other))
                 todo.append((other_name, other))
     by_layer = {}
-    for name, r in found:
-        by_layer.setdefault(name, []).append(r)
+    if (layer, rect) not in shapes:
+        by_layer[layer] = [rect]
+    for name, r in shapes:
+        if (name, r) in found and r not in by_layer.get(name, []):
+            by_layer.setdefault(name, []).append(r)
     return by_layer
 
 

@@ -189,3 +189,22 @@ def test_device_through_a_turned_cell(kit, tmp_path, outer):
     region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(diff.number, diff.datatype)))
     found = sorted((b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region.merged().each()))
     assert found == sorted((r.x0, r.y0, r.x1, r.y1) for r in bodies)
+
+
+def test_traced_keeps_the_drawing_order():
+    # a chain of touching metal3 strips with a via2 down to metal2, drawn out of position order: the
+    # pieces come back in the cell's drawing order, whatever the run's string hashing
+    # (a set's order once changed the block's GDS and its extracted netlist from run to run)
+    from finmatch.block import traced
+    cell = Cell("chain")
+    strips = [Rect(1000 * i, 0, 1000 * i + 1000, 500) for i in (7, 2, 9, 0, 5, 3, 8, 1, 6, 4)]
+    for strip in strips:
+        cell.add("metal3", strip)
+    cell.add("metal1", Rect(0, 2000, 500, 2500))         # apart, not traced
+    cell.add("metal2", Rect(4000, 0, 4400, 400))
+    cell.add("via2", Rect(4100, 100, 4300, 300))
+    pieces = traced(cell, "metal3", strips[3])
+    assert pieces["metal3"] == strips
+    assert pieces["via2"] == [Rect(4100, 100, 4300, 300)]
+    assert pieces["metal2"] == [Rect(4000, 0, 4400, 400)]
+    assert "metal1" not in pieces
