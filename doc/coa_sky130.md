@@ -36,14 +36,14 @@ From `signoff run signoff/coa_sky130.toml` at commit 49f539e (solver options `kl
 | `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.50 / 0.43 | 0.40 / 0.35 | 0.59 / 0.50 | 2.4 uA |
 | `start`, ours | at least 1 | 1 / 1 | 1 / 1 | 1 / 1 | |
 | `settle_dm` (%), ours | at most 1 | 0.025 / 6e-7 | 0.58 / 7e-7 | 0.029 / 2e-7 | 0.42 % at `ss_hot` |
-| `settle_bias` (%), ours | at most 1 | 0.22 / 2e-5 | 8.03 / 1e-5 | 0.11 / 3e-5 | missed by 7.0 % at `ss_hot` |
+| `settle_bias` (%), ours | at most 1 | 0.22 / 2e-5 | 8.03 / 1e-5 | 0.11 / 3e-5 | missed by 7.0 % at `ss_hot` in this run, met with `rshunt` (below) |
 | `ugf` (MHz), stretch | at least 100 | 7.0 / 8.2 | 5.2 / 6.0 | 8.9 / 10.6 | missed |
 | `psrr_vdd` (dB), stretch | at least 70 | 136.8 / 245 | 137.2 / 242 | 135.8 / 241 | 66 dB |
 | `psrr_vss` (dB), stretch | at least 70 | 136.0 / 230 | 136.5 / 226 | 135.2 / 239 | 65 dB |
 | `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 29.6 / 32.0 | 31.3 / 33.6 | 28.6 / 30.7 | missed |
 | `width` x `height` (um), stretch | at most 60 each | 184.12 x 690.12 | | | missed |
 
-The `pm` and `settle_bias` rows are missed and listed in `signoff/pending` with these figures. After the 20 mV `vdd` step at `ss_hot` the residual is 8.0 % at B, 6.1 % at A and 7.1 % at the tail node, while the `iref` step leaves at most 0.94 %. The next section shows that this residual is not a slow settling. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 136 dB.
+The `pm` row is missed and listed in `signoff/pending` with these figures. The `settle_bias` row was missed in this run: after the 20 mV `vdd` step at `ss_hot` the residual is 8.0 % at B, 6.1 % at A and 7.1 % at the tail node, while the `iref` step leaves at most 0.94 %. The next section shows that this residual is the solver's and not a slow settling, and that it falls to 1e-4 % or less with `rshunt=1e12`. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 136 dB.
 
 ### `ac` on the extracted block against the schematic
 
@@ -75,9 +75,9 @@ The copy with every parasitic taken out reads the schematic's figures exactly, s
 
 The unity-gain frequency falls with the capacitance that extraction adds in parallel with each compensation branch. No single net carries it: taking out the capacitors of `zp` and `zn` (256 and 237 fF, 7 % of a capacitor) raises it by 0.64 MHz, and those of `a` and `b` by 0.49 MHz. The two top-plate nets also hold margin, and without their capacitors it falls to 47.5 degrees. Rin rises by 0.47 Ohm at `ff_cold`, and merging every resistor takes it back to 16.73 Ohm, so it is the metal in the input and follower loop, as the input routes' 0.15 and 0.17 Ohm predict.
 
-### `settle_bias` at `ss_hot` on copies of the extracted netlist
+### `settle_bias` and the `tran` runs on the extracted block
 
-The `tran` bench was run at `ss_hot` with `signoff sim designs/coa/parasitics.toml tran --corner ss_hot --schematic -D variant=NAME` at commit 1d9f90e, on copies of a netlist that `signoff run signoff/coa_sky130.toml --only pex` extracted at that commit, with the configuration's options (`klu noopiter gminfactor=3`):
+The `tran` bench was run at `ss_hot` with `signoff sim designs/coa/parasitics.toml tran --corner ss_hot --schematic -D variant=NAME` at commit 1d9f90e, on copies of a netlist that `signoff run signoff/coa_sky130.toml --only pex` extracted at that commit, with the options `klu noopiter gminfactor=3`:
 
 | copy of the extracted netlist | `settle_bias` (%) | `vdd` step, at A / B / tail (%) | run time (s) |
 |---|---|---|---|
@@ -89,11 +89,26 @@ The `tran` bench was run at `ss_hot` with `signoff sim designs/coa/parasitics.to
 
 The run times were taken with five runs sharing eight cores. The copy without capacitors stopped on the `res_xhigh_po` body overflow (`2.97e+179, 2 out of range for ^`), which is case 3 of issue 22 in kind.
 
-The copy as extracted reads 2.69 % with `gminfactor=3`, where the sign-off run above, without that option, read 8.03 % on the same layout. A copy of that run's deck that writes the deviations of A, B and the tail from the final operating point shows that the nodes move by 2.5 mV (A and B) and 2.0 mV (tail) at the step and come within 0.03 mV of the final value 1 us later. For the next 9 us, to the end of the span, they wander between -0.08 and +0.05 mV with no trend. There is no slow tail that a parasitic pole would leave. The figure follows solver options that do not change the circuit and falls with the netlist's count of nodes, so the residual is read as the solution error of the extracted netlist's transient and operating points. ngspice's default relative tolerance of 1e-3 allows up to 1 mV on a node near 1 V, against an excursion of 2.5 mV. The bench measures 1 % of that excursion, 25 uV, so the miss points to the bench's resolution on this netlist rather than to the block. The schematic, with far fewer nodes, reads 1e-5 %. The same deck with the relative tolerance at 1e-4 for the operating points and the transient (run alone on one core in 51 minutes, against 15 minutes at the default) reads 0.99 % at A, 0.83 % at B and 0.93 % at the tail, where the default read 2.69, 2.17 and 2.43 %, with the same 2.5 mV excursion. The wander after the step falls to between -0.01 and +0.04 mV. A run at 1e-5 had not finished when this commit was made. Mending the row (a tighter tolerance in the bench, or a reduced supply mesh) is left to the next layout step.
+The copy as extracted reads 2.69 % with `gminfactor=3`, where the sign-off run above, without that option, read 8.03 %. A copy of that run's deck that writes the deviations of A, B and the tail from the final operating point shows that the nodes move by 2.5 mV (A and B) and 2.0 mV (tail) at the step and come within 0.03 mV of the final value 1 us later. For the next 9 us, to the end of the span, they wander between -0.08 and +0.05 mV with no trend, so there is no slow tail that a parasitic pole would leave. The same deck with the relative tolerance at 1e-4 reads 0.99 % at A, 0.83 % at B and 0.93 % at the tail, and at 1e-5 0.41, 0.32 and 0.37 %, with the same excursion. Those two runs took 51 and 135 minutes on one core each, beside other runs, against 15 minutes at the default.
+
+The figure also moved between two extractions of one layout. The block's GDS came out with its via3 cuts in an order that followed Python's string hashing, which changes from run to run, so each build gave Magic the same shapes in another order and Magic named and ordered the extracted nodes differently. On the netlist of the clean-clone CI run at 0332c87 the `tran` bench read 0.33 % at `ss_hot` and ran past its 30-minute time-out at tt and `ff_cold`. On the netlist above it stopped at `ff_cold` after 11.3 us with too small a time step at a node of the `vss` mesh. `finmatch.block` now keeps each cell's traced metal in drawing order, so that two builds give the same GDS (`test_traced_keeps_the_drawing_order`, and `designs/coa/layout.py` run with two hash seeds gave one checksum), and Magic gives the same netlist from it (two extractions, one checksum).
+
+With `rshunt=1e12` added to the options, ngspice puts 1e-12 S from every node to ground, the size of the gmin that it already puts across each junction. On the netlist above, runs of `signoff sim designs/coa/parasitics.toml` at 0332c87 with that option, five or six at a time on eight cores, read:
+
+| run | tt | `ss_hot` | `ff_cold` |
+|---|---|---|---|
+| `tran`: `settle_bias` (%) | 5.2e-5 | 7.0e-5 | 1.1e-4 |
+| `tran`: `settle_dm` (%) | 1.1e-6 | 4.1e-7 | |
+| `tran`: `start_ok` | 1 | 1 | 1 |
+| `tran`: run time (s) | 108 | 100 | 138 |
+| `ac`: Aid (dB), margin (deg), unity gain (MHz), Rin (Ohm) | 74.08, 56.23, 7.02, 22.33 | 71.79, 61.09, 5.18, 40.90 | 74.61, 51.65, 8.90, 17.19 |
+| `cm`, samples 1 and 2: CMRR (dB) | | | 92.11, 88.44 |
+
+The `ac` figures equal those of the sign-off run in the table above to the printed digit, and `settle_bias` falls to the schematic's order of 1e-5 %. The `ff_cold` column of `tran` comes from a copy of its run deck with the option added, run with `signoff`'s start-up file, which printed `start_ok` and `settle_bias_pct` only. The same two `cm` samples without the option, from copies of their run decks, read 92.108 and 88.444 dB of CMRR, 31.166 and 34.426 dB of conversion and 0.2673 and 0.3857 uA of servo current, the same to four digits. The configuration now holds `rshunt=1e12`, and `coa_sky130:spec:settle_bias` left `signoff/pending`. The whole sign-off run with the option is the clean-clone CI run named in the closing note of this step, and its figures are not in this file.
 
 ### Run times
 
-Each run below was timed alone on one core of this machine with `signoff`'s own start-up file, from the run folders of `signoff sim` at the configuration's options (`klu noopiter gminfactor=3`):
+Each run below was timed alone on one core of this machine with `signoff`'s own start-up file, from the run folders of `signoff sim` at the options `klu noopiter gminfactor=3`, before `rshunt=1e12` was added:
 
 | run | time (s) |
 |---|---|
@@ -102,7 +117,7 @@ Each run below was timed alone on one core of this machine with `signoff`'s own 
 | `cm` on a copy with the `vss` and `vdd` resistors merged, tt sample 1 | 11.1 |
 | `tran` on the extracted block, tt | 119.2 |
 
-In the sign-off run above, with eight runs sharing eight cores, the extracted `tran` took 147 s at tt and `ff_cold` and 786 s at `ss_hot`, and a `cm` sample 103 to 183 s.
+In the sign-off run above, with eight runs sharing eight cores, the extracted `tran` took 147 s at tt and `ff_cold` and 786 s at `ss_hot`, and a `cm` sample 103 to 183 s. That netlist happened to let every `tran` run finish, and others did not (previous section). With `rshunt=1e12` the extracted `tran` took 100 to 138 s with five or six runs on eight cores, and a `cm` sample at `ff_cold` 74 s with two at a time.
 
 The counted budget allows about 11 s per `cm`-run equivalent on 2 cores, so an extracted `cm` run must take 10 s or less on one core (case U6), and it takes 74.7 s. The extracted netlist holds 59,678 resistors, of which 32,696 are on `vss` and 21,571 on `vdd`. They come from the contacts of the group cells' guard rings and taps, each extracted as its own piece of the ring, and not from the block's routes. With those two nets merged in a copy the run takes 11.1 s and reads 94.48 dB of CMRR against 94.52 dB as extracted. About 200 extracted runs for each kit at 74.7 s need 2.1 hours on 2 cores, so `unbuilt:ci_budget` holds the figure. Bringing the run under 10 s needs the supply meshes reduced, by fewer ring contacts in the group cells or by a reduced extraction of the supply nets that `signoff` would judge in place of its own, together with a cut of another few percent elsewhere.
 
@@ -317,8 +332,8 @@ The nulling resistors' string sits under the array, which holds C1 and C2 in one
 ## Not covered yet
 
 - The internal loop margins of the loops study come from the schematic only. The `tran` bench sees the extracted block.
-- The `pm` and `settle_bias` rows are missed after extraction, and the extracted run does not fit the CI budget (see Figures after RC extraction).
-- The layout variants of the parasitics study were run on `ac` at `ff_cold`, two of them at tt and `ss_hot`, and four on `tran` at `ss_hot`. None was run on `cm` or `noise`, and the `settle_bias` residual was not run with a tighter solver tolerance to the end.
+- The `pm` row is missed after extraction, and the extracted run does not fit the CI budget (see Figures after RC extraction).
+- The layout variants of the parasitics study were run on `ac` at `ff_cold`, two of them at tt and `ss_hot`, and four on `tran` at `ss_hot`. None was run on `cm` or `noise`. With `rshunt=1e12`, `noise` was not run outside the sign-off run, and `cm` was run on two samples at `ff_cold` only.
 - The fresh-seed score and the crossings have not been run on the extracted block.
 - The `tran` bench judges the damping of the slowest loop. A fast internal loop with a poor margin that does not oscillate dies out before the window ends, so only the loops study sees it.
 - The resistors' temperature coefficients are absent from every sign-off simulation, because ngspice leaves them out of the kit's model (case F5).
