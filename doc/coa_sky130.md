@@ -91,7 +91,7 @@ The run times were taken with five runs sharing eight cores. The copy without ca
 
 The copy as extracted reads 2.69 % with `gminfactor=3`, where the sign-off run above, without that option, read 8.03 %. A copy of that run's deck that writes the deviations of A, B and the tail from the final operating point shows that the nodes move by 2.5 mV (A and B) and 2.0 mV (tail) at the step and come within 0.03 mV of the final value 1 us later. For the next 9 us, to the end of the span, they wander between -0.08 and +0.05 mV with no trend, so there is no slow tail that a parasitic pole would leave. The same deck with the relative tolerance at 1e-4 reads 0.99 % at A, 0.83 % at B and 0.93 % at the tail, and at 1e-5 0.41, 0.32 and 0.37 %, with the same excursion. Those two runs took 51 and 135 minutes on one core each, beside other runs, against 15 minutes at the default.
 
-The figure also moved between two extractions of one layout. The block's GDS came out with its via3 cuts in an order that followed Python's string hashing, which changes from run to run, so each build gave Magic the same shapes in another order and Magic named and ordered the extracted nodes differently. On the netlist of the clean-clone CI run at 0332c87 the `tran` bench read 0.33 % at `ss_hot` and ran past its 30-minute time-out at tt and `ff_cold`. On the netlist above it stopped at `ff_cold` after 11.3 us with too small a time step at a node of the `vss` mesh. `finmatch.block` now keeps each cell's traced metal in drawing order, so that two builds give the same GDS (`test_traced_keeps_the_drawing_order`, and `designs/coa/layout.py` run with two hash seeds gave one checksum), and Magic gives the same netlist from it (two extractions, one checksum).
+The figure also moved between two extractions of one layout. Magic's extracted netlist of the block came out with other node numbers and another order of its resistors under the empty HOME of CI than in a working checkout, from the same GDS: `signoff run signoff/coa_sky130.toml --only pex` at 07ebcd1 gave one netlist twice with HOME set and another with an empty HOME, whatever the folder. What in the environment moves it was not found. On the netlist of the clean-clone CI run at 0332c87 the `tran` bench read 0.33 % at `ss_hot` and ran past its 30-minute time-out at tt and `ff_cold`. On the netlist above it stopped at `ff_cold` after 11.3 us with too small a time step at a node of the `vss` mesh. Apart from this, the block's own GDS put its via3 cuts in an order that followed Python's string hashing, which changes from run to run. It did not change the extraction, but `finmatch.block` now keeps each cell's traced metal in drawing order, so that two builds give the same GDS (`test_traced_keeps_the_drawing_order`, and `designs/coa/layout.py` run with two hash seeds gave one checksum).
 
 With `rshunt=1e12` added to the options, ngspice puts 1e-12 S from every node to ground, the size of the gmin that it already puts across each junction. On the netlist above, runs of `signoff sim designs/coa/parasitics.toml` at 0332c87 with that option, five or six at a time on eight cores, read:
 
