@@ -194,7 +194,7 @@ def test_device_through_a_turned_cell(kit, tmp_path, outer):
 def test_traced_keeps_the_drawing_order():
     # a chain of touching metal3 strips with a via2 down to metal2, drawn out of position order: the
     # pieces come back in the cell's drawing order, whatever the run's string hashing
-    # (a set's order once changed the block's GDS and its extracted netlist from run to run)
+    # (a set's order once changed the order of the block's GDS from run to run)
     from finmatch.block import traced
     cell = Cell("chain")
     strips = [Rect(1000 * i, 0, 1000 * i + 1000, 500) for i in (7, 2, 9, 0, 5, 3, 8, 1, 6, 4)]
