@@ -93,7 +93,7 @@ The copy as extracted reads 2.69 % with `gminfactor=3`, where the sign-off run a
 
 The figure also moved between two extractions of one layout. Magic's extracted netlist of the block came out with other node numbers and another order of its resistors under the empty HOME of CI than in a working checkout, from the same GDS: `signoff run signoff/coa_sky130.toml --only pex` at 07ebcd1 gave one netlist twice with HOME set and another with an empty HOME, whatever the folder. What in the environment moves it was not found. On the netlist of the clean-clone CI run at 0332c87 the `tran` bench read 0.33 % at `ss_hot` and ran past its 30-minute time-out at tt and `ff_cold`. On the netlist above it stopped at `ff_cold` after 11.3 us with too small a time step at a node of the `vss` mesh. Apart from this, the block's own GDS put its via3 cuts in an order that followed Python's string hashing, which changes from run to run. It did not change the extraction, but `finmatch.block` now keeps each cell's traced metal in drawing order, so that two builds give the same GDS (`test_traced_keeps_the_drawing_order`, and `designs/coa/layout.py` run with two hash seeds gave one checksum).
 
-With `rshunt=1e12` added to the options, ngspice puts 1e-12 S from every node to ground, the size of the gmin that it already puts across each junction. On the netlist above, runs of `signoff sim designs/coa/parasitics.toml` at 0332c87 with that option, five or six at a time on eight cores, read:
+With `rshunt=1e12` added to the options, ngspice puts 1e-12 S from every node to ground, the size of the gmin that it already puts across each junction. On the netlist above, runs of `signoff sim designs/coa/parasitics.toml` at dfad8e7 with that option added, as 07ebcd1 then committed it, five or six at a time on eight cores, read:
 
 | run | tt | `ss_hot` | `ff_cold` |
 |---|---|---|---|
@@ -104,7 +104,7 @@ With `rshunt=1e12` added to the options, ngspice puts 1e-12 S from every node to
 | `ac`: Aid (dB), margin (deg), unity gain (MHz), Rin (Ohm) | 74.08, 56.23, 7.02, 22.33 | 71.79, 61.09, 5.18, 40.90 | 74.61, 51.65, 8.90, 17.19 |
 | `cm`, samples 1 and 2: CMRR (dB) | | | 92.11, 88.44 |
 
-The `ac` figures equal those of the sign-off run in the table above to the printed digit, and `settle_bias` falls to the schematic's order of 1e-5 %. The `ff_cold` column of `tran` comes from a copy of its run deck with the option added, run with `signoff`'s start-up file, which printed `start_ok` and `settle_bias_pct` only. The same two `cm` samples without the option, from copies of their run decks, read 92.108 and 88.444 dB of CMRR, 31.166 and 34.426 dB of conversion and 0.2673 and 0.3857 uA of servo current, the same to four digits. The configuration now holds `rshunt=1e12`, and `coa_sky130:spec:settle_bias` left `signoff/pending`. The whole sign-off run with the option is the clean-clone CI run named in the closing note of this step, and its figures are not in this file.
+The `ac` figures equal those of the sign-off run in the table above to the printed digit, except the margin at `ff_cold`, 51.645 against 51.64 degrees, and `settle_bias` falls to the schematic's order of 1e-5 %. The `ff_cold` column of `tran` comes from a copy of its run deck with the option added, run with `signoff`'s start-up file, which printed `start_ok` and `settle_bias_pct` only. The same two `cm` samples without the option, from copies of their run decks, read 92.108 and 88.444 dB of CMRR, 31.166 and 34.426 dB of conversion and 0.2673 and 0.3857 uA of servo current, the same to four digits. The configuration now holds `rshunt=1e12`, and `coa_sky130:spec:settle_bias` left `signoff/pending`. The whole sign-off run with the option is the clean-clone CI run named in the closing note of this step, and its figures are not in this file.
 
 ### Run times
 
