@@ -81,7 +81,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - About 400 extracted COA runs per kit (90 per mismatch row and as many again for the CMRR fault) fit in 60 minutes on 2 cores only below about 14 s per run, and no run had been timed.
      - minor
      - One extracted ``cm`` run is timed before the COA is wired into CI, and CI prints the time of each configuration.
-     - Timed, and over the budget. One RC-extracted ``cm`` run takes 74.7 s alone on one core, one extracted ``tran`` run 119 s at tt, and the benches of the extracted ``coa_sky130`` sign-off 52.5 minutes on 8 cores. The supply meshes of the group cells' rings carry 54,267 of the 59,678 resistors, and with them merged the ``cm`` run takes 11.1 s. ``unbuilt:ci_budget`` holds the figure (``doc/coa_sky130.md``).
+     - Timed, and over the budget. One RC-extracted ``cm`` run takes 74.7 s alone on one core, one extracted ``tran`` run 119 s at tt, and the benches of the extracted ``coa_sky130`` sign-off 52.5 minutes on 8 cores. The supply meshes of the group cells' rings carry 54,267 of the 59,678 resistors, and with them merged the ``cm`` run takes 11.1 s. With ``rshunt=1e12`` in the options the ``cm`` run takes 46.3 s and the ``tran`` run 95 s, and the whole ``.ci/run`` took 1081 s on 8 cores at e4a7277. ``unbuilt:ci_budget`` holds the figure (``doc/coa_sky130.md``).
 
 The 14 s limit of R13 holds for one kit (400 runs at 14 s on 2 cores take 47 minutes). When ``coa_sg13g2`` joins CI in step 9 the count doubles, and 800 runs at 14 s take 93 minutes, so the same budget then needs about 7 s per run, or the mismatch rows of one kit moved out of CI.
 
@@ -387,6 +387,6 @@ With shunt capacitors alone the schematic needed 32 units a side, about 160 x 11
    * - U6
      - The three mismatch rows share one set of 90 ``cm`` runs, so a kit needs about 200 extracted runs and not 400. The schematic's ``cm`` run already took 5.6 s against the allowance of 5 s.
      - The CI budget is restated from counted runs: about 11 s per ``cm``-run equivalent on 2 cores, so an RC-extracted ``cm`` run must take 10 s or less on one core.
-     - Timed. The extracted ``cm`` run takes 74.7 s alone on one core, over the 10 s, and 11.1 s with the supply meshes merged. ``unbuilt:ci_budget`` holds the figure, and the next layout step must reduce the supply meshes.
+     - Timed. The extracted ``cm`` run takes 74.7 s alone on one core, over the 10 s, 46.3 s with ``rshunt=1e12`` in the options, and 11.1 s with the supply meshes merged (without ``rshunt``). ``unbuilt:ci_budget`` holds the figure, and the next layout step must reduce the supply meshes.
 
 C1 is superseded. Each high-impedance node now carries a capacitor in series with a nulling resistor to ``vss``, and not a shunt capacitor alone. The Miller form of C1 stays dropped.

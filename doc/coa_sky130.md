@@ -116,10 +116,12 @@ Each run below was timed alone on one core of this machine with `signoff`'s own 
 | `cm` on the extracted block, tt sample 1 | 74.7 |
 | `cm` on a copy with the `vss` and `vdd` resistors merged, tt sample 1 | 11.1 |
 | `tran` on the extracted block, tt | 119.2 |
+| `cm` on the extracted block, tt sample 1, with `rshunt=1e12` | 46.3 |
+| `tran` on the extracted block, tt, with `rshunt=1e12` | 95.0 |
 
-In the sign-off run above, with eight runs sharing eight cores, the extracted `tran` took 147 s at tt and `ff_cold` and 786 s at `ss_hot`, and a `cm` sample 103 to 183 s. That netlist happened to let every `tran` run finish, and others did not (previous section). With `rshunt=1e12` the extracted `tran` took 100 to 138 s with five or six runs on eight cores, and a `cm` sample at `ff_cold` 74 s with two at a time.
+In the sign-off run above, with eight runs sharing eight cores, the extracted `tran` took 147 s at tt and `ff_cold` and 786 s at `ss_hot`, and a `cm` sample 103 to 183 s. That netlist happened to let every `tran` run finish, and others did not (previous section). With `rshunt=1e12` the extracted `tran` took 100 to 138 s with five or six runs on eight cores, and a `cm` sample at `ff_cold` 74 s with two at a time. The last two rows of the table were timed on the run folders of the clean-clone CI run at e4a7277, whose `.ci/run` took 1081 s on this machine's eight cores, 957 s of it in `signoff run signoff/coa_sky130.toml` (SIGNOFF OPEN, with `pm` the only binding row missed).
 
-The counted budget allows about 11 s per `cm`-run equivalent on 2 cores, so an extracted `cm` run must take 10 s or less on one core (case U6), and it takes 74.7 s. The extracted netlist holds 59,678 resistors, of which 32,696 are on `vss` and 21,571 on `vdd`. They come from the contacts of the group cells' guard rings and taps, each extracted as its own piece of the ring, and not from the block's routes. With those two nets merged in a copy the run takes 11.1 s and reads 94.48 dB of CMRR against 94.52 dB as extracted. About 200 extracted runs for each kit at 74.7 s need 2.1 hours on 2 cores, so `unbuilt:ci_budget` holds the figure. Bringing the run under 10 s needs the supply meshes reduced, by fewer ring contacts in the group cells or by a reduced extraction of the supply nets that `signoff` would judge in place of its own, together with a cut of another few percent elsewhere.
+The counted budget allows about 11 s per `cm`-run equivalent on 2 cores, so an extracted `cm` run must take 10 s or less on one core (case U6), and it takes 74.7 s, or 46.3 s with `rshunt=1e12`. The extracted netlist holds 59,678 resistors, of which 32,696 are on `vss` and 21,571 on `vdd`. They come from the contacts of the group cells' guard rings and taps, each extracted as its own piece of the ring, and not from the block's routes. With those two nets merged in a copy the run takes 11.1 s and reads 94.48 dB of CMRR against 94.52 dB as extracted. About 200 extracted runs for each kit at 74.7 s need 2.1 hours on 2 cores, so `unbuilt:ci_budget` holds the figure. Bringing the run under 10 s needs the supply meshes reduced, by fewer ring contacts in the group cells or by a reduced extraction of the supply nets that `signoff` would judge in place of its own, together with a cut of another few percent elsewhere.
 
 KLU takes the extracted `cm` run from more than 5 minutes with ngspice's default solver to 75 s. ngspice runs no noise analysis under KLU, so `benches/coa/noise.sp` switches back to SPARSE for its `.noise` line. Every operating point of these benches ends in dynamic gmin stepping, because the direct Newton solve from zero fails, and under KLU that first solve also overflowed the body expression of a `res_xhigh_po` resistor and printed an error at tt and `ss_hot` on the extracted block, and at `ss_hot` on the schematic. `noopiter` starts at gmin stepping, so the error is never reached, and the figures of the runs it affected are the same to the printed digit.
 
