@@ -11,12 +11,14 @@ import gdstk
 from finmatch.geometry import Rect, bounding
 
 TRANSISTORS = ("nmos", "pmos")
-PASSIVES = ("cap", "res")
+RESISTORS = ("res", "res_p")
+PASSIVES = ("cap",) + RESISTORS
 
 # Options that leave rings and wiring to the library. The MiM generator draws
 # no ring and has no other metal to add, so it takes none.
 GENERATOR_OPTIONS = {"guard": 0, "full_metal": 1}
-OPTIONS = {"nmos": GENERATOR_OPTIONS, "pmos": GENERATOR_OPTIONS, "res": GENERATOR_OPTIONS, "cap": {}}
+OPTIONS = {"nmos": GENERATOR_OPTIONS, "pmos": GENERATOR_OPTIONS, "res": GENERATOR_OPTIONS,
+           "res_p": GENERATOR_OPTIONS, "cap": {}}
 
 
 class DeviceError(RuntimeError):
@@ -26,7 +28,7 @@ class DeviceError(RuntimeError):
 @dataclass(frozen=True)
 class DeviceRequest:
     kit: str
-    kind: str       # "nmos", "pmos", "cap" or "res"
+    kind: str       # "nmos", "pmos", "cap", or "res" and "res_p", the kit's two poly resistors
     w: int          # nm: one finger's width, a MiM unit's width, a resistor body's width
     l: int          # nm: channel length, a MiM unit's length, a resistor body's length
     fingers: int    # 1 for a passive
@@ -77,8 +79,8 @@ def model_name(kit, kind, w):
     """The kit's model of a request; a resistor's model follows its width."""
     if kind == "cap":
         return kit.passive("cap")
-    if kind == "res":
-        return kit.passive("res", w)
+    if kind in RESISTORS:
+        return kit.passive(kind, w)
     return kit.model(kind)
 
 
@@ -223,7 +225,7 @@ def _resistor(kit, request, cell, path):
     return {"r0": [heads[1]], "r1": [heads[0]]}, body, None
 
 
-TERMINALS = {"nmos": _transistor, "pmos": _transistor, "cap": _capacitor, "res": _resistor}
+TERMINALS = {"nmos": _transistor, "pmos": _transistor, "cap": _capacitor, "res": _resistor, "res_p": _resistor}
 
 
 def load(kit, request, outdir):

@@ -6,6 +6,7 @@ TERMINALS = {
     "pmos": ("d", "g", "s", "b"),
     "cap": ("c0", "c1"),
     "res": ("r0", "r1", "b"),
+    "res_p": ("r0", "r1", "b"),
 }
 
 
@@ -33,7 +34,7 @@ def device_lines(instance):
     model = instance.device.model
     if request.kind == "cap":
         return [f"X{instance.name} {nets} {model} w={micrometres(request.w)} l={micrometres(request.l)}"]
-    if request.kind == "res":
+    if request.kind in ("res", "res_p"):
         # the model's width is in its name; it takes the body's length only
         return [f"X{instance.name} {nets} {model} l={micrometres(request.l)}"]
     return finger_lines(instance.name, nets, model, request.w, request.l, request.fingers)

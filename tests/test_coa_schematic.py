@@ -19,7 +19,7 @@ from topology import Device  # noqa: E402
 from finmatch.kit import KitError, get_kit  # noqa: E402
 
 SIZES = ROOT / "designs" / "coa" / "sky130.toml"
-COUNT = {"nmos": "fingers", "pmos": "fingers", "res": "segments", "cap": "units"}
+COUNT = {"nmos": "fingers", "pmos": "fingers", "res": "segments", "res_p": "segments", "cap": "units"}
 RAILS = {"vdd", "vss"}
 
 
@@ -125,7 +125,7 @@ def test_no_open_port_or_dangling_net():
 
 @pytest.mark.parametrize("key, field, value, error, message", [
     ("m1", "kind", "pmos", ValueError, r"size 'm1' is for pmos, device m1p is nmos"),
-    ("rref", "w", 400, KeyError, r"no res 400 nm wide"),
+    ("rref", "w", 400, KeyError, r"no res_p 400 nm wide"),
 ])
 def test_bad_size_entry(kit, key, field, value, error, message):
     sizes = load_sizes()

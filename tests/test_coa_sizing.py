@@ -118,6 +118,22 @@ def test_resistor_figures_by_hand(kit, tmp_path):
     edge = 2 * (1.05 + 4.16 + 2.85) * 1e-6 * 5.04e-11
     assert capacitance == pytest.approx(area + edge, rel=0.02)
 
+@pytest.mark.parametrize("temp", [27, 125, -40])
+def test_p_plus_resistor_by_hand(kit, tmp_path, temp):
+    """The kit's p+ model for a 2.85 x 6.74 um body, with its temperature coefficients applied.
+
+    One head of 345.8 / (weff + 0.1558) and a body of 325 (l + 0.247) / weff
+    Ohm, with weff = w - 0.001 um; the body carries tc1 = 0.514e-3 and
+    tc2 = 1.22e-6 about 30 C, and the head none.
+    """
+    corner = dict(TT, name=f"tt_{temp}", temp=temp)
+    resistance, _ = sizing.resistor_figures(kit, 2850, 6740, corner, str(tmp_path), "res_p")
+    width = 2.85 - 0.001
+    delta = temp - 30
+    body = 325 * (6.74 + 0.247) / width * (1 + 0.514e-3 * delta + 1.22e-6 * delta ** 2)
+    assert resistance == pytest.approx(345.8 / (width + 0.1558) + body, rel=0.005)
+
+
 def test_resistor_length_gives_resistance(kit, tmp_path):
     length = sizing.resistor_length(kit, 30e3, 350, str(tmp_path))
     model = kit.passive("res", 350)
@@ -134,9 +150,9 @@ def test_floor_bound_just_held(kit, sized):
     floor = float(report_row(report.read_text(), "| case |", "ff_cold_res_high")["floor"])
     length = tomllib.loads(sizes.read_text())["rz"]["l"]
     corner = sizing.floor_corner(CORNERS)
-    factor = kit.resistor_factor(corner["temp"])
+    factor = kit.resistor_factor(corner["temp"], sizing.RZ_KIND)
     chosen, longer = (sizing.resistor_figures(kit, sizing.RZ_WIDTH, sizing.schematic.scaled_length(value, factor),
-                                              corner, str(folder / "floor"))[0]
+                                              corner, str(folder / "floor"), sizing.RZ_KIND)[0]
                       for value in (length, length + sizing.FINGER_GRID))
     assert floor <= sizing.FLOOR_LIMIT
     assert floor * longer / chosen > sizing.FLOOR_LIMIT
@@ -149,27 +165,38 @@ def test_floor_bound_under_shortest_segment_fails(kit, tmp_path):
 
 
 def test_fewest_units(kit, tables, sized):
-    """The chosen count holds the target in every case, and one unit fewer does not."""
+    """The chosen count holds the target in every case and fills a square, and the next square down does not
+    hold it."""
     _, sizes, _, folder = sized
     table = tomllib.loads(sizes.read_text())
     transistors = sizing.transistor_sizes(sizing.finger_widths(tables))
     nulling = sizing.nulling_values(kit, CORNERS, table["rz"]["l"], str(folder / "build"))
     units = table["cc"]["units"]
+    fewer = max(count for count in range(1, units) if sizing.square_array(count))
+    assert sizing.square_array(units)
     assert sizing.worst_margin(sizing.cases(tables, transistors, CORNERS, units, nulling))[1] >= sizing.PM_TARGET
-    assert sizing.worst_margin(sizing.cases(tables, transistors, CORNERS, units - 1, nulling))[1] < sizing.PM_TARGET
+    assert sizing.worst_margin(sizing.cases(tables, transistors, CORNERS, fewer, nulling))[1] < sizing.PM_TARGET
 
 
 def test_resistors_written_at_temperature(kit, tmp_path):
-    """schematic.py --resistor-temp 125 writes each segment 0.88 times as long, on the 10 nm grid."""
+    """Every resistor of the COA is the p+ body, whose coefficients ngspice applies, so --resistor-temp
+    125 leaves the netlist as it is."""
     sizes = ROOT / "designs" / "coa" / "sky130.toml"
     plain = sizing.schematic.write("sky130", str(sizes), str(tmp_path / "plain"))
     hot = sizing.schematic.write("sky130", str(sizes), str(tmp_path / "hot"), resistor_temp=125)
-    length = tomllib.loads(sizes.read_text())["rz"]["l"]
-    pattern = r"^XrzpS0 .* l=(\S+)$"
-    written = [float(re.search(pattern, Path(path).read_text(), re.M).group(1)) * 1000 for path in (plain, hot)]
-    # tc1 = -1.47e-3 and tc2 = 2.7e-6 about 25 C: 1 - 0.147 + 0.027 at 125 C
-    assert written[0] == length
-    assert written[1] == pytest.approx(round(length * 0.88 / 10) * 10, abs=0.5)
+    assert Path(plain).read_text() == Path(hot).read_text()
+
+
+# tc1 = -1.47e-3 - 5e-7 x sheet and tc2 = 2.7e-6 about 25 C: 0.780 at 125 C at
+# the nominal sheet of 2000 ohm a square, 0.765 at the high one of 2300
+@pytest.mark.parametrize("res, length", [("nom", 7800), ("high", 7650)])
+def test_only_dropped_kinds_are_lengthened(kit, res, length):
+    sizes = {"ra": {"kind": "res", "w": 350, "l": 10000, "segments": 1},
+             "rb": {"kind": "res_p", "w": 350, "l": 10000, "segments": 1},
+             "m": {"kind": "nmos", "w": 1000, "l": 10000, "fingers": 1}}
+    hot = sizing.schematic.resistors_at(kit, sizes, 125, res=res)
+    assert hot["ra"]["l"] == length
+    assert hot["rb"] == sizes["rb"] and hot["m"] == sizes["m"]
 
 
 # WHOLE FINGERS
@@ -303,15 +330,15 @@ def test_headroom_row_against_node_voltage(kit, sized):
     assert float(re.search(r"^inp (\S+)$", output, re.M).group(1)) == pytest.approx(vds, abs=0.001)
 
 
-def test_headroom_resistors_carry_temperature_factor(sized):
-    """The headroom netlist's resistors are the sized ones times the kit's factor at -40 C."""
+def test_headroom_resistors_keep_their_length(sized):
+    """The headroom netlist's resistors are the sized ones, because ngspice applies the p+ body's
+    coefficients at -40 C itself."""
     _, sizes, _, folder = sized
     corner = sizing.HEADROOM_CORNERS[0]
     netlist = (folder / "build" / "gmid" / "sky130" / corner["name"] / "coa.spice").read_text()
     length = tomllib.loads(sizes.read_text())["rcasp"]["l"]
     written = float(re.search(r"^Xrcp\S* .* l=(\S+)$", netlist, re.M).group(1)) * 1000
-    # tc1 = -1.47e-3 and tc2 = 2.7e-6 about 25 C: 1 + 0.09555 + 0.01141 at -40 C
-    assert written == pytest.approx(length * 1.10696, abs=5)
+    assert written == pytest.approx(length, abs=0.5)
 
 
 # ESTIMATES AGAINST THE BENCH
@@ -326,3 +353,9 @@ def test_estimates_track_ac_bench(kit, sized):
     bench_rin, bench_unity = figures["rin_ohm"], figures["ugf_mhz"] * 1e6
     assert rin == pytest.approx(bench_rin, rel=0.15)
     assert unity * 1e6 == pytest.approx(bench_unity, rel=0.15)
+
+
+# The two sides share one square MiM array
+@pytest.mark.parametrize("units, fills", [(2, True), (8, True), (17, False), (18, True), (19, False), (32, True)])
+def test_square_array(units, fills):
+    assert sizing.square_array(units) == fills

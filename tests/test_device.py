@@ -141,12 +141,30 @@ def test_resistor_terminal_map(kit, tmp_path):
     assert loaded.model == "sky130_fd_pr__res_xhigh_po_0p69"
 
 
+# The p+ body: the same generator shapes under its own marker and model
+P_SEGMENT = DeviceRequest("sky130", "res_p", 2850, 5800, 1)
+P_SEGMENT_TERMINALS = {"r0": [(-1405, 2875, 1405, 4920)], "r1": [(-1405, -4920, 1405, -2875)]}
+P_SEGMENT_BODY = (-1425, -2900, 1425, 2900)
+
+
+def test_p_plus_resistor_terminal_map(kit, tmp_path):
+    device.draw_all(kit, [P_SEGMENT], str(tmp_path))
+    loaded = device.load(kit, P_SEGMENT, str(tmp_path))
+    found = {terminal: [dataclasses.astuple(rect) for rect in rects]
+             for terminal, rects in loaded.terminals.items()}
+    assert found == P_SEGMENT_TERMINALS
+    assert dataclasses.astuple(loaded.diff) == P_SEGMENT_BODY
+    assert loaded.model == "sky130_fd_pr__res_high_po_2p85"
+    assert P_SEGMENT.name != DeviceRequest("sky130", "res", 2850, 5800, 1).name
+
+
 BAD_SEGMENTS = [
     pytest.param("res", 400, 5000, 1, KeyError, "has no res 400 nm wide", id="no-model"),
     pytest.param("res", 690, 5003, 1, ValueError, "length 5003 nm is not on the 5 nm grid", id="off-grid-length"),
     pytest.param("res", 690, 505, 1, ValueError, "length 505 nm is under the kit's minimum of 510 nm",
                  id="short"),
     pytest.param("res", 690, 5000, 2, ValueError, "a res request has one finger, not 2", id="two-fingers"),
+    pytest.param("res_p", 400, 5000, 1, KeyError, "has no res_p 400 nm wide", id="no-p-plus-model"),
     pytest.param("diode", 690, 5000, 1, KeyError, "has no device kind 'diode'", id="unknown-kind"),
 ]
 

@@ -36,6 +36,7 @@ def test_unknown_device_kind(kit):
 
 def test_passive_models(kit):
     assert kit.passive("res", 350) == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert kit.passive("res_p", 2850) == "sky130_fd_pr__res_high_po_2p85"
     assert kit.passive("cap") == "sky130_fd_pr__cap_mim_m3_1"
 
 
@@ -45,9 +46,27 @@ def test_unknown_passive_fails(kit, kind, width):
         kit.passive(kind, width)
 
 
-@pytest.mark.parametrize("temp, factor", [(25, 1.0), (125, 1 - 0.147 + 0.027), (-40, 1 + 0.09555 + 0.0114075)])
-def test_resistor_factor_by_hand(kit, temp, factor):
-    assert kit.resistor_factor(temp) == pytest.approx(factor, abs=1e-9)
+# tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3 at the nominal sheet, -2.62e-3 at the high one
+@pytest.mark.parametrize("temp, res, factor", [
+    (25, "nom", 1.0),
+    (125, "nom", 1 - 0.247 + 0.027),
+    (-40, "nom", 1 + 0.16055 + 0.0114075),
+    (-40, "high", 1 + 0.1703 + 0.0114075),
+    (125, "low", 1 - 0.232 + 0.027),
+])
+def test_resistor_factor_by_hand(kit, temp, res, factor):
+    assert kit.resistor_factor(temp, "res", res) == pytest.approx(factor, abs=1e-9)
+
+
+def test_resistor_factor_of_an_unknown_corner_fails(kit):
+    with pytest.raises(KitError, match="no resistor corner 'typical'"):
+        kit.resistor_factor(125, "res", "typical")
+
+
+# ngspice applies the p+ body's own coefficients, so no length is scaled
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_resistor_factor_of_a_modelled_kind(kit, temp):
+    assert kit.resistor_factor(temp, "res_p") == 1.0
 
 
 def test_header_names_corner_files(kit):

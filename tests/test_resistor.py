@@ -158,28 +158,50 @@ def test_build_refuses_unknown_kit(tmp_path):
     build_refuses(tmp_path, KitError, "unknown kit 'nokit'", kit="nokit", only=NAMES)
 
 
-# URPM MARKERS
+# IMPLANT MARKERS
 # A 2.85 um segment's marker reaches 0.2 um past its body, so at the poly
-# pitch neighbours stand 0.08 um apart, under the 0.84 um of urpm.2; the
-# 0.69 um segments' markers overlap.
-def urpm_pieces(path):
+# pitch neighbours stand 0.08 um apart, under the 0.84 um of urpm.2 and
+# rpm.2; the 0.69 um segments' markers overlap.
+MARKERS = {"res": (79, 20), "res_p": (86, 20)}
+
+
+def marker_pieces(path, kind):
     layout = read(path)
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(79, 20))).merged().count()
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*MARKERS[kind]))).merged().count()
 
 
-@pytest.mark.parametrize("w, l, resistors", [
-    (2850, 1060, None),
-    (2850, 0, [("ra", 1060, "a", "b"), ("rb", 2000, "c", "d")]),
-    (690, 5000, None),
+@pytest.mark.parametrize("kind, w, l, resistors", [
+    ("res", 2850, 1060, None),
+    ("res", 2850, 0, [("ra", 1060, "a", "b"), ("rb", 2000, "c", "d")]),
+    ("res", 690, 5000, None),
+    ("res_p", 2850, 5800, None),
+    ("res_p", 2850, 0, [("ra", 5800, "a", "b"), ("rb", 2000, "c", "d")]),
 ])
-def test_wide_markers_merge(kit, tmp_path, w, l, resistors):
-    wanted = (resistor.row_requests(kit, w, resistors) if resistors else resistor.requests(kit, w, l, 4))
+def test_wide_markers_merge(kit, tmp_path, kind, w, l, resistors):
+    wanted = (resistor.row_requests(kit, w, resistors, kind) if resistors
+              else resistor.requests(kit, w, l, 4, kind))
     device.draw_all(kit, wanted, str(tmp_path / "sky130"))
     if resistors:
-        drawn = resistor.resistor_row(kit, "wide", w, resistors, device_dir=str(tmp_path))
+        drawn = resistor.resistor_row(kit, "wide", w, resistors, device_dir=str(tmp_path), kind=kind)
     else:
-        drawn = resistor_string(kit, "wide", w=w, l=l, segments=4, device_dir=str(tmp_path))
-    bridges = [rect for layer, rect in drawn.cell.rects if layer == "urpm"]
+        drawn = resistor_string(kit, "wide", w=w, l=l, segments=4, device_dir=str(tmp_path), kind=kind)
+    marker = resistor.marker_layer(kit, kind)
+    bridges = [rect for layer, rect in drawn.cell.rects if layer == marker]
     assert bool(bridges) == (w == 2850)
     gds.write(kit, drawn.cell, str(tmp_path / "wide.gds"))
-    assert urpm_pieces(tmp_path / "wide.gds") == 1
+    assert marker_pieces(tmp_path / "wide.gds", kind) == 1
+    other = next(k for k in MARKERS if k != kind)
+    assert marker_pieces(tmp_path / "wide.gds", other) == 0
+
+
+# The p+ body's segments carry its own model name in the netlist
+def test_p_plus_segments_in_netlist(kit, tmp_path):
+    device.draw_all(kit, resistor.requests(kit, 2850, 5800, 4, "res_p"), str(tmp_path / "sky130"))
+    drawn = resistor_string(kit, "plus", w=2850, l=5800, segments=4, device_dir=str(tmp_path), kind="res_p")
+    models = {i.device.model for i in drawn.instances}
+    assert models == {"sky130_fd_pr__res_high_po_2p85"}
+
+
+def test_string_refuses_a_kind_that_is_no_resistor(kit):
+    with pytest.raises(ValueError, match="cap is no resistor kind"):
+        check(kit, 2850, 5800, 4, "cap")

@@ -17,7 +17,7 @@ from finmatch.kit import get_kit  # noqa: E402
 from finmatch.primitives import array, mim, pair, renamed, resistor  # noqa: E402
 
 # terminal of each kind that the ring and dummies tie to: body, resistor substrate, bottom plate
-BULK = {"nmos": 3, "pmos": 3, "res": 2, "cap": 1}
+BULK = {"nmos": 3, "pmos": 3, "res": 2, "res_p": 2, "cap": 1}
 
 # GROUPS
 # Each group: the primitive that draws it, its devices from topology.py and
@@ -178,9 +178,9 @@ def _string(kit, group, sizes, device_dir):
     size = group.size
     first, second = group.devices
     if device_dir is None:
-        return resistor.requests(kit, size["w"], size["l"], 2 * size["segments"])
+        return resistor.requests(kit, size["w"], size["l"], 2 * size["segments"], size["kind"])
     drawn = resistor.resistor_string(kit, group.cell, w=size["w"], l=size["l"], segments=2 * size["segments"],
-                                     device_dir=device_dir)
+                                     device_dir=device_dir, kind=size["kind"])
     return renamed(drawn, {"r1a": first.nets[0], "r1b": first.nets[1], "r2a": second.nets[0],
                            "r2b": second.nets[1], "b": group.bulk})
 
@@ -194,10 +194,11 @@ def _row(kit, group, sizes, device_dir):
             raise ValueError(f"group {group.name}: {upper[d.name]} is no end of {d.name}")
         lower = b if upper[d.name] == a else a
         resistors.append((d.name, sizes[d.size]["l"], upper[d.name], lower))
-    width = group.size["w"]
+    width, kind = group.size["w"], group.size["kind"]
     if device_dir is None:
-        return resistor.row_requests(kit, width, resistors)
-    return resistor.resistor_row(kit, group.cell, width, resistors, bulk=group.bulk, device_dir=device_dir)
+        return resistor.row_requests(kit, width, resistors, kind)
+    return resistor.resistor_row(kit, group.cell, width, resistors, bulk=group.bulk, device_dir=device_dir,
+                                 kind=kind)
 
 
 def _mim(kit, group, sizes, device_dir):

@@ -31,7 +31,7 @@ def _transistor(kit, device, size):
 
 
 def _resistor(kit, device, size):
-    model = kit.passive("res", size["w"])
+    model = kit.passive(size["kind"], size["w"])
     top, bottom, body = device.nets
     segments = size.get("segments", 1)
     ends = [top] + [f"{device.name}_{index}" for index in range(1, segments)] + [bottom]
@@ -50,18 +50,17 @@ def scaled_length(length, factor, grid=10):
     return int(round(length * factor / grid)) * grid
 
 
-def resistors_at(kit, sizes, temp, grid=10):
-    """The size table with every poly resistor lengthened by the kit's temperature factor at temp.
-
-    ngspice leaves the factor out of the kit's model, so a run at a hot or
-    cold corner needs the lengths scaled to see the resistor it will get.
+def resistors_at(kit, sizes, temp, grid=10, res="nom"):
+    """The size table with every poly resistor whose temperature coefficients ngspice leaves out of the
+    kit's model lengthened by the kit's temperature factor at temp, so that a run at a hot or cold corner
+    sees the resistor it will get. A resistor whose model applies them keeps its length.
     """
-    factor = kit.resistor_factor(temp)
-    return {key: dict(size, l=scaled_length(size["l"], factor, grid)) if size.get("kind") == "res" else size
+    return {key: dict(size, l=scaled_length(size["l"], kit.resistor_factor(temp, size["kind"], res), grid))
+            if size.get("kind") in kit.dropped_tc else size
             for key, size in sizes.items()}
 
 
-WRITERS = {"nmos": _transistor, "pmos": _transistor, "res": _resistor, "cap": _capacitor}
+WRITERS = {"nmos": _transistor, "pmos": _transistor, "res": _resistor, "res_p": _resistor, "cap": _capacitor}
 
 
 def subcircuit(kit, sizes, name="coa"):
@@ -73,11 +72,11 @@ def subcircuit(kit, sizes, name="coa"):
     return "\n".join(lines) + "\n"
 
 
-def write(kit_name, sizes_path, out="build", resistor_temp=None):
+def write(kit_name, sizes_path, out="build", resistor_temp=None, resistor_corner="nom"):
     kit = get_kit(kit_name)
     sizes = read_sizes(sizes_path)
     if resistor_temp is not None:
-        sizes = resistors_at(kit, sizes, resistor_temp)
+        sizes = resistors_at(kit, sizes, resistor_temp, res=resistor_corner)
     text = subcircuit(kit, sizes)
     folder = os.path.join(out, "spice", kit_name)
     os.makedirs(folder, exist_ok=True)
@@ -93,10 +92,13 @@ def main():
     parser.add_argument("--sizes", help="size table, designs/coa/<kit>.toml by default")
     parser.add_argument("--out", default="build")
     parser.add_argument("--resistor-temp", type=float,
-                        help="lengthen the poly resistors by the kit's temperature factor at this temperature in C")
+                        help="lengthen the poly resistors whose temperature coefficients ngspice leaves out "
+                             "by the kit's temperature factor at this temperature in C")
+    parser.add_argument("--resistor-corner", default="nom",
+                        help="resistor corner whose sheet resistance sets that factor: nom, low or high")
     args = parser.parse_args()
     sizes = args.sizes or os.path.join(HERE, f"{args.kit}.toml")
-    print(write(args.kit, sizes, args.out, args.resistor_temp))
+    print(write(args.kit, sizes, args.out, args.resistor_temp, args.resistor_corner))
 
 
 if __name__ == "__main__":

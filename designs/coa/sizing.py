@@ -55,6 +55,11 @@ HEADROOM_CORNERS = [
 MIM_UNIT = 10000                 # nm, side of one square MiM unit
 MIM_DENSITY = 2.0                # fF/um2
 MAX_MIM_UNITS = 40
+# Every resistor is the p+ poly body. The 2 kOhm/sq body's model turns its
+# resistance negative once about 9 V per um of length stands across it, and a
+# Newton step that lands there runs away or overflows the model's expression.
+RESISTOR_KIND = "res_p"
+RZ_KIND = RESISTOR_KIND
 RZ_WIDTH = 2850                  # nm, the nulling resistor's body
 RZ_SEGMENTS = 2                  # in series, so that both resistors form one ABBA string
 TAIL_UNITS = 1                   # MiM units at the tail amplifier's output, vt2
@@ -218,9 +223,9 @@ def finger_widths(tables):
     return widths
 
 
-def resistor_length(kit, resistance, width, out):
+def resistor_length(kit, resistance, width, out, kind="res"):
     """Length of a poly resistor of the given resistance at tt, from two lengths of the model."""
-    model = kit.passive("res", width)
+    model = kit.passive(kind, width)
     probes = (5000, 20000)
     deck = ["resistor length", spice.header(kit, "tt", 27, 1.8)]
     for index, length in enumerate(probes):
@@ -236,9 +241,9 @@ def resistor_length(kit, resistance, width, out):
     return int(round(length / FINGER_GRID)) * FINGER_GRID
 
 
-def resistor_figures(kit, width, length, corner, out):
+def resistor_figures(kit, width, length, corner, out, kind="res"):
     """Resistance and parasitic capacitance of one poly resistor at a corner, as the kit's model simulates it."""
-    model = kit.passive("res", width)
+    model = kit.passive(kind, width)
     deck = (f"resistor at {corner['name']}\n{spice.corner_header(kit, corner)}"
             f"VR a 0 0.1\nXR a 0 0 {model} l={length / 1000:g}\n"
             f"VC b 0 0 ac 1\nXC b b 0 {model} l={length / 1000:g}\n"
@@ -248,7 +253,7 @@ def resistor_figures(kit, width, length, corner, out):
             'let capacitance = -imag(i(vc)) / (2 * pi * 1e6)\necho "capacitance = $&capacitance"\n'
             ".endc\n.end\n")
     folder = os.path.join(out, "gmid", KIT, corner["name"])
-    found = spice.figures(run_ngspice(deck, folder, f"resistor_{width}_{length}"), ("resistance", "capacitance"))
+    found = spice.figures(run_ngspice(deck, folder, f"{kind}_{width}_{length}"), ("resistance", "capacitance"))
     return found["resistance"], found["capacitance"]
 
 
@@ -266,15 +271,15 @@ def floor_gain(gm15):
 def nulling_resistor(kit, corner, gm15, out):
     """Segment length of the longest nulling resistor whose floor holds FLOOR_LIMIT at the floor corner.
 
-    The body is lengthened by the temperature factor at the corner, which
-    ngspice leaves out of the kit's model.
+    Where ngspice leaves the kind's temperature coefficients out of the kit's
+    model, the body is lengthened by the temperature factor at the corner.
     """
-    factor = kit.resistor_factor(corner["temp"])
+    factor = kit.resistor_factor(corner["temp"], RZ_KIND)
     bound = FLOOR_LIMIT / floor_gain(gm15)
 
     def at_corner(length):
         scaled = schematic.scaled_length(length, factor, FINGER_GRID)
-        return RZ_SEGMENTS * resistor_figures(kit, RZ_WIDTH, scaled, corner, out)[0]
+        return RZ_SEGMENTS * resistor_figures(kit, RZ_WIDTH, scaled, corner, out, RZ_KIND)[0]
 
     probes = (1000, 4000)
     values = [at_corner(length) for length in probes]
@@ -434,7 +439,8 @@ MIM_UNIT_FARADS = MIM_DENSITY * (MIM_UNIT / 1000) ** 2 * 1e-15
 
 
 def cases(tables, sizes, corners, units, nulling):
-    """Estimates of every corner, once with the resistor as simulated and once with its temperature factor.
+    """Estimates of every corner with the resistor as simulated, and once more with its temperature factor
+    where ngspice leaves that out.
 
     nulling maps each corner to (resistance as simulated, with the factor, stray capacitance).
     """
@@ -443,14 +449,22 @@ def cases(tables, sizes, corners, units, nulling):
         simulated, real, stray = nulling[corner["name"]]
         capacitance = units * MIM_UNIT_FARADS
         results[corner["name"]] = estimates(tables, sizes, corner["name"], capacitance, simulated, stray)
-        results[f"{corner['name']}, temperature factor"] = estimates(tables, sizes, corner["name"], capacitance,
-                                                                     real, stray)
+        if real != simulated:
+            results[f"{corner['name']}, temperature factor"] = estimates(tables, sizes, corner["name"],
+                                                                         capacitance, real, stray)
     return results
 
 
+def square_array(units):
+    """Both sides' units fill the MiM array's square."""
+    return math.isqrt(2 * units) ** 2 == 2 * units
+
+
 def compensation(tables, sizes, corners, nulling):
-    """MiM units per side: the fewest that put every case's estimated margin at the target."""
+    """MiM units per side: the fewest that put every case's estimated margin at the target and fill a square."""
     for units in range(1, MAX_MIM_UNITS + 1):
+        if not square_array(units):
+            continue
         if worst_margin(cases(tables, sizes, corners, units, nulling))[1] >= PM_TARGET:
             return units
     raise RuntimeError(f"no compensation up to {MAX_MIM_UNITS} MiM units reaches {PM_TARGET} degrees")
@@ -476,8 +490,8 @@ def bench_deck(kit, corner, netlist, bench, seed=None, after_op=(), before_end=(
 def headroom(kit, sizes, out):
     """Every transistor's margin over its saturation voltage at each headroom corner.
 
-    The poly resistors are lengthened by their temperature factor, which
-    ngspice leaves out of the kit's model.
+    A poly resistor whose temperature coefficients ngspice leaves out of the
+    kit's model is lengthened by its temperature factor.
     """
     devices = [device for device in topology.devices() if device.kind in ("nmos", "pmos")]
     probes = []
@@ -513,8 +527,8 @@ def write_sizes(path, sizes, resistors, units):
         size = sizes[key]
         lines += [f"[{key}]  # {size['family']}", f'kind = "{size["kind"]}"', f"w = {size['w']}",
                   f"l = {size['l']}", f"fingers = {size['fingers']}", ""]
-    for key, (width, length, segments) in sorted(resistors.items()):
-        lines += [f"[{key}]", 'kind = "res"', f"w = {width}", f"l = {length}", f"segments = {segments}", ""]
+    for key, (kind, width, length, segments) in sorted(resistors.items()):
+        lines += [f"[{key}]", f'kind = "{kind}"', f"w = {width}", f"l = {length}", f"segments = {segments}", ""]
     lines += ["[cc]", 'kind = "cap"', f"w = {MIM_UNIT}", f"l = {MIM_UNIT}", f"units = {units}", ""]
     lines += ["[ct]", 'kind = "cap"', f"w = {MIM_UNIT}", f"l = {MIM_UNIT}", f"units = {TAIL_UNITS}", ""]
     with open(path, "w") as handle:
@@ -525,14 +539,18 @@ def nulling_values(kit, corners, length, out):
     """(resistance as simulated, with the temperature factor, stray capacitance) of Rz at each corner."""
     values = {}
     for corner in corners:
-        resistance, stray = resistor_figures(kit, RZ_WIDTH, length, corner, out)
-        scaled = schematic.scaled_length(length, kit.resistor_factor(corner["temp"]), FINGER_GRID)
-        real = resistor_figures(kit, RZ_WIDTH, scaled, corner, out)[0]
+        resistance, stray = resistor_figures(kit, RZ_WIDTH, length, corner, out, RZ_KIND)
+        scaled = schematic.scaled_length(length, kit.resistor_factor(corner["temp"], RZ_KIND), FINGER_GRID)
+        real = resistor_figures(kit, RZ_WIDTH, scaled, corner, out, RZ_KIND)[0]
         values[corner["name"]] = (RZ_SEGMENTS * resistance, RZ_SEGMENTS * real, RZ_SEGMENTS * stray)
     return values
 
 
 def report(kit, corners, results, units, rz, floor_case, rows):
+    factor = kit.resistor_factor(-40, RZ_KIND)
+    cold_note = (f" with the body lengthened by {factor:.3f}, the temperature factor that ngspice leaves out"
+                 if RZ_KIND in kit.dropped_tc else ", with the temperature coefficients that ngspice applies to "
+                 "this model")
     out = ["# COA on SKY130: sizing estimates and headroom", "",
            "Generated by `designs/coa/sizing.py`, which sizes the block from its budgets and the gm/ID tables "
            "it sweeps with ngspice. The estimates below come from those tables and are compared with the "
@@ -546,15 +564,15 @@ def report(kit, corners, results, units, rz, floor_case, rows):
             "## Compensation", "",
             f"A and B each carry {units} MiM units of {MIM_UNIT / 1000:g} x {MIM_UNIT / 1000:g} um "
             f"({tt['capacitance'] * 1e12:.2f} pF) in series with a nulling resistor Rz of {RZ_SEGMENTS} "
-            f"`res_xhigh_po` segments, {RZ_WIDTH / 1000:g} um wide and {rz / 1000:g} um long "
+            f"`{kit.passive(RZ_KIND, RZ_WIDTH)}` segments, {RZ_WIDTH / 1000:g} um wide and {rz / 1000:g} um long "
             f"({tt['nulling'] / 1e3:.2f} kOhm at tt, zero at {zero(tt) / 1e6:.1f} MHz). The output of the "
             f"tail's auxiliary amplifier carries {TAIL_UNITS} unit to vss.", "",
             f"Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or under {FLOOR_LIMIT:g} "
-            f"at {floor_case['name']} (ff transistors, -40 C, 1.98 V, high resistor corner) with the body "
-            f"lengthened by {kit.resistor_factor(-40):.3f}, the temperature factor that ngspice leaves out. "
+            f"at {floor_case['name']} (ff transistors, -40 C, 1.98 V, high resistor corner){cold_note}. "
             f"There it reads {floor_case['nulling'] / 1e3:.2f} kOhm and the floor {floor(floor_case):.4f}. "
-            f"The capacitor is the fewest units that hold {PM_TARGET:g} degrees in every case below, each "
-            "corner taken once with Rz as simulated and once with the temperature factor.", "",
+            f"The capacitor is the fewest units that hold {PM_TARGET:g} degrees in every case below"
+            + (", each corner taken once with Rz as simulated and once with the temperature factor." if
+               RZ_KIND in kit.dropped_tc else "."), "",
             "| case | Rz (kOhm) | zero (MHz) | floor | unity gain (MHz) | margin (deg) |",
             "|---|---|---|---|---|---|"]
     for name, result in list(results.items()) + [(floor_case["name"], floor_case)]:
@@ -581,10 +599,12 @@ def report(kit, corners, results, units, rz, floor_case, rows):
     first, second = HEADROOM_CORNERS
     out += ["", f"## Headroom at ss, {first['temp']} C, {first['vdd']} V", "",
             f"Every transistor must sit {HEADROOM * 1e3:.0f} mV or more above the saturation voltage that "
-            "the model reports. Finger 0 of each device is read. The poly resistors are lengthened by "
-            f"{kit.resistor_factor(first['temp']):.3f}, their temperature factor at {first['temp']} C, which ngspice "
-            "leaves out of the kit's model. The last column repeats the run with the high resistor and "
-            "capacitor corner.", "",
+            "the model reports. Finger 0 of each device is read. "
+            + (f"The poly resistors are lengthened by {kit.resistor_factor(first['temp'], RESISTOR_KIND):.3f}, "
+               f"their temperature factor at {first['temp']} C, which ngspice leaves out of the kit's model. "
+               if RESISTOR_KIND in kit.dropped_tc else
+               "The poly resistors carry the temperature coefficients that ngspice applies to their model. ")
+            + "The last column repeats the run with the high resistor and capacitor corner.", "",
             "| device | role | current (uA) | Vds (V) | Vdsat (V) | margin (mV) | margin, high resistors (mV) |",
             "|---|---|---|---|---|---|---|"]
     for device, points in rows:
@@ -617,10 +637,11 @@ def main(argv=None):
     cold = floor_corner(corners)
     rz = nulling_resistor(kit, cold, Device(tables, "ff_cold", sizes["gain"], GAIN_CURRENT).gm, args.out)
     resistors = {
-        "rcasp": (350, resistor_length(kit, CASCODE_DROP / BIAS_CURRENT, 350, args.out), 1),
-        "rcg": (350, resistor_length(kit, INPUT_LEVEL / BIAS_CURRENT, 350, args.out), 1),
-        "rref": (350, resistor_length(kit, T1_LEVEL / BIAS_CURRENT, 350, args.out), 1),
-        "rz": (RZ_WIDTH, rz, RZ_SEGMENTS),
+        "rcasp": (RESISTOR_KIND, 350, resistor_length(kit, CASCODE_DROP / BIAS_CURRENT, 350, args.out,
+                                                      RESISTOR_KIND), 1),
+        "rcg": (RESISTOR_KIND, 350, resistor_length(kit, INPUT_LEVEL / BIAS_CURRENT, 350, args.out, RESISTOR_KIND), 1),
+        "rref": (RESISTOR_KIND, 350, resistor_length(kit, T1_LEVEL / BIAS_CURRENT, 350, args.out, RESISTOR_KIND), 1),
+        "rz": (RZ_KIND, RZ_WIDTH, rz, RZ_SEGMENTS),
     }
     nulling = nulling_values(kit, corners + [cold], rz, args.out)
     units = compensation(tables, sizes, corners, nulling)

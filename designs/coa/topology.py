@@ -62,7 +62,7 @@ SIDED = [
     # compensation: the dominant pole at the high-impedance node, and the
     # nulling resistor's zero. The resistor sits between the node and the top
     # plate so that every bottom plate, and the array's dummies, stay at vss.
-    ("rz{s}", "nulling resistor", "res", ("{hi}", "z{s}", "vss"), "rz"),
+    ("rz{s}", "nulling resistor", "res_p", ("{hi}", "z{s}", "vss"), "rz"),
     ("cc{s}", "compensation capacitor", "cap", ("z{s}", "vss"), "cc"),
 ]
 
@@ -106,13 +106,13 @@ SHARED = [
     ("mprc", "PMOS reference cascode", "pmos", ("pc", "vcasp", "pr", "vdd"), "biaspc"),
     ("mbc", "bias NMOS into the PMOS cascode diode", "nmos", ("vcasp", "iref", "vss", "vss"), "biasn"),
     ("mcp", "PMOS cascode bias diode", "pmos", ("vcasp", "vcasp", "cp", "vdd"), "biascp"),
-    ("rcp", "PMOS cascode bias drop", "res", ("vdd", "cp", "vss"), "rcasp"),
+    ("rcp", "PMOS cascode bias drop", "res_p", ("vdd", "cp", "vss"), "rcasp"),
     ("mgs", "PMOS source into the vbcg diode", "pmos", ("gs", "pc", "vdd", "vdd"), "biasp"),
     ("mgd", "vbcg diode, at M1's current density", "nmos", ("gs", "gs", "gr", "vss"), "biascg"),
-    ("rgd", "vbcg drop", "res", ("gr", "vss", "vss"), "rcg"),
+    ("rgd", "vbcg drop", "res_p", ("gr", "vss", "vss"), "rcg"),
     ("mrs", "PMOS source into the reference string", "pmos", ("rs", "pc", "vdd", "vdd"), "biasp"),
-    ("rrc", "upper resistor of the reference string", "res", ("rs", "rm", "vss"), "rref"),
-    ("rrt", "lower resistor of the reference string", "res", ("rm", "vss", "vss"), "rref"),
+    ("rrc", "upper resistor of the reference string", "res_p", ("rs", "rm", "vss"), "rref"),
+    ("rrt", "lower resistor of the reference string", "res_p", ("rm", "vss", "vss"), "rref"),
 ]
 
 # NETS NAMED ELSEWHERE

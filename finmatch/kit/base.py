@@ -27,11 +27,24 @@ class Kit:
     files: dict = field(default_factory=dict)
     passives: dict = field(default_factory=dict)   # kind -> {width in nm, or 0 for any -> model name}
     models: list = field(default_factory=list)     # model files of a corner, relative to files["models"]
-    resistor_tc: tuple = (0.0, 0.0, 25)             # tc1 (/K), tc2 (/K2), reference temperature (C)
+    resistor_tc: tuple = (0.0, 0.0, 0.0, 25)        # tc1 (/K), tc1 per ohm a square, tc2 (/K2), reference (C)
+    resistor_sheets: dict = field(default_factory=dict)  # resistor corner -> sheet resistance (ohm a square)
+    dropped_tc: tuple = ()                          # resistor kinds whose resistor_tc the simulator leaves out
+    markers: dict = field(default_factory=dict)     # resistor kind -> implant marker layer
     trace: dict = field(default_factory=dict)       # layers by role for finmatch.rules
 
-    def resistor_factor(self, temp):
-        tc1, tc2, reference = self.resistor_tc
+    def resistor_factor(self, temp, kind="res", res="nom"):
+        """Length factor that gives a resistor of this kind its resistance at temp where the simulator
+        leaves the temperature coefficients out, and 1 where the model applies them itself. The first
+        coefficient follows the sheet resistance of the resistor corner res."""
+        if kind not in self.dropped_tc:
+            return 1.0
+        try:
+            sheet = self.resistor_sheets[res]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no resistor corner '{res}'") from None
+        base, per_sheet, tc2, reference = self.resistor_tc
+        tc1 = base + per_sheet * sheet
         return 1 + tc1 * (temp - reference) + tc2 * (temp - reference) ** 2
 
     def layer(self, name):

@@ -22,6 +22,7 @@ LAYERS = {
     "mim": Layer(89, 44),           # the MiM capacitor's dielectric, capm
     "poly_res": Layer(66, 13),      # marks a poly resistor's body
     "urpm": Layer(79, 20),          # the 2 kOhm/sq resistor's implant marker
+    "rpm": Layer(86, 20),           # the p+ poly resistor's implant marker
 }
 
 # Rules in nm (nm2 for areas), named layer.rule
@@ -90,6 +91,7 @@ RULES = {
     # poly.9, between a 2 kOhm/sq body or head and other poly or diffusion
     "res.space": 480,
     "urpm.space": 840,          # urpm.2
+    "rpm.space": 840,           # rpm.2
     "res.diff_space": 480,
 }
 
@@ -98,19 +100,26 @@ DEVICES = {
     "pmos": "sky130_fd_pr__pfet_01v8",
 }
 
-# The 2 kOhm/sq poly resistor comes in fixed widths, one model each.
+# Both poly resistors come in fixed widths, one model each: "res" is the
+# 2 kOhm/sq body and "res_p" the 325 Ohm/sq p+ body.
 PASSIVES = {
     "res": {350: "sky130_fd_pr__res_xhigh_po_0p35", 690: "sky130_fd_pr__res_xhigh_po_0p69",
             1410: "sky130_fd_pr__res_xhigh_po_1p41", 2850: "sky130_fd_pr__res_xhigh_po_2p85",
             5730: "sky130_fd_pr__res_xhigh_po_5p73"},
+    "res_p": {350: "sky130_fd_pr__res_high_po_0p35", 690: "sky130_fd_pr__res_high_po_0p69",
+              1410: "sky130_fd_pr__res_high_po_1p41", 2850: "sky130_fd_pr__res_high_po_2p85",
+              5730: "sky130_fd_pr__res_high_po_5p73"},
     "cap": {0: "sky130_fd_pr__cap_mim_m3_1"},
 }
 
-# tc1, tc2 and their reference temperature of the 2 kOhm/sq poly body, from
-# the kit's model. ngspice drops them there, because the body's resistance is
-# an expression of node voltages, so a simulation shows no temperature
-# dependence and a study that needs it applies them by hand.
-RESISTOR_TC = (-1.47e-3, 2.7e-6, 25)
+# Temperature coefficients of the 2 kOhm/sq poly body from the kit's model,
+# where tc1 is -1.47e-3 - 5e-7 times the corner's sheet resistance. ngspice
+# drops them there, because the body's resistance is an expression of node
+# voltages, so a simulation shows no temperature dependence and a study that
+# needs it applies them by hand. The p+ body is a plain resistor model, whose
+# coefficients ngspice applies.
+RESISTOR_TC = (-1.47e-3, -5e-7, 2.7e-6, 25)
+RESISTOR_SHEETS = {"nom": 2000, "low": 1700, "high": 2300}
 
 # Model files of one corner under the kit's combined library, in the order the
 # library's own sections include them. {res} and {cap} are nom, high or low;
@@ -165,6 +174,9 @@ KIT = Kit(
     devices=DEVICES,
     passives=PASSIVES,
     resistor_tc=RESISTOR_TC,
+    resistor_sheets=RESISTOR_SHEETS,
+    dropped_tc=("res",),
+    markers={"res": "urpm", "res_p": "rpm"},
     generator="magic",
     procedures="sky130::",
     implants={"nmos": "nsdm", "pmos": "psdm"},

@@ -17,8 +17,8 @@ def row_pattern(segments):
     return ["A" if i % 4 in (0, 3) else "B" for i in range(segments)]
 
 
-def requests(kit, w, l, segments):
-    return [devices.DeviceRequest(kit.name, "res", w, l, 1)]
+def requests(kit, w, l, segments, kind="res"):
+    return [devices.DeviceRequest(kit.name, kind, w, l, 1)]
 
 
 def whole_length(kit, length, of=""):
@@ -29,8 +29,10 @@ def whole_length(kit, length, of=""):
                          "so the generator would draw it longer")
 
 
-def check(kit, w, l, segments):
-    devices.validate(kit, "res", w, l, 1)
+def check(kit, w, l, segments, kind="res"):
+    if kind not in devices.RESISTORS:
+        raise ValueError(f"{kind} is no resistor kind, known: {', '.join(devices.RESISTORS)}")
+    devices.validate(kit, kind, w, l, 1)
     whole_length(kit, l)
     if not isinstance(segments, int) or segments < 4 or segments % 4:
         raise ValueError(f"{segments} segments cannot form ABBA: "
@@ -70,33 +72,41 @@ def levels(joins):
     return level
 
 
+def marker_layer(kit, kind):
+    try:
+        return kit.markers[kind]
+    except KeyError:
+        raise KeyError(f"kit {kit.name} has no implant marker for resistor kind '{kind}'") from None
+
+
 def _marker(kit, unit):
-    layer = kit.layer("urpm")
+    name = marker_layer(kit, unit.request.kind)
+    layer = kit.layer(name)
     boxes = [p.bounding_box() for p in unit.cell.polygons if (p.layer, p.datatype) == (layer.number, layer.datatype)]
     if len(boxes) != 1:
-        raise devices.DeviceError(f"{unit.name}: {len(boxes)} urpm markers, not one")
+        raise devices.DeviceError(f"{unit.name}: {len(boxes)} {name} markers, not one")
     (x0, y0), (x1, y1) = boxes[0]
     return Rect(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
 
 
 def marker_bridges(kit, placed):
-    """Urpm between neighbours of a row, given as (x, unit) from left to right.
+    """Marker between neighbours of a row, given as (x, unit) from left to right.
 
-    Markers of wide segments stand closer than urpm.2 allows at the poly
-    pitch, so each such gap is filled to merge the two.
+    Markers of wide segments stand closer than their spacing rule allows at
+    the poly pitch, so each such gap is filled to merge the two.
     """
     bridges = []
     for (x_left, left), (x_right, right) in zip(placed, placed[1:]):
         a, b = _marker(kit, left).move(x_left, 0), _marker(kit, right).move(x_right, 0)
-        if 0 < b.x0 - a.x1 < kit.rule("urpm.space"):
+        if 0 < b.x0 - a.x1 < kit.rule(f"{marker_layer(kit, left.request.kind)}.space"):
             bridges.append(Rect(a.x1, max(a.y0, b.y0), b.x0, min(a.y1, b.y1)))
     return bridges
 
 
-def resistor_string(kit, name, w=690, l=5000, segments=4, device_dir="build/devices"):
+def resistor_string(kit, name, w=690, l=5000, segments=4, device_dir="build/devices", kind="res"):
     """Draw the string and return its Primitive; the segment must have been drawn."""
-    check(kit, w, l, segments)
-    (request,) = requests(kit, w, l, segments)
+    check(kit, w, l, segments, kind)
+    (request,) = requests(kit, w, l, segments, kind)
     unit = devices.load(kit, request, f"{device_dir}/{kit.name}")
     upper_head, lower_head = unit.terminals["r0"][0], unit.terminals["r1"][0]
 
@@ -157,7 +167,7 @@ def resistor_string(kit, name, w=690, l=5000, segments=4, device_dir="build/devi
                 router.add("metal1", Rect(head.x0, head.y0, outer.x1, head.y1), "b")
 
     for bridge in marker_bridges(kit, [(instance.x, instance.device) for instance in instances]):
-        cell.add("urpm", bridge)
+        cell.add(marker_layer(kit, kind), bridge)
 
     router.draw(cell)
     for instance in instances:
@@ -179,9 +189,9 @@ SIDES = {"upper": 1, "lower": -1}
 DUMMIES = ("DL", "DR")
 
 
-def row_requests(kit, w, resistors):
+def row_requests(kit, w, resistors, kind="res"):
     lengths = dict.fromkeys(length for _, length, _, _ in resistors)
-    return [devices.DeviceRequest(kit.name, "res", w, length, 1) for length in lengths]
+    return [devices.DeviceRequest(kit.name, kind, w, length, 1) for length in lengths]
 
 
 def _word(value, what):
@@ -220,8 +230,10 @@ def row_joins(resistors, bulk):
     return joins
 
 
-def check_row(kit, w, resistors, bulk="b"):
+def check_row(kit, w, resistors, bulk="b", kind="res"):
     _word(bulk, "bulk net")
+    if kind not in devices.RESISTORS:
+        raise ValueError(f"{kind} is no resistor kind, known: {', '.join(devices.RESISTORS)}")
     if not isinstance(resistors, (list, tuple)) or not resistors:
         raise ValueError("a resistor row needs at least one resistor")
     names, sides = set(), {}
@@ -235,7 +247,7 @@ def check_row(kit, w, resistors, bulk="b"):
         names.add(name)
         _word(upper, f"upper net of {name}")
         _word(lower, f"lower net of {name}")
-        devices.validate(kit, "res", w, length, 1)
+        devices.validate(kit, kind, w, length, 1)
         whole_length(kit, length, f" of {name}")
         if upper == lower:
             raise ValueError(f"both heads of {name} are on {upper}")
@@ -249,11 +261,11 @@ def check_row(kit, w, resistors, bulk="b"):
     row_joins(resistors, bulk)
 
 
-def resistor_row(kit, name, w, resistors, bulk="b", device_dir="build/devices"):
+def resistor_row(kit, name, w, resistors, bulk="b", device_dir="build/devices", kind="res"):
     """Draw one segment a resistor, left to right, and return its Primitive; the segments must have been drawn."""
-    check_row(kit, w, resistors, bulk)
+    check_row(kit, w, resistors, bulk, kind)
     units = {request.l: devices.load(kit, request, f"{device_dir}/{kit.name}")
-             for request in row_requests(kit, w, resistors)}
+             for request in row_requests(kit, w, resistors, kind)}
     row = [units[length] for _, length, _, _ in resistors]
 
     # SIZES
@@ -327,7 +339,7 @@ def resistor_row(kit, name, w, resistors, bulk="b", device_dir="build/devices"):
                 router.add("metal1", Rect(stub.x0, stub.y0, outer.x1, stub.y1), bulk)
 
     for bridge in marker_bridges(kit, [(instance.x, instance.device) for instance in instances]):
-        cell.add("urpm", bridge)
+        cell.add(marker_layer(kit, kind), bridge)
 
     router.draw(cell)
     for instance in instances:

@@ -20,27 +20,24 @@ Copy ratio k = 0.5, so lambda1 + alpha gm11/gm2 = 2k = 1.
 
 ## Compensation
 
-A and B each carry 18 MiM units of 10 x 10 um (3.60 pF) in series with a nulling resistor Rz of 2 `res_xhigh_po` segments, 2.85 um wide and 1.06 um long (1.61 kOhm at tt, zero at 27.4 MHz). The output of the tail's auxiliary amplifier carries 1 unit to vss.
+A and B each carry 18 MiM units of 10 x 10 um (3.60 pF) in series with a nulling resistor Rz of 2 `sky130_fd_pr__res_high_po_2p85` segments, 2.85 um wide and 6.74 um long (1.82 kOhm at tt, zero at 24.3 MHz). The output of the tail's auxiliary amplifier carries 1 unit to vss.
 
-Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or under 0.5 at ff_cold_res_high (ff transistors, -40 C, 1.98 V, high resistor corner) with the body lengthened by 1.107, the temperature factor that ngspice leaves out. There it reads 2.02 kOhm and the floor 0.4990. The capacitor is the fewest units that hold 60 degrees in every case below, each corner taken once with Rz as simulated and once with the temperature factor.
+Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or under 0.5 at ff_cold_res_high (ff transistors, -40 C, 1.98 V, high resistor corner), with the temperature coefficients that ngspice applies to this model. There it reads 2.03 kOhm and the floor 0.4997. The capacitor is the fewest units that hold 60 degrees in every case below.
 
 | case | Rz (kOhm) | zero (MHz) | floor | unity gain (MHz) | margin (deg) |
 |---|---|---|---|---|---|
-| tt | 1.61 | 27.4 | 0.3412 | 8.50 | 62.0 |
-| tt, temperature factor | 1.61 | 27.4 | 0.3412 | 8.50 | 62.0 |
-| ss_hot | 1.81 | 24.4 | 0.3077 | 6.85 | 62.6 |
-| ss_hot, temperature factor | 1.60 | 27.6 | 0.2713 | 6.81 | 61.1 |
-| ff_cold | 1.37 | 32.3 | 0.3377 | 9.85 | 61.0 |
-| ff_cold, temperature factor | 1.50 | 29.4 | 0.3707 | 9.92 | 62.3 |
-| ff_cold_res_high | 2.02 | 21.8 | 0.4990 | 10.29 | 67.3 |
+| tt | 1.82 | 24.3 | 0.3859 | 8.58 | 63.8 |
+| ss_hot | 2.17 | 20.3 | 0.3688 | 6.95 | 65.2 |
+| ff_cold | 1.53 | 29.0 | 0.3760 | 9.93 | 62.6 |
+| ff_cold_res_high | 2.03 | 21.8 | 0.4997 | 10.29 | 67.3 |
 
 ## Gain, input resistance and margin, estimated
 
 | corner | R_A (MOhm) | gm15 (uS) | Aid, Eq. 4 (dB) | Rin, loop (Ohm) | pole at A (kHz) | unity gain (MHz) | margin (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 38.6 | 106 | 78.3 | 20.5 | 1.14 | 8.50 | 62.0 |
-| ss_hot | 35.1 | 85 | 75.5 | 29.2 | 1.25 | 6.85 | 62.6 |
-| ff_cold | 37.8 | 123 | 79.4 | 17.0 | 1.16 | 9.85 | 61.0 |
+| tt | 38.6 | 106 | 78.3 | 20.5 | 1.13 | 8.58 | 63.8 |
+| ss_hot | 35.1 | 85 | 75.5 | 29.2 | 1.25 | 6.95 | 65.2 |
+| ff_cold | 37.8 | 123 | 79.4 | 17.0 | 1.16 | 9.93 | 62.6 |
 
 ## Poles above A
 
@@ -56,74 +53,74 @@ Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or unde
 
 ## Headroom at ss, -40 C, 1.62 V
 
-Every transistor must sit 50 mV or more above the saturation voltage that the model reports. Finger 0 of each device is read. The poly resistors are lengthened by 1.107, their temperature factor at -40 C, which ngspice leaves out of the kit's model. The last column repeats the run with the high resistor and capacitor corner.
+Every transistor must sit 50 mV or more above the saturation voltage that the model reports. Finger 0 of each device is read. The poly resistors carry the temperature coefficients that ngspice applies to their model. The last column repeats the run with the high resistor and capacitor corner.
 
 | device | role | current (uA) | Vds (V) | Vdsat (V) | margin (mV) | margin, high resistors (mV) |
 |---|---|---|---|---|---|---|
-| m1p | input device M1, common gate | 23.98 | 0.454 | 0.087 | 366 | 338 |
-| m2p | source-grounded input device M2 | 23.98 | 0.194 | 0.047 | 147 | 175 |
-| mibp | IB1 source | 23.98 | 0.252 | 0.114 | 138 | 172 |
-| mibcp | IB1 source cascode | 23.98 | 0.720 | 0.073 | 647 | 613 |
-| mcdp | copy of M2 into the PMOS diode | 12.62 | 0.416 | 0.047 | 369 | 370 |
-| mpdp | PMOS diode of the copy | 12.62 | 0.251 | 0.080 | 171 | 205 |
-| mpdcp | PMOS diode cascode | 12.62 | 0.952 | 0.074 | 878 | 844 |
-| mpmp | PMOS mirror into the own high-impedance node | 12.61 | 0.247 | 0.080 | 167 | 201 |
-| mpmcp | PMOS mirror cascode | 12.61 | 0.322 | 0.075 | 247 | 167 |
-| mcxp | copy of M2 from the opposite high-impedance node | 12.16 | 0.246 | 0.047 | 198 | 227 |
-| mcxcp | cross copy cascode | 12.16 | 0.805 | 0.058 | 747 | 765 |
-| mcfp | common-mode fixed source | 2.40 | 0.249 | 0.114 | 135 | 169 |
-| mcfcp | common-mode fixed source cascode | 2.40 | 0.320 | 0.074 | 246 | 166 |
-| mcsp | common-mode controlled sink | 2.85 | 0.240 | 0.059 | 181 | 211 |
-| mcscp | common-mode controlled sink cascode | 2.85 | 0.810 | 0.061 | 750 | 767 |
-| mfsp | PMOS source at the gain-stage drain | 9.59 | 0.249 | 0.114 | 135 | 170 |
-| mfcp | folded PMOS cascode | 5.04 | 0.605 | 0.075 | 530 | 497 |
-| mndp | NMOS diode of the fold | 5.04 | 0.766 | 0.128 | 638 | 638 |
-| monp | output NMOS mirror | 5.05 | 0.810 | 0.128 | 682 | 682 |
-| mocp | NMOS copy into the output PMOS diode | 4.91 | 0.379 | 0.128 | 251 | 252 |
-| mqdp | output PMOS diode | 4.91 | 1.241 | 0.114 | 1126 | 1126 |
-| mopp | output PMOS mirror, cross-coupled | 4.88 | 0.810 | 0.114 | 696 | 696 |
-| m1n | input device M1, common gate | 23.98 | 0.454 | 0.087 | 366 | 338 |
-| m2n | source-grounded input device M2 | 23.98 | 0.194 | 0.047 | 147 | 175 |
-| mibn | IB1 source | 23.98 | 0.252 | 0.114 | 138 | 172 |
-| mibcn | IB1 source cascode | 23.98 | 0.720 | 0.073 | 647 | 613 |
-| mcdn | copy of M2 into the PMOS diode | 12.62 | 0.416 | 0.047 | 369 | 370 |
-| mpdn | PMOS diode of the copy | 12.62 | 0.251 | 0.080 | 171 | 205 |
-| mpdcn | PMOS diode cascode | 12.62 | 0.952 | 0.074 | 878 | 844 |
-| mpmn | PMOS mirror into the own high-impedance node | 12.61 | 0.247 | 0.080 | 167 | 201 |
-| mpmcn | PMOS mirror cascode | 12.61 | 0.322 | 0.075 | 247 | 167 |
-| mcxn | copy of M2 from the opposite high-impedance node | 12.16 | 0.246 | 0.047 | 198 | 227 |
-| mcxcn | cross copy cascode | 12.16 | 0.805 | 0.058 | 747 | 765 |
-| mcfn | common-mode fixed source | 2.40 | 0.249 | 0.114 | 135 | 169 |
-| mcfcn | common-mode fixed source cascode | 2.40 | 0.320 | 0.074 | 246 | 166 |
-| mcsn | common-mode controlled sink | 2.85 | 0.240 | 0.059 | 181 | 211 |
-| mcscn | common-mode controlled sink cascode | 2.85 | 0.810 | 0.061 | 750 | 767 |
-| mfsn | PMOS source at the gain-stage drain | 9.59 | 0.249 | 0.114 | 135 | 170 |
-| mfcn | folded PMOS cascode | 5.04 | 0.605 | 0.075 | 530 | 497 |
-| mndn | NMOS diode of the fold | 5.04 | 0.766 | 0.128 | 638 | 638 |
-| monn | output NMOS mirror | 5.05 | 0.810 | 0.128 | 682 | 682 |
-| mocn | NMOS copy into the output PMOS diode | 4.91 | 0.379 | 0.128 | 251 | 252 |
-| mqdn | output PMOS diode | 4.91 | 1.241 | 0.114 | 1126 | 1126 |
-| mopn | output PMOS mirror, cross-coupled | 4.88 | 0.810 | 0.114 | 696 | 696 |
-| m15 | gain-stage pair M15 | 4.55 | 1.059 | 0.045 | 1013 | 941 |
-| m16 | gain-stage pair M16 | 4.55 | 1.059 | 0.045 | 1013 | 941 |
-| mt1 | tail current source | 9.10 | 0.140 | 0.058 | 82 | 102 |
-| mt2 | tail cascode, regulated | 9.10 | 0.172 | 0.057 | 115 | 132 |
-| mta | auxiliary amplifier input at the reference | 1.19 | 0.642 | 0.060 | 582 | 600 |
-| mtb | auxiliary amplifier input at the tail source node | 1.22 | 0.420 | 0.060 | 360 | 352 |
-| mtt | auxiliary amplifier tail | 2.41 | 0.313 | 0.114 | 199 | 183 |
+| m1p | input device M1, common gate | 23.98 | 0.482 | 0.087 | 395 | 373 |
+| m2p | source-grounded input device M2 | 23.98 | 0.166 | 0.047 | 118 | 140 |
+| mibp | IB1 source | 23.98 | 0.216 | 0.114 | 102 | 130 |
+| mibcp | IB1 source cascode | 23.98 | 0.755 | 0.073 | 682 | 654 |
+| mcdp | copy of M2 into the PMOS diode | 12.73 | 0.416 | 0.047 | 368 | 369 |
+| mpdp | PMOS diode of the copy | 12.73 | 0.215 | 0.081 | 135 | 163 |
+| mpdcp | PMOS diode cascode | 12.73 | 0.989 | 0.074 | 915 | 886 |
+| mpmp | PMOS mirror into the own high-impedance node | 12.73 | 0.212 | 0.081 | 131 | 159 |
+| mpmcp | PMOS mirror cascode | 12.73 | 0.403 | 0.075 | 327 | 264 |
+| mcxp | copy of M2 from the opposite high-impedance node | 12.18 | 0.217 | 0.047 | 170 | 192 |
+| mcxcp | cross copy cascode | 12.18 | 0.788 | 0.058 | 731 | 744 |
+| mcfp | common-mode fixed source | 2.40 | 0.214 | 0.114 | 100 | 128 |
+| mcfcp | common-mode fixed source cascode | 2.40 | 0.400 | 0.074 | 327 | 263 |
+| mcsp | common-mode controlled sink | 2.94 | 0.211 | 0.060 | 151 | 174 |
+| mcscp | common-mode controlled sink cascode | 2.94 | 0.795 | 0.061 | 734 | 746 |
+| mfsp | PMOS source at the gain-stage drain | 9.59 | 0.213 | 0.114 | 99 | 127 |
+| mfcp | folded PMOS cascode | 5.08 | 0.640 | 0.075 | 565 | 538 |
+| mndp | NMOS diode of the fold | 5.08 | 0.766 | 0.128 | 638 | 638 |
+| monp | output NMOS mirror | 5.10 | 0.810 | 0.128 | 681 | 682 |
+| mocp | NMOS copy into the output PMOS diode | 4.95 | 0.378 | 0.128 | 250 | 251 |
+| mqdp | output PMOS diode | 4.95 | 1.241 | 0.115 | 1126 | 1126 |
+| mopp | output PMOS mirror, cross-coupled | 4.92 | 0.810 | 0.115 | 695 | 695 |
+| m1n | input device M1, common gate | 23.98 | 0.482 | 0.087 | 395 | 373 |
+| m2n | source-grounded input device M2 | 23.98 | 0.166 | 0.047 | 118 | 140 |
+| mibn | IB1 source | 23.98 | 0.216 | 0.114 | 102 | 130 |
+| mibcn | IB1 source cascode | 23.98 | 0.755 | 0.073 | 682 | 654 |
+| mcdn | copy of M2 into the PMOS diode | 12.73 | 0.416 | 0.047 | 368 | 369 |
+| mpdn | PMOS diode of the copy | 12.73 | 0.215 | 0.081 | 135 | 163 |
+| mpdcn | PMOS diode cascode | 12.73 | 0.989 | 0.074 | 915 | 886 |
+| mpmn | PMOS mirror into the own high-impedance node | 12.73 | 0.212 | 0.081 | 131 | 159 |
+| mpmcn | PMOS mirror cascode | 12.73 | 0.403 | 0.075 | 327 | 264 |
+| mcxn | copy of M2 from the opposite high-impedance node | 12.18 | 0.217 | 0.047 | 170 | 192 |
+| mcxcn | cross copy cascode | 12.18 | 0.788 | 0.058 | 731 | 744 |
+| mcfn | common-mode fixed source | 2.40 | 0.214 | 0.114 | 100 | 128 |
+| mcfcn | common-mode fixed source cascode | 2.40 | 0.400 | 0.074 | 327 | 263 |
+| mcsn | common-mode controlled sink | 2.94 | 0.211 | 0.060 | 151 | 174 |
+| mcscn | common-mode controlled sink cascode | 2.94 | 0.795 | 0.061 | 734 | 746 |
+| mfsn | PMOS source at the gain-stage drain | 9.59 | 0.213 | 0.114 | 99 | 127 |
+| mfcn | folded PMOS cascode | 5.08 | 0.640 | 0.075 | 565 | 538 |
+| mndn | NMOS diode of the fold | 5.08 | 0.766 | 0.128 | 638 | 638 |
+| monn | output NMOS mirror | 5.10 | 0.810 | 0.128 | 681 | 682 |
+| mocn | NMOS copy into the output PMOS diode | 4.95 | 0.378 | 0.128 | 250 | 251 |
+| mqdn | output PMOS diode | 4.95 | 1.241 | 0.115 | 1126 | 1126 |
+| mopn | output PMOS mirror, cross-coupled | 4.92 | 0.810 | 0.115 | 695 | 695 |
+| m15 | gain-stage pair M15 | 4.50 | 1.132 | 0.045 | 1086 | 1029 |
+| m16 | gain-stage pair M16 | 4.50 | 1.132 | 0.045 | 1086 | 1029 |
+| mt1 | tail current source | 9.01 | 0.120 | 0.058 | 61 | 77 |
+| mt2 | tail cascode, regulated | 9.01 | 0.155 | 0.057 | 99 | 112 |
+| mta | auxiliary amplifier input at the reference | 1.19 | 0.625 | 0.060 | 565 | 579 |
+| mtb | auxiliary amplifier input at the tail source node | 1.23 | 0.429 | 0.060 | 368 | 362 |
+| mtt | auxiliary amplifier tail | 2.42 | 0.330 | 0.114 | 216 | 203 |
 | mtl | auxiliary amplifier load diode | 1.19 | 0.665 | 0.055 | 610 | 610 |
-| mtm | auxiliary amplifier load mirror | 1.22 | 0.886 | 0.055 | 831 | 856 |
-| mea | common-mode amplifier input at the sense | 0.85 | 0.738 | 0.053 | 685 | 723 |
-| meb | common-mode amplifier input at the reference | 1.55 | 0.712 | 0.063 | 649 | 691 |
-| met | common-mode amplifier tail | 2.39 | 0.231 | 0.114 | 117 | 78 |
-| mel | common-mode amplifier load diode at the sense side | 0.85 | 0.650 | 0.050 | 601 | 602 |
-| mem | common-mode amplifier load diode, mirrored by the sinks | 1.55 | 0.676 | 0.059 | 617 | 616 |
+| mtm | auxiliary amplifier load mirror | 1.23 | 0.861 | 0.055 | 806 | 826 |
+| mea | common-mode amplifier input at the sense | 0.80 | 0.701 | 0.052 | 649 | 677 |
+| meb | common-mode amplifier input at the reference | 1.61 | 0.671 | 0.064 | 607 | 640 |
+| met | common-mode amplifier tail | 2.41 | 0.271 | 0.114 | 156 | 126 |
+| mel | common-mode amplifier load diode at the sense side | 0.80 | 0.648 | 0.049 | 599 | 600 |
+| mem | common-mode amplifier load diode, mirrored by the sinks | 1.61 | 0.678 | 0.060 | 618 | 617 |
 | mbn | reference diode | 10.00 | 0.659 | 0.058 | 601 | 601 |
 | mbp | bias NMOS into the PMOS reference | 4.80 | 0.379 | 0.058 | 321 | 321 |
-| mpr | PMOS reference diode | 4.80 | 0.253 | 0.114 | 139 | 173 |
-| mprc | PMOS reference cascode | 4.80 | 0.987 | 0.073 | 914 | 880 |
-| mbc | bias NMOS into the PMOS cascode diode | 4.62 | 0.188 | 0.058 | 130 | 89 |
-| mcp | PMOS cascode bias diode | 4.62 | 1.176 | 0.072 | 1104 | 1111 |
-| mgs | PMOS source into the vbcg diode | 4.88 | 0.665 | 0.114 | 551 | 517 |
-| mgd | vbcg diode, at M1's current density | 4.88 | 0.760 | 0.087 | 674 | 679 |
-| mrs | PMOS source into the reference string | 4.94 | 1.336 | 0.114 | 1222 | 1181 |
+| mpr | PMOS reference diode | 4.80 | 0.218 | 0.114 | 104 | 132 |
+| mprc | PMOS reference cascode | 4.80 | 1.023 | 0.073 | 950 | 922 |
+| mbc | bias NMOS into the PMOS cascode diode | 4.67 | 0.232 | 0.058 | 174 | 140 |
+| mcp | PMOS cascode bias diode | 4.67 | 1.168 | 0.072 | 1097 | 1102 |
+| mgs | PMOS source into the vbcg diode | 4.91 | 0.699 | 0.114 | 585 | 558 |
+| mgd | vbcg diode, at M1's current density | 4.91 | 0.755 | 0.087 | 668 | 672 |
+| mrs | PMOS source into the reference string | 4.96 | 1.377 | 0.114 | 1263 | 1231 |
