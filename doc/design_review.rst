@@ -390,3 +390,43 @@ With shunt capacitors alone the schematic needed 32 units a side, about 160 x 11
      - Timed. The extracted ``cm`` run takes 74.7 s alone on one core, over the 10 s, 46.3 s with ``rshunt=1e12`` in the options, and 11.1 s with the supply meshes merged (without ``rshunt``). ``unbuilt:ci_budget`` holds the figure, and the next layout step must reduce the supply meshes.
 
 C1 is superseded. Each high-impedance node now carries a capacitor in series with a nulling resistor to ``vss``, and not a shunt capacitor alone. The Miller form of C1 stays dropped.
+
+Resistor revision on SKY130
+---------------------------
+
+The project's CI run of the laid-out block failed ``start``, ``settle_dm`` and ``settle_bias`` at ``ff_cold``, where a clean-clone run of the same commit on this machine had passed. Copies of the extracted ``tran`` run with a 0.1 % change of one solver tolerance or of the ramp time started in three of six runs and not in the other three. In a failing run the node between Rz and its capacitor ran to -100 kV while A and B sat at -1.26 V. The kit's ``res_xhigh_po`` body is a behavioural resistor whose resistance falls to zero at about 9 V per um of body and is negative beyond, and one time step of the ramp had landed on a solution with 176 V across Rz. The revision moves every resistor of the COA to ``res_high_po``, the p+ poly body of 325 Ohm/sq, whose model is a plain resistor with temperature coefficients that ngspice applies. That is the same kind of resistor as ``rppd``, the plan's choice on SG13G2. First only Rz was to move, and the revision was read in that form by a reviewer who had no part in it, with the plan and the locked limits and nothing else. The reviewer worked cases by hand and with ngspice decks of its own on the kit's models, and its figures below are marked as runs or hand estimates as it gave them. Its case K4 moved the bias resistors too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Case
+     - Fix
+     - Status
+   * - K1
+     - Found in CI. A negative resistor in series with a capacitor charges without bound, so a Newton solution on the body's negative branch runs away. No node of a 1.98 V block comes near the 8.8 V at which one 1.06 um segment of the old Rz reaches zero. The schematic's case at ss, -40 C, 1.62 V with slow passives (issue 22, case 2) is the same runaway, and the options of the sign-off configuration decide whether it starts there.
+     - Rz becomes two ``res_high_po_2p85`` segments, 2.85 x 6.74 um, sized by the same floor bound.
+     - Fixed. Six perturbed runs of the extracted ``tran`` at ``ff_cold`` that failed three times with the old Rz all start with the new one (``doc/coa_sky130.md``).
+   * - K2
+     - The floor bound with the new resistor. Reviewer's run: Rz of 1789 Ohm at ff, -40 C, 1.98 V with high resistors for segments of 5.8 um, and a floor of 0.465 by hand from the plan's lambda3 gm15 of 130 uS. The head is 14.3 % of a segment (115 of 804 Ohm), and the kit's active model gives it no temperature coefficient. The inactive voltage-coefficient model beside it, which the kit marks as still to be verified, has tc1 = -4.3e-4 and tc2 = 12e-6 for the head, which would raise Rz by 1.3 % at -40 C and a floor sized to 0.5 to 0.506. Minor.
+     - The reviewer proposed sizing the floor to 0.49, or a head factor of 1.09 at -40 C.
+     - Recorded, not taken. ``sizing.py`` sizes Rz on the kit's active model, 2.03 kOhm and a floor of 0.4997 at the crossing with 6.74 um segments. A floor of 0.506 would still be 6 dB under unity.
+   * - K3
+     - The zero against the margin row. Reviewer's runs: a MiM unit reads 206 fF at tt, so 18 units make 3.71 pF and not 3.60 pF, and 4.21 and 3.24 pF at the high and low capacitor corners. The zero sits at 19.7 MHz at ``ss_hot``, 26.7 MHz at tt and 36.5 MHz at ``ff_cold``, and follows the parasitic poles, which are lowest at ``ss_hot``. The zero stays at least twice the unity-gain frequency wherever the floor holds, because f_z/f_u is 1/floor.
+     - None needed.
+     - Holds. After extraction the margin rises by 1.2 to 2.2 degrees against the old Rz at the three corners (``doc/coa_sky130.md``).
+   * - K4
+     - The bias resistors stayed on ``res_xhigh_po`` in the revision. Reviewer's runs: their bodies reach zero resistance at 47.8 to 95.6 V, and a reference line through 0.35 x 3.5 um into an NMOS diode at ss, -40 C with high resistors, started from 62 V, ran away to 20.8 kV in 2 us, because gate and poly capacitance are enough. Started from 40 V it recovered. The failing step of K1 put 176 V across Rz, beyond every one of these. Serious.
+     - Every bias resistor moves to ``res_high_po_0p35``.
+     - Fixed. The cascode drop, the vbcg drop and the reference string are 49.29, 35.21 and 25.16 um long, and the block grows from 690.12 to 738.28 um in height. No ``res_xhigh_po`` is left in the block.
+   * - K5
+     - ngspice leaves out the temperature coefficients of ``res_xhigh_po``, and the kit's tc1 is -1.47e-3 - 5e-7 times the sheet resistance, -2.47e-3 at the nominal 2000 Ohm/sq and -2.62e-3 at the high corner. The kit table and the headroom table had used -1.47e-3, so a body at -40 C is 1.17 to 1.18 times what ngspice simulates, not 1.107, and a 0.3 V drop about 22 mV larger than the headroom table had checked. Serious.
+     - Move the bias resistors (K4), or scale them by the right factor.
+     - Fixed for the COA by K4: the headroom table now runs with the coefficients that ngspice applies to ``res_high_po``, and every device keeps 61 mV or more at ss, -40 C, 1.62 V. ``finmatch/kit/sky130.py`` computes the factor from the corner's sheet resistance, 0.780 at 125 C for the nominal sheet. The PTAT plan's 0.88 at 125 C (T4) comes from the same reading and must be worked again in step 10.
+   * - K6
+     - Nothing in CI runs the slow and cold corner with slow passives, and the perturbed runs were shown at ``ff_cold`` only. Minor.
+     - Run that corner and the perturbed runs there too.
+     - Built. ``signoff/coa_sky130.toml`` holds the corner ``ss_cold_slow``, so every row without corners of its own, ``start`` among them, is judged there. The perturbed runs at both corners are in ``doc/coa_sky130.md``.
+
+The reviewer did not read the block's netlist or its benches, did not reproduce a supply ramp that lands beyond 57 V, and did not check area, DRC or LVS of the longer resistors or the noise of Rz. A side-to-side sigma of Rz of 0.74 % (reviewer's run of 200 pairs, against 2.22 % for the old Rz) comes with the new body, about 60 % of its variance from the heads. The group cells and the block pass DRC and LVS in ``signoff run signoff/coa_sky130.toml --only lock,drc,lvs,pex`` at 73105b8.
