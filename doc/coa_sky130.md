@@ -2,12 +2,13 @@
 
 The COA turns a differential input current into a differential output current with a gain of about 70 dB. On each side the input device M1 (common gate at `vbcg`) and the source-grounded M2 form a local loop that holds the input node near 0.18 V, so the input resistance is a few ohms per side. NMOS copies of M2 at k = 0.5 carry the signal to the high-impedance nodes A and B. One copy feeds a PMOS diode whose cascoded mirror sources into the own side's node, and the other sinks through a cascode from the opposite side's node, so differential currents add at A and B and common-mode currents cancel. The gain pair M15/M16 turns V(A) and V(B) back into current. Its drains are folded through PMOS cascodes into NMOS diodes, and the output mirrors cross-couple so that a current into `inp` leaves `outp`.
 
-We depart from the plan's circuit in four places, each written up with its review in `doc/design_review.rst`:
+We depart from the plan's circuit in five places, each written up with its review in `doc/design_review.rst`:
 
-- A and B each carry a MiM capacitor of 18 units of 10 x 10 um (3.6 pF) to `vss` in series with a nulling resistor of 1.61 kOhm (two `res_xhigh_po` segments of 2.85 x 1.06 um). The resistor sits between the node and the capacitor's top plate, so every bottom plate is at `vss` (case U5). A Miller capacitor to the gain-stage drain feeds the input current forward into the fold and leaves a gain floor near 0 dB (case C1).
+- A and B each carry a MiM capacitor of 18 units of 10 x 10 um (3.6 pF) to `vss` in series with a nulling resistor of 1.82 kOhm (two `res_high_po` segments of 2.85 x 6.74 um). The resistor sits between the node and the capacitor's top plate, so every bottom plate is at `vss` (case U5). A Miller capacitor to the gain-stage drain feeds the input current forward into the fold and leaves a gain floor near 0 dB (case C1).
 - The common-mode loop senses the pair's common source node with a PMOS-input amplifier whose two loads are diodes. The sinks at A and B mirror the reference-side diode, so A and B hold the loop's only slow pole (case F1).
 - The output of the tail's auxiliary amplifier carries one MiM unit (0.2 pF) to `vss`. Without it the tail's loop crosses over near 100 MHz with 9 to 18 degrees of margin (case L1).
 - Bias levels come from poly resistors under or over diodes of the devices they bias, fed from the 10 uA reference.
+- Every resistor is the p+ poly body `res_high_po` (325 Ohm/sq), whose model is a plain resistor, and not the plan's `res_xhigh_po`. That body's model turns negative above about 9 V per um, and a start-up transient that landed there ran away (case K1 and the section on start-up below).
 
 The copies' PMOS mirror (L = 2 um) and the output mirrors (L = 3 um NMOS, 2 um PMOS, at gm/ID of 12) are long for CMRR under mismatch (case R4). The sizes come from `designs/coa/sizing.py`, which writes `designs/coa/sky130.toml`, and `designs/coa/schematic.py` writes the subcircuit from that table and `designs/coa/topology.py`. The budgets, the estimated pole list and the headroom table are in `doc/coa_sizing_sky130.md`, and the paper's equations against the benches in `doc/coa_equations.md`.
 
