@@ -205,6 +205,26 @@ The decks are proved on the ideal COA of `tests/cases/ideal_coa.spice`, a circui
 - An ideal COA that stays latched off after the supply ramp, while its `op` is on, reads `start_ok` 0, and a block that does not respond reads `settle_dm_pct` near 100.
 - A missing figure and an unparsed figure line fail the parser for every bench.
 
+## Start-up and the resistor model
+
+The project's CI run of commit 6577cd9 failed `start`, `settle_dm` and `settle_bias` at `ff_cold` (0, 981.388 % and 99.9997 %), where a clean-clone run of the same commit on this machine had passed all three. Both extractions gave the same netlist (checksum 513c9717 from a clone at the CI's own path with an empty HOME), so the run itself had to be fragile. Copies of that run's `tran` deck with one setting changed, each run with `signoff`'s start-up file, gave:
+
+| change to the `ff_cold` deck | `start_mv` | `start_ok` | `settle_dm_pct` |
+|---|---|---|---|
+| none | 2.8e-6 | 1 | 9.1e-7 |
+| `reltol=2e-3` | 2281 | 0 | 99.65 |
+| `reltol=1.5e-3`, `3e-3` or `5e-4` | under 1e-5 | 1 | under 2e-6 |
+| `abstol=1e-13` | 2317 | 0 | 981.36 |
+| ramp of 11 us | 2259 | 0 | 988.53 |
+| ramp of 9 us or 10.3 us | under 1e-5 | 1 | under 1e-6 |
+| `vdd` 0.1 mV higher | 6.0e-6 | 1 | 4.9e-7 |
+
+The `reltol=2e-3` copy written out at every point shows the cause. The block turns on near 6 us, with `vdd` at 1.2 V and A and B rising by 0.3 V in 100 ns. At 6.12 us A sits at 0.948 V and `zp` 2 mV under it. At the next point, 6.22 us, A sits at -1.30 V and `zp` at -178 V, so 176.6 V stand across side p's nulling resistor, and `zp` then falls steadily to -1.17e5 V at 40 us while A and B stay at -1.26 V and the block draws 222 uA. The `res_xhigh_po` body's resistance is R (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)) with bp2 = -0.1228, bq2 = 1.304 and Efac = 0.79 /um for a 2.85 x 1.06 um segment, which reaches zero at 8.8 V across the segment and is negative beyond. A negative resistor in series with a capacitor charges it without bound. No node of a 1.98 V block comes near 8.8 V, so the solution is a Newton solution of one time step on a branch of the fitted expression that has no physical meaning, and whether a run finds it depends on the time steps it takes.
+
+Case 2 of issue 22 is the same runaway on the schematic. `signoff sim designs/coa/crossings.toml tran --corner ss_cold_slow --schematic` on a clone at 6577cd9, without the solver options (as the review ran it), read `start_mv` 1735.7 and `start_idd_pct` 983.06 with the netlist as drawn, and 1274.18 and 5368.96 with the resistors at their -40 C length. In the second run the voltage across side n's resistor went from 2.5 mV to 16.9 V in one step of 1.6 ns, at 8.86 us with `vdd` at 1.435 V, and `zn` reached -9.07e4 V at 49 us, with B at 2.39 V and 9.2 mA drawn from `vdd`. With the options of the sign-off configuration (`klu noopiter gminfactor=3 rshunt=1e12`) the same clone started at that corner in both runs, which again shows a solver path and not a circuit.
+
+The body is therefore no longer used. Every resistor of the block is now `res_high_po`, whose model is a plain resistor (case K1 to K5 of `doc/design_review.rst`). The first step moved only the nulling resistors, and the six runs of the table above that change the deck at `ff_cold` (the ramps, `vdd`, `abstol` and `reltol=2e-3`) all started on its extracted netlist. With every resistor moved (73105b8), the same six started at `ff_cold`, and at `ss_cold_slow` too, where the ramps of 9, 10.3 and 11 us, `vdd` 0.1 mV higher, `abstol=1e-13` and `reltol=2e-3` read `start_ok` 1 and `settle_bias_pct` of 3.2e-4 or less. On the schematic at `ss_cold_slow` without the solver options it reads `start_ok` 1 with `start_mv` 7.9e-7. `signoff/coa_sky130.toml` now holds `ss_cold_slow` as a corner of its own, so `start` and every other row without corners of its own are judged there in CI.
+
 ## Runs outside CI
 
 Each was made on the schematic of commit 8fbc364, whose design files are those of the sign-off run above and have not changed since, unless it names another.
