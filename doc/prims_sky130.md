@@ -53,7 +53,7 @@ The model has a body terminal and the dummies need a rail, so the cell has a fif
 
 With ABBA, R1 has one outer join more than R2 and one inner join fewer. That is 2.34 um more track and 1.46 um more stub, or 6.4 squares of metal1, which is 0.8 Ohm at 0.125 Ohm/sq at every size. Against 29, 58 and 116 kOhm per resistor this is 0.0028, 0.0014 and 0.0007 %, and Magic's extraction gives the same 0.805 Ohm between the two kinds of join.
 
-Resistors that are not matched go into a row of their own (`resistor_row`), one segment each of its own length, such as the COA's four bias resistors of `res_xhigh_po_0p35`. The bodies are centred on the row's axis at the widest generator pitch of the row (0.83 um at 0.35 um), with a dummy as long as its neighbour at each end and tied to the ring like the string's. Heads of one net on one side are joined by a metal1 track beyond every head it passes, a join that spans another takes the track outside it, and a head on the body net runs straight out to the ring. The caller orders the row, and a net on both an upper and a lower head, two joins that cross or a body head under a join is refused. Each net is labelled once on its first head and the body net on the ring. Lengths must be multiples of 10 nm, because the generator centres the body and draws 3555 nm as 3560 nm. The rule file holds no matched group, only a guarded group `row` whose members reach every resistor, so the rules check the ring around them. The COA row has no error in Magic's full DRC. One 0.5 um segment fails poly.1a on its own at 0.35 um and 0.69 um width, so the kit table's minimum length is 0.51 um.
+Resistors that are not matched go into a row of their own (`resistor_row`), one segment each of its own length, such as the COA's four bias resistors. Both take a `kind`: `res` draws `res_xhigh_po` (2000 Ohm/sq) and `res_p` draws `res_high_po` (325 Ohm/sq) under the kit's `rpm` marker, which the COA uses for its bias row (`res_high_po_0p35`) and its nulling resistors (`res_high_po_2p85`) since the resistor revision of `doc/design_review.rst`. The bodies are centred on the row's axis at the widest generator pitch of the row (0.83 um at 0.35 um), with a dummy as long as its neighbour at each end and tied to the ring like the string's. Heads of one net on one side are joined by a metal1 track beyond every head it passes, a join that spans another takes the track outside it, and a head on the body net runs straight out to the ring. The caller orders the row, and a net on both an upper and a lower head, two joins that cross or a body head under a join is refused. Each net is labelled once on its first head and the body net on the ring. Lengths must be multiples of 10 nm, because the generator centres the body and draws 3555 nm as 3560 nm. The rule file holds no matched group, only a guarded group `row` whose members reach every resistor, so the rules check the ring around them. The COA row has no error in Magic's full DRC. One 0.5 um segment fails poly.1a on its own at 0.35 um and 0.69 um width, so the kit table's minimum length is 0.51 um.
 
 ## Sign-off cells
 
