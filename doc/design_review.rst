@@ -415,7 +415,7 @@ The project's CI run of the laid-out block failed ``start``, ``settle_dm`` and `
    * - K3
      - The zero against the margin row. Reviewer's runs: a MiM unit reads 206 fF at tt, so 18 units make 3.71 pF and not 3.60 pF, and 4.21 and 3.24 pF at the high and low capacitor corners. The zero sits at 19.7 MHz at ``ss_hot``, 26.7 MHz at tt and 36.5 MHz at ``ff_cold``, and follows the parasitic poles, which are lowest at ``ss_hot``. The zero stays at least twice the unity-gain frequency wherever the floor holds, because f_z/f_u is 1/floor.
      - None needed.
-     - Holds. After extraction the margin rises by 1.2 to 2.2 degrees against the old Rz at the three corners (``doc/coa_sky130.md``).
+     - Holds. In ``signoff run signoff/coa_sky130.toml`` at 1faaf1c the extracted margin is 57.65, 63.20 and 52.81 degrees at tt, ``ss_hot`` and ``ff_cold``, 1.4, 2.1 and 1.2 degrees over the old Rz's 56.23, 61.09 and 51.64 (``doc/coa_sky130.md``). The ``pm`` row is still missed at ``ff_cold``.
    * - K4
      - The bias resistors stayed on ``res_xhigh_po`` in the revision. Reviewer's runs: their bodies reach zero resistance at 47.8 to 95.6 V, and a reference line through 0.35 x 3.5 um into an NMOS diode at ss, -40 C with high resistors, started from 62 V, ran away to 20.8 kV in 2 us, because gate and poly capacitance are enough. Started from 40 V it recovered. The failing step of K1 put 176 V across Rz, beyond every one of these. Serious.
      - Every bias resistor moves to ``res_high_po_0p35``.
@@ -427,6 +427,6 @@ The project's CI run of the laid-out block failed ``start``, ``settle_dm`` and `
    * - K6
      - Nothing in CI runs the slow and cold corner with slow passives, and the perturbed runs were shown at ``ff_cold`` only. Minor.
      - Run that corner and the perturbed runs there too.
-     - Built. ``signoff/coa_sky130.toml`` holds the corner ``ss_cold_slow``, so every row without corners of its own, ``start`` among them, is judged there. The perturbed runs at both corners are in ``doc/coa_sky130.md``.
+     - Built. ``signoff/coa_sky130.toml`` holds the corner ``ss_cold_slow``, so every row without corners of its own, ``start`` among them, is judged there. The perturbed runs at both corners are in ``doc/coa_sky130.md``. For cases 1 and 3 of issue 22 it also holds ``ff_hot_high`` (ff, 125 C, 1.98 V, low resistors and capacitors), where the same rows are judged, and the project's row ``cmrr_ff_hot``, the ``cmrr`` limit over the 30 samples at that corner.
 
 The reviewer did not read the block's netlist or its benches, did not reproduce a supply ramp that lands beyond 57 V, and did not check area, DRC or LVS of the longer resistors or the noise of Rz. A side-to-side sigma of Rz of 0.74 % (reviewer's run of 200 pairs, against 2.22 % for the old Rz) comes with the new body, about 60 % of its variance from the heads. The group cells and the block pass DRC and LVS in ``signoff run signoff/coa_sky130.toml --only lock,drc,lvs,pex`` at 73105b8.

@@ -23,60 +23,61 @@ The copies' PMOS mirror (L = 2 um) and the output mirrors (L = 3 um NMOS, 2 um P
 
 ## Figures after RC extraction
 
-From `signoff run signoff/coa_sky130.toml` at commit 49f539e (solver options `klu noopiter`), 2026-12-24, on the block's RC-extracted netlist. The run ended in SIGNOFF OPEN after 52.5 minutes of benches on 8 cores, with DRC, LVS and extraction passed. One `cm` sample (10 at `ff_cold`) did not converge with those options and ran into the 30-minute time-out. With `gminfactor=3` added, as the configuration now holds, the same sample solves in 80 s and reads 105.3 dB of CMRR, 50.4 dB of conversion and 0.11 uA of servo current, inside the worst figures below, and the schematic's `ac` figures are the same to the printed digit. The table takes sample 10 from that run. `signoff` read the servo's 4e-5 uA as a figure that lacks its prefix and failed the `servo` row, so the `op` bench now lists `servo_ua` as printed. The schematic column repeats the table below.
+From `signoff run signoff/coa_sky130.toml` on the files of commit 1faaf1c (solver options `klu noopiter gminfactor=3 rshunt=1e12`), 2026-12-24, on the block's RC-extracted netlist, against `signoff sim signoff/coa_sky130.toml op ac cm noise psrr tran --schematic` at the same commit. The sign-off run ended in SIGNOFF OPEN after 33 minutes, with other runs sharing the eight cores, with DRC, LVS and extraction passed and no error in any run's log. Only `pm` and the Verilog-A rows failed. `ss_cold_slow` and `ff_hot_high` are corners of the project (The mend, below), judged by every row without corners of its own, and `cmrr_ff_hot` is the project's row for the `cmrr` limit at `ff_hot_high`. Each cell gives the extracted figure, then the schematic's.
 
-| row | limit | tt, extracted / schematic | ss_hot | ff_cold | margin after extraction |
-|---|---|---|---|---|---|
-| `aid` (dB) | at least 60 | 74.1 / 74.6 | 71.8 / 72.4 | 74.6 / 75.0 | 11.8 dB |
-| `pm` (deg) | at least 55 | 56.2 / 63.9 | 61.1 / 68.9 | 51.6 / 58.4 | missed by 3.4 degrees at `ff_cold` |
-| `rin` (Ohm) | at most 100 | 22.3 / 21.8 | 40.9 / 40.3 | 17.2 / 16.7 | a factor of 2.4 at `ss_hot` |
-| `cmrr` (dB), 30 samples | at least 70 | 77.4 / 77.4 | 80.3 / 80.2 | 75.2 / 75.4 | 5.2 dB |
-| `noise` (pA/sqrt(Hz)) | at most 15 | 8.5 / 8.5 | 7.9 / 7.9 | 9.3 / 9.3 | 5.7 pA/sqrt(Hz) |
-| `idd` (uA) | at most 250 | 187.9 / 188.1 | 186.1 / 186.2 | 192.5 / 192.8 | 57 uA |
-| `servo` (uA), ours | at most 0.2 | 4e-5 / 5e-10 | 3e-5 / 2e-10 | 4e-5 / 3e-10 | |
-| `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.50 / 0.43 | 0.40 / 0.35 | 0.59 / 0.50 | 2.4 uA |
-| `start`, ours | at least 1 | 1 / 1 | 1 / 1 | 1 / 1 | |
-| `settle_dm` (%), ours | at most 1 | 0.025 / 6e-7 | 0.58 / 7e-7 | 0.029 / 2e-7 | 0.42 % at `ss_hot` |
-| `settle_bias` (%), ours | at most 1 | 0.22 / 2e-5 | 8.03 / 1e-5 | 0.11 / 3e-5 | missed by 7.0 % at `ss_hot` in this run, met with `rshunt` (below) |
-| `ugf` (MHz), stretch | at least 100 | 7.0 / 8.2 | 5.2 / 6.0 | 8.9 / 10.6 | missed |
-| `psrr_vdd` (dB), stretch | at least 70 | 136.8 / 245 | 137.2 / 242 | 135.8 / 241 | 66 dB |
-| `psrr_vss` (dB), stretch | at least 70 | 136.0 / 230 | 136.5 / 226 | 135.2 / 239 | 65 dB |
-| `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 29.6 / 32.0 | 31.3 / 33.6 | 28.6 / 30.7 | missed |
-| `width` x `height` (um), stretch | at most 60 each | 184.12 x 690.12 | | | missed |
+| row | limit | tt | ss_hot | ff_cold | ss_cold_slow | ff_hot_high | margin after extraction |
+|---|---|---|---|---|---|---|---|
+| `aid` (dB) | at least 60 | 74.08 / 74.63 | 71.88 / 72.46 | 74.69 / 75.11 | 74.53 / 75.10 | 71.90 / 72.33 | 11.9 dB |
+| `pm` (deg) | at least 55 | 57.65 / 65.70 | 63.20 / 71.53 | 52.81 / 59.89 | 64.29 / 72.54 | 52.50 / 59.82 | missed by 2.5 degrees at `ff_hot_high` |
+| `rin` (Ohm) | at most 100 | 22.34 / 21.84 | 41.56 / 40.96 | 17.22 / 16.74 | 18.10 / 17.62 | 39.31 / 38.71 | a factor of 2.4 at `ss_hot` |
+| `cmrr` (dB), 30 samples | at least 70 | 80.50 / 78.68 | 83.24 / 81.63 | 78.58 / 76.46 | | | 8.6 dB |
+| `cmrr_ff_hot` (dB), ours, 30 samples | at least 70 | | | | | 83.84 / 81.46 | 13.8 dB |
+| `noise` (pA/sqrt(Hz)) | at most 15 | 8.51 / 8.52 | 7.87 / 7.88 | 9.26 / 9.28 | 8.71 / 8.73 | 8.15 / 8.16 | 5.7 pA/sqrt(Hz) |
+| `idd` (uA) | at most 250 | 187.8 / 188.1 | 185.9 / 186.2 | 192.4 / 192.7 | 175.9 / 176.2 | 197.4 / 197.6 | 52.6 uA |
+| `servo` (uA), ours | at most 0.2 | 3.6e-5 / 1.9e-7 | 3.2e-5 / 2.2e-7 | 3.8e-5 / 1.6e-7 | 4.1e-5 / 1.9e-7 | 3.5e-5 / 1.8e-7 | |
+| `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.48 / 0.60 | 0.39 / 0.48 | 0.57 / 0.72 | | | 2.4 uA |
+| `start`, ours | at least 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | |
+| `settle_dm` (%), ours | at most 1 | at most 1.1e-6 at every corner / 4.1e-5 | / 2.0e-5 | / 7.4e-5 | / 7.7e-5 | / 1.2e-4 | |
+| `settle_bias` (%), ours | at most 1 | 5.1e-5 / 1.5e-4 | 7.2e-5 / 5.9e-4 | 1.2e-4 / 1.0e-4 | 4.8e-5 / 1.7e-4 | 7.8e-5 / 3.6e-4 | |
+| `ugf` (MHz), stretch | at least 100 | 7.08 / 8.31 | 5.25 / 6.08 | 8.96 / 10.67 | 7.26 / 8.41 | 6.39 / 7.61 | missed |
+| `psrr_vdd` (dB), stretch | at least 70 | 135.4 / 251 | 135.7 / 266 | 134.6 / 247 | 135.5 / 254 | 135.4 / 247 | 64.6 dB |
+| `psrr_vss` (dB), stretch | at least 70 | 134.8 / 236 | 135.1 / 260 | 134.1 / 236 | 134.9 / 231 | 134.8 / 232 | 64.1 dB |
+| `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 30.61 / 28.65 | 32.26 / 30.31 | 29.37 / 27.40 | | | missed |
+| `width` x `height` (um), stretch | at most 60 each | 184.125 x 738.28 | | | | | missed |
 
-The `pm` row is missed and listed in `signoff/pending` with these figures. The `settle_bias` row was missed in this run: after the 20 mV `vdd` step at `ss_hot` the residual is 8.0 % at B, 6.1 % at A and 7.1 % at the tail node, while the `iref` step leaves at most 0.94 %. The next section shows that this residual is the solver's and not a slow settling, and that it falls to 1e-4 % or less with `rshunt=1e12`. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 136 dB.
+The report gives the worst `settle_dm` over the five corners only, 1.09e-6 %, and not each corner's. The worst CMRR sample is 11 at `ff_cold` after extraction and 4 on the schematic, 15 at `ff_hot_high` after extraction and 4 on the schematic: ngspice draws each instance's mismatch in netlist order, and the extracted netlist orders its devices otherwise, so the two columns are different populations of 30 samples. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 135 dB, where the schematic's figure is what is left of the arithmetic.
+
+The `pm` row is missed at `ff_cold` and `ff_hot_high` and listed in `signoff/pending` with these figures. Against the block before the resistor revision (sign-off run at 49f539e, in which tt, `ss_hot` and `ff_cold` read 56.23, 61.09 and 51.64 degrees after extraction and 63.91, 68.93 and 58.42 on the schematic), the new Rz gives 1.5 to 2.6 degrees more on the schematic and 1.2 to 2.1 degrees more after extraction, and the extraction now takes 7.1 to 8.3 degrees where it took 6.8 to 7.8. The block grew from 690.12 to 738.28 um in height with the longer bias resistors, and every other row moved by less than its margin.
 
 ### `ac` on the extracted block against the schematic
 
 | corner | Aid (dB) | margin (deg) | unity gain (MHz) | Rin (Ohm) |
 |---|---|---|---|---|
-| tt | 74.08 / 74.63 | 56.23 / 63.91 | 7.02 / 8.22 (-14.6 %) | 22.33 / 21.84 |
-| ss_hot | 71.79 / 72.36 | 61.09 / 68.93 | 5.18 / 5.98 (-13.4 %) | 40.90 / 40.32 |
-| ff_cold | 74.61 / 75.01 | 51.64 / 58.42 | 8.90 / 10.58 (-15.9 %) | 17.19 / 16.72 |
+| tt | 74.08 / 74.63 | 57.65 / 65.70 | 7.08 / 8.31 (-14.8 %) | 22.34 / 21.84 |
+| ss_hot | 71.88 / 72.46 | 63.20 / 71.53 | 5.25 / 6.08 (-13.6 %) | 41.56 / 40.96 |
+| ff_cold | 74.70 / 75.11 | 52.81 / 59.89 | 8.96 / 10.67 (-16.0 %) | 17.22 / 16.74 |
+| ss_cold_slow | 74.53 / 75.10 | 64.29 / 72.54 | 7.26 / 8.41 (-13.7 %) | 18.10 / 17.62 |
+| ff_hot_high | 71.90 / 72.33 | 52.50 / 59.82 | 6.39 / 7.61 (-16.1 %) | 39.31 / 38.71 |
 
-Aid moves by at most 0.57 dB and Rin by at most 2.8 %. The margin and the unity-gain frequency move further, and the cause of each was found by running the `ac` bench on copies of the extracted netlist with one kind of parasitic taken out (`python3 -m finmatch.extracted`, run with `designs/coa/parasitics.toml`, on the netlist of that run):
+Aid moves by at most 0.58 dB and Rin by at most 2.9 %. The margin and the unity-gain frequency move further, and the cause of each was found by running the `ac` bench on copies of the extracted netlist with one kind of parasitic taken out (`python3 -m finmatch.extracted`, run with `designs/coa/parasitics.toml` at 1faaf1c, on the netlist that `signoff run signoff/coa_sky130.toml --only pex` extracted at that commit, the same file as the sign-off run's by checksum). The copy as extracted reads the sign-off run's `ac` figures to the printed digit.
 
-| copy of the extracted netlist | margin at ff_cold (deg) | unity gain at ff_cold (MHz) |
+| copy of the extracted netlist | margin, tt / ss_hot / ff_cold (deg) | unity gain at ff_cold (MHz) |
 |---|---|---|
-| as extracted | 51.64 | 8.90 |
-| every resistor, every capacitor and every diffusion area taken out | 58.42 | 10.58 |
-| every wiring capacitor taken out | 58.60 | 10.54 |
-| every resistor merged | 50.95 | 8.87 |
-| diffusion areas and perimeters set to 0 | 52.18 | 8.95 |
-| capacitors of `dp`, `dn`, `fp`, `fn`, `qp`, `qn` taken out | 58.74 | 9.13 |
-| capacitors of `dp` and `dn` | 55.79 | 9.03 |
-| capacitors of `fp` and `fn` | 53.53 | 8.92 |
-| capacitors of `qp` and `qn` | 53.10 | 8.99 |
-| capacitors of `a` and `b` | 51.06 | 9.39 |
-| capacitors of `zp` and `zn` | 47.53 | 9.54 |
-| capacitors of `yp` and `yn` | 53.02 | 9.13 |
-| capacitors of `x1p`, `x1n`, `xcp`, `xcn` | 53.84 | 8.98 |
+| as extracted | 57.65 / 63.20 / 52.81 | 8.96 |
+| every resistor, every capacitor and every diffusion area taken out | 65.70 / 71.53 / 59.89 | 10.67 |
+| every capacitor taken out | 65.65 / 71.30 / 60.06 | 10.64 |
+| capacitors of `dp`, `dn`, `fp`, `fn`, `qp`, `qn` taken out | 64.82 / 69.87 / 60.07 | 9.21 |
+| capacitors of `dp` and `dn` | 56.98 at ff_cold | 9.09 |
+| capacitors of `fp` and `fn` | 54.81 at ff_cold | 8.99 |
+| capacitors of `qp` and `qn` | 54.28 at ff_cold | 9.06 |
+| capacitors of `a` and `b` | 52.33 at ff_cold | 9.47 |
+| capacitors of `zp` and `zn` | 48.64 at ff_cold | 9.60 |
 
-The copy with every parasitic taken out reads the schematic's figures exactly, so the comparison is sound. The wiring capacitance accounts for the whole loss of margin, and taking out the capacitors of the fold and output mirror nodes gives back 7.1 degrees, a little more than the 6.8 lost. Those are the NMOS diode of the fold (`d`, about 84 fF a side, 4.1 degrees), the gain-stage drain (`f`, 66 to 77 fF, 1.9 degrees) and the output PMOS diode (`q`, 81 to 87 fF, 1.5 degrees). These are the non-dominant poles of the signal path past the crossover. `fp` couples 19.6 fF into B, whose track runs beside it for 176 um, and `fn` has no such neighbour. At tt and `ss_hot` the copy without wiring capacitors reads 63.89 and 68.74 degrees and the copy without the `d`, `f` and `q` capacitors 63.21 and 67.54 degrees, against 63.91 and 68.93 on the schematic. Resistance costs no margin, and merging every resistor even lowers it by 0.7 degrees.
-
-The unity-gain frequency falls with the capacitance that extraction adds in parallel with each compensation branch. No single net carries it: taking out the capacitors of `zp` and `zn` (256 and 237 fF, 7 % of a capacitor) raises it by 0.64 MHz, and those of `a` and `b` by 0.49 MHz. The two top-plate nets also hold margin, and without their capacitors it falls to 47.5 degrees. Rin rises by 0.47 Ohm at `ff_cold`, and merging every resistor takes it back to 16.73 Ohm, so it is the metal in the input and follower loop, as the input routes' 0.15 and 0.17 Ohm predict.
+The copy with every parasitic taken out reads the schematic's figures exactly, so the comparison is sound. The capacitance accounts for the whole loss of margin: without it the copy reads within 0.3 degrees of the schematic at every corner. The capacitors of the fold and output mirror nodes alone give back 7.3 of the 7.1 degrees lost at `ff_cold`, 7.2 of 8.0 at tt and 6.7 of 8.3 at `ss_hot`. Those are the NMOS diode of the fold (`d`, 4.2 degrees at `ff_cold`), the gain-stage drain (`f`, 2.0 degrees) and the output PMOS diode (`q`, 1.5 degrees), the non-dominant poles of the signal path past the crossover, as before the resistor revision. The unity-gain frequency falls with the capacitance that extraction adds in parallel with each compensation branch: taking out the capacitors of `zp` and `zn` raises it by 0.64 MHz at `ff_cold`, and those of `a` and `b` by 0.51 MHz. Both also hold margin, and without the top-plate nets' capacitors it falls to 48.6 degrees. Rin rises by 0.48 Ohm at `ff_cold`, which the metal in the input and follower loop explains (the input routes measure 0.15 and 0.17 Ohm, see Layout); the copy without capacitors still reads 17.20 Ohm, so it is resistance and not capacitance. These copies were run at tt, `ss_hot` and `ff_cold` only, because `designs/coa/parasitics.toml` includes the locked corners and not the project's.
 
 ### `settle_bias` and the `tran` runs on the extracted block
+
+This section and the next were run on the block before the resistor revision, with `res_xhigh_po` bodies and the earlier Rz, and on the earlier extraction.
 
 The `tran` bench was run at `ss_hot` with `signoff sim designs/coa/parasitics.toml tran --corner ss_hot --schematic -D variant=NAME` at commit 1d9f90e, on copies of a netlist that `signoff run signoff/coa_sky130.toml --only pex` extracted at that commit, with the options `klu noopiter gminfactor=3`:
 
@@ -128,7 +129,7 @@ KLU takes the extracted `cm` run from more than 5 minutes with ngspice's default
 
 ## Figures on the schematic
 
-From `signoff run signoff/coa_sky130.toml` at commit 8fbc364, 2026-12-24, on the schematic, before the block was laid out. Mismatch rows give the worst of 30 samples. Margin is the distance from the worst corner to the limit.
+From `signoff run signoff/coa_sky130.toml` at commit 8fbc364, 2026-12-24, on the schematic, before the block was laid out and before the resistor revision. The schematic's figures at 1faaf1c are the second figure of each cell in the table above, and this section and the next keep the earlier run because the sizing estimates below were compared with it. Mismatch rows give the worst of 30 samples. Margin is the distance from the worst corner to the limit.
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
@@ -205,7 +206,11 @@ The decks are proved on the ideal COA of `tests/cases/ideal_coa.spice`, a circui
 - An ideal COA that stays latched off after the supply ramp, while its `op` is on, reads `start_ok` 0, and a block that does not respond reads `settle_dm_pct` near 100.
 - A missing figure and an unparsed figure line fail the parser for every bench.
 
-## Start-up and the resistor model
+## The resistor model and the crossings of the review
+
+The project's CI run of the laid-out block failed, and the review's crossings of issue 22 found three more cases on the schematic. All four come from the kit's `res_xhigh_po` body, which the block used for every resistor until 73105b8. Each run below names its commit. The clone at 6577cd9 writes the same schematic of the COA as 9b64765, where the review ran (the two `coa.spice` files are identical).
+
+### Start-up in CI and at `ss_cold_slow` (case 2)
 
 The project's CI run of commit 6577cd9 failed `start`, `settle_dm` and `settle_bias` at `ff_cold` (0, 981.388 % and 99.9997 %), where a clean-clone run of the same commit on this machine had passed all three. Both extractions gave the same netlist (checksum 513c9717 from a clone at the CI's own path with an empty HOME), so the run itself had to be fragile. Copies of that run's `tran` deck with one setting changed, each run with `signoff`'s start-up file, gave:
 
@@ -223,39 +228,52 @@ The `reltol=2e-3` copy written out at every point shows the cause. The block tur
 
 Case 2 of issue 22 is the same runaway on the schematic. `signoff sim designs/coa/crossings.toml tran --corner ss_cold_slow --schematic` on a clone at 6577cd9, without the solver options (as the review ran it), read `start_mv` 1735.7 and `start_idd_pct` 983.06 with the netlist as drawn, and 1274.18 and 5368.96 with the resistors at their -40 C length. In the second run the voltage across side n's resistor went from 2.5 mV to 16.9 V in one step of 1.6 ns, at 8.86 us with `vdd` at 1.435 V, and `zn` reached -9.07e4 V at 49 us, with B at 2.39 V and 9.2 mA drawn from `vdd`. With the options of the sign-off configuration (`klu noopiter gminfactor=3 rshunt=1e12`) the same clone started at that corner in both runs, which again shows a solver path and not a circuit.
 
+### CMRR at fast, hot and high supply (case 1)
+
+Case 1 is no mismatch term. On the clone at 6577cd9, `signoff sim` of the `cm` bench at `ff_hot_high` (ff, 125 C, 1.98 V, low resistors and capacitors) over the 30 samples, without solver options as the review ran it, reads 63.05 dB at sample 7 with 2 samples under 70 dB, and at `ff_hot_high_nom` (typical passives) 63.64 dB at sample 6 with 6 under 70 dB, as the review found. The same two runs with the options of the sign-off configuration (`klu noopiter gminfactor=3 rshunt=1e12`) read 80.8 dB (sample 19) and 80.5 dB (sample 19) at worst, with no sample under 70 dB. At `ff_hot_high`, four samples differ between the two runs by more than 0.05 dB:
+
+| sample | without options (dB) | with the options (dB) |
+|---|---|---|
+| 7 | 63.05 | 94.52 |
+| 11 | 70.07 | 91.02 |
+| 12 | 65.22 | 85.38 |
+| 18 | 70.87 | 105.20 |
+
+An `op` of each of the four decks without options, with the node voltages printed, puts the reference string's middle node `rm` at -56 to -57 V (-2.8e15 V for sample 11), its top `rs` at 3.2 to 3.8 V, above the 1.98 V supply, the tail node at 1.58 V and A and B at 1.89 V. With the options, sample 7 has `rm` at 0.114 V, `rs` at 0.244 V, the tail at 0.326 V and A and B at 0.90 V. Both are solutions of the netlist: with about 60 V across each, the string's two 0.35 x 3.55 um `res_xhigh_po` bodies lie past the zero of their resistance and are negative, and the pair of negative resistors holds `rs` above the supply. Both runs reach their point through dynamic gmin stepping after the direct Newton solve fails. The same `op` deck of samples 7 and 12 with one option added shows which option decides it: `noopiter`, `klu` or `rshunt=1e12` alone leave `rm` near -56 V, and `gminfactor=3` alone gives the point of the run with all options. So the step of ngspice's default gmin factor of 10 carries the iteration across the body's zero. The CMRR of 63 dB is that of a circuit whose tail and bias sit on a branch with no physical meaning, and the x y term of the equations study was not evaluated there. At the circuit's own operating point the crossing holds the row with 10.8 dB to spare.
+
+### Runs stopped by the overflow (case 3)
+
+On the same clone with the resistors at their 125 C length (`python3 designs/coa/schematic.py sky130 --resistor-temp 125`), the `cm` bench at `ff_hot_high` without options stops at 4 of the 30 samples (5, 10, 18 and 25) with `Error: 6.57897e+228, 2 out of range for ^`, each during dynamic gmin stepping. With the sign-off options the same netlist reads every sample, 81.2 dB at worst. In the body expression (bq2 |V| Efac)^2, a square of 6.6e228 means about 8e114 V across one body, which no solution holds, so it is one Newton iterate of the operating point that overflows. `op` decks of samples 5 and 10 with `noopiter` alone or `gminfactor=3` alone solve without the error, and `klu` alone prints it at sample 5. Like case 1, it depends on the step that the operating-point strategy takes, and an extracted netlist, with other draws and other node order, can meet it with any options.
+
+### The mend
+
 The body is therefore no longer used. Every resistor of the block is now `res_high_po`, whose model is a plain resistor (case K1 to K5 of `doc/design_review.rst`). The first step moved only the nulling resistors, and the six runs of the table above that change the deck at `ff_cold` (the ramps, `vdd`, `abstol` and `reltol=2e-3`) all started on its extracted netlist. With every resistor moved (73105b8), the same six started at `ff_cold`, and at `ss_cold_slow` too, where the ramps of 9, 10.3 and 11 us, `vdd` 0.1 mV higher, `abstol=1e-13` and `reltol=2e-3` read `start_ok` 1 and `settle_bias_pct` of 3.2e-4 or less. On the schematic at `ss_cold_slow` without the solver options it reads `start_ok` 1 with `start_mv` 7.9e-7. `signoff/coa_sky130.toml` now holds `ss_cold_slow` as a corner of its own, so `start` and every other row without corners of its own are judged there in CI.
 
 ## Runs outside CI
 
-Each was made on the schematic of commit 8fbc364, whose design files are those of the sign-off run above and have not changed since, unless it names another.
+Each was made on the schematic of commit a8cd876, whose design files are those of the resistor revision at 73105b8 and have not changed since, unless it names another.
 
-### Compensation crossings
+### Crossing study
 
-The `ac` and `op` benches at the extra corners of `designs/coa/crossings.toml`, once as ngspice simulates the kit and once with every `res_xhigh_po` lengthened by the kit's temperature factor at the corner's temperature (1.107 at -40 C, 0.997 at 27 C, 0.880 at 125 C), which ngspice leaves out (case F5):
+Every bench at the crossings of `designs/coa/crossings.toml`, which now holds the three of issue 22 beside the five of the first review, once with the sign-off solver options (`klu noopiter gminfactor=3 rshunt=1e12`) and once with a copy of the file that sets none, as the review ran:
 
-    signoff sim designs/coa/crossings.toml op ac --corner NAME --schematic
-    python3 designs/coa/schematic.py sky130 --resistor-temp T --out build/res_T
-    signoff sim designs/coa/crossings.toml op ac --corner NAME --schematic -D netlists=build/res_T
+    signoff sim designs/coa/crossings.toml op ac noise tran --corner NAME --schematic
+    signoff sim designs/coa/crossings.toml cm --corner NAME --schematic --samples 30
 
-| crossing | corner | resistors | `aid_db` | `pm_deg` | `ugf_mhz` | `rin_ohm` | `idd_ua` |
-|---|---|---|---|---|---|---|---|
-| gain floor (`ff_cold_res_high`) | ff, -40 C, 1.98 V, res high, cap low | as simulated | 77.3 | 62.7 | 11.1 | 17.8 | 191.3 |
-| | | x 1.107 | 77.7 | 64.2 | 11.3 | 18.4 | 190.8 |
-| slow transistors, low passives | ss, 27 C, 1.8 V, res and cap low | as simulated | 73.0 | 56.6 | 8.9 | 20.7 | 188.1 |
-| | | x 0.997 | 73.0 | 56.6 | 8.8 | 20.7 | 188.1 |
-| fast transistors, high passives | ff, 27 C, 1.8 V, res and cap high | as simulated | 75.1 | 70.8 | 7.6 | 23.7 | 188.2 |
-| | | x 0.997 | 75.1 | 70.8 | 7.6 | 23.6 | 188.2 |
-| `ss_hot` | ss, 125 C, 1.62 V, res and cap high | x 0.880 | 71.2 | 67.6 | 5.8 | 36.4 | 186.9 |
-| `ff_cold` | ff, -40 C, 1.98 V, res and cap low | x 1.107 | 76.0 | 59.7 | 10.7 | 17.0 | 192.2 |
-| `tt` | tt, 27 C, 1.8 V | x 0.997 | 74.6 | 63.9 | 8.2 | 21.8 | 188.1 |
-| slow and cold | ss, -40 C, 1.62 V | as simulated | 75.2 | 64.1 | 9.0 | 17.4 | 176.5 |
-| | | x 1.107 | 75.8 | 65.5 | 9.2 | 17.7 | 176.0 |
-| fast and hot at low supply | ff, 125 C, 1.62 V | as simulated | 71.9 | 63.7 | 6.6 | 40.6 | 188.3 |
-| | | x 0.880 | 69.9 | 62.8 | 6.4 | 37.2 | 189.1 |
+Every resistor is now the p+ poly body, whose temperature coefficients ngspice applies, and `python3 designs/coa/schematic.py sky130 --resistor-temp 125` and `--resistor-temp -40` write files identical to the build's (compared byte for byte). So the netlist as drawn is also the netlist with the resistors at temperature, and one run stands for both. The table gives the runs with the options. Of the 80 runs all ended without an error, and the runs without options read the same figures to the printed digit, except the residuals of `tran`, which are smaller without them (`start_mv` at most 4.2e-6, `settle_dm` at most 7.3e-7 % and `settle_bias` at most 2.7e-5 %).
 
-Every crossing holds the `pm` row, and the least margin is 56.6 degrees at slow transistors with low passives, where the low MiM corner raises the unity-gain frequency and the low resistor corner raises the zero. A longer resistor moves the zero down and adds margin, so the crossings with the resistors lengthened at -40 C read 1.3 to 1.5 degrees more than as simulated.
+| crossing | process, temperature, supply, resistors, capacitors | `aid_db` | `pm_deg` | `ugf_mhz` | `rin_ohm` | `idd_ua` | `in_pa` | `cmrr_db`, worst of 30 (sample) | `start_ok` | `start_mv` | `settle_dm_pct` | `settle_bias_pct` |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `ss_cold` | ss, -40 C, 1.62 V, typical | 74.7 | 65.6 | 9.09 | 17.3 | 176.8 | 8.70 | 76.5 (4) | 1 | 6.7e-6 | 1.1e-4 | 3.8e-4 |
+| `ss_cold_slow` (case 2) | ss, -40 C, 1.62 V, high, high | 75.1 | 72.5 | 8.41 | 17.6 | 176.2 | 8.73 | 76.5 (4) | 1 | 7.7e-6 | 7.7e-5 | 1.7e-4 |
+| `ff_hot_low` | ff, 125 C, 1.62 V, typical | 72.8 | 66.0 | 6.75 | 44.5 | 187.8 | 7.95 | 81.3 (4) | 1 | 8.3e-6 | 1.1e-4 | 2.7e-4 |
+| `ff_hot_high` (cases 1 and 3) | ff, 125 C, 1.98 V, low, low | 72.3 | 59.8 | 7.61 | 38.7 | 197.6 | 8.16 | 81.5 (4) | 1 | 1.6e-6 | 1.2e-4 | 3.6e-4 |
+| `ff_hot_high_nom` (case 1) | ff, 125 C, 1.98 V, typical | 73.7 | 66.5 | 7.02 | 45.5 | 196.7 | 8.20 | 81.5 (4) | 1 | 4.6e-6 | 5.0e-5 | 3.2e-4 |
+| `ss_passives_low` | ss, 27 C, 1.8 V, low, low | 72.5 | 58.1 | 8.86 | 20.6 | 188.3 | 8.42 | 78.8 (4) | 1 | 4.7e-6 | 3.7e-5 | 6.0e-4 |
+| `ff_passives_high` | ff, 27 C, 1.8 V, high, high | 75.2 | 72.8 | 7.74 | 24.0 | 188.1 | 8.60 | 78.6 (4) | 1 | 6.1e-6 | 7.1e-5 | 1.8e-4 |
+| `ff_cold_res_high` (gain floor) | ff, -40 C, 1.98 V, high, low | 77.2 | 64.3 | 11.26 | 17.8 | 191.3 | 9.34 | 76.5 (4) | 1 | 1.4e-5 | 1.6e-5 | 1.1e-4 |
 
-The floor itself, 2 lambda3 gm15 Rz, is 0.499 at the gain-floor crossing in the sizing estimate (gm15 of 123 uS from the gm/ID tables, Rz of 2.02 kOhm with the -40 C length). An `op` of the same crossing with the lengthened resistors reads gm15 of 116.2 uS as the sum over M15's fingers and 1.015 for the output mirror's current ratio, which puts the floor at 0.476.
+Every crossing meets every row of the specification and of the project, `ugf` and the other stretch rows aside. The least margin is 58.1 degrees at slow transistors with low passives, where the low MiM corner raises the unity-gain frequency and the low resistor corner raises the zero. The least CMRR is 76.5 dB, at sample 4 wherever the temperature is low or the passives high. The three cases of issue 22 no longer occur: `ss_cold_slow` starts, `ff_hot_high` and `ff_hot_high_nom` hold CMRR by 11.5 dB, and no run stopped. These are schematic figures. The extracted block is judged at `ss_cold_slow` and `ff_hot_high` in CI (next section but one), and was not run at the other crossings.
 
 ### CMRR under mismatch
 
@@ -314,13 +332,13 @@ Every device of the topology belongs to exactly one matched group, and each grou
 | `coa_pcas` | array, 2 fingers | PMOS reference cascode and cascode bias diode, 2 | 1 | `vdd` | 15.60 x 10.46 | 163 |
 | `coa_biascg` | array, 2 fingers | `vbcg` diode, 2 | 1 | `vss` | 17.32 x 6.65 | 115 |
 | `coa_loads` | array without centroid | amplifier load diodes `mel`, `mtl`, `mtm`, 1 | 1 | `vss` | 11.97 x 9.94 | 119 |
-| `coa_rz` | resistor string | both nulling resistors, 2 segments of 2.85 x 1.06 um, ABBA | 1 | `vss` | 21.53 x 18.25 | 393 |
-| `coa_rbias` | resistor row | `rcp`, `rgd`, `rrt`, `rrc`, one segment each | 1 | `vss` | 6.53 x 13.40 | 88 |
+| `coa_rz` | resistor string, `res_high_po` | both nulling resistors, 2 segments of 2.85 x 6.74 um, ABBA | 1 | `vss` | 21.53 x 23.93 | 515 |
+| `coa_rbias` | resistor row, `res_high_po` | `rcp`, `rgd`, `rrt`, `rrc`, one segment each of 0.35 um width | 1 | `vss` | 6.53 x 55.88 | 365 |
 | `coa_cc` | MiM array, shared bottom | both compensation capacitors, 18 units, 6 x 6 checkerboard | 8 | `vss` | 122.26 x 97.06 | 11867 |
 | `coa_ct` | MiM array, one capacitor | tail amplifier capacitor, 1 unit in 8 dummies | 3 | `vss` | 43.82 x 36.42 | 1596 |
-| sum | | | | | | 30256 |
+| sum | | | | | | 30656 |
 
-The sizes are each cell's bounding box as `make` printed it at 28ab329, metal that reaches past a ring included. The transistor groups take 16,313 um2, the MiM cells 13,463 um2 and the resistors 481 um2, about 0.030 mm2 before any routing between the cells. The plan put the capacitor array near 180 x 70 um (12,600 um2), and `coa_cc` comes out at 122 x 97 um (11,867 um2). The 60 x 60 um `width` and `height` stretch rows were already out of reach with the array alone. `coa_ct` spends 1596 um2 on a 0.2 pF capacitor because of its ring of eight dummy units. It keeps that ring in the block, where it sits beside `coa_cc` (see Layout).
+The sizes are each cell's bounding box as `make` printed it at 28ab329, and at 1faaf1c for the two resistor cells after the resistor revision, metal that reaches past a ring included. The transistor groups take 16,313 um2, the MiM cells 13,463 um2 and the resistors 880 um2 (481 um2 on `res_xhigh_po`), about 0.030 mm2 before any routing between the cells. The plan put the capacitor array near 180 x 70 um (12,600 um2), and `coa_cc` comes out at 122 x 97 um (11,867 um2). The 60 x 60 um `width` and `height` stretch rows were already out of reach with the array alone. `coa_ct` spends 1596 um2 on a 0.2 pF capacitor because of its ring of eight dummy units. It keeps that ring in the block, where it sits beside `coa_cc` (see Layout).
 
 A few groups cannot be common-centroid as sized:
 
@@ -332,7 +350,7 @@ Every group cell passes DRC, LVS and RC extraction in `prims_sky130` (the MiM ce
 
 ## Layout
 
-`designs/coa/layout.py` places the group cells with `finmatch.block` and writes `build/gds/coa.gds` and its rule file. The block measures 184.12 x 690.12 um (0.127 mm2). Every group cell is centred on the vertical axis, one cell a row, in this order from the bottom:
+`designs/coa/layout.py` places the group cells with `finmatch.block` and writes `build/gds/coa.gds` and its rule file. The block measures 184.12 x 738.28 um (0.136 mm2), 48.16 um higher than before the resistor revision because the bias row's `res_high_po` segments are longer. Every group cell is centred on the vertical axis, one cell a row, in this order from the bottom:
 
 | rows | groups |
 |---|---|
@@ -348,17 +366,17 @@ Each pin of a group cell is a metal3 strip. The router runs vertical metal4 trac
 
 The inputs run on 2 um columns from their pins at the bottom edge into `coa_input` (M1) and `coa_copies` (M2). From each pin to the point where the M1 and M2 branches split, `inp` measures 0.15 Ohm and `inn` 0.17 Ohm, against a budget of 3 Ohm that the build enforces. Metal outside the follower loop adds straight to Rin, so 3 Ohm a side adds 6 Ohm to the differential figure, a tenth of the 60 Ohm margin at `ss_hot`.
 
-The nulling resistors' string sits under the array, which holds C1 and C2 in one checkerboard. Its top plates come out on two metal4 combs, `zn` along the array's bottom edge and `zp` along its top. `zn` runs 16 um straight up from the string. `zp` leaves the string on metal3, climbs a column at x = 70 um outside the supplies and comes over the top, 231 um in all. The two sides' compensation branches are therefore not images of each other. The extracted netlist gives `zp` 256 fF to `vss` and `zn` 237 fF, 7 % and 6.6 % of one capacitor, and couples them by 38 fF.
+The nulling resistors' string sits under the array, which holds C1 and C2 in one checkerboard. Its top plates come out on two metal4 combs, `zn` along the array's bottom edge and `zp` along its top. `zn` runs 16 um straight up from the string. `zp` leaves the string on metal3, climbs a column at x = 70 um outside the supplies and comes over the top, 231 um in all at 6577cd9. The two sides' compensation branches are therefore not images of each other. The extraction at 6577cd9, before the resistor revision, gave `zp` 256 fF to `vss` and `zn` 237 fF, 7 % and 6.6 % of one capacitor, and coupled them by 38 fF. These were not measured again on the present extraction.
 
-`make picture` renders the block from the GDS with KLayout's Python module into `build/coa.png`, with only metal3, via3, metal4 and the MiM layer and the main pin labels into `build/coa_routes.png`, and the bottom and top of the block into `build/coa_inputs*.png` and `build/coa_top*.png`. The pictures at this commit show the single column of group cells with their rings, the two supply columns a side with a metal3 strap into every ring, and the array and `ct` across the full width at the top. The input columns run straight up from the bottom edge through `coa_input` into `coa_copies`, with a via3 cluster on every strip. A and B run the height of the block from `coa_copies` to the string, on tracks at x = -4.8 and -1.6 um, so both lie on side p's half of the axis, and B runs beside `fp` on the next track for 176 um. The `zp` detour round the right of the array is plain in the top picture.
+`make picture` renders the block from the GDS with KLayout's Python module into `build/coa.png`, with only metal3, via3, metal4 and the MiM layer and the main pin labels into `build/coa_routes.png`, and the bottom and top of the block into `build/coa_inputs*.png` and `build/coa_top*.png`. The pictures at 6577cd9 show the single column of group cells with their rings, the two supply columns a side with a metal3 strap into every ring, and the array and `ct` across the full width at the top. The input columns run straight up from the bottom edge through `coa_input` into `coa_copies`, with a via3 cluster on every strip. A and B run the height of the block from `coa_copies` to the string, on tracks at x = -4.8 and -1.6 um, so both lie on side p's half of the axis, and B runs beside `fp` on the next track for 176 um. The `zp` detour round the right of the array is plain in the top picture. At 1faaf1c the top picture (window from y = 608 to 737 um) was looked at again: the string's pins `a`, `b`, `zn` and `zp` at its lower edge, `zn` running straight up into its comb under the array, and `zp` on metal3 to the column at the right and over the top, as before.
 
 ## Not covered yet
 
 - The internal loop margins of the loops study come from the schematic only. The `tran` bench sees the extracted block.
 - The `pm` row is missed after extraction, and the extracted run does not fit the CI budget (see Figures after RC extraction).
-- The layout variants of the parasitics study were run on `ac` at `ff_cold`, two of them at tt and `ss_hot`, and four on `tran` at `ss_hot`. None was run on `cm` or `noise`. With `rshunt=1e12`, `noise` was not run outside the sign-off run, and `cm` was run on two samples at `ff_cold` only.
-- The fresh-seed score and the crossings have not been run on the extracted block.
+- The copies of the parasitics study were run on `ac` at 1faaf1c, four at tt, `ss_hot` and `ff_cold` and five at `ff_cold` only, and not at the project's corners `ss_cold_slow` and `ff_hot_high`. The copies on `tran` at `ss_hot` were run before the resistor revision. No copy was run on `cm` or `noise`.
+- The fresh-seed scores and the crossings have not been run on the extracted block.
+- Case 1's x y term of the equations study was not evaluated at `ff_hot_high`. The samples that failed there sat at an operating point on the old body's negative branch, and the equations study runs at the locked corners only. The new design holds the row there by 11.5 dB on the schematic and 13.8 dB after extraction.
 - The `tran` bench judges the damping of the slowest loop. A fast internal loop with a poor margin that does not oscillate dies out before the window ends, so only the loops study sees it.
-- The resistors' temperature coefficients are absent from every sign-off simulation, because ngspice leaves them out of the kit's model (case F5).
-- The resistors' temperature coefficients are applied by hand in the headroom table, in the sizing of Rz and in the crossings above, and nowhere else.
-- The stretch row `cmrr_conversion` is missed (30.7 dB at the worst sample) and `ugf` is missed (6.0 MHz at `ss_hot`). This sizing is the first of the three attempts at `ugf` that a release needs for a row out of reach. The crossing lies under the first parasitic poles, the copies' PMOS diode near 15 to 20 MHz, and Rz cannot grow past the floor bound of 0.5, so the zero cannot cancel those poles further.
+- Every resistor is `res_high_po`, whose temperature coefficients ngspice applies. The voltage coefficient of its body and heads, which the kit leaves commented out as still to be verified, is in no simulation.
+- The stretch row `cmrr_conversion` is missed (29.4 dB at the worst sample after extraction, 27.4 dB on the schematic) and `ugf` is missed (5.25 MHz at `ss_hot` after extraction, 6.08 MHz on the schematic). This sizing is the first of the three attempts at `ugf` that a release needs for a row out of reach. The crossing lies under the first parasitic poles, the copies' PMOS diode near 15 to 20 MHz, and Rz cannot grow past the floor bound of 0.5, so the zero cannot cancel those poles further.
