@@ -249,6 +249,24 @@ On the same clone with the resistors at their 125 C length (`python3 designs/coa
 
 The body is therefore no longer used. Every resistor of the block is now `res_high_po`, whose model is a plain resistor (case K1 to K5 of `doc/design_review.rst`). The first step moved only the nulling resistors, and the six runs of the table above that change the deck at `ff_cold` (the ramps, `vdd`, `abstol` and `reltol=2e-3`) all started on its extracted netlist. With every resistor moved (73105b8), the same six started at `ff_cold`, and at `ss_cold_slow` too, where the ramps of 9, 10.3 and 11 us, `vdd` 0.1 mV higher, `abstol=1e-13` and `reltol=2e-3` read `start_ok` 1 and `settle_bias_pct` of 3.2e-4 or less. On the schematic at `ss_cold_slow` without the solver options it reads `start_ok` 1 with `start_mv` 7.9e-7. `signoff/coa_sky130.toml` now holds `ss_cold_slow` as a corner of its own, so `start` and every other row without corners of its own are judged there in CI.
 
+For cases 1 and 3 the configuration also holds `ff_hot_high` (ff, 125 C, 1.98 V, low resistors and capacitors) as a corner of the project, judged by the same rows, and the project's row `cmrr_ff_hot`, the specification's `cmrr` limit over the 30 samples at that corner. No bench changed, so every bench proof stands as it was, the ideal COA that stays latched off after the ramp among them. With every resistor on the p+ poly body:
+
+- Case 1: on the schematic at 1faaf1c the `cm` bench at `ff_hot_high` reads 81.5 dB at the worst of the 30 samples (sample 4), with the sign-off options and without them, and 81.5 dB at `ff_hot_high_nom` (crossing study below). After extraction `cmrr_ff_hot` reads 83.84 dB at sample 15 in the sign-off run of the section Figures after RC extraction.
+- Case 2: `ss_cold_slow` starts on the schematic with the options and without them, and after extraction in the sign-off run, with `settle_bias` of 4.8e-5 %.
+- Case 3: none of the 80 runs of the crossing study printed an error. The review's fresh score, run again at 1faaf1c with the sign-off options,
+
+      signoff sim signoff/coa_sky130.toml cm --corner NAME --schematic --samples 300 --seed 20261224 -j 3
+
+  ran its 900 samples with no error in any run's log:
+
+  | corner | worst `cmrr_db` (sample) | next worst (sample) | mean | under 70 dB | worst `cmrr_dc_db` (sample) | worst `servo_ua` (sample) |
+  |---|---|---|---|---|---|---|
+  | tt | 73.77 (612240019) | 75.30 (612240050) | 98.9 | 0 | 26.88 (612240221) | 0.74 (612240209) |
+  | ss_hot | 76.62 (612240019) | 78.10 (612240201) | 101.5 | 0 | 28.47 (612240221) | 0.60 (612240129) |
+  | ff_cold | 71.35 (612240019) | 73.07 (612240201) | 96.6 | 0 | 25.77 (612240221) | 0.88 (612240209) |
+
+  The review read 74.1, 76.9 and 71.7 dB at worst over its 899 runs that finished on the old body. Sample 612240216 at `ff_cold`, the one that stopped there, now reads 120.7 dB. Each corner took about 5 minutes with three runs at a time while other runs shared the eight cores.
+
 ## Runs outside CI
 
 Each was made on the schematic of commit a8cd876, whose design files are those of the resistor revision at 73105b8 and have not changed since, unless it names another.
