@@ -123,39 +123,34 @@ def test_draw_all_refuses(kit, tmp_path, width, length, message):
     assert not list(tmp_path.rglob("*.gds"))
 
 
-# RESISTOR SEGMENT
-SEGMENT = DeviceRequest("sky130", "res", 690, 5000, 1)
+# RESISTOR SEGMENTS
+# Read with klayout.db from the files Magic drew (metal1 68/20, body 66/13), in nm.
+# The p+ body comes from the same generator under its own marker and model.
+SEGMENTS = {
+    "xhigh": (DeviceRequest("sky130", "res", 690, 5000, 1),
+              {"r0": [(-295, 2445, 295, 4550)], "r1": [(-295, -4550, 295, -2445)]},
+              (-345, -2500, 345, 2500), "sky130_fd_pr__res_xhigh_po_0p69"),
+    "p_plus": (DeviceRequest("sky130", "res_p", 2850, 5800, 1),
+               {"r0": [(-1405, 2875, 1405, 4920)], "r1": [(-1405, -4920, 1405, -2875)]},
+               (-1425, -2900, 1425, 2900), "sky130_fd_pr__res_high_po_2p85"),
+}
 
-# Read with klayout.db from the file Magic drew (metal1 68/20, body 66/13), in nm
-SEGMENT_TERMINALS = {"r0": [(-295, 2445, 295, 4550)], "r1": [(-295, -4550, 295, -2445)]}
-SEGMENT_BODY = (-345, -2500, 345, 2500)
 
-
-def test_resistor_terminal_map(kit, tmp_path):
-    device.draw_all(kit, [SEGMENT], str(tmp_path))
-    loaded = device.load(kit, SEGMENT, str(tmp_path))
+@pytest.mark.parametrize("body", sorted(SEGMENTS))
+def test_resistor_terminal_map(kit, tmp_path, body):
+    request, terminals, diff, model = SEGMENTS[body]
+    device.draw_all(kit, [request], str(tmp_path))
+    loaded = device.load(kit, request, str(tmp_path))
     found = {terminal: [dataclasses.astuple(rect) for rect in rects]
              for terminal, rects in loaded.terminals.items()}
-    assert found == SEGMENT_TERMINALS
-    assert dataclasses.astuple(loaded.diff) == SEGMENT_BODY
-    assert loaded.model == "sky130_fd_pr__res_xhigh_po_0p69"
+    assert found == terminals
+    assert dataclasses.astuple(loaded.diff) == diff
+    assert loaded.model == model
 
 
-# The p+ body: the same generator shapes under its own marker and model
-P_SEGMENT = DeviceRequest("sky130", "res_p", 2850, 5800, 1)
-P_SEGMENT_TERMINALS = {"r0": [(-1405, 2875, 1405, 4920)], "r1": [(-1405, -4920, 1405, -2875)]}
-P_SEGMENT_BODY = (-1425, -2900, 1425, 2900)
-
-
-def test_p_plus_resistor_terminal_map(kit, tmp_path):
-    device.draw_all(kit, [P_SEGMENT], str(tmp_path))
-    loaded = device.load(kit, P_SEGMENT, str(tmp_path))
-    found = {terminal: [dataclasses.astuple(rect) for rect in rects]
-             for terminal, rects in loaded.terminals.items()}
-    assert found == P_SEGMENT_TERMINALS
-    assert dataclasses.astuple(loaded.diff) == P_SEGMENT_BODY
-    assert loaded.model == "sky130_fd_pr__res_high_po_2p85"
-    assert P_SEGMENT.name != DeviceRequest("sky130", "res", 2850, 5800, 1).name
+def test_resistor_bodies_have_their_own_cells():
+    assert (DeviceRequest("sky130", "res_p", 2850, 5800, 1).name
+            != DeviceRequest("sky130", "res", 2850, 5800, 1).name)
 
 
 BAD_SEGMENTS = [
@@ -185,7 +180,7 @@ def test_validate_refuses_segment(kit, kind, width, length, fingers, error, mess
 @pytest.mark.parametrize("kind, width, length, fingers, error, message", BAD_SEGMENTS)
 def test_draw_all_refuses_segment(kit, tmp_path, no_magic, kind, width, length, fingers, error, message):
     with pytest.raises(error, match=message):
-        device.draw_all(kit, [SEGMENT, DeviceRequest("sky130", kind, width, length, fingers)], str(tmp_path))
+        device.draw_all(kit, [SEGMENTS["xhigh"][0], DeviceRequest("sky130", kind, width, length, fingers)], str(tmp_path))
     assert not list(tmp_path.rglob("*.gds"))
 
 
