@@ -152,8 +152,9 @@ def draw_all(kit, requests, outdir):
         # the kit's magicrc finds the kit through PDK_ROOT, and looks under HOME without it
         environment = dict(os.environ, PDK_ROOT=kit.root())
         try:
+            # the script ends in quit, and no input reaches a prompt
             result = subprocess.run(command, cwd=work, env=environment, capture_output=True,
-                                    text=True, timeout=600)
+                                    text=True, stdin=subprocess.DEVNULL)
         except FileNotFoundError:
             raise DeviceError("magic is not on the PATH") from None
         if result.returncode != 0:

@@ -139,8 +139,9 @@ def run_ngspice(deck, folder, name):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
+    # ngspice bounds its iterations by count and stops on too small a time step; no wall-clock limit is set
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
+                            text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0 or "Error" in result.stdout + result.stderr:
         raise RuntimeError(f"ngspice failed on {path}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     return result.stdout
