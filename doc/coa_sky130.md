@@ -127,6 +127,8 @@ The counted budget allows about 11 s per `cm`-run equivalent on 2 cores, so an e
 
 KLU takes the extracted `cm` run from more than 5 minutes with ngspice's default solver to 75 s. ngspice runs no noise analysis under KLU, so `benches/coa/noise.sp` switches back to SPARSE for its `.noise` line. Every operating point of these benches ends in dynamic gmin stepping, because the direct Newton solve from zero fails, and under KLU that first solve also overflowed the body expression of a `res_xhigh_po` resistor and printed an error at tt and `ss_hot` on the extracted block, and at `ss_hot` on the schematic. `noopiter` starts at gmin stepping, so the error is never reached, and the figures of the runs it affected are the same to the printed digit.
 
+On the revised block at 1faaf1c, run folders of `signoff sim designs/coa/parasitics.toml cm --corner tt --schematic -D variant=asis --samples 2` and of the same `tran` run on the netlist of `signoff run signoff/coa_sky130.toml --only pex`, each run again alone on one core with `signoff`'s start-up file and the options `klu noopiter gminfactor=3 rshunt=1e12`, took 46.1 s (`cm`, tt sample 1, 116.269 dB as in its run folder) and 100.7 s (`tran`, tt). The clean-clone CI run of 1fafdb0 took 2127 s in `.ci/run` on the eight cores, with a four-worker run of `designs/coa/score.py` beside it for the whole time. Of that, `signoff run signoff/coa_sky130.toml` took 1952 s, 1950 s of it in the 145 runs of the benches, eight at a time. Read from the times of each run folder's deck and log, the 40 runs at `ss_cold_slow` and `ff_hot_high` (one `op`, `ac`, `noise`, `psrr` and `tran` each, and 30 `cm` samples at `ff_hot_high`) took 3631 of the 14812 run-seconds, 24.5 %, so the two corners of issue 22 add about a quarter to the benches' part of CI, near 480 s of that run's wall time. The 30 `cm` samples at `ff_hot_high` took 2248 run-seconds of it.
+
 ## Figures on the schematic
 
 From `signoff run signoff/coa_sky130.toml` at commit 8fbc364, 2026-12-24, on the schematic, before the block was laid out and before the resistor revision. The schematic's figures at 1faaf1c are the second figure of each cell in the table above, and this section and the next keep the earlier run because the sizing estimates below were compared with it. Mismatch rows give the worst of 30 samples. Margin is the distance from the worst corner to the limit.
@@ -267,6 +269,8 @@ For cases 1 and 3 the configuration also holds `ff_hot_high` (ff, 125 C, 1.98 V,
 
   The review read 74.1, 76.9 and 71.7 dB at worst over its 899 runs that finished on the old body. Sample 612240216 at `ff_cold`, the one that stopped there, now reads 120.7 dB. Each corner took about 5 minutes with three runs at a time while other runs shared the eight cores.
 
+The 40 runs at `ss_cold_slow` and `ff_hot_high` take 24.5 % of the benches' run time in the clean-clone CI run of 1fafdb0, about 480 s of its wall time on eight cores (Run times, above). CI carries them, so no case is left to the crossing study alone.
+
 ## Runs outside CI
 
 Each was made on the schematic of commit a8cd876, whose design files are those of the resistor revision at 73105b8 and have not changed since, unless it names another.
@@ -291,13 +295,23 @@ Every resistor is now the p+ poly body, whose temperature coefficients ngspice a
 | `ff_passives_high` | ff, 27 C, 1.8 V, high, high | 75.2 | 72.8 | 7.74 | 24.0 | 188.1 | 8.60 | 78.6 (4) | 1 | 6.1e-6 | 7.1e-5 | 1.8e-4 |
 | `ff_cold_res_high` (gain floor) | ff, -40 C, 1.98 V, high, low | 77.2 | 64.3 | 11.26 | 17.8 | 191.3 | 9.34 | 76.5 (4) | 1 | 1.4e-5 | 1.6e-5 | 1.1e-4 |
 
-Every crossing meets every row of the specification and of the project, `ugf` and the other stretch rows aside. The least margin is 58.1 degrees at slow transistors with low passives, where the low MiM corner raises the unity-gain frequency and the low resistor corner raises the zero. The least CMRR is 76.5 dB, at sample 4 wherever the temperature is low or the passives high. The three cases of issue 22 no longer occur: `ss_cold_slow` starts, `ff_hot_high` and `ff_hot_high_nom` hold CMRR by 11.5 dB, and no run stopped. These are schematic figures. The extracted block is judged at `ss_cold_slow` and `ff_hot_high` in CI (next section but one), and was not run at the other crossings.
+Every crossing meets every row of the specification and of the project, `ugf` and the other stretch rows aside. The least margin is 58.1 degrees at slow transistors with low passives, where the low MiM corner raises the unity-gain frequency and the low resistor corner raises the zero. The least CMRR is 76.5 dB, at sample 4 wherever the temperature is low or the passives high. The three cases of issue 22 no longer occur: `ss_cold_slow` starts, `ff_hot_high` and `ff_hot_high_nom` hold CMRR by 11.5 dB, and no run stopped. These are schematic figures. The extracted block is judged at `ss_cold_slow` and `ff_hot_high` in CI (Figures after RC extraction), and was not run at the other crossings.
 
 ### CMRR under mismatch
 
-The `cmrr` row is the worst of 30 fixed samples. A score over 300 fresh seeds, drawn through `finmatch.spice`'s model header at each sign-off corner, shows how far that worst sample can be trusted:
+The `cmrr` row is the worst of 30 fixed samples. A score over 300 fresh seeds, drawn through `finmatch.spice`'s model header at each sign-off corner, shows how far that worst sample can be trusted. On the schematic at 1faaf1c, with every resistor on the p+ poly body:
 
-    python3 designs/coa/score.py --workers 7 --report FILE
+    python3 designs/coa/score.py --workers 4 --out DIR --report FILE
+
+| corner | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma | under 70 dB | worst `cmrr_dc_db` (seed) | worst `servo_ua` (seed) |
+|---|---|---|---|---|---|---|---|
+| tt | 71.41 (9048) | 75.92 (9218) | 99.20 | 13.38 | 0 | 26.82 (9208) | 0.81 (9116) |
+| ss_hot | 74.19 (9048) | 78.73 (9218) | 102.10 | 13.56 | 0 | 28.50 (9208) | 0.66 (9116) |
+| ff_cold | 69.39 (9048) | 73.67 (9218) | 97.07 | 14.04 | 1 | 25.52 (9208) | 0.97 (9116) |
+
+Seeds 9001 to 9300 took 37.9 minutes on 4 workers, beside the clean-clone CI run. Seed 9048 reads 69.39 dB at `ff_cold`, 0.61 dB under the row, and 71.41 and 74.19 dB at tt and `ss_hot`. The next worst sample lies 3.7 dB over the row. Seed 9048 is held out in `signoff/pending`. It was not analysed further: the equations study, which splits CMRR into x and y, draws its own samples and takes no seed, and the mend of the earlier held-out sample below, larger output mirrors, applies to this one too and stays out of reach for the same reason. The review's fresh score with `signoff`'s own seeds (The mend, above) found no sample under the row in 900. Over the two scores of this netlist, one sample of 1800 lies under the row.
+
+ngspice draws each instance's mismatch in netlist order, and the resistor revision changed the model of every resistor instance, so a seed keeps the draws of the devices written before the first resistor and not necessarily those of the others. Seed 9218 reads nearly what it read before (75.92 against 76.1 dB at tt), while seed 9272, the worst before, now reads 90.56 dB at `ff_cold`, and seed 9124, held out since 8404617, reads 75.53 dB at `ff_cold`, 77.99 dB at tt and 80.96 dB at `ss_hot`. A seed is therefore no proof that a held-out sample holds, and its row stays. The score before the revision, on the schematic of 8fbc364 with `res_xhigh_po` bodies:
 
 | corner | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma | under 70 dB | worst `cmrr_dc_db` (seed) | worst `servo_ua` (seed) |
 |---|---|---|---|---|---|---|---|
@@ -305,7 +319,7 @@ The `cmrr` row is the worst of 30 fixed samples. A score over 300 fresh seeds, d
 | ss_hot | 76.7 (9272) | 78.8 (9218) | 102.9 | 14.8 | 0 | 29.5 (9106) | 0.57 (9106) |
 | ff_cold | 71.4 (9272) | 74.0 (9040) | 98.2 | 15.4 | 0 | 26.6 (9106) | 0.84 (9106) |
 
-Seeds 9001 to 9300 took 14.6 minutes on 7 workers. Every sample holds the row at every corner, and the worst, seed 9272 at `ff_cold`, sits 1.4 dB over it and 4.0 dB under the worst of the 30 locked samples. The distribution is skewed towards high values, because CMRR goes as 1/|x y| and the product often nears zero, so the sigma in dB says little about the low tail.
+Seeds 9001 to 9300 took 14.6 minutes on 7 workers. Every sample held the row at every corner, and the worst, seed 9272 at `ff_cold`, sat 1.4 dB over it and 4.0 dB under the worst of the 30 locked samples. The distribution is skewed towards high values, because CMRR goes as 1/|x y| and the product often nears zero, so the sigma in dB says little about the low tail.
 
 A seed does not name the same sample on two netlists. ngspice draws each instance's mismatch in netlist order, and the resistor segments and the changed unit count move the draws of every device after them, so this score is a fresh population. The same score on the schematic at 8404617 (32 units a side, no resistor) found seed 9124 at 69.5 dB at `ff_cold`, 71.7 dB at tt and 74.6 dB at `ss_hot`, under the row, with seed 9248 next at 70.6 dB. That sample is held out in `signoff/pending`, and it still misses with this compensation:
 
@@ -314,7 +328,7 @@ A seed does not name the same sample on two netlists. ngspice draws each instanc
 
 Raising that sample over the row means smaller x or y, that is larger copy or output mirrors, and their poles lie in the signal path. A sizing run with the output mirrors' gate area 1.5 times larger (L of 3.66 um for the NMOS and 2.44 um for the PMOS, at gm/ID of 12) would gain about 1.8 dB by the square-root law of mismatch, but it puts the fold's NMOS diode at 22 to 30 MHz and asks for 22 units a side, over the 20 that the compensation may use. So the mirrors were left as they are, and the held-out sample stays listed with its figure. Over the two populations, one sample of 600 at `ff_cold` lies under the row.
 
-The supply rejection with mismatch, 30 samples at tt:
+The supply rejection with mismatch, 30 samples at tt, before the resistor revision:
 
     signoff sim signoff/coa_sky130.toml psrr --corner tt --schematic --samples 30
 
