@@ -37,15 +37,15 @@ From `signoff run signoff/coa_sky130.toml` on the files of commit 1faaf1c (solve
 | `servo` (uA), ours | at most 0.2 | 3.6e-5 / 1.9e-7 | 3.2e-5 / 2.2e-7 | 3.8e-5 / 1.6e-7 | 4.1e-5 / 1.9e-7 | 3.5e-5 / 1.8e-7 | |
 | `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.48 / 0.60 | 0.39 / 0.48 | 0.57 / 0.72 | | | 2.4 uA |
 | `start`, ours | at least 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | |
-| `settle_dm` (%), ours | at most 1 | at most 1.1e-6 at every corner / 4.1e-5 | / 2.0e-5 | / 7.4e-5 | / 7.7e-5 | / 1.2e-4 | |
-| `settle_bias` (%), ours | at most 1 | 5.1e-5 / 1.5e-4 | 7.2e-5 / 5.9e-4 | 1.2e-4 / 1.0e-4 | 4.8e-5 / 1.7e-4 | 7.8e-5 / 3.6e-4 | |
+| `settle_dm` (%), ours | at most 1 | 1.2e-6 / 4.1e-5 | 9.6e-7 / 2.0e-5 | 5.5e-7 / 7.4e-5 | 7.3e-7 / 7.7e-5 | 6.1e-7 / 1.2e-4 | |
+| `settle_bias` (%), ours | at most 1 | 5.2e-5 / 1.5e-4 | 7.6e-5 / 5.9e-4 | 1.1e-4 / 1.0e-4 | 2.9e-5 / 1.7e-4 | 7.4e-5 / 3.6e-4 | |
 | `ugf` (MHz), stretch | at least 100 | 7.08 / 8.31 | 5.25 / 6.08 | 8.96 / 10.67 | 7.26 / 8.41 | 6.39 / 7.61 | missed |
 | `psrr_vdd` (dB), stretch | at least 70 | 135.4 / 251 | 135.7 / 266 | 134.6 / 247 | 135.5 / 254 | 135.4 / 247 | 64.6 dB |
 | `psrr_vss` (dB), stretch | at least 70 | 134.8 / 236 | 135.1 / 260 | 134.1 / 236 | 134.9 / 231 | 134.8 / 232 | 64.1 dB |
 | `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 30.61 / 28.65 | 32.26 / 30.31 | 29.37 / 27.40 | | | missed |
 | `width` x `height` (um), stretch | at most 60 each | 184.125 x 738.28 | | | | | missed |
 
-The report gives the worst `settle_dm` over the five corners only, 1.09e-6 %, and not each corner's. The worst CMRR sample is 11 at `ff_cold` after extraction and 4 on the schematic, 15 at `ff_hot_high` after extraction and 4 on the schematic: ngspice draws each instance's mismatch in netlist order, and the extracted netlist orders its devices otherwise, so the two columns are different populations of 30 samples. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 135 dB, where the schematic's figure is what is left of the arithmetic.
+The clean-clone CI run of 1fafdb0 read every figure of this table again to the printed digit, except the residuals of `tran`, which are at the level of the solver's tolerances. Its run folders give each corner's `settle_dm` and `settle_bias`, and the two `tran` rows are taken from it; the sign-off run read 1.09e-6 % of `settle_dm` at worst and 4.8e-5 % of `settle_bias` at `ss_cold_slow`. The worst CMRR sample is 11 at `ff_cold` after extraction and 4 on the schematic, 15 at `ff_hot_high` after extraction and 4 on the schematic: ngspice draws each instance's mismatch in netlist order, and the extracted netlist orders its devices otherwise, so the two columns are different populations of 30 samples. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 135 dB, where the schematic's figure is what is left of the arithmetic.
 
 The `pm` row is missed at `ff_cold` and `ff_hot_high` and listed in `signoff/pending` with these figures. Against the block before the resistor revision (sign-off run at 49f539e, in which tt, `ss_hot` and `ff_cold` read 56.23, 61.09 and 51.64 degrees after extraction and 63.91, 68.93 and 58.42 on the schematic), the new Rz gives 1.5 to 2.6 degrees more on the schematic and 1.2 to 2.1 degrees more after extraction, and the extraction now takes 7.1 to 8.3 degrees where it took 6.8 to 7.8. The block grew from 690.12 to 738.28 um in height with the longer bias resistors, and every other row moved by less than its margin.
 
