@@ -3,7 +3,7 @@
 
 We evaluate Eqs. 3, 4 and 6 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier (COA)", section 2, "The Proposed COA Structure and Performance" with the gm, gds, gmbs and drain current that ngspice reports at the operating point of the COA schematic, summed over each device's fingers, and set them beside the `ac` and `cm` benches at every corner of `signoff/coa_sky130.limits.toml`. The operating point is taken in the circuit of `benches/coa/op.sp`.
 
-The figures come from commit 61874ba5e937 with a working tree that was clean, run on 2026-12-24 08:20 UTC from the netlist `build/spice/sky130/coa.spice`. Its 99 ngspice runs took 93 s on 7 workers, and the loop runs 14 s.
+The figures come from commit 11cb03d7cd24 with a working tree that was clean, run on 2026-12-25 00:50 UTC from the netlist `build/spice/sky130/coa.spice`. Its 99 ngspice runs took 97 s on 7 workers, and the loop runs 13 s.
 
 ## Device mapping
 
@@ -11,18 +11,18 @@ The paper's symbols are mapped onto our devices as below, with their values at n
 
 | symbol | paper | here, for node A | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| lambda1 | current gain of the M3, M12 mirror | cross copy of side n into A, gm(mcxn)/gm(m2n) | 0.5070 | 0.5073 | 0.5074 |
-| lambda2 | current gain of the M7, M8 mirror | PMOS mirror of the own copy, gm(mpmp)/gm(mpdp) | 0.9998 | 0.9997 | 0.9998 |
+| lambda1 | current gain of the M3, M12 mirror | cross copy of side n into A, gm(mcxn)/gm(m2n) | 0.5070 | 0.5071 | 0.5073 |
+| lambda2 | current gain of the M7, M8 mirror | PMOS mirror of the own copy, gm(mpmp)/gm(mpdp) | 0.9998 | 0.9998 | 0.9998 |
 | alpha | not defined in the paper's text | 1, the copy's gate is M2's gate | 1.0000 | 1.0000 | 1.0000 |
-| gm11,13 (uS) | copy of M2 | own copy into the PMOS diode, mcdp | 290.4 | 228.4 | 351.7 |
-| gm2,6 (uS) | source-grounded input device | m2p | 537.2 | 429.6 | 633.3 |
-| ro13 \|\| ro14 (MOhm) | the two devices at A | four cascoded branches at A: mpmp under mpmcp, mcxn under mcxcn, mcfp under mcfcp, mcsp under mcscp | 34.4 | 35.5 | 27.3 |
-| gm15 (uS) | gain-stage pair | m15 | 100.3 | 82.3 | 113.2 |
+| gm11,13 (uS) | copy of M2 | own copy into the PMOS diode, mcdp | 290.4 | 228.2 | 351.6 |
+| gm2,6 (uS) | source-grounded input device | m2p | 537.2 | 429.7 | 633.3 |
+| ro13 \|\| ro14 (MOhm) | the two devices at A | four cascoded branches at A: mpmp under mpmcp, mcxn under mcxcn, mcfp under mcfcp, mcsp under mcscp | 34.4 | 36.2 | 27.7 |
+| gm15 (uS) | gain-stage pair | m15 | 100.3 | 82.5 | 113.3 |
 | lambda3 | current gain of the M17 to M19 mirror | output NMOS mirror, gm(monp)/gm(mndp) | 1.0063 | 1.0038 | 1.0097 |
 | lambda4 | current gain of the M25, M26 mirror | output PMOS mirror, gm(mopp)/gm(mqdp) | 0.9964 | 0.9966 | 0.9967 |
-| R_SS (GOhm) | output impedance of the IB4 source | regulated tail, mt2 over mt1 with the auxiliary amplifier's gain gm(mtb)/(gds(mtb) + gds(mtm)) on mt2's gate | 0.94 | 0.58 | 1.14 |
+| R_SS (GOhm) | output impedance of the IB4 source | regulated tail, mt2 over mt1 with the auxiliary amplifier's gain gm(mtb)/(gds(mtb) + gds(mtm)) on mt2's gate | 0.95 | 0.62 | 1.17 |
 | gm1,5 (uS) | input device, Eq. 3 | m1p | 395.0 | 324.8 | 463.5 |
-| r_src (MOhm) | none, the loop expression | IB1 source, mibp under its cascode mibcp | 51 | 51 | 41 |
+| r_src (MOhm) | none, the loop expression | IB1 source, mibp under its cascode mibcp | 51 | 54 | 42 |
 
 Each cascoded branch counts as r_b + r_c + (gm_c + gmbs_c) r_b r_c, with b the source and c its cascode. R_SS counts as r1 + r2 + (gm2 (1 + A) + gmbs2) r1 r2 for mt1 and mt2, with A the auxiliary amplifier's gain.
 
@@ -32,13 +32,13 @@ Eq. 4 is evaluated for each side and the two are averaged. The bench's `aid_db` 
 
 | corner | Eq. 4 (dB) | bench at 10 Hz (dB) | ratio (dB) | `aid_db` at 1 kHz | ratio (dB) |
 |---|---|---|---|---|---|
-| tt | 77.21 | 76.85 | +0.36 | 74.63 | +2.59 |
-| ss_hot | 75.69 | 75.31 | +0.38 | 72.48 | +3.21 |
-| ff_cold | 76.41 | 76.05 | +0.36 | 74.84 | +1.57 |
+| tt | 77.22 | 76.86 | +0.36 | 74.63 | +2.59 |
+| ss_hot | 75.86 | 75.49 | +0.37 | 72.58 | +3.28 |
+| ff_cold | 76.54 | 76.18 | +0.35 | 74.94 | +1.60 |
 
 - At tt, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -39.3 degrees, puts the pole at A near 1.22 kHz, and that pole takes 2.23 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.36 dB off.
-- At ss_hot, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -43.8 degrees, puts the pole at A near 1.04 kHz, and that pole takes 2.83 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.38 dB off.
-- At ff_cold, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -29.6 degrees, puts the pole at A near 1.76 kHz, and that pole takes 1.22 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.36 dB off.
+- At ss_hot, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -44.3 degrees, puts the pole at A near 1.02 kHz, and that pole takes 2.91 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.37 dB off.
+- At ff_cold, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -30.0 degrees, puts the pole at A near 1.73 kHz, and that pole takes 1.25 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.35 dB off.
 
 ## Input resistance, Eq. 3 and the loop expression
 
@@ -47,12 +47,12 @@ Each expression gives the resistance of one input. The bench's `rin_ohm` divides
 | corner | loop expression (Ohm) | Eq. 3 (Ohm) | `rin_ohm` (Ohm) | loop / bench | Eq. 3 / bench |
 |---|---|---|---|---|---|
 | tt | 21.93 | 1340.3 | 21.84 | 1.004 | 61.4 |
-| ss_hot | 40.54 | 1501.7 | 40.24 | 1.007 | 37.3 |
-| ff_cold | 16.74 | 1157.0 | 16.68 | 1.004 | 69.4 |
+| ss_hot | 41.19 | 1502.6 | 40.88 | 1.008 | 36.8 |
+| ff_cold | 16.75 | 1157.0 | 16.70 | 1.004 | 69.3 |
 
 - At tt, Eq. 3 reads 61.4 times the bench. It leaves out the gain of the M1 and M2 loop, gm2 (ro1 || r_src) = 190, by which the loop divides 1/(gm1 + gmb1). It also vanishes where gm1 = gm2 (here gm1/gm2 = 0.74), so its ratio to the bench says nothing about this circuit.
-- At ss_hot, Eq. 3 reads 37.3 times the bench. It leaves out the gain of the M1 and M2 loop, gm2 (ro1 || r_src) = 125, by which the loop divides 1/(gm1 + gmb1). It also vanishes where gm1 = gm2 (here gm1/gm2 = 0.76), so its ratio to the bench says nothing about this circuit.
-- At ff_cold, Eq. 3 reads 69.4 times the bench. It leaves out the gain of the M1 and M2 loop, gm2 (ro1 || r_src) = 212, by which the loop divides 1/(gm1 + gmb1). It also vanishes where gm1 = gm2 (here gm1/gm2 = 0.73), so its ratio to the bench says nothing about this circuit.
+- At ss_hot, Eq. 3 reads 36.8 times the bench. It leaves out the gain of the M1 and M2 loop, gm2 (ro1 || r_src) = 123, by which the loop divides 1/(gm1 + gmb1). It also vanishes where gm1 = gm2 (here gm1/gm2 = 0.76), so its ratio to the bench says nothing about this circuit.
+- At ff_cold, Eq. 3 reads 69.3 times the bench. It leaves out the gain of the M1 and M2 loop, gm2 (ro1 || r_src) = 211, by which the loop divides 1/(gm1 + gmb1). It also vanishes where gm1 = gm2 (here gm1/gm2 = 0.73), so its ratio to the bench says nothing about this circuit.
 
 ## CMRR of the matched circuit, Eq. 6
 
@@ -60,13 +60,13 @@ Eq. 6 is the product of the input factor (lambda1 + lambda2 alpha gm11/gm2)/(lam
 
 | corner | input factor | 1 + 2 gm15 R_SS | output factor | Eq. 6 (dB) | `cmrr_db` (dB) | ratio (dB) |
 |---|---|---|---|---|---|---|
-| tt | 31.4 | 1.89e+05 | 556.5 | 190.4 | 231.1 | -40.7 |
-| ss_hot | 42.9 | 9.5e+04 | 579.7 | 187.5 | 224.6 | -37.2 |
-| ff_cold | 22.2 | 2.57e+05 | 604.1 | 190.7 | 215.5 | -24.7 |
+| tt | 31.4 | 1.9e+05 | 557.4 | 190.4 | 231.1 | -40.7 |
+| ss_hot | 43.4 | 1.02e+05 | 579.3 | 188.2 | 225.5 | -37.3 |
+| ff_cold | 22.3 | 2.65e+05 | 604.8 | 191.1 | 215.9 | -24.9 |
 
-- At tt, Eq. 6 gives 190.4 dB against 231.1 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0333 and lambda3 - lambda3 lambda4 = +0.0036. What is left of them comes from drain voltages: the own copy mcdp works at 0.71 V and the cross copy mcxp at 0.24 V, the output PMOS diode mqdp at 1.14 V and its mirror mopp at 0.90 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 2524 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.15 MOhm (53 dB more).
-- At ss_hot, Eq. 6 gives 187.5 dB against 224.6 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0242 and lambda3 - lambda3 lambda4 = +0.0035. What is left of them comes from drain voltages: the own copy mcdp works at 0.68 V and the cross copy mcxp at 0.28 V, the output PMOS diode mqdp at 1.01 V and its mirror mopp at 0.81 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 1930 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 0.86 MOhm (53 dB more).
-- At ff_cold, Eq. 6 gives 190.7 dB against 215.5 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0479 and lambda3 - lambda3 lambda4 = +0.0033. What is left of them comes from drain voltages: the own copy mcdp works at 0.79 V and the cross copy mcxp at 0.21 V, the output PMOS diode mqdp at 1.23 V and its mirror mopp at 0.99 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 4405 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.31 MOhm (49 dB more).
+- At tt, Eq. 6 gives 190.4 dB against 231.1 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0333 and lambda3 - lambda3 lambda4 = +0.0036. What is left of them comes from drain voltages: the own copy mcdp works at 0.71 V and the cross copy mcxp at 0.24 V, the output PMOS diode mqdp at 1.14 V and its mirror mopp at 0.90 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 2525 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.15 MOhm (53 dB more).
+- At ss_hot, Eq. 6 gives 188.2 dB against 225.5 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0239 and lambda3 - lambda3 lambda4 = +0.0035. What is left of them comes from drain voltages: the own copy mcdp works at 0.68 V and the cross copy mcxp at 0.28 V, the output PMOS diode mqdp at 1.01 V and its mirror mopp at 0.81 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 1897 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 0.86 MOhm (53 dB more).
+- At ff_cold, Eq. 6 gives 191.1 dB against 215.9 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0477 and lambda3 - lambda3 lambda4 = +0.0033. What is left of them comes from drain voltages: the own copy mcdp works at 0.79 V and the cross copy mcxp at 0.21 V, the output PMOS diode mqdp at 1.23 V and its mirror mopp at 0.99 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 4354 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.32 MOhm (50 dB more).
 
 ## CMRR under mismatch, the x y term
 
@@ -82,27 +82,26 @@ The currents are read in the same run as `cmrr_db`: the operating point is the `
 
 | corner | term | worst, predicted (dB) | worst, bench (dB) | ratio (dB) | mean, predicted (dB) | mean, bench (dB) | ratio (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 4/\|x y\| from currents, against `cmrr_db` | 78.2 | 83.5 | -5.3 | 95.9 | 100.3 | -4.4 |
-| tt | 4/\|x y\| from gm, against `cmrr_db` | 83.6 | 83.5 | 0.1 | 100.3 | 100.3 | 0.0 |
-| tt | 1/\|x\| from currents, against `cmrr_dc_db` | 28.8 | 30.0 | -1.2 | 44.0 | 44.6 | -0.6 |
-| tt | 1/\|x\| from gm, against `cmrr_dc_db` | 29.9 | 30.0 | -0.1 | 44.7 | 44.6 | 0.1 |
-| ss_hot | 4/\|x y\| from currents, against `cmrr_db` | 81.4 | 86.2 | -4.8 | 99.1 | 103.4 | -4.3 |
-| ss_hot | 4/\|x y\| from gm, against `cmrr_db` | 86.3 | 86.2 | 0.1 | 103.3 | 103.4 | -0.2 |
-| ss_hot | 1/\|x\| from currents, against `cmrr_dc_db` | 30.5 | 31.5 | -1.0 | 45.9 | 46.5 | -0.7 |
-| ss_hot | 1/\|x\| from gm, against `cmrr_dc_db` | 31.4 | 31.5 | -0.1 | 46.4 | 46.5 | -0.2 |
-| ff_cold | 4/\|x y\| from currents, against `cmrr_db` | 75.7 | 81.7 | -6.0 | 94.1 | 98.6 | -4.4 |
-| ff_cold | 4/\|x y\| from gm, against `cmrr_db` | 81.5 | 81.7 | -0.2 | 98.8 | 98.6 | 0.3 |
-| ff_cold | 1/\|x\| from currents, against `cmrr_dc_db` | 27.4 | 28.9 | -1.5 | 43.4 | 43.8 | -0.4 |
-| ff_cold | 1/\|x\| from gm, against `cmrr_dc_db` | 28.7 | 28.9 | -0.1 | 44.1 | 43.8 | 0.3 |
+| tt | 4/\|x y\| from currents, against `cmrr_db` | 72.4 | 77.8 | -5.4 | 92.6 | 97.8 | -5.2 |
+| tt | 4/\|x y\| from gm, against `cmrr_db` | 77.8 | 77.8 | -0.0 | 98.2 | 97.8 | 0.4 |
+| tt | 1/\|x\| from currents, against `cmrr_dc_db` | 28.9 | 29.9 | -1.0 | 40.8 | 41.6 | -0.8 |
+| tt | 1/\|x\| from gm, against `cmrr_dc_db` | 29.9 | 29.9 | 0.0 | 42.0 | 41.6 | 0.4 |
+| ss_hot | 4/\|x y\| from currents, against `cmrr_db` | 75.7 | 80.7 | -5.0 | 95.9 | 100.6 | -4.7 |
+| ss_hot | 4/\|x y\| from gm, against `cmrr_db` | 80.6 | 80.7 | -0.1 | 101.1 | 100.6 | 0.5 |
+| ss_hot | 1/\|x\| from currents, against `cmrr_dc_db` | 30.7 | 31.5 | -0.7 | 42.6 | 43.1 | -0.5 |
+| ss_hot | 1/\|x\| from gm, against `cmrr_dc_db` | 31.5 | 31.5 | 0.0 | 43.6 | 43.1 | 0.5 |
+| ff_cold | 4/\|x y\| from currents, against `cmrr_db` | 69.7 | 75.6 | -5.9 | 89.9 | 95.5 | -5.6 |
+| ff_cold | 4/\|x y\| from gm, against `cmrr_db` | 75.5 | 75.6 | -0.1 | 95.7 | 95.5 | 0.2 |
+| ff_cold | 1/\|x\| from currents, against `cmrr_dc_db` | 27.7 | 28.8 | -1.1 | 39.4 | 40.6 | -1.2 |
+| ff_cold | 1/\|x\| from gm, against `cmrr_dc_db` | 28.8 | 28.8 | 0.0 | 40.8 | 40.6 | 0.2 |
 
-- At tt, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.88 and y 0.64 times the current-based values (median over the samples). With gm the worst sample reads 83.6 dB and the mean 100.3 dB, +0.1 and +0.0 dB from the bench.
-- At tt, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 29.9 dB against 30.0 dB.
-- At tt, the bench reads 4.3 to 18.7 dB under the prediction from gm in seeds 10, 21, 26, where |x| from gm is 0.0002 to 0.0018 and `cmrr_dc_db` reads 48.9 to 57.2 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 3.2% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
-- At ss_hot, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.91 and y 0.65 times the current-based values (median over the samples). With gm the worst sample reads 86.3 dB and the mean 103.3 dB, +0.1 and -0.2 dB from the bench.
-- At ss_hot, the bench reads 3.4 to 18.7 dB under the prediction from gm in seeds 10, 21, 26, where |x| from gm is 0.0001 to 0.0014 and `cmrr_dc_db` reads 51.7 to 60.8 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 2.3% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
-- At ff_cold, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.86 and y 0.62 times the current-based values (median over the samples). With gm the worst sample reads 81.5 dB and the mean 98.8 dB, -0.2 and +0.3 dB from the bench.
-- At ff_cold, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 28.7 dB against 28.9 dB.
-- At ff_cold, the bench reads 6.0 to 41.3 dB under the prediction from gm in seeds 10, 21, 26, where |x| from gm is 0.0000 to 0.0022 and `cmrr_dc_db` reads 45.9 to 54.2 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 4.5% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At tt, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.88 and y 0.63 times the current-based values (median over the samples). With gm the worst sample reads 77.8 dB and the mean 98.2 dB, -0.0 and +0.4 dB from the bench.
+- At tt, the bench reads 11.3 to 14.4 dB under the prediction from gm in seeds 12, 28, where |x| from gm is 0.0007 and `cmrr_dc_db` reads 48.8 to 52.3 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 3.2% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At ss_hot, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.91 and y 0.65 times the current-based values (median over the samples). With gm the worst sample reads 80.6 dB and the mean 101.1 dB, -0.1 and +0.5 dB from the bench.
+- At ss_hot, the bench reads 10.4 to 12.9 dB under the prediction from gm in seeds 12, 28, where |x| from gm is 0.0005 to 0.0006 and `cmrr_dc_db` reads 52.2 to 55.5 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 2.3% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At ff_cold, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.86 and y 0.61 times the current-based values (median over the samples). With gm the worst sample reads 75.5 dB and the mean 95.7 dB, -0.1 and +0.2 dB from the bench.
+- At ff_cold, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 28.8 dB against 28.8 dB.
+- At ff_cold, the bench reads 15.1 to 19.0 dB under the prediction from gm in seeds 12, 28, where |x| from gm is 0.0009 to 0.0010 and `cmrr_dc_db` reads 40.8 to 45.5 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 4.5% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
 
 ## Internal loops
 
@@ -110,18 +109,18 @@ The design target is 45 degrees of phase margin for each internal loop at every 
 
 | loop | corner | crossover (MHz) | margin (deg) | `gain_db` |
 |---|---|---|---|---|
-| cm | tt | 0.55 | 90.3 | 53.0 |
-| cm | ss_hot | 0.45 | 90.2 | 52.8 |
-| cm | ff_cold | 0.52 | 90.7 | 49.4 |
+| cm | tt | 0.55 | 90.5 | 53.0 |
+| cm | ss_hot | 0.46 | 90.5 | 52.9 |
+| cm | ff_cold | 0.52 | 90.8 | 49.6 |
 | tail | tt | 12.21 | 77.7 | 37.8 |
-| tail | ss_hot | 8.57 | 80.3 | 35.0 |
-| tail | ff_cold | 17.49 | 73.8 | 39.2 |
+| tail | ss_hot | 8.59 | 80.3 | 35.0 |
+| tail | ff_cold | 17.51 | 73.9 | 39.2 |
 | follower_p | tt | 66.39 | 59.2 | 78.4 |
-| follower_p | ss_hot | 54.73 | 60.1 | 75.2 |
-| follower_p | ff_cold | 74.64 | 59.4 | 78.5 |
+| follower_p | ss_hot | 54.83 | 60.1 | 75.3 |
+| follower_p | ff_cold | 74.74 | 59.4 | 78.7 |
 | follower_n | tt | 66.39 | 59.2 | 78.4 |
-| follower_n | ss_hot | 54.73 | 60.1 | 75.2 |
-| follower_n | ff_cold | 74.64 | 59.4 | 78.5 |
+| follower_n | ss_hot | 54.83 | 60.1 | 75.3 |
+| follower_n | ff_cold | 74.74 | 59.4 | 78.7 |
 
 Every loop meets the target at every corner.
 
@@ -133,103 +132,103 @@ x and y from drain currents, the CMRR they predict, the same from gm, and the be
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | +0.0212 | +0.0119 | 84.0 | 88.6 | 88.8 | 34.8 | 0.156 |
-| 2 | +0.0141 | +0.0202 | 82.9 | 89.3 | 89.4 | 38.7 | 0.176 |
-| 3 | -0.0013 | +0.0206 | 103.8 | 104.4 | 103.8 | 54.3 | 0.090 |
-| 4 | +0.0031 | -0.0246 | 94.3 | 99.4 | 108.8 | 60.9 | 0.197 |
-| 5 | +0.0038 | -0.0337 | 89.9 | 94.8 | 94.4 | 49.2 | 0.106 |
-| 6 | -0.0112 | +0.0094 | 91.6 | 100.6 | 99.1 | 38.6 | 0.390 |
-| 7 | +0.0186 | -0.0033 | 96.2 | 98.2 | 98.2 | 35.7 | 0.394 |
-| 8 | +0.0059 | -0.0065 | 100.4 | 103.9 | 103.2 | 45.0 | 0.260 |
-| 9 | -0.0036 | +0.0177 | 96.0 | 98.0 | 99.6 | 49.6 | 0.066 |
-| 10 | -0.0002 | -0.0308 | 114.4 | 122.2 | 103.5 | 57.2 | 0.227 |
-| 11 | +0.0289 | -0.0147 | 79.5 | 85.3 | 85.7 | 32.5 | 0.267 |
-| 12 | +0.0170 | -0.0153 | 83.7 | 89.0 | 89.2 | 36.6 | 0.091 |
-| 13 | -0.0354 | -0.0066 | 84.7 | 87.9 | 88.4 | 30.7 | 0.408 |
-| 14 | +0.0326 | -0.0105 | 81.4 | 83.6 | 83.5 | 30.6 | 0.579 |
-| 15 | +0.0045 | +0.0100 | 99.1 | 103.5 | 101.8 | 45.6 | 0.234 |
-| 16 | -0.0028 | -0.0104 | 102.8 | 106.8 | 114.4 | 58.0 | 0.045 |
-| 17 | -0.0011 | -0.0132 | 108.6 | 117.6 | 128.7 | 75.3 | 0.102 |
-| 18 | +0.0365 | -0.0135 | 78.2 | 83.9 | 84.0 | 30.0 | 0.302 |
-| 19 | -0.0083 | +0.0416 | 81.3 | 87.2 | 87.5 | 43.7 | 0.007 |
-| 20 | +0.0042 | +0.0011 | 118.4 | 128.9 | 130.5 | 50.6 | 0.099 |
-| 21 | +0.0003 | +0.0149 | 118.8 | 113.3 | 109.0 | 56.4 | 0.328 |
-| 22 | +0.0075 | +0.0091 | 95.4 | 98.8 | 97.9 | 42.3 | 0.192 |
-| 23 | +0.0058 | +0.0081 | 98.6 | 103.5 | 102.2 | 44.1 | 0.110 |
-| 24 | -0.0253 | +0.0080 | 85.9 | 91.3 | 91.1 | 32.9 | 0.181 |
-| 25 | +0.0085 | -0.0215 | 86.8 | 93.2 | 91.0 | 41.0 | 0.485 |
-| 26 | -0.0018 | -0.0057 | 111.9 | 115.9 | 109.8 | 48.9 | 0.206 |
-| 27 | -0.0068 | +0.0066 | 99.0 | 107.8 | 108.7 | 45.0 | 0.096 |
-| 28 | -0.0055 | -0.0003 | 126.7 | 122.6 | 121.9 | 43.8 | 0.006 |
-| 29 | -0.0249 | -0.0112 | 83.1 | 87.2 | 87.7 | 33.6 | 0.110 |
-| 30 | +0.0043 | +0.0115 | 98.2 | 103.0 | 106.1 | 52.0 | 0.135 |
+| 1 | -0.0044 | +0.0215 | 92.5 | 98.7 | 98.9 | 48.8 | 0.032 |
+| 2 | +0.0264 | +0.0364 | 72.4 | 77.8 | 77.8 | 32.8 | 0.294 |
+| 3 | -0.0178 | -0.0060 | 91.5 | 97.5 | 97.2 | 35.5 | 0.161 |
+| 4 | -0.0160 | -0.0106 | 87.4 | 93.5 | 93.5 | 37.2 | 0.140 |
+| 5 | +0.0199 | -0.0063 | 90.1 | 90.6 | 90.6 | 35.1 | 0.238 |
+| 6 | -0.0225 | +0.0143 | 81.9 | 90.0 | 89.4 | 33.4 | 0.358 |
+| 7 | +0.0032 | -0.0041 | 109.6 | 124.3 | 126.2 | 52.5 | 0.125 |
+| 8 | -0.0069 | -0.0219 | 88.5 | 92.2 | 92.4 | 43.8 | 0.076 |
+| 9 | -0.0223 | -0.0182 | 79.9 | 84.4 | 84.8 | 34.5 | 0.213 |
+| 10 | +0.0262 | +0.0027 | 95.1 | 104.9 | 105.3 | 32.8 | 0.289 |
+| 11 | +0.0147 | -0.0065 | 92.4 | 101.2 | 101.0 | 38.2 | 0.158 |
+| 12 | -0.0010 | -0.0250 | 104.1 | 110.5 | 96.2 | 48.8 | 0.097 |
+| 13 | -0.0133 | -0.0130 | 87.3 | 91.7 | 92.4 | 39.3 | 0.040 |
+| 14 | +0.0123 | +0.0170 | 85.6 | 90.0 | 90.2 | 38.7 | 0.305 |
+| 15 | +0.0035 | +0.0070 | 104.2 | 108.7 | 107.6 | 48.5 | 0.319 |
+| 16 | -0.0181 | -0.0076 | 89.2 | 94.8 | 95.5 | 36.2 | 0.320 |
+| 17 | -0.0025 | -0.0174 | 99.4 | 104.2 | 105.8 | 54.5 | 0.019 |
+| 18 | +0.0357 | -0.0091 | 81.8 | 88.2 | 88.1 | 29.9 | 0.419 |
+| 19 | -0.0096 | +0.0474 | 78.9 | 84.0 | 82.8 | 40.5 | 0.039 |
+| 20 | -0.0077 | +0.0026 | 106.2 | 109.9 | 109.6 | 43.5 | 0.216 |
+| 21 | -0.0217 | +0.0164 | 81.0 | 85.7 | 86.0 | 34.3 | 0.023 |
+| 22 | +0.0141 | +0.0169 | 84.5 | 89.0 | 88.8 | 37.9 | 0.217 |
+| 23 | -0.0057 | +0.0040 | 104.9 | 111.8 | 112.1 | 46.4 | 0.210 |
+| 24 | -0.0200 | +0.0107 | 85.4 | 91.5 | 91.6 | 35.0 | 0.204 |
+| 25 | -0.0199 | +0.0006 | 111.1 | 108.9 | 108.1 | 34.4 | 0.250 |
+| 26 | +0.0103 | +0.0201 | 85.7 | 91.0 | 92.7 | 42.5 | 0.103 |
+| 27 | -0.0132 | +0.0108 | 89.0 | 95.4 | 95.6 | 39.1 | 0.014 |
+| 28 | -0.0010 | +0.0198 | 105.7 | 113.2 | 101.9 | 52.3 | 0.050 |
+| 29 | -0.0047 | -0.0038 | 107.1 | 110.6 | 114.2 | 50.9 | 0.110 |
+| 30 | -0.0007 | -0.0314 | 104.9 | 111.8 | 117.2 | 71.1 | 0.161 |
 
 ### ss_hot
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | +0.0171 | +0.0099 | 87.4 | 91.6 | 91.8 | 36.4 | 0.126 |
-| 2 | +0.0115 | +0.0171 | 86.2 | 92.2 | 92.3 | 40.2 | 0.143 |
-| 3 | -0.0010 | +0.0173 | 107.0 | 107.2 | 106.7 | 56.0 | 0.075 |
-| 4 | +0.0024 | -0.0206 | 98.3 | 102.6 | 109.2 | 60.0 | 0.159 |
-| 5 | +0.0030 | -0.0283 | 93.5 | 97.8 | 97.5 | 51.0 | 0.090 |
-| 6 | -0.0090 | +0.0084 | 94.5 | 103.3 | 102.1 | 40.5 | 0.313 |
-| 7 | +0.0152 | -0.0028 | 99.5 | 100.5 | 100.3 | 37.2 | 0.322 |
-| 8 | +0.0047 | -0.0054 | 103.9 | 106.7 | 106.1 | 46.9 | 0.212 |
-| 9 | -0.0028 | +0.0146 | 99.8 | 100.9 | 102.1 | 51.0 | 0.055 |
-| 10 | -0.0003 | -0.0259 | 115.3 | 127.1 | 108.4 | 60.8 | 0.184 |
-| 11 | +0.0233 | -0.0126 | 82.7 | 88.1 | 88.4 | 34.0 | 0.215 |
-| 12 | +0.0136 | -0.0129 | 87.1 | 92.0 | 92.2 | 38.3 | 0.072 |
-| 13 | -0.0287 | -0.0053 | 88.4 | 90.9 | 91.4 | 32.1 | 0.336 |
-| 14 | +0.0265 | -0.0085 | 85.0 | 86.3 | 86.2 | 32.2 | 0.471 |
-| 15 | +0.0036 | +0.0083 | 102.6 | 106.5 | 105.1 | 47.6 | 0.188 |
-| 16 | -0.0024 | -0.0087 | 105.7 | 109.4 | 114.4 | 56.6 | 0.044 |
-| 17 | -0.0009 | -0.0111 | 112.5 | 121.1 | 143.5 | 88.8 | 0.083 |
-| 18 | +0.0297 | -0.0115 | 81.4 | 86.6 | 86.7 | 31.5 | 0.244 |
-| 19 | -0.0067 | +0.0351 | 84.6 | 90.0 | 90.2 | 45.2 | 0.007 |
-| 20 | +0.0034 | +0.0011 | 121.0 | 131.4 | 132.3 | 51.5 | 0.080 |
-| 21 | +0.0002 | +0.0124 | 123.9 | 116.5 | 113.1 | 59.1 | 0.267 |
-| 22 | +0.0061 | +0.0075 | 98.9 | 101.6 | 101.0 | 44.1 | 0.155 |
-| 23 | +0.0047 | +0.0068 | 101.9 | 106.4 | 105.4 | 46.0 | 0.087 |
-| 24 | -0.0203 | +0.0068 | 89.2 | 94.1 | 94.0 | 34.6 | 0.140 |
-| 25 | +0.0068 | -0.0184 | 90.1 | 96.2 | 94.3 | 43.2 | 0.390 |
-| 26 | -0.0013 | -0.0047 | 116.2 | 119.4 | 114.1 | 51.7 | 0.163 |
-| 27 | -0.0054 | +0.0058 | 102.1 | 110.9 | 111.6 | 46.4 | 0.080 |
-| 28 | -0.0045 | -0.0004 | 126.8 | 124.8 | 124.2 | 45.6 | 0.001 |
-| 29 | -0.0202 | -0.0092 | 86.7 | 90.1 | 90.5 | 35.1 | 0.088 |
-| 30 | +0.0034 | +0.0095 | 101.7 | 106.0 | 108.2 | 52.8 | 0.114 |
+| 1 | -0.0035 | +0.0183 | 95.9 | 101.6 | 101.8 | 50.4 | 0.025 |
+| 2 | +0.0214 | +0.0306 | 75.7 | 80.6 | 80.7 | 34.4 | 0.236 |
+| 3 | -0.0143 | -0.0050 | 94.9 | 100.7 | 100.5 | 37.2 | 0.126 |
+| 4 | -0.0130 | -0.0089 | 90.7 | 96.4 | 96.4 | 38.8 | 0.112 |
+| 5 | +0.0160 | -0.0048 | 94.4 | 93.4 | 93.3 | 36.8 | 0.191 |
+| 6 | -0.0181 | +0.0126 | 84.9 | 92.8 | 92.3 | 35.2 | 0.286 |
+| 7 | +0.0027 | -0.0038 | 111.8 | 127.2 | 128.2 | 53.0 | 0.107 |
+| 8 | -0.0056 | -0.0182 | 91.8 | 95.0 | 95.1 | 45.2 | 0.062 |
+| 9 | -0.0181 | -0.0153 | 83.2 | 87.3 | 87.7 | 36.0 | 0.173 |
+| 10 | +0.0210 | +0.0023 | 98.3 | 108.6 | 109.4 | 34.4 | 0.230 |
+| 11 | +0.0119 | -0.0058 | 95.3 | 104.1 | 104.0 | 39.9 | 0.126 |
+| 12 | -0.0008 | -0.0208 | 107.4 | 113.7 | 100.8 | 52.2 | 0.071 |
+| 13 | -0.0108 | -0.0108 | 90.7 | 94.5 | 95.1 | 40.7 | 0.033 |
+| 14 | +0.0101 | +0.0141 | 89.0 | 93.0 | 93.1 | 40.2 | 0.251 |
+| 15 | +0.0027 | +0.0058 | 108.1 | 112.1 | 111.2 | 50.6 | 0.261 |
+| 16 | -0.0148 | -0.0064 | 92.5 | 97.8 | 98.4 | 37.5 | 0.267 |
+| 17 | -0.0020 | -0.0147 | 102.8 | 107.1 | 108.3 | 55.8 | 0.016 |
+| 18 | +0.0291 | -0.0079 | 84.9 | 90.9 | 90.8 | 31.5 | 0.340 |
+| 19 | -0.0077 | +0.0398 | 82.3 | 86.9 | 86.0 | 42.4 | 0.025 |
+| 20 | -0.0062 | +0.0021 | 109.6 | 112.4 | 112.1 | 45.2 | 0.176 |
+| 21 | -0.0175 | +0.0138 | 84.4 | 88.5 | 88.8 | 35.8 | 0.016 |
+| 22 | +0.0116 | +0.0141 | 87.8 | 91.8 | 91.7 | 39.5 | 0.177 |
+| 23 | -0.0047 | +0.0035 | 107.9 | 114.3 | 114.5 | 47.9 | 0.173 |
+| 24 | -0.0162 | +0.0092 | 88.5 | 94.4 | 94.4 | 36.6 | 0.165 |
+| 25 | -0.0161 | +0.0004 | 115.3 | 111.5 | 110.4 | 36.1 | 0.200 |
+| 26 | +0.0085 | +0.0170 | 88.8 | 93.7 | 95.0 | 43.5 | 0.080 |
+| 27 | -0.0106 | +0.0092 | 92.2 | 98.3 | 98.4 | 40.6 | 0.015 |
+| 28 | -0.0008 | +0.0165 | 109.6 | 116.8 | 106.4 | 55.5 | 0.048 |
+| 29 | -0.0039 | -0.0031 | 110.5 | 113.4 | 115.7 | 51.3 | 0.087 |
+| 30 | -0.0007 | -0.0266 | 106.9 | 113.5 | 116.2 | 68.9 | 0.131 |
 
 ### ff_cold
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | +0.0250 | +0.0139 | 81.2 | 86.4 | 86.6 | 33.7 | 0.184 |
-| 2 | +0.0169 | +0.0232 | 80.2 | 86.8 | 86.9 | 37.5 | 0.212 |
-| 3 | -0.0011 | +0.0239 | 103.9 | 102.6 | 101.7 | 53.2 | 0.102 |
-| 4 | +0.0039 | -0.0287 | 91.0 | 97.0 | 114.9 | 67.9 | 0.239 |
-| 5 | +0.0046 | -0.0391 | 87.0 | 92.4 | 92.0 | 47.8 | 0.124 |
-| 6 | -0.0132 | +0.0103 | 89.4 | 97.2 | 95.3 | 36.9 | 0.472 |
-| 7 | +0.0215 | -0.0039 | 93.6 | 97.2 | 97.3 | 34.7 | 0.464 |
-| 8 | +0.0072 | -0.0076 | 97.3 | 101.9 | 101.0 | 43.4 | 0.314 |
-| 9 | -0.0037 | +0.0209 | 94.3 | 96.4 | 98.7 | 49.4 | 0.070 |
-| 10 | -0.0006 | -0.0358 | 104.7 | 139.2 | 97.9 | 52.8 | 0.282 |
-| 11 | +0.0342 | -0.0168 | 76.9 | 82.9 | 83.5 | 31.4 | 0.317 |
-| 12 | +0.0200 | -0.0176 | 81.1 | 86.6 | 86.9 | 35.5 | 0.105 |
-| 13 | -0.0417 | -0.0080 | 81.6 | 85.9 | 86.6 | 29.7 | 0.479 |
-| 14 | +0.0376 | -0.0125 | 78.6 | 82.1 | 82.1 | 29.5 | 0.680 |
-| 15 | +0.0051 | +0.0116 | 96.6 | 101.3 | 99.1 | 44.0 | 0.281 |
-| 16 | -0.0025 | -0.0122 | 102.4 | 105.5 | 126.6 | 71.4 | 0.037 |
-| 17 | -0.0016 | -0.0154 | 104.2 | 114.3 | 119.6 | 67.1 | 0.123 |
-| 18 | +0.0426 | -0.0154 | 75.7 | 81.5 | 81.7 | 28.9 | 0.353 |
-| 19 | -0.0101 | +0.0480 | 78.3 | 84.8 | 85.2 | 42.5 | 0.003 |
-| 20 | +0.0049 | +0.0012 | 116.5 | 124.9 | 128.1 | 51.0 | 0.123 |
-| 21 | -0.0000 | +0.0174 | 143.2 | 111.7 | 105.6 | 54.2 | 0.391 |
-| 22 | +0.0084 | +0.0108 | 92.8 | 97.0 | 95.8 | 41.0 | 0.229 |
-| 23 | +0.0065 | +0.0093 | 96.3 | 101.3 | 99.7 | 42.7 | 0.131 |
-| 24 | -0.0300 | +0.0092 | 83.2 | 88.9 | 88.7 | 31.6 | 0.218 |
-| 25 | +0.0107 | -0.0245 | 83.7 | 90.4 | 87.6 | 38.8 | 0.597 |
-| 26 | -0.0023 | -0.0067 | 108.4 | 112.7 | 105.8 | 45.9 | 0.256 |
-| 27 | -0.0079 | +0.0073 | 96.8 | 104.2 | 105.6 | 44.4 | 0.120 |
-| 28 | -0.0059 | -0.0002 | 129.0 | 126.0 | 125.3 | 42.5 | 0.004 |
-| 29 | -0.0291 | -0.0132 | 80.4 | 85.3 | 85.8 | 32.6 | 0.125 |
-| 30 | +0.0052 | +0.0134 | 95.2 | 100.8 | 105.5 | 52.4 | 0.156 |
+| 1 | -0.0053 | +0.0247 | 89.7 | 96.1 | 96.4 | 47.5 | 0.039 |
+| 2 | +0.0310 | +0.0422 | 69.7 | 75.5 | 75.6 | 31.7 | 0.350 |
+| 3 | -0.0207 | -0.0070 | 88.9 | 94.7 | 94.3 | 34.2 | 0.191 |
+| 4 | -0.0189 | -0.0123 | 84.7 | 91.2 | 91.1 | 36.0 | 0.167 |
+| 5 | +0.0234 | -0.0080 | 86.7 | 89.4 | 89.4 | 33.9 | 0.284 |
+| 6 | -0.0263 | +0.0158 | 79.6 | 86.8 | 86.1 | 32.0 | 0.430 |
+| 7 | +0.0034 | -0.0043 | 108.7 | 117.9 | 121.9 | 53.6 | 0.139 |
+| 8 | -0.0075 | -0.0255 | 86.4 | 90.5 | 90.7 | 42.9 | 0.083 |
+| 9 | -0.0260 | -0.0211 | 77.2 | 82.3 | 82.9 | 33.5 | 0.247 |
+| 10 | +0.0309 | +0.0030 | 92.7 | 100.9 | 101.1 | 31.6 | 0.343 |
+| 11 | +0.0179 | -0.0072 | 89.8 | 97.7 | 97.5 | 36.8 | 0.199 |
+| 12 | -0.0014 | -0.0293 | 99.8 | 107.0 | 91.9 | 45.5 | 0.130 |
+| 13 | -0.0157 | -0.0152 | 84.5 | 89.6 | 90.7 | 38.5 | 0.044 |
+| 14 | +0.0138 | +0.0199 | 83.3 | 87.9 | 88.1 | 37.7 | 0.352 |
+| 15 | +0.0043 | +0.0083 | 101.0 | 106.0 | 104.5 | 46.6 | 0.384 |
+| 16 | -0.0201 | -0.0089 | 87.0 | 92.5 | 93.5 | 35.6 | 0.360 |
+| 17 | -0.0028 | -0.0201 | 96.9 | 101.9 | 104.3 | 54.1 | 0.018 |
+| 18 | +0.0414 | -0.0102 | 79.6 | 85.6 | 85.5 | 28.8 | 0.489 |
+| 19 | -0.0115 | +0.0550 | 76.0 | 81.8 | 80.2 | 38.8 | 0.056 |
+| 20 | -0.0092 | +0.0030 | 103.1 | 108.5 | 107.9 | 42.0 | 0.262 |
+| 21 | -0.0249 | +0.0190 | 78.6 | 83.5 | 84.1 | 33.4 | 0.013 |
+| 22 | +0.0162 | +0.0198 | 81.9 | 87.1 | 86.8 | 36.8 | 0.257 |
+| 23 | -0.0067 | +0.0045 | 102.5 | 109.3 | 109.8 | 45.4 | 0.250 |
+| 24 | -0.0233 | +0.0122 | 83.0 | 88.9 | 89.0 | 33.8 | 0.237 |
+| 25 | -0.0227 | +0.0007 | 107.7 | 108.1 | 107.2 | 33.2 | 0.291 |
+| 26 | +0.0119 | +0.0232 | 83.2 | 88.8 | 91.4 | 42.3 | 0.135 |
+| 27 | -0.0157 | +0.0122 | 86.4 | 92.7 | 93.1 | 38.0 | 0.016 |
+| 28 | -0.0016 | +0.0231 | 100.8 | 108.4 | 89.5 | 40.8 | 0.049 |
+| 29 | -0.0051 | -0.0044 | 105.0 | 109.0 | 115.0 | 52.6 | 0.142 |
+| 30 | -0.0008 | -0.0362 | 102.9 | 110.7 | 124.9 | 79.8 | 0.194 |
