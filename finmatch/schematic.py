@@ -1,5 +1,7 @@
 """SPICE subcircuits written from the same instance list as the layout."""
 
+from finmatch.device import RESISTORS
+
 # Terminal order of each kind's model, the MiM unit's top plate first
 TERMINALS = {
     "nmos": ("d", "g", "s", "b"),
@@ -34,7 +36,7 @@ def device_lines(instance):
     model = instance.device.model
     if request.kind == "cap":
         return [f"X{instance.name} {nets} {model} w={micrometres(request.w)} l={micrometres(request.l)}"]
-    if request.kind in ("res", "res_p"):
+    if request.kind in RESISTORS:
         # the model's width is in its name; it takes the body's length only
         return [f"X{instance.name} {nets} {model} l={micrometres(request.l)}"]
     return finger_lines(instance.name, nets, model, request.w, request.l, request.fingers)

@@ -205,3 +205,8 @@ def test_p_plus_segments_in_netlist(kit, tmp_path):
 def test_string_refuses_a_kind_that_is_no_resistor(kit):
     with pytest.raises(ValueError, match="cap is no resistor kind"):
         check(kit, 2850, 5800, 4, "cap")
+
+
+def test_row_refuses_a_kind_that_is_no_resistor(kit):
+    with pytest.raises(ValueError, match="nmos is no resistor kind"):
+        resistor.check_row(kit, 350, [("ra", 5000, "a", "b")], kind="nmos")

@@ -29,9 +29,13 @@ def whole_length(kit, length, of=""):
                          "so the generator would draw it longer")
 
 
-def check(kit, w, l, segments, kind="res"):
+def resistor_kind(kind):
     if kind not in devices.RESISTORS:
         raise ValueError(f"{kind} is no resistor kind, known: {', '.join(devices.RESISTORS)}")
+
+
+def check(kit, w, l, segments, kind="res"):
+    resistor_kind(kind)
     devices.validate(kit, kind, w, l, 1)
     whole_length(kit, l)
     if not isinstance(segments, int) or segments < 4 or segments % 4:
@@ -232,8 +236,7 @@ def row_joins(resistors, bulk):
 
 def check_row(kit, w, resistors, bulk="b", kind="res"):
     _word(bulk, "bulk net")
-    if kind not in devices.RESISTORS:
-        raise ValueError(f"{kind} is no resistor kind, known: {', '.join(devices.RESISTORS)}")
+    resistor_kind(kind)
     if not isinstance(resistors, (list, tuple)) or not resistors:
         raise ValueError("a resistor row needs at least one resistor")
     names, sides = set(), {}
