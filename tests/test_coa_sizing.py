@@ -174,8 +174,9 @@ def test_fewest_units(kit, tables, sized):
     units = table["cc"]["units"]
     fewer = max(count for count in range(1, units) if sizing.square_array(count))
     assert sizing.square_array(units)
-    assert sizing.worst_margin(sizing.cases(tables, transistors, CORNERS, units, nulling))[1] >= sizing.PM_TARGET
-    assert sizing.worst_margin(sizing.cases(tables, transistors, CORNERS, fewer, nulling))[1] < sizing.PM_TARGET
+    target = sizing.PM_TARGET + sizing.EXTRACTION_LOSS
+    assert sizing.worst_margin(sizing.cases(tables, transistors, CORNERS, units, nulling))[1] >= target
+    assert sizing.worst_margin(sizing.cases(tables, transistors, CORNERS, fewer, nulling))[1] < target
 
 
 def test_resistors_written_at_temperature(kit, tmp_path):

@@ -17,16 +17,20 @@ from finmatch.kit import get_kit  # noqa: E402
 
 # FLOORPLAN
 # Rows from the bottom: the input buffers next to inp and inn, the signal
-# copies and their PMOS mirrors, the common-mode loop and the gain stage, the
-# bias, the fold and the output mirrors, then the nulling resistors and the
-# compensation array above them. Every group is centred on the axis. ct has
-# no partner and sits beside cc, turned so that its top plate faces down.
+# copies and their PMOS mirrors, the common-mode loop, the tail with its
+# auxiliary amplifier, the bias, the gain stage, the fold and the output
+# mirrors, then the nulling resistors and the compensation array above them.
+# Every group is centred on the axis. The gain pair sits under the fold, so
+# that its drains take short routes and run beside neither A nor B. ct has no
+# partner and takes its own row under cc, off the axis and turned so that its
+# top plate faces down; in the row of rz its vss pin and rz's would drop
+# overlapping vias onto the same strap.
 ROWS = [
     ["input"], ["copies"], ["ibc"], ["ib"], ["pmirror"], ["pmirrorc"], ["copyc"], ["cmsinkc"], ["cmsink"],
-    ["cmsourcec"], ["cmsource"], ["gain"], ["tailc"], ["cmin"], ["loads"], ["auxin"], ["nbias"], ["pbias"],
-    ["pcas"], ["rbias"], ["biascg"], ["foldsource"], ["fold"], ["outn"], ["outp"], ["rz"], ["cc", "ct"],
+    ["cmsourcec"], ["cmsource"], ["tailc"], ["cmin"], ["loads"], ["auxin"], ["nbias"], ["pbias"],
+    ["pcas"], ["rbias"], ["biascg"], ["gain"], ["foldsource"], ["fold"], ["outn"], ["outp"], ["rz"], ["ct"], ["cc"],
 ]
-OFF_AXIS = {"ct": (-92000, "MX")}
+OFF_AXIS = {"ct": (-40000, "MX")}
 GAPS = {"cc": 3000}         # room under the array for the zn bus and the vss strap
 
 # ROUTES
@@ -46,10 +50,10 @@ SHARED = {
     "a": -8, "b": -3, "zn": 2, "tail": 2, "pc": 6, "vcasp": 7, "gs": -7, "rs": 15, "t1": -15, "vcm": 16,
     "el": -16, "es": 17, "tl": -17, "rm": 18, "ts": -18, "pr": 22, "cp": -23, "gr": -24,
 }
-SUPPLIES = {"vss": 64000, "vdd": 67000}
+SUPPLIES = {"vss": 80000, "vdd": 83000}
 SUPPLY_WIDTH = 2000
 IREF_X = -73000
-ZP = {"side": 70000, "top": 20000}
+ZP = {"side": 86000, "top": 20000}
 TOLERANCE = 4000            # length difference allowed in a matched pair, nm; the cells place the two sides' tracks apart
 INPUT_BUDGET = 3.0          # ohms from an input pin to the M1 and M2 split
 

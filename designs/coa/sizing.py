@@ -46,6 +46,10 @@ T1_LEVEL = TAIL_LEVEL / 2        # the regulated tail's lower node; the string h
 
 # TARGETS
 PM_TARGET = 60.0                 # the estimate at every corner; the ac bench row is 55
+# The block after RC extraction read up to 8.3 degrees under its schematic with
+# 18 units a side, from the wiring capacitance of the fold and output mirror
+# nodes (doc/coa_sky130.md), so the capacitor is sized to hold both.
+EXTRACTION_LOSS = 8.3
 FLOOR_LIMIT = 0.5                # |Aid| above the nulling zero, 2 lambda3 gm15 Rz
 HEADROOM = 0.050                 # volts above each device's saturation voltage
 HEADROOM_CORNERS = [
@@ -462,13 +466,15 @@ def square_array(units):
 
 
 def compensation(tables, sizes, corners, nulling):
-    """MiM units per side: the fewest that put every case's estimated margin at the target and fill a square."""
+    """MiM units per side: the fewest that put every case's estimated margin at the target with the
+    extraction's loss, and fill a square."""
     for units in range(1, MAX_MIM_UNITS + 1):
         if not square_array(units):
             continue
-        if worst_margin(cases(tables, sizes, corners, units, nulling))[1] >= PM_TARGET:
+        if worst_margin(cases(tables, sizes, corners, units, nulling))[1] >= PM_TARGET + EXTRACTION_LOSS:
             return units
-    raise RuntimeError(f"no compensation up to {MAX_MIM_UNITS} MiM units reaches {PM_TARGET} degrees")
+    raise RuntimeError(f"no compensation up to {MAX_MIM_UNITS} MiM units reaches {PM_TARGET + EXTRACTION_LOSS:g} "
+                       "degrees")
 
 
 # HEADROOM
@@ -571,7 +577,8 @@ def report(kit, corners, results, units, rz, floor_case, rows):
             f"Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or under {FLOOR_LIMIT:g} "
             f"at {floor_case['name']} (ff transistors, -40 C, 1.98 V, high resistor corner){cold_note}. "
             f"There it reads {floor_case['nulling'] / 1e3:.2f} kOhm and the floor {floor(floor_case):.4f}. "
-            f"The capacitor is the fewest units that hold {PM_TARGET:g} degrees in every case below"
+            f"The capacitor is the fewest units that hold {PM_TARGET + EXTRACTION_LOSS:g} degrees in every case "
+            f"below, {PM_TARGET:g} for the schematic and {EXTRACTION_LOSS:g} for the wiring that RC extraction adds"
             + (", each corner taken once with Rz as simulated and once with the temperature factor." if
                RZ_KIND in kit.dropped_tc else "."), "",
             "| case | Rz (kOhm) | zero (MHz) | floor | unity gain (MHz) | margin (deg) |",

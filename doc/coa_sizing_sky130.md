@@ -20,24 +20,24 @@ Copy ratio k = 0.5, so lambda1 + alpha gm11/gm2 = 2k = 1.
 
 ## Compensation
 
-A and B each carry 18 MiM units of 10 x 10 um (3.60 pF) in series with a nulling resistor Rz of 2 `sky130_fd_pr__res_high_po_2p85` segments, 2.85 um wide and 6.74 um long (1.82 kOhm at tt, zero at 24.3 MHz). The output of the tail's auxiliary amplifier carries 1 unit to vss.
+A and B each carry 32 MiM units of 10 x 10 um (6.40 pF) in series with a nulling resistor Rz of 2 `sky130_fd_pr__res_high_po_2p85` segments, 2.85 um wide and 6.74 um long (1.82 kOhm at tt, zero at 13.6 MHz). The output of the tail's auxiliary amplifier carries 1 unit to vss.
 
-Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or under 0.5 at ff_cold_res_high (ff transistors, -40 C, 1.98 V, high resistor corner), with the temperature coefficients that ngspice applies to this model. There it reads 2.03 kOhm and the floor 0.4997. The capacitor is the fewest units that hold 60 degrees in every case below.
+Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or under 0.5 at ff_cold_res_high (ff transistors, -40 C, 1.98 V, high resistor corner), with the temperature coefficients that ngspice applies to this model. There it reads 2.03 kOhm and the floor 0.4997. The capacitor is the fewest units that hold 68.3 degrees in every case below, 60 for the schematic and 8.3 for the wiring that RC extraction adds.
 
 | case | Rz (kOhm) | zero (MHz) | floor | unity gain (MHz) | margin (deg) |
 |---|---|---|---|---|---|
-| tt | 1.82 | 24.3 | 0.3859 | 8.58 | 63.8 |
-| ss_hot | 2.17 | 20.3 | 0.3688 | 6.95 | 65.2 |
-| ff_cold | 1.53 | 29.0 | 0.3760 | 9.93 | 62.6 |
-| ff_cold_res_high | 2.03 | 21.8 | 0.4997 | 10.29 | 67.3 |
+| tt | 1.82 | 13.6 | 0.3859 | 5.32 | 82.2 |
+| ss_hot | 2.17 | 11.4 | 0.3688 | 4.27 | 83.0 |
+| ff_cold | 1.53 | 16.3 | 0.3760 | 6.16 | 81.1 |
+| ff_cold_res_high | 2.03 | 12.3 | 0.4997 | 6.48 | 86.8 |
 
 ## Gain, input resistance and margin, estimated
 
 | corner | R_A (MOhm) | gm15 (uS) | Aid, Eq. 4 (dB) | Rin, loop (Ohm) | pole at A (kHz) | unity gain (MHz) | margin (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 38.6 | 106 | 78.3 | 20.5 | 1.13 | 8.58 | 63.8 |
-| ss_hot | 35.1 | 85 | 75.5 | 29.2 | 1.25 | 6.95 | 65.2 |
-| ff_cold | 37.8 | 123 | 79.4 | 17.0 | 1.16 | 9.93 | 62.6 |
+| tt | 38.6 | 106 | 78.3 | 20.5 | 0.64 | 5.32 | 82.2 |
+| ss_hot | 35.1 | 85 | 75.5 | 29.2 | 0.71 | 4.27 | 83.0 |
+| ff_cold | 37.8 | 123 | 79.4 | 17.0 | 0.65 | 6.16 | 81.1 |
 
 ## Poles above A
 
