@@ -180,3 +180,35 @@ def test_failed_run_fails_the_score(tmp_path, monkeypatch, capsys, failure, mess
     assert not (tmp_path / "score.md").exists()
     errors = capsys.readouterr().err
     assert "ff_cold seed 9125 failed: " in errors and message in errors and "seed 9124" not in errors
+
+
+# SOLVER OPTIONS
+
+def test_options_of_a_configuration_reach_every_deck(tmp_path):
+    config = tmp_path / "coa.toml"
+    config.write_text('[spice]\noptions = "klu gminfactor=3"\n')
+    table = score.jobs(sizing.get_kit(sizing.KIT), CORNERS[:1], str(NETLIST), range(9001, 9003), str(tmp_path),
+                       score.solver_options(config))
+    for _, deck, _ in table:
+        title, body = deck.split("\n", 1)
+        assert title.startswith("finmatch COA") and body.startswith(".options klu gminfactor=3\n")
+    plain = score.jobs(sizing.get_kit(sizing.KIT), CORNERS[:1], str(NETLIST), range(9001, 9002), str(tmp_path))
+    assert ".options" not in plain[0][1]
+
+
+@pytest.mark.parametrize("text", ["", "[spice]\n", '[spice]\noptions = ""\n', "[spice]\noptions = 3\n"],
+                         ids=["empty", "no-options", "blank", "number"])
+def test_configuration_without_options_fails(tmp_path, text):
+    config = tmp_path / "coa.toml"
+    config.write_text(text)
+    with pytest.raises(ValueError, match="gives no \\[spice\\] options"):
+        score.solver_options(config)
+
+
+def test_unreadable_configuration_fails_the_score(tmp_path, capsys):
+    config = tmp_path / "coa.toml"
+    config.write_text("[spice\n")
+    with pytest.raises(SystemExit):
+        score.main(["--netlist", str(NETLIST), "--seeds", "9001-9001", "--config", str(config),
+                    "--out", str(tmp_path)])
+    assert "coa.toml cannot be read" in capsys.readouterr().err

@@ -66,6 +66,19 @@ def seed_range(text):
     return range(first, last + 1)
 
 
+def solver_options(path):
+    """The [spice] options of a signoff configuration, so that a run solves as signoff's own runs do."""
+    with open(path, "rb") as handle:
+        try:
+            table = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path} cannot be read: {error}") from error
+    options = table.get("spice", {}).get("options")
+    if not isinstance(options, str) or not options.split():
+        raise ValueError(f"{path} gives no [spice] options")
+    return options
+
+
 # SUMMARY
 
 def sample(seed, output):
@@ -129,9 +142,16 @@ def table(summaries, limit):
 
 # RUNS
 
-def jobs(kit, corners, netlist, seeds, out):
-    return [((corner["name"], seed), sizing.bench_deck(kit, corner, netlist, "cm", seed=seed),
-             os.path.join(out, corner["name"], f"seed{seed}")) for corner in corners for seed in seeds]
+def jobs(kit, corners, netlist, seeds, out, options=None):
+    table = []
+    for corner in corners:
+        for seed in seeds:
+            title, body = sizing.bench_deck(kit, corner, netlist, "cm", seed=seed).split("\n", 1)
+            if options:
+                body = f".options {options}\n" + body
+            folder = os.path.join(out, corner["name"], f"seed{seed}")
+            table.append(((corner["name"], seed), f"{title}\n{body}", folder))
+    return table
 
 
 def run(key, deck, folder):
@@ -165,6 +185,8 @@ def main(argv=None):
     parser.add_argument("--seeds", default=SEEDS, help=f"A-B, both included (default {SEEDS})")
     parser.add_argument("--corner", action="append", help="a corner of the row, repeated for more")
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--config", help="a signoff configuration whose [spice] options every run takes, "
+                                         "for an extracted netlist")
     parser.add_argument("--out", default="build")
     parser.add_argument("--report", help="markdown file for the table")
     args = parser.parse_args(argv)
@@ -183,6 +205,12 @@ def main(argv=None):
         corners = [known[name] for name in dict.fromkeys(args.corner)]
     if not os.path.isfile(args.netlist):
         parser.error(f"no netlist {args.netlist}; make schematics writes it")
+    options = None
+    if args.config:
+        try:
+            options = solver_options(args.config)
+        except (OSError, ValueError) as error:
+            parser.error(str(error))
 
     # One copy of the netlist serves every run, so a rebuild midway cannot mix two.
     folder = os.path.join(args.out, "score")
@@ -192,7 +220,7 @@ def main(argv=None):
     digest = checksum(netlist)
 
     kit = get_kit(KIT)
-    samples, failures = simulate(jobs(kit, corners, netlist, seeds, folder), args.workers)
+    samples, failures = simulate(jobs(kit, corners, netlist, seeds, folder, options), args.workers)
     for (corner, seed), error in failures.items():
         print(f"score: {corner} seed {seed} failed: {error}", file=sys.stderr)
     if failures:
@@ -203,7 +231,8 @@ def main(argv=None):
     summaries = {corner["name"]: summarise([samples[(corner["name"], seed)] for seed in seeds], limit)
                  for corner in corners}
     lines = [f"Mismatch seeds {seeds[0]} to {seeds[-1]} of `benches/coa/cm.sp` on `{args.netlist}` "
-             f"(md5 {digest}). The limit of row `{ROW}`, {limit:g} dB, is read from "
+             f"(md5 {digest})" + (f", with the options `{options}` of `{args.config}`" if options else "")
+             + f". The limit of row `{ROW}`, {limit:g} dB, is read from "
              f"`{os.path.relpath(LIMITS, ROOT)}`.", ""] + table(summaries, limit)
     text = "\n".join(lines) + "\n"
     print(text, end="")
