@@ -75,6 +75,8 @@ MISSES = {
     "ring_metal_cut": "only the tap of a ring is judged, and its metal is still one net the other way round",
     "res_inner_label": "follow stops at every labelled net, so a probe label on a join cuts R1's chain",
     "turned": "rows are searched along x only; the library places cells in R0, MX, MY and R180",
+    "ring_corner_kiss": "tap is merged with kissing corners joined, so sides that meet at one vertex close the ring",
+    "dummy_on_member_drain": "the dummy's diffusion puts it into member db, so only the centroid and a missing dummy show",
 }
 
 EDITS = tomllib.loads((CASES / "edits.toml").read_text())["edit"]

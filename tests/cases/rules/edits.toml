@@ -44,3 +44,25 @@ name = "turned"
 cell = "pair_m"
 about = "the whole cell turned by 90 degrees, so its rows run along y"
 turn = true
+
+[[edit]]
+name = "ring_corner_kiss"
+cell = "pair_m"
+about = "the tap and its contacts cut out of the ring's upper left corner, so the left and top sides meet at one vertex; li and metal1 whole"
+remove = [
+    {layer = [65, 44], box = [-6175, 5520, -5765, 5930]},
+    {layer = [66, 44], box = [-6175, 5520, -5765, 5930]},
+]
+says = "guard ring around group pair is not closed"
+
+[[edit]]
+name = "dummy_on_member_drain"
+cell = "spair_m"
+about = "the lower left dummy's right diffusion column cut from the b tie and joined by li under the gates to db's drain column"
+remove = [{layer = [67, 44], box = [-4645, -4810, -4475, -3770]}]
+add = [
+    {layer = [67, 20], box = [-4645, -5400, -4475, -4810]},
+    {layer = [67, 20], box = [-4645, -5400, -3125, -5230]},
+    {layer = [67, 20], box = [-3295, -5400, -3125, -4810]},
+]
+says = "dummy at the left end of the row at y = -4.29 um of group pair is tied to net db of member db by its diffusion"
