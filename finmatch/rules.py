@@ -484,7 +484,9 @@ def ring(trace, group, kind, devices):
         extent.insert(device.extent or device.box)
     enclosing = []
     for tap_kind, region in trace.taps.items():
-        for polygon in region.each_merged():
+        # merged with minimum coherence, so tap pieces that meet only at a corner stay apart
+        # and a ring closed through that corner has no hole
+        for polygon in region.merged(True, 0).each():
             if not polygon.holes():
                 continue
             # the area the ring closes around, so a bar across it still counts

@@ -75,7 +75,6 @@ MISSES = {
     "ring_metal_cut": "only the tap of a ring is judged, and its metal is still one net the other way round",
     "res_inner_label": "follow stops at every labelled net, so a probe label on a join cuts R1's chain",
     "turned": "rows are searched along x only; the library places cells in R0, MX, MY and R180",
-    "ring_corner_kiss": "tap is merged with kissing corners joined, so sides that meet at one vertex close the ring",
     "dummy_on_member_drain": "the dummy's diffusion puts it into member db, so only the centroid and a missing dummy show",
 }
 
@@ -594,6 +593,19 @@ def test_ring_of_the_wrong_kind_fails():
 
 def test_ring_touching_the_group_does_not_enclose_it():
     assert ring_of("nmos", {"p": ring_region(GROUP_BOX.enlarged(-5, -5))}) == ["guard ring around group g is not closed"]
+
+
+@pytest.mark.parametrize("start, line", [
+    (-301, None),
+    (-300, "guard ring around group g is not closed"),
+    (-299, "guard ring around group g is not closed"),
+])
+def test_ring_sides_must_join_along_an_edge(start, line):
+    # the upper left corner left out and the top side begun at x = start: a 1 nm joint, one vertex, a 1 nm gap
+    inner, outer = GROUP_BOX.enlarged(300, 300), GROUP_BOX.enlarged(500, 500)
+    tap = ring_region(inner) - db.Region(db.Box(outer.left, inner.top, outer.right, outer.top))
+    tap.insert(db.Box(start, inner.top, outer.right, outer.top))
+    assert judged_as(ring_of("nmos", {"p": tap}), line)
 
 
 def test_pmos_in_another_well_than_its_ring_fails():
