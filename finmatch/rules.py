@@ -286,6 +286,20 @@ def members(trace, group):
     return found, kinds.pop()
 
 
+def switched_off(trace, group, found, kind):
+    """The members without their MOS devices gated by a rail. Such a device never conducts, so it is a
+    dummy that its diffusion put into a member, and it is left to the dummy rule."""
+    if kind not in ("nmos", "pmos"):
+        return found
+    rails = {trace.labels[label] for label in group.rails}
+    kept = {}
+    for label, devices in found.items():
+        kept[label] = [d for d in devices if d.nets["G"] not in rails]
+        if not kept[label]:
+            raise RuleError(f"group {group.name}: every device of member {label} has its gate on a rail")
+    return kept
+
+
 def _nm(value):
     return f"{float(value):.6g}"
 
@@ -374,13 +388,15 @@ def _units(line, along):
     return units
 
 
-def _ties(trace, rails, kind, dummy, where):
+def _ties(trace, rails, owners, kind, dummy, where):
     messages = []
     for terminal, net in sorted(dummy.nets.items()):
         word = WORDS[kind][terminal]
         if net in rails:
             continue
-        if trace.labelled(net):
+        if len(owners.get(net, ())) == 1:
+            message = f"dummy at the {where} is tied to net {net} of member {min(owners[net])} by its {word}"
+        elif trace.labelled(net):
             message = f"dummy at the {where} is tied to signal net {net} by its {word}"
         else:
             message = f"dummy at the {where} has its {word} on no rail"
@@ -399,6 +415,11 @@ def dummies(trace, group, found, kind):
     rails = {trace.labels[label] for label in group.rails}
     matched = [d for devices in found.values() for d in devices]
     inside = {id(d) for d in matched}
+    owners = {}
+    for label, devices in found.items():
+        for device in devices:
+            for net in device.nets.values():
+                owners.setdefault(net, set()).add(label)
     others = [d for d in within(trace.devices, group) if d.kind == kind and id(d) not in inside]
     reaches = {}
     for along in ("x", "y") if kind == "cap" else ("x",):
@@ -448,7 +469,7 @@ def dummies(trace, group, found, kind):
                                     f"than the units are from each other")
                     continue
                 ends.append(dummy)
-                messages += _ties(trace, rails, kind, dummy, where)
+                messages += _ties(trace, rails, owners, kind, dummy, where)
 
     # CORNERS OF A MIM ARRAY
     if kind == "cap":
@@ -467,7 +488,7 @@ def dummies(trace, group, found, kind):
                 messages.append(f"no dummy at the {where}")
                 continue
             ends.append(near[0])
-            messages += _ties(trace, rails, kind, near[0], where)
+            messages += _ties(trace, rails, owners, kind, near[0], where)
     return messages, ends
 
 
@@ -534,6 +555,7 @@ def check(gds_path, rules_path):
                         f"({_nm(Fraction(box.center().x, 1000))}, {_nm(Fraction(box.center().y, 1000))}) um")
     for group in groups:
         found, kind = members(trace, group)
+        found = switched_off(trace, group, found, kind)
         messages += centroid(group, found) + areas(group, found) + shorted(group, found)
         dummy_messages, ends = dummies(trace, group, found, kind)
         messages += dummy_messages

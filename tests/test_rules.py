@@ -53,7 +53,7 @@ PLANTED = [
     ("ring_open", "pair_m", "guard ring around group pair is not closed"),
     ("ring_wrong_type", "pair_pmos_m", "guard ring of group pair is P+ in the substrate, where PMOS needs N+ in an N-well"),
     ("res_dummy_on_signal", "res_m",
-     "dummy at the right end of the row at y = 0 um of group string is tied to signal net r1b by its head"),
+     "dummy at the right end of the row at y = 0 um of group string is tied to net r1b of member r1a by its head"),
     ("mirror_dummy_missing", "mirror_m", "no dummy at the right end of the row at y = 6.66 um of group cascode"),
     ("pair_dummy_floating", "pair_m", "dummy at the left end of the row at y = 3 um of group pair has its gate on no rail"),
     ("mim_dummy_missing", "mim_m", "no dummy at the left end of the row at y = -17.31 um of group array"),
@@ -75,7 +75,6 @@ MISSES = {
     "ring_metal_cut": "only the tap of a ring is judged, and its metal is still one net the other way round",
     "res_inner_label": "follow stops at every labelled net, so a probe label on a join cuts R1's chain",
     "turned": "rows are searched along x only; the library places cells in R0, MX, MY and R180",
-    "dummy_on_member_drain": "the dummy's diffusion puts it into member db, so only the centroid and a missing dummy show",
 }
 
 EDITS = tomllib.loads((CASES / "edits.toml").read_text())["edit"]
@@ -518,10 +517,45 @@ def test_nearest_device_is_the_dummy_in_either_order(order):
                         "dummy at the left end of the row at y = 0.5 um of group g has its gate on no rail"]
 
 
-def test_dummy_on_a_member_net_is_tied_to_a_signal():
-    found, devices = row(-300, None, extra=[mos("r", 1200, gate="a")])
+@pytest.mark.parametrize("gate, line", [
+    ("a", "is tied to net a of member a by its gate"),
+    # the gate net of every unit belongs to both members
+    ("$g", "has its gate on no rail"),
+    ("s", "is tied to signal net s by its gate"),
+])
+def test_dummy_on_a_member_net_names_the_member(gate, line):
+    found, devices = row(-300, None, extra=[mos("r", 1200, gate=gate)])
     messages, _ = rules.dummies(Drawn(devices), Group("g", "sd", ["a", "b"], ["r"]), found, "nmos")
-    assert messages == ["dummy at the right end of the row at y = 0.5 um of group g is tied to signal net a by its gate"]
+    assert messages == [f"dummy at the right end of the row at y = 0.5 um of group g {line}"]
+
+
+@pytest.mark.parametrize("gate, count", [("r", 2), ("s", 3)])
+@pytest.mark.parametrize("x, side", [(-300, "left"), (1200, "right")])
+def test_device_gated_by_a_rail_is_a_dummy(gate, count, x, side):
+    # a device on a's net at one end of the row, as members() takes it: off when gated by the rail
+    taken = mos("a", x, gate=gate)
+    found, devices = row(*{"left": (None, 1200), "right": (-300, None)}[side], extra=[taken])
+    found["a"].append(taken)
+    group = Group("g", "sd", ["a", "b"], ["r"])
+    kept = rules.switched_off(Drawn(devices), group, found, "nmos")
+    assert len(kept["a"]) == count and len(kept["b"]) == 2
+    if gate == "r":
+        messages, ends = rules.dummies(Drawn(devices), group, kept, "nmos")
+        assert messages == [f"dummy at the {side} end of the row at y = 0.5 um of group g "
+                            f"is tied to net a of member a by its diffusion"]
+        assert any(end is taken for end in ends)
+
+
+def test_member_with_every_device_gated_by_a_rail_fails():
+    found = {"a": [mos("a", 0, gate="r")], "b": [mos("b", 300)]}
+    with pytest.raises(RuleError, match="every device of member a has its gate on a rail"):
+        rules.switched_off(Drawn([]), Group("g", "sd", ["a", "b"], ["r"]), found, "nmos")
+
+
+def test_resistors_are_never_switched_off():
+    found = {"a": [unit("res", {"A": "r", "B": "a"}, 0, 0, 100, 1000)],
+             "b": [unit("res", {"A": "r", "B": "b"}, 300, 0, 400, 1000)]}
+    assert rules.switched_off(Drawn([]), Group("g", "end", ["a", "b"], ["r"]), found, "res") == found
 
 
 def test_dummy_across_two_rails_fails():
