@@ -57,8 +57,11 @@ The members' total areas must stand exactly in the group's ratio. LVS compares e
 
 The members of a group are sorted into rows by the overlap of their bodies in y, and within a row into units, the fingers whose diffusion touches. The units of a row must be evenly spaced to the nanometre, so an empty slot or one unit moved apart from its neighbours fails even where the centroids still agree. At each end of every row, the nearest device of the same kind that belongs to no member and overlaps the row is the dummy. It must cover at least half the row across, lie no farther from the end unit than the units lie from each other, and have every terminal on one and the same rail of the group. A MiM array is checked the same way along its columns, and at its four corners, so its whole ring of dummy units is judged.
 
+A MOS whose gate is on one of the group's rails never conducts, so it is taken out of the member that its diffusion put it in and judged as a dummy. A dummy whose diffusion is joined to a member's drain therefore prints its own line, and the centroid and area of that member stay those of its conducting devices. A dummy on a net that belongs to the devices of exactly one member names that member.
+
     mirror_m: no dummy at the right end of the row at y = 6.66 um of group cascode
-    res_m: dummy at the right end of the row at y = 0 um of group string is tied to signal net r1b by its head
+    res_m: dummy at the right end of the row at y = 0 um of group string is tied to net r1b of member r1a by its head
+    spair_m: dummy at the left end of the row at y = -4.29 um of group pair is tied to net db of member db by its diffusion
     pair_m: dummy at the left end of the row at y = 3 um of group pair has its gate on no rail
     pair_m: the units of the row at y = 3 um of group pair are not evenly spaced, gaps of 270 to 275 nm
 
@@ -66,7 +69,7 @@ The MiM array's dummies are tied to its bottom-plate nets, which are signal pins
 
 ## Guard ring
 
-Tap is sorted into four kinds: P+ in the substrate, N+ in an N-well, P+ in an N-well and N+ in the substrate. An NMOS or resistor group needs a P+ ring in the substrate and a PMOS group an N+ ring in an N-well. The group's members and its end dummies, with their diffusion, heads or plates, must lie wholly within one closed tap polygon of that kind and clear of its tap, so a bar of tap across the ring still counts. The ring's net must be one of the group's rails, and every PMOS device of the group must sit in the N-well that the ring ties. A ring that is closed is one polygon, so it is also in one piece.
+Tap is sorted into four kinds: P+ in the substrate, N+ in an N-well, P+ in an N-well and N+ in the substrate. An NMOS or resistor group needs a P+ ring in the substrate and a PMOS group an N+ ring in an N-well. The group's members and its end dummies, with their diffusion, heads or plates, must lie wholly within one closed tap polygon of that kind and clear of its tap, so a bar of tap across the ring still counts. The ring's net must be one of the group's rails, and every PMOS device of the group must sit in the N-well that the ring ties. The tap is merged with kissing corners kept apart, so two pieces of tap that meet at a single vertex do not close a ring. A ring that is closed is one polygon joined along edges, so it is also in one piece.
 
 | what is found | line |
 |---|---|
@@ -107,9 +110,9 @@ Each case is a patch of a copy of the library in `tests/cases/rules/`, and `test
 | `pair_small_dummies` (dummies of 0.42 by 0.15 um) | `pair_m` | the nearest device covers 420 nm of 1000 nm |
 | `pmos_well_apart` (the ring's N-well a band under its tap) | `pair_pmos_m` | all 20 devices in a well that is not the ring's |
 
-`tests/cases/rules/edits.toml` holds edits of a built cell. A P+ tap inside the ring tied by li to `s` must print `nets b and s are shorted`, a cut dummy tie with a label `b` on the cut-off side must report the open label, metal1 over one of R1's segments must report the shorted member, and a bar of tap across the ring of `pair_m` must still pass.
+`tests/cases/rules/edits.toml` holds edits of a built cell. A P+ tap inside the ring tied by li to `s` must print `nets b and s are shorted`, a cut dummy tie with a label `b` on the cut-off side must report the open label, metal1 over one of R1's segments must report the shorted member, and a bar of tap across the ring of `pair_m` must still pass. With the tap and its contacts cut out of the upper left corner of the ring of `pair_m`, the left and top sides meet at one vertex while li and metal1 stay whole, and the ring must be reported as not closed. The lower left dummy of `spair_m` with one diffusion column taken off its tie to `b` and joined by li to the drain column of `db` must be reported as tied to net `db` of member `db`.
 
-The fault `ring_missing` of `signoff/prims_sky130.toml` (`tests/faults/ring_missing.patch`) builds `pair_m` without the tap of its ring, and `make rules` must print `guard ring missing`. The test file also covers the inputs that cannot be judged, the arithmetic of the moments against hand values, the area ratio of `mirror_m` (4 and 8 um2 for its reference and output units), the choice of the nearest dummy with the candidates in both orders, a dummy 5 nm past the row's spacing, a dummy across two rails, and the 5 um boundary between an open ring and a missing one.
+The fault `ring_missing` of `signoff/prims_sky130.toml` (`tests/faults/ring_missing.patch`) builds `pair_m` without the tap of its ring, and `make rules` must print `guard ring missing`. The test file also covers the inputs that cannot be judged, the arithmetic of the moments against hand values, the area ratio of `mirror_m` (4 and 8 um2 for its reference and output units), the choice of the nearest dummy with the candidates in both orders, a dummy 5 nm past the row's spacing, a dummy across two rails, a MOS gated by a rail or by another net at either end of a row, ring sides that share a 1 nm edge, meet at one vertex or stand 1 nm apart, and the 5 um boundary between an open ring and a missing one.
 
 Three cases are judged wrongly and stay in the tests as listed misses, marked so that they run and must still miss:
 
@@ -124,6 +127,7 @@ Three cases are judged wrongly and stay in the tests as listed misses, marked so
 - Only first moments are compared. Patterns whose second-order gradient errors differ pass when they are evenly spaced.
 - The direction of current in each finger is not compared, nor the routing. The routing's symmetry is left to the primitive benches after extraction.
 - A dummy must cover half its row across, but its length along the row is not compared with the units'.
+- Only a MOS is known as a dummy by its gate. A resistor or MiM dummy on a member's own net is taken into that member like any of its devices.
 - Only the tap of a ring is judged. Its contacts and metal are not (case `ring_metal_cut`).
 - A net is named only by a label. In a block, a group whose member nets carry no label must be labelled or reached with `follow`, and a label on an inner net of a chain cuts it (case `res_inner_label`).
 - Rows run along x. The library places cells in R0, MX, MY and R180 only, and a cell turned by 90 degrees fails (case `turned`).
