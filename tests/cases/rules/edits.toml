@@ -48,7 +48,7 @@ turn = true
 [[edit]]
 name = "ring_corner_kiss"
 cell = "pair_m"
-about = "the tap and its contacts cut out of the ring's upper left corner, so the left and top sides meet at one vertex; li and metal1 whole"
+about = "tap and licon cut out of the ring's upper left corner, so its left and top sides meet at one vertex, li and metal1 whole"
 remove = [
     {layer = [65, 44], box = [-6175, 5520, -5765, 5930]},
     {layer = [66, 44], box = [-6175, 5520, -5765, 5930]},
@@ -58,7 +58,7 @@ says = "guard ring around group pair is not closed"
 [[edit]]
 name = "dummy_on_member_drain"
 cell = "spair_m"
-about = "the lower left dummy's right diffusion column cut from the b tie and joined by li under the gates to db's drain column"
+about = "the lower left dummy's right diffusion column without its mcons to the b tie, joined by li below the gates to db's drain column"
 remove = [{layer = [67, 44], box = [-4645, -4810, -4475, -3770]}]
 add = [
     {layer = [67, 20], box = [-4645, -5400, -4475, -4810]},
