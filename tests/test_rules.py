@@ -53,7 +53,7 @@ PLANTED = [
     ("ring_open", "pair_m", "guard ring around group pair is not closed"),
     ("ring_wrong_type", "pair_pmos_m", "guard ring of group pair is P+ in the substrate, where PMOS needs N+ in an N-well"),
     ("res_dummy_on_signal", "res_m",
-     "dummy at the right end of the row at y = 0 um of group string is tied to signal net r1b by its head"),
+     "dummy at the right end of the row at y = 0 um of group string is tied to net r1b of member r1a by its head"),
     ("mirror_dummy_missing", "mirror_m", "no dummy at the right end of the row at y = 6.66 um of group cascode"),
     ("pair_dummy_floating", "pair_m", "dummy at the left end of the row at y = 3 um of group pair has its gate on no rail"),
     ("mim_dummy_missing", "mim_m", "no dummy at the left end of the row at y = -17.31 um of group array"),
@@ -517,10 +517,45 @@ def test_nearest_device_is_the_dummy_in_either_order(order):
                         "dummy at the left end of the row at y = 0.5 um of group g has its gate on no rail"]
 
 
-def test_dummy_on_a_member_net_is_tied_to_a_signal():
-    found, devices = row(-300, None, extra=[mos("r", 1200, gate="a")])
+@pytest.mark.parametrize("gate, line", [
+    ("a", "is tied to net a of member a by its gate"),
+    # the gate net of every unit belongs to both members
+    ("$g", "has its gate on no rail"),
+    ("s", "is tied to signal net s by its gate"),
+])
+def test_dummy_on_a_member_net_names_the_member(gate, line):
+    found, devices = row(-300, None, extra=[mos("r", 1200, gate=gate)])
     messages, _ = rules.dummies(Drawn(devices), Group("g", "sd", ["a", "b"], ["r"]), found, "nmos")
-    assert messages == ["dummy at the right end of the row at y = 0.5 um of group g is tied to signal net a by its gate"]
+    assert messages == [f"dummy at the right end of the row at y = 0.5 um of group g {line}"]
+
+
+@pytest.mark.parametrize("gate, count", [("r", 2), ("s", 3)])
+@pytest.mark.parametrize("x, side", [(-300, "left"), (1200, "right")])
+def test_device_gated_by_a_rail_is_a_dummy(gate, count, x, side):
+    # a device on a's net at one end of the row, as members() takes it: off when gated by the rail
+    taken = mos("a", x, gate=gate)
+    found, devices = row(*{"left": (None, 1200), "right": (-300, None)}[side], extra=[taken])
+    found["a"].append(taken)
+    group = Group("g", "sd", ["a", "b"], ["r"])
+    kept = rules.switched_off(Drawn(devices), group, found, "nmos")
+    assert len(kept["a"]) == count and len(kept["b"]) == 2
+    if gate == "r":
+        messages, ends = rules.dummies(Drawn(devices), group, kept, "nmos")
+        assert messages == [f"dummy at the {side} end of the row at y = 0.5 um of group g "
+                            f"is tied to net a of member a by its diffusion"]
+        assert any(end is taken for end in ends)
+
+
+def test_member_with_every_device_gated_by_a_rail_fails():
+    found = {"a": [mos("a", 0, gate="r")], "b": [mos("b", 300)]}
+    with pytest.raises(RuleError, match="every device of member a has its gate on a rail"):
+        rules.switched_off(Drawn([]), Group("g", "sd", ["a", "b"], ["r"]), found, "nmos")
+
+
+def test_resistors_are_never_switched_off():
+    found = {"a": [unit("res", {"A": "r", "B": "a"}, 0, 0, 100, 1000)],
+             "b": [unit("res", {"A": "r", "B": "b"}, 300, 0, 400, 1000)]}
+    assert rules.switched_off(Drawn([]), Group("g", "end", ["a", "b"], ["r"]), found, "res") == found
 
 
 def test_dummy_across_two_rails_fails():
@@ -592,6 +627,19 @@ def test_ring_of_the_wrong_kind_fails():
 
 def test_ring_touching_the_group_does_not_enclose_it():
     assert ring_of("nmos", {"p": ring_region(GROUP_BOX.enlarged(-5, -5))}) == ["guard ring around group g is not closed"]
+
+
+@pytest.mark.parametrize("start, line", [
+    (-301, None),
+    (-300, "guard ring around group g is not closed"),
+    (-299, "guard ring around group g is not closed"),
+])
+def test_ring_sides_must_join_along_an_edge(start, line):
+    # the upper left corner left out and the top side begun at x = start: a 1 nm joint, one vertex, a 1 nm gap
+    inner, outer = GROUP_BOX.enlarged(300, 300), GROUP_BOX.enlarged(500, 500)
+    tap = ring_region(inner) - db.Region(db.Box(outer.left, inner.top, outer.right, outer.top))
+    tap.insert(db.Box(start, inner.top, outer.right, outer.top))
+    assert judged_as(ring_of("nmos", {"p": tap}), line)
 
 
 def test_pmos_in_another_well_than_its_ring_fails():
