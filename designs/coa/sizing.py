@@ -75,7 +75,10 @@ FINGER_GRID = 10                 # nm
 # chosen for the family's gm/ID at tt, and the tables are swept at the
 # family's working Vds. The copies' PMOS mirror and the output mirrors are
 # long and in strong inversion, because the product of their side-to-side
-# mismatches sets the CMRR under mismatch.
+# mismatches sets the CMRR under mismatch. The output mirrors have 1.5 times
+# the gate area that the first CMRR budget gave them, for about 1.8 dB more in
+# the low tail of that product. Their poles fall to 19 to 30 MHz in the
+# estimate, four or more times the crossover of the 32-unit compensation.
 FAMILIES = {
     "nsource": ("nmos", 2000, 1.25e-6, 20, 0.20),
     "psource": ("pmos", 2000, 1.25e-6, 12, 0.30),
@@ -86,8 +89,8 @@ FAMILIES = {
     "pmirror": ("pmos", 2000, 1.25e-6, 15, 0.30),
     "ngain": ("nmos", 500, 1.25e-6, 21, 0.60),
     "ntail": ("nmos", 500, 2.5e-6, 19, 0.15),
-    "nfold": ("nmos", 3000, 1.25e-6, 12, 0.60),
-    "pout": ("pmos", 2000, 1.25e-6, 12, 0.60),
+    "nfold": ("nmos", 3660, 1.25e-6, 12, 0.60),
+    "pout": ("pmos", 2440, 1.25e-6, 12, 0.60),
     "pamplifier": ("pmos", 1000, 0.15625e-6, 17, 0.60),
     "nload": ("nmos", 1000, 1.25e-6, 20, 0.60),
 }

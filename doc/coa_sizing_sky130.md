@@ -26,18 +26,18 @@ Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or unde
 
 | case | Rz (kOhm) | zero (MHz) | floor | unity gain (MHz) | margin (deg) |
 |---|---|---|---|---|---|
-| tt | 1.82 | 13.6 | 0.3859 | 5.32 | 82.2 |
-| ss_hot | 2.17 | 11.4 | 0.3688 | 4.27 | 83.0 |
-| ff_cold | 1.53 | 16.3 | 0.3760 | 6.16 | 81.1 |
-| ff_cold_res_high | 2.03 | 12.3 | 0.4997 | 6.48 | 86.8 |
+| tt | 1.82 | 13.6 | 0.3859 | 5.21 | 76.7 |
+| ss_hot | 2.17 | 11.4 | 0.3688 | 4.19 | 77.8 |
+| ff_cold | 1.53 | 16.3 | 0.3760 | 6.03 | 75.6 |
+| ff_cold_res_high | 2.03 | 12.3 | 0.4997 | 6.31 | 80.9 |
 
 ## Gain, input resistance and margin, estimated
 
 | corner | R_A (MOhm) | gm15 (uS) | Aid, Eq. 4 (dB) | Rin, loop (Ohm) | pole at A (kHz) | unity gain (MHz) | margin (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 38.6 | 106 | 78.3 | 20.5 | 0.64 | 5.32 | 82.2 |
-| ss_hot | 35.1 | 85 | 75.5 | 29.2 | 0.71 | 4.27 | 83.0 |
-| ff_cold | 37.8 | 123 | 79.4 | 17.0 | 0.65 | 6.16 | 81.1 |
+| tt | 38.6 | 106 | 78.3 | 20.5 | 0.64 | 5.21 | 76.7 |
+| ss_hot | 35.1 | 85 | 75.5 | 29.2 | 0.71 | 4.19 | 77.8 |
+| ff_cold | 37.8 | 123 | 79.4 | 17.0 | 0.65 | 6.03 | 75.6 |
 
 ## Poles above A
 
@@ -48,8 +48,8 @@ Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or unde
 | PMOS diode of the copies (zero at twice) | 18 MHz | 15 MHz | 20 MHz |
 | cross copy cascode source (zero at twice) | 110 MHz | 90 MHz | 126 MHz |
 | gain-stage drain, fold source | 445 MHz | 403 MHz | 498 MHz |
-| NMOS diode of the fold | 40 MHz | 33 MHz | 46 MHz |
-| output PMOS diode (zero at twice) | 32 MHz | 28 MHz | 37 MHz |
+| NMOS diode of the fold | 26 MHz | 22 MHz | 30 MHz |
+| output PMOS diode (zero at twice) | 22 MHz | 19 MHz | 25 MHz |
 
 ## Headroom at ss, -40 C, 1.62 V
 
@@ -72,13 +72,13 @@ Every transistor must sit 50 mV or more above the saturation voltage that the mo
 | mcfcp | common-mode fixed source cascode | 2.40 | 0.400 | 0.074 | 327 | 263 |
 | mcsp | common-mode controlled sink | 2.94 | 0.211 | 0.060 | 151 | 174 |
 | mcscp | common-mode controlled sink cascode | 2.94 | 0.795 | 0.061 | 734 | 746 |
-| mfsp | PMOS source at the gain-stage drain | 9.59 | 0.213 | 0.114 | 99 | 127 |
-| mfcp | folded PMOS cascode | 5.08 | 0.640 | 0.075 | 565 | 538 |
-| mndp | NMOS diode of the fold | 5.08 | 0.766 | 0.128 | 638 | 638 |
-| monp | output NMOS mirror | 5.10 | 0.810 | 0.128 | 681 | 682 |
-| mocp | NMOS copy into the output PMOS diode | 4.95 | 0.378 | 0.128 | 250 | 251 |
-| mqdp | output PMOS diode | 4.95 | 1.241 | 0.115 | 1126 | 1126 |
-| mopp | output PMOS mirror, cross-coupled | 4.92 | 0.810 | 0.115 | 695 | 695 |
+| mfsp | PMOS source at the gain-stage drain | 9.59 | 0.213 | 0.114 | 99 | 128 |
+| mfcp | folded PMOS cascode | 5.08 | 0.650 | 0.075 | 575 | 548 |
+| mndp | NMOS diode of the fold | 5.08 | 0.756 | 0.124 | 632 | 632 |
+| monp | output NMOS mirror | 5.10 | 0.810 | 0.124 | 685 | 686 |
+| mocp | NMOS copy into the output PMOS diode | 4.97 | 0.370 | 0.124 | 246 | 247 |
+| mqdp | output PMOS diode | 4.97 | 1.250 | 0.115 | 1135 | 1134 |
+| mopp | output PMOS mirror, cross-coupled | 4.94 | 0.810 | 0.115 | 695 | 695 |
 | m1n | input device M1, common gate | 23.98 | 0.482 | 0.087 | 395 | 373 |
 | m2n | source-grounded input device M2 | 23.98 | 0.166 | 0.047 | 118 | 140 |
 | mibn | IB1 source | 23.98 | 0.216 | 0.114 | 102 | 130 |
@@ -94,15 +94,15 @@ Every transistor must sit 50 mV or more above the saturation voltage that the mo
 | mcfcn | common-mode fixed source cascode | 2.40 | 0.400 | 0.074 | 327 | 263 |
 | mcsn | common-mode controlled sink | 2.94 | 0.211 | 0.060 | 151 | 174 |
 | mcscn | common-mode controlled sink cascode | 2.94 | 0.795 | 0.061 | 734 | 746 |
-| mfsn | PMOS source at the gain-stage drain | 9.59 | 0.213 | 0.114 | 99 | 127 |
-| mfcn | folded PMOS cascode | 5.08 | 0.640 | 0.075 | 565 | 538 |
-| mndn | NMOS diode of the fold | 5.08 | 0.766 | 0.128 | 638 | 638 |
-| monn | output NMOS mirror | 5.10 | 0.810 | 0.128 | 681 | 682 |
-| mocn | NMOS copy into the output PMOS diode | 4.95 | 0.378 | 0.128 | 250 | 251 |
-| mqdn | output PMOS diode | 4.95 | 1.241 | 0.115 | 1126 | 1126 |
-| mopn | output PMOS mirror, cross-coupled | 4.92 | 0.810 | 0.115 | 695 | 695 |
-| m15 | gain-stage pair M15 | 4.50 | 1.132 | 0.045 | 1086 | 1029 |
-| m16 | gain-stage pair M16 | 4.50 | 1.132 | 0.045 | 1086 | 1029 |
+| mfsn | PMOS source at the gain-stage drain | 9.59 | 0.213 | 0.114 | 99 | 128 |
+| mfcn | folded PMOS cascode | 5.08 | 0.650 | 0.075 | 575 | 548 |
+| mndn | NMOS diode of the fold | 5.08 | 0.756 | 0.124 | 632 | 632 |
+| monn | output NMOS mirror | 5.10 | 0.810 | 0.124 | 685 | 686 |
+| mocn | NMOS copy into the output PMOS diode | 4.97 | 0.370 | 0.124 | 246 | 247 |
+| mqdn | output PMOS diode | 4.97 | 1.250 | 0.115 | 1135 | 1134 |
+| mopn | output PMOS mirror, cross-coupled | 4.94 | 0.810 | 0.115 | 695 | 695 |
+| m15 | gain-stage pair M15 | 4.50 | 1.131 | 0.045 | 1086 | 1029 |
+| m16 | gain-stage pair M16 | 4.50 | 1.131 | 0.045 | 1086 | 1029 |
 | mt1 | tail current source | 9.01 | 0.120 | 0.058 | 61 | 77 |
 | mt2 | tail cascode, regulated | 9.01 | 0.155 | 0.057 | 99 | 112 |
 | mta | auxiliary amplifier input at the reference | 1.19 | 0.625 | 0.060 | 565 | 579 |
