@@ -4,13 +4,13 @@ The COA turns a differential input current into a differential output current wi
 
 We depart from the plan's circuit in five places, each written up with its review in `doc/design_review.rst`:
 
-- A and B each carry a MiM capacitor of 18 units of 10 x 10 um (3.6 pF) to `vss` in series with a nulling resistor of 1.82 kOhm (two `res_high_po` segments of 2.85 x 6.74 um). The resistor sits between the node and the capacitor's top plate, so every bottom plate is at `vss` (case U5). A Miller capacitor to the gain-stage drain feeds the input current forward into the fold and leaves a gain floor near 0 dB (case C1).
+- A and B each carry a MiM capacitor of 32 units of 10 x 10 um (6.4 pF) to `vss` in series with a nulling resistor of 1.82 kOhm (two `res_high_po` segments of 2.85 x 6.74 um). The resistor sits between the node and the capacitor's top plate, so every bottom plate is at `vss` (case U5). A Miller capacitor to the gain-stage drain feeds the input current forward into the fold and leaves a gain floor near 0 dB (case C1).
 - The common-mode loop senses the pair's common source node with a PMOS-input amplifier whose two loads are diodes. The sinks at A and B mirror the reference-side diode, so A and B hold the loop's only slow pole (case F1).
 - The output of the tail's auxiliary amplifier carries one MiM unit (0.2 pF) to `vss`. Without it the tail's loop crosses over near 100 MHz with 9 to 18 degrees of margin (case L1).
 - Bias levels come from poly resistors under or over diodes of the devices they bias, fed from the 10 uA reference.
 - Every resistor is the p+ poly body `res_high_po` (325 Ohm/sq), whose model is a plain resistor, and not the plan's `res_xhigh_po`. That body's model turns negative above about 9 V per um, and a start-up transient that landed there ran away (case K1 and the section on start-up below).
 
-The copies' PMOS mirror (L = 2 um) and the output mirrors (L = 3 um NMOS, 2 um PMOS, at gm/ID of 12) are long for CMRR under mismatch (case R4). The sizes come from `designs/coa/sizing.py`, which writes `designs/coa/sky130.toml`, and `designs/coa/schematic.py` writes the subcircuit from that table and `designs/coa/topology.py`. The budgets, the estimated pole list and the headroom table are in `doc/coa_sizing_sky130.md`, and the paper's equations against the benches in `doc/coa_equations.md`.
+The copies' PMOS mirror (L = 2 um) and the output mirrors (L = 3.66 um NMOS, 2.44 um PMOS, at gm/ID of 12) are long for CMRR under mismatch (case R4). The sizes come from `designs/coa/sizing.py`, which writes `designs/coa/sky130.toml`, and `designs/coa/schematic.py` writes the subcircuit from that table and `designs/coa/topology.py`. The budgets, the estimated pole list and the headroom table are in `doc/coa_sizing_sky130.md`, and the paper's equations against the benches in `doc/coa_equations.md`.
 
 ## Pins
 
@@ -309,9 +309,9 @@ The `cmrr` row is the worst of 30 fixed samples. A score over 300 fresh seeds, d
 | ss_hot | 74.19 (9048) | 78.73 (9218) | 102.10 | 13.56 | 0 | 28.50 (9208) | 0.66 (9116) |
 | ff_cold | 69.39 (9048) | 73.67 (9218) | 97.07 | 14.04 | 1 | 25.52 (9208) | 0.97 (9116) |
 
-Seeds 9001 to 9300 took 37.9 minutes on 4 workers, beside the clean-clone CI run. Seed 9048 reads 69.39 dB at `ff_cold`, 0.61 dB under the row, and 71.41 and 74.19 dB at tt and `ss_hot`. The next worst sample lies 3.7 dB over the row. Seed 9048 is held out in `signoff/pending`. It was not analysed further: the equations study, which splits CMRR into x and y, draws its own samples and takes no seed, and the mend of the earlier held-out sample below, larger output mirrors, applies to this one too and stays out of reach for the same reason. The review's fresh score with `signoff`'s own seeds (The mend, above) found no sample under the row in 900. Over the two scores of this netlist, one sample of 1800 lies under the row.
+Seeds 9001 to 9300 took 37.9 minutes on 4 workers, beside the clean-clone CI run. Seed 9048 reads 69.39 dB at `ff_cold`, 0.61 dB under the row, and 71.41 and 74.19 dB at tt and `ss_hot`. The next worst sample lies 3.7 dB over the row. Seed 9048 was held out in `signoff/pending` until the larger output mirrors below. The review's fresh score with `signoff`'s own seeds (The mend, above) found no sample under the row in 900. Over the two scores of this netlist, one sample of 1800 lies under the row.
 
-ngspice draws each instance's mismatch in netlist order, and the resistor revision changed the model of every resistor instance, so a seed keeps the draws of the devices written before the first resistor and not necessarily those of the others. Seed 9218 reads nearly what it read before (75.92 against 76.1 dB at tt), while seed 9272, the worst before, now reads 90.56 dB at `ff_cold`, and seed 9124, held out since 8404617, reads 75.53 dB at `ff_cold`, 77.99 dB at tt and 80.96 dB at `ss_hot`. A seed is therefore no proof that a held-out sample holds, and its row stays. The score before the revision, on the schematic of 8fbc364 with `res_xhigh_po` bodies:
+ngspice draws each instance's mismatch in netlist order, and the resistor revision changed the model of every resistor instance, so a seed keeps the draws of the devices written before the first resistor and not necessarily those of the others. Seed 9218 reads nearly what it read before (75.92 against 76.1 dB at tt), while seed 9272, the worst before, now reads 90.56 dB at `ff_cold`, and seed 9124, held out since 8404617, reads 75.53 dB at `ff_cold`, 77.99 dB at tt and 80.96 dB at `ss_hot`. A seed is therefore no proof that a held-out sample holds, and its row stayed. The score before the revision, on the schematic of 8fbc364 with `res_xhigh_po` bodies:
 
 | corner | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma | under 70 dB | worst `cmrr_dc_db` (seed) | worst `servo_ua` (seed) |
 |---|---|---|---|---|---|---|---|
@@ -321,12 +321,34 @@ ngspice draws each instance's mismatch in netlist order, and the resistor revisi
 
 Seeds 9001 to 9300 took 14.6 minutes on 7 workers. Every sample held the row at every corner, and the worst, seed 9272 at `ff_cold`, sat 1.4 dB over it and 4.0 dB under the worst of the 30 locked samples. The distribution is skewed towards high values, because CMRR goes as 1/|x y| and the product often nears zero, so the sigma in dB says little about the low tail.
 
-A seed does not name the same sample on two netlists. ngspice draws each instance's mismatch in netlist order, and the resistor segments and the changed unit count move the draws of every device after them, so this score is a fresh population. The same score on the schematic at 8404617 (32 units a side, no resistor) found seed 9124 at 69.5 dB at `ff_cold`, 71.7 dB at tt and 74.6 dB at `ss_hot`, under the row, with seed 9248 next at 70.6 dB. That sample is held out in `signoff/pending`, and it still misses with this compensation:
+A seed does not name the same sample on two netlists. ngspice draws each instance's mismatch in netlist order, and the resistor segments and the changed unit count move the draws of every device after them, so this score is a fresh population. The same score on the schematic at 8404617 (32 units a side, no resistor) found seed 9124 at 69.5 dB at `ff_cold`, 71.7 dB at tt and 74.6 dB at `ss_hot`, under the row, with seed 9248 next at 70.6 dB. That sample was held out in `signoff/pending`, and it still missed with the compensation of 1faaf1c:
 
 - The worst samples follow the 4/|x y| term, in which the differential gain cancels (`doc/coa_equations.md`). Seed 9272 of this netlist reads 71.3472 dB at `ff_cold`, and 71.3468 dB with every capacitor unit widened to 13.33 x 13.33 um, the capacitance of 32 units. Widening a unit keeps every draw in place.
 - The old sample can be drawn again on a copy of the netlist at 8404617 whose 32 units a side are shrunk to 7.5 x 7.5 um (3.6 pF), with their top plates moved to the resistor nodes and the four resistor segments written last, so that every earlier device keeps its draw. That copy reads 58.5 degrees and 10.5 MHz at `ff_cold` on the `ac` bench, where the sign-off run reads 58.4 degrees and 10.6 MHz. With it seed 9124 reads 69.46 dB at `ff_cold`, 71.64 dB at tt and 74.52 dB at `ss_hot`, and seed 9248 reads 70.58 dB at `ff_cold`.
 
-Raising that sample over the row means smaller x or y, that is larger copy or output mirrors, and their poles lie in the signal path. A sizing run with the output mirrors' gate area 1.5 times larger (L of 3.66 um for the NMOS and 2.44 um for the PMOS, at gm/ID of 12) would gain about 1.8 dB by the square-root law of mismatch, but it puts the fold's NMOS diode at 22 to 30 MHz and asks for 22 units a side, over the 20 that the compensation may use. So the mirrors were left as they are, and the held-out sample stays listed with its figure. Over the two populations, one sample of 600 at `ff_cold` lies under the row.
+Raising that sample over the row means smaller x or y, that is larger copy or output mirrors, and their poles lie in the signal path. A sizing run with the output mirrors' gate area 1.5 times larger (L of 3.66 um for the NMOS and 2.44 um for the PMOS, at gm/ID of 12) would gain about 1.8 dB by the square-root law of mismatch, but it puts the fold's NMOS diode at 22 to 30 MHz, and with 18 units a side the estimate then needed 22 units, which fill no square array. So the mirrors were left as they were at 1faaf1c, and the sample stayed listed until the larger mirrors came with the 32-unit compensation (Larger output mirrors, below).
+
+#### Larger output mirrors
+
+Once the compensation of 32 units a side (see The phase margin after extraction, above) left room for slower mirror poles, the output mirrors were given 1.5 times their gate area, L of 3.66 um for the NMOS and 2.44 um for the PMOS at gm/ID of 12 (1ad51bc). Two scores over seeds 9001 to 9300 at `ff_cold` on the schematic, one with the output mirrors of 1cad50d and one with the larger ones, draw the same samples, because the instance count and order are the same:
+
+| output mirrors | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma |
+|---|---|---|---|---|
+| L = 3 um NMOS, 2 um PMOS (1cad50d) | 72.94 (9250) | 73.67 (9010) | 96.75 | 12.89 |
+| L = 3.66 um NMOS, 2.44 um PMOS (1ad51bc) | 74.70 (9250) | 75.45 (9010) | 98.67 | 13.44 |
+
+The worst samples gain 1.76 and 1.78 dB, the 1.76 dB that the square-root law gives for 1.5 times the area.
+
+The two held-out samples were drawn again on copies of the present schematic made so that each instance takes the draw it had in the score that found the sample. For seed 9048 (the schematic of 1faaf1c, 18 units a side) the 32 units a side were written as 18 units of 13.333 x 13.333 um, the same capacitance. For seed 9124 (the schematic of 8404617, 32 units a side and no nulling resistor) the four nulling resistor segments were moved to the end of the subcircuit. With the output mirrors of 1cad50d the copies read the held-out figures again, which shows that the draws are the same, and with the larger mirrors both samples hold the row:
+
+| sample | output mirrors | tt (dB) | `ss_hot` (dB) | `ff_cold` (dB) |
+|---|---|---|---|---|
+| seed 9048 | of 1cad50d | 71.41 | 74.19 | 69.39 |
+| seed 9048 | larger (1ad51bc) | 73.18 | 75.91 | 71.18 |
+| seed 9124 | of 1cad50d | 71.65 | 74.52 | 69.47 |
+| seed 9124 | larger (1ad51bc) | 73.39 | 76.19 | 71.24 |
+
+Both `heldout:` rows therefore left `signoff/pending`. On the extracted netlist a seed draws other samples, because the extracted netlist orders its devices otherwise: seeds 9048 and 9124 read 96.02 and 95.96 dB at `ff_cold` there, which says nothing about the held-out draws.
 
 The supply rejection with mismatch, 30 samples at tt, before the resistor revision:
 
