@@ -49,31 +49,35 @@ The clean-clone CI run of 1fafdb0 read every figure of this table again to the p
 
 The `pm` row is missed at `ff_cold` and `ff_hot_high` and listed in `signoff/pending` with these figures. Against the block before the resistor revision (sign-off run at 49f539e, in which tt, `ss_hot` and `ff_cold` read 56.23, 61.09 and 51.64 degrees after extraction and 63.91, 68.93 and 58.42 on the schematic), the new Rz gives 1.5 to 2.6 degrees more on the schematic and 1.2 to 2.1 degrees more after extraction, and the extraction now takes 7.1 to 8.3 degrees where it took 6.8 to 7.8. The block grew from 690.12 to 738.28 um in height with the longer bias resistors, and every other row moved by less than its margin.
 
-### `ac` on the extracted block against the schematic
+### The phase margin after extraction
+
+At 1faaf1c the block with 18 MiM units a side read 52.50 degrees at `ff_hot_high` and 52.81 at `ff_cold` after extraction, 7.1 to 8.3 degrees under its schematic, and the capacitors of the fold and output mirror nodes (`d`, `f`, `q`) took 7.3 of the 7.1 degrees lost at `ff_cold`. The row was mended in two steps, layout first.
+
+1. The gain pair moved from the common-mode rows up under `foldsource`, so that `fp` and `fn` run 34 um in place of 219 um and no longer beside B. Their capacitance fell from 84.4 and 69.9 fF to 49.5 and 44.8 fF, and their coupling to B from 24.2 to 4.2 fF. The extracted `ac` bench then read 53.15 degrees at `ff_cold` and 52.91 at `ff_hot_high`, 0.34 and 0.41 degrees more. The capacitance of `d` and `q` lies inside the output mirror cells (`dp` has 28 um of route and 94 fF), so no change of routes could give the rest.
+2. `designs/coa/sizing.py` now sizes the capacitor for 60 degrees in its estimate plus 8.3 degrees, the most that extraction took at 1faaf1c (`EXTRACTION_LOSS`). The fewest units a side that fill a square array and hold 68.3 degrees are 32 (6.4 pF), the next square after 18. Rz stays at 1.82 kOhm, bound by the gain floor. The wider array moved the supply columns to x = +-80 and +-83 um and `ct` into a row of its own (Layout, below).
+
+With 32 units a side the output mirrors were then given 1.5 times their gate area for CMRR (CMRR under mismatch, below), which costs 4.5 to 5.6 degrees on the schematic. The `ac` bench of the present block, extracted at 1ad51bc, against its schematic:
 
 | corner | Aid (dB) | margin (deg) | unity gain (MHz) | Rin (Ohm) |
 |---|---|---|---|---|
-| tt | 74.08 / 74.63 | 57.65 / 65.70 | 7.08 / 8.31 (-14.8 %) | 22.34 / 21.84 |
-| ss_hot | 71.88 / 72.46 | 63.20 / 71.53 | 5.25 / 6.08 (-13.6 %) | 41.56 / 40.96 |
-| ff_cold | 74.70 / 75.11 | 52.81 / 59.89 | 8.96 / 10.67 (-16.0 %) | 17.22 / 16.74 |
-| ss_cold_slow | 74.53 / 75.10 | 64.29 / 72.54 | 7.26 / 8.41 (-13.7 %) | 18.10 / 17.62 |
-| ff_hot_high | 71.90 / 72.33 | 52.50 / 59.82 | 6.39 / 7.61 (-16.1 %) | 39.31 / 38.71 |
+| tt | 71.25 / 71.98 | 73.83 / 78.84 | 4.35 / 4.94 (-12.0 %) | 22.33 / 21.84 |
+| ss_hot | 68.76 / 69.46 | 78.01 / 83.15 | 3.19 / 3.57 (-10.8 %) | 41.55 / 40.96 |
+| ff_cold | 72.58 / 73.23 | 69.74 / 74.17 | 5.54 / 6.38 (-13.1 %) | 17.22 / 16.74 |
+| ss_cold_slow | SSC_AID | SSC_PM | SSC_UGF | SSC_RIN |
+| ff_hot_high | FHH_AID | FHH_PM | FHH_UGF | FHH_RIN |
 
-Aid moves by at most 0.58 dB and Rin by at most 2.9 %. The margin and the unity-gain frequency move further, and the cause of each was found by running the `ac` bench on copies of the extracted netlist with one kind of parasitic taken out (`python3 -m finmatch.extracted`, run with `designs/coa/parasitics.toml` at 1faaf1c, on the netlist that `signoff run signoff/coa_sky130.toml --only pex` extracted at that commit, the same file as the sign-off run's by checksum). The copy as extracted reads the sign-off run's `ac` figures to the printed digit.
+The larger capacitor at A lowers the pole there, so Aid at 1 kHz fell by 2.1 to 3.1 dB against 1faaf1c and keeps 8.8 dB over its row. The margin now holds the row by 13.4 degrees after extraction, and the extraction takes 4.4 to 5.1 degrees of it. Aid moves by at most 0.73 dB and Rin by at most 2.9 %. The margin and the unity-gain frequency move further, and the cause of each was found by running the `ac` bench on copies of the extracted netlist with one kind of parasitic taken out (`python3 -m finmatch.extracted` with `designs/coa/parasitics.toml`, on the netlist that the sign-off run of 1ad51bc extracted). The copy as extracted reads the sign-off run's `ac` figures to the printed digit.
 
-| copy of the extracted netlist | margin, tt / ss_hot / ff_cold (deg) | unity gain at ff_cold (MHz) |
+| copy of the extracted netlist | margin, tt / ss_hot / ff_cold (deg) | unity gain, tt / ss_hot / ff_cold (MHz) |
 |---|---|---|
-| as extracted | 57.65 / 63.20 / 52.81 | 8.96 |
-| every resistor, every capacitor and every diffusion area taken out | 65.70 / 71.53 / 59.89 | 10.67 |
-| every capacitor taken out | 65.65 / 71.30 / 60.06 | 10.64 |
-| capacitors of `dp`, `dn`, `fp`, `fn`, `qp`, `qn` taken out | 64.82 / 69.87 / 60.07 | 9.21 |
-| capacitors of `dp` and `dn` | 56.98 at ff_cold | 9.09 |
-| capacitors of `fp` and `fn` | 54.81 at ff_cold | 8.99 |
-| capacitors of `qp` and `qn` | 54.28 at ff_cold | 9.06 |
-| capacitors of `a` and `b` | 52.33 at ff_cold | 9.47 |
-| capacitors of `zp` and `zn` | 48.64 at ff_cold | 9.60 |
+| as extracted | 73.83 / 78.01 / 69.74 | 4.35 / 3.19 / 5.54 |
+| every resistor, every capacitor and every diffusion area taken out | 78.84 / 83.15 / 74.17 | 4.94 / 3.57 / 6.38 |
+| every capacitor taken out | 79.04 / 83.20 / 74.54 | 4.93 / 3.57 / 6.38 |
+| capacitors of `dp`, `dn`, `fp`, `fn`, `qp`, `qn` taken out | 78.49 / 82.26 / 74.57 | 4.41 / 3.23 / 5.64 |
+| capacitors of `a` and `b` taken out | 74.28 / 78.51 / 70.06 | 4.49 / 3.28 / 5.74 |
+| capacitors of `zp` and `zn` taken out | 71.01 / 75.77 / 66.33 | 4.66 / 3.40 / 5.99 |
 
-The copy with every parasitic taken out reads the schematic's figures exactly, so the comparison is sound. The capacitance accounts for the whole loss of margin: without it the copy reads within 0.3 degrees of the schematic at every corner. The capacitors of the fold and output mirror nodes alone give back 7.3 of the 7.1 degrees lost at `ff_cold`, 7.2 of 8.0 at tt and 6.7 of 8.3 at `ss_hot`. Those are the NMOS diode of the fold (`d`, 4.2 degrees at `ff_cold`), the gain-stage drain (`f`, 2.0 degrees) and the output PMOS diode (`q`, 1.5 degrees), the non-dominant poles of the signal path past the crossover, as before the resistor revision. The unity-gain frequency falls with the capacitance that extraction adds in parallel with each compensation branch: taking out the capacitors of `zp` and `zn` raises it by 0.64 MHz at `ff_cold`, and those of `a` and `b` by 0.51 MHz. Both also hold margin, and without the top-plate nets' capacitors it falls to 48.6 degrees. Rin rises by 0.48 Ohm at `ff_cold`, which the metal in the input and follower loop explains (the input routes measure 0.15 and 0.17 Ohm, see Layout); the copy without capacitors still reads 17.20 Ohm, so it is resistance and not capacitance. These copies were run at tt, `ss_hot` and `ff_cold` only, because `designs/coa/parasitics.toml` includes the locked corners and not the project's.
+The copy with every parasitic taken out reads the schematic's figures exactly, so the comparison is sound, and the copy without capacitors reads within 0.4 degrees and 0.1 % of the schematic. The capacitors of the fold and output mirror nodes give back 4.7, 4.3 and 4.8 of the 5.0, 5.1 and 4.4 degrees lost at tt, `ss_hot` and `ff_cold`, as at 1faaf1c. The unity-gain frequency falls with the capacitance in parallel with the compensation branches: taking out the capacitors of `zp` and `zn` raises it by 0.31, 0.21 and 0.45 MHz, and those of `a` and `b` by 0.14, 0.10 and 0.20 MHz, together 0.46 of the 0.59 MHz lost at tt and 0.65 of 0.84 MHz at `ff_cold`. Those capacitors also hold margin, and without the top-plate nets' capacitors it falls by 2.2 to 3.4 degrees. Rin rises by 0.48 Ohm at `ff_cold`, which the metal in the input and follower loop explains; the copy without capacitors still reads 17.21 Ohm, so it is resistance and not capacitance. These copies were run at tt, `ss_hot` and `ff_cold` only, because `designs/coa/parasitics.toml` includes the locked corners and not the project's.
 
 ### `settle_bias` and the `tran` runs on the extracted block
 
@@ -404,25 +408,25 @@ Every group cell passes DRC, LVS and RC extraction in `prims_sky130` (the MiM ce
 
 ## Layout
 
-`designs/coa/layout.py` places the group cells with `finmatch.block` and writes `build/gds/coa.gds` and its rule file. The block measures 184.12 x 738.28 um (0.136 mm2), 48.16 um higher than before the resistor revision because the bias row's `res_high_po` segments are longer. Every group cell is centred on the vertical axis, one cell a row, in this order from the bottom:
+`designs/coa/layout.py` places the group cells with `finmatch.block` and writes `build/gds/coa.gds` and its rule file. The block measures 170.26 x 801.82 um (0.137 mm2) at 1ad51bc. Against 1faaf1c it is 63.5 um higher, for the array of 32 units a side and the row of `ct`, and 13.9 um narrower, because `ct` no longer stands beside the array. Every group cell is centred on the vertical axis, one cell a row, in this order from the bottom:
 
 | rows | groups |
 |---|---|
 | input buffer | `input`, `copies`, `ibc`, `ib`, `pmirror`, `pmirrorc`, `copyc` |
-| common-mode loop and gain stage | `cmsinkc`, `cmsink`, `cmsourcec`, `cmsource`, `gain`, `tailc`, `cmin`, `loads`, `auxin` |
+| common-mode loop and tail | `cmsinkc`, `cmsink`, `cmsourcec`, `cmsource`, `tailc`, `cmin`, `loads`, `auxin` |
 | bias | `nbias`, `pbias`, `pcas`, `rbias`, `biascg` |
-| fold and outputs | `foldsource`, `fold`, `outn`, `outp` |
-| compensation | `rz`, then `cc` on the axis with `ct` beside it at x = -92 um, mirrored so that its top plate faces down |
+| gain stage, fold and outputs | `gain`, `foldsource`, `fold`, `outn`, `outp` |
+| compensation | `rz`, then `ct` at x = -40 um in a row of its own, mirrored so that its top plate faces down, then `cc` |
 
-Rows are 2 um apart, and 3 um under `cc` to leave room for the `zn` bus and the `vss` strap. A single column keeps every net of the two sides a mirror image, and it puts the array above the output mirrors and the inputs at the bottom edge (case U3), at the cost of a tall, narrow block.
+Rows are 2 um apart, and 3 um under `cc` to leave room for the `zn` bus and the `vss` strap. The gain pair sits under the fold so that its drains `fp` and `fn` take 34 um routes (The phase margin after extraction, above). `ct` took the row of `rz` at first, but there the two cells' `vss` pins lie at one height and each drops its own via3 cluster onto the same supply column, which DRC reads as overlapping cuts. A single column keeps every net of the two sides a mirror image, and it puts the array above the output mirrors and the inputs at the bottom edge (case U3), at the cost of a tall, narrow block.
 
-Each pin of a group cell is a metal3 strip. The router runs vertical metal4 tracks on a 0.64 um pitch about the axis and drops a via3 cluster wherever a track crosses a strip of its net. A side pair takes tracks -k-1 and k, so side p's net is the image of side n's, and every pair is checked for equal via count and for lengths within 4 um. The largest difference, 3.1 um, is in `x1p` and `x1n`, whose strips in `coa_input` do not lie at mirrored positions. `outp` and `outn` are the only nets that cross the axis. They are declared a crossing pair on the two tracks either side of it, 31.5 and 30.8 um long with 4 via3 sites each, and leave at the block's top edge. Nets with one member on the axis (`a`, `b`, `zn`, the bias and tail nodes) take one track each. `vss` and `vdd` run on metal4 columns 2 um wide at x = +-64 um and +-67 um, tied to the ring strap of every group on that rail, and `iref` enters on a column at x = -73 um. No metal3 or metal4 of another net crosses the MiM array.
+Each pin of a group cell is a metal3 strip. The router runs vertical metal4 tracks on a 0.64 um pitch about the axis and drops a via3 cluster wherever a track crosses a strip of its net. A side pair takes tracks -k-1 and k, so side p's net is the image of side n's, and every pair is checked for equal via count and for lengths within 4 um. The largest difference, 3.1 um, is in `x1p` and `x1n`, whose strips in `coa_input` do not lie at mirrored positions. `outp` and `outn` are the only nets that cross the axis. They are declared a crossing pair on the two tracks either side of it, 32.8 and 32.2 um long with 4 via3 sites each, and leave at the block's top edge. Nets with one member on the axis (`a`, `b`, `zn`, the bias and tail nodes) take one track each. `vss` and `vdd` run on metal4 columns 2 um wide at x = +-80 um and +-83 um, outside the array of 154 um, tied to the ring strap of every group on that rail, and `iref` enters on a column at x = -73 um, 234 um long. No metal3 or metal4 of another net crosses the MiM array.
 
 The inputs run on 2 um columns from their pins at the bottom edge into `coa_input` (M1) and `coa_copies` (M2). From each pin to the point where the M1 and M2 branches split, `inp` measures 0.15 Ohm and `inn` 0.17 Ohm, against a budget of 3 Ohm that the build enforces. Metal outside the follower loop adds straight to Rin, so 3 Ohm a side adds 6 Ohm to the differential figure, a tenth of the 60 Ohm margin at `ss_hot`.
 
-The nulling resistors' string sits under the array, which holds C1 and C2 in one checkerboard. Its top plates come out on two metal4 combs, `zn` along the array's bottom edge and `zp` along its top. `zn` runs 16 um straight up from the string. `zp` leaves the string on metal3, climbs a column at x = 70 um outside the supplies and comes over the top, 231 um in all at 6577cd9. The two sides' compensation branches are therefore not images of each other. The extraction at 6577cd9, before the resistor revision, gave `zp` 256 fF to `vss` and `zn` 237 fF, 7 % and 6.6 % of one capacitor, and coupled them by 38 fF. These were not measured again on the present extraction.
+The nulling resistors' string sits under the array, which holds C1 and C2 in one checkerboard. Its top plates come out on two metal4 combs, `zn` along the array's bottom edge and `zp` along its top. `zn` runs 16 um straight up from the string. `zp` leaves the string on metal3, climbs a column at x = 86 um outside the supplies and comes over the top, 330 um in all. The two sides' compensation branches are therefore not images of each other. The extraction of the sign-off run at 1ad51bc gives `zp` 436 fF to `vss` and `zn` 413 fF, 6.8 % and 6.4 % of one capacitor, and couples them by 72 fF.
 
-`make picture` renders the block from the GDS with KLayout's Python module into `build/coa.png`, with only metal3, via3, metal4 and the MiM layer and the main pin labels into `build/coa_routes.png`, and the bottom and top of the block into `build/coa_inputs*.png` and `build/coa_top*.png`. The pictures at 6577cd9 show the single column of group cells with their rings, the two supply columns a side with a metal3 strap into every ring, and the array and `ct` across the full width at the top. The input columns run straight up from the bottom edge through `coa_input` into `coa_copies`, with a via3 cluster on every strip. A and B run the height of the block from `coa_copies` to the string, on tracks at x = -4.8 and -1.6 um, so both lie on side p's half of the axis, and B runs beside `fp` on the next track for 176 um. The `zp` detour round the right of the array is plain in the top picture. At 1faaf1c the top picture (window from y = 608 to 737 um) was looked at again: the string's pins `a`, `b`, `zn` and `zp` at its lower edge, `zn` running straight up into its comb under the array, and `zp` on metal3 to the column at the right and over the top, as before.
+`make picture` renders the block from the GDS with KLayout's Python module into `build/coa.png`, with only metal3, via3, metal4 and the MiM layer and the main pin labels into `build/coa_routes.png`, and the bottom and top of the block into `build/coa_inputs*.png` and `build/coa_top*.png`. The pictures at 6577cd9 show the single column of group cells with their rings, the two supply columns a side with a metal3 strap into every ring, and the array and `ct` across the full width at the top. The input columns run straight up from the bottom edge through `coa_input` into `coa_copies`, with a via3 cluster on every strip. A and B run the height of the block from `coa_copies` to the string, on tracks at x = -4.8 and -1.6 um, so both lie on side p's half of the axis; at 6577cd9 B ran beside `fp` on the next track for 176 um, which the move of the gain pair ended. The `zp` detour round the right of the array is plain in the top picture. At 1ad51bc the top picture (window from y = 600 to 799 um) shows the array of 10 x 10 units with its dummy ring across the width between the supply columns, `ct` on the left in its own row under it, the string's pins `a`, `b`, `zn` and `zp` at its lower edge, `zn` running straight up into its comb under the array, and `zp` on metal3 to the column at the right and over the top.
 
 ## Not covered yet
 
