@@ -23,31 +23,29 @@ The copies' PMOS mirror (L = 2 um) and the output mirrors (L = 3.66 um NMOS, 2.4
 
 ## Figures after RC extraction
 
-From `signoff run signoff/coa_sky130.toml` on the files of commit 1faaf1c (solver options `klu noopiter gminfactor=3 rshunt=1e12`), 2026-12-24, on the block's RC-extracted netlist, against `signoff sim signoff/coa_sky130.toml op ac cm noise psrr tran --schematic` at the same commit. The sign-off run ended in SIGNOFF OPEN after 33 minutes, with other runs sharing the eight cores, with DRC, LVS and extraction passed and no error in any run's log. Only `pm` and the Verilog-A rows failed. `ss_cold_slow` and `ff_hot_high` are corners of the project (The mend, below), judged by every row without corners of its own, and `cmrr_ff_hot` is the project's row for the `cmrr` limit at `ff_hot_high`. Each cell gives the extracted figure, then the schematic's.
+From `signoff run signoff/coa_sky130.toml` on the files of commit 1ad51bc (solver options `klu noopiter gminfactor=3 rshunt=1e12`), 2026-12-25, on the block's RC-extracted netlist, against `signoff sim signoff/coa_sky130.toml op ac cm noise psrr tran --schematic` at the same commit. The sign-off run took 50 minutes with four runs at a time and two scores sharing the eight cores. DRC, LVS and extraction passed, every binding row was met, and no run's log held an error. Its verdict was SIGNOFF FAIL only because `signoff/pending` still listed `pm`, under which nothing failed, and the Verilog-A rows, which the views of step 6 build. `ss_cold_slow` and `ff_hot_high` are corners of the project (The mend, below), judged by every row without corners of its own, and `cmrr_ff_hot` is the project's row for the `cmrr` limit at `ff_hot_high`. Each cell gives the extracted figure, then the schematic's.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold_slow | ff_hot_high | margin after extraction |
 |---|---|---|---|---|---|---|---|
-| `aid` (dB) | at least 60 | 74.08 / 74.63 | 71.88 / 72.46 | 74.69 / 75.11 | 74.53 / 75.10 | 71.90 / 72.33 | 11.9 dB |
-| `pm` (deg) | at least 55 | 57.65 / 65.70 | 63.20 / 71.53 | 52.81 / 59.89 | 64.29 / 72.54 | 52.50 / 59.82 | missed by 2.5 degrees at `ff_hot_high` |
-| `rin` (Ohm) | at most 100 | 22.34 / 21.84 | 41.56 / 40.96 | 17.22 / 16.74 | 18.10 / 17.62 | 39.31 / 38.71 | a factor of 2.4 at `ss_hot` |
-| `cmrr` (dB), 30 samples | at least 70 | 80.50 / 78.68 | 83.24 / 81.63 | 78.58 / 76.46 | | | 8.6 dB |
-| `cmrr_ff_hot` (dB), ours, 30 samples | at least 70 | | | | | 83.84 / 81.46 | 13.8 dB |
-| `noise` (pA/sqrt(Hz)) | at most 15 | 8.51 / 8.52 | 7.87 / 7.88 | 9.26 / 9.28 | 8.71 / 8.73 | 8.15 / 8.16 | 5.7 pA/sqrt(Hz) |
-| `idd` (uA) | at most 250 | 187.8 / 188.1 | 185.9 / 186.2 | 192.4 / 192.7 | 175.9 / 176.2 | 197.4 / 197.6 | 52.6 uA |
-| `servo` (uA), ours | at most 0.2 | 3.6e-5 / 1.9e-7 | 3.2e-5 / 2.2e-7 | 3.8e-5 / 1.6e-7 | 4.1e-5 / 1.9e-7 | 3.5e-5 / 1.8e-7 | |
-| `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.48 / 0.60 | 0.39 / 0.48 | 0.57 / 0.72 | | | 2.4 uA |
+| `aid` (dB) | at least 60 | 71.25 / 71.98 | 68.76 / 69.46 | 72.58 / 73.23 | 71.41 / 72.12 | 69.74 / 70.40 | 8.8 dB |
+| `pm` (deg) | at least 55 | 73.83 / 78.84 | 78.01 / 83.15 | 69.74 / 74.17 | 80.21 / 85.33 | 68.38 / 72.99 | 13.4 degrees |
+| `rin` (Ohm) | at most 100 | 22.33 / 21.84 | 41.55 / 40.95 | 17.22 / 16.74 | 18.09 / 17.62 | 39.31 / 38.72 | a factor of 2.4 at `ss_hot` |
+| `cmrr` (dB), 30 samples | at least 70 | 79.86 / 81.23 | 82.78 / 84.44 | 77.63 / 78.72 | | | 7.6 dB |
+| `cmrr_ff_hot` (dB), ours, 30 samples | at least 70 | | | | | 82.93 / 84.46 | 12.9 dB |
+| `noise` (pA/sqrt(Hz)) | at most 15 | 8.51 / 8.52 | 7.88 / 7.89 | 9.26 / 9.28 | 8.71 / 8.73 | 8.15 / 8.16 | 5.7 pA/sqrt(Hz) |
+| `idd` (uA) | at most 250 | 187.8 / 188.1 | 185.9 / 186.2 | 192.3 / 192.7 | 175.9 / 176.2 | 197.3 / 197.6 | 52.7 uA |
+| `servo` (uA), ours | at most 0.2 | 3.3e-5 / 1.9e-7 | 2.9e-5 / 2.1e-7 | 3.4e-5 / 1.6e-7 | 3.7e-5 / 1.9e-7 | 3.2e-5 / 1.8e-7 | |
+| `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.69 / 0.63 | 0.56 / 0.51 | 0.82 / 0.74 | | | 2.2 uA |
 | `start`, ours | at least 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | |
-| `settle_dm` (%), ours | at most 1 | 1.2e-6 / 4.1e-5 | 9.6e-7 / 2.0e-5 | 5.5e-7 / 7.4e-5 | 7.3e-7 / 7.7e-5 | 6.1e-7 / 1.2e-4 | |
-| `settle_bias` (%), ours | at most 1 | 5.2e-5 / 1.5e-4 | 7.6e-5 / 5.9e-4 | 1.1e-4 / 1.0e-4 | 2.9e-5 / 1.7e-4 | 7.4e-5 / 3.6e-4 | |
-| `ugf` (MHz), stretch | at least 100 | 7.08 / 8.31 | 5.25 / 6.08 | 8.96 / 10.67 | 7.26 / 8.41 | 6.39 / 7.61 | missed |
-| `psrr_vdd` (dB), stretch | at least 70 | 135.4 / 251 | 135.7 / 266 | 134.6 / 247 | 135.5 / 254 | 135.4 / 247 | 64.6 dB |
-| `psrr_vss` (dB), stretch | at least 70 | 134.8 / 236 | 135.1 / 260 | 134.1 / 236 | 134.9 / 231 | 134.8 / 232 | 64.1 dB |
-| `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 30.61 / 28.65 | 32.26 / 30.31 | 29.37 / 27.40 | | | missed |
-| `width` x `height` (um), stretch | at most 60 each | 184.125 x 738.28 | | | | | missed |
+| `settle_dm` (%), ours | at most 1 | 7.4e-7 / 1.6e-4 | 7.7e-7 / 1.4e-5 | 8.7e-7 / 7.3e-5 | 7.6e-7 / 1.7e-4 | 4.4e-7 / 1.3e-4 | |
+| `settle_bias` (%), ours | at most 1 | 3.7e-5 / 5.4e-4 | 4.1e-4 / 4.8e-4 | 1.1e-4 / 1.9e-4 | 3.9e-5 / 2.0e-4 | 3.8e-4 / 1.3e-4 | |
+| `ugf` (MHz), stretch | at least 100 | 4.35 / 4.94 | 3.19 / 3.57 | 5.54 / 6.38 | 4.45 / 5.00 | 3.91 / 4.51 | missed |
+| `psrr_vdd` (dB), stretch | at least 70 | 142.1 / 254 | 143.4 / 252 | 139.5 / 243 | 141.9 / 254 | 142.0 / 250 | 69.5 dB |
+| `psrr_vss` (dB), stretch | at least 70 | 140.9 / 227 | 142.0 / 239 | 138.6 / 234 | 140.8 / 252 | 140.9 / 249 | 68.6 dB |
+| `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 27.83 / 27.38 | 29.47 / 28.94 | 26.64 / 26.31 | | | missed |
+| `width` x `height` (um), stretch | at most 60 each | 170.26 x 801.82 | | | | | missed |
 
-The clean-clone CI run of 1fafdb0 read every figure of this table again to the printed digit, except the residuals of `tran`, which are at the level of the solver's tolerances. Its run folders give each corner's `settle_dm` and `settle_bias`, and the two `tran` rows are taken from it; the sign-off run read 1.09e-6 % of `settle_dm` at worst and 4.8e-5 % of `settle_bias` at `ss_cold_slow`. The worst CMRR sample is 11 at `ff_cold` after extraction and 4 on the schematic, 15 at `ff_hot_high` after extraction and 4 on the schematic: ngspice draws each instance's mismatch in netlist order, and the extracted netlist orders its devices otherwise, so the two columns are different populations of 30 samples. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 135 dB, where the schematic's figure is what is left of the arithmetic.
-
-The `pm` row is missed at `ff_cold` and `ff_hot_high` and listed in `signoff/pending` with these figures. Against the block before the resistor revision (sign-off run at 49f539e, in which tt, `ss_hot` and `ff_cold` read 56.23, 61.09 and 51.64 degrees after extraction and 63.91, 68.93 and 58.42 on the schematic), the new Rz gives 1.5 to 2.6 degrees more on the schematic and 1.2 to 2.1 degrees more after extraction, and the extraction now takes 7.1 to 8.3 degrees where it took 6.8 to 7.8. The block grew from 690.12 to 738.28 um in height with the longer bias resistors, and every other row moved by less than its margin.
+Against 1faaf1c (18 units a side and the smaller output mirrors) the margin rose by 14.8 to 16.9 degrees after extraction, the gain at 1 kHz fell by 2.1 to 3.1 dB with the pole at A, and the unity-gain frequency fell by 38 to 39 %. Every other binding row moved by less than its margin. The worst CMRR sample is 12 at every corner after extraction and 26 on the schematic: ngspice draws each instance's mismatch in netlist order, and the extracted netlist orders its devices otherwise, so the two columns are different populations of 30 samples. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 140 dB, where the schematic's figure is what is left of the arithmetic.
 
 ### The phase margin after extraction
 
@@ -63,8 +61,8 @@ With 32 units a side the output mirrors were then given 1.5 times their gate are
 | tt | 71.25 / 71.98 | 73.83 / 78.84 | 4.35 / 4.94 (-12.0 %) | 22.33 / 21.84 |
 | ss_hot | 68.76 / 69.46 | 78.01 / 83.15 | 3.19 / 3.57 (-10.8 %) | 41.55 / 40.96 |
 | ff_cold | 72.58 / 73.23 | 69.74 / 74.17 | 5.54 / 6.38 (-13.1 %) | 17.22 / 16.74 |
-| ss_cold_slow | SSC_AID | SSC_PM | SSC_UGF | SSC_RIN |
-| ff_hot_high | FHH_AID | FHH_PM | FHH_UGF | FHH_RIN |
+| ss_cold_slow | 71.41 / 72.12 | 80.21 / 85.33 | 4.45 / 5.00 (-10.8 %) | 18.09 / 17.62 |
+| ff_hot_high | 69.74 / 70.40 | 68.38 / 72.99 | 3.91 / 4.51 (-13.2 %) | 39.31 / 38.72 |
 
 The larger capacitor at A lowers the pole there, so Aid at 1 kHz fell by 2.1 to 3.1 dB against 1faaf1c and keeps 8.8 dB over its row. The margin now holds the row by 13.4 degrees after extraction, and the extraction takes 4.4 to 5.1 degrees of it. Aid moves by at most 0.73 dB and Rin by at most 2.9 %. The margin and the unity-gain frequency move further, and the cause of each was found by running the `ac` bench on copies of the extracted netlist with one kind of parasitic taken out (`python3 -m finmatch.extracted` with `designs/coa/parasitics.toml`, on the netlist that the sign-off run of 1ad51bc extracted). The copy as extracted reads the sign-off run's `ac` figures to the printed digit.
 
