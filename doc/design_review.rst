@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Steps 1 to 4 of the plan's order of work are done, step 3 on the schematic, so findings about later steps are still open and name the step that will cover them.
+The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Steps 1 to 4 of the plan's order of work are done, step 3 on the schematic. Step 5, the COA layout on SKY130, is done except for what the statuses below leave open. Its figures after RC extraction come from the sign-off run of ``coa_sky130`` at 1ad51bc (``signoff run signoff/coa_sky130.toml``), and the schematic figures beside them from ``signoff sim signoff/coa_sky130.toml op ac cm noise psrr tran --schematic`` at the same commit. DRC, LVS and extraction passed in that run. It ended in SIGNOFF FAIL only on entries of ``signoff/pending``. The ``pm`` row was still listed there with nothing failing under it and has since left the list, and the Verilog-A rows stay listed until step 6. Findings about later steps are still open and name the step that will cover them.
 
 Findings of the first review
 ----------------------------
@@ -21,22 +21,22 @@ Steps refer to the numbered order of work in the architecture plan.
      - The Miller capacitor runs to the folding node (about 8 kOhm), where the gain is only about 2, so it acts as a shunt capacitor at A. With 0.4 pF the unity-gain frequency lands near 106 MHz among parasitic poles that lag about 175 degrees together, and the phase margin at tt is near -85 degrees.
      - serious
      - The full pole list is kept in ``sizing.py``. The capacitor is sized for 55 degrees at every corner (about 1.6 pF per side, Rz near 6.5 kOhm), with Rz > (1 + gm15/gm_fold)/gm15 at the slowest gm15 and the lowest resistor corner. The 100 MHz stretch row is expected out of reach.
-     - The fix itself was replaced: the Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry MiM capacitors to ``vss``, first alone (32 units a side) and now each in series with a nulling resistor (U4 and U5 below), 18 units and 1.61 kOhm a side. The ``pm`` row is met on the schematic at all three corners (58.4 to 68.9 degrees, ``signoff run`` of ``coa_sky130`` at 8fbc364, see ``doc/coa_sky130.md``), and at the passives-against-transistors crossings and the gain-floor crossing (56.6 degrees or more). Open until step 5 (after extraction). The 100 MHz stretch row is missed (6.0 to 10.6 MHz), first of three attempts. After RC extraction the row is missed at ``ff_cold`` with 51.6 degrees, because of the wiring capacitance at the fold and output mirror nodes (``doc/coa_sky130.md``), and it stays listed.
+     - The fix itself was replaced. The Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry MiM capacitors to ``vss``, each in series with a nulling resistor of 1.82 kOhm, two ``res_high_po`` segments of 2.85 x 6.74 um (U4, U5 and K1 below). With 18 units a side the row was missed after RC extraction, which took up to 8.3 degrees at 1faaf1c, and moving the gain pair under the fold gave back only 0.34 to 0.41 degrees. ``sizing.py`` therefore sizes the capacitors for 60 degrees in its estimate plus that loss (``EXTRACTION_LOSS``), which gives 32 units a side (6.4 pF) from 1cad50d. In the sign-off run of ``coa_sky130`` at 1ad51bc the ``pm`` row reads 73.83, 78.01, 69.74, 80.21 and 68.38 degrees after extraction at tt, ``ss_hot``, ``ff_cold``, ``ss_cold_slow`` and ``ff_hot_high`` (72.99 to 85.33 degrees on the schematic), so it holds by 13.4 degrees. Closed for SKY130, and the ``pm`` row of ``coa_sg13g2`` comes in step 9. The 100 MHz stretch row stays listed in ``signoff/pending`` as missed, with 3.19 to 5.54 MHz after extraction in the second of three attempts.
    * - R2
      - Rin per side is about 1/((gm1 + gmb1) gm2 (ro1 || r_src)), so M1's own ro1 of about 1 MOhm sets the limit and a cascoded IB1 source does not help. Rin is 46 Ohm at tt and about 84 Ohm at ``ss_hot``, too close to the 100 Ohm row.
      - serious
      - M1 is made long enough for ro1 of 4 MOhm or more at ``ss_hot``, or its gate is boosted, keeping a factor of 2 of margin there. The loop expression goes into ``sizing.py`` and the equations study, and the input-node pole of the larger M1 is checked.
-     - The ``rin`` row is met on the schematic at all three corners, 40.3 Ohm at ``ss_hot`` (``doc/coa_sky130.md``). ``sizing.py`` evaluates the loop expression with M1's output resistance (20.5 Ohm at tt against 21.7 Ohm from the bench). A longer M1 was not the fix: at L = 4 um its source capacitance put the input-node pole under the follower loop's crossover and the gain peaked above 0 dB near 88 MHz, so M1 stays at L = 2 um, V(inp) was lowered to 0.18 V and IB1 raised to 25 uA. The equations study (``doc/coa_equations.md``) puts the loop expression within 1 % of the ``ac`` bench at all three corners. Open until step 5 (after extraction). After RC extraction it reads 40.9 Ohm at ``ss_hot``.
+     - In the sign-off run of ``coa_sky130`` at 1ad51bc the ``rin`` row reads 22.33, 41.55, 17.22, 18.09 and 39.31 Ohm after extraction at tt, ``ss_hot``, ``ff_cold``, ``ss_cold_slow`` and ``ff_hot_high``, against 40.96 Ohm at ``ss_hot`` on the schematic, so the factor of 2 is kept. A longer M1 was not the fix. At L = 4 um its source capacitance put the input-node pole under the follower loop's crossover and the gain peaked above 0 dB near 88 MHz, so M1 stays at L = 2 um, V(inp) was lowered to 0.18 V and IB1 raised to 25 uA. ``sizing.py`` evaluates the loop expression with M1's output resistance, and the equations study puts it within 1 % of the ``ac`` bench at the three locked corners (``make equations`` at 11cb03d, ``doc/coa_equations.md``). Closed for SKY130, and the ``rin`` row of ``coa_sg13g2`` comes in step 9 (R6).
    * - R3
      - Four copy currents share 40 uA, so the copy ratio is k = 0.5 (unit copies would cost 240 uA in all). The gain is then 60.0 dB at tt and about 58 dB at ``ss_hot``, under the 60 dB row.
      - serious
      - One copy ratio k drives both the current table and Eq. 4 in ``sizing.py``. Node A is cascoded in the baseline (about 8 MOhm), the design target is 63 dB at ``ss_hot``, and the cascode window is checked at ss, -40 C and 1.62 V.
-     - ``sizing.py`` derives the current table and Eq. 4 from one k. The ``aid`` row is met on the schematic with 69.4 dB at ``ss_hot``, over the 63 dB target, and ``idd`` with 192.8 uA at ``ff_cold`` (run at 99364bb). The larger compensation of R4 moved the pole at A under 1 kHz, so Aid at 1 kHz sits 3 to 6 dB under its DC value. The cascode window at A is in the headroom table of ``doc/coa_sizing_sky130.md`` at ss, -40 C and 1.62 V, and the slow-and-cold crossing reads 72.6 dB. Open until step 5 (after extraction).
+     - ``sizing.py`` derives the current table and Eq. 4 from one k. In the sign-off run of ``coa_sky130`` at 1ad51bc the ``aid`` row reads 71.25, 68.76, 72.58, 71.41 and 69.74 dB after extraction at tt, ``ss_hot``, ``ff_cold``, ``ss_cold_slow`` and ``ff_hot_high`` (69.46 dB at ``ss_hot`` on the schematic), so ``ss_hot`` is over the 63 dB target, and ``idd`` reads 197.3 uA at worst, at ``ff_hot_high``. The cascode window at A is in the headroom table of ``doc/coa_sizing_sky130.md`` at ss, -40 C and 1.62 V, and ``ss_cold_slow`` (ss, -40 C, 1.62 V, high resistors and capacitors) reads 71.41 dB after extraction. Closed for SKY130, and the rows of ``coa_sg13g2`` come in step 9.
    * - R4
      - Copy mismatch x turns a common-mode input into a differential signal at A and B, and output mirror mismatch y turns the amplified signal back into output common mode, so CMRR is about 16/(x y). With 20/1 um mirrors the worst of 30 samples is near 68 dB at tt, under the 70 dB row.
      - serious
      - Every mirror on the path is sized for sigma of 2.5 % per ratio or less (near 78 dB at the worst sample at tt), the x y term is printed beside Eq. 6, and mirror sizes are settled before the compensation. One 300-sample run at ``ff_cold`` is made outside CI.
-     - The first sizing read 68.0 dB at the worst of 30 samples at tt, as predicted. The copies' PMOS mirror went to L = 2 um, the output NMOS mirrors to L = 3 um and the output PMOS mirrors to L = 2 um, both at gm/ID of 12. The ``cmrr`` row is met on the schematic with 77.6, 80.5 and 75.3 dB at tt, ``ss_hot`` and ``ff_cold`` (run at 99364bb). The 300-sample run at ``ff_cold`` reads 74.4 dB at its worst sample, with a mean of 97.1 dB and a sigma of 14.0 dB. The equations study prints the x y term beside Eq. 6 and finds the coefficient 4 where x and y are side-to-side differences (the plan's 16 counts one mirror's error, half of such a difference). With the nulling resistors, a score over 300 fresh seeds at each corner (``designs/coa/score.py`` at 8fbc364) reads 71.4 dB at its worst sample. An earlier score of the same kind at 8404617 found one sample at 69.5 dB at ``ff_cold``. That draw still reads 69.46 dB with the new compensation, because the term does not depend on it, and larger output mirrors would need 22 MiM units a side, so the sample stays held out in ``signoff/pending`` (``doc/coa_sky130.md``). Open until step 5 (after extraction).
+     - The first sizing read 68.0 dB at the worst of 30 samples at tt, as predicted. The copies' PMOS mirror went to L = 2 um and the output mirrors to gm/ID of 12. The equations study prints the x y term beside Eq. 6 and finds the coefficient 4 where x and y are side-to-side differences (the plan's 16 counts one mirror's error, half of such a difference). Scores over 300 fresh seeds (``designs/coa/score.py``) found two samples under the row at ``ff_cold``, seed 9124 at 8404617 and seed 9048 at 1faaf1c, and both were held out in ``signoff/pending``. Larger output mirrors then needed 22 MiM units a side, which fill no square array, so they waited for the 32 units of R1. At 1ad51bc the output mirrors have 1.5 times their gate area (L = 3.66 um NMOS, 2.44 um PMOS). The score over seeds 9001 to 9300 at ``ff_cold`` on the 32-unit schematic reads 74.70 dB at its worst sample (seed 9250) against 72.94 dB with the earlier mirrors, with a mean of 98.67 dB. On copies of the present schematic that reproduce each draw, seed 9048 reads 71.18 dB and seed 9124 71.24 dB at ``ff_cold`` (69.39 and 69.47 dB with the earlier mirrors), and both rows left ``signoff/pending``. In the sign-off run of ``coa_sky130`` at 1ad51bc the ``cmrr`` row reads 79.86, 82.78 and 77.63 dB at the worst of 30 samples after extraction at tt, ``ss_hot`` and ``ff_cold``, and ``cmrr_ff_hot`` 82.93 dB. A score over 300 seeds a corner on the extracted netlist reads [[SCORE]]. Closed for SKY130, and the rows of ``coa_sg13g2`` come in step 9.
    * - R5
      - The SKY130 fold inverts the gain-stage current and a PMOS diode load does not, so a shared DC servo turns positive on one kit. A margin read as 180 plus the phase is then 180 degrees high and no design could fail the row.
      - serious
@@ -51,7 +51,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - M1's sources are ``inp`` and ``inn``. A merged-source pair joins them, and because schematic and layout would both follow the primitive, LVS passes on a shorted input.
      - serious
      - The separate-source common-centroid pair ``spair`` (pins ``da db sa sb g b``), with a shared gate and no diffusion shared between A and B units, signed off at three sizes before the COA uses it.
-     - Addressed in step 1 by the spair cells in ``prims_sky130``; the ``aid`` row that would collapse on joined inputs is open until step 2/5.
+     - Addressed in step 1 by the spair cells in ``prims_sky130``, and the COA's M1 pair is drawn by the same primitive in its group cell ``coa_input``. LVS of the block passes in the sign-off run of ``coa_sky130`` at 1ad51bc, and the ``aid`` row, which would collapse on joined inputs, reads 68.76 dB or more after extraction at the five corners. Closed for SKY130. The pair on SG13G2 comes in step 8 and its COA in step 9.
    * - R8
      - A mirror's reference and output devices share one gate net, so a rule that tells members apart by gate net passes the order R R O O O O. MiM arrays and resistor strings have no gates at all.
      - serious
@@ -71,17 +71,17 @@ Steps refer to the numbered order of work in the architecture plan.
      - The area budget left out the MiM dummy ring and undercounted the guard rings. With 1.6 pF per side the array alone is about 50 x 50 um, and there are at least twelve ringed groups.
      - minor
      - The area budget is computed from the array pitch and the group list, the array is placed across the axis for equal routes to A and B, and the area rows are expected out of reach.
-     - Recorded. The block measures 184.12 x 690.12 um (0.127 mm2), and both stretch rows are missed and listed (``doc/coa_sky130.md``).
+     - Recorded. The block measures 170.26 x 801.82 um (0.137 mm2) at 1ad51bc, taller than before for the MiM array of 32 units a side and the row of its own that ``ct`` now takes. Both stretch rows are missed and listed in ``signoff/pending``. Closed for SKY130, and the SG13G2 block comes in step 9.
    * - R12
      - At a fixed 20 uA, narrowing M2 alone keeps Rin under 100 Ohm until the IB1 source leaves saturation, so the planned Rin fault would not be caught for the stated reason.
      - minor
      - The patch sets M2's sizes so that gm2 falls far enough, its first lines say which sizes it sets and what they do, and the corner that catches it is recorded.
-     - Open until step 5 (``rin`` fault in ``coa_sky130``).
+     - Closed for SKY130 by the ``rin`` fault of ``coa_sky130`` (``tests/faults/coa_rin.patch``). The patch draws M2 and its copies, which share M2's group cell, with fingers of w = 530 nm and l = 5000 nm in place of 5280 and 1000 nm and keeps both finger counts, and its first lines say so. In ``signoff run --only spec,drc,faults -j 3`` at 0ebe8f8, before the design changes of 1cad50d and 1ad51bc, ``spec:rin`` catches the fault in 339 s with 157.8 Ohm at ``ss_hot`` after extraction, and three of the five corners read over 100 Ohm. The patch applies unchanged to the present files. Beside the bench the loop expression of ``sizing.py`` gives 101.5, 193.8 and 65.6 Ohm at tt, ``ss_hot`` and ``ff_cold``, where the schematic bench reads 104.4, 156.5 and 76.3 Ohm and the extracted one 105.4, 157.8 and 77.2 Ohm. The fault on SG13G2 comes in step 9.
    * - R13
      - About 400 extracted COA runs per kit (90 per mismatch row and as many again for the CMRR fault) fit in 60 minutes on 2 cores only below about 14 s per run, and no run had been timed.
      - minor
      - One extracted ``cm`` run is timed before the COA is wired into CI, and CI prints the time of each configuration.
-     - Timed, and over the budget. One RC-extracted ``cm`` run takes 74.7 s alone on one core, one extracted ``tran`` run 119 s at tt, and the benches of the extracted ``coa_sky130`` sign-off 52.5 minutes on 8 cores. The supply meshes of the group cells' rings carry 54,267 of the 59,678 resistors, and with them merged the ``cm`` run takes 11.1 s. With ``rshunt=1e12`` in the options the ``cm`` run takes 46.3 s and the ``tran`` run 95 s, and the whole ``.ci/run`` took 1081 s on 8 cores at e4a7277. ``unbuilt:ci_budget`` holds the figure (``doc/coa_sky130.md``).
+     - Timed, and over the budget. Before the resistor revision one RC-extracted ``cm`` run took 74.7 s alone on one core and one extracted ``tran`` run 119 s at tt, and 46.3 s and 95 s with ``rshunt=1e12`` in the options. The supply meshes of the group cells' rings carried 54,267 of the 59,678 resistors, and with them merged the ``cm`` run took 11.1 s (``doc/coa_sky130.md``). On the files of 0ebe8f8, two extracted samples of the ``cmrr`` fault of ``coa_sky130`` (``tests/faults/coa_cmrr.patch``) read 54.3 to 58.1 dB at the three locked corners, and its full 90 runs are judged in CI, with the result [[CI]]. The CI run of the present block takes [[CI]]. ``unbuilt:ci_budget`` stays open.
 
 The 14 s limit of R13 holds for one kit (400 runs at 14 s on 2 cores take 47 minutes). When ``coa_sg13g2`` joins CI in step 9 the count doubles, and 800 runs at 14 s take 93 minutes, so the same budget then needs about 7 s per run, or the mismatch rows of one kit moved out of CI.
 
@@ -99,9 +99,9 @@ For common mode the high-impedance tail holds the drain currents of M15 and M16,
 
 The fix is a transient bench on the extracted netlist at every corner. It ramps the supply from 0 V, then applies small common-mode and differential input current steps, and fails unless every node settles. Each internal loop's phase margin is printed from a loop-gain probe in an AC run. The transient runs count against the CI budget of R13.
 
-Status: covered on the schematic. The case was real for this design twice. The first common-mode loop oscillated while every AC row passed (case F1 below), and the tail's loop had 9 to 18 degrees of margin while every row passed, the ``tran`` bench included (case L1 below).
+Status: covered on the schematic, and after RC extraction by the ``tran`` rows. The internal loop margins are read on the schematic only. The case was real for this design twice. The first common-mode loop oscillated while every AC row passed (case F1 below), and the tail's loop had 9 to 18 degrees of margin while every row passed, the ``tran`` bench included (case L1 below).
 
-- ``benches/coa/tran.sp`` runs the block in unity current feedback, ramps the supply, and steps the input, ``iref`` and ``vdd`` (case T2). Its rows ``start``, ``settle_dm`` and ``settle_bias`` are met on the schematic at the three corners (after RC extraction ``settle_bias`` read a solver residual of up to 8 % at ``ss_hot`` until the options took ``rshunt=1e12``, see ``doc/coa_sky130.md``), and ``unbuilt:coa_stability`` left ``signoff/pending``.
+- ``benches/coa/tran.sp`` runs the block in unity current feedback, ramps the supply, and steps the input, ``iref`` and ``vdd`` (case T2). Its rows ``start``, ``settle_dm`` and ``settle_bias`` are met on the schematic. After RC extraction in the sign-off run of ``coa_sky130`` at 1ad51bc, ``start`` reads 1 at every corner, ``settle_dm`` 8.7e-7 % or less and ``settle_bias`` 4.1e-4 % or less. The options hold ``rshunt=1e12`` because without it ``settle_bias`` read a solver residual of up to 8 % at ``ss_hot`` on an earlier extraction (``doc/coa_sky130.md``). ``unbuilt:coa_stability`` left ``signoff/pending``.
 - ``designs/coa/loops.py`` measures each internal loop's margin with Tian's probe on a copy of the schematic, and ``make equations`` prints the table in ``doc/coa_equations.md``. Our design target is 45 degrees for each loop at every corner. The common-mode loop has about 90 degrees near 0.46 to 0.55 MHz, the tail's loop 74 to 80 degrees near 9 to 18 MHz, and each input follower 59 to 60 degrees near 55 to 75 MHz (``make equations`` at 11cb03d).
 - The ``tran`` bench reads the damping of the slowest loop only. Its window is ten time constants of the common-mode loop's crossover, so a fast loop with a poor margin that does not oscillate has died out before the window ends. Without its capacitor the tail's loop passes ``tran``. Only the loops study sees such a loop, and only on the schematic, because an extracted netlist cannot be cut open.
 
@@ -215,7 +215,7 @@ A third reviewer read the second review's fixes (the ``tran`` bench, the PTAT st
    * - T1
      - On a mismatch sample the DC servo supplies the block's input-referred offset, about 3 % of IB1 at one sigma with mirrors at 2.5 % each. A servo limit of 1 % of IB1 would fail nearly every sample, so the ``cm`` row could never pass.
      - Two limits: 1 % of IB1 (0.2 uA) without mismatch and 15 % (3 uA, about 5 sigma) on mismatch samples, both proved on an ideal COA with a known offset.
-     - Covered. The rows ``servo`` (``op`` bench) and ``servo_mismatch`` (``cm`` bench, 30 samples) hold the two limits, and ``tests/test_coa_benches.py`` reads an offset 1 % past and 1 % short of each. On the schematic the worst of 30 samples is 0.84 uA at ``ff_cold``, and 0.95 uA in the 300-sample run.
+     - Covered. The rows ``servo`` (``op`` bench) and ``servo_mismatch`` (``cm`` bench, 30 samples) hold the two limits, and ``tests/test_coa_benches.py`` reads an offset 1 % past and 1 % short of each. After RC extraction the worst of 30 samples is 0.82 uA at ``ff_cold`` in the sign-off run of ``coa_sky130`` at 1ad51bc.
    * - T2
      - A common-mode input current cancels at A and B, so it reaches the common-mode loop only through mirror lag, and the tail's swing is rejected at the outputs. A loop with 20 degrees of margin would barely show in the outputs after a common-mode step.
      - The ``tran`` bench steps ``iref`` by 5 % and ``vdd`` by 20 mV, which drive the bias loops directly, and watches A, B, the tail node and M1's drains as internal nets.
@@ -231,7 +231,7 @@ A third reviewer read the second review's fixes (the ``tran`` bench, the PTAT st
    * - T5
      - The CI budget held for one kit only. Both COA configurations with their mismatch rows, and the ``tran`` and ``startup`` transients at several points each, come near 128 minutes on 2 cores.
      - One budget for every configuration, an extracted ``tran`` and ``startup`` run timed beside the ``cm`` run, and about 5 s per ``cm``-run equivalent on 2 cores with 15 minutes kept for builds.
-     - Open until step 5. On the schematic, times are in ``doc/coa_sky130.md``.
+     - Open. The extracted ``tran`` run was timed beside the ``cm`` run before the resistor revision, 119 s against 74.7 s alone on one core at tt, and 95 s against 46.3 s with ``rshunt=1e12`` (``doc/coa_sky130.md``). The CI run of the present block takes [[CI]], and ``unbuilt:ci_budget`` stays open (R13 and U6). The ``startup`` transient of the PTAT front end comes in step 10.
 
 COA revision on SKY130
 ----------------------
@@ -268,11 +268,11 @@ The revision:
    * - F3
      - M1 at L = 2 um: Rin of 58 to 66 Ohm at ``ss_hot`` and 26 to 28 degrees of margin in the M1 and M2 follower loop, in the reviewer's runs with its own sizes (M2 10/1, copies 5/1).
      - The reviewer proposed a gate-boosted M1 and 0.3 pF at M1's drain. Neither was needed with our sizes. IB1 went to 25 uA and V(inp) to 0.18 V, and the larger M2 and copies load M1's drain.
-     - Rin is 40.3 Ohm at ``ss_hot``. The loops study, with Tian's probe at M2's gate, reads 59.2 to 60.1 degrees at 55 to 75 MHz at the three corners.
+     - Rin is 41.55 Ohm at ``ss_hot`` after RC extraction and 40.96 Ohm on the schematic in the sign-off run of ``coa_sky130`` at 1ad51bc. The loops study, with Tian's probe at M2's gate, reads 59.2 to 60.1 degrees at 55 to 75 MHz at the three corners.
    * - F4
      - M2 and the copies at L = 1 um: their flicker noise at 100 kHz may not fit the noise budget (reviewer's runs, 8.6 to 12.1 pA/sqrt(Hz) from M2 alone at L = 1 um with its sizes, against 4.4 at L = 4 um).
      - L of 3 to 4 um for M2 and the copies, with the mirror poles and the compensation checked again.
-     - Closed without the change. The ``noise`` bench reads 8.5, 7.9 and 9.3 pA/sqrt(Hz) at tt, ``ss_hot`` and ``ff_cold`` against the 15 pA/sqrt(Hz) row (run at 99364bb), with M2 and the copies at L = 1 um. A longer M2 would move the input follower's pole, which lies in the signal path, down by the square of the length.
+     - Closed without the change. The ``noise`` bench reads 8.51, 7.88 and 9.26 pA/sqrt(Hz) at tt, ``ss_hot`` and ``ff_cold`` after RC extraction against the 15 pA/sqrt(Hz) row, within 0.03 pA/sqrt(Hz) of the schematic (the sign-off run of ``coa_sky130`` at 1ad51bc), with M2 and the copies at L = 1 um. A longer M2 would move the input follower's pole, which lies in the signal path, down by the square of the length.
    * - F5
      - Found while checking F2. ngspice 45 leaves out the temperature coefficients of ``res_xhigh_po``, because the kit writes its body resistance as an expression of node voltages. A 0.35 x 8 um resistor reads the same value at -40, 27 and 125 C. The sign-off corners therefore see only the sheet corners, so ``ss_hot`` simulates a resistor about 13 % higher than the kit's tc1 gives at 125 C, and ``ff_cold`` one about 10 % lower than at -40 C.
      - ``finmatch/kit/sky130.py`` keeps tc1 and tc2 from the model, and a study that needs them applies them by hand, as the headroom table does. The PTAT plan counts on tc1 (T4) and must do the same.
@@ -280,7 +280,7 @@ The revision:
    * - F6
      - The reviewer's hand estimate put the margin at ``ff_cold`` near 45 to 50 degrees, from the plan's PMOS diode poles near 35 MHz.
      - None needed.
-     - The ``ac`` bench reads 61.9 degrees at ``ff_cold`` with the longer mirrors of R4, which put the copies' PMOS diode near 20 MHz in the sizing estimate.
+     - The ``ac`` bench read 61.9 degrees at ``ff_cold`` with the longer mirrors of R4, which put the copies' PMOS diode near 20 MHz in the sizing estimate. With the compensation of R1 it reads 69.74 degrees at ``ff_cold`` after RC extraction in the sign-off run of ``coa_sky130`` at 1ad51bc.
 
 Characterisation on the schematic
 ---------------------------------
@@ -302,11 +302,11 @@ Step 3 added the ``cm``, ``noise``, ``psrr`` and ``tran`` benches, the loops stu
    * - L2
      - The ``psrr`` rows read 226 to 274 dB on the schematic. The two sides are exact copies, so a supply step gives no differential output beyond numerical residue, and the locked rows draw no mismatch samples.
      - A run with 30 mismatch samples at tt, outside CI.
-     - Recorded. It reads 74.7 dB at the worst sample on each rail, over the 70 dB stretch rows. Both rails give the same figure, because the block sees its supplies only as vdd - vss: its inputs and outputs face high impedances to ground.
+     - Recorded. It reads 74.7 dB at the worst sample on each rail, over the 70 dB stretch rows. Both rails give the same figure, because the block sees its supplies only as vdd - vss, and its inputs and outputs face high impedances to ground. After RC extraction the two sides are no longer exact copies, and the rows read 139.5 dB or more on ``vdd`` and 138.6 dB or more on ``vss`` in the sign-off run of ``coa_sky130`` at 1ad51bc.
    * - L3
      - The stretch row ``cmrr_conversion`` reads 24.8 dB at the worst of 30 samples at ``ff_cold``, just under the 25 to 40 dB that the plan expected from about 2/x.
      - None. The conversion is set by the copies' mismatch x, and halving x would need four times the copies' gate area, which moves the input follower's pole, part of the signal path, down by four.
-     - Listed as missed in ``signoff/pending``.
+     - Listed as missed in ``signoff/pending``. After RC extraction it reads 26.64 dB at the worst of 30 samples at ``ff_cold`` in the sign-off run of ``coa_sky130`` at 1ad51bc.
 
 
 Primitives on SKY130
@@ -367,7 +367,7 @@ With shunt capacitors alone the schematic needed 32 units a side, about 160 x 11
    * - U1
      - ``outp`` joins side p's NMOS output mirror to side n's PMOS output mirror, and ``outn`` the reverse. The two routes therefore cross the axis, and a router that draws one side as the mirror image of the other puts them on the same tracks.
      - ``layout.py`` declares each crossing pair. The pair takes two adjacent tracks and is checked for equal length and equal via count, or the crossing is moved inside one centred common-centroid group.
-     - Built. ``designs/coa/layout.py`` declares ``outp`` and ``outn`` a crossing pair on the two tracks either side of the axis, 31.5 and 30.8 um long with 4 via3 sites each, and ``finmatch.block`` checks every pair for equal via count and lengths within 4 um. LVS of the block passes in ``coa_sky130``, and ``tests/test_block.py`` routes a small block with one crossing pair and refuses one on tracks apart.
+     - Built. ``designs/coa/layout.py`` declares ``outp`` and ``outn`` a crossing pair on the two tracks either side of the axis, and ``finmatch.block`` checks every pair for equal via count and lengths within 4 um. ``tests/test_block.py`` routes a small block with one crossing pair and refuses one on tracks apart. DRC and LVS of the block pass in the sign-off run of ``coa_sky130`` at 1ad51bc, where the ``cmrr`` row reads 77.63 dB at the worst sample after extraction. Closed for SKY130, and the SG13G2 block comes in step 9.
    * - U2
      - The common-mode amplifier's input pair sits in its own well, tied to its source node ``es``. A guard ring on the ``vdd`` strap would short ``es`` to ``vdd``. Dummies tied to ``vdd`` inside that well would forward-bias by about 0.4 V at ``ss_hot`` and inject 1 to 4 uA into an amplifier of 2.5 uA (reviewer's hand estimate).
      - The ring and the dummies of every group tie to the group's bulk net. That ring takes no supply strap, and the dummies rule accepts the group's bulk net as its rail.
@@ -375,19 +375,19 @@ With shunt capacitors alone the schematic needed 32 units a side, about 160 x 11
    * - U3
      - A MiM array placed between the input pins and M1 puts about 150 um of metal3 and two via3 cuts, near 30 Ohm a side, outside the follower loop. Rin at ``ss_hot`` then rises from 40.3 to about 101 Ohm (reviewer's hand estimate). An extraction of capacitance alone reads no change.
      - The array and the resistor string are placed above the output mirrors. The input nets get a budget of a few ohms from pin to the point where M1 and M2 split, and every transistor cell is extracted with ``parasitics = "rc"``.
-     - Built. The array and the string sit above the output mirrors and the inputs enter at the bottom edge. The build prints 0.15 and 0.17 Ohm from each input pin to the M1 and M2 split and fails over 3 Ohm. After RC extraction Rin reads 40.9 Ohm at ``ss_hot``, against 40.3 Ohm on the schematic (``doc/coa_sky130.md``).
+     - Built. The array and the string sit above the output mirrors and the inputs enter at the bottom edge. The build prints 0.15 and 0.17 Ohm from each input pin to the M1 and M2 split and fails over 3 Ohm. The configuration extracts every cell with ``parasitics = "rc"``, and in the sign-off run of ``coa_sky130`` at 1ad51bc Rin reads 41.55 Ohm at ``ss_hot`` after extraction against 40.96 Ohm on the schematic. Closed for SKY130, and the SG13G2 block comes in step 9.
    * - U4
      - The plan's example of 2 kOhm breaks its own bound on the gain floor. lambda3 gm15 is near 130 uS at ``ff_cold``, so the floor 2 lambda3 gm15 Rz reads 0.52, and 0.61 with the kit's resistor at ff, -40 C and the high resistor corner. ngspice also leaves out the resistor's temperature coefficient there (F5).
      - The floor is checked at ff, -40 C, 1.98 V with the high resistor corner and the body lengthened by the temperature factor of 1.107. Rz comes out near 1.6 kOhm, and C near 18 units a side.
-     - Built on the schematic. ``sizing.py`` takes Rz as the longest resistor whose floor stays at or under 0.5 at that crossing (``ff_cold_res_high``): two segments of 2.85 x 1.06 um, 1.61 kOhm at tt and 2.02 kOhm at the crossing, with a floor of 0.499 from the gm/ID tables. The ``op`` bench at that crossing, with the resistors at their -40 C length, reads gm15 of 116.2 uS and a current ratio of 1.015 in the output mirror, so the floor there is 0.476. The ``ac`` bench reads 62.7 degrees at that crossing as simulated and 64.2 degrees with the lengths scaled (``doc/coa_sky130.md``). The bench proof ``test_floor_above_unity_fails_run`` shows that an ideal COA whose floor lies above 0 dB fails the ``ac`` bench, and ``test_floor_below_unity_margin`` reads a floor of 0.5 within 1 degree of its hand margin. ``test_floor_bound_just_held`` shows that one grid step more of segment length breaks the bound. Open until step 5 (after extraction).
+     - Built. ``sizing.py`` takes Rz as the longest resistor whose floor stays at or under 0.5 at that crossing (``ff_cold_res_high``). Since the resistor revision, that is two ``res_high_po`` segments of 2.85 x 6.74 um, 1.82 kOhm (K1 and K2), and the capacitors grew from 18 to 32 units a side for the margin after extraction (R1), which the floor does not depend on. The bench proof ``test_floor_above_unity_fails_run`` shows that an ideal COA whose floor lies above 0 dB fails the ``ac`` bench, ``test_floor_below_unity_margin`` reads a floor of 0.5 within 1 degree of its hand margin, and ``test_floor_bound_just_held`` shows that one grid step more of segment length breaks the bound. After RC extraction the ``pm`` row holds at the five sign-off corners, 68.38 degrees or more in the sign-off run of ``coa_sky130`` at 1ad51bc. Still open is the crossing itself on the present block, which was last run on the schematic with 18 units a side (``doc/coa_sky130.md``).
    * - U5
      - With the top plate at A, the bottom plates are the two resistors' nodes, so the MiM array's ring of dummies has no rail to tie to.
      - The branch runs from A through Rz to the capacitor's top plate, and every bottom plate sits at ``vss``.
-     - Built in ``designs/coa/topology.py`` and tested by ``test_compensation_branch_order`` and ``test_every_capacitor_bottom_on_vss`` in ``tests/test_coa_schematic.py``. The group cell ``coa_cc`` draws both capacitors in one 6 x 6 checkerboard with every bottom plate and all 28 dummy units on ``vss``. The layout rules (centroid and dummies on the rail ``vss``) and DRC, LVS and extraction in ``prims_sky130`` pass on it (SIGNOFF PASS at 28ab329).
+     - Built in ``designs/coa/topology.py`` and tested by ``test_compensation_branch_order`` and ``test_every_capacitor_bottom_on_vss`` in ``tests/test_coa_schematic.py``. The group cell ``coa_cc`` draws both capacitors in one checkerboard with every bottom plate and every dummy unit on ``vss``. The layout rules (centroid and dummies on the rail ``vss``) and DRC, LVS and extraction in ``prims_sky130`` passed on its form of 18 units a side (SIGNOFF PASS at 28ab329), and the array of 32 units a side passes DRC and LVS within the block in the sign-off run of ``coa_sky130`` at 1ad51bc.
    * - U6
      - The three mismatch rows share one set of 90 ``cm`` runs, so a kit needs about 200 extracted runs and not 400. The schematic's ``cm`` run already took 5.6 s against the allowance of 5 s.
      - The CI budget is restated from counted runs: about 11 s per ``cm``-run equivalent on 2 cores, so an RC-extracted ``cm`` run must take 10 s or less on one core.
-     - Timed. The extracted ``cm`` run takes 74.7 s alone on one core, over the 10 s, 46.3 s with ``rshunt=1e12`` in the options, and 11.1 s with the supply meshes merged (without ``rshunt``). ``unbuilt:ci_budget`` holds the figure, and the next layout step must reduce the supply meshes.
+     - Timed. Before the resistor revision the extracted ``cm`` run took 74.7 s alone on one core, over the 10 s, 46.3 s with ``rshunt=1e12`` in the options, and 11.1 s with the supply meshes merged (without ``rshunt``). The CI run of the present block takes [[CI]]. ``unbuilt:ci_budget`` stays open, and bringing the run under 10 s needs the supply meshes of the group cells reduced (``doc/coa_sky130.md``).
 
 C1 is superseded. Each high-impedance node now carries a capacitor in series with a nulling resistor to ``vss``, and not a shunt capacitor alone. The Miller form of C1 stays dropped.
 
@@ -415,7 +415,7 @@ The project's CI run of the laid-out block failed ``start``, ``settle_dm`` and `
    * - K3
      - The zero against the margin row. Reviewer's runs: a MiM unit reads 206 fF at tt, so 18 units make 3.71 pF and not 3.60 pF, and 4.21 and 3.24 pF at the high and low capacitor corners. The zero sits at 19.7 MHz at ``ss_hot``, 26.7 MHz at tt and 36.5 MHz at ``ff_cold``, and follows the parasitic poles, which are lowest at ``ss_hot``. The zero stays at least twice the unity-gain frequency wherever the floor holds, because f_z/f_u is 1/floor.
      - None needed.
-     - Holds. In ``signoff run signoff/coa_sky130.toml`` at 1faaf1c the extracted margin is 57.65, 63.20 and 52.81 degrees at tt, ``ss_hot`` and ``ff_cold``, 1.4, 2.1 and 1.2 degrees over the old Rz's 56.23, 61.09 and 51.64 (``doc/coa_sky130.md``). The ``pm`` row is still missed at ``ff_cold``.
+     - Holds. In ``signoff run signoff/coa_sky130.toml`` at 1faaf1c the extracted margin is 57.65, 63.20 and 52.81 degrees at tt, ``ss_hot`` and ``ff_cold``, 1.4, 2.1 and 1.2 degrees over the old Rz's 56.23, 61.09 and 51.64 (``doc/coa_sky130.md``). That block still missed the ``pm`` row at ``ff_cold``. With 32 units a side (R1) the row is met after extraction, 69.74 degrees at ``ff_cold`` and 68.38 at ``ff_hot_high`` in the sign-off run of ``coa_sky130`` at 1ad51bc.
    * - K4
      - The bias resistors stayed on ``res_xhigh_po`` in the revision. Reviewer's runs: their bodies reach zero resistance at 47.8 to 95.6 V, and a reference line through 0.35 x 3.5 um into an NMOS diode at ss, -40 C with high resistors, started from 62 V, ran away to 20.8 kV in 2 us, because gate and poly capacitance are enough. Started from 40 V it recovered. The failing step of K1 put 176 V across Rz, beyond every one of these. Serious.
      - Every bias resistor moves to ``res_high_po_0p35``.
