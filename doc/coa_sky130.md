@@ -381,8 +381,8 @@ Every device of the topology belongs to exactly one matched group, and each grou
 | `coa_auxin` | array, 2 fingers | auxiliary amplifier inputs, 4 | 2 | `vdd` | 20.18 x 15.47 | 312 |
 | `coa_foldsource` | array, 2 fingers | PMOS sources at the gain-stage drains, 4 | 2 | `vdd` | 27.98 x 18.43 | 516 |
 | `coa_fold` | array, 2 fingers | folded cascodes, 2 | 1 | `vdd` | 16.80 x 10.46 | 176 |
-| `coa_outn` | array, 2 fingers | fold diodes, output NMOS mirrors and copies, 2 | 2 | `vss` | 54.86 x 19.04 | 1045 |
-| `coa_outp` | array, 2 fingers | output PMOS diodes and mirrors, 2 | 2 | `vdd` | 29.18 x 22.11 | 645 |
+| `coa_outn` | array, 2 fingers | fold diodes, output NMOS mirrors and copies, 2 | 2 | `vss` | 63.44 x 19.66 | 1247 |
+| `coa_outp` | array, 2 fingers | output PMOS diodes and mirrors, 2 | 2 | `vdd` | 33.14 x 23.53 | 780 |
 | `coa_nbias` | array, 2 fingers | reference diode 4, tail source 4, bias NMOS 2 and 2 | 2 | `vss` | 39.46 x 23.08 | 911 |
 | `coa_pbias` | array, 1 finger | PMOS reference 4, bias sources 4 and 4, amplifier tails 2 and 2 | 2 | `vdd` | 33.82 x 22.21 | 751 |
 | `coa_pcas` | array, 2 fingers | PMOS reference cascode and cascode bias diode, 2 | 1 | `vdd` | 15.60 x 10.46 | 163 |
@@ -390,11 +390,11 @@ Every device of the topology belongs to exactly one matched group, and each grou
 | `coa_loads` | array without centroid | amplifier load diodes `mel`, `mtl`, `mtm`, 1 | 1 | `vss` | 11.97 x 9.94 | 119 |
 | `coa_rz` | resistor string, `res_high_po` | both nulling resistors, 2 segments of 2.85 x 6.74 um, ABBA | 1 | `vss` | 21.53 x 23.93 | 515 |
 | `coa_rbias` | resistor row, `res_high_po` | `rcp`, `rgd`, `rrt`, `rrc`, one segment each of 0.35 um width | 1 | `vss` | 6.53 x 55.88 | 365 |
-| `coa_cc` | MiM array, shared bottom | both compensation capacitors, 18 units, 6 x 6 checkerboard | 8 | `vss` | 122.26 x 97.06 | 11867 |
+| `coa_cc` | MiM array, shared bottom | both compensation capacitors, 32 units, 8 x 8 checkerboard | 10 | `vss` | 154.22 x 120.14 | 18528 |
 | `coa_ct` | MiM array, one capacitor | tail amplifier capacitor, 1 unit in 8 dummies | 3 | `vss` | 43.82 x 36.42 | 1596 |
-| sum | | | | | | 30656 |
+| sum | | | | | | 37655 |
 
-The sizes are each cell's bounding box as `make` printed it at 28ab329, and at 1faaf1c for the two resistor cells after the resistor revision, metal that reaches past a ring included. The transistor groups take 16,313 um2, the MiM cells 13,463 um2 and the resistors 880 um2 (481 um2 on `res_xhigh_po`), about 0.030 mm2 before any routing between the cells. The plan put the capacitor array near 180 x 70 um (12,600 um2), and `coa_cc` comes out at 122 x 97 um (11,867 um2). The 60 x 60 um `width` and `height` stretch rows were already out of reach with the array alone. `coa_ct` spends 1596 um2 on a 0.2 pF capacitor because of its ring of eight dummy units. It keeps that ring in the block, where it sits beside `coa_cc` (see Layout).
+The sizes are each cell's bounding box as `make` printed it at 28ab329, at 1faaf1c for the two resistor cells after the resistor revision, and at 1ad51bc for the output mirrors and `coa_cc`, metal that reaches past a ring included. The transistor groups take 16,650 um2, the MiM cells 20,124 um2 and the resistors 880 um2, about 0.038 mm2 before any routing between the cells. The plan put the capacitor array near 180 x 70 um (12,600 um2) for 18 units a side, and `coa_cc` with 32 units a side comes out at 154 x 120 um (18,528 um2). The 60 x 60 um `width` and `height` stretch rows were already out of reach with the array alone. `coa_ct` spends 1596 um2 on a 0.2 pF capacitor because of its ring of eight dummy units. It keeps that ring in the block, where it takes a row of its own under `coa_cc` (see Layout).
 
 A few groups cannot be common-centroid as sized:
 
@@ -429,10 +429,10 @@ The nulling resistors' string sits under the array, which holds C1 and C2 in one
 ## Not covered yet
 
 - The internal loop margins of the loops study come from the schematic only. The `tran` bench sees the extracted block.
-- The `pm` row is missed after extraction, and the extracted run does not fit the CI budget (see Figures after RC extraction).
-- The copies of the parasitics study were run on `ac` at 1faaf1c, four at tt, `ss_hot` and `ff_cold` and five at `ff_cold` only, and not at the project's corners `ss_cold_slow` and `ff_hot_high`. The copies on `tran` at `ss_hot` were run before the resistor revision. No copy was run on `cm` or `noise`.
-- The fresh-seed scores and the crossings have not been run on the extracted block.
-- Case 1's x y term of the equations study was not evaluated at `ff_hot_high`. The samples that failed there sat at an operating point on the old body's negative branch, and the equations study runs at the locked corners only. The new design holds the row there by 11.5 dB on the schematic and 13.8 dB after extraction.
+- The extracted runs do not fit the CI budget (Run times).
+- The copies of the parasitics study were run on `ac` at tt, `ss_hot` and `ff_cold`, and not at the project's corners `ss_cold_slow` and `ff_hot_high`. The copies on `tran` at `ss_hot` were run before the resistor revision. No copy was run on `cm` or `noise`.
+- The crossings have not been run on the extracted block, and the crossing table above is that of 73105b8, before the compensation of 32 units a side and the larger output mirrors.
+- Case 1's x y term of the equations study was not evaluated at `ff_hot_high`. The samples that failed there sat at an operating point on the old body's negative branch, and the equations study runs at the locked corners only. The present design holds the row there by 14.5 dB on the schematic and 12.9 dB after extraction.
 - The `tran` bench judges the damping of the slowest loop. A fast internal loop with a poor margin that does not oscillate dies out before the window ends, so only the loops study sees it.
 - Every resistor is `res_high_po`, whose temperature coefficients ngspice applies. The voltage coefficient of its body and heads, which the kit leaves commented out as still to be verified, is in no simulation.
-- The stretch row `cmrr_conversion` is missed (29.4 dB at the worst sample after extraction, 27.4 dB on the schematic) and `ugf` is missed (5.25 MHz at `ss_hot` after extraction, 6.08 MHz on the schematic). This sizing is the first of the three attempts at `ugf` that a release needs for a row out of reach. The crossing lies under the first parasitic poles, the copies' PMOS diode near 15 to 20 MHz, and Rz cannot grow past the floor bound of 0.5, so the zero cannot cancel those poles further.
+- The stretch row `cmrr_conversion` is missed (26.6 dB at the worst sample after extraction, 26.3 dB on the schematic) and `ugf` is missed (3.19 MHz at `ss_hot` after extraction, 3.57 MHz on the schematic). The compensation of 32 units a side is the second of the three attempts at `ugf` that a release needs for a row out of reach, and the first, 18 units a side, read 5.25 MHz. The crossing lies under the first parasitic poles, the copies' PMOS diode near 15 to 20 MHz, Rz cannot grow past the floor bound of 0.5, and the margin after extraction asks for the larger capacitor.
