@@ -102,7 +102,7 @@ The fix is a transient bench on the extracted netlist at every corner. It ramps 
 Status: covered on the schematic, and after RC extraction by the ``tran`` rows. The internal loop margins are read on the schematic only. The case was real for this design twice. The first common-mode loop oscillated while every AC row passed (case F1 below), and the tail's loop had 9 to 18 degrees of margin while every row passed, the ``tran`` bench included (case L1 below).
 
 - ``benches/coa/tran.sp`` runs the block in unity current feedback, ramps the supply, and steps the input, ``iref`` and ``vdd`` (case T2). Its rows ``start``, ``settle_dm`` and ``settle_bias`` are met on the schematic. After RC extraction in the sign-off run of ``coa_sky130`` at 1ad51bc, ``start`` reads 1 at every corner, ``settle_dm`` 8.7e-7 % or less and ``settle_bias`` 4.1e-4 % or less. The options hold ``rshunt=1e12`` because without it ``settle_bias`` read a solver residual of up to 8 % at ``ss_hot`` on an earlier extraction (``doc/coa_sky130.md``). ``unbuilt:coa_stability`` left ``signoff/pending``.
-- ``designs/coa/loops.py`` measures each internal loop's margin with Tian's probe on a copy of the schematic, and ``make equations`` prints the table in ``doc/coa_equations.md``. Our design target is 45 degrees for each loop at every corner. The common-mode loop has about 90 degrees near 0.46 to 0.55 MHz, the tail's loop 74 to 80 degrees near 9 to 18 MHz, and each input follower 59 to 60 degrees near 55 to 75 MHz (``make equations`` at 11cb03d).
+- ``designs/coa/loops.py`` measures each internal loop's margin with Tian's probe on a copy of the schematic, and ``make equations`` prints the table in ``doc/coa_equations.md``. Our design target is 45 degrees for each loop at every corner. The common-mode loop has about 91 degrees near 0.26 to 0.31 MHz, the tail's loop 74 to 80 degrees near 9 to 18 MHz, and each input follower 59 to 60 degrees near 55 to 75 MHz (``make equations`` at the design of 1ad51bc).
 - The ``tran`` bench reads the damping of the slowest loop only. Its window is ten time constants of the common-mode loop's crossover, so a fast loop with a poor margin that does not oscillate has died out before the window ends. Without its capacitor the tail's loop passes ``tran``. Only the loops study sees such a loop, and only on the schematic, because an extracted netlist cannot be cut open.
 
 PTAT start-up

@@ -3,7 +3,7 @@
 
 We evaluate Eqs. 3, 4 and 6 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier (COA)", section 2, "The Proposed COA Structure and Performance" with the gm, gds, gmbs and drain current that ngspice reports at the operating point of the COA schematic, summed over each device's fingers, and set them beside the `ac` and `cm` benches at every corner of `signoff/coa_sky130.limits.toml`. The operating point is taken in the circuit of `benches/coa/op.sp`.
 
-The figures come from commit 11cb03d7cd24 with a working tree that was clean, run on 2026-12-25 00:50 UTC from the netlist `build/spice/sky130/coa.spice`. Its 99 ngspice runs took 97 s on 7 workers, and the loop runs 13 s.
+The figures come from commit b9d845b3c5a6 with a working tree that was clean, run on 2026-12-25 04:01 UTC from the netlist `build/spice/sky130/coa.spice`. Its 99 ngspice runs took 688 s on 2 workers, and the loop runs 33 s.
 
 ## Device mapping
 
@@ -18,8 +18,8 @@ The paper's symbols are mapped onto our devices as below, with their values at n
 | gm2,6 (uS) | source-grounded input device | m2p | 537.2 | 429.7 | 633.3 |
 | ro13 \|\| ro14 (MOhm) | the two devices at A | four cascoded branches at A: mpmp under mpmcp, mcxn under mcxcn, mcfp under mcfcp, mcsp under mcscp | 34.4 | 36.2 | 27.7 |
 | gm15 (uS) | gain-stage pair | m15 | 100.3 | 82.5 | 113.3 |
-| lambda3 | current gain of the M17 to M19 mirror | output NMOS mirror, gm(monp)/gm(mndp) | 1.0063 | 1.0038 | 1.0097 |
-| lambda4 | current gain of the M25, M26 mirror | output PMOS mirror, gm(mopp)/gm(mqdp) | 0.9964 | 0.9966 | 0.9967 |
+| lambda3 | current gain of the M17 to M19 mirror | output NMOS mirror, gm(monp)/gm(mndp) | 1.0057 | 1.0035 | 1.0089 |
+| lambda4 | current gain of the M25, M26 mirror | output PMOS mirror, gm(mopp)/gm(mqdp) | 0.9969 | 0.9970 | 0.9972 |
 | R_SS (GOhm) | output impedance of the IB4 source | regulated tail, mt2 over mt1 with the auxiliary amplifier's gain gm(mtb)/(gds(mtb) + gds(mtm)) on mt2's gate | 0.95 | 0.62 | 1.17 |
 | gm1,5 (uS) | input device, Eq. 3 | m1p | 395.0 | 324.8 | 463.5 |
 | r_src (MOhm) | none, the loop expression | IB1 source, mibp under its cascode mibcp | 51 | 54 | 42 |
@@ -32,13 +32,13 @@ Eq. 4 is evaluated for each side and the two are averaged. The bench's `aid_db` 
 
 | corner | Eq. 4 (dB) | bench at 10 Hz (dB) | ratio (dB) | `aid_db` at 1 kHz | ratio (dB) |
 |---|---|---|---|---|---|
-| tt | 77.22 | 76.86 | +0.36 | 74.63 | +2.59 |
-| ss_hot | 75.86 | 75.49 | +0.37 | 72.58 | +3.28 |
-| ff_cold | 76.54 | 76.18 | +0.35 | 74.94 | +1.60 |
+| tt | 77.22 | 76.87 | +0.35 | 71.98 | +5.24 |
+| ss_hot | 75.86 | 75.50 | +0.36 | 69.52 | +6.34 |
+| ff_cold | 76.53 | 76.19 | +0.34 | 73.11 | +3.42 |
 
-- At tt, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -39.3 degrees, puts the pole at A near 1.22 kHz, and that pole takes 2.23 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.36 dB off.
-- At ss_hot, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -44.3 degrees, puts the pole at A near 1.02 kHz, and that pole takes 2.91 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.37 dB off.
-- At ff_cold, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -30.0 degrees, puts the pole at A near 1.73 kHz, and that pole takes 1.25 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.35 dB off.
+- At tt, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -55.3 degrees, puts the pole at A near 0.69 kHz, and that pole takes 4.89 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.35 dB off.
+- At ss_hot, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -59.9 degrees, puts the pole at A near 0.58 kHz, and that pole takes 5.98 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.36 dB off.
+- At ff_cold, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -45.4 degrees, puts the pole at A near 0.99 kHz, and that pole takes 3.07 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.34 dB off.
 
 ## Input resistance, Eq. 3 and the loop expression
 
@@ -48,7 +48,7 @@ Each expression gives the resistance of one input. The bench's `rin_ohm` divides
 |---|---|---|---|---|---|
 | tt | 21.93 | 1340.3 | 21.84 | 1.004 | 61.4 |
 | ss_hot | 41.19 | 1502.6 | 40.88 | 1.008 | 36.8 |
-| ff_cold | 16.75 | 1157.0 | 16.70 | 1.004 | 69.3 |
+| ff_cold | 16.75 | 1157.0 | 16.70 | 1.003 | 69.3 |
 
 - At tt, Eq. 3 reads 61.4 times the bench. It leaves out the gain of the M1 and M2 loop, gm2 (ro1 || r_src) = 190, by which the loop divides 1/(gm1 + gmb1). It also vanishes where gm1 = gm2 (here gm1/gm2 = 0.74), so its ratio to the bench says nothing about this circuit.
 - At ss_hot, Eq. 3 reads 36.8 times the bench. It leaves out the gain of the M1 and M2 loop, gm2 (ro1 || r_src) = 123, by which the loop divides 1/(gm1 + gmb1). It also vanishes where gm1 = gm2 (here gm1/gm2 = 0.76), so its ratio to the bench says nothing about this circuit.
@@ -60,13 +60,13 @@ Eq. 6 is the product of the input factor (lambda1 + lambda2 alpha gm11/gm2)/(lam
 
 | corner | input factor | 1 + 2 gm15 R_SS | output factor | Eq. 6 (dB) | `cmrr_db` (dB) | ratio (dB) |
 |---|---|---|---|---|---|---|
-| tt | 31.4 | 1.9e+05 | 557.4 | 190.4 | 231.1 | -40.7 |
-| ss_hot | 43.4 | 1.02e+05 | 579.3 | 188.2 | 225.5 | -37.3 |
-| ff_cold | 22.3 | 2.65e+05 | 604.8 | 191.1 | 215.9 | -24.9 |
+| tt | 31.4 | 1.9e+05 | 648.6 | 191.8 | 229.4 | -37.7 |
+| ss_hot | 43.4 | 1.02e+05 | 662.7 | 189.4 | 223.4 | -34.0 |
+| ff_cold | 22.3 | 2.65e+05 | 705.1 | 192.4 | 215.0 | -22.6 |
 
-- At tt, Eq. 6 gives 190.4 dB against 231.1 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0333 and lambda3 - lambda3 lambda4 = +0.0036. What is left of them comes from drain voltages: the own copy mcdp works at 0.71 V and the cross copy mcxp at 0.24 V, the output PMOS diode mqdp at 1.14 V and its mirror mopp at 0.90 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 2525 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.15 MOhm (53 dB more).
-- At ss_hot, Eq. 6 gives 188.2 dB against 225.5 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0239 and lambda3 - lambda3 lambda4 = +0.0035. What is left of them comes from drain voltages: the own copy mcdp works at 0.68 V and the cross copy mcxp at 0.28 V, the output PMOS diode mqdp at 1.01 V and its mirror mopp at 0.81 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 1897 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 0.86 MOhm (53 dB more).
-- At ff_cold, Eq. 6 gives 191.1 dB against 215.9 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0477 and lambda3 - lambda3 lambda4 = +0.0033. What is left of them comes from drain voltages: the own copy mcdp works at 0.79 V and the cross copy mcxp at 0.21 V, the output PMOS diode mqdp at 1.23 V and its mirror mopp at 0.99 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 4354 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.32 MOhm (50 dB more).
+- At tt, Eq. 6 gives 191.8 dB against 229.4 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0333 and lambda3 - lambda3 lambda4 = +0.0031. What is left of them comes from drain voltages: the own copy mcdp works at 0.71 V and the cross copy mcxp at 0.24 V, the output PMOS diode mqdp at 1.15 V and its mirror mopp at 0.90 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 2525 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.15 MOhm (53 dB more).
+- At ss_hot, Eq. 6 gives 189.4 dB against 223.4 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0239 and lambda3 - lambda3 lambda4 = +0.0030. What is left of them comes from drain voltages: the own copy mcdp works at 0.68 V and the cross copy mcxp at 0.28 V, the output PMOS diode mqdp at 1.02 V and its mirror mopp at 0.81 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 1897 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 0.86 MOhm (53 dB more).
+- At ff_cold, Eq. 6 gives 192.4 dB against 215.0 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0477 and lambda3 - lambda3 lambda4 = +0.0029. What is left of them comes from drain voltages: the own copy mcdp works at 0.79 V and the cross copy mcxp at 0.21 V, the output PMOS diode mqdp at 1.24 V and its mirror mopp at 0.99 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 4354 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.32 MOhm (50 dB more).
 
 ## CMRR under mismatch, the x y term
 
@@ -82,26 +82,26 @@ The currents are read in the same run as `cmrr_db`: the operating point is the `
 
 | corner | term | worst, predicted (dB) | worst, bench (dB) | ratio (dB) | mean, predicted (dB) | mean, bench (dB) | ratio (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 4/\|x y\| from currents, against `cmrr_db` | 72.4 | 77.8 | -5.4 | 92.6 | 97.8 | -5.2 |
-| tt | 4/\|x y\| from gm, against `cmrr_db` | 77.8 | 77.8 | -0.0 | 98.2 | 97.8 | 0.4 |
-| tt | 1/\|x\| from currents, against `cmrr_dc_db` | 28.9 | 29.9 | -1.0 | 40.8 | 41.6 | -0.8 |
-| tt | 1/\|x\| from gm, against `cmrr_dc_db` | 29.9 | 29.9 | 0.0 | 42.0 | 41.6 | 0.4 |
-| ss_hot | 4/\|x y\| from currents, against `cmrr_db` | 75.7 | 80.7 | -5.0 | 95.9 | 100.6 | -4.7 |
-| ss_hot | 4/\|x y\| from gm, against `cmrr_db` | 80.6 | 80.7 | -0.1 | 101.1 | 100.6 | 0.5 |
-| ss_hot | 1/\|x\| from currents, against `cmrr_dc_db` | 30.7 | 31.5 | -0.7 | 42.6 | 43.1 | -0.5 |
-| ss_hot | 1/\|x\| from gm, against `cmrr_dc_db` | 31.5 | 31.5 | 0.0 | 43.6 | 43.1 | 0.5 |
-| ff_cold | 4/\|x y\| from currents, against `cmrr_db` | 69.7 | 75.6 | -5.9 | 89.9 | 95.5 | -5.6 |
-| ff_cold | 4/\|x y\| from gm, against `cmrr_db` | 75.5 | 75.6 | -0.1 | 95.7 | 95.5 | 0.2 |
-| ff_cold | 1/\|x\| from currents, against `cmrr_dc_db` | 27.7 | 28.8 | -1.1 | 39.4 | 40.6 | -1.2 |
-| ff_cold | 1/\|x\| from gm, against `cmrr_dc_db` | 28.8 | 28.8 | 0.0 | 40.8 | 40.6 | 0.2 |
+| tt | 4/\|x y\| from currents, against `cmrr_db` | 78.0 | 82.8 | -4.7 | 99.3 | 105.0 | -5.6 |
+| tt | 4/\|x y\| from gm, against `cmrr_db` | 82.7 | 82.8 | -0.0 | 105.0 | 105.0 | 0.0 |
+| tt | 1/\|x\| from currents, against `cmrr_dc_db` | 29.2 | 30.1 | -0.9 | 42.4 | 43.4 | -1.0 |
+| tt | 1/\|x\| from gm, against `cmrr_dc_db` | 30.0 | 30.1 | -0.1 | 43.4 | 43.4 | -0.1 |
+| ss_hot | 4/\|x y\| from currents, against `cmrr_db` | 81.4 | 85.3 | -3.9 | 102.8 | 107.7 | -4.9 |
+| ss_hot | 4/\|x y\| from gm, against `cmrr_db` | 85.4 | 85.3 | 0.1 | 107.6 | 107.7 | -0.1 |
+| ss_hot | 1/\|x\| from currents, against `cmrr_dc_db` | 31.0 | 31.7 | -0.7 | 44.3 | 45.0 | -0.7 |
+| ss_hot | 1/\|x\| from gm, against `cmrr_dc_db` | 31.6 | 31.7 | -0.0 | 45.0 | 45.0 | -0.0 |
+| ff_cold | 4/\|x y\| from currents, against `cmrr_db` | 75.3 | 80.9 | -5.5 | 96.7 | 102.6 | -5.9 |
+| ff_cold | 4/\|x y\| from gm, against `cmrr_db` | 80.8 | 80.9 | -0.1 | 102.4 | 102.6 | -0.1 |
+| ff_cold | 1/\|x\| from currents, against `cmrr_dc_db` | 27.9 | 29.0 | -1.1 | 41.1 | 42.2 | -1.1 |
+| ff_cold | 1/\|x\| from gm, against `cmrr_dc_db` | 28.9 | 29.0 | -0.1 | 42.1 | 42.2 | -0.1 |
 
-- At tt, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.88 and y 0.63 times the current-based values (median over the samples). With gm the worst sample reads 77.8 dB and the mean 98.2 dB, -0.0 and +0.4 dB from the bench.
-- At tt, the bench reads 11.3 to 14.4 dB under the prediction from gm in seeds 12, 28, where |x| from gm is 0.0007 and `cmrr_dc_db` reads 48.8 to 52.3 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 3.2% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
-- At ss_hot, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.91 and y 0.65 times the current-based values (median over the samples). With gm the worst sample reads 80.6 dB and the mean 101.1 dB, -0.1 and +0.5 dB from the bench.
-- At ss_hot, the bench reads 10.4 to 12.9 dB under the prediction from gm in seeds 12, 28, where |x| from gm is 0.0005 to 0.0006 and `cmrr_dc_db` reads 52.2 to 55.5 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 2.3% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
-- At ff_cold, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.86 and y 0.61 times the current-based values (median over the samples). With gm the worst sample reads 75.5 dB and the mean 95.7 dB, -0.1 and +0.2 dB from the bench.
-- At ff_cold, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 28.8 dB against 28.8 dB.
-- At ff_cold, the bench reads 15.1 to 19.0 dB under the prediction from gm in seeds 12, 28, where |x| from gm is 0.0009 to 0.0010 and `cmrr_dc_db` reads 40.8 to 45.5 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 4.5% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At tt, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.89 and y 0.67 times the current-based values (median over the samples). With gm the worst sample reads 82.7 dB and the mean 105.0 dB, -0.0 and +0.0 dB from the bench.
+- At tt, the bench reads 4.7 to 4.8 dB under the prediction from gm in seeds 6, 17, where |x| from gm is 0.0018 to 0.0048 and `cmrr_dc_db` reads 46.8 to 49.9 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 3.2% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At ss_hot, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.91 and y 0.70 times the current-based values (median over the samples). With gm the worst sample reads 85.4 dB and the mean 107.6 dB, +0.1 and -0.1 dB from the bench.
+- At ss_hot, the bench reads 3.7 dB under the prediction from gm in seed 17, where |x| from gm is 0.0016 and `cmrr_dc_db` reads 52.2 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 2.3% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At ff_cold, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.86 and y 0.64 times the current-based values (median over the samples). With gm the worst sample reads 80.8 dB and the mean 102.4 dB, -0.1 and -0.1 dB from the bench.
+- At ff_cold, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 28.9 dB against 29.0 dB.
+- At ff_cold, the bench reads 3.3 to 5.9 dB under the prediction from gm in seeds 13, 17, 25, where |x| from gm is 0.0021 to 0.0081 and `cmrr_dc_db` reads 39.8 to 47.4 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 4.5% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
 
 ## Internal loops
 
@@ -109,18 +109,18 @@ The design target is 45 degrees of phase margin for each internal loop at every 
 
 | loop | corner | crossover (MHz) | margin (deg) | `gain_db` |
 |---|---|---|---|---|
-| cm | tt | 0.55 | 90.5 | 53.0 |
-| cm | ss_hot | 0.46 | 90.5 | 52.9 |
-| cm | ff_cold | 0.52 | 90.8 | 49.6 |
+| cm | tt | 0.31 | 90.9 | 53.0 |
+| cm | ss_hot | 0.26 | 91.0 | 52.9 |
+| cm | ff_cold | 0.30 | 90.9 | 49.5 |
 | tail | tt | 12.21 | 77.7 | 37.8 |
 | tail | ss_hot | 8.59 | 80.3 | 35.0 |
 | tail | ff_cold | 17.51 | 73.9 | 39.2 |
-| follower_p | tt | 66.39 | 59.2 | 78.4 |
+| follower_p | tt | 66.40 | 59.2 | 78.4 |
 | follower_p | ss_hot | 54.83 | 60.1 | 75.3 |
-| follower_p | ff_cold | 74.74 | 59.4 | 78.7 |
-| follower_n | tt | 66.39 | 59.2 | 78.4 |
+| follower_p | ff_cold | 74.75 | 59.4 | 78.7 |
+| follower_n | tt | 66.40 | 59.2 | 78.4 |
 | follower_n | ss_hot | 54.83 | 60.1 | 75.3 |
-| follower_n | ff_cold | 74.74 | 59.4 | 78.7 |
+| follower_n | ff_cold | 74.75 | 59.4 | 78.7 |
 
 Every loop meets the target at every corner.
 
@@ -132,103 +132,103 @@ x and y from drain currents, the CMRR they predict, the same from gm, and the be
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | -0.0044 | +0.0215 | 92.5 | 98.7 | 98.9 | 48.8 | 0.032 |
-| 2 | +0.0264 | +0.0364 | 72.4 | 77.8 | 77.8 | 32.8 | 0.294 |
-| 3 | -0.0178 | -0.0060 | 91.5 | 97.5 | 97.2 | 35.5 | 0.161 |
-| 4 | -0.0160 | -0.0106 | 87.4 | 93.5 | 93.5 | 37.2 | 0.140 |
-| 5 | +0.0199 | -0.0063 | 90.1 | 90.6 | 90.6 | 35.1 | 0.238 |
-| 6 | -0.0225 | +0.0143 | 81.9 | 90.0 | 89.4 | 33.4 | 0.358 |
-| 7 | +0.0032 | -0.0041 | 109.6 | 124.3 | 126.2 | 52.5 | 0.125 |
-| 8 | -0.0069 | -0.0219 | 88.5 | 92.2 | 92.4 | 43.8 | 0.076 |
-| 9 | -0.0223 | -0.0182 | 79.9 | 84.4 | 84.8 | 34.5 | 0.213 |
-| 10 | +0.0262 | +0.0027 | 95.1 | 104.9 | 105.3 | 32.8 | 0.289 |
-| 11 | +0.0147 | -0.0065 | 92.4 | 101.2 | 101.0 | 38.2 | 0.158 |
-| 12 | -0.0010 | -0.0250 | 104.1 | 110.5 | 96.2 | 48.8 | 0.097 |
-| 13 | -0.0133 | -0.0130 | 87.3 | 91.7 | 92.4 | 39.3 | 0.040 |
-| 14 | +0.0123 | +0.0170 | 85.6 | 90.0 | 90.2 | 38.7 | 0.305 |
-| 15 | +0.0035 | +0.0070 | 104.2 | 108.7 | 107.6 | 48.5 | 0.319 |
-| 16 | -0.0181 | -0.0076 | 89.2 | 94.8 | 95.5 | 36.2 | 0.320 |
-| 17 | -0.0025 | -0.0174 | 99.4 | 104.2 | 105.8 | 54.5 | 0.019 |
-| 18 | +0.0357 | -0.0091 | 81.8 | 88.2 | 88.1 | 29.9 | 0.419 |
-| 19 | -0.0096 | +0.0474 | 78.9 | 84.0 | 82.8 | 40.5 | 0.039 |
-| 20 | -0.0077 | +0.0026 | 106.2 | 109.9 | 109.6 | 43.5 | 0.216 |
-| 21 | -0.0217 | +0.0164 | 81.0 | 85.7 | 86.0 | 34.3 | 0.023 |
-| 22 | +0.0141 | +0.0169 | 84.5 | 89.0 | 88.8 | 37.9 | 0.217 |
-| 23 | -0.0057 | +0.0040 | 104.9 | 111.8 | 112.1 | 46.4 | 0.210 |
-| 24 | -0.0200 | +0.0107 | 85.4 | 91.5 | 91.6 | 35.0 | 0.204 |
-| 25 | -0.0199 | +0.0006 | 111.1 | 108.9 | 108.1 | 34.4 | 0.250 |
-| 26 | +0.0103 | +0.0201 | 85.7 | 91.0 | 92.7 | 42.5 | 0.103 |
-| 27 | -0.0132 | +0.0108 | 89.0 | 95.4 | 95.6 | 39.1 | 0.014 |
-| 28 | -0.0010 | +0.0198 | 105.7 | 113.2 | 101.9 | 52.3 | 0.050 |
-| 29 | -0.0047 | -0.0038 | 107.1 | 110.6 | 114.2 | 50.9 | 0.110 |
-| 30 | -0.0007 | -0.0314 | 104.9 | 111.8 | 117.2 | 71.1 | 0.161 |
+| 1 | +0.0175 | -0.0043 | 94.5 | 97.4 | 97.0 | 35.5 | 0.394 |
+| 2 | +0.0225 | +0.0223 | 78.0 | 83.4 | 83.4 | 34.2 | 0.219 |
+| 3 | -0.0178 | +0.0007 | 110.6 | 114.5 | 114.3 | 35.4 | 0.244 |
+| 4 | +0.0033 | -0.0279 | 92.9 | 96.2 | 101.8 | 55.2 | 0.103 |
+| 5 | -0.0048 | -0.0063 | 102.4 | 104.9 | 105.8 | 48.2 | 0.184 |
+| 6 | -0.0062 | +0.0017 | 111.6 | 143.6 | 138.8 | 46.8 | 0.078 |
+| 7 | +0.0053 | +0.0074 | 100.2 | 106.6 | 107.2 | 46.5 | 0.186 |
+| 8 | -0.0125 | -0.0055 | 95.3 | 99.3 | 100.2 | 40.2 | 0.019 |
+| 9 | +0.0101 | -0.0133 | 89.4 | 93.4 | 93.0 | 40.8 | 0.060 |
+| 10 | +0.0158 | -0.0083 | 89.7 | 93.9 | 94.5 | 37.4 | 0.110 |
+| 11 | -0.0045 | -0.0222 | 92.0 | 96.3 | 97.4 | 48.6 | 0.065 |
+| 12 | +0.0058 | +0.0028 | 108.0 | 123.4 | 121.8 | 44.5 | 0.158 |
+| 13 | +0.0080 | +0.0011 | 113.2 | 129.1 | 128.3 | 41.5 | 0.185 |
+| 14 | +0.0348 | -0.0134 | 78.6 | 82.7 | 82.8 | 30.1 | 0.635 |
+| 15 | +0.0021 | +0.0004 | 132.9 | 127.0 | 130.9 | 60.4 | 0.172 |
+| 16 | -0.0182 | -0.0121 | 85.2 | 91.0 | 91.9 | 36.8 | 0.191 |
+| 17 | +0.0027 | -0.0013 | 121.3 | 127.5 | 122.8 | 49.9 | 0.119 |
+| 18 | -0.0013 | -0.0224 | 103.0 | 102.3 | 102.0 | 52.6 | 0.095 |
+| 19 | -0.0138 | +0.0110 | 88.5 | 91.3 | 90.8 | 37.7 | 0.156 |
+| 20 | -0.0035 | +0.0235 | 93.8 | 101.1 | 99.2 | 50.5 | 0.089 |
+| 21 | -0.0189 | +0.0128 | 84.4 | 89.7 | 90.0 | 35.7 | 0.072 |
+| 22 | +0.0204 | +0.0171 | 81.2 | 85.6 | 85.1 | 34.2 | 0.294 |
+| 23 | -0.0119 | +0.0069 | 93.7 | 97.6 | 97.6 | 39.3 | 0.173 |
+| 24 | -0.0098 | +0.0081 | 94.1 | 99.5 | 100.1 | 42.0 | 0.067 |
+| 25 | -0.0024 | -0.0186 | 99.0 | 99.2 | 97.0 | 46.9 | 0.070 |
+| 26 | +0.0107 | +0.0004 | 120.1 | 128.7 | 130.1 | 41.7 | 0.183 |
+| 27 | -0.0055 | -0.0126 | 95.2 | 100.4 | 101.1 | 48.1 | 0.286 |
+| 28 | +0.0078 | -0.0036 | 102.9 | 113.0 | 113.6 | 44.3 | 0.064 |
+| 29 | +0.0021 | +0.0003 | 134.8 | 130.6 | 130.8 | 54.6 | 0.147 |
+| 30 | -0.0082 | +0.0104 | 93.5 | 100.2 | 99.6 | 42.6 | 0.088 |
 
 ### ss_hot
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | -0.0035 | +0.0183 | 95.9 | 101.6 | 101.8 | 50.4 | 0.025 |
-| 2 | +0.0214 | +0.0306 | 75.7 | 80.6 | 80.7 | 34.4 | 0.236 |
-| 3 | -0.0143 | -0.0050 | 94.9 | 100.7 | 100.5 | 37.2 | 0.126 |
-| 4 | -0.0130 | -0.0089 | 90.7 | 96.4 | 96.4 | 38.8 | 0.112 |
-| 5 | +0.0160 | -0.0048 | 94.4 | 93.4 | 93.3 | 36.8 | 0.191 |
-| 6 | -0.0181 | +0.0126 | 84.9 | 92.8 | 92.3 | 35.2 | 0.286 |
-| 7 | +0.0027 | -0.0038 | 111.8 | 127.2 | 128.2 | 53.0 | 0.107 |
-| 8 | -0.0056 | -0.0182 | 91.8 | 95.0 | 95.1 | 45.2 | 0.062 |
-| 9 | -0.0181 | -0.0153 | 83.2 | 87.3 | 87.7 | 36.0 | 0.173 |
-| 10 | +0.0210 | +0.0023 | 98.3 | 108.6 | 109.4 | 34.4 | 0.230 |
-| 11 | +0.0119 | -0.0058 | 95.3 | 104.1 | 104.0 | 39.9 | 0.126 |
-| 12 | -0.0008 | -0.0208 | 107.4 | 113.7 | 100.8 | 52.2 | 0.071 |
-| 13 | -0.0108 | -0.0108 | 90.7 | 94.5 | 95.1 | 40.7 | 0.033 |
-| 14 | +0.0101 | +0.0141 | 89.0 | 93.0 | 93.1 | 40.2 | 0.251 |
-| 15 | +0.0027 | +0.0058 | 108.1 | 112.1 | 111.2 | 50.6 | 0.261 |
-| 16 | -0.0148 | -0.0064 | 92.5 | 97.8 | 98.4 | 37.5 | 0.267 |
-| 17 | -0.0020 | -0.0147 | 102.8 | 107.1 | 108.3 | 55.8 | 0.016 |
-| 18 | +0.0291 | -0.0079 | 84.9 | 90.9 | 90.8 | 31.5 | 0.340 |
-| 19 | -0.0077 | +0.0398 | 82.3 | 86.9 | 86.0 | 42.4 | 0.025 |
-| 20 | -0.0062 | +0.0021 | 109.6 | 112.4 | 112.1 | 45.2 | 0.176 |
-| 21 | -0.0175 | +0.0138 | 84.4 | 88.5 | 88.8 | 35.8 | 0.016 |
-| 22 | +0.0116 | +0.0141 | 87.8 | 91.8 | 91.7 | 39.5 | 0.177 |
-| 23 | -0.0047 | +0.0035 | 107.9 | 114.3 | 114.5 | 47.9 | 0.173 |
-| 24 | -0.0162 | +0.0092 | 88.5 | 94.4 | 94.4 | 36.6 | 0.165 |
-| 25 | -0.0161 | +0.0004 | 115.3 | 111.5 | 110.4 | 36.1 | 0.200 |
-| 26 | +0.0085 | +0.0170 | 88.8 | 93.7 | 95.0 | 43.5 | 0.080 |
-| 27 | -0.0106 | +0.0092 | 92.2 | 98.3 | 98.4 | 40.6 | 0.015 |
-| 28 | -0.0008 | +0.0165 | 109.6 | 116.8 | 106.4 | 55.5 | 0.048 |
-| 29 | -0.0039 | -0.0031 | 110.5 | 113.4 | 115.7 | 51.3 | 0.087 |
-| 30 | -0.0007 | -0.0266 | 106.9 | 113.5 | 116.2 | 68.9 | 0.131 |
+| 1 | +0.0143 | -0.0037 | 97.5 | 99.7 | 99.3 | 37.2 | 0.320 |
+| 2 | +0.0181 | +0.0187 | 81.4 | 86.3 | 86.4 | 35.8 | 0.174 |
+| 3 | -0.0143 | +0.0006 | 112.7 | 115.6 | 115.2 | 37.1 | 0.196 |
+| 4 | +0.0025 | -0.0234 | 96.8 | 99.2 | 103.4 | 55.6 | 0.083 |
+| 5 | -0.0038 | -0.0052 | 106.2 | 107.6 | 108.3 | 49.8 | 0.151 |
+| 6 | -0.0050 | +0.0016 | 114.2 | 137.9 | 135.7 | 48.4 | 0.062 |
+| 7 | +0.0045 | +0.0062 | 103.1 | 109.6 | 110.1 | 47.7 | 0.156 |
+| 8 | -0.0104 | -0.0046 | 98.4 | 101.8 | 102.5 | 41.5 | 0.013 |
+| 9 | +0.0082 | -0.0112 | 92.8 | 96.1 | 95.9 | 42.6 | 0.046 |
+| 10 | +0.0127 | -0.0070 | 93.1 | 96.7 | 97.2 | 39.0 | 0.089 |
+| 11 | -0.0037 | -0.0186 | 95.4 | 99.1 | 99.9 | 50.0 | 0.055 |
+| 12 | +0.0046 | +0.0024 | 111.3 | 129.9 | 129.0 | 46.6 | 0.124 |
+| 13 | +0.0064 | +0.0009 | 116.6 | 127.8 | 126.6 | 43.6 | 0.146 |
+| 14 | +0.0282 | -0.0114 | 81.9 | 85.4 | 85.3 | 31.7 | 0.518 |
+| 15 | +0.0017 | +0.0003 | 137.0 | 129.2 | 132.3 | 61.0 | 0.143 |
+| 16 | -0.0148 | -0.0101 | 88.5 | 94.0 | 94.7 | 38.2 | 0.160 |
+| 17 | +0.0023 | -0.0010 | 124.3 | 129.7 | 126.0 | 52.2 | 0.095 |
+| 18 | -0.0008 | -0.0189 | 108.5 | 105.9 | 105.6 | 55.0 | 0.075 |
+| 19 | -0.0112 | +0.0093 | 91.8 | 93.9 | 93.5 | 39.5 | 0.124 |
+| 20 | -0.0029 | +0.0198 | 97.0 | 103.9 | 102.6 | 52.7 | 0.071 |
+| 21 | -0.0152 | +0.0108 | 87.8 | 92.6 | 92.8 | 37.3 | 0.057 |
+| 22 | +0.0166 | +0.0143 | 84.5 | 88.4 | 88.0 | 35.9 | 0.234 |
+| 23 | -0.0096 | +0.0058 | 97.2 | 100.3 | 100.3 | 41.0 | 0.140 |
+| 24 | -0.0078 | +0.0068 | 97.6 | 102.5 | 102.9 | 43.5 | 0.053 |
+| 25 | -0.0020 | -0.0156 | 102.3 | 102.0 | 100.2 | 48.9 | 0.062 |
+| 26 | +0.0088 | +0.0003 | 123.5 | 135.9 | 139.3 | 43.0 | 0.153 |
+| 27 | -0.0044 | -0.0107 | 98.6 | 103.2 | 103.6 | 49.6 | 0.238 |
+| 28 | +0.0062 | -0.0031 | 106.4 | 116.6 | 117.0 | 45.8 | 0.052 |
+| 29 | +0.0017 | +0.0002 | 139.4 | 133.1 | 133.5 | 56.3 | 0.121 |
+| 30 | -0.0065 | +0.0087 | 96.9 | 103.4 | 102.9 | 44.4 | 0.077 |
 
 ### ff_cold
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | -0.0053 | +0.0247 | 89.7 | 96.1 | 96.4 | 47.5 | 0.039 |
-| 2 | +0.0310 | +0.0422 | 69.7 | 75.5 | 75.6 | 31.7 | 0.350 |
-| 3 | -0.0207 | -0.0070 | 88.9 | 94.7 | 94.3 | 34.2 | 0.191 |
-| 4 | -0.0189 | -0.0123 | 84.7 | 91.2 | 91.1 | 36.0 | 0.167 |
-| 5 | +0.0234 | -0.0080 | 86.7 | 89.4 | 89.4 | 33.9 | 0.284 |
-| 6 | -0.0263 | +0.0158 | 79.6 | 86.8 | 86.1 | 32.0 | 0.430 |
-| 7 | +0.0034 | -0.0043 | 108.7 | 117.9 | 121.9 | 53.6 | 0.139 |
-| 8 | -0.0075 | -0.0255 | 86.4 | 90.5 | 90.7 | 42.9 | 0.083 |
-| 9 | -0.0260 | -0.0211 | 77.2 | 82.3 | 82.9 | 33.5 | 0.247 |
-| 10 | +0.0309 | +0.0030 | 92.7 | 100.9 | 101.1 | 31.6 | 0.343 |
-| 11 | +0.0179 | -0.0072 | 89.8 | 97.7 | 97.5 | 36.8 | 0.199 |
-| 12 | -0.0014 | -0.0293 | 99.8 | 107.0 | 91.9 | 45.5 | 0.130 |
-| 13 | -0.0157 | -0.0152 | 84.5 | 89.6 | 90.7 | 38.5 | 0.044 |
-| 14 | +0.0138 | +0.0199 | 83.3 | 87.9 | 88.1 | 37.7 | 0.352 |
-| 15 | +0.0043 | +0.0083 | 101.0 | 106.0 | 104.5 | 46.6 | 0.384 |
-| 16 | -0.0201 | -0.0089 | 87.0 | 92.5 | 93.5 | 35.6 | 0.360 |
-| 17 | -0.0028 | -0.0201 | 96.9 | 101.9 | 104.3 | 54.1 | 0.018 |
-| 18 | +0.0414 | -0.0102 | 79.6 | 85.6 | 85.5 | 28.8 | 0.489 |
-| 19 | -0.0115 | +0.0550 | 76.0 | 81.8 | 80.2 | 38.8 | 0.056 |
-| 20 | -0.0092 | +0.0030 | 103.1 | 108.5 | 107.9 | 42.0 | 0.262 |
-| 21 | -0.0249 | +0.0190 | 78.6 | 83.5 | 84.1 | 33.4 | 0.013 |
-| 22 | +0.0162 | +0.0198 | 81.9 | 87.1 | 86.8 | 36.8 | 0.257 |
-| 23 | -0.0067 | +0.0045 | 102.5 | 109.3 | 109.8 | 45.4 | 0.250 |
-| 24 | -0.0233 | +0.0122 | 83.0 | 88.9 | 89.0 | 33.8 | 0.237 |
-| 25 | -0.0227 | +0.0007 | 107.7 | 108.1 | 107.2 | 33.2 | 0.291 |
-| 26 | +0.0119 | +0.0232 | 83.2 | 88.8 | 91.4 | 42.3 | 0.135 |
-| 27 | -0.0157 | +0.0122 | 86.4 | 92.7 | 93.1 | 38.0 | 0.016 |
-| 28 | -0.0016 | +0.0231 | 100.8 | 108.4 | 89.5 | 40.8 | 0.049 |
-| 29 | -0.0051 | -0.0044 | 105.0 | 109.0 | 115.0 | 52.6 | 0.142 |
-| 30 | -0.0008 | -0.0362 | 102.9 | 110.7 | 124.9 | 79.8 | 0.194 |
+| 1 | +0.0201 | -0.0050 | 92.0 | 96.0 | 95.5 | 34.3 | 0.464 |
+| 2 | +0.0265 | +0.0258 | 75.3 | 81.1 | 81.1 | 33.0 | 0.262 |
+| 3 | -0.0202 | +0.0007 | 109.3 | 113.7 | 113.7 | 34.3 | 0.282 |
+| 4 | +0.0037 | -0.0325 | 90.4 | 94.0 | 102.6 | 56.9 | 0.131 |
+| 5 | -0.0058 | -0.0076 | 99.2 | 103.4 | 104.5 | 47.1 | 0.219 |
+| 6 | -0.0078 | +0.0017 | 109.7 | 126.2 | 128.0 | 45.5 | 0.098 |
+| 7 | +0.0058 | +0.0085 | 98.2 | 103.8 | 104.7 | 45.9 | 0.215 |
+| 8 | -0.0146 | -0.0064 | 92.7 | 97.7 | 98.9 | 39.5 | 0.030 |
+| 9 | +0.0122 | -0.0156 | 86.5 | 91.4 | 91.0 | 39.4 | 0.075 |
+| 10 | +0.0183 | -0.0096 | 87.1 | 91.8 | 92.7 | 36.5 | 0.121 |
+| 11 | -0.0052 | -0.0259 | 89.5 | 94.1 | 94.9 | 47.2 | 0.074 |
+| 12 | +0.0070 | +0.0030 | 105.7 | 116.0 | 113.9 | 42.6 | 0.197 |
+| 13 | +0.0092 | +0.0011 | 111.8 | 135.0 | 130.9 | 39.8 | 0.223 |
+| 14 | +0.0403 | -0.0156 | 76.1 | 80.8 | 80.9 | 29.0 | 0.745 |
+| 15 | +0.0027 | +0.0007 | 126.4 | 126.7 | 131.8 | 59.8 | 0.206 |
+| 16 | -0.0213 | -0.0141 | 82.5 | 88.6 | 89.7 | 36.0 | 0.219 |
+| 17 | +0.0034 | -0.0015 | 117.6 | 125.5 | 119.5 | 47.4 | 0.153 |
+| 18 | -0.0010 | -0.0258 | 103.6 | 100.0 | 99.5 | 51.3 | 0.107 |
+| 19 | -0.0160 | +0.0129 | 85.7 | 89.7 | 89.0 | 36.4 | 0.187 |
+| 20 | -0.0045 | +0.0272 | 90.2 | 98.5 | 95.8 | 48.1 | 0.114 |
+| 21 | -0.0222 | +0.0148 | 81.7 | 87.3 | 87.7 | 34.6 | 0.081 |
+| 22 | +0.0235 | +0.0200 | 78.6 | 83.6 | 82.9 | 32.9 | 0.351 |
+| 23 | -0.0138 | +0.0081 | 91.1 | 95.8 | 95.8 | 38.2 | 0.201 |
+| 24 | -0.0117 | +0.0094 | 91.3 | 97.0 | 97.8 | 40.9 | 0.079 |
+| 25 | -0.0019 | -0.0216 | 99.6 | 97.7 | 94.4 | 45.2 | 0.091 |
+| 26 | +0.0126 | +0.0004 | 117.8 | 123.5 | 124.8 | 40.9 | 0.215 |
+| 27 | -0.0070 | -0.0146 | 91.9 | 98.2 | 99.1 | 46.8 | 0.336 |
+| 28 | +0.0095 | -0.0040 | 100.3 | 108.8 | 109.7 | 43.2 | 0.078 |
+| 29 | +0.0026 | +0.0005 | 129.6 | 130.1 | 130.2 | 53.1 | 0.176 |
+| 30 | -0.0098 | +0.0119 | 90.7 | 97.4 | 96.6 | 41.1 | 0.101 |
