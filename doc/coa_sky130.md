@@ -284,20 +284,22 @@ Every bench at the crossings of `designs/coa/crossings.toml`, which now holds th
     signoff sim designs/coa/crossings.toml op ac noise tran --corner NAME --schematic
     signoff sim designs/coa/crossings.toml cm --corner NAME --schematic --samples 30
 
-Every resistor is now the p+ poly body, whose temperature coefficients ngspice applies, and `python3 designs/coa/schematic.py sky130 --resistor-temp 125` and `--resistor-temp -40` write files identical to the build's (compared byte for byte). So the netlist as drawn is also the netlist with the resistors at temperature, and one run stands for both. The table gives the runs with the options. Of the 80 runs all ended without an error, and the runs without options read the same figures to the printed digit, except the residuals of `tran`, which are smaller without them (`start_mv` at most 4.2e-6, `settle_dm` at most 7.3e-7 % and `settle_bias` at most 2.7e-5 %).
+Every resistor is now the p+ poly body, whose temperature coefficients ngspice applies, and `python3 designs/coa/schematic.py sky130 --resistor-temp 125` and `--resistor-temp -40` write files identical to the build's (compared byte for byte). So the netlist as drawn is also the netlist with the resistors at temperature, and one run stands for both. At a8cd876, on the design of 73105b8, the 80 runs all ended without an error, and the runs without options read the same figures to the printed digit, except the residuals of `tran`, which are smaller without them (`start_mv` at most 4.2e-6, `settle_dm` at most 7.3e-7 % and `settle_bias` at most 2.7e-5 %).
+
+At 1ad51bc, with 32 units a side and the larger output mirrors, the same commands were run again with the options only:
 
 | crossing | process, temperature, supply, resistors, capacitors | `aid_db` | `pm_deg` | `ugf_mhz` | `rin_ohm` | `idd_ua` | `in_pa` | `cmrr_db`, worst of 30 (sample) | `start_ok` | `start_mv` | `settle_dm_pct` | `settle_bias_pct` |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ss_cold` | ss, -40 C, 1.62 V, typical | 74.7 | 65.6 | 9.09 | 17.3 | 176.8 | 8.70 | 76.5 (4) | 1 | 6.7e-6 | 1.1e-4 | 3.8e-4 |
-| `ss_cold_slow` (case 2) | ss, -40 C, 1.62 V, high, high | 75.1 | 72.5 | 8.41 | 17.6 | 176.2 | 8.73 | 76.5 (4) | 1 | 7.7e-6 | 7.7e-5 | 1.7e-4 |
-| `ff_hot_low` | ff, 125 C, 1.62 V, typical | 72.8 | 66.0 | 6.75 | 44.5 | 187.8 | 7.95 | 81.3 (4) | 1 | 8.3e-6 | 1.1e-4 | 2.7e-4 |
-| `ff_hot_high` (cases 1 and 3) | ff, 125 C, 1.98 V, low, low | 72.3 | 59.8 | 7.61 | 38.7 | 197.6 | 8.16 | 81.5 (4) | 1 | 1.6e-6 | 1.2e-4 | 3.6e-4 |
-| `ff_hot_high_nom` (case 1) | ff, 125 C, 1.98 V, typical | 73.7 | 66.5 | 7.02 | 45.5 | 196.7 | 8.20 | 81.5 (4) | 1 | 4.6e-6 | 5.0e-5 | 3.2e-4 |
-| `ss_passives_low` | ss, 27 C, 1.8 V, low, low | 72.5 | 58.1 | 8.86 | 20.6 | 188.3 | 8.42 | 78.8 (4) | 1 | 4.7e-6 | 3.7e-5 | 6.0e-4 |
-| `ff_passives_high` | ff, 27 C, 1.8 V, high, high | 75.2 | 72.8 | 7.74 | 24.0 | 188.1 | 8.60 | 78.6 (4) | 1 | 6.1e-6 | 7.1e-5 | 1.8e-4 |
-| `ff_cold_res_high` (gain floor) | ff, -40 C, 1.98 V, high, low | 77.2 | 64.3 | 11.26 | 17.8 | 191.3 | 9.34 | 76.5 (4) | 1 | 1.4e-5 | 1.6e-5 | 1.1e-4 |
+| `ss_cold` | ss, -40 C, 1.62 V, typical | 72.4 | 79.1 | 5.43 | 17.3 | 176.8 | 8.70 | 78.6 (26) | 1 | 4.2e-5 | 2.0e-4 | 1.9e-4 |
+| `ss_cold_slow` (case 2) | ss, -40 C, 1.62 V, high, high | 72.1 | 85.3 | 5.00 | 17.6 | 176.2 | 8.73 | 78.5 (26) | 1 | 3.4e-4 | 1.7e-4 | 2.0e-4 |
+| `ff_hot_low` | ff, 125 C, 1.62 V, typical | 70.2 | 78.3 | 3.98 | 44.5 | 187.8 | 7.95 | 84.1 (26) | 1 | 6.7e-4 | 1.1e-4 | 6.6e-5 |
+| `ff_hot_high` (cases 1 and 3) | ff, 125 C, 1.98 V, low, low | 70.4 | 73.0 | 4.51 | 38.7 | 197.6 | 8.16 | 84.5 (26) | 1 | 2.5e-3 | 1.3e-4 | 1.3e-4 |
+| `ff_hot_high_nom` (case 1) | ff, 125 C, 1.98 V, typical | 70.8 | 78.9 | 4.13 | 45.5 | 196.7 | 8.20 | 84.4 (26) | 1 | 4.6e-3 | 2.1e-5 | 5.2e-4 |
+| `ss_passives_low` | ss, 27 C, 1.8 V, low, low | 71.0 | 72.1 | 5.30 | 20.6 | 188.3 | 8.42 | 81.5 (26) | 1 | 1.4e-4 | 2.3e-4 | 1.7e-4 |
+| `ff_passives_high` | ff, 27 C, 1.8 V, high, high | 71.8 | 85.2 | 4.58 | 24.0 | 188.1 | 8.60 | 81.0 (26) | 1 | 1.0e-3 | 4.3e-5 | 2.8e-4 |
+| `ff_cold_res_high` (gain floor) | ff, -40 C, 1.98 V, high, low | 74.5 | 79.2 | 6.80 | 17.8 | 191.3 | 9.34 | 78.6 (26) | 1 | 6.0e-5 | 1.7e-5 | 1.5e-4 |
 
-Every crossing meets every row of the specification and of the project, `ugf` and the other stretch rows aside. The least margin is 58.1 degrees at slow transistors with low passives, where the low MiM corner raises the unity-gain frequency and the low resistor corner raises the zero. The least CMRR is 76.5 dB, at sample 4 wherever the temperature is low or the passives high. The three cases of issue 22 no longer occur: `ss_cold_slow` starts, `ff_hot_high` and `ff_hot_high_nom` hold CMRR by 11.5 dB, and no run stopped. These are schematic figures. The extracted block is judged at `ss_cold_slow` and `ff_hot_high` in CI (Figures after RC extraction), and was not run at the other crossings.
+Every crossing meets every row of the specification and of the project, `ugf` and the other stretch rows aside, and no run printed an error. The least margin is 72.1 degrees at slow transistors with low passives, where the low MiM corner raises the unity-gain frequency and the low resistor corner raises the zero, 14 degrees more than with 18 units a side at a8cd876 (58.1 degrees). The least CMRR is 78.5 dB, at sample 26 wherever the temperature is low. These are schematic figures. The extracted block is judged at `ss_cold_slow` and `ff_hot_high` in CI (Figures after RC extraction), and was not run at the other crossings.
 
 ### CMRR under mismatch
 
