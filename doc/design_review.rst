@@ -379,7 +379,7 @@ With shunt capacitors alone the schematic needed 32 units a side, about 160 x 11
    * - U4
      - The plan's example of 2 kOhm breaks its own bound on the gain floor. lambda3 gm15 is near 130 uS at ``ff_cold``, so the floor 2 lambda3 gm15 Rz reads 0.52, and 0.61 with the kit's resistor at ff, -40 C and the high resistor corner. ngspice also leaves out the resistor's temperature coefficient there (F5).
      - The floor is checked at ff, -40 C, 1.98 V with the high resistor corner and the body lengthened by the temperature factor of 1.107. Rz comes out near 1.6 kOhm, and C near 18 units a side.
-     - Built. ``sizing.py`` takes Rz as the longest resistor whose floor stays at or under 0.5 at that crossing (``ff_cold_res_high``). Since the resistor revision, that is two ``res_high_po`` segments of 2.85 x 6.74 um, 1.82 kOhm (K1 and K2), and the capacitors grew from 18 to 32 units a side for the margin after extraction (R1), which the floor does not depend on. The bench proof ``test_floor_above_unity_fails_run`` shows that an ideal COA whose floor lies above 0 dB fails the ``ac`` bench, ``test_floor_below_unity_margin`` reads a floor of 0.5 within 1 degree of its hand margin, and ``test_floor_bound_just_held`` shows that one grid step more of segment length breaks the bound. After RC extraction the ``pm`` row holds at the five sign-off corners, 68.38 degrees or more in the sign-off run of ``coa_sky130`` at 1ad51bc. Still open is the crossing itself on the present block, which was last run on the schematic with 18 units a side (``doc/coa_sky130.md``).
+     - Built. ``sizing.py`` takes Rz as the longest resistor whose floor stays at or under 0.5 at that crossing (``ff_cold_res_high``). Since the resistor revision, that is two ``res_high_po`` segments of 2.85 x 6.74 um, 1.82 kOhm (K1 and K2), and the capacitors grew from 18 to 32 units a side for the margin after extraction (R1), which the floor does not depend on. The bench proof ``test_floor_above_unity_fails_run`` shows that an ideal COA whose floor lies above 0 dB fails the ``ac`` bench, ``test_floor_below_unity_margin`` reads a floor of 0.5 within 1 degree of its hand margin, and ``test_floor_bound_just_held`` shows that one grid step more of segment length breaks the bound. After RC extraction the ``pm`` row holds at the five sign-off corners, 68.38 degrees or more in the sign-off run of ``coa_sky130`` at 1ad51bc. The crossing itself was run again on the schematic of 1ad51bc (``signoff sim designs/coa/crossings.toml``), where it reads 79.2 degrees and 74.5 dB of Aid, and it has not been run on the extracted block (``doc/coa_sky130.md``).
    * - U5
      - With the top plate at A, the bottom plates are the two resistors' nodes, so the MiM array's ring of dummies has no rail to tie to.
      - The branch runs from A through Rz to the capacitor's top plate, and every bottom plate sits at ``vss``.
