@@ -36,7 +36,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - Copy mismatch x turns a common-mode input into a differential signal at A and B, and output mirror mismatch y turns the amplified signal back into output common mode, so CMRR is about 16/(x y). With 20/1 um mirrors the worst of 30 samples is near 68 dB at tt, under the 70 dB row.
      - serious
      - Every mirror on the path is sized for sigma of 2.5 % per ratio or less (near 78 dB at the worst sample at tt), the x y term is printed beside Eq. 6, and mirror sizes are settled before the compensation. One 300-sample run at ``ff_cold`` is made outside CI.
-     - The first sizing read 68.0 dB at the worst of 30 samples at tt, as predicted. The copies' PMOS mirror went to L = 2 um and the output mirrors to gm/ID of 12. The equations study prints the x y term beside Eq. 6 and finds the coefficient 4 where x and y are side-to-side differences (the plan's 16 counts one mirror's error, half of such a difference). Scores over 300 fresh seeds (``designs/coa/score.py``) found two samples under the row at ``ff_cold``, seed 9124 at 8404617 and seed 9048 at 1faaf1c, and both were held out in ``signoff/pending``. Larger output mirrors then needed 22 MiM units a side, which fill no square array, so they waited for the 32 units of R1. At 1ad51bc the output mirrors have 1.5 times their gate area (L = 3.66 um NMOS, 2.44 um PMOS). The score over seeds 9001 to 9300 at ``ff_cold`` on the 32-unit schematic reads 74.70 dB at its worst sample (seed 9250) against 72.94 dB with the earlier mirrors, with a mean of 98.67 dB. On copies of the present schematic that reproduce each draw, seed 9048 reads 71.18 dB and seed 9124 71.24 dB at ``ff_cold`` (69.39 and 69.47 dB with the earlier mirrors), and both rows left ``signoff/pending``. In the sign-off run of ``coa_sky130`` at 1ad51bc the ``cmrr`` row reads 79.86, 82.78 and 77.63 dB at the worst of 30 samples after extraction at tt, ``ss_hot`` and ``ff_cold``, and ``cmrr_ff_hot`` 82.93 dB. A score over 300 seeds a corner on the extracted netlist reads [[SCORE]]. Closed for SKY130, and the rows of ``coa_sg13g2`` come in step 9.
+     - The first sizing read 68.0 dB at the worst of 30 samples at tt, as predicted. The copies' PMOS mirror went to L = 2 um and the output mirrors to gm/ID of 12. The equations study prints the x y term beside Eq. 6 and finds the coefficient 4 where x and y are side-to-side differences (the plan's 16 counts one mirror's error, half of such a difference). Scores over 300 fresh seeds (``designs/coa/score.py``) found two samples under the row at ``ff_cold``, seed 9124 at 8404617 and seed 9048 at 1faaf1c, and both were held out in ``signoff/pending``. Larger output mirrors then needed 22 MiM units a side, which fill no square array, so they waited for the 32 units of R1. At 1ad51bc the output mirrors have 1.5 times their gate area (L = 3.66 um NMOS, 2.44 um PMOS). The score over seeds 9001 to 9300 at ``ff_cold`` on the 32-unit schematic reads 74.70 dB at its worst sample (seed 9250) against 72.94 dB with the earlier mirrors, with a mean of 98.67 dB. On copies of the present schematic that reproduce each draw, seed 9048 reads 71.18 dB and seed 9124 71.24 dB at ``ff_cold`` (69.39 and 69.47 dB with the earlier mirrors), and both rows left ``signoff/pending``. In the sign-off run of ``coa_sky130`` at 1ad51bc the ``cmrr`` row reads 79.86, 82.78 and 77.63 dB at the worst of 30 samples after extraction at tt, ``ss_hot`` and ``ff_cold``, and ``cmrr_ff_hot`` 82.93 dB. A score over seeds 10001 to 10300 at each corner, on a copy of the extracted netlist with the ``vss`` and ``vdd`` resistors merged, reads 78.31, 81.19 and 75.79 dB at its worst sample at tt, ``ss_hot`` and ``ff_cold``, with no sample under the row, and the netlist as extracted reads the same worst samples within 0.07 dB over seeds 10001 to 10090 at ``ff_cold`` (``doc/coa_sky130.md``). Closed for SKY130, and the rows of ``coa_sg13g2`` come in step 9.
    * - R5
      - The SKY130 fold inverts the gain-stage current and a PMOS diode load does not, so a shared DC servo turns positive on one kit. A margin read as 180 plus the phase is then 180 degrees high and no design could fail the row.
      - serious

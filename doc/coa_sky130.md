@@ -332,6 +332,29 @@ A seed does not name the same sample on two netlists. ngspice draws each instanc
 
 Raising that sample over the row means smaller x or y, that is larger copy or output mirrors, and their poles lie in the signal path. A sizing run with the output mirrors' gate area 1.5 times larger (L of 3.66 um for the NMOS and 2.44 um for the PMOS, at gm/ID of 12) would gain about 1.8 dB by the square-root law of mismatch, but it puts the fold's NMOS diode at 22 to 30 MHz, and with 18 units a side the estimate then needed 22 units, which fill no square array. So the mirrors were left as they were at 1faaf1c, and the sample stayed listed until the larger mirrors came with the 32-unit compensation (Larger output mirrors, below).
 
+#### The extracted block
+
+A score on the extracted block, seeds 10001 to 10300 (no earlier score used them) at each corner of the row, outside CI, on the netlist that the sign-off run of 1ad51bc extracted (md5 1404efcf), with the sign-off solver options:
+
+    python3 designs/coa/score.py --netlist NETLIST --config signoff/coa_sky130.toml --seeds 10001-10300 --workers 3 --out DIR --report FILE
+
+One run of the netlist as extracted took about 75 s with a dozen runs sharing the eight cores, so 900 runs would have taken over three hours. The 900 runs were therefore made on a copy of the netlist with the resistors of `vss` and `vdd` merged (`python3 -m finmatch.extracted NETLIST COPY --short vss vdd`, 5,556 resistors left of 56,928), at about 15 s a run. Every other resistor and every capacitor of the extraction stays. The copy and the netlist as extracted were both run on seeds 10001 to 10090 at `ff_cold`:
+
+| netlist | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma | worst `cmrr_dc_db` (seed) | worst `servo_ua` (seed) |
+|---|---|---|---|---|---|---|
+| as extracted | 77.89 (10041) | 77.93 (10029) | 98.77 | 14.12 | 24.78 (10023) | 0.961 (10023) |
+| `vss` and `vdd` resistors merged | 77.84 (10041) | 77.86 (10029) | 98.61 | 13.77 | 24.74 (10023) | 0.965 (10023) |
+
+The copy picks the same worst samples and reads them 0.05 to 0.07 dB lower. The score on the copy:
+
+| corner | samples | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma | under 70 dB | worst `cmrr_dc_db` (seed) | worst `servo_ua` (seed) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 300 | 78.31 (10255) | 78.36 (10170) | 102.47 | 14.70 | 0 | 25.95 (10023) | 0.819 (10023) |
+| ss_hot | 300 | 81.19 (10255) | 81.41 (10170) | 104.99 | 13.83 | 0 | 27.61 (10023) | 0.665 (10023) |
+| ff_cold | 300 | 75.79 (10170) | 76.09 (10255) | 100.31 | 14.77 | 0 | 24.74 (10023) | 0.965 (10023) |
+
+No sample of the 900 lies under the row, and the worst, seed 10170 at `ff_cold`, holds it by 5.8 dB, so no `heldout:` row is added. The 900 runs took 76 minutes on three workers beside the sign-off run and a CI run, and the 90 runs of the netlist as extracted 57 minutes on two.
+
 #### Larger output mirrors
 
 Once the compensation of 32 units a side (see The phase margin after extraction, above) left room for slower mirror poles, the output mirrors were given 1.5 times their gate area, L of 3.66 um for the NMOS and 2.44 um for the PMOS at gm/ID of 12 (1ad51bc). Two scores over seeds 9001 to 9300 at `ff_cold` on the schematic, one with the output mirrors of 1cad50d and one with the larger ones, draw the same samples, because the instance count and order are the same:
