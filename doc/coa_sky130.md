@@ -456,6 +456,7 @@ The nulling resistors' string sits under the array, which holds C1 and C2 in one
 - The internal loop margins of the loops study come from the schematic only. The `tran` bench sees the extracted block.
 - The extracted runs do not fit the CI budget (Run times).
 - The copies of the parasitics study were run on `ac` at tt, `ss_hot` and `ff_cold`, and not at the project's corners `ss_cold_slow` and `ff_hot_high`. The copies on `tran` at `ss_hot` were run before the resistor revision. No copy was run on `cm` or `noise`.
+- The score on the extracted block ran its 900 samples on a copy with the `vss` and `vdd` resistors merged, and the netlist as extracted only on 90 seeds at `ff_cold` (CMRR under mismatch).
 - The crossings have not been run on the extracted block, and the crossing table above is that of 73105b8, before the compensation of 32 units a side and the larger output mirrors.
 - Case 1's x y term of the equations study was not evaluated at `ff_hot_high`. The samples that failed there sat at an operating point on the old body's negative branch, and the equations study runs at the locked corners only. The present design holds the row there by 14.5 dB on the schematic and 12.9 dB after extraction.
 - The `tran` bench judges the damping of the slowest loop. A fast internal loop with a poor margin that does not oscillate dies out before the window ends, so only the loops study sees it.
