@@ -451,6 +451,23 @@ The nulling resistors' string sits under the array, which holds C1 and C2 in one
 
 `make picture` renders the block from the GDS with KLayout's Python module into `build/coa.png`, with only metal3, via3, metal4 and the MiM layer and the main pin labels into `build/coa_routes.png`, and the bottom and top of the block into `build/coa_inputs*.png` and `build/coa_top*.png`. The pictures at 6577cd9 show the single column of group cells with their rings, the two supply columns a side with a metal3 strap into every ring, and the array and `ct` across the full width at the top. The input columns run straight up from the bottom edge through `coa_input` into `coa_copies`, with a via3 cluster on every strip. A and B run the height of the block from `coa_copies` to the string, on tracks at x = -4.8 and -1.6 um, so both lie on side p's half of the axis; at 6577cd9 B ran beside `fp` on the next track for 176 um, which the move of the gain pair ended. The `zp` detour round the right of the array is plain in the top picture. At 1ad51bc the top picture (window from y = 600 to 799 um) shows the array of 10 x 10 units with its dummy ring across the width between the supply columns, `ct` on the left in its own row under it, the string's pins `a`, `b`, `zn` and `zp` at its lower edge, `zn` running straight up into its comb under the array, and `zp` on metal3 to the column at the right and over the top.
 
+## Faults
+
+Each fault of the specification is a patch under `tests/faults/` that `signoff run signoff/coa_sky130.toml` applies to a copy of the project, rebuilds and judges (`[[fault]]` entries of `signoff/coa_sky130.toml`). The figures and times below are those of the clean-clone CI run of FAULT_COMMIT.
+
+| fault | patch | what it changes | caught by | figure | time |
+|---|---|---|---|---|---|
+| `rin` | `coa_rin.patch` | M2 drawn with fingers of w = 530 nm and l = 5000 nm in place of 5280 and 1000 nm, and its copies with it, because they share its group cell and one size; both finger counts kept | `spec:rin` | 157.8 Ohm at `ss_hot` | RIN_TIME |
+| `cmrr` | `coa_cmrr.patch` | the source of `mopp`, side p's cross-coupled output PMOS mirror, on a net of its own in place of `vdd`, so the path from `vdd` into `outn` is open in schematic and layout alike | `spec:cmrr` | CMRR_FIG | CMRR_TIME |
+| `ring_space` | `coa_ring_space.patch` | the input pair's guard ring 265 nm from its end dummies, one grid step under the kit's tap-to-diffusion spacing of 270 nm | `drc` (`difftap.3`) | | SPACE_TIME |
+| `ring_missing` | `coa_ring_missing.patch` | `coa_nbias` drawn with no tap under its ring | `make rules`, which prints `coa: guard ring missing around group nbias` | | MISSING_TIME |
+
+The `rin` patch reads, at tt, `ss_hot`, `ff_cold`, `ss_cold_slow` and `ff_hot_high`, 105.4, 157.8, 77.2, 81.9 and 153.1 Ohm after extraction. The loop expression of `sizing.py`, 1/((gm1 + gmb1) gm2 (ro1 || r_src)) per side from the gm/ID tables, gives 101.5, 193.8 and 65.6 Ohm at tt, `ss_hot` and `ff_cold` for the patched sizes, against 20.5, 29.2 and 17.0 Ohm for the intact ones, and the schematic's bench read 104.4, 156.5 and 76.3 Ohm (both at 0ebe8f8, whose M1, M2 and bias are those of the present block). The estimate and the bench agree within a factor of 1.24, so a factor of 2 in either would show. A single slip of M2 does not reach the row: with 2 fingers in place of 20 Rin reads 43.4 Ohm at `ss_hot`, and with L = 3 um 96.7 Ohm (runs at 0ebe8f8), as case R12 of the review expected. The narrow, long device also starves the follower of headroom, and Aid falls to 15.8 dB at `ss_hot` and 10.3 dB at `ff_hot_high`.
+
+The `cmrr` patch opens the source and not the drain of `mopp`. With one drain open the block does not build, because `outp` and `outn` are a crossing pair whose routes must have equal via3 sites, and with both drains open the sides stay alike and the schematic read 117 to 146 dB. With the source open, `outn` loses its PMOS source while `outp` keeps `mopn`, DRC, LVS and extraction pass, and the intact block's worst sample of 77.63 dB at `ff_cold` falls to CMRR_WORST.
+
+The `ring_missing` patch takes the ring of `coa_nbias`, whose neighbours, `coa_auxin` below and `coa_pbias` above, have N-well rings. At 0ebe8f8 the same patch on `coa_input`, `coa_gain` or `coa_rbias`, each with a P+ ring of a neighbour within 5 um, made `make rules` print `guard ring around group ... is not closed` in place of `missing`. That still fails the block, but not with the line that the fault expects.
+
 ## Not covered yet
 
 - The internal loop margins of the loops study come from the schematic only. The `tran` bench sees the extracted block.
