@@ -430,3 +430,39 @@ The project's CI run of the laid-out block failed ``start``, ``settle_dm`` and `
      - Built. ``signoff/coa_sky130.toml`` holds the corner ``ss_cold_slow``, so every row without corners of its own, ``start`` among them, is judged there. The perturbed runs at both corners are in ``doc/coa_sky130.md``. For cases 1 and 3 of issue 22 it also holds ``ff_hot_high`` (ff, 125 C, 1.98 V, low resistors and capacitors), where the same rows are judged, and the project's row ``cmrr_ff_hot``, the ``cmrr`` limit over the 30 samples at that corner.
 
 The reviewer did not read the block's netlist or its benches, did not reproduce a supply ramp that lands beyond 57 V, and did not check area, DRC or LVS of the longer resistors or the noise of Rz. A side-to-side sigma of Rz of 0.74 % (reviewer's run of 200 pairs, against 2.22 % for the old Rz) comes with the new body, about 60 % of its variance from the heads. The group cells and the block pass DRC and LVS in ``signoff run signoff/coa_sky130.toml --only lock,drc,lvs,pex`` at 73105b8.
+
+Compensation revision after extraction
+--------------------------------------
+
+With 18 MiM units a side the ``pm`` row was missed after RC extraction at ``ff_cold`` and ``ff_hot_high``. The gain pair moved under the fold, which gave back 0.34 to 0.41 degrees, and ``sizing.py`` now sizes the capacitors for 60 degrees in its estimate plus the 8.3 degrees that extraction took (``EXTRACTION_LOSS``), which gives 32 units a side (1cad50d). The output mirrors then took 1.5 times their gate area for CMRR (1ad51bc). A reviewer who had no part in the revision read the plan, the limits and a description of the change, and ran the schematic's benches, the loops study and copies of the extracted netlist at the sign-off corners, at the crossings of ``designs/coa/crossings.toml`` and at four combinations of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Case
+     - Fix
+     - Status
+   * - E1
+     - The ``tran`` bench's window is ten time constants of a 0.2 MHz crossover. With 1.78 times the capacitance at A and B the common-mode loop crosses over at 0.26 to 0.31 MHz on the schematic at the sign-off corners, and after extraction at 0.238 MHz at ``ss_hot`` and 0.2315 MHz at ``ff_hot_high``. At ff, 125 C, 1.98 V with low resistors and high capacitors it crosses at 0.201 MHz on the schematic and 0.183 MHz after extraction, so the window holds 9.1 time constants there. The kit ships that split of the passive corners (``res_low__cap_high``), and the sign-off corners tie the two together. Minor: ``settle_bias`` reads 0.0028 % at that point on the schematic against the 1 % row.
+     - A window for the slowest loop at any split of the passive corners, or that split as a crossing of the project.
+     - Open. The bench and its proofs are unchanged, and the point was not run through the ``tran`` bench after extraction.
+   * - E2
+     - The gain floor 2 lambda3 gm15 Rz is sized to 0.4997 on the schematic's estimate at ``ff_cold_res_high``. Reviewer's runs of the ``ac`` bench with every MiM unit replaced by 1 nF read 0.480 on the schematic and 0.5004 to 0.5016 on copies of the extracted netlist, over the plan's bound of 0.5. Minor: the floor stays 6 dB under unity, and the bound is the project's.
+     - Size Rz with a margin for the wiring at A and at the top plates, for example one grid step shorter.
+     - Open. Rz is unchanged at two segments of 2.85 x 6.74 um.
+   * - E3
+     - Aid at 1 kHz now depends on the capacitor corner. At ``ss_hot`` on the schematic DC reads 75.25 dB and 1 kHz 69.46 dB, with the pole at A near 0.6 kHz, and the same transistors with low capacitors read 71.00 dB. At ss, 125 C, 1.62 V with low resistors and high capacitors the schematic reads 67.34 dB.
+     - None needed.
+     - Holds. The least figure after extraction at the sign-off corners is 68.76 dB at ``ss_hot``, 8.8 dB over the row.
+   * - E4
+     - The tail node now runs 192 um from the gain pair to its cascode and the common-mode amplifier. Its extracted wiring is 57.4 fF, coupled 6.95 fF to B and 1.42 fF to A.
+     - None needed.
+     - Holds. The common-mode loop keeps 90.3 to 90.5 degrees after extraction against 90.7 to 91.0 on the schematic, and the ``cmrr`` row reads 77.63 dB at its worst sample after extraction.
+   * - E5
+     - Slew of A and B into 6.4 pF during the supply ramp and the ``iref`` step.
+     - None needed.
+     - Holds. A rises at about 0.3 V/us during the ramp and settles within 10 mV by 10.35 to 10.95 us, at least 4.5 us before the check span of ``start`` begins, and the extracted residuals after the ``iref`` step are at most 4e-4 %.
+
+The reviewer also read the headroom table at ss, -40 C, 1.62 V (the least margin is 99 mV, at ``mfsp``) and the output mirror poles of the estimate (4.1 times the unity-gain frequency or more), and found both to hold. The extracted ``cm``, ``tran`` and ``noise`` benches were not run at the crossings.
