@@ -476,6 +476,8 @@ The `ring_missing` patch takes the ring of `coa_nbias`, whose neighbours, `coa_a
 - The score on the extracted block ran its 900 samples on a copy with the `vss` and `vdd` resistors merged, and the netlist as extracted only on 90 seeds at `ff_cold` (CMRR under mismatch).
 - The crossings have not been run on the extracted block, and the crossing table above is that of 73105b8, before the compensation of 32 units a side and the larger output mirrors.
 - Case 1's x y term of the equations study was not evaluated at `ff_hot_high`. The samples that failed there sat at an operating point on the old body's negative branch, and the equations study runs at the locked corners only. The present design holds the row there by 14.5 dB on the schematic and 12.9 dB after extraction.
+- The `tran` bench's window assumes a common-mode loop at 0.2 MHz or faster. With 32 units a side the loop crosses at 0.183 MHz after extraction at ff, 125 C, 1.98 V with low resistors and high capacitors, a split of the passive corners that no corner of the project holds, so the window there is 9.1 time constants (case E1 of `doc/design_review.rst`).
+- The gain floor reads 0.5004 to 0.5016 at `ff_cold_res_high` on copies of the extracted netlist, over the project's bound of 0.5 that `sizing.py` holds on the schematic's estimate (case E2).
 - The `tran` bench judges the damping of the slowest loop. A fast internal loop with a poor margin that does not oscillate dies out before the window ends, so only the loops study sees it.
 - Every resistor is `res_high_po`, whose temperature coefficients ngspice applies. The voltage coefficient of its body and heads, which the kit leaves commented out as still to be verified, is in no simulation.
 - The stretch row `cmrr_conversion` is missed (26.6 dB at the worst sample after extraction, 26.3 dB on the schematic) and `ugf` is missed (3.19 MHz at `ss_hot` after extraction, 3.57 MHz on the schematic). The compensation of 32 units a side is the second of the three attempts at `ugf` that a release needs for a row out of reach, and the first, 18 units a side, read 5.25 MHz. The crossing lies under the first parasitic poles, the copies' PMOS diode near 15 to 20 MHz, Rz cannot grow past the floor bound of 0.5, and the margin after extraction asks for the larger capacitor.
