@@ -81,7 +81,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - About 400 extracted COA runs per kit (90 per mismatch row and as many again for the CMRR fault) fit in 60 minutes on 2 cores only below about 14 s per run, and no run had been timed.
      - minor
      - One extracted ``cm`` run is timed before the COA is wired into CI, and CI prints the time of each configuration.
-     - Timed, and over the budget. Before the resistor revision one RC-extracted ``cm`` run took 74.7 s alone on one core and one extracted ``tran`` run 119 s at tt, and 46.3 s and 95 s with ``rshunt=1e12`` in the options. The supply meshes of the group cells' rings carried 54,267 of the 59,678 resistors, and with them merged the ``cm`` run took 11.1 s (``doc/coa_sky130.md``). On the files of 0ebe8f8, two extracted samples of the ``cmrr`` fault of ``coa_sky130`` (``tests/faults/coa_cmrr.patch``) read 54.3 to 58.1 dB at the three locked corners, and its full 90 runs are judged in CI, with the result [[CI]]. The CI run of the present block takes [[CI]]. ``unbuilt:ci_budget`` stays open.
+     - Timed, and over the budget. Before the resistor revision one RC-extracted ``cm`` run took 74.7 s alone on one core and one extracted ``tran`` run 119 s at tt, and 46.3 s and 95 s with ``rshunt=1e12`` in the options. The supply meshes of the group cells' rings carried 54,267 of the 59,678 resistors, and with them merged the ``cm`` run took 11.1 s (``doc/coa_sky130.md``). The ``cmrr`` fault of ``coa_sky130`` (``tests/faults/coa_cmrr.patch``) adds the 90 runs that the plan counted, and the clean-clone CI run of ff6efa5 caught it with 44.69 dB at ``ff_cold``. On the block of 1ad51bc one extracted ``cm`` run takes 68.2 s and one ``tran`` run 108.9 s on one core, and that CI run simulated 255 extracted runs, 240 of them for ``coa_sky130``, in 20,970 run-seconds, about 2.9 hours on 2 cores. It took 5162 s in ``.ci/run`` on 8 cores with two scores beside it. ``unbuilt:ci_budget`` stays open (``doc/coa_sky130.md``).
 
 The 14 s limit of R13 holds for one kit (400 runs at 14 s on 2 cores take 47 minutes). When ``coa_sg13g2`` joins CI in step 9 the count doubles, and 800 runs at 14 s take 93 minutes, so the same budget then needs about 7 s per run, or the mismatch rows of one kit moved out of CI.
 
@@ -231,7 +231,7 @@ A third reviewer read the second review's fixes (the ``tran`` bench, the PTAT st
    * - T5
      - The CI budget held for one kit only. Both COA configurations with their mismatch rows, and the ``tran`` and ``startup`` transients at several points each, come near 128 minutes on 2 cores.
      - One budget for every configuration, an extracted ``tran`` and ``startup`` run timed beside the ``cm`` run, and about 5 s per ``cm``-run equivalent on 2 cores with 15 minutes kept for builds.
-     - Open. The extracted ``tran`` run was timed beside the ``cm`` run before the resistor revision, 119 s against 74.7 s alone on one core at tt, and 95 s against 46.3 s with ``rshunt=1e12`` (``doc/coa_sky130.md``). The CI run of the present block takes [[CI]], and ``unbuilt:ci_budget`` stays open (R13 and U6). The ``startup`` transient of the PTAT front end comes in step 10.
+     - Open. The extracted ``tran`` run was timed beside the ``cm`` run before the resistor revision, 119 s against 74.7 s alone on one core at tt, and 95 s against 46.3 s with ``rshunt=1e12`` (``doc/coa_sky130.md``). On the block of 1ad51bc the ``tran`` run takes 108.9 s and the ``cm`` run 68.2 s on one core, and ``unbuilt:ci_budget`` stays open (R13 and U6). The ``startup`` transient of the PTAT front end comes in step 10.
 
 COA revision on SKY130
 ----------------------
@@ -387,7 +387,7 @@ With shunt capacitors alone the schematic needed 32 units a side, about 160 x 11
    * - U6
      - The three mismatch rows share one set of 90 ``cm`` runs, so a kit needs about 200 extracted runs and not 400. The schematic's ``cm`` run already took 5.6 s against the allowance of 5 s.
      - The CI budget is restated from counted runs: about 11 s per ``cm``-run equivalent on 2 cores, so an RC-extracted ``cm`` run must take 10 s or less on one core.
-     - Timed. Before the resistor revision the extracted ``cm`` run took 74.7 s alone on one core, over the 10 s, 46.3 s with ``rshunt=1e12`` in the options, and 11.1 s with the supply meshes merged (without ``rshunt``). The CI run of the present block takes [[CI]]. ``unbuilt:ci_budget`` stays open, and bringing the run under 10 s needs the supply meshes of the group cells reduced (``doc/coa_sky130.md``).
+     - Timed. Before the resistor revision the extracted ``cm`` run took 74.7 s alone on one core, over the 10 s, 46.3 s with ``rshunt=1e12`` in the options, and 11.1 s with the supply meshes merged (without ``rshunt``). On the block of 1ad51bc it takes 68.2 s, and a copy with the supply meshes merged about 15 s beside other runs. ``unbuilt:ci_budget`` stays open, and bringing the run under 10 s needs the supply meshes of the group cells reduced (``doc/coa_sky130.md``).
 
 C1 is superseded. Each high-impedance node now carries a capacitor in series with a nulling resistor to ``vss``, and not a shunt capacitor alone. The Miller form of C1 stays dropped.
 

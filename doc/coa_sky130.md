@@ -112,6 +112,19 @@ The `ac` figures equal those of the sign-off run in the table above to the print
 
 ### Run times
 
+The block of 1ad51bc, with 32 units a side, the larger output mirrors and the supply columns outside the array, gives an extracted netlist of 56,928 resistors, 29,288 of them on `vss` and 22,084 on `vdd`. Copies of the run folders of the clean-clone CI run of ff6efa5, run alone on one core with `signoff`'s start-up file while that CI run had two runs of its own on the machine, took 68.2 s for `cm` (tt sample 1, 83.26 dB as in its folder) and 108.9 s for `tran` (tt). The `cm` run took 46.1 s at 1faaf1c; what in the revision costs the 22 s was not measured.
+
+That CI run took 5162 s in `.ci/run` on the eight cores, with the two scores of CMRR under mismatch beside it for its first 50 minutes. `signoff run signoff/coa_sky130.toml` took 4913 s of it, 1980 s in `spec` and 2932 s in `faults`, and `prims_sky130` 159 s. The extracted runs of each configuration, read from the times of each run folder's deck and log:
+
+| configuration | runs | extracted runs | run-seconds in that CI run |
+|---|---|---|---|
+| `coa_sky130`, rows | `op`, `ac`, `noise`, `psrr`, `tran` at five corners, `cm` 30 samples at four | 145 | 14,888 |
+| `coa_sky130`, `rin` fault | `ac` at five corners | 5 | 320 |
+| `coa_sky130`, `cmrr` fault | `cm` 30 samples at three corners | 90 | 5,706 |
+| `prims_sky130` | the primitives' benches | 15 | 56 |
+
+The `cmrr` fault ran two at a time, because `signoff` gave each of the four faults, planted side by side, two of the eight cores, and it alone took 49 minutes. `scripts/signoff-all` therefore names twice the machine's cores, so that each fault takes four. On 2 cores the 255 extracted runs would take about 2.9 hours at that CI run's rates, or about 2.3 hours at the rate of the `cm` run alone, against the 45 minutes that the plan leaves for simulation. No cut of runs brings that within the budget without dropping a row or a fault: the only runs that judge no binding row are the five `psrr` runs (stretch rows only, 612 of the 20,970 run-seconds). The cut has to come from the time per run, that is from the supply meshes of the group cells (a `cm` run on a copy with `vss` and `vdd` merged took about 15 s beside other runs, CMRR under mismatch), and `unbuilt:ci_budget` holds the figures.
+
 Each run below was timed alone on one core of this machine with `signoff`'s own start-up file, from the run folders of `signoff sim` at the options `klu noopiter gminfactor=3`, before `rshunt=1e12` was added:
 
 | run | time (s) |
@@ -453,18 +466,18 @@ The nulling resistors' string sits under the array, which holds C1 and C2 in one
 
 ## Faults
 
-Each fault of the specification is a patch under `tests/faults/` that `signoff run signoff/coa_sky130.toml` applies to a copy of the project, rebuilds and judges (`[[fault]]` entries of `signoff/coa_sky130.toml`). The figures and times below are those of the clean-clone CI run of FAULT_COMMIT.
+Each fault of the specification is a patch under `tests/faults/` that `signoff run signoff/coa_sky130.toml` applies to a copy of the project, rebuilds and judges (`[[fault]]` entries of `signoff/coa_sky130.toml`). The figures and times below are those of the clean-clone CI run of ff6efa5, in which every fault was caught (`faults`, 4 of 4 items passed). Each time runs from the patch to the verdict, with the four faults planted side by side and each given two cores.
 
 | fault | patch | what it changes | caught by | figure | time |
 |---|---|---|---|---|---|
-| `rin` | `coa_rin.patch` | M2 drawn with fingers of w = 530 nm and l = 5000 nm in place of 5280 and 1000 nm, and its copies with it, because they share its group cell and one size; both finger counts kept | `spec:rin` | 157.8 Ohm at `ss_hot` | RIN_TIME |
-| `cmrr` | `coa_cmrr.patch` | the source of `mopp`, side p's cross-coupled output PMOS mirror, on a net of its own in place of `vdd`, so the path from `vdd` into `outn` is open in schematic and layout alike | `spec:cmrr` | CMRR_FIG | CMRR_TIME |
-| `ring_space` | `coa_ring_space.patch` | the input pair's guard ring 265 nm from its end dummies, one grid step under the kit's tap-to-diffusion spacing of 270 nm | `drc` (`difftap.3`) | | SPACE_TIME |
-| `ring_missing` | `coa_ring_missing.patch` | `coa_nbias` drawn with no tap under its ring | `make rules`, which prints `coa: guard ring missing around group nbias` | | MISSING_TIME |
+| `rin` | `coa_rin.patch` | M2 drawn with fingers of w = 530 nm and l = 5000 nm in place of 5280 and 1000 nm, and its copies with it, because they share its group cell and one size; both finger counts kept | `spec:rin` | 157.8 Ohm at `ss_hot`, 3 of 5 corners over 100 Ohm | 225 s |
+| `cmrr` | `coa_cmrr.patch` | the source of `mopp`, side p's cross-coupled output PMOS mirror, on a net of its own in place of `vdd`, so the path from `vdd` into `outn` is open in schematic and layout alike | `spec:cmrr` | 44.69 dB at `ff_cold` sample 22, 78 of 90 samples under 70 dB | 2930 s |
+| `ring_space` | `coa_ring_space.patch` | the input pair's guard ring 265 nm from its end dummies, one grid step under the kit's tap-to-diffusion spacing of 270 nm | `drc` (`difftap.3`) | 4 markers at the input pair | 25 s |
+| `ring_missing` | `coa_ring_missing.patch` | `coa_nbias` drawn with no tap under its ring | `make rules`, which prints `coa: guard ring missing around group nbias` | exit 2 | 23 s |
 
 The `rin` patch reads, at tt, `ss_hot`, `ff_cold`, `ss_cold_slow` and `ff_hot_high`, 105.4, 157.8, 77.2, 81.9 and 153.1 Ohm after extraction. The loop expression of `sizing.py`, 1/((gm1 + gmb1) gm2 (ro1 || r_src)) per side from the gm/ID tables, gives 101.5, 193.8 and 65.6 Ohm at tt, `ss_hot` and `ff_cold` for the patched sizes, against 20.5, 29.2 and 17.0 Ohm for the intact ones, and the schematic's bench read 104.4, 156.5 and 76.3 Ohm (both at 0ebe8f8, whose M1, M2 and bias are those of the present block). The estimate and the bench agree within a factor of 1.24, so a factor of 2 in either would show. A single slip of M2 does not reach the row: with 2 fingers in place of 20 Rin reads 43.4 Ohm at `ss_hot`, and with L = 3 um 96.7 Ohm (runs at 0ebe8f8), as case R12 of the review expected. The narrow, long device also starves the follower of headroom, and Aid falls to 15.8 dB at `ss_hot` and 10.3 dB at `ff_hot_high`.
 
-The `cmrr` patch opens the source and not the drain of `mopp`. With one drain open the block does not build, because `outp` and `outn` are a crossing pair whose routes must have equal via3 sites, and with both drains open the sides stay alike and the schematic read 117 to 146 dB. With the source open, `outn` loses its PMOS source while `outp` keeps `mopn`, DRC, LVS and extraction pass, and the intact block's worst sample of 77.63 dB at `ff_cold` falls to CMRR_WORST.
+The `cmrr` patch opens the source and not the drain of `mopp`. With one drain open the block does not build, because `outp` and `outn` are a crossing pair whose routes must have equal via3 sites, and with both drains open the sides stay alike and the schematic read 117 to 146 dB. With the source open, `outn` loses its PMOS source while `outp` keeps `mopn`, DRC, LVS and extraction pass, and the intact block's worst samples of 79.86, 82.78 and 77.63 dB at tt, `ss_hot` and `ff_cold` fall to 45.94, 47.59 and 44.69 dB. Twelve of the 90 patched samples still read over the row, the best 95.03 dB, so a single sample would not always catch the fault.
 
 The `ring_missing` patch takes the ring of `coa_nbias`, whose neighbours, `coa_auxin` below and `coa_pbias` above, have N-well rings. At 0ebe8f8 the same patch on `coa_input`, `coa_gain` or `coa_rbias`, each with a P+ ring of a neighbour within 5 um, made `make rules` print `guard ring around group ... is not closed` in place of `missing`. That still fails the block, but not with the line that the fault expects.
 
