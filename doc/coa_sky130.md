@@ -23,7 +23,7 @@ The copies' PMOS mirror (L = 2 um) and the output mirrors (L = 3.66 um NMOS, 2.4
 
 ## Figures after RC extraction
 
-From `signoff run signoff/coa_sky130.toml` on the files of commit 1ad51bc (solver options `klu noopiter gminfactor=3 rshunt=1e12`), 2026-12-25, on the block's RC-extracted netlist, against `signoff sim signoff/coa_sky130.toml op ac cm noise psrr tran --schematic` at the same commit. The sign-off run took 50 minutes with four runs at a time and two scores sharing the eight cores. DRC, LVS and extraction passed, every binding row was met, and no run's log held an error. Its verdict was SIGNOFF FAIL only because `signoff/pending` still listed `pm`, under which nothing failed, and the Verilog-A rows, which the views of step 6 build. `ss_cold_slow` and `ff_hot_high` are corners of the project (The mend, below), judged by every row without corners of its own, and `cmrr_ff_hot` is the project's row for the `cmrr` limit at `ff_hot_high`. Each cell gives the extracted figure, then the schematic's.
+From `signoff run signoff/coa_sky130.toml` on the files of commit 1ad51bc (solver options `klu noopiter gminfactor=3 rshunt=1e12`), 2026-12-25, on the block's RC-extracted netlist, against `signoff sim signoff/coa_sky130.toml op ac cm noise psrr tran --schematic` at the same commit. The sign-off run took 51 minutes, 2979 s of it in `spec`, with four runs at a time and two scores sharing the eight cores. DRC, LVS and extraction passed, every binding row was met, and no run's log held an error. Its verdict was SIGNOFF FAIL only because `signoff/pending` still listed `pm`, under which nothing failed, and the Verilog-A rows, which the views of step 6 build. `ss_cold_slow` and `ff_hot_high` are corners of the project (The mend, below), judged by every row without corners of its own, and `cmrr_ff_hot` is the project's row for the `cmrr` limit at `ff_hot_high`. Each cell gives the extracted figure, then the schematic's.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold_slow | ff_hot_high | margin after extraction |
 |---|---|---|---|---|---|---|---|
