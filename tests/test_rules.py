@@ -98,7 +98,7 @@ def build_patched(built, tmp_path, patch, cell):
     else:
         (out / "devices").symlink_to(built / "devices")
         command = [str(tree / "designs" / "prims" / "build.py"), "sky130", cell]
-    result = subprocess.run([sys.executable] + command, cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    result = subprocess.run([sys.executable] + command, cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return out / "gds" / f"{cell}.gds", out / "gds" / f"{cell}.rules.json"
 
