@@ -16,10 +16,12 @@ The copies' PMOS mirror (L = 2 um) and the output mirrors (L = 3.66 um NMOS, 2.4
 
 | pin | function |
 |---|---|
-| `inp`, `inn` | differential current inputs, near 0.18 V |
+| `inp`, `inn` | differential current inputs, near 0.18 V, for a source of low capacitance (below) |
 | `outp`, `outn` | differential current outputs |
 | `iref` | 10 uA reference current into the block |
 | `vdd`, `vss` | supply, 1.8 V nominal |
+
+The benches drive `inp` and `inn` from ideal current sources. The M1 and M2 follower loop has little margin for capacitance at an input, and a source with a few picofarads from an input to `vss` (a pad, a sensor, a long line) makes it oscillate, so such a source needs a buffer in front of the inputs.
 
 ## Figures after RC extraction
 
@@ -484,6 +486,7 @@ The `ring_missing` patch takes the ring of `coa_nbias`, whose neighbours, `coa_a
 ## Not covered yet
 
 - The internal loop margins of the loops study come from the schematic only. The `tran` bench sees the extracted block.
+- The internal loops are measured with ideal current sources at the inputs only.
 - The extracted runs do not fit the CI budget (Run times).
 - The copies of the parasitics study were run on `ac` at tt, `ss_hot` and `ff_cold`, and not at the project's corners `ss_cold_slow` and `ff_hot_high`. The copies on `tran` at `ss_hot` were run before the resistor revision. No copy was run on `cm` or `noise`.
 - The score on the extracted block ran its 900 samples on a copy with the `vss` and `vdd` resistors merged, and the netlist as extracted only on 90 seeds at `ff_cold` (CMRR under mismatch).
