@@ -13,7 +13,7 @@ from ideal import CASE, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 REQUIRED = {"op": ("idd_ua", "servo_ua"), "ac": ("aid_db", "ugf_mhz", "pm_deg", "rin_ohm", "servo_ua"),
-            "cm": ("servo_ua", "cmrr_db", "cmrr_dc_db"), "noise": ("servo_ua", "in_pa"),
+            "cm": ("servo_ua", "aid_db", "cmrr_db", "cmrr_dc_db"), "noise": ("servo_ua", "in_pa"),
             "psrr": ("servo_ua", "vdd_db", "vss_db")}
 BOLTZMANN = 1.380649e-23
 ROOM = 300.15                                   # ngspice's default temperature, 27 C
@@ -258,6 +258,20 @@ def test_cm_figures(tmp_path):
     figures = parse(result.stdout, "cm")
     assert figures["cmrr_db"] == pytest.approx(20 * math.log10(gain_1k(coa) / 0.01), abs=0.1)
     assert figures["cmrr_dc_db"] == pytest.approx(20 * math.log10(gain_1k(coa) / 0.05), abs=0.1)
+    assert figures["aid_db"] == pytest.approx(20 * math.log10(gain_1k(coa)), abs=0.05)
+
+
+@pytest.mark.parametrize("side", [0.99, 1.01])
+def test_cm_gain_seen_just_past_row(tmp_path, side):
+    """Aid at 1 kHz 1 % under and over the aid_mismatch row's 60 dB."""
+    row = next(row for row in tomllib.loads((ROOT / "signoff" / "coa_sky130.toml").read_text())["spec"]
+               if row["name"] == "aid_mismatch")
+    target = side * 10 ** (row["min"] / 20)
+    coa = POLE_4K | {"cmgain": 0.01, "conversion": 0.05}
+    coa["gain"] *= target / gain_1k(coa)
+    reading = parse(run(tmp_path, "cm", coa).stdout, "cm")["aid_db"]
+    assert reading == pytest.approx(20 * math.log10(target), abs=0.01)
+    assert (reading < row["min"]) == (side < 1)
 
 
 def test_cm_reads_both_outputs(tmp_path):

@@ -18,6 +18,8 @@ echo "servo_ua = $&servo_ua"
 * DIFFERENTIAL GAIN AT 1 KHZ, over the currents into the pins
 ac lin 1 1k 1k
 let aid = mag((i(voutp) - i(voutn)) / (i(vsensep) - i(vsensen)))
+let aid_db = db(aid)
+echo "aid_db = $&aid_db"
 
 * COMMON MODE AT 1 KHZ
 * The common-mode input is the mean of the two pin currents, the output common
