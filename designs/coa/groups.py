@@ -32,10 +32,10 @@ GROUPS = {
     "ib": ("array", ["mibp", "mibn"], {"fingers": 2, "rows": 4}),
     "ibc": ("array", ["mibcp", "mibcn"], {"fingers": 2, "rows": 2}),
 
-    # signal copies' PMOS mirrors and the cross copies' cascodes
+    # signal copies' PMOS mirrors and the copies' cascodes
     "pmirror": ("array", ["mpdp", "mpmp", "mpdn", "mpmn"], {"fingers": 1, "rows": 4}),
     "pmirrorc": ("array", ["mpdcp", "mpmcp", "mpdcn", "mpmcn"], {"fingers": 1, "rows": 4}),
-    "copyc": ("array", ["mcxcp", "mcxcn"], {"fingers": 1, "rows": 2}),
+    "copyc": ("array", ["mcdcp", "mcxcp", "mcdcn", "mcxcn"], {"fingers": 1, "rows": 4}),
 
     # common-mode loop at A and B; the sinks mirror mem, which takes the centre
     "cmsource": ("array", ["mcfp", "mcfn"], {"fingers": 1, "rows": 1}),

@@ -39,7 +39,7 @@ GAPS = {"cc": 3000}         # room under the array for the zn bus and the vss st
 SIDES = {
     ("fp", "fn"): 1, ("dp", "dn"): 3, ("qp", "qn"): 4, ("yp", "yn"): 5, ("xcp", "xcn"): 8,
     ("x1p", "x1n"): 9, ("ibp", "ibn"): 10, ("ycp", "ycn"): 11, ("hcp", "hcn"): 12, ("fcp", "fcn"): 13,
-    ("scp", "scn"): 14,
+    ("scp", "scn"): 14, ("ocp", "ocn"): 24,
 }
 INPUTS = ("inp", "inn"), 20, 2000      # wide columns from the pins at the bottom
 # outp joins side p's NMOS mirror to side n's PMOS mirror and outn the reverse,

@@ -359,9 +359,9 @@ def estimates(tables, sizes, corner, capacitance, nulling=0.0, stray=0.0):
     load = 1 / (dev["m1"].gds + source)
     rin = 2 / ((dev["m1"].gm + dev["m1"].gmbs) * dev["m2"].gm * load)
 
-    # poles above A; the copy's PMOS diode, the cross copy's cascode and the
-    # output PMOS diode carry half of their signal, so each is a pole with a
-    # zero at twice its frequency
+    # poles above A; the copy's PMOS diode and the output PMOS diode carry half
+    # of their signal, so each is a pole with a zero at twice its frequency.
+    # Both copies work under a cascode, so its source is a whole pole.
     two_pi = 2 * math.pi
     gate_x1 = dev["m2"].cgg + 2 * dev["copy"].cgg
     input_node = dev["m1"].cgs + dev["m2"].cgs
@@ -369,7 +369,7 @@ def estimates(tables, sizes, corner, capacitance, nulling=0.0, stray=0.0):
         ("input follower loop, gm2 / C(x1)", dev["m2"].gm / (two_pi * gate_x1), False),
         ("input node, (gm1 + gmb1) / C(in)", (dev["m1"].gm + dev["m1"].gmbs) / (two_pi * input_node), False),
         ("PMOS diode of the copies", dev["pmirror"].gm / (two_pi * 2 * dev["pmirror"].cgg), True),
-        ("cross copy cascode source", (dev["copyc"].gm + dev["copyc"].gmbs) / (two_pi * dev["copyc"].cgs), True),
+        ("copies' cascode source", (dev["copyc"].gm + dev["copyc"].gmbs) / (two_pi * dev["copyc"].cgs), False),
         ("gain-stage drain, fold source", dev["fold"].gm / (two_pi * dev["fold"].cgs), False),
         ("NMOS diode of the fold", dev["ndiode"].gm / (two_pi * (dev["ndiode"].cgg + 2 * dev["outn"].cgg)), False),
         ("output PMOS diode", dev["outp"].gm / (two_pi * 2 * dev["outp"].cgg), True),

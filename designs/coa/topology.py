@@ -32,8 +32,10 @@ SIDED = [
     ("mib{s}", "IB1 source", "pmos", ("ib{s}", "vbp", "vdd", "vdd"), "ib1"),
     ("mibc{s}", "IB1 source cascode", "pmos", ("x1{s}", "vcasp", "ib{s}", "vdd"), "ib1c"),
 
-    # signal copies
-    ("mcd{s}", "copy of M2 into the PMOS diode", "nmos", ("y{s}", "x1{s}", "vss", "vss"), "copy"),
+    # signal copies; both copies sit under a cascode at vbcg, so that they work at
+    # one drain voltage and put equal currents into A and B
+    ("mcd{s}", "copy of M2 into the PMOS diode", "nmos", ("oc{s}", "x1{s}", "vss", "vss"), "copy"),
+    ("mcdc{s}", "own copy cascode", "nmos", ("y{s}", "vbcg", "oc{s}", "vss"), "copyc"),
     ("mpd{s}", "PMOS diode of the copy", "pmos", ("yc{s}", "y{s}", "vdd", "vdd"), "pmirror"),
     ("mpdc{s}", "PMOS diode cascode", "pmos", ("y{s}", "vcasp", "yc{s}", "vdd"), "pmirrorc"),
     ("mpm{s}", "PMOS mirror into the own high-impedance node", "pmos", ("hc{s}", "y{s}", "vdd", "vdd"), "pmirror"),

@@ -26,18 +26,18 @@ Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or unde
 
 | case | Rz (kOhm) | zero (MHz) | floor | unity gain (MHz) | margin (deg) |
 |---|---|---|---|---|---|
-| tt | 1.82 | 13.6 | 0.3859 | 5.21 | 76.7 |
-| ss_hot | 2.17 | 11.4 | 0.3688 | 4.19 | 77.8 |
-| ff_cold | 1.53 | 16.3 | 0.3760 | 6.03 | 75.6 |
-| ff_cold_res_high | 2.03 | 12.3 | 0.4997 | 6.31 | 80.9 |
+| tt | 1.82 | 13.6 | 0.3859 | 5.21 | 75.3 |
+| ss_hot | 2.17 | 11.4 | 0.3688 | 4.19 | 76.4 |
+| ff_cold | 1.53 | 16.3 | 0.3760 | 6.03 | 74.2 |
+| ff_cold_res_high | 2.03 | 12.3 | 0.4997 | 6.31 | 79.5 |
 
 ## Gain, input resistance and margin, estimated
 
 | corner | R_A (MOhm) | gm15 (uS) | Aid, Eq. 4 (dB) | Rin, loop (Ohm) | pole at A (kHz) | unity gain (MHz) | margin (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 38.6 | 106 | 78.3 | 20.5 | 0.64 | 5.21 | 76.7 |
-| ss_hot | 35.1 | 85 | 75.5 | 29.2 | 0.71 | 4.19 | 77.8 |
-| ff_cold | 37.8 | 123 | 79.4 | 17.0 | 0.65 | 6.03 | 75.6 |
+| tt | 38.6 | 106 | 78.3 | 20.5 | 0.64 | 5.21 | 75.3 |
+| ss_hot | 35.1 | 85 | 75.5 | 29.2 | 0.71 | 4.19 | 76.4 |
+| ff_cold | 37.8 | 123 | 79.4 | 17.0 | 0.65 | 6.03 | 74.2 |
 
 ## Poles above A
 
@@ -46,7 +46,7 @@ Rz is the longest resistor whose gain floor, 2 lambda3 gm15 Rz, stays at or unde
 | input follower loop, gm2 / C(x1) | 85 MHz | 71 MHz | 95 MHz |
 | input node, (gm1 + gmb1) / C(in) | 108 MHz | 91 MHz | 121 MHz |
 | PMOS diode of the copies (zero at twice) | 18 MHz | 15 MHz | 20 MHz |
-| cross copy cascode source (zero at twice) | 110 MHz | 90 MHz | 126 MHz |
+| copies' cascode source | 110 MHz | 90 MHz | 126 MHz |
 | gain-stage drain, fold source | 445 MHz | 403 MHz | 498 MHz |
 | NMOS diode of the fold | 26 MHz | 22 MHz | 30 MHz |
 | output PMOS diode (zero at twice) | 22 MHz | 19 MHz | 25 MHz |
@@ -61,17 +61,18 @@ Every transistor must sit 50 mV or more above the saturation voltage that the mo
 | m2p | source-grounded input device M2 | 23.98 | 0.166 | 0.047 | 118 | 140 |
 | mibp | IB1 source | 23.98 | 0.216 | 0.114 | 102 | 130 |
 | mibcp | IB1 source cascode | 23.98 | 0.755 | 0.073 | 682 | 654 |
-| mcdp | copy of M2 into the PMOS diode | 12.73 | 0.416 | 0.047 | 368 | 369 |
-| mpdp | PMOS diode of the copy | 12.73 | 0.215 | 0.081 | 135 | 163 |
-| mpdcp | PMOS diode cascode | 12.73 | 0.989 | 0.074 | 915 | 886 |
-| mpmp | PMOS mirror into the own high-impedance node | 12.73 | 0.212 | 0.081 | 131 | 159 |
-| mpmcp | PMOS mirror cascode | 12.73 | 0.403 | 0.075 | 327 | 264 |
+| mcdp | copy of M2 into the PMOS diode | 12.17 | 0.214 | 0.047 | 167 | 188 |
+| mcdcp | own copy cascode | 12.17 | 0.204 | 0.059 | 145 | 123 |
+| mpdp | PMOS diode of the copy | 12.17 | 0.217 | 0.079 | 138 | 166 |
+| mpdcp | PMOS diode cascode | 12.17 | 0.985 | 0.073 | 912 | 883 |
+| mpmp | PMOS mirror into the own high-impedance node | 12.17 | 0.214 | 0.079 | 135 | 162 |
+| mpmcp | PMOS mirror cascode | 12.17 | 0.431 | 0.074 | 357 | 289 |
 | mcxp | copy of M2 from the opposite high-impedance node | 12.18 | 0.217 | 0.047 | 170 | 192 |
-| mcxcp | cross copy cascode | 12.18 | 0.788 | 0.058 | 731 | 744 |
+| mcxcp | cross copy cascode | 12.18 | 0.758 | 0.058 | 701 | 718 |
 | mcfp | common-mode fixed source | 2.40 | 0.214 | 0.114 | 100 | 128 |
-| mcfcp | common-mode fixed source cascode | 2.40 | 0.400 | 0.074 | 327 | 263 |
-| mcsp | common-mode controlled sink | 2.94 | 0.211 | 0.060 | 151 | 174 |
-| mcscp | common-mode controlled sink cascode | 2.94 | 0.795 | 0.061 | 734 | 746 |
+| mcfcp | common-mode fixed source cascode | 2.40 | 0.430 | 0.074 | 356 | 289 |
+| mcsp | common-mode controlled sink | 2.38 | 0.218 | 0.056 | 162 | 184 |
+| mcscp | common-mode controlled sink cascode | 2.38 | 0.758 | 0.057 | 700 | 718 |
 | mfsp | PMOS source at the gain-stage drain | 9.59 | 0.213 | 0.114 | 99 | 128 |
 | mfcp | folded PMOS cascode | 5.08 | 0.650 | 0.075 | 575 | 548 |
 | mndp | NMOS diode of the fold | 5.08 | 0.756 | 0.124 | 632 | 632 |
@@ -83,17 +84,18 @@ Every transistor must sit 50 mV or more above the saturation voltage that the mo
 | m2n | source-grounded input device M2 | 23.98 | 0.166 | 0.047 | 118 | 140 |
 | mibn | IB1 source | 23.98 | 0.216 | 0.114 | 102 | 130 |
 | mibcn | IB1 source cascode | 23.98 | 0.755 | 0.073 | 682 | 654 |
-| mcdn | copy of M2 into the PMOS diode | 12.73 | 0.416 | 0.047 | 368 | 369 |
-| mpdn | PMOS diode of the copy | 12.73 | 0.215 | 0.081 | 135 | 163 |
-| mpdcn | PMOS diode cascode | 12.73 | 0.989 | 0.074 | 915 | 886 |
-| mpmn | PMOS mirror into the own high-impedance node | 12.73 | 0.212 | 0.081 | 131 | 159 |
-| mpmcn | PMOS mirror cascode | 12.73 | 0.403 | 0.075 | 327 | 264 |
+| mcdn | copy of M2 into the PMOS diode | 12.17 | 0.214 | 0.047 | 167 | 188 |
+| mcdcn | own copy cascode | 12.17 | 0.204 | 0.059 | 145 | 123 |
+| mpdn | PMOS diode of the copy | 12.17 | 0.217 | 0.079 | 138 | 166 |
+| mpdcn | PMOS diode cascode | 12.17 | 0.985 | 0.073 | 912 | 883 |
+| mpmn | PMOS mirror into the own high-impedance node | 12.17 | 0.214 | 0.079 | 135 | 162 |
+| mpmcn | PMOS mirror cascode | 12.17 | 0.431 | 0.074 | 357 | 289 |
 | mcxn | copy of M2 from the opposite high-impedance node | 12.18 | 0.217 | 0.047 | 170 | 192 |
-| mcxcn | cross copy cascode | 12.18 | 0.788 | 0.058 | 731 | 744 |
+| mcxcn | cross copy cascode | 12.18 | 0.758 | 0.058 | 701 | 718 |
 | mcfn | common-mode fixed source | 2.40 | 0.214 | 0.114 | 100 | 128 |
-| mcfcn | common-mode fixed source cascode | 2.40 | 0.400 | 0.074 | 327 | 263 |
-| mcsn | common-mode controlled sink | 2.94 | 0.211 | 0.060 | 151 | 174 |
-| mcscn | common-mode controlled sink cascode | 2.94 | 0.795 | 0.061 | 734 | 746 |
+| mcfcn | common-mode fixed source cascode | 2.40 | 0.430 | 0.074 | 356 | 289 |
+| mcsn | common-mode controlled sink | 2.38 | 0.218 | 0.056 | 162 | 184 |
+| mcscn | common-mode controlled sink cascode | 2.38 | 0.758 | 0.057 | 700 | 718 |
 | mfsn | PMOS source at the gain-stage drain | 9.59 | 0.213 | 0.114 | 99 | 128 |
 | mfcn | folded PMOS cascode | 5.08 | 0.650 | 0.075 | 575 | 548 |
 | mndn | NMOS diode of the fold | 5.08 | 0.756 | 0.124 | 632 | 632 |
@@ -101,20 +103,20 @@ Every transistor must sit 50 mV or more above the saturation voltage that the mo
 | mocn | NMOS copy into the output PMOS diode | 4.97 | 0.370 | 0.124 | 246 | 247 |
 | mqdn | output PMOS diode | 4.97 | 1.250 | 0.115 | 1135 | 1134 |
 | mopn | output PMOS mirror, cross-coupled | 4.94 | 0.810 | 0.115 | 695 | 695 |
-| m15 | gain-stage pair M15 | 4.50 | 1.131 | 0.045 | 1086 | 1029 |
-| m16 | gain-stage pair M16 | 4.50 | 1.131 | 0.045 | 1086 | 1029 |
+| m15 | gain-stage pair M15 | 4.50 | 1.156 | 0.045 | 1112 | 1051 |
+| m16 | gain-stage pair M16 | 4.50 | 1.156 | 0.045 | 1112 | 1051 |
 | mt1 | tail current source | 9.01 | 0.120 | 0.058 | 61 | 77 |
-| mt2 | tail cascode, regulated | 9.01 | 0.155 | 0.057 | 99 | 112 |
+| mt2 | tail cascode, regulated | 9.01 | 0.130 | 0.057 | 74 | 90 |
 | mta | auxiliary amplifier input at the reference | 1.19 | 0.625 | 0.060 | 565 | 579 |
-| mtb | auxiliary amplifier input at the tail source node | 1.23 | 0.429 | 0.060 | 368 | 362 |
+| mtb | auxiliary amplifier input at the tail source node | 1.23 | 0.428 | 0.060 | 368 | 361 |
 | mtt | auxiliary amplifier tail | 2.42 | 0.330 | 0.114 | 216 | 203 |
 | mtl | auxiliary amplifier load diode | 1.19 | 0.665 | 0.055 | 610 | 610 |
-| mtm | auxiliary amplifier load mirror | 1.23 | 0.861 | 0.055 | 806 | 826 |
-| mea | common-mode amplifier input at the sense | 0.80 | 0.701 | 0.052 | 649 | 677 |
-| meb | common-mode amplifier input at the reference | 1.61 | 0.671 | 0.064 | 607 | 640 |
-| met | common-mode amplifier tail | 2.41 | 0.271 | 0.114 | 156 | 126 |
-| mel | common-mode amplifier load diode at the sense side | 0.80 | 0.648 | 0.049 | 599 | 600 |
-| mem | common-mode amplifier load diode, mirrored by the sinks | 1.61 | 0.678 | 0.060 | 618 | 617 |
+| mtm | auxiliary amplifier load mirror | 1.23 | 0.862 | 0.055 | 807 | 827 |
+| mea | common-mode amplifier input at the sense | 1.11 | 0.677 | 0.057 | 620 | 653 |
+| meb | common-mode amplifier input at the reference | 1.30 | 0.670 | 0.060 | 611 | 643 |
+| met | common-mode amplifier tail | 2.42 | 0.281 | 0.114 | 166 | 135 |
+| mel | common-mode amplifier load diode at the sense side | 1.11 | 0.662 | 0.054 | 608 | 608 |
+| mem | common-mode amplifier load diode, mirrored by the sinks | 1.30 | 0.669 | 0.056 | 613 | 612 |
 | mbn | reference diode | 10.00 | 0.659 | 0.058 | 601 | 601 |
 | mbp | bias NMOS into the PMOS reference | 4.80 | 0.379 | 0.058 | 321 | 321 |
 | mpr | PMOS reference diode | 4.80 | 0.218 | 0.114 | 104 | 132 |
