@@ -12,25 +12,27 @@ sys.path[:0] = [str(ROOT / "designs" / "coa"), str(ROOT)]
 import score  # noqa: E402
 import sizing  # noqa: E402
 
-# ngspice's output of benches/coa/cm.sp at ff_cold, seed 9248, netlist md5 4ec65650c0b57a9cf5c9e6e17d2fe4f5
+# ngspice's output of benches/coa/cm.sp at ff_cold, seed 9248, netlist md5 a509b3198433b992280251ad82d731b5
 CASE = ROOT / "tests" / "cases" / "coa_score_cm.txt"
 NETLIST = ROOT / "tests" / "cases" / "ideal_coa.spice"
 CORNERS, LIMIT = score.read_limits(score.LIMITS)
+GAIN = score.gain_limit(score.LIMITS)
 
 
-def samples(cmrr, conversion=None, servo=None):
+def samples(cmrr, conversion=None, servo=None, aid=None):
     count = len(cmrr)
     conversion = conversion or [30.0] * count
     servo = servo or [1.0] * count
+    aid = aid or [72.0] * count
     return [{"seed": 9001 + index, "cmrr_db": cmrr[index], "cmrr_dc_db": conversion[index],
-             "servo_ua": servo[index]} for index in range(count)]
+             "aid_db": aid[index], "servo_ua": servo[index]} for index in range(count)]
 
 
 # PARSING
 
 def test_canned_output_is_read():
-    assert score.sample(9248, CASE.read_text()) == {"seed": 9248, "cmrr_db": 70.5815, "cmrr_dc_db": 26.1949,
-                                                     "servo_ua": 1.12005}
+    assert score.sample(9248, CASE.read_text()) == {"seed": 9248, "cmrr_db": 93.776, "cmrr_dc_db": 32.4784,
+                                                     "aid_db": 73.1463, "servo_ua": 0.457471}
 
 
 @pytest.mark.parametrize("figure", score.FIGURES)
@@ -42,7 +44,7 @@ def test_missing_figure_fails(figure):
 
 @pytest.mark.parametrize("value", ["7.05815e+01dB", "7.0.5", "nan", "inf", ""])
 def test_garbled_figure_fails(value):
-    text = CASE.read_text().replace("cmrr_db = 70.5815", f"cmrr_db = {value}")
+    text = CASE.read_text().replace("cmrr_db = 93.776", f"cmrr_db = {value}")
     with pytest.raises(ValueError, match="cmrr_db has no number"):
         score.sample(9248, text)
 
@@ -124,6 +126,33 @@ def test_conversion_worst_is_least(values):
     assert summary["cmrr_dc_db"]["worst"] == 26.2
 
 
+@pytest.mark.parametrize("values", [[72.5, 38.9, 48.9], [48.9, 38.9, 72.5]])
+def test_gain_worst_is_least(values):
+    aid = score.summarise(samples([75.0] * 3, aid=values), LIMIT, GAIN)["aid_db"]
+    assert (aid["worst"], aid["worst_seed"]) == (38.9, 9001 + values.index(38.9))
+    assert aid["mean"] == pytest.approx((72.5 + 38.9 + 48.9) / 3)
+
+
+def test_gain_count_just_past_the_limit():
+    aid = score.summarise(samples([75.0] * 3, aid=[GAIN - 0.01, GAIN, GAIN + 0.01]), LIMIT, GAIN)["aid_db"]
+    assert aid["under"] == 1
+
+
+def test_gain_limit_is_the_aid_rows_minimum(tmp_path):
+    path = tmp_path / "limits.toml"
+    text = (ROOT / "signoff" / "coa_sky130.limits.toml").read_text()
+    path.write_text(text.replace('figure = "ac.aid_db"\nmin = 60', 'figure = "ac.aid_db"\nmin = 61.5'))
+    assert score.gain_limit(path) == 61.5
+
+
+def test_gain_row_without_minimum_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    text = (ROOT / "signoff" / "coa_sky130.limits.toml").read_text()
+    path.write_text(text.replace('figure = "ac.aid_db"\nmin = 60', 'figure = "ac.aid_db"\nmax = 60'))
+    with pytest.raises(ValueError, match="row aid has no lower limit"):
+        score.gain_limit(path)
+
+
 def test_one_sample_has_no_next_worst_or_sigma():
     summary = score.summarise(samples([69.51]), LIMIT)
     assert summary["cmrr_db"]["next"] is None and summary["cmrr_db"]["sigma"] is None
@@ -162,17 +191,19 @@ def score_main(tmp_path, seeds):
 
 
 def test_report_is_written(tmp_path, monkeypatch, capsys):
-    canned_runs(monkeypatch, {9124: CASE.read_text(), 9125: CASE.read_text().replace("70.5815", "69.99")})
+    canned_runs(monkeypatch, {9124: CASE.read_text().replace("73.1463", "59.99"),
+                              9125: CASE.read_text().replace("93.776", "69.99")})
     assert score_main(tmp_path, "9124-9125") == 0
     text = (tmp_path / "score.md").read_text()
-    assert "| ff_cold | 2 | 69.99 (9125) | 70.58 (9124) |" in text
+    assert "| ff_cold | 2 | 69.99 (9125) | 93.78 (9124) |" in text
+    assert "| 59.99 (9124) | 66.57 | 1 |" in text
     assert text in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("failure, message", [
     (RuntimeError("ngspice failed on cm.sp"), "ngspice failed on cm.sp"),
-    ("servo_ua = 1.0\ncmrr_db = 71.0\n", "missing figures: cmrr_dc_db"),
-    ("servo_ua = 1.0\ncmrr_db = 7l.0\ncmrr_dc_db = 30.0\n", "cmrr_db has no number"),
+    ("servo_ua = 1.0\ncmrr_db = 71.0\naid_db = 72.0\n", "missing figures: cmrr_dc_db"),
+    ("servo_ua = 1.0\ncmrr_db = 7l.0\ncmrr_dc_db = 30.0\naid_db = 72.0\n", "cmrr_db has no number"),
 ], ids=["ngspice", "missing", "garbled"])
 def test_failed_run_fails_the_score(tmp_path, monkeypatch, capsys, failure, message):
     canned_runs(monkeypatch, {9124: CASE.read_text(), 9125: failure})

@@ -1,4 +1,4 @@
-"""CMRR of the COA's cm bench over fresh mismatch seeds, worst and spread at each sign-off corner."""
+"""CMRR and Aid of the COA's cm bench over fresh mismatch seeds, worst and spread at each sign-off corner."""
 
 import argparse
 import concurrent.futures
@@ -24,7 +24,8 @@ from finmatch.kit import get_kit  # noqa: E402
 NETLIST = os.path.join(ROOT, "build", "spice", KIT, "coa.spice")
 
 ROW = "cmrr"
-FIGURES = ("cmrr_db", "cmrr_dc_db", "servo_ua")
+GAIN_ROW = "aid"
+FIGURES = ("cmrr_db", "cmrr_dc_db", "aid_db", "servo_ua")
 SEEDS = "9001-9300"
 WORKERS = 4                      # ngspice runs at once, one thread each
 
@@ -51,6 +52,21 @@ def read_limits(path, row=ROW):
     if not names:
         raise ValueError(f"row {row} has no corners")
     return [known[name] for name in names], float(spec["min"])
+
+
+def gain_limit(path, row=GAIN_ROW):
+    """The lower limit of the gain row, which the cm bench's aid_db is held to on every sample."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    specs = [spec for spec in table.get("spec", []) if spec.get("name") == row]
+    if len(specs) != 1:
+        raise ValueError(f"{path} has {len(specs)} rows named {row}, not one")
+    spec = specs[0]
+    if not str(spec.get("figure", "")).endswith(".aid_db"):
+        raise ValueError(f"row {row} reads {spec.get('figure')!r}, not aid_db")
+    if not isinstance(spec.get("min"), (int, float)) or "max" in spec:
+        raise ValueError(f"row {row} has no lower limit alone: {spec!r}")
+    return float(spec["min"])
 
 
 def seed_range(text):
@@ -92,8 +108,9 @@ def ranked(samples, figure, greatest=False):
     return sorted(samples, key=lambda item: (sign * item[figure], item["seed"]))
 
 
-def summarise(samples, limit):
-    """Worst two, mean, sigma and count under the limit of cmrr_db; worst and mean of the others."""
+def summarise(samples, limit, gain=None):
+    """Worst two, mean, sigma and count under the limit of cmrr_db; worst and mean of the others, and the
+    count of aid_db under the gain limit."""
     if not samples:
         raise ValueError("no samples to summarise")
     for item in samples:
@@ -115,27 +132,34 @@ def summarise(samples, limit):
         "sigma": statistics.stdev(values) if len(values) > 1 else None,
         "under": sum(value < limit for value in values),
     }
-    return {"samples": len(samples), "cmrr_db": cmrr, "cmrr_dc_db": worst("cmrr_dc_db"),
+    gain = gain_limit(LIMITS) if gain is None else gain
+    aid = worst("aid_db") | {"under": sum(item["aid_db"] < gain for item in samples)}
+    return {"samples": len(samples), "cmrr_db": cmrr, "cmrr_dc_db": worst("cmrr_dc_db"), "aid_db": aid,
             "servo_ua": worst("servo_ua", greatest=True)}
 
 
-def table(summaries, limit):
+def table(summaries, limit, gain=None):
     """Markdown table of one summary a corner."""
     def value(number, spec, seed=None):
         if number is None:
             return "-"
         return f"{number:{spec}}" + (f" ({seed})" if seed is not None else "")
 
+    gain = gain_limit(LIMITS) if gain is None else gain
     out = [f"| corner | samples | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma "
-           f"| under {limit:g} dB | worst `cmrr_dc_db` (seed) | mean | worst `servo_ua` (seed) | mean |",
-           "|---" * 11 + "|"]
+           f"| under {limit:g} dB | worst `cmrr_dc_db` (seed) | mean | worst `aid_db` (seed) | mean "
+           f"| under {gain:g} dB | worst `servo_ua` (seed) | mean |",
+           "|---" * 14 + "|"]
     for name, summary in summaries.items():
         cmrr, conversion, servo = summary["cmrr_db"], summary["cmrr_dc_db"], summary["servo_ua"]
+        aid = summary["aid_db"]
         out.append(f"| {name} | {summary['samples']} | {value(cmrr['worst'], '.2f', cmrr['worst_seed'])} "
                    f"| {value(cmrr['next'], '.2f', cmrr['next_seed'])} | {value(cmrr['mean'], '.2f')} "
                    f"| {value(cmrr['sigma'], '.2f')} | {cmrr['under']} "
                    f"| {value(conversion['worst'], '.2f', conversion['worst_seed'])} "
                    f"| {value(conversion['mean'], '.2f')} "
+                   f"| {value(aid['worst'], '.2f', aid['worst_seed'])} | {value(aid['mean'], '.2f')} "
+                   f"| {aid['under']} "
                    f"| {value(servo['worst'], '.3f', servo['worst_seed'])} | {value(servo['mean'], '.3f')} |")
     return out
 
@@ -198,6 +222,7 @@ def main(argv=None):
     if not 1 <= args.workers <= (os.cpu_count() or 1):
         parser.error(f"--workers must lie between 1 and {os.cpu_count()}")
     corners, limit = read_limits(LIMITS)
+    gain = gain_limit(LIMITS)
     if args.corner:
         known = {corner["name"]: corner for corner in corners}
         if unknown := [name for name in args.corner if name not in known]:
@@ -228,12 +253,12 @@ def main(argv=None):
               file=sys.stderr)
         return 1
 
-    summaries = {corner["name"]: summarise([samples[(corner["name"], seed)] for seed in seeds], limit)
+    summaries = {corner["name"]: summarise([samples[(corner["name"], seed)] for seed in seeds], limit, gain)
                  for corner in corners}
     lines = [f"Mismatch seeds {seeds[0]} to {seeds[-1]} of `benches/coa/cm.sp` on `{args.netlist}` "
              f"(md5 {digest})" + (f", with the options `{options}` of `{args.config}`" if options else "")
-             + f". The limit of row `{ROW}`, {limit:g} dB, is read from "
-             f"`{os.path.relpath(LIMITS, ROOT)}`.", ""] + table(summaries, limit)
+             + f". The limits of rows `{ROW}`, {limit:g} dB, and `{GAIN_ROW}`, {gain:g} dB, are read from "
+             f"`{os.path.relpath(LIMITS, ROOT)}`.", ""] + table(summaries, limit, gain)
     text = "\n".join(lines) + "\n"
     print(text, end="")
     if args.report:

@@ -41,7 +41,7 @@ The project needs these tools, at the versions it is run with:
     make rules      # the library's layout rules on every layout in build/gds
     make picture    # pictures of the COA block from its GDS into build/ (part of make)
 
-`make rules` reads the rule file that the build writes beside each layout (`build/gds/<cell>.rules.json`) and prints one line per violation. It runs on the KLayout module of `$PYTHON_EXE` where that is set, and of `python3` otherwise. `make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `make sizing` sizes the COA again and rewrites `designs/coa/sky130.toml` and `doc/coa_sizing_sky130.md`. `make equations` evaluates the reference paper's Eqs. 3, 4 and 6 and the internal loop margins on the schematic and rewrites `doc/coa_equations.md` (about 2 minutes with `WORKERS=7`). All three files are committed. `python3 designs/coa/score.py` runs the `cm` bench on the schematic over 300 fresh mismatch seeds at the three sign-off corners and prints the worst samples against the `cmrr` row. With `--netlist` and `--config signoff/coa_sky130.toml` it runs an extracted netlist with the sign-off solver options. It is a study outside CI, and `doc/coa_sky130.md` gives its last results. `python3 -m finmatch.extracted` writes a copy of an RC-extracted netlist with the resistors of chosen nets merged, the capacitors of chosen nets removed or the transistors' diffusion areas set to 0, and `designs/coa/parasitics.toml` runs the benches on such a copy, to find which parasitic moves a figure.
+`make rules` reads the rule file that the build writes beside each layout (`build/gds/<cell>.rules.json`) and prints one line per violation. It runs on the KLayout module of `$PYTHON_EXE` where that is set, and of `python3` otherwise. `make signoff` runs `signoff run` on every configuration under `signoff/` and prints a table of their times. `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `make sizing` sizes the COA again and rewrites `designs/coa/sky130.toml` and `doc/coa_sizing_sky130.md`. `make equations` evaluates the reference paper's Eqs. 3, 4 and 6 and the internal loop margins on the schematic and rewrites `doc/coa_equations.md` (about 2 minutes with `WORKERS=7`). All three files are committed. `python3 designs/coa/score.py` runs the `cm` bench on the schematic over 300 fresh mismatch seeds at the three sign-off corners and prints the worst samples against the `cmrr` row, and the worst Aid and the count under the `aid` row's limit. With `--netlist` and `--config signoff/coa_sky130.toml` it runs an extracted netlist with the sign-off solver options. It is a study outside CI, and `doc/coa_sky130.md` gives its last results. `python3 -m finmatch.extracted` writes a copy of an RC-extracted netlist with the resistors of chosen nets merged, the capacitors of chosen nets removed or the transistors' diffusion areas set to 0, and `designs/coa/parasitics.toml` runs the benches on such a copy, to find which parasitic moves a figure.
 
 ## Layout of the repository
 
