@@ -35,7 +35,7 @@ PICTURE_NETS = --kit sky130 --labels inp inn a b zp zn outp outn vdd vss iref
 picture:
 	$(PICTURE) build/gds/coa.gds build/coa.png build/coa_routes.png $(PICTURE_NETS)
 	$(PICTURE) build/gds/coa.gds build/coa_inputs.png build/coa_inputs_routes.png $(PICTURE_NETS) --window -70 -2 70 60
-	$(PICTURE) build/gds/coa.gds build/coa_top.png build/coa_top_routes.png $(PICTURE_NETS) --window -86 600 88 799
+	$(PICTURE) build/gds/coa.gds build/coa_top.png build/coa_top_routes.png $(PICTURE_NETS) --window -86 635 88 834
 
 # Rewrites designs/coa/sky130.toml and doc/coa_sizing_sky130.md, both committed
 sizing:

@@ -169,6 +169,18 @@ def test_cross_connection():
     assert devices["mcxcp"].nets[2] == devices["mcxp"].nets[0]
 
 
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_both_copies_under_one_cascode_bias(side):
+    """The own copy and the cross copy work at one drain voltage, so their currents into A and B balance."""
+    devices = by_name()
+    own, cross = devices[f"mcd{side}"], devices[f"mcx{side}"]
+    cascodes = [d for d in devices.values() if d.kind == "nmos" and d.nets[2] in (own.nets[0], cross.nets[0])]
+    assert sorted(d.name for d in cascodes) == [f"mcdc{side}", f"mcxc{side}"]
+    assert {d.nets[1] for d in cascodes} == {devices["m1p"].nets[1]}
+    assert {d.size for d in cascodes} == {"copyc"}
+    assert devices[f"mcdc{side}"].nets[0] == devices[f"mpd{side}"].nets[1]
+
+
 @pytest.mark.parametrize("side, node", [("p", "a"), ("n", "b")])
 def test_compensation_branch_order(side, node):
     """High-impedance node, nulling resistor, capacitor's top plate; the bottom plate on vss."""
