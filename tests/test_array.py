@@ -169,7 +169,7 @@ def test_rules_pass(built, name):
 
 
 RULE_GROUPS = {
-    "copies": ([Group("array", "sd", ["inp", "inn", "yp", "yn", "xcp", "xcn"], ["vss"], ratio=[2, 2, 1, 1, 1, 1])],
+    "copies": ([Group("array", "sd", ["inp", "inn", "ocp", "ocn", "xcp", "xcn"], ["vss"], ratio=[2, 2, 1, 1, 1, 1])],
                []),
     "cmsink": ([Group("array", "sd", ["vcm", "scp", "scn"], ["vss"], ratio=[1, 2, 2])], []),
     "cmin": ([Group("array", "sd", ["el", "vcm"], ["es"], ratio=[1, 1])], []),

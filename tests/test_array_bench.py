@@ -16,7 +16,7 @@ IDEAL = ROOT / "tests" / "cases" / "array_ideal.spice"
 FIGURES = ["copies_err_pct", "outn_err_pct", "nbias_err_pct"]
 CELLS = {"coa_copies": "copies_err_pct", "coa_outn": "outn_err_pct", "coa_nbias": "nbias_err_pct"}
 PORTS = {
-    "coa_copies": "x1p x1n inp inn yp yn xcp xcn vss",
+    "coa_copies": "x1p x1n inp inn ocp ocn xcp xcn vss",
     "coa_outn": "dp dn outp qp outn qn vss",
     "coa_nbias": "iref t1 pc vcasp vss",
 }
@@ -73,7 +73,7 @@ def test_ideal_cells_read_zero(tmp_path):
 # M2p, which is the larger. The forced diode currents of coa_outn do not move,
 # so an extra finger on mndp leaves monp at 4/5 and monn reads 5/4 of it.
 EXTRA = [
-    ("coa_copies", "yp x1p vss vss copy_finger", 100 / 10),
+    ("coa_copies", "ocp x1p vss vss copy_finger", 100 / 10),
     ("coa_copies", "xcn x1n vss vss copy_finger", 100 / 10),
     ("coa_copies", "inp x1p vss vss copy_finger", 100 / 21),
     ("coa_copies", "inn x1n vss vss copy_finger", 100 / 20),

@@ -2,7 +2,7 @@ finmatch common-centroid arrays: current ratios of the COA's copies, output mirr
 
 * Units of designs/coa/groups.py. coa_copies: M2 of each side 20 units and
 * each copy 10, one nfet finger of 5.28/1 um. coa_outn: diode, mirror and copy
-* of each side 2 units of two 1.26/3 um fingers. coa_nbias: reference diode and
+* of each side 2 units of two 1.57/3.66 um fingers. coa_nbias: reference diode and
 * tail source 4 units, mbp and mbc 2 units, two 5.17/2 um fingers each.
 * The currents are the COA's own: IB1 over M2's 20 fingers, the fold current
 * into each diode and the reference.
@@ -16,11 +16,11 @@ VDD sup 0 {vdd}
 IBIAS sup vg {ifinger}
 XBIAS vg vg 0 0 sky130_fd_pr__nfet_01v8 w=5.28 l=1 nf=1
 VDRAIN drain 0 {vdd / 2}
-XC vg vg inp inn yp yn xcp xcn 0 coa_copies
+XC vg vg inp inn ocp ocn xcp xcn 0 coa_copies
 V2P drain inp 0
 V2N drain inn 0
-VCDP drain yp 0
-VCDN drain yn 0
+VCDP drain ocp 0
+VCDN drain ocn 0
 VCXP drain xcp 0
 VCXN drain xcn 0
 

@@ -4,11 +4,11 @@
 * over another's is their units times their (1 + error). A diode is the same
 * VCCS on its own node. The test sets every error_<member>.
 
-.subckt coa_copies x1p x1n inp inn yp yn xcp xcn vss
+.subckt coa_copies x1p x1n inp inn ocp ocn xcp xcn vss
 GM2P inp vss x1p vss {20 * 2.5u * (1 + error_m2p)}
 GM2N inn vss x1n vss {20 * 2.5u * (1 + error_m2n)}
-GMCDP yp vss x1p vss {10 * 2.5u * (1 + error_mcdp)}
-GMCDN yn vss x1n vss {10 * 2.5u * (1 + error_mcdn)}
+GMCDP ocp vss x1p vss {10 * 2.5u * (1 + error_mcdp)}
+GMCDN ocn vss x1n vss {10 * 2.5u * (1 + error_mcdn)}
 GMCXP xcp vss x1p vss {10 * 2.5u * (1 + error_mcxp)}
 GMCXN xcn vss x1n vss {10 * 2.5u * (1 + error_mcxn)}
 .ends coa_copies

@@ -20,7 +20,7 @@ X10 d g s b copy_finger
 .ends copy_ten
 
 .subckt out_finger d g s b
-X1 d g s b sky130_fd_pr__nfet_01v8 w=1.26 l=3 nf=1
+X1 d g s b sky130_fd_pr__nfet_01v8 w=1.57 l=3.66 nf=1
 .ends out_finger
 
 .subckt out_unit d g s b
@@ -38,13 +38,13 @@ X2 d g s b bias_finger
 .ends bias_unit
 
 * M2 20 fingers a side, each copy 10
-.subckt coa_copies x1p x1n inp inn yp yn xcp xcn vss
+.subckt coa_copies x1p x1n inp inn ocp ocn xcp xcn vss
 XM2P_1 inp x1p vss vss copy_ten
 XM2P_2 inp x1p vss vss copy_ten
 XM2N_1 inn x1n vss vss copy_ten
 XM2N_2 inn x1n vss vss copy_ten
-XMCDP yp x1p vss vss copy_ten
-XMCDN yn x1n vss vss copy_ten
+XMCDP ocp x1p vss vss copy_ten
+XMCDN ocn x1n vss vss copy_ten
 XMCXP xcp x1p vss vss copy_ten
 XMCXN xcn x1n vss vss copy_ten
 .ends coa_copies
