@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Steps 1 to 4 of the plan's order of work are done, step 3 on the schematic. Step 5, the COA layout on SKY130, is done except for what the statuses below leave open. Its figures after RC extraction come from the sign-off run of ``coa_sky130`` at 1ad51bc (``signoff run signoff/coa_sky130.toml``), and the schematic figures beside them from ``signoff sim signoff/coa_sky130.toml op ac cm noise psrr tran --schematic`` at the same commit. DRC, LVS and extraction passed in that run. It ended in SIGNOFF FAIL only on entries of ``signoff/pending``. The ``pm`` row was still listed there with nothing failing under it and has since left the list, and the Verilog-A rows stay listed until step 6. Findings about later steps are still open and name the step that will cover them.
+The first block built on finmatch's matched primitives is a fully differential current op-amp (COA) after the class-AB architecture in sections 2 and 3 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier". A PTAT temperature front end on the same primitives follows it. Before any design work, three reviewers who had no part in the plan read only the requirements and the plan and looked for faults. Their figures are hand estimates from the plan's numbers and the kit facts it quotes, and no kit model was simulated for that review. No limit of the specification was changed as a result. This note keeps the findings with their fixes and tracks where each one is covered. Steps 1 to 4 of the plan's order of work are done, step 3 on the schematic. Step 5, the COA layout on SKY130, is done except for what the statuses below leave open. Its figures after RC extraction come from the sign-off run of ``coa_sky130`` at 0ab5f54 (``signoff run signoff/coa_sky130.toml``), and the schematic figures beside them from ``signoff sim signoff/coa_sky130.toml op ac cm noise psrr tran --schematic`` at the same commit. DRC, LVS and extraction passed in that run, and every binding row was met. The Verilog-A rows stay listed in ``signoff/pending`` until step 6, and ``doc/coa_sky130.md`` gives that run's verdict and its faults. Findings about later steps are still open and name the step that will cover them.
 
 Findings of the first review
 ----------------------------
@@ -21,22 +21,22 @@ Steps refer to the numbered order of work in the architecture plan.
      - The Miller capacitor runs to the folding node (about 8 kOhm), where the gain is only about 2, so it acts as a shunt capacitor at A. With 0.4 pF the unity-gain frequency lands near 106 MHz among parasitic poles that lag about 175 degrees together, and the phase margin at tt is near -85 degrees.
      - serious
      - The full pole list is kept in ``sizing.py``. The capacitor is sized for 55 degrees at every corner (about 1.6 pF per side, Rz near 6.5 kOhm), with Rz > (1 + gm15/gm_fold)/gm15 at the slowest gm15 and the lowest resistor corner. The 100 MHz stretch row is expected out of reach.
-     - The fix itself was replaced. The Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry MiM capacitors to ``vss``, each in series with a nulling resistor of 1.82 kOhm, two ``res_high_po`` segments of 2.85 x 6.74 um (U4, U5 and K1 below). With 18 units a side the row was missed after RC extraction, which took up to 8.3 degrees at 1faaf1c, and moving the gain pair under the fold gave back only 0.34 to 0.41 degrees. ``sizing.py`` therefore sizes the capacitors for 60 degrees in its estimate plus that loss (``EXTRACTION_LOSS``), which gives 32 units a side (6.4 pF) from 1cad50d. In the sign-off run of ``coa_sky130`` at 1ad51bc the ``pm`` row reads 73.83, 78.01, 69.74, 80.21 and 68.38 degrees after extraction at tt, ``ss_hot``, ``ff_cold``, ``ss_cold_slow`` and ``ff_hot_high`` (72.99 to 85.33 degrees on the schematic), so it holds by 13.4 degrees. Closed for SKY130, and the ``pm`` row of ``coa_sg13g2`` comes in step 9. The 100 MHz stretch row stays listed in ``signoff/pending`` as missed, with 3.19 to 5.54 MHz after extraction in the second of three attempts.
+     - The fix itself was replaced. The Miller branch gives a gain floor near 0 dB (case C1 below), so A and B carry MiM capacitors to ``vss``, each in series with a nulling resistor of 1.82 kOhm, two ``res_high_po`` segments of 2.85 x 6.74 um (U4, U5 and K1 below). With 18 units a side the row was missed after RC extraction, which took up to 8.3 degrees at 1faaf1c, and moving the gain pair under the fold gave back only 0.34 to 0.41 degrees. ``sizing.py`` therefore sizes the capacitors for 60 degrees in its estimate plus that loss (``EXTRACTION_LOSS``), which gives 32 units a side (6.4 pF) from 1cad50d. In the sign-off run of ``coa_sky130`` at 0ab5f54 the ``pm`` row reads 72.30, 76.42, 68.40, 78.34 and 67.23 degrees after extraction at tt, ``ss_hot``, ``ff_cold``, ``ss_cold_slow`` and ``ff_hot_high`` (72.02 to 83.76 degrees on the schematic), so it holds by 12.2 degrees. Closed for SKY130, and the ``pm`` row of ``coa_sg13g2`` comes in step 9. The 100 MHz stretch row stays listed in ``signoff/pending`` as missed, with 3.08 to 5.23 MHz after extraction in the second of three attempts.
    * - R2
      - Rin per side is about 1/((gm1 + gmb1) gm2 (ro1 || r_src)), so M1's own ro1 of about 1 MOhm sets the limit and a cascoded IB1 source does not help. Rin is 46 Ohm at tt and about 84 Ohm at ``ss_hot``, too close to the 100 Ohm row.
      - serious
      - M1 is made long enough for ro1 of 4 MOhm or more at ``ss_hot``, or its gate is boosted, keeping a factor of 2 of margin there. The loop expression goes into ``sizing.py`` and the equations study, and the input-node pole of the larger M1 is checked.
-     - In the sign-off run of ``coa_sky130`` at 1ad51bc the ``rin`` row reads 22.33, 41.55, 17.22, 18.09 and 39.31 Ohm after extraction at tt, ``ss_hot``, ``ff_cold``, ``ss_cold_slow`` and ``ff_hot_high``, against 40.96 Ohm at ``ss_hot`` on the schematic, so the factor of 2 is kept. A longer M1 was not the fix. At L = 4 um its source capacitance put the input-node pole under the follower loop's crossover and the gain peaked above 0 dB near 88 MHz, so M1 stays at L = 2 um, V(inp) was lowered to 0.18 V and IB1 raised to 25 uA. ``sizing.py`` evaluates the loop expression with M1's output resistance, and the equations study puts it within 1 % of the ``ac`` bench at the three locked corners (``make equations`` at 11cb03d, ``doc/coa_equations.md``). Closed for SKY130, and the ``rin`` row of ``coa_sg13g2`` comes in step 9 (R6).
+     - In the sign-off run of ``coa_sky130`` at 0ab5f54 the ``rin`` row reads 22.34, 41.55, 17.22, 18.10 and 39.32 Ohm after extraction at tt, ``ss_hot``, ``ff_cold``, ``ss_cold_slow`` and ``ff_hot_high``, against 40.96 Ohm at ``ss_hot`` on the schematic, so the factor of 2 is kept. A longer M1 was not the fix. At L = 4 um its source capacitance put the input-node pole under the follower loop's crossover and the gain peaked above 0 dB near 88 MHz, so M1 stays at L = 2 um, V(inp) was lowered to 0.18 V and IB1 raised to 25 uA. ``sizing.py`` evaluates the loop expression with M1's output resistance, and the equations study puts it within 1 % of the ``ac`` bench at the three locked corners (``make equations`` at 11cb03d, ``doc/coa_equations.md``). Closed for SKY130, and the ``rin`` row of ``coa_sg13g2`` comes in step 9 (R6).
    * - R3
      - Four copy currents share 40 uA, so the copy ratio is k = 0.5 (unit copies would cost 240 uA in all). The gain is then 60.0 dB at tt and about 58 dB at ``ss_hot``, under the 60 dB row.
      - serious
      - One copy ratio k drives both the current table and Eq. 4 in ``sizing.py``. Node A is cascoded in the baseline (about 8 MOhm), the design target is 63 dB at ``ss_hot``, and the cascode window is checked at ss, -40 C and 1.62 V.
-     - ``sizing.py`` derives the current table and Eq. 4 from one k. In the sign-off run of ``coa_sky130`` at 1ad51bc the ``aid`` row reads 71.25, 68.76, 72.58, 71.41 and 69.74 dB after extraction at tt, ``ss_hot``, ``ff_cold``, ``ss_cold_slow`` and ``ff_hot_high`` (69.46 dB at ``ss_hot`` on the schematic), so ``ss_hot`` is over the 63 dB target, and ``idd`` reads 197.3 uA at worst, at ``ff_hot_high``. The cascode window at A is in the headroom table of ``doc/coa_sizing_sky130.md`` at ss, -40 C and 1.62 V, and ``ss_cold_slow`` (ss, -40 C, 1.62 V, high resistors and capacitors) reads 71.41 dB after extraction. Closed for SKY130, and the rows of ``coa_sg13g2`` come in step 9.
+     - ``sizing.py`` derives the current table and Eq. 4 from one k. In the sign-off run of ``coa_sky130`` at 0ab5f54 the ``aid`` row reads 71.16, 68.70, 72.59, 71.35 and 69.78 dB after extraction at tt, ``ss_hot``, ``ff_cold``, ``ss_cold_slow`` and ``ff_hot_high`` (69.45 dB at ``ss_hot`` on the schematic), so ``ss_hot`` is over the 63 dB target, ``aid_mismatch`` reads 68.50 dB at the worst of its 120 samples, and ``idd`` reads 191.6 uA at worst, at ``ff_hot_high``. The cascode window at A is in the headroom table of ``doc/coa_sizing_sky130.md`` at ss, -40 C and 1.62 V, and ``ss_cold_slow`` (ss, -40 C, 1.62 V, high resistors and capacitors) reads 71.35 dB after extraction. Closed for SKY130, and the rows of ``coa_sg13g2`` come in step 9.
    * - R4
      - Copy mismatch x turns a common-mode input into a differential signal at A and B, and output mirror mismatch y turns the amplified signal back into output common mode, so CMRR is about 16/(x y). With 20/1 um mirrors the worst of 30 samples is near 68 dB at tt, under the 70 dB row.
      - serious
      - Every mirror on the path is sized for sigma of 2.5 % per ratio or less (near 78 dB at the worst sample at tt), the x y term is printed beside Eq. 6, and mirror sizes are settled before the compensation. One 300-sample run at ``ff_cold`` is made outside CI.
-     - The first sizing read 68.0 dB at the worst of 30 samples at tt, as predicted. The copies' PMOS mirror went to L = 2 um and the output mirrors to gm/ID of 12. The equations study prints the x y term beside Eq. 6 and finds the coefficient 4 where x and y are side-to-side differences (the plan's 16 counts one mirror's error, half of such a difference). Scores over 300 fresh seeds (``designs/coa/score.py``) found two samples under the row at ``ff_cold``, seed 9124 at 8404617 and seed 9048 at 1faaf1c, and both were held out in ``signoff/pending``. Larger output mirrors then needed 22 MiM units a side, which fill no square array, so they waited for the 32 units of R1. At 1ad51bc the output mirrors have 1.5 times their gate area (L = 3.66 um NMOS, 2.44 um PMOS). The score over seeds 9001 to 9300 at ``ff_cold`` on the 32-unit schematic reads 74.70 dB at its worst sample (seed 9250) against 72.94 dB with the earlier mirrors, with a mean of 98.67 dB. On copies of the present schematic that reproduce each draw, seed 9048 reads 71.18 dB and seed 9124 71.24 dB at ``ff_cold`` (69.39 and 69.47 dB with the earlier mirrors), and both rows left ``signoff/pending``. In the sign-off run of ``coa_sky130`` at 1ad51bc the ``cmrr`` row reads 79.86, 82.78 and 77.63 dB at the worst of 30 samples after extraction at tt, ``ss_hot`` and ``ff_cold``, and ``cmrr_ff_hot`` 82.93 dB. A score over seeds 10001 to 10300 at each corner, on a copy of the extracted netlist with the ``vss`` and ``vdd`` resistors merged, reads 78.31, 81.19 and 75.79 dB at its worst sample at tt, ``ss_hot`` and ``ff_cold``, with no sample under the row, and the netlist as extracted reads the same worst samples within 0.07 dB over seeds 10001 to 10090 at ``ff_cold`` (``doc/coa_sky130.md``). Closed for SKY130, and the rows of ``coa_sg13g2`` come in step 9.
+     - The first sizing read 68.0 dB at the worst of 30 samples at tt, as predicted. The copies' PMOS mirror went to L = 2 um and the output mirrors to gm/ID of 12. The equations study prints the x y term beside Eq. 6 and finds the coefficient 4 where x and y are side-to-side differences (the plan's 16 counts one mirror's error, half of such a difference). Scores over 300 fresh seeds (``designs/coa/score.py``) found two samples under the row at ``ff_cold``, seed 9124 at 8404617 and seed 9048 at 1faaf1c, and both were held out in ``signoff/pending``. Larger output mirrors then needed 22 MiM units a side, which fill no square array, so they waited for the 32 units of R1. At 1ad51bc the output mirrors have 1.5 times their gate area (L = 3.66 um NMOS, 2.44 um PMOS). The score over seeds 9001 to 9300 at ``ff_cold`` on the 32-unit schematic reads 74.70 dB at its worst sample (seed 9250) against 72.94 dB with the earlier mirrors, with a mean of 98.67 dB. On copies of the present schematic that reproduce each draw, seed 9048 reads 71.18 dB and seed 9124 71.24 dB at ``ff_cold`` (69.39 and 69.47 dB with the earlier mirrors), and both rows left ``signoff/pending``. In the sign-off run of ``coa_sky130`` at 0ab5f54 the ``cmrr`` row reads 81.97, 84.65 and 79.84 dB at the worst of 30 samples after extraction at tt, ``ss_hot`` and ``ff_cold``, and ``cmrr_ff_hot`` 85.01 dB. A score over seeds 10001 to 10300 at each corner, on a copy of that extracted netlist with the ``vss`` and ``vdd`` resistors merged, reads 72.39, 75.22 and 70.20 dB at its worst sample at tt, ``ss_hot`` and ``ff_cold``, with no sample under the row, and the netlist as extracted reads the worst sample at 70.26 dB (``doc/coa_sky130.md``). Closed for SKY130, and the rows of ``coa_sg13g2`` come in step 9.
    * - R5
      - The SKY130 fold inverts the gain-stage current and a PMOS diode load does not, so a shared DC servo turns positive on one kit. A margin read as 180 plus the phase is then 180 degrees high and no design could fail the row.
      - serious
@@ -51,7 +51,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - M1's sources are ``inp`` and ``inn``. A merged-source pair joins them, and because schematic and layout would both follow the primitive, LVS passes on a shorted input.
      - serious
      - The separate-source common-centroid pair ``spair`` (pins ``da db sa sb g b``), with a shared gate and no diffusion shared between A and B units, signed off at three sizes before the COA uses it.
-     - Addressed in step 1 by the spair cells in ``prims_sky130``, and the COA's M1 pair is drawn by the same primitive in its group cell ``coa_input``. LVS of the block passes in the sign-off run of ``coa_sky130`` at 1ad51bc, and the ``aid`` row, which would collapse on joined inputs, reads 68.76 dB or more after extraction at the five corners. Closed for SKY130. The pair on SG13G2 comes in step 8 and its COA in step 9.
+     - Addressed in step 1 by the spair cells in ``prims_sky130``, and the COA's M1 pair is drawn by the same primitive in its group cell ``coa_input``. LVS of the block passes in the sign-off run of ``coa_sky130`` at 0ab5f54, and the ``aid`` row, which would collapse on joined inputs, reads 68.70 dB or more after extraction at the five corners. Closed for SKY130. The pair on SG13G2 comes in step 8 and its COA in step 9.
    * - R8
      - A mirror's reference and output devices share one gate net, so a rule that tells members apart by gate net passes the order R R O O O O. MiM arrays and resistor strings have no gates at all.
      - serious
@@ -71,7 +71,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - The area budget left out the MiM dummy ring and undercounted the guard rings. With 1.6 pF per side the array alone is about 50 x 50 um, and there are at least twelve ringed groups.
      - minor
      - The area budget is computed from the array pitch and the group list, the array is placed across the axis for equal routes to A and B, and the area rows are expected out of reach.
-     - Recorded. The block measures 170.26 x 801.82 um (0.137 mm2) at 1ad51bc, taller than before for the MiM array of 32 units a side and the row of its own that ``ct`` now takes. Both stretch rows are missed and listed in ``signoff/pending``. Closed for SKY130, and the SG13G2 block comes in step 9.
+     - Recorded. The block measures 170.26 x 836.82 um (0.142 mm2) at 0ab5f54, with the MiM array of 32 units a side, a row of its own for ``ct`` and four rows for the copies' cascodes. Both stretch rows are missed and listed in ``signoff/pending``. Closed for SKY130, and the SG13G2 block comes in step 9.
    * - R12
      - At a fixed 20 uA, narrowing M2 alone keeps Rin under 100 Ohm until the IB1 source leaves saturation, so the planned Rin fault would not be caught for the stated reason.
      - minor
@@ -101,7 +101,7 @@ The fix is a transient bench on the extracted netlist at every corner. It ramps 
 
 Status: covered on the schematic, and after RC extraction by the ``tran`` rows. The internal loop margins are read on the schematic only. The case was real for this design twice. The first common-mode loop oscillated while every AC row passed (case F1 below), and the tail's loop had 9 to 18 degrees of margin while every row passed, the ``tran`` bench included (case L1 below).
 
-- ``benches/coa/tran.sp`` runs the block in unity current feedback, ramps the supply, and steps the input, ``iref`` and ``vdd`` (case T2). Its rows ``start``, ``settle_dm`` and ``settle_bias`` are met on the schematic. After RC extraction in the sign-off run of ``coa_sky130`` at 1ad51bc, ``start`` reads 1 at every corner, ``settle_dm`` 8.7e-7 % or less and ``settle_bias`` 4.1e-4 % or less. The options hold ``rshunt=1e12`` because without it ``settle_bias`` read a solver residual of up to 8 % at ``ss_hot`` on an earlier extraction (``doc/coa_sky130.md``). ``unbuilt:coa_stability`` left ``signoff/pending``.
+- ``benches/coa/tran.sp`` runs the block in unity current feedback, ramps the supply, and steps the input, ``iref`` and ``vdd`` (case T2). Its rows ``start``, ``settle_dm`` and ``settle_bias`` are met on the schematic. After RC extraction in the sign-off run of ``coa_sky130`` at 0ab5f54, ``start`` reads 1 at every corner, ``settle_dm`` 7.0e-7 % or less and ``settle_bias`` 1.9e-4 % or less. The options hold ``rshunt=1e12`` because without it ``settle_bias`` read a solver residual of up to 8 % at ``ss_hot`` on an earlier extraction (``doc/coa_sky130.md``). ``unbuilt:coa_stability`` left ``signoff/pending``.
 - ``designs/coa/loops.py`` measures each internal loop's margin with Tian's probe on a copy of the schematic, and ``make equations`` prints the table in ``doc/coa_equations.md``. Our design target is 45 degrees for each loop at every corner. The common-mode loop has about 91 degrees near 0.26 to 0.31 MHz, the tail's loop 74 to 80 degrees near 9 to 18 MHz, and each input follower 59 to 60 degrees near 55 to 75 MHz (``make equations`` at the design of 1ad51bc).
 - The ``tran`` bench reads the damping of the slowest loop only. Its window is ten time constants of the common-mode loop's crossover, so a fast loop with a poor margin that does not oscillate has died out before the window ends. Without its capacitor the tail's loop passes ``tran``. Only the loops study sees such a loop, and only on the schematic, because an extracted netlist cannot be cut open.
 
@@ -215,7 +215,7 @@ A third reviewer read the second review's fixes (the ``tran`` bench, the PTAT st
    * - T1
      - On a mismatch sample the DC servo supplies the block's input-referred offset, about 3 % of IB1 at one sigma with mirrors at 2.5 % each. A servo limit of 1 % of IB1 would fail nearly every sample, so the ``cm`` row could never pass.
      - Two limits: 1 % of IB1 (0.2 uA) without mismatch and 15 % (3 uA, about 5 sigma) on mismatch samples, both proved on an ideal COA with a known offset.
-     - Covered. The rows ``servo`` (``op`` bench) and ``servo_mismatch`` (``cm`` bench, 30 samples) hold the two limits, and ``tests/test_coa_benches.py`` reads an offset 1 % past and 1 % short of each. After RC extraction the worst of 30 samples is 0.82 uA at ``ff_cold`` in the sign-off run of ``coa_sky130`` at 1ad51bc.
+     - Covered. The rows ``servo`` (``op`` bench) and ``servo_mismatch`` (``cm`` bench, 30 samples) hold the two limits, and ``tests/test_coa_benches.py`` reads an offset 1 % past and 1 % short of each. After RC extraction the worst of 30 samples is 0.53 uA at ``ff_cold`` in the sign-off run of ``coa_sky130`` at 0ab5f54.
    * - T2
      - A common-mode input current cancels at A and B, so it reaches the common-mode loop only through mirror lag, and the tail's swing is rejected at the outputs. A loop with 20 degrees of margin would barely show in the outputs after a common-mode step.
      - The ``tran`` bench steps ``iref`` by 5 % and ``vdd`` by 20 mV, which drive the bias loops directly, and watches A, B, the tail node and M1's drains as internal nets.
@@ -268,11 +268,11 @@ The revision:
    * - F3
      - M1 at L = 2 um: Rin of 58 to 66 Ohm at ``ss_hot`` and 26 to 28 degrees of margin in the M1 and M2 follower loop, in the reviewer's runs with its own sizes (M2 10/1, copies 5/1).
      - The reviewer proposed a gate-boosted M1 and 0.3 pF at M1's drain. Neither was needed with our sizes. IB1 went to 25 uA and V(inp) to 0.18 V, and the larger M2 and copies load M1's drain.
-     - Rin is 41.55 Ohm at ``ss_hot`` after RC extraction and 40.96 Ohm on the schematic in the sign-off run of ``coa_sky130`` at 1ad51bc. The loops study, with Tian's probe at M2's gate, reads 59.2 to 60.1 degrees at 55 to 75 MHz at the three corners.
+     - Rin is 41.55 Ohm at ``ss_hot`` after RC extraction and 40.96 Ohm on the schematic in the sign-off run of ``coa_sky130`` at 0ab5f54. The loops study, with Tian's probe at M2's gate, reads 59.2 to 60.1 degrees at 55 to 75 MHz at the three corners.
    * - F4
      - M2 and the copies at L = 1 um: their flicker noise at 100 kHz may not fit the noise budget (reviewer's runs, 8.6 to 12.1 pA/sqrt(Hz) from M2 alone at L = 1 um with its sizes, against 4.4 at L = 4 um).
      - L of 3 to 4 um for M2 and the copies, with the mirror poles and the compensation checked again.
-     - Closed without the change. The ``noise`` bench reads 8.51, 7.88 and 9.26 pA/sqrt(Hz) at tt, ``ss_hot`` and ``ff_cold`` after RC extraction against the 15 pA/sqrt(Hz) row, within 0.03 pA/sqrt(Hz) of the schematic (the sign-off run of ``coa_sky130`` at 1ad51bc), with M2 and the copies at L = 1 um. A longer M2 would move the input follower's pole, which lies in the signal path, down by the square of the length.
+     - Closed without the change. The ``noise`` bench reads 8.37, 7.80 and 9.03 pA/sqrt(Hz) at tt, ``ss_hot`` and ``ff_cold`` after RC extraction against the 15 pA/sqrt(Hz) row, within 0.03 pA/sqrt(Hz) of the schematic (the sign-off run of ``coa_sky130`` at 0ab5f54), with M2 and the copies at L = 1 um. A longer M2 would move the input follower's pole, which lies in the signal path, down by the square of the length.
    * - F5
      - Found while checking F2. ngspice 45 leaves out the temperature coefficients of ``res_xhigh_po``, because the kit writes its body resistance as an expression of node voltages. A 0.35 x 8 um resistor reads the same value at -40, 27 and 125 C. The sign-off corners therefore see only the sheet corners, so ``ss_hot`` simulates a resistor about 13 % higher than the kit's tc1 gives at 125 C, and ``ff_cold`` one about 10 % lower than at -40 C.
      - ``finmatch/kit/sky130.py`` keeps tc1 and tc2 from the model, and a study that needs them applies them by hand, as the headroom table does. The PTAT plan counts on tc1 (T4) and must do the same.
@@ -280,7 +280,11 @@ The revision:
    * - F6
      - The reviewer's hand estimate put the margin at ``ff_cold`` near 45 to 50 degrees, from the plan's PMOS diode poles near 35 MHz.
      - None needed.
-     - The ``ac`` bench read 61.9 degrees at ``ff_cold`` with the longer mirrors of R4, which put the copies' PMOS diode near 20 MHz in the sizing estimate. With the compensation of R1 it reads 69.74 degrees at ``ff_cold`` after RC extraction in the sign-off run of ``coa_sky130`` at 1ad51bc.
+     - The ``ac`` bench read 61.9 degrees at ``ff_cold`` with the longer mirrors of R4, which put the copies' PMOS diode near 20 MHz in the sizing estimate. With the compensation of R1 it reads 68.40 degrees at ``ff_cold`` after RC extraction in the sign-off run of ``coa_sky130`` at 0ab5f54.
+   * - F7
+     - The own copy lacked the cross copy's cascode, so 1.5 uA more entered A and B at ``ff_cold``, and mismatch railed the common-mode loop.
+     - A cascode at ``vbcg`` under the own copy.
+     - Fixed. Worst ``aid_mismatch`` after extraction: 68.50 dB.
 
 Characterisation on the schematic
 ---------------------------------
@@ -306,7 +310,7 @@ Step 3 added the ``cm``, ``noise``, ``psrr`` and ``tran`` benches, the loops stu
    * - L3
      - The stretch row ``cmrr_conversion`` reads 24.8 dB at the worst of 30 samples at ``ff_cold``, just under the 25 to 40 dB that the plan expected from about 2/x.
      - None. The conversion is set by the copies' mismatch x, and halving x would need four times the copies' gate area, which moves the input follower's pole, part of the signal path, down by four.
-     - Listed as missed in ``signoff/pending``. After RC extraction it reads 26.64 dB at the worst of 30 samples at ``ff_cold`` in the sign-off run of ``coa_sky130`` at 1ad51bc.
+     - Listed as missed in ``signoff/pending``. After RC extraction it reads 28.03 dB at the worst of 30 samples at ``ff_cold`` in the sign-off run of ``coa_sky130`` at 0ab5f54.
 
 
 Primitives on SKY130

@@ -414,8 +414,8 @@ def cmrr_reason(name, result):
     vds = {device: result["op"][device]["vds"] for device in ("mcdp", "mcxp", "mqdp", "mopp")}
     return [f"At {name}, Eq. 6 gives {format_db(value)} dB against {cm['cmrr_db']:.1f} dB. Its denominators are "
             f"differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = {low_in:+.4f} and "
-            f"lambda3 - lambda3 lambda4 = {low_out:+.4f}. What is left of them comes from drain voltages: the "
-            f"own copy mcdp works at {vds['mcdp']:.2f} V and the cross copy mcxp at {vds['mcxp']:.2f} V, the "
+            f"lambda3 - lambda3 lambda4 = {low_out:+.4f}. The devices of each pair work at these drain voltages: "
+            f"the own copy mcdp at {vds['mcdp']:.2f} V and the cross copy mcxp at {vds['mcxp']:.2f} V, the "
             f"output PMOS diode mqdp at {vds['mqdp']:.2f} V and its mirror mopp at {vds['mopp']:.2f} V. A small "
             "error in either difference moves Eq. 6 by many dB. "
             "The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current "

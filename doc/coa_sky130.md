@@ -1,6 +1,6 @@
 # COA on SKY130
 
-The COA turns a differential input current into a differential output current with a gain of about 70 dB. On each side the input device M1 (common gate at `vbcg`) and the source-grounded M2 form a local loop that holds the input node near 0.18 V, so the input resistance is a few ohms per side. NMOS copies of M2 at k = 0.5 carry the signal to the high-impedance nodes A and B. One copy feeds a PMOS diode whose cascoded mirror sources into the own side's node, and the other sinks through a cascode from the opposite side's node, so differential currents add at A and B and common-mode currents cancel. The gain pair M15/M16 turns V(A) and V(B) back into current. Its drains are folded through PMOS cascodes into NMOS diodes, and the output mirrors cross-couple so that a current into `inp` leaves `outp`.
+The COA turns a differential input current into a differential output current with a gain of about 70 dB. On each side the input device M1 (common gate at `vbcg`) and the source-grounded M2 form a local loop that holds the input node near 0.18 V, so the input resistance is a few ohms per side. NMOS copies of M2 at k = 0.5 carry the signal to the high-impedance nodes A and B. One copy feeds a PMOS diode whose cascoded mirror sources into the own side's node, and the other sinks from the opposite side's node, so differential currents add at A and B and common-mode currents cancel. Both copies work under a cascode at `vbcg`, so they share one drain voltage and the currents into A and B balance, and the common-mode loop's sinks carry only what the fixed sources put in. The gain pair M15/M16 turns V(A) and V(B) back into current. Its drains are folded through PMOS cascodes into NMOS diodes, and the output mirrors cross-couple so that a current into `inp` leaves `outp`.
 
 We depart from the plan's circuit in five places, each written up with its review in `doc/design_review.rst`:
 
@@ -25,29 +25,32 @@ The benches drive `inp` and `inn` from ideal current sources. The M1 and M2 foll
 
 ## Figures after RC extraction
 
-From `signoff run signoff/coa_sky130.toml` on the files of commit 1ad51bc (solver options `klu noopiter gminfactor=3 rshunt=1e12`), 2026-12-25, on the block's RC-extracted netlist, against `signoff sim signoff/coa_sky130.toml op ac cm noise psrr tran --schematic` at the same commit. The sign-off run took 51 minutes, 2979 s of it in `spec`, with four runs at a time and two scores sharing the eight cores. DRC, LVS and extraction passed, every binding row was met, and no run's log held an error. Its verdict was SIGNOFF FAIL only because `signoff/pending` still listed `pm`, under which nothing failed, and the Verilog-A rows, which the views of step 6 build. `ss_cold_slow` and `ff_hot_high` are corners of the project (The mend, below), judged by every row without corners of its own, and `cmrr_ff_hot` is the project's row for the `cmrr` limit at `ff_hot_high`. Each cell gives the extracted figure, then the schematic's.
+From `signoff run signoff/coa_sky130.toml -j 6` on the files of commit 0ab5f54 (solver options `klu noopiter gminfactor=3 rshunt=1e12`), 2026-12-25, on the block's RC-extracted netlist, against `signoff sim signoff/coa_sky130.toml op ac cm noise psrr tran --schematic` at the same commit. `spec` took 1496 s, with six runs at a time and scores of CMRR under mismatch sharing the eight cores. DRC, LVS and extraction passed, every binding row was met, and no run's log held an error. The `rin`, `ring_space` and `ring_missing` faults were caught. The `cmrr` fault, which `signoff` gave one of the six run slots, passed its 60-minute time-out after 64 of its 90 runs, 51 of them under 70 dB. That, and the row `aid_mismatch` still listed in `signoff/pending` with nothing failing under it, made the verdict SIGNOFF FAIL. `scripts/signoff-all` gives each fault four slots, and the clean-clone CI run judges every fault. `ss_cold_slow` and `ff_hot_high` are corners of the project (The mend, below), judged by every row without corners of its own, and `cmrr_ff_hot` and `aid_mismatch` are the project's rows for the `cmrr` and `aid` limits on the mismatch samples. Each cell gives the extracted figure, then the schematic's.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold_slow | ff_hot_high | margin after extraction |
 |---|---|---|---|---|---|---|---|
-| `aid` (dB) | at least 60 | 71.25 / 71.98 | 68.76 / 69.46 | 72.58 / 73.23 | 71.41 / 72.12 | 69.74 / 70.40 | 8.8 dB |
-| `pm` (deg) | at least 55 | 73.83 / 78.84 | 78.01 / 83.15 | 69.74 / 74.17 | 80.21 / 85.33 | 68.38 / 72.99 | 13.4 degrees |
-| `rin` (Ohm) | at most 100 | 22.33 / 21.84 | 41.55 / 40.95 | 17.22 / 16.74 | 18.09 / 17.62 | 39.31 / 38.72 | a factor of 2.4 at `ss_hot` |
-| `cmrr` (dB), 30 samples | at least 70 | 79.86 / 81.23 | 82.78 / 84.44 | 77.63 / 78.72 | | | 7.6 dB |
-| `cmrr_ff_hot` (dB), ours, 30 samples | at least 70 | | | | | 82.93 / 84.46 | 12.9 dB |
-| `noise` (pA/sqrt(Hz)) | at most 15 | 8.51 / 8.52 | 7.88 / 7.89 | 9.26 / 9.28 | 8.71 / 8.73 | 8.15 / 8.16 | 5.7 pA/sqrt(Hz) |
-| `idd` (uA) | at most 250 | 187.8 / 188.1 | 185.9 / 186.2 | 192.3 / 192.7 | 175.9 / 176.2 | 197.3 / 197.6 | 52.7 uA |
-| `servo` (uA), ours | at most 0.2 | 3.3e-5 / 1.9e-7 | 2.9e-5 / 2.1e-7 | 3.4e-5 / 1.6e-7 | 3.7e-5 / 1.9e-7 | 3.2e-5 / 1.8e-7 | |
-| `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.69 / 0.63 | 0.56 / 0.51 | 0.82 / 0.74 | | | 2.2 uA |
+| `aid` (dB) | at least 60 | 71.16 / 71.94 | 68.70 / 69.45 | 72.59 / 73.33 | 71.35 / 72.09 | 69.78 / 70.55 | 8.7 dB |
+| `aid_mismatch` (dB), ours, 30 samples | at least 60 | 70.92 / 71.64 | 68.50 / 69.19 | 72.35 / 73.00 | | 69.59 / 70.29 | 8.5 dB |
+| `pm` (deg) | at least 55 | 72.30 / 77.54 | 76.42 / 81.84 | 68.40 / 73.02 | 78.34 / 83.76 | 67.23 / 72.02 | 12.2 degrees |
+| `rin` (Ohm) | at most 100 | 22.34 / 21.84 | 41.55 / 40.96 | 17.22 / 16.74 | 18.10 / 17.62 | 39.32 / 38.72 | a factor of 2.4 at `ss_hot` |
+| `cmrr` (dB), 30 samples | at least 70 | 81.97 / 83.46 | 84.65 / 86.17 | 79.84 / 81.34 | | | 9.8 dB |
+| `cmrr_ff_hot` (dB), ours, 30 samples | at least 70 | | | | | 85.01 / 86.57 | 15.0 dB |
+| `noise` (pA/sqrt(Hz)) | at most 15 | 8.37 / 8.38 | 7.80 / 7.81 | 9.03 / 9.05 | 8.63 / 8.65 | 8.00 / 8.01 | 6.0 pA/sqrt(Hz) |
+| `idd` (uA) | at most 250 | 183.7 / 184.0 | 183.1 / 183.3 | 186.3 / 186.6 | 174.0 / 174.3 | 191.6 / 191.9 | 58.4 uA |
+| `servo` (uA), ours | at most 0.2 | 5.8e-5 / 1.9e-7 | 4.7e-5 / 2.2e-7 | 7.1e-5 / 1.6e-7 | 5.9e-5 / 1.9e-7 | 5.8e-5 / 1.8e-7 | |
+| `servo_mismatch` (uA), ours, 30 samples | at most 3 | 0.45 / 0.52 | 0.36 / 0.43 | 0.53 / 0.62 | | | 2.5 uA |
 | `start`, ours | at least 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | |
-| `settle_dm` (%), ours | at most 1 | 7.4e-7 / 1.6e-4 | 7.7e-7 / 1.4e-5 | 8.7e-7 / 7.3e-5 | 7.6e-7 / 1.7e-4 | 4.4e-7 / 1.3e-4 | |
-| `settle_bias` (%), ours | at most 1 | 3.7e-5 / 5.4e-4 | 4.1e-4 / 4.8e-4 | 1.1e-4 / 1.9e-4 | 3.9e-5 / 2.0e-4 | 3.8e-4 / 1.3e-4 | |
-| `ugf` (MHz), stretch | at least 100 | 4.35 / 4.94 | 3.19 / 3.57 | 5.54 / 6.38 | 4.45 / 5.00 | 3.91 / 4.51 | missed |
-| `psrr_vdd` (dB), stretch | at least 70 | 142.1 / 254 | 143.4 / 252 | 139.5 / 243 | 141.9 / 254 | 142.0 / 250 | 69.5 dB |
-| `psrr_vss` (dB), stretch | at least 70 | 140.9 / 227 | 142.0 / 239 | 138.6 / 234 | 140.8 / 252 | 140.9 / 249 | 68.6 dB |
-| `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 27.83 / 27.38 | 29.47 / 28.94 | 26.64 / 26.31 | | | missed |
-| `width` x `height` (um), stretch | at most 60 each | 170.26 x 801.82 | | | | | missed |
+| `settle_dm` (%), ours | at most 1 | 5.0e-7 / 4.6e-5 | 5.7e-7 / 4.4e-5 | 7.0e-7 / 1.2e-4 | 5.9e-7 / 1.2e-5 | 7.0e-7 / 5.9e-6 | |
+| `settle_bias` (%), ours | at most 1 | 2.3e-5 / 1.5e-3 | 1.9e-4 / 3.5e-4 | 4.0e-5 / 4.9e-4 | 6.0e-5 / 1.3e-4 | 2.1e-5 / 6.5e-4 | |
+| `ugf` (MHz), stretch | at least 100 | 4.16 / 4.73 | 3.08 / 3.46 | 5.23 / 6.03 | 4.34 / 4.88 | 3.69 / 4.26 | missed |
+| `psrr_vdd` (dB), stretch | at least 70 | 135.5 / 254 | 135.5 / 249 | 135.5 / 261 | 135.8 / 283 | 135.3 / 272 | 65.3 dB |
+| `psrr_vss` (dB), stretch | at least 70 | 136.1 / 246 | 136.1 / 235 | 136.1 / 234 | 136.5 / 241 | 136.0 / 239 | 66.0 dB |
+| `cmrr_conversion` (dB), stretch, 30 samples | at least 70 | 29.15 / 29.17 | 30.75 / 30.76 | 28.03 / 28.02 | | | missed |
+| `width` x `height` (um), stretch | at most 60 each | 170.26 x 836.82 | | | | | missed |
 
-Against 1faaf1c (18 units a side and the smaller output mirrors) the margin rose by 14.8 to 16.9 degrees after extraction, the gain at 1 kHz fell by 2.1 to 3.1 dB with the pole at A, and the unity-gain frequency fell by 38 to 39 %. Every other binding row moved by less than its margin. The worst CMRR sample is 12 at every corner after extraction and 26 on the schematic: ngspice draws each instance's mismatch in netlist order, and the extracted netlist orders its devices otherwise, so the two columns are different populations of 30 samples. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 140 dB, where the schematic's figure is what is left of the arithmetic.
+The worst CMRR sample is 5 at every corner after extraction and 22 at `ff_cold` on the schematic: ngspice draws each instance's mismatch in netlist order, and the extracted netlist orders its devices otherwise, so the two columns are different populations of 30 samples. The extracted sides are no longer exact copies, so a supply step gives a differential output and the `psrr` rows read a real figure near 136 dB, where the schematic's figure is what is left of the arithmetic.
+
+In an `op` of the `cm` bench's circuit on the schematic of 0ab5f54 at `ff_cold` without mismatch, a finger of the copy into the PMOS diode carries 1.2927 uA and one of the cross copy 1.2929 uA, and a finger of the common-mode sinks 1.271 uA against the fixed sources' 1.273 uA, so the error amplifier's input pair shares its tail nearly evenly (`mea` 0.152 and `meb` 0.173 uA a finger). Every mismatch sample of the `cm` bench is held to the `aid` limit by the row `aid_mismatch`, because a sample whose common-mode loop runs out of range keeps its common-mode cancellation and would pass `cmrr`.
 
 ### The phase margin after extraction
 
@@ -56,17 +59,17 @@ At 1faaf1c the block with 18 MiM units a side read 52.50 degrees at `ff_hot_high
 1. The gain pair moved from the common-mode rows up under `foldsource`, so that `fp` and `fn` run 34 um in place of 219 um and no longer beside B. Their capacitance fell from 84.4 and 69.9 fF to 49.5 and 44.8 fF, and their coupling to B from 24.2 to 4.2 fF. The extracted `ac` bench then read 53.15 degrees at `ff_cold` and 52.91 at `ff_hot_high`, 0.34 and 0.41 degrees more. The capacitance of `d` and `q` lies inside the output mirror cells (`dp` has 28 um of route and 94 fF), so no change of routes could give the rest.
 2. `designs/coa/sizing.py` now sizes the capacitor for 60 degrees in its estimate plus 8.3 degrees, the most that extraction took at 1faaf1c (`EXTRACTION_LOSS`). The fewest units a side that fill a square array and hold 68.3 degrees are 32 (6.4 pF), the next square after 18. Rz stays at 1.82 kOhm, bound by the gain floor. The wider array moved the supply columns to x = +-80 and +-83 um and `ct` into a row of its own (Layout, below).
 
-With 32 units a side the output mirrors were then given 1.5 times their gate area for CMRR (CMRR under mismatch, below), which costs 4.5 to 5.6 degrees on the schematic. The `ac` bench of the present block, extracted at 1ad51bc, against its schematic:
+With 32 units a side the output mirrors were then given 1.5 times their gate area for CMRR (CMRR under mismatch, below), which costs 4.5 to 5.6 degrees on the schematic, and the cascode under the copy into the PMOS diode 1.0 to 1.6 degrees more (schematics of 1ad51bc and 0ab5f54). The `ac` bench of the present block, extracted at 0ab5f54, against its schematic:
 
 | corner | Aid (dB) | margin (deg) | unity gain (MHz) | Rin (Ohm) |
 |---|---|---|---|---|
-| tt | 71.25 / 71.98 | 73.83 / 78.84 | 4.35 / 4.94 (-12.0 %) | 22.33 / 21.84 |
-| ss_hot | 68.76 / 69.46 | 78.01 / 83.15 | 3.19 / 3.57 (-10.8 %) | 41.55 / 40.96 |
-| ff_cold | 72.58 / 73.23 | 69.74 / 74.17 | 5.54 / 6.38 (-13.1 %) | 17.22 / 16.74 |
-| ss_cold_slow | 71.41 / 72.12 | 80.21 / 85.33 | 4.45 / 5.00 (-10.8 %) | 18.09 / 17.62 |
-| ff_hot_high | 69.74 / 70.40 | 68.38 / 72.99 | 3.91 / 4.51 (-13.2 %) | 39.31 / 38.72 |
+| tt | 71.16 / 71.94 | 72.30 / 77.54 | 4.16 / 4.73 (-12.1 %) | 22.34 / 21.84 |
+| ss_hot | 68.70 / 69.45 | 76.42 / 81.84 | 3.08 / 3.46 (-11.0 %) | 41.55 / 40.96 |
+| ff_cold | 72.59 / 73.33 | 68.40 / 73.02 | 5.23 / 6.03 (-13.3 %) | 17.22 / 16.74 |
+| ss_cold_slow | 71.35 / 72.09 | 78.34 / 83.76 | 4.34 / 4.88 (-11.0 %) | 18.10 / 17.62 |
+| ff_hot_high | 69.78 / 70.55 | 67.23 / 72.02 | 3.69 / 4.26 (-13.4 %) | 39.32 / 38.72 |
 
-The larger capacitor at A lowers the pole there, so Aid at 1 kHz fell by 2.1 to 3.1 dB against 1faaf1c and keeps 8.8 dB over its row. The margin now holds the row by 13.4 degrees after extraction, and the extraction takes 4.4 to 5.1 degrees of it. Aid moves by at most 0.73 dB and Rin by at most 2.9 %. The margin and the unity-gain frequency move further, and the cause of each was found by running the `ac` bench on copies of the extracted netlist with one kind of parasitic taken out (`python3 -m finmatch.extracted` with `designs/coa/parasitics.toml`, on the netlist that the sign-off run of 1ad51bc extracted). The copy as extracted reads the sign-off run's `ac` figures to the printed digit.
+The larger capacitor at A lowers the pole there, so Aid at 1 kHz keeps 8.7 dB over its row. The margin holds the row by 12.2 degrees after extraction, and the extraction takes 4.6 to 5.4 degrees of it. Aid moves by at most 0.78 dB and Rin by at most 2.9 %. The margin and the unity-gain frequency move further, and the cause of each was found by running the `ac` bench on copies of the extracted netlist with one kind of parasitic taken out (`python3 -m finmatch.extracted` with `designs/coa/parasitics.toml`). Those copies were made from the netlist that the sign-off run of 1ad51bc extracted, before the copies' second cascode, and the copy as extracted read that run's `ac` figures to the printed digit:
 
 | copy of the extracted netlist | margin, tt / ss_hot / ff_cold (deg) | unity gain, tt / ss_hot / ff_cold (MHz) |
 |---|---|---|
@@ -197,7 +200,7 @@ The open-loop benches share one circuit, `benches/coa/open_loop.inc`. It loads e
 |---|---|---|
 | `op` | none | `idd_ua` |
 | `ac` | 1 A differential AC current, 10 Hz to 10 GHz | `aid_db` at 1 kHz, `ugf_mhz`, `pm_deg` counted from DC, `rin_ohm` |
-| `cm` | the differential current at 1 kHz, then 1 A common mode into each input | `cmrr_db`, Aid over the output common mode per input common mode; `cmrr_dc_db`, Aid over the differential output per input common mode |
+| `cm` | the differential current at 1 kHz, then 1 A common mode into each input | `aid_db` at 1 kHz; `cmrr_db`, Aid over the output common mode per input common mode; `cmrr_dc_db`, Aid over the differential output per input common mode |
 | `noise` | `.noise` of the differential output voltage against the drive | `in_pa` at 100 kHz |
 | `psrr` | the differential current at 1 kHz, then 1 V AC on `vdd`, then on `vss` | `vdd_db`, `vss_db`: Aid over the differential output current per supply volt times 1 kOhm |
 | `tran` | unity current feedback, `vdd` ramped from 0 V in 10 us, then a 2 uA differential step, a 5 % step of `iref` and a 20 mV step of `vdd` | `start_ok`, `settle_dm_pct`, `settle_bias_pct` |
@@ -217,7 +220,7 @@ The decks are proved on the ideal COA of `tests/cases/ideal_coa.spice`, a circui
 - Gain within 0.05 dB, margin within 0.5 degree, UGF and Rin within 1 %, supply current within 1 %. A first pole at 4.14 kHz with a true margin of 60 degrees reads 60.0, where the margin counted from 1 kHz would read 73.6, and one at 5.92 kHz with 46 degrees reads 46.0 and fails the row.
 - An inverted gain fails the polarity check, a second 0 dB crossing is read at the last falling one, and a phase a whole turn down at 1 kHz is shifted back.
 - A resistor in series with the ideal COA's first capacitor floors its gain, as the nulling resistor does at A. With the floor at 2 and no other pole under 10 GHz there is no falling 0 dB crossing, and the bench prints `ugf_mhz` and `pm_deg` without a number, which fails the run. With the floor at 0.5 and poles placed for a hand margin of 60.0 degrees, the bench reads 60.0 degrees at 13.91 MHz, and the same poles without the zero read 39.3 degrees.
-- An output common mode of 0.01 and a conversion of 0.05 per input common mode read within 0.1 dB of their hand values. A reading of `outp` alone would differ by 10.9 dB.
+- An output common mode of 0.01 and a conversion of 0.05 per input common mode read within 0.1 dB of their hand values. A reading of `outp` alone would differ by 10.9 dB. The `cm` bench reads Aid within 0.05 dB, and a gain 1 % under and over 60 dB at 1 kHz on the right side of it.
 - A resistor of 1.66 kOhm across the inputs, the only noisy element of the ideal COA, reads sqrt(4kT/R) within 2 %, and a quarter of it reads twice that.
 - Supply couplings of 0.2 and 0.5 mS per volt read within 0.1 dB on each rail, in both assignments.
 - An input offset 1 % past and 1 % short of each servo limit (0.2 uA without mismatch, 3 uA on mismatch samples) is read on the right side of it.
@@ -301,20 +304,20 @@ Every bench at the crossings of `designs/coa/crossings.toml`, which now holds th
 
 Every resistor is now the p+ poly body, whose temperature coefficients ngspice applies, and `python3 designs/coa/schematic.py sky130 --resistor-temp 125` and `--resistor-temp -40` write files identical to the build's (compared byte for byte). So the netlist as drawn is also the netlist with the resistors at temperature, and one run stands for both. At a8cd876, on the design of 73105b8, the 80 runs all ended without an error, and the runs without options read the same figures to the printed digit, except the residuals of `tran`, which are smaller without them (`start_mv` at most 4.2e-6, `settle_dm` at most 7.3e-7 % and `settle_bias` at most 2.7e-5 %).
 
-At 1ad51bc, with 32 units a side and the larger output mirrors, the same commands were run again with the options only:
+At 0ab5f54, with both copies under cascodes, the same commands were run again with the options only. The `cm` bench now also prints Aid, and the table gives its worst of the 30 samples:
 
-| crossing | process, temperature, supply, resistors, capacitors | `aid_db` | `pm_deg` | `ugf_mhz` | `rin_ohm` | `idd_ua` | `in_pa` | `cmrr_db`, worst of 30 (sample) | `start_ok` | `start_mv` | `settle_dm_pct` | `settle_bias_pct` |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ss_cold` | ss, -40 C, 1.62 V, typical | 72.4 | 79.1 | 5.43 | 17.3 | 176.8 | 8.70 | 78.6 (26) | 1 | 4.2e-5 | 2.0e-4 | 1.9e-4 |
-| `ss_cold_slow` (case 2) | ss, -40 C, 1.62 V, high, high | 72.1 | 85.3 | 5.00 | 17.6 | 176.2 | 8.73 | 78.5 (26) | 1 | 3.4e-4 | 1.7e-4 | 2.0e-4 |
-| `ff_hot_low` | ff, 125 C, 1.62 V, typical | 70.2 | 78.3 | 3.98 | 44.5 | 187.8 | 7.95 | 84.1 (26) | 1 | 6.7e-4 | 1.1e-4 | 6.6e-5 |
-| `ff_hot_high` (cases 1 and 3) | ff, 125 C, 1.98 V, low, low | 70.4 | 73.0 | 4.51 | 38.7 | 197.6 | 8.16 | 84.5 (26) | 1 | 2.5e-3 | 1.3e-4 | 1.3e-4 |
-| `ff_hot_high_nom` (case 1) | ff, 125 C, 1.98 V, typical | 70.8 | 78.9 | 4.13 | 45.5 | 196.7 | 8.20 | 84.4 (26) | 1 | 4.6e-3 | 2.1e-5 | 5.2e-4 |
-| `ss_passives_low` | ss, 27 C, 1.8 V, low, low | 71.0 | 72.1 | 5.30 | 20.6 | 188.3 | 8.42 | 81.5 (26) | 1 | 1.4e-4 | 2.3e-4 | 1.7e-4 |
-| `ff_passives_high` | ff, 27 C, 1.8 V, high, high | 71.8 | 85.2 | 4.58 | 24.0 | 188.1 | 8.60 | 81.0 (26) | 1 | 1.0e-3 | 4.3e-5 | 2.8e-4 |
-| `ff_cold_res_high` (gain floor) | ff, -40 C, 1.98 V, high, low | 74.5 | 79.2 | 6.80 | 17.8 | 191.3 | 9.34 | 78.6 (26) | 1 | 6.0e-5 | 1.7e-5 | 1.5e-4 |
+| crossing | process, temperature, supply, resistors, capacitors | `aid_db` | `pm_deg` | `ugf_mhz` | `rin_ohm` | `idd_ua` | `in_pa` | `cmrr_db`, worst of 30 (sample) | `aid_db`, worst of 30 | `start_ok` | `start_mv` | `settle_dm_pct` | `settle_bias_pct` |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `ss_cold` | ss, -40 C, 1.62 V, typical | 72.4 | 77.6 | 5.29 | 17.3 | 174.6 | 8.61 | 80.7 (30) | 72.0 | 1 | 1.1e-04 | 2.7e-05 | 1.8e-03 |
+| `ss_cold_slow` (case 2) | ss, -40 C, 1.62 V, high, high | 72.1 | 83.8 | 4.88 | 17.6 | 174.3 | 8.65 | 80.7 (30) | 71.7 | 1 | 7.8e-04 | 1.2e-05 | 1.3e-04 |
+| `ff_hot_low` | ff, 125 C, 1.62 V, typical | 70.2 | 77.0 | 3.84 | 44.5 | 184.6 | 7.86 | 86.1 (30) | 69.9 | 1 | 8.1e-05 | 1.6e-04 | 3.0e-05 |
+| `ff_hot_high` (cases 1 and 3) | ff, 125 C, 1.98 V, low, low | 70.5 | 72.0 | 4.26 | 38.7 | 191.8 | 8.01 | 86.6 (30) | 70.3 | 1 | 7.9e-06 | 5.9e-06 | 6.5e-04 |
+| `ff_hot_high_nom` (case 1) | ff, 125 C, 1.98 V, typical | 70.6 | 77.8 | 3.91 | 45.5 | 191.3 | 8.06 | 86.5 (30) | 70.4 | 1 | 2.2e-05 | 1.6e-05 | 5.8e-04 |
+| `ss_passives_low` | ss, 27 C, 1.8 V, low, low | 71.3 | 70.9 | 5.07 | 20.6 | 184.0 | 8.28 | 83.6 (30) | 70.9 | 1 | 1.2e-05 | 1.3e-05 | 9.4e-04 |
+| `ff_passives_high` | ff, 27 C, 1.8 V, high, high | 71.6 | 83.8 | 4.40 | 24.0 | 184.2 | 8.47 | 83.3 (30) | 71.3 | 1 | 1.1e-04 | 1.8e-04 | 6.8e-04 |
+| `ff_cold_res_high` (gain floor) | ff, -40 C, 1.98 V, high, low | 74.4 | 77.7 | 6.44 | 17.8 | 186.0 | 9.13 | 81.2 (22) | 74.0 | 1 | 1.4e-05 | 1.6e-04 | 1.1e-03 |
 
-Every crossing meets every row of the specification and of the project, `ugf` and the other stretch rows aside, and no run printed an error. The least margin is 72.1 degrees at slow transistors with low passives, where the low MiM corner raises the unity-gain frequency and the low resistor corner raises the zero, 14 degrees more than with 18 units a side at a8cd876 (58.1 degrees). The least CMRR is 78.5 dB, at sample 26 wherever the temperature is low. These are schematic figures. The extracted block is judged at `ss_cold_slow` and `ff_hot_high` in CI (Figures after RC extraction), and was not run at the other crossings.
+Every crossing meets every row of the specification and of the project, `ugf` and the other stretch rows aside, and no run printed an error. The least margin is 70.9 degrees at slow transistors with low passives, where the low MiM corner raises the unity-gain frequency and the low resistor corner raises the zero, 12.8 degrees more than with 18 units a side at a8cd876 (58.1 degrees). The least CMRR is 80.7 dB, at sample 30 at both cold and slow crossings, and the least Aid of a mismatch sample 69.9 dB at `ff_hot_low`. These are schematic figures. The extracted block is judged at `ss_cold_slow` and `ff_hot_high` in CI (Figures after RC extraction), and was not run at the other crossings.
 
 ### CMRR under mismatch
 
@@ -349,7 +352,17 @@ Raising that sample over the row means smaller x or y, that is larger copy or ou
 
 #### The extracted block
 
-A score on the extracted block, seeds 10001 to 10300 (no earlier score used them) at each corner of the row, outside CI, on the netlist that the sign-off run of 1ad51bc extracted (md5 1404efcf), with the sign-off solver options:
+The same seeds on the present block, on a copy of the netlist that the sign-off run of 0ab5f54 extracted (md5 0beb23d3), with the `vss` and `vdd` resistors merged as below (5,935 resistors left) and the sign-off solver options:
+
+| corner | samples | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma | under 70 dB | worst `aid_db` (seed) | under 60 dB | worst `servo_ua` (seed) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 300 | 72.39 (10299) | 73.70 (10123) | 101.69 | 13.41 | 0 | 70.78 (10039) | 0 | 0.714 (10123) |
+| `ss_hot` | 300 | 75.22 (10299) | 76.63 (10123) | 104.42 | 13.28 | 0 | 68.45 (10039) | 0 | 0.580 (10123) |
+| `ff_cold` | 300 | 70.20 (10299) | 71.43 (10123) | 99.38 | 13.12 | 0 | 72.05 (10039) | 0 | 0.847 (10123) |
+
+The netlist as extracted reads seeds 10299 and 10123 at `ff_cold` at 70.26 and 71.50 dB, 0.06 and 0.07 dB over the copy. No sample of the 900 lies under either row, so no `heldout:` row is added. The worst, seed 10299 at `ff_cold`, holds the `cmrr` row by 0.26 dB as extracted. The 300 runs at `ff_cold` took 27 minutes on three workers and the 600 at tt and `ss_hot` 23 minutes on five, beside other runs.
+
+The score below ran on the block of 1ad51bc. A score on the extracted block, seeds 10001 to 10300 (no earlier score used them) at each corner of the row, outside CI, on the netlist that the sign-off run of 1ad51bc extracted (md5 1404efcf), with the sign-off solver options:
 
     python3 designs/coa/score.py --netlist NETLIST --config signoff/coa_sky130.toml --seeds 10001-10300 --workers 3 --out DIR --report FILE
 
@@ -392,6 +405,19 @@ The two held-out samples were drawn again on copies of the present schematic mad
 
 Both `heldout:` rows therefore left `signoff/pending`. On the extracted netlist a seed draws other samples, because the extracted netlist orders its devices otherwise: seeds 9048 and 9124 read 96.02 and 95.96 dB at `ff_cold` there, which says nothing about the held-out draws.
 
+#### The copies' cascodes
+
+Both copies work under cascodes from 0ab5f54, and the score now also reads Aid on every sample. Seeds 9001 to 9300 on the schematic of 0ab5f54, and at `ff_cold` on a copy of it with the 20 cascode fingers written last, so that every other instance keeps the draw it has in the schematic of cca5e1f, whose design is that of 1ad51bc:
+
+| netlist | corner | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma | worst `aid_db` (seed) | under 60 dB |
+|---|---|---|---|---|---|---|---|
+| schematic of 0ab5f54 | tt | 73.07 (9102) | 75.62 (9174) | 101.88 | 14.74 | 71.59 (9135) | 0 |
+| schematic of 0ab5f54 | `ss_hot` | 76.02 (9102) | 78.39 (9275) | 104.71 | 14.79 | 69.23 (9079) | 0 |
+| schematic of 0ab5f54 | `ff_cold` | 70.81 (9102) | 73.35 (9174) | 99.56 | 14.34 | 72.75 (9135) | 0 |
+| cascodes written last | `ff_cold` | 74.71 (9250) | 75.06 (9010) | 98.98 | 14.01 | 72.55 (9276) | 0 |
+
+The copy with the cascodes written last reads the worst sample of that schematic (74.70 dB at seed 9250, as in Larger output mirrors below) within 0.01 dB, so the cascodes leave a sample's CMRR where it was. On that schematic seed 9102 read 39.05 dB of Aid at `ff_cold`, with A and B near `vdd`, and on the copy it reads 73.48 dB. In the schematic's own order seed 9102 is another draw, the worst for CMRR at every corner, and holds the row by 0.81 dB at `ff_cold`. Each score took 9 to 50 minutes on two or three workers beside other runs.
+
 The supply rejection with mismatch, 30 samples at tt, before the resistor revision:
 
     signoff sim signoff/coa_sky130.toml psrr --corner tt --schematic --samples 30
@@ -410,7 +436,7 @@ Every device of the topology belongs to exactly one matched group, and each grou
 | `coa_ibc` | array, 2 fingers | IB1 cascodes, 10 | 2 | `vdd` | 29.64 x 20.15 | 597 |
 | `coa_pmirror` | array, 1 finger | copies' PMOS diodes and mirrors, 10 | 4 | `vdd` | 39.52 x 66.37 | 2623 |
 | `coa_pmirrorc` | array, 1 finger | their cascodes, 10 | 4 | `vdd` | 28.78 x 52.25 | 1504 |
-| `coa_copyc` | array, 1 finger | cross copy cascodes, 10 | 2 | `vss` | 38.24 x 22.94 | 877 |
+| `coa_copyc` | array, 1 finger | cascodes of both copies, 10 | 4 | `vss` | 45.28 x 57.94 | 2624 |
 | `coa_cmsource` | array, 1 finger | common-mode fixed sources, 2 | 1 | `vdd` | 18.82 x 9.60 | 181 |
 | `coa_cmsourcec` | array, 1 finger | their cascodes, 2 | 1 | `vdd` | 13.64 x 10.46 | 143 |
 | `coa_cmsink` | array, 1 finger | `mem` 1 in the centre, controlled sinks 2 | 1 | `vss` | 15.67 x 9.31 | 146 |
@@ -432,9 +458,9 @@ Every device of the topology belongs to exactly one matched group, and each grou
 | `coa_rbias` | resistor row, `res_high_po` | `rcp`, `rgd`, `rrt`, `rrc`, one segment each of 0.35 um width | 1 | `vss` | 6.53 x 55.88 | 365 |
 | `coa_cc` | MiM array, shared bottom | both compensation capacitors, 32 units, 8 x 8 checkerboard | 10 | `vss` | 154.22 x 120.14 | 18528 |
 | `coa_ct` | MiM array, one capacitor | tail amplifier capacitor, 1 unit in 8 dummies | 3 | `vss` | 43.82 x 36.42 | 1596 |
-| sum | | | | | | 37655 |
+| sum | | | | | | 39401 |
 
-The sizes are each cell's bounding box as `make` printed it at 28ab329, at 1faaf1c for the two resistor cells after the resistor revision, and at 1ad51bc for the output mirrors and `coa_cc`, metal that reaches past a ring included. The transistor groups take 16,650 um2, the MiM cells 20,124 um2 and the resistors 880 um2, about 0.038 mm2 before any routing between the cells. The plan put the capacitor array near 180 x 70 um (12,600 um2) for 18 units a side, and `coa_cc` with 32 units a side comes out at 154 x 120 um (18,528 um2). The 60 x 60 um `width` and `height` stretch rows were already out of reach with the array alone. `coa_ct` spends 1596 um2 on a 0.2 pF capacitor because of its ring of eight dummy units. It keeps that ring in the block, where it takes a row of its own under `coa_cc` (see Layout).
+The sizes are each cell's bounding box as `make` printed it at 0ab5f54, metal that reaches past a ring included. The transistor groups take 18,397 um2, the MiM cells 20,124 um2 and the resistors 880 um2, about 0.039 mm2 before any routing between the cells. The plan put the capacitor array near 180 x 70 um (12,600 um2) for 18 units a side, and `coa_cc` with 32 units a side comes out at 154 x 120 um (18,528 um2). The 60 x 60 um `width` and `height` stretch rows were already out of reach with the array alone. `coa_ct` spends 1596 um2 on a 0.2 pF capacitor because of its ring of eight dummy units. It keeps that ring in the block, where it takes a row of its own under `coa_cc` (see Layout).
 
 A few groups cannot be common-centroid as sized:
 
@@ -446,7 +472,7 @@ Every group cell passes DRC, LVS and RC extraction in `prims_sky130` (the MiM ce
 
 ## Layout
 
-`designs/coa/layout.py` places the group cells with `finmatch.block` and writes `build/gds/coa.gds` and its rule file. The block measures 170.26 x 801.82 um (0.137 mm2) at 1ad51bc. Against 1faaf1c it is 63.5 um higher, for the array of 32 units a side and the row of `ct`, and 13.9 um narrower, because `ct` no longer stands beside the array. Every group cell is centred on the vertical axis, one cell a row, in this order from the bottom:
+`designs/coa/layout.py` places the group cells with `finmatch.block` and writes `build/gds/coa.gds` and its rule file. The block measures 170.26 x 836.82 um (0.142 mm2) at 0ab5f54. The array of 32 units a side takes the full width between the supply columns, `ct` a row of its own under it, and `coa_copyc`, with the cascodes of both copies, four rows. Every group cell is centred on the vertical axis, one cell a row, in this order from the bottom:
 
 | rows | groups |
 |---|---|
@@ -464,7 +490,7 @@ The inputs run on 2 um columns from their pins at the bottom edge into `coa_inpu
 
 The nulling resistors' string sits under the array, which holds C1 and C2 in one checkerboard. Its top plates come out on two metal4 combs, `zn` along the array's bottom edge and `zp` along its top. `zn` runs 16 um straight up from the string. `zp` leaves the string on metal3, climbs a column at x = 86 um outside the supplies and comes over the top, 330 um in all. The two sides' compensation branches are therefore not images of each other. The extraction of the sign-off run at 1ad51bc gives `zp` 436 fF to `vss` and `zn` 413 fF, 6.8 % and 6.4 % of one capacitor, and couples them by 72 fF.
 
-`make picture` renders the block from the GDS with KLayout's Python module into `build/coa.png`, with only metal3, via3, metal4 and the MiM layer and the main pin labels into `build/coa_routes.png`, and the bottom and top of the block into `build/coa_inputs*.png` and `build/coa_top*.png`. The pictures at 6577cd9 show the single column of group cells with their rings, the two supply columns a side with a metal3 strap into every ring, and the array and `ct` across the full width at the top. The input columns run straight up from the bottom edge through `coa_input` into `coa_copies`, with a via3 cluster on every strip. A and B run the height of the block from `coa_copies` to the string, on tracks at x = -4.8 and -1.6 um, so both lie on side p's half of the axis; at 6577cd9 B ran beside `fp` on the next track for 176 um, which the move of the gain pair ended. The `zp` detour round the right of the array is plain in the top picture. At 1ad51bc the top picture (window from y = 600 to 799 um) shows the array of 10 x 10 units with its dummy ring across the width between the supply columns, `ct` on the left in its own row under it, the string's pins `a`, `b`, `zn` and `zp` at its lower edge, `zn` running straight up into its comb under the array, and `zp` on metal3 to the column at the right and over the top.
+`make picture` renders the block from the GDS with KLayout's Python module into `build/coa.png`, with only metal3, via3, metal4 and the MiM layer and the main pin labels into `build/coa_routes.png`, and the bottom and top of the block into `build/coa_inputs*.png` and `build/coa_top*.png`. The pictures at 6577cd9 show the single column of group cells with their rings, the two supply columns a side with a metal3 strap into every ring, and the array and `ct` across the full width at the top. The input columns run straight up from the bottom edge through `coa_input` into `coa_copies`, with a via3 cluster on every strip. A and B run the height of the block from `coa_copies` to the string, on tracks at x = -4.8 and -1.6 um, so both lie on side p's half of the axis; at 6577cd9 B ran beside `fp` on the next track for 176 um, which the move of the gain pair ended. The `zp` detour round the right of the array is plain in the top picture. At 0ab5f54 the top picture (window from y = 635 to 834 um) shows the array of 10 x 10 units with its dummy ring across the width between the supply columns, `ct` on the left in its own row under it, the string's pins `a`, `b`, `zn` and `zp` at its lower edge, `zn` running straight up into its comb under the array, and `zp` on metal3 to the column at the right and over the top.
 
 ## Faults
 
@@ -488,12 +514,13 @@ The `ring_missing` patch takes the ring of `coa_nbias`, whose neighbours, `coa_a
 - The internal loop margins of the loops study come from the schematic only. The `tran` bench sees the extracted block.
 - The internal loops are measured with ideal current sources at the inputs only.
 - The extracted runs do not fit the CI budget (Run times).
-- The copies of the parasitics study were run on `ac` at tt, `ss_hot` and `ff_cold`, and not at the project's corners `ss_cold_slow` and `ff_hot_high`. The copies on `tran` at `ss_hot` were run before the resistor revision. No copy was run on `cm` or `noise`.
-- The score on the extracted block ran its 900 samples on a copy with the `vss` and `vdd` resistors merged, and the netlist as extracted only on 90 seeds at `ff_cold` (CMRR under mismatch).
-- The crossings have not been run on the extracted block, and the crossing table above is that of 73105b8, before the compensation of 32 units a side and the larger output mirrors.
-- Case 1's x y term of the equations study was not evaluated at `ff_hot_high`. The samples that failed there sat at an operating point on the old body's negative branch, and the equations study runs at the locked corners only. The present design holds the row there by 14.5 dB on the schematic and 12.9 dB after extraction.
-- The `tran` bench's window assumes a common-mode loop at 0.2 MHz or faster. With 32 units a side the loop crosses at 0.183 MHz after extraction at ff, 125 C, 1.98 V with low resistors and high capacitors, a split of the passive corners that no corner of the project holds, so the window there is 9.1 time constants (case E1 of `doc/design_review.rst`).
-- The gain floor reads 0.5004 to 0.5016 at `ff_cold_res_high` on copies of the extracted netlist, over the project's bound of 0.5 that `sizing.py` holds on the schematic's estimate (case E2).
+- The copies of the parasitics study were run on the netlist extracted at 1ad51bc, before the cascode under the copy into the PMOS diode, on `ac` at tt, `ss_hot` and `ff_cold`, and not at the project's corners `ss_cold_slow` and `ff_hot_high`. The copies on `tran` at `ss_hot` were run before the resistor revision. No copy was run on `cm` or `noise`.
+- The scores on the extracted block ran on copies with the `vss` and `vdd` resistors merged: 900 samples of the block of 1ad51bc, and 300 samples of the present block at `ff_cold` only. The netlist as extracted ran only 90 seeds of the block of 1ad51bc at `ff_cold` (CMRR under mismatch).
+- The crossings have not been run on the extracted block.
+- Case 1's x y term of the equations study was not evaluated at `ff_hot_high`. The samples that failed there sat at an operating point on the old body's negative branch, and the equations study runs at the locked corners only. The present design holds the row there by 16.6 dB on the schematic and 15.0 dB after extraction.
+- The `tran` bench's window assumes a common-mode loop at 0.2 MHz or faster. With 32 units a side the loop crossed at 0.183 MHz after extraction at ff, 125 C, 1.98 V with low resistors and high capacitors on the block of 1ad51bc, a split of the passive corners that no corner of the project holds, so the window there was 9.1 time constants (case E1 of `doc/design_review.rst`). The present block's loop is faster at the sign-off corners in the loops study, and that split was not run again.
+- The headroom table runs at ss, -40 C, 1.62 V only. At `ff_hot_high` without mismatch the tail source `mt1` keeps 34 mV over its saturation voltage and the tail cascode `mt2` 46 mV, under the table's 50 mV, because the common-mode loop holds the tail node at its reference of 0.265 V there. `mt2` reaches its saturation voltage when 0.75 uA is drawn from each of A and B, where the extracted block's 30 samples at that corner draw 0.27 uA at most. No row reads that margin, and `cmrr_ff_hot` holds by 15.0 dB after extraction. These figures come from the review of the copies' cascode on the schematic and extracted block of 0ab5f54.
+- The gain floor reads 0.5004 to 0.5016 at `ff_cold_res_high` on copies of the netlist extracted at 1ad51bc, over the project's bound of 0.5 that `sizing.py` holds on the schematic's estimate (case E2).
 - The `tran` bench judges the damping of the slowest loop. A fast internal loop with a poor margin that does not oscillate dies out before the window ends, so only the loops study sees it.
 - Every resistor is `res_high_po`, whose temperature coefficients ngspice applies. The voltage coefficient of its body and heads, which the kit leaves commented out as still to be verified, is in no simulation.
-- The stretch row `cmrr_conversion` is missed (26.6 dB at the worst sample after extraction, 26.3 dB on the schematic) and `ugf` is missed (3.19 MHz at `ss_hot` after extraction, 3.57 MHz on the schematic). The compensation of 32 units a side is the second of the three attempts at `ugf` that a release needs for a row out of reach, and the first, 18 units a side, read 5.25 MHz. The crossing lies under the first parasitic poles, the copies' PMOS diode near 15 to 20 MHz, Rz cannot grow past the floor bound of 0.5, and the margin after extraction asks for the larger capacitor.
+- The stretch row `cmrr_conversion` is missed (28.0 dB at the worst sample after extraction and on the schematic) and `ugf` is missed (3.08 MHz at `ss_hot` after extraction, 3.46 MHz on the schematic). The compensation of 32 units a side is the second of the three attempts at `ugf` that a release needs for a row out of reach, and the first, 18 units a side, read 5.25 MHz. The crossing lies under the first parasitic poles, the copies' PMOS diode near 15 to 20 MHz, Rz cannot grow past the floor bound of 0.5, and the margin after extraction asks for the larger capacitor.
