@@ -3,7 +3,7 @@
 
 We evaluate Eqs. 3, 4 and 6 of "An Ultra High CMRR Low Voltage Low Power Fully Differential Current Operational Amplifier (COA)", section 2, "The Proposed COA Structure and Performance" with the gm, gds, gmbs and drain current that ngspice reports at the operating point of the COA schematic, summed over each device's fingers, and set them beside the `ac` and `cm` benches at every corner of `signoff/coa_sky130.limits.toml`. The operating point is taken in the circuit of `benches/coa/op.sp`.
 
-The figures come from commit b9d845b3c5a6 with a working tree that was clean, run on 2026-12-25 04:01 UTC from the netlist `build/spice/sky130/coa.spice`. Its 99 ngspice runs took 688 s on 2 workers, and the loop runs 33 s.
+The figures come from commit f08ed6f6cd90 with a working tree that was clean, run on 2026-12-25 15:41 UTC from the netlist `build/spice/sky130/coa.spice`. Its 99 ngspice runs took 113 s on 6 workers, and the loop runs 14 s.
 
 ## Device mapping
 
@@ -12,15 +12,15 @@ The paper's symbols are mapped onto our devices as below, with their values at n
 | symbol | paper | here, for node A | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | lambda1 | current gain of the M3, M12 mirror | cross copy of side n into A, gm(mcxn)/gm(m2n) | 0.5070 | 0.5071 | 0.5073 |
-| lambda2 | current gain of the M7, M8 mirror | PMOS mirror of the own copy, gm(mpmp)/gm(mpdp) | 0.9998 | 0.9998 | 0.9998 |
+| lambda2 | current gain of the M7, M8 mirror | PMOS mirror of the own copy, gm(mpmp)/gm(mpdp) | 0.9998 | 0.9998 | 0.9999 |
 | alpha | not defined in the paper's text | 1, the copy's gate is M2's gate | 1.0000 | 1.0000 | 1.0000 |
-| gm11,13 (uS) | copy of M2 | own copy into the PMOS diode, mcdp | 290.4 | 228.2 | 351.6 |
+| gm11,13 (uS) | copy of M2 | own copy into the PMOS diode, mcdp | 272.3 | 217.8 | 321.2 |
 | gm2,6 (uS) | source-grounded input device | m2p | 537.2 | 429.7 | 633.3 |
-| ro13 \|\| ro14 (MOhm) | the two devices at A | four cascoded branches at A: mpmp under mpmcp, mcxn under mcxcn, mcfp under mcfcp, mcsp under mcscp | 34.4 | 36.2 | 27.7 |
-| gm15 (uS) | gain-stage pair | m15 | 100.3 | 82.5 | 113.3 |
+| ro13 \|\| ro14 (MOhm) | the two devices at A | four cascoded branches at A: mpmp under mpmcp, mcxn under mcxcn, mcfp under mcfcp, mcsp under mcscp | 38.2 | 40.2 | 31.8 |
+| gm15 (uS) | gain-stage pair | m15 | 100.0 | 82.2 | 113.0 |
 | lambda3 | current gain of the M17 to M19 mirror | output NMOS mirror, gm(monp)/gm(mndp) | 1.0057 | 1.0035 | 1.0089 |
 | lambda4 | current gain of the M25, M26 mirror | output PMOS mirror, gm(mopp)/gm(mqdp) | 0.9969 | 0.9970 | 0.9972 |
-| R_SS (GOhm) | output impedance of the IB4 source | regulated tail, mt2 over mt1 with the auxiliary amplifier's gain gm(mtb)/(gds(mtb) + gds(mtm)) on mt2's gate | 0.95 | 0.62 | 1.17 |
+| R_SS (GOhm) | output impedance of the IB4 source | regulated tail, mt2 over mt1 with the auxiliary amplifier's gain gm(mtb)/(gds(mtb) + gds(mtm)) on mt2's gate | 0.52 | 0.37 | 0.55 |
 | gm1,5 (uS) | input device, Eq. 3 | m1p | 395.0 | 324.8 | 463.5 |
 | r_src (MOhm) | none, the loop expression | IB1 source, mibp under its cascode mibcp | 51 | 54 | 42 |
 
@@ -32,13 +32,13 @@ Eq. 4 is evaluated for each side and the two are averaged. The bench's `aid_db` 
 
 | corner | Eq. 4 (dB) | bench at 10 Hz (dB) | ratio (dB) | `aid_db` at 1 kHz | ratio (dB) |
 |---|---|---|---|---|---|
-| tt | 77.22 | 76.87 | +0.35 | 71.98 | +5.24 |
-| ss_hot | 75.86 | 75.50 | +0.36 | 69.52 | +6.34 |
-| ff_cold | 76.53 | 76.19 | +0.34 | 73.11 | +3.42 |
+| tt | 77.80 | 77.46 | +0.35 | 71.94 | +5.86 |
+| ss_hot | 76.54 | 76.18 | +0.36 | 69.50 | +7.04 |
+| ff_cold | 77.31 | 76.96 | +0.35 | 73.24 | +4.07 |
 
-- At tt, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -55.3 degrees, puts the pole at A near 0.69 kHz, and that pole takes 4.89 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.35 dB off.
-- At ss_hot, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -59.9 degrees, puts the pole at A near 0.58 kHz, and that pole takes 5.98 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.36 dB off.
-- At ff_cold, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -45.4 degrees, puts the pole at A near 0.99 kHz, and that pole takes 3.07 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.34 dB off.
+- At tt, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -58.0 degrees, puts the pole at A near 0.62 kHz, and that pole takes 5.52 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.35 dB off.
+- At ss_hot, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -62.4 degrees, puts the pole at A near 0.52 kHz, and that pole takes 6.68 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.36 dB off.
+- At ff_cold, Eq. 4 is a DC gain. The bench's phase at 1 kHz, -49.4 degrees, puts the pole at A near 0.86 kHz, and that pole takes 3.73 dB off the gain at 1 kHz. Against the bench's gain at 10 Hz Eq. 4 is +0.35 dB off.
 
 ## Input resistance, Eq. 3 and the loop expression
 
@@ -60,13 +60,13 @@ Eq. 6 is the product of the input factor (lambda1 + lambda2 alpha gm11/gm2)/(lam
 
 | corner | input factor | 1 + 2 gm15 R_SS | output factor | Eq. 6 (dB) | `cmrr_db` (dB) | ratio (dB) |
 |---|---|---|---|---|---|---|
-| tt | 31.4 | 1.9e+05 | 648.6 | 191.8 | 229.4 | -37.7 |
-| ss_hot | 43.4 | 1.02e+05 | 662.7 | 189.4 | 223.4 | -34.0 |
-| ff_cold | 22.3 | 2.65e+05 | 705.1 | 192.4 | 215.0 | -22.6 |
+| tt | 5228.4 | 1.04e+05 | 648.6 | 231.0 | 256.8 | -25.8 |
+| ss_hot | 4760.8 | 6.1e+04 | 662.7 | 225.7 | 253.0 | -27.3 |
+| ff_cold | 7682.8 | 1.24e+05 | 705.1 | 236.6 | 256.2 | -19.7 |
 
-- At tt, Eq. 6 gives 191.8 dB against 229.4 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0333 and lambda3 - lambda3 lambda4 = +0.0031. What is left of them comes from drain voltages: the own copy mcdp works at 0.71 V and the cross copy mcxp at 0.24 V, the output PMOS diode mqdp at 1.15 V and its mirror mopp at 0.90 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 2525 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.15 MOhm (53 dB more).
-- At ss_hot, Eq. 6 gives 189.4 dB against 223.4 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0239 and lambda3 - lambda3 lambda4 = +0.0030. What is left of them comes from drain voltages: the own copy mcdp works at 0.68 V and the cross copy mcxp at 0.28 V, the output PMOS diode mqdp at 1.02 V and its mirror mopp at 0.81 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 1897 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 0.86 MOhm (53 dB more).
-- At ff_cold, Eq. 6 gives 192.4 dB against 215.0 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = -0.0477 and lambda3 - lambda3 lambda4 = +0.0029. What is left of them comes from drain voltages: the own copy mcdp works at 0.79 V and the cross copy mcxp at 0.21 V, the output PMOS diode mqdp at 1.24 V and its mirror mopp at 0.99 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 4354 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 1.32 MOhm (50 dB more).
+- At tt, Eq. 6 gives 231.0 dB against 256.8 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = +0.0002 and lambda3 - lambda3 lambda4 = +0.0031. The devices of each pair work at these drain voltages: the own copy mcdp at 0.24 V and the cross copy mcxp at 0.24 V, the output PMOS diode mqdp at 1.15 V and its mirror mopp at 0.90 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 17 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 0.01 MOhm (53 dB more).
+- At ss_hot, Eq. 6 gives 225.7 dB against 253.0 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = +0.0002 and lambda3 - lambda3 lambda4 = +0.0030. The devices of each pair work at these drain voltages: the own copy mcdp at 0.28 V and the cross copy mcxp at 0.28 V, the output PMOS diode mqdp at 1.02 V and its mirror mopp at 0.81 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 23 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 0.01 MOhm (51 dB more).
+- At ff_cold, Eq. 6 gives 236.6 dB against 256.2 dB. Its denominators are differences of gains that are equal by design, lambda1 - lambda2 alpha gm11/gm2 = +0.0001 and lambda3 - lambda3 lambda4 = +0.0029. The devices of each pair work at these drain voltages: the own copy mcdp at 0.21 V and the cross copy mcxp at 0.21 V, the output PMOS diode mqdp at 1.24 V and its mirror mopp at 0.99 V. A small error in either difference moves Eq. 6 by many dB. The common-mode loop at A and B, which Eq. 5 leaves out, also absorbs the common-mode current that the copies leave: the bench's common-mode voltage at A at 1 kHz is 10 Ohm times the common-mode input, where the paper's chain gives |lambda1 - lambda2 alpha gm11/gm2| R_A = 0.00 MOhm (53 dB more).
 
 ## CMRR under mismatch, the x y term
 
@@ -82,26 +82,27 @@ The currents are read in the same run as `cmrr_db`: the operating point is the `
 
 | corner | term | worst, predicted (dB) | worst, bench (dB) | ratio (dB) | mean, predicted (dB) | mean, bench (dB) | ratio (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 4/\|x y\| from currents, against `cmrr_db` | 78.0 | 82.8 | -4.7 | 99.3 | 105.0 | -5.6 |
-| tt | 4/\|x y\| from gm, against `cmrr_db` | 82.7 | 82.8 | -0.0 | 105.0 | 105.0 | 0.0 |
-| tt | 1/\|x\| from currents, against `cmrr_dc_db` | 29.2 | 30.1 | -0.9 | 42.4 | 43.4 | -1.0 |
-| tt | 1/\|x\| from gm, against `cmrr_dc_db` | 30.0 | 30.1 | -0.1 | 43.4 | 43.4 | -0.1 |
-| ss_hot | 4/\|x y\| from currents, against `cmrr_db` | 81.4 | 85.3 | -3.9 | 102.8 | 107.7 | -4.9 |
-| ss_hot | 4/\|x y\| from gm, against `cmrr_db` | 85.4 | 85.3 | 0.1 | 107.6 | 107.7 | -0.1 |
-| ss_hot | 1/\|x\| from currents, against `cmrr_dc_db` | 31.0 | 31.7 | -0.7 | 44.3 | 45.0 | -0.7 |
-| ss_hot | 1/\|x\| from gm, against `cmrr_dc_db` | 31.6 | 31.7 | -0.0 | 45.0 | 45.0 | -0.0 |
-| ff_cold | 4/\|x y\| from currents, against `cmrr_db` | 75.3 | 80.9 | -5.5 | 96.7 | 102.6 | -5.9 |
-| ff_cold | 4/\|x y\| from gm, against `cmrr_db` | 80.8 | 80.9 | -0.1 | 102.4 | 102.6 | -0.1 |
-| ff_cold | 1/\|x\| from currents, against `cmrr_dc_db` | 27.9 | 29.0 | -1.1 | 41.1 | 42.2 | -1.1 |
-| ff_cold | 1/\|x\| from gm, against `cmrr_dc_db` | 28.9 | 29.0 | -0.1 | 42.1 | 42.2 | -0.1 |
+| tt | 4/\|x y\| from currents, against `cmrr_db` | 78.1 | 83.3 | -5.2 | 95.7 | 100.3 | -4.7 |
+| tt | 4/\|x y\| from gm, against `cmrr_db` | 83.2 | 83.3 | -0.0 | 100.5 | 100.3 | 0.2 |
+| tt | 1/\|x\| from currents, against `cmrr_dc_db` | 29.5 | 30.6 | -1.2 | 41.7 | 42.4 | -0.8 |
+| tt | 1/\|x\| from gm, against `cmrr_dc_db` | 30.6 | 30.6 | -0.0 | 42.6 | 42.4 | 0.2 |
+| ss_hot | 4/\|x y\| from currents, against `cmrr_db` | 81.5 | 86.4 | -4.8 | 99.1 | 103.1 | -4.0 |
+| ss_hot | 4/\|x y\| from gm, against `cmrr_db` | 86.3 | 86.4 | -0.1 | 103.3 | 103.1 | 0.2 |
+| ss_hot | 1/\|x\| from currents, against `cmrr_dc_db` | 31.3 | 32.2 | -0.9 | 43.5 | 44.1 | -0.6 |
+| ss_hot | 1/\|x\| from gm, against `cmrr_dc_db` | 32.2 | 32.2 | -0.0 | 44.3 | 44.1 | 0.2 |
+| ff_cold | 4/\|x y\| from currents, against `cmrr_db` | 75.4 | 80.8 | -5.4 | 93.0 | 99.8 | -6.8 |
+| ff_cold | 4/\|x y\| from gm, against `cmrr_db` | 80.8 | 80.8 | -0.0 | 99.1 | 99.8 | -0.7 |
+| ff_cold | 1/\|x\| from currents, against `cmrr_dc_db` | 28.1 | 29.5 | -1.4 | 40.3 | 41.4 | -1.0 |
+| ff_cold | 1/\|x\| from gm, against `cmrr_dc_db` | 29.5 | 29.5 | -0.0 | 41.6 | 41.4 | 0.3 |
 
-- At tt, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.89 and y 0.67 times the current-based values (median over the samples). With gm the worst sample reads 82.7 dB and the mean 105.0 dB, -0.0 and +0.0 dB from the bench.
-- At tt, the bench reads 4.7 to 4.8 dB under the prediction from gm in seeds 6, 17, where |x| from gm is 0.0018 to 0.0048 and `cmrr_dc_db` reads 46.8 to 49.9 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 3.2% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
-- At ss_hot, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.91 and y 0.70 times the current-based values (median over the samples). With gm the worst sample reads 85.4 dB and the mean 107.6 dB, +0.1 and -0.1 dB from the bench.
-- At ss_hot, the bench reads 3.7 dB under the prediction from gm in seed 17, where |x| from gm is 0.0016 and `cmrr_dc_db` reads 52.2 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 2.3% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
-- At ff_cold, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.86 and y 0.64 times the current-based values (median over the samples). With gm the worst sample reads 80.8 dB and the mean 102.4 dB, -0.1 and -0.1 dB from the bench.
-- At ff_cold, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 28.9 dB against 29.0 dB.
-- At ff_cold, the bench reads 3.3 to 5.9 dB under the prediction from gm in seeds 13, 17, 25, where |x| from gm is 0.0021 to 0.0081 and `cmrr_dc_db` reads 39.8 to 47.4 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 4.5% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At tt, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.89 and y 0.64 times the current-based values (median over the samples). With gm the worst sample reads 83.2 dB and the mean 100.5 dB, -0.0 and +0.2 dB from the bench.
+- At tt, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 30.6 dB against 30.6 dB.
+- At tt, the bench reads 4.5 dB under the prediction from gm in seed 3, where |x| from gm is 0.0003 and `cmrr_dc_db` reads 66.9 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 0.0% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At ss_hot, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.91 and y 0.67 times the current-based values (median over the samples). With gm the worst sample reads 86.3 dB and the mean 103.3 dB, -0.1 and +0.2 dB from the bench.
+- At ss_hot, the bench reads 4.3 dB under the prediction from gm in seed 3, where |x| from gm is 0.0002 and `cmrr_dc_db` reads 69.9 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 0.0% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
+- At ff_cold, x and y come from DC currents. A threshold mismatch moves a device's gm by a smaller share than its current, half as much in strong inversion, and the same sums taken from gm give x 0.87 and y 0.62 times the current-based values (median over the samples). With gm the worst sample reads 80.8 dB and the mean 99.1 dB, -0.0 and -0.7 dB from the bench.
+- At ff_cold, the conversion 1/|x| from currents misses `cmrr_dc_db` at the worst sample for the same reason. From gm it reads 29.5 dB against 29.5 dB.
+- At ff_cold, the bench reads 3.9 to 5.2 dB under the prediction from gm in seeds 3, 25, where |x| from gm is 0.0003 and `cmrr_dc_db` reads 65.6 to 66.6 dB. The term leaves out every other path from a common-mode input to a differential signal, and where x nearly vanishes those paths remain. One of them is the common-mode current that the copies leave at A and B, 0.0% of the input at the nominal operating point, which any side-to-side difference at A and B or in M15 and M16 turns into a differential signal.
 
 ## Internal loops
 
@@ -109,18 +110,18 @@ The design target is 45 degrees of phase margin for each internal loop at every 
 
 | loop | corner | crossover (MHz) | margin (deg) | `gain_db` |
 |---|---|---|---|---|
-| cm | tt | 0.31 | 90.9 | 53.0 |
-| cm | ss_hot | 0.26 | 91.0 | 52.9 |
-| cm | ff_cold | 0.30 | 90.9 | 49.5 |
-| tail | tt | 12.21 | 77.7 | 37.8 |
-| tail | ss_hot | 8.59 | 80.3 | 35.0 |
-| tail | ff_cold | 17.51 | 73.9 | 39.2 |
-| follower_p | tt | 66.40 | 59.2 | 78.4 |
-| follower_p | ss_hot | 54.83 | 60.1 | 75.3 |
-| follower_p | ff_cold | 74.75 | 59.4 | 78.7 |
-| follower_n | tt | 66.40 | 59.2 | 78.4 |
-| follower_n | ss_hot | 54.83 | 60.1 | 75.3 |
-| follower_n | ff_cold | 74.75 | 59.4 | 78.7 |
+| cm | tt | 0.40 | 90.7 | 56.1 |
+| cm | ss_hot | 0.29 | 90.8 | 54.8 |
+| cm | ff_cold | 0.58 | 90.5 | 56.5 |
+| tail | tt | 11.97 | 78.1 | 37.6 |
+| tail | ss_hot | 8.45 | 80.6 | 34.9 |
+| tail | ff_cold | 17.06 | 74.6 | 39.1 |
+| follower_p | tt | 65.39 | 59.8 | 78.4 |
+| follower_p | ss_hot | 54.09 | 60.6 | 75.3 |
+| follower_p | ff_cold | 73.44 | 60.0 | 78.7 |
+| follower_n | tt | 65.39 | 59.8 | 78.4 |
+| follower_n | ss_hot | 54.09 | 60.6 | 75.3 |
+| follower_n | ff_cold | 73.44 | 60.0 | 78.7 |
 
 Every loop meets the target at every corner.
 
@@ -132,103 +133,103 @@ x and y from drain currents, the CMRR they predict, the same from gm, and the be
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | +0.0175 | -0.0043 | 94.5 | 97.4 | 97.0 | 35.5 | 0.394 |
-| 2 | +0.0225 | +0.0223 | 78.0 | 83.4 | 83.4 | 34.2 | 0.219 |
-| 3 | -0.0178 | +0.0007 | 110.6 | 114.5 | 114.3 | 35.4 | 0.244 |
-| 4 | +0.0033 | -0.0279 | 92.9 | 96.2 | 101.8 | 55.2 | 0.103 |
-| 5 | -0.0048 | -0.0063 | 102.4 | 104.9 | 105.8 | 48.2 | 0.184 |
-| 6 | -0.0062 | +0.0017 | 111.6 | 143.6 | 138.8 | 46.8 | 0.078 |
-| 7 | +0.0053 | +0.0074 | 100.2 | 106.6 | 107.2 | 46.5 | 0.186 |
-| 8 | -0.0125 | -0.0055 | 95.3 | 99.3 | 100.2 | 40.2 | 0.019 |
-| 9 | +0.0101 | -0.0133 | 89.4 | 93.4 | 93.0 | 40.8 | 0.060 |
-| 10 | +0.0158 | -0.0083 | 89.7 | 93.9 | 94.5 | 37.4 | 0.110 |
-| 11 | -0.0045 | -0.0222 | 92.0 | 96.3 | 97.4 | 48.6 | 0.065 |
-| 12 | +0.0058 | +0.0028 | 108.0 | 123.4 | 121.8 | 44.5 | 0.158 |
-| 13 | +0.0080 | +0.0011 | 113.2 | 129.1 | 128.3 | 41.5 | 0.185 |
-| 14 | +0.0348 | -0.0134 | 78.6 | 82.7 | 82.8 | 30.1 | 0.635 |
-| 15 | +0.0021 | +0.0004 | 132.9 | 127.0 | 130.9 | 60.4 | 0.172 |
-| 16 | -0.0182 | -0.0121 | 85.2 | 91.0 | 91.9 | 36.8 | 0.191 |
-| 17 | +0.0027 | -0.0013 | 121.3 | 127.5 | 122.8 | 49.9 | 0.119 |
-| 18 | -0.0013 | -0.0224 | 103.0 | 102.3 | 102.0 | 52.6 | 0.095 |
-| 19 | -0.0138 | +0.0110 | 88.5 | 91.3 | 90.8 | 37.7 | 0.156 |
-| 20 | -0.0035 | +0.0235 | 93.8 | 101.1 | 99.2 | 50.5 | 0.089 |
-| 21 | -0.0189 | +0.0128 | 84.4 | 89.7 | 90.0 | 35.7 | 0.072 |
-| 22 | +0.0204 | +0.0171 | 81.2 | 85.6 | 85.1 | 34.2 | 0.294 |
-| 23 | -0.0119 | +0.0069 | 93.7 | 97.6 | 97.6 | 39.3 | 0.173 |
-| 24 | -0.0098 | +0.0081 | 94.1 | 99.5 | 100.1 | 42.0 | 0.067 |
-| 25 | -0.0024 | -0.0186 | 99.0 | 99.2 | 97.0 | 46.9 | 0.070 |
-| 26 | +0.0107 | +0.0004 | 120.1 | 128.7 | 130.1 | 41.7 | 0.183 |
-| 27 | -0.0055 | -0.0126 | 95.2 | 100.4 | 101.1 | 48.1 | 0.286 |
-| 28 | +0.0078 | -0.0036 | 102.9 | 113.0 | 113.6 | 44.3 | 0.064 |
-| 29 | +0.0021 | +0.0003 | 134.8 | 130.6 | 130.8 | 54.6 | 0.147 |
-| 30 | -0.0082 | +0.0104 | 93.5 | 100.2 | 99.6 | 42.6 | 0.088 |
+| 1 | -0.0172 | +0.0077 | 89.6 | 95.9 | 95.8 | 36.5 | 0.102 |
+| 2 | +0.0013 | -0.0084 | 111.2 | 110.9 | 111.0 | 54.3 | 0.100 |
+| 3 | +0.0003 | -0.0039 | 129.5 | 132.2 | 127.7 | 66.9 | 0.107 |
+| 4 | +0.0159 | +0.0033 | 97.6 | 104.4 | 104.5 | 36.8 | 0.102 |
+| 5 | -0.0290 | -0.0171 | 78.1 | 83.2 | 83.3 | 31.9 | 0.342 |
+| 6 | -0.0040 | +0.0107 | 99.5 | 103.0 | 103.0 | 47.4 | 0.122 |
+| 7 | -0.0071 | +0.0032 | 104.8 | 109.2 | 109.4 | 44.1 | 0.080 |
+| 8 | +0.0206 | +0.0097 | 86.0 | 93.4 | 93.3 | 34.9 | 0.277 |
+| 9 | +0.0049 | -0.0173 | 93.4 | 98.2 | 98.5 | 47.9 | 0.003 |
+| 10 | +0.0156 | +0.0003 | 118.1 | 124.6 | 125.0 | 36.9 | 0.201 |
+| 11 | +0.0022 | +0.0120 | 103.5 | 109.8 | 110.7 | 56.4 | 0.169 |
+| 12 | +0.0093 | +0.0087 | 93.8 | 98.0 | 97.2 | 40.4 | 0.019 |
+| 13 | -0.0039 | -0.0012 | 118.9 | 120.4 | 121.5 | 52.7 | 0.207 |
+| 14 | +0.0055 | +0.0043 | 104.7 | 109.2 | 109.1 | 45.6 | 0.287 |
+| 15 | +0.0315 | -0.0097 | 82.4 | 86.6 | 86.6 | 31.1 | 0.467 |
+| 16 | -0.0193 | +0.0179 | 81.3 | 86.6 | 86.8 | 35.1 | 0.216 |
+| 17 | -0.0090 | +0.0059 | 97.6 | 102.1 | 102.1 | 41.7 | 0.152 |
+| 18 | +0.0094 | +0.0111 | 91.7 | 98.4 | 98.5 | 41.9 | 0.042 |
+| 19 | -0.0214 | -0.0042 | 93.0 | 98.6 | 98.8 | 34.6 | 0.042 |
+| 20 | +0.0137 | +0.0237 | 81.8 | 86.4 | 86.5 | 38.6 | 0.248 |
+| 21 | -0.0127 | -0.0093 | 90.6 | 95.3 | 95.4 | 39.6 | 0.017 |
+| 22 | -0.0135 | -0.0172 | 84.7 | 90.1 | 90.1 | 38.8 | 0.317 |
+| 23 | +0.0147 | -0.0283 | 79.7 | 84.4 | 84.5 | 37.6 | 0.232 |
+| 24 | -0.0254 | -0.0170 | 79.3 | 85.1 | 85.1 | 33.2 | 0.356 |
+| 25 | -0.0004 | +0.0207 | 112.8 | 118.8 | 116.1 | 66.2 | 0.061 |
+| 26 | +0.0067 | -0.0066 | 99.1 | 103.8 | 103.1 | 42.7 | 0.040 |
+| 27 | +0.0138 | +0.0187 | 83.8 | 89.5 | 89.7 | 38.2 | 0.488 |
+| 28 | +0.0016 | +0.0074 | 110.3 | 114.9 | 114.6 | 56.3 | 0.156 |
+| 29 | -0.0336 | -0.0068 | 84.9 | 88.9 | 89.0 | 30.6 | 0.312 |
+| 30 | +0.0215 | +0.0074 | 88.0 | 92.7 | 92.6 | 34.2 | 0.497 |
 
 ### ss_hot
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | +0.0143 | -0.0037 | 97.5 | 99.7 | 99.3 | 37.2 | 0.320 |
-| 2 | +0.0181 | +0.0187 | 81.4 | 86.3 | 86.4 | 35.8 | 0.174 |
-| 3 | -0.0143 | +0.0006 | 112.7 | 115.6 | 115.2 | 37.1 | 0.196 |
-| 4 | +0.0025 | -0.0234 | 96.8 | 99.2 | 103.4 | 55.6 | 0.083 |
-| 5 | -0.0038 | -0.0052 | 106.2 | 107.6 | 108.3 | 49.8 | 0.151 |
-| 6 | -0.0050 | +0.0016 | 114.2 | 137.9 | 135.7 | 48.4 | 0.062 |
-| 7 | +0.0045 | +0.0062 | 103.1 | 109.6 | 110.1 | 47.7 | 0.156 |
-| 8 | -0.0104 | -0.0046 | 98.4 | 101.8 | 102.5 | 41.5 | 0.013 |
-| 9 | +0.0082 | -0.0112 | 92.8 | 96.1 | 95.9 | 42.6 | 0.046 |
-| 10 | +0.0127 | -0.0070 | 93.1 | 96.7 | 97.2 | 39.0 | 0.089 |
-| 11 | -0.0037 | -0.0186 | 95.4 | 99.1 | 99.9 | 50.0 | 0.055 |
-| 12 | +0.0046 | +0.0024 | 111.3 | 129.9 | 129.0 | 46.6 | 0.124 |
-| 13 | +0.0064 | +0.0009 | 116.6 | 127.8 | 126.6 | 43.6 | 0.146 |
-| 14 | +0.0282 | -0.0114 | 81.9 | 85.4 | 85.3 | 31.7 | 0.518 |
-| 15 | +0.0017 | +0.0003 | 137.0 | 129.2 | 132.3 | 61.0 | 0.143 |
-| 16 | -0.0148 | -0.0101 | 88.5 | 94.0 | 94.7 | 38.2 | 0.160 |
-| 17 | +0.0023 | -0.0010 | 124.3 | 129.7 | 126.0 | 52.2 | 0.095 |
-| 18 | -0.0008 | -0.0189 | 108.5 | 105.9 | 105.6 | 55.0 | 0.075 |
-| 19 | -0.0112 | +0.0093 | 91.8 | 93.9 | 93.5 | 39.5 | 0.124 |
-| 20 | -0.0029 | +0.0198 | 97.0 | 103.9 | 102.6 | 52.7 | 0.071 |
-| 21 | -0.0152 | +0.0108 | 87.8 | 92.6 | 92.8 | 37.3 | 0.057 |
-| 22 | +0.0166 | +0.0143 | 84.5 | 88.4 | 88.0 | 35.9 | 0.234 |
-| 23 | -0.0096 | +0.0058 | 97.2 | 100.3 | 100.3 | 41.0 | 0.140 |
-| 24 | -0.0078 | +0.0068 | 97.6 | 102.5 | 102.9 | 43.5 | 0.053 |
-| 25 | -0.0020 | -0.0156 | 102.3 | 102.0 | 100.2 | 48.9 | 0.062 |
-| 26 | +0.0088 | +0.0003 | 123.5 | 135.9 | 139.3 | 43.0 | 0.153 |
-| 27 | -0.0044 | -0.0107 | 98.6 | 103.2 | 103.6 | 49.6 | 0.238 |
-| 28 | +0.0062 | -0.0031 | 106.4 | 116.6 | 117.0 | 45.8 | 0.052 |
-| 29 | +0.0017 | +0.0002 | 139.4 | 133.1 | 133.5 | 56.3 | 0.121 |
-| 30 | -0.0065 | +0.0087 | 96.9 | 103.4 | 102.9 | 44.4 | 0.077 |
+| 1 | -0.0140 | +0.0065 | 92.9 | 98.8 | 98.7 | 38.1 | 0.082 |
+| 2 | +0.0009 | -0.0071 | 115.8 | 113.9 | 114.1 | 56.2 | 0.084 |
+| 3 | +0.0002 | -0.0032 | 135.9 | 135.9 | 131.6 | 69.9 | 0.090 |
+| 4 | +0.0128 | +0.0029 | 100.8 | 107.8 | 108.1 | 38.4 | 0.080 |
+| 5 | -0.0235 | -0.0143 | 81.5 | 86.3 | 86.4 | 33.5 | 0.277 |
+| 6 | -0.0032 | +0.0090 | 103.0 | 105.9 | 105.9 | 49.0 | 0.100 |
+| 7 | -0.0057 | +0.0028 | 108.1 | 111.8 | 112.0 | 45.7 | 0.065 |
+| 8 | +0.0169 | +0.0083 | 89.2 | 96.4 | 96.5 | 36.4 | 0.226 |
+| 9 | +0.0040 | -0.0145 | 96.7 | 101.0 | 101.3 | 49.4 | 0.003 |
+| 10 | +0.0125 | +0.0002 | 122.7 | 123.3 | 123.0 | 38.5 | 0.161 |
+| 11 | +0.0019 | +0.0102 | 106.5 | 112.4 | 113.1 | 57.8 | 0.140 |
+| 12 | +0.0075 | +0.0073 | 97.2 | 100.8 | 100.1 | 42.1 | 0.020 |
+| 13 | -0.0032 | -0.0009 | 123.0 | 123.0 | 123.9 | 54.0 | 0.172 |
+| 14 | +0.0044 | +0.0035 | 108.2 | 112.3 | 112.3 | 47.3 | 0.235 |
+| 15 | +0.0255 | -0.0082 | 85.6 | 89.2 | 89.2 | 32.7 | 0.378 |
+| 16 | -0.0156 | +0.0151 | 84.6 | 89.5 | 89.7 | 36.7 | 0.174 |
+| 17 | -0.0073 | +0.0049 | 100.9 | 104.8 | 104.7 | 43.3 | 0.124 |
+| 18 | +0.0076 | +0.0094 | 95.0 | 101.4 | 101.5 | 43.5 | 0.032 |
+| 19 | -0.0174 | -0.0035 | 96.4 | 101.5 | 101.7 | 36.2 | 0.031 |
+| 20 | +0.0111 | +0.0197 | 85.2 | 89.3 | 89.4 | 40.3 | 0.203 |
+| 21 | -0.0103 | -0.0078 | 93.9 | 98.0 | 98.1 | 41.2 | 0.011 |
+| 22 | -0.0110 | -0.0145 | 88.1 | 93.0 | 93.0 | 40.4 | 0.260 |
+| 23 | +0.0119 | -0.0238 | 83.0 | 87.2 | 87.2 | 39.2 | 0.189 |
+| 24 | -0.0208 | -0.0142 | 82.6 | 88.1 | 88.1 | 34.7 | 0.290 |
+| 25 | -0.0005 | +0.0174 | 113.8 | 122.7 | 120.0 | 68.8 | 0.049 |
+| 26 | +0.0054 | -0.0055 | 102.7 | 106.8 | 106.1 | 44.5 | 0.037 |
+| 27 | +0.0111 | +0.0157 | 87.2 | 92.6 | 92.8 | 39.8 | 0.400 |
+| 28 | +0.0013 | +0.0062 | 113.7 | 117.7 | 117.5 | 57.9 | 0.128 |
+| 29 | -0.0273 | -0.0056 | 88.3 | 91.6 | 91.8 | 32.2 | 0.249 |
+| 30 | +0.0175 | +0.0060 | 91.6 | 95.7 | 95.8 | 35.8 | 0.404 |
 
 ### ff_cold
 
 | seed | x | y | 4/\|x y\| (dB) | from gm (dB) | `cmrr_db` | `cmrr_dc_db` | `servo_ua` |
 |---|---|---|---|---|---|---|---|
-| 1 | +0.0201 | -0.0050 | 92.0 | 96.0 | 95.5 | 34.3 | 0.464 |
-| 2 | +0.0265 | +0.0258 | 75.3 | 81.1 | 81.1 | 33.0 | 0.262 |
-| 3 | -0.0202 | +0.0007 | 109.3 | 113.7 | 113.7 | 34.3 | 0.282 |
-| 4 | +0.0037 | -0.0325 | 90.4 | 94.0 | 102.6 | 56.9 | 0.131 |
-| 5 | -0.0058 | -0.0076 | 99.2 | 103.4 | 104.5 | 47.1 | 0.219 |
-| 6 | -0.0078 | +0.0017 | 109.7 | 126.2 | 128.0 | 45.5 | 0.098 |
-| 7 | +0.0058 | +0.0085 | 98.2 | 103.8 | 104.7 | 45.9 | 0.215 |
-| 8 | -0.0146 | -0.0064 | 92.7 | 97.7 | 98.9 | 39.5 | 0.030 |
-| 9 | +0.0122 | -0.0156 | 86.5 | 91.4 | 91.0 | 39.4 | 0.075 |
-| 10 | +0.0183 | -0.0096 | 87.1 | 91.8 | 92.7 | 36.5 | 0.121 |
-| 11 | -0.0052 | -0.0259 | 89.5 | 94.1 | 94.9 | 47.2 | 0.074 |
-| 12 | +0.0070 | +0.0030 | 105.7 | 116.0 | 113.9 | 42.6 | 0.197 |
-| 13 | +0.0092 | +0.0011 | 111.8 | 135.0 | 130.9 | 39.8 | 0.223 |
-| 14 | +0.0403 | -0.0156 | 76.1 | 80.8 | 80.9 | 29.0 | 0.745 |
-| 15 | +0.0027 | +0.0007 | 126.4 | 126.7 | 131.8 | 59.8 | 0.206 |
-| 16 | -0.0213 | -0.0141 | 82.5 | 88.6 | 89.7 | 36.0 | 0.219 |
-| 17 | +0.0034 | -0.0015 | 117.6 | 125.5 | 119.5 | 47.4 | 0.153 |
-| 18 | -0.0010 | -0.0258 | 103.6 | 100.0 | 99.5 | 51.3 | 0.107 |
-| 19 | -0.0160 | +0.0129 | 85.7 | 89.7 | 89.0 | 36.4 | 0.187 |
-| 20 | -0.0045 | +0.0272 | 90.2 | 98.5 | 95.8 | 48.1 | 0.114 |
-| 21 | -0.0222 | +0.0148 | 81.7 | 87.3 | 87.7 | 34.6 | 0.081 |
-| 22 | +0.0235 | +0.0200 | 78.6 | 83.6 | 82.9 | 32.9 | 0.351 |
-| 23 | -0.0138 | +0.0081 | 91.1 | 95.8 | 95.8 | 38.2 | 0.201 |
-| 24 | -0.0117 | +0.0094 | 91.3 | 97.0 | 97.8 | 40.9 | 0.079 |
-| 25 | -0.0019 | -0.0216 | 99.6 | 97.7 | 94.4 | 45.2 | 0.091 |
-| 26 | +0.0126 | +0.0004 | 117.8 | 123.5 | 124.8 | 40.9 | 0.215 |
-| 27 | -0.0070 | -0.0146 | 91.9 | 98.2 | 99.1 | 46.8 | 0.336 |
-| 28 | +0.0095 | -0.0040 | 100.3 | 108.8 | 109.7 | 43.2 | 0.078 |
-| 29 | +0.0026 | +0.0005 | 129.6 | 130.1 | 130.2 | 53.1 | 0.176 |
-| 30 | -0.0098 | +0.0119 | 90.7 | 97.4 | 96.6 | 41.1 | 0.101 |
+| 1 | -0.0203 | +0.0088 | 87.0 | 93.2 | 93.2 | 35.3 | 0.123 |
+| 2 | +0.0010 | -0.0099 | 112.4 | 109.9 | 109.9 | 54.0 | 0.126 |
+| 3 | +0.0004 | -0.0047 | 126.9 | 131.8 | 126.6 | 65.6 | 0.126 |
+| 4 | +0.0185 | +0.0037 | 95.3 | 101.2 | 101.3 | 35.6 | 0.118 |
+| 5 | -0.0340 | -0.0200 | 75.4 | 80.8 | 80.8 | 30.7 | 0.403 |
+| 6 | -0.0042 | +0.0124 | 97.8 | 101.0 | 101.0 | 46.5 | 0.137 |
+| 7 | -0.0083 | +0.0037 | 102.2 | 107.2 | 107.5 | 42.9 | 0.093 |
+| 8 | +0.0243 | +0.0110 | 83.5 | 90.4 | 90.4 | 33.7 | 0.332 |
+| 9 | +0.0058 | -0.0202 | 90.6 | 96.1 | 96.4 | 46.7 | 0.005 |
+| 10 | +0.0179 | +0.0004 | 115.8 | 143.6 | 171.8 | 35.8 | 0.234 |
+| 11 | +0.0027 | +0.0139 | 100.5 | 107.6 | 108.5 | 55.2 | 0.197 |
+| 12 | +0.0106 | +0.0101 | 91.4 | 96.0 | 95.0 | 39.2 | 0.022 |
+| 13 | -0.0050 | -0.0015 | 114.4 | 119.2 | 120.4 | 51.3 | 0.251 |
+| 14 | +0.0062 | +0.0050 | 102.2 | 107.0 | 106.8 | 44.6 | 0.338 |
+| 15 | +0.0368 | -0.0112 | 79.7 | 84.7 | 84.7 | 29.9 | 0.552 |
+| 16 | -0.0219 | +0.0206 | 79.0 | 84.3 | 84.5 | 34.1 | 0.250 |
+| 17 | -0.0104 | +0.0069 | 95.0 | 100.0 | 100.0 | 40.6 | 0.176 |
+| 18 | +0.0110 | +0.0126 | 89.2 | 95.7 | 95.8 | 40.8 | 0.048 |
+| 19 | -0.0250 | -0.0048 | 90.4 | 96.2 | 96.4 | 33.5 | 0.049 |
+| 20 | +0.0164 | +0.0280 | 78.8 | 84.1 | 84.2 | 37.4 | 0.296 |
+| 21 | -0.0150 | -0.0109 | 87.8 | 93.4 | 93.6 | 38.4 | 0.021 |
+| 22 | -0.0161 | -0.0200 | 81.9 | 87.8 | 87.7 | 37.5 | 0.379 |
+| 23 | +0.0170 | -0.0327 | 77.1 | 82.3 | 82.4 | 36.5 | 0.274 |
+| 24 | -0.0301 | -0.0197 | 76.6 | 82.6 | 82.6 | 31.9 | 0.424 |
+| 25 | -0.0009 | +0.0239 | 105.4 | 119.3 | 115.4 | 66.6 | 0.069 |
+| 26 | +0.0073 | -0.0076 | 97.1 | 101.7 | 100.9 | 41.7 | 0.053 |
+| 27 | +0.0160 | +0.0216 | 81.3 | 87.0 | 87.2 | 37.1 | 0.577 |
+| 28 | +0.0019 | +0.0086 | 107.8 | 112.9 | 112.5 | 55.2 | 0.184 |
+| 29 | -0.0393 | -0.0080 | 82.1 | 87.0 | 87.1 | 29.5 | 0.369 |
+| 30 | +0.0250 | +0.0087 | 85.3 | 90.5 | 90.4 | 33.0 | 0.590 |
