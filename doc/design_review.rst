@@ -102,7 +102,7 @@ The fix is a transient bench on the extracted netlist at every corner. It ramps 
 Status: covered on the schematic, and after RC extraction by the ``tran`` rows. The internal loop margins are read on the schematic only. The case was real for this design twice. The first common-mode loop oscillated while every AC row passed (case F1 below), and the tail's loop had 9 to 18 degrees of margin while every row passed, the ``tran`` bench included (case L1 below).
 
 - ``benches/coa/tran.sp`` runs the block in unity current feedback, ramps the supply, and steps the input, ``iref`` and ``vdd`` (case T2). Its rows ``start``, ``settle_dm`` and ``settle_bias`` are met on the schematic. After RC extraction in the sign-off run of ``coa_sky130`` at 0ab5f54, ``start`` reads 1 at every corner, ``settle_dm`` 7.0e-7 % or less and ``settle_bias`` 1.9e-4 % or less. The options hold ``rshunt=1e12`` because without it ``settle_bias`` read a solver residual of up to 8 % at ``ss_hot`` on an earlier extraction (``doc/coa_sky130.md``). ``unbuilt:coa_stability`` left ``signoff/pending``.
-- ``designs/coa/loops.py`` measures each internal loop's margin with Tian's probe on a copy of the schematic, and ``make equations`` prints the table in ``doc/coa_equations.md``. Our design target is 45 degrees for each loop at every corner. The common-mode loop has about 91 degrees near 0.26 to 0.31 MHz, the tail's loop 74 to 80 degrees near 9 to 18 MHz, and each input follower 59 to 60 degrees near 55 to 75 MHz (``make equations`` at the design of 1ad51bc).
+- ``designs/coa/loops.py`` measures each internal loop's margin with Tian's probe on a copy of the schematic, and ``make equations`` prints the table in ``doc/coa_equations.md``. Our design target is 45 degrees for each loop at every corner. The common-mode loop has about 91 degrees near 0.29 to 0.58 MHz, the tail's loop 75 to 81 degrees near 8 to 17 MHz, and each input follower about 60 degrees near 54 to 73 MHz (``make equations`` at f08ed6f).
 - The ``tran`` bench reads the damping of the slowest loop only. Its window is ten time constants of the common-mode loop's crossover, so a fast loop with a poor margin that does not oscillate has died out before the window ends. Without its capacitor the tail's loop passes ``tran``. Only the loops study sees such a loop, and only on the schematic, because an extracted netlist cannot be cut open.
 
 PTAT start-up
@@ -268,7 +268,7 @@ The revision:
    * - F3
      - M1 at L = 2 um: Rin of 58 to 66 Ohm at ``ss_hot`` and 26 to 28 degrees of margin in the M1 and M2 follower loop, in the reviewer's runs with its own sizes (M2 10/1, copies 5/1).
      - The reviewer proposed a gate-boosted M1 and 0.3 pF at M1's drain. Neither was needed with our sizes. IB1 went to 25 uA and V(inp) to 0.18 V, and the larger M2 and copies load M1's drain.
-     - Rin is 41.55 Ohm at ``ss_hot`` after RC extraction and 40.96 Ohm on the schematic in the sign-off run of ``coa_sky130`` at 0ab5f54. The loops study, with Tian's probe at M2's gate, reads 59.2 to 60.1 degrees at 55 to 75 MHz at the three corners.
+     - Rin is 41.55 Ohm at ``ss_hot`` after RC extraction and 40.96 Ohm on the schematic in the sign-off run of ``coa_sky130`` at 0ab5f54. The loops study, with Tian's probe at M2's gate, reads 59.8 to 60.6 degrees at 54 to 73 MHz at the three corners.
    * - F4
      - M2 and the copies at L = 1 um: their flicker noise at 100 kHz may not fit the noise budget (reviewer's runs, 8.6 to 12.1 pA/sqrt(Hz) from M2 alone at L = 1 um with its sizes, against 4.4 at L = 4 um).
      - L of 3 to 4 um for M2 and the copies, with the mirror poles and the compensation checked again.

@@ -207,7 +207,7 @@ The open-loop benches share one circuit, `benches/coa/open_loop.inc`. It loads e
 
 The `ac` bench prints `polarity = failed` in place of `aid_db` and `pm_deg` when Re(Aid) at 1 kHz is not positive, which `signoff` reads as a failed run.
 
-The `tran` bench returns each output current to its own input through bench-only current-controlled sources. Each step is followed by a window of ten time constants of a 0.2 MHz crossover (7.96 us), under the common-mode loop's 0.26 to 0.31 MHz with 32 units a side (loops study, `doc/coa_equations.md`, at 1ad51bc; 0.46 to 0.55 MHz with 18 units), to leave room for the capacitance that extraction adds at A and B. The residual is read over the half period after each window. The figures are defined as follows:
+The `tran` bench returns each output current to its own input through bench-only current-controlled sources. Each step is followed by a window of ten time constants of a 0.2 MHz crossover (7.96 us), under the common-mode loop's 0.29 to 0.58 MHz (loops study, `doc/coa_equations.md`, at f08ed6f), to leave room for the capacitance that extraction adds at A and B. The residual is read over the half period after each window. The figures are defined as follows:
 
 - `start_ok` is 1 when, over the span before the first step, A, B, the tail node, M1's drains and both inputs sit within 10 mV of an `op` of the same circuit at full supply, and the supply current within 1 %. The smallest branch of the current table, 2.5 uA, is 1.3 % of the total.
 - `settle_dm_pct` is the differential output current's distance from an `op` of the closed loop with the step applied, per 2 uA step. A block that does not respond reads near 100.
