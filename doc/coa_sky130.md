@@ -468,7 +468,7 @@ A few groups cannot be common-centroid as sized:
 - `coa_tailc` and `coa_biascg` hold one device each and are likewise `guarded`.
 - Arrays of one-finger units take 1 finger a unit where 2 would leave more than one member with an odd unit count.
 
-Every group cell passes DRC, LVS and RC extraction in `prims_sky130` (the MiM cells with capacitance only, like `mim_s` to `mim_l`), and the library's layout rules pass on every cell with its rule file. `signoff run signoff/prims_sky130.toml` at 28ab329 ended in SIGNOFF PASS in 56 s on 8 cores, with 52 cells (the 24 of the primitives and the 28 group cells) and both faults caught. The array bench of `prims_sky130` reads the current ratios of `coa_copies`, `coa_outn` and `coa_nbias` on their RC-extracted netlists, at worst 0.0023, 0.014 and 0.013 % against the 0.5 % rows (`doc/prims_sky130.md`, run at cf271dd).
+Every group cell passes DRC, LVS and RC extraction in `prims_sky130` (the MiM cells with capacitance only, like `mim_s` to `mim_l`), and the library's layout rules pass on every cell with its rule file. `signoff run signoff/prims_sky130.toml -j 2` at 758dbe0, whose cells are those of 0ab5f54, ended in SIGNOFF PASS in 145 s beside other runs, with 52 cells (the 24 of the primitives and the 28 group cells) and both faults caught. The array bench of `prims_sky130` reads the current ratios of `coa_copies`, `coa_outn` and `coa_nbias` on their RC-extracted netlists, at worst 0.0023, 0.014 and 0.013 % against the 0.5 % rows (`doc/prims_sky130.md`, run at cf271dd).
 
 ## Layout
 
