@@ -51,19 +51,24 @@ def test_garbled_figure_fails(value):
 
 # LIMITS AND SEEDS
 
-def test_limit_is_the_rows_minimum(tmp_path):
+def edited_limits(tmp_path, old, new):
+    """A copy of the locked limits with one row's lines replaced."""
     path = tmp_path / "limits.toml"
     text = (ROOT / "signoff" / "coa_sky130.limits.toml").read_text()
-    path.write_text(text.replace('figure = "cm.cmrr_db"\nmin = 70', 'figure = "cm.cmrr_db"\nmin = 65.5'))
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_limit_is_the_rows_minimum(tmp_path):
+    path = edited_limits(tmp_path, 'figure = "cm.cmrr_db"\nmin = 70', 'figure = "cm.cmrr_db"\nmin = 65.5')
     corners, limit = score.read_limits(path)
     assert limit == 65.5
     assert [corner["name"] for corner in corners] == ["tt", "ss_hot", "ff_cold"]
 
 
 def test_row_without_minimum_fails(tmp_path):
-    path = tmp_path / "limits.toml"
-    text = (ROOT / "signoff" / "coa_sky130.limits.toml").read_text()
-    path.write_text(text.replace('figure = "cm.cmrr_db"\nmin = 70', 'figure = "cm.cmrr_db"\nmax = 70'))
+    path = edited_limits(tmp_path, 'figure = "cm.cmrr_db"\nmin = 70', 'figure = "cm.cmrr_db"\nmax = 70')
     with pytest.raises(ValueError, match="no lower limit"):
         score.read_limits(path)
 
@@ -139,16 +144,19 @@ def test_gain_count_just_past_the_limit():
 
 
 def test_gain_limit_is_the_aid_rows_minimum(tmp_path):
-    path = tmp_path / "limits.toml"
-    text = (ROOT / "signoff" / "coa_sky130.limits.toml").read_text()
-    path.write_text(text.replace('figure = "ac.aid_db"\nmin = 60', 'figure = "ac.aid_db"\nmin = 61.5'))
+    path = edited_limits(tmp_path, 'figure = "ac.aid_db"\nmin = 60', 'figure = "ac.aid_db"\nmin = 61.5')
     assert score.gain_limit(path) == 61.5
 
 
+@pytest.mark.parametrize("row, figure, reads", [("aid", "ac.aid_db", "ac.pm_deg"), ("cmrr", "cm.cmrr_db", "cm.cmrr_dc_db")])
+def test_row_of_another_figure_fails(tmp_path, row, figure, reads):
+    path = edited_limits(tmp_path, f'name = "{row}"\nfigure = "{figure}"', f'name = "{row}"\nfigure = "{reads}"')
+    with pytest.raises(ValueError, match=f"row {row} reads '{reads}', not {figure}"):
+        score.gain_limit(path) if row == "aid" else score.read_limits(path)
+
+
 def test_gain_row_without_minimum_fails(tmp_path):
-    path = tmp_path / "limits.toml"
-    text = (ROOT / "signoff" / "coa_sky130.limits.toml").read_text()
-    path.write_text(text.replace('figure = "ac.aid_db"\nmin = 60', 'figure = "ac.aid_db"\nmax = 60'))
+    path = edited_limits(tmp_path, 'figure = "ac.aid_db"\nmin = 60', 'figure = "ac.aid_db"\nmax = 60')
     with pytest.raises(ValueError, match="row aid has no lower limit"):
         score.gain_limit(path)
 

@@ -32,19 +32,25 @@ WORKERS = 4                      # ngspice runs at once, one thread each
 
 # LIMITS AND SEEDS
 
-def read_limits(path, row=ROW):
-    """The row's corners and its lower limit, from a limits file."""
+def lower_row(path, row, figure):
+    """The limits file's table and its one row of that name, which reads the figure and has a lower limit alone."""
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
-    corners = table.get("corner", [])
     specs = [spec for spec in table.get("spec", []) if spec.get("name") == row]
     if len(specs) != 1:
         raise ValueError(f"{path} has {len(specs)} rows named {row}, not one")
     spec = specs[0]
-    if spec.get("figure") != "cm.cmrr_db":
-        raise ValueError(f"row {row} reads {spec.get('figure')!r}, not cm.cmrr_db")
+    if spec.get("figure") != figure:
+        raise ValueError(f"row {row} reads {spec.get('figure')!r}, not {figure}")
     if not isinstance(spec.get("min"), (int, float)) or "max" in spec:
         raise ValueError(f"row {row} has no lower limit alone: {spec!r}")
+    return table, spec
+
+
+def read_limits(path, row=ROW):
+    """The row's corners and its lower limit, from a limits file."""
+    table, spec = lower_row(path, row, "cm.cmrr_db")
+    corners = table.get("corner", [])
     names = spec.get("corners", [corner["name"] for corner in corners])
     known = {corner["name"]: corner for corner in corners}
     if missing := [name for name in names if name not in known]:
@@ -56,17 +62,7 @@ def read_limits(path, row=ROW):
 
 def gain_limit(path, row=GAIN_ROW):
     """The lower limit of the gain row, which the cm bench's aid_db is held to on every sample."""
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    specs = [spec for spec in table.get("spec", []) if spec.get("name") == row]
-    if len(specs) != 1:
-        raise ValueError(f"{path} has {len(specs)} rows named {row}, not one")
-    spec = specs[0]
-    if not str(spec.get("figure", "")).endswith(".aid_db"):
-        raise ValueError(f"row {row} reads {spec.get('figure')!r}, not aid_db")
-    if not isinstance(spec.get("min"), (int, float)) or "max" in spec:
-        raise ValueError(f"row {row} has no lower limit alone: {spec!r}")
-    return float(spec["min"])
+    return float(lower_row(path, row, "ac.aid_db")[1]["min"])
 
 
 def seed_range(text):
