@@ -100,26 +100,26 @@ def test_empty_seed_range_fails_the_score(tmp_path):
 
 @pytest.mark.parametrize("values", [[72.0, 69.5, 70.6, 75.0], [75.0, 70.6, 69.5, 72.0]])
 def test_worst_and_next_worst(values):
-    cmrr = score.summarise(samples(values), LIMIT)["cmrr_db"]
+    cmrr = score.summarise(samples(values), LIMIT, GAIN)["cmrr_db"]
     seeds = {value: 9001 + index for index, value in enumerate(values)}
     assert (cmrr["worst"], cmrr["worst_seed"]) == (69.5, seeds[69.5])
     assert (cmrr["next"], cmrr["next_seed"]) == (70.6, seeds[70.6])
 
 
 def test_mean_and_sigma():
-    cmrr = score.summarise(samples([69.0, 71.0]), LIMIT)["cmrr_db"]
+    cmrr = score.summarise(samples([69.0, 71.0]), LIMIT, GAIN)["cmrr_db"]
     assert cmrr["mean"] == pytest.approx(70.0)
     assert cmrr["sigma"] == pytest.approx(math.sqrt(2))     # checked by hand, n - 1 in the divisor
 
 
 def test_count_just_past_the_limit():
-    cmrr = score.summarise(samples([LIMIT - 0.01, LIMIT, LIMIT + 0.01]), LIMIT)["cmrr_db"]
+    cmrr = score.summarise(samples([LIMIT - 0.01, LIMIT, LIMIT + 0.01]), LIMIT, GAIN)["cmrr_db"]
     assert cmrr["under"] == 1
 
 
 @pytest.mark.parametrize("values", [[0.4, 1.3, 0.9], [0.9, 1.3, 0.4]])
 def test_servo_worst_is_greatest(values):
-    summary = score.summarise(samples([75.0] * 3, servo=values), LIMIT)
+    summary = score.summarise(samples([75.0] * 3, servo=values), LIMIT, GAIN)
     assert summary["servo_ua"]["worst"] == 1.3
     assert summary["servo_ua"]["worst_seed"] == 9001 + values.index(1.3)
     assert summary["servo_ua"]["mean"] == pytest.approx(2.6 / 3)
@@ -127,7 +127,7 @@ def test_servo_worst_is_greatest(values):
 
 @pytest.mark.parametrize("values", [[31.0, 26.2, 40.0], [40.0, 26.2, 31.0]])
 def test_conversion_worst_is_least(values):
-    summary = score.summarise(samples([75.0] * 3, conversion=values), LIMIT)
+    summary = score.summarise(samples([75.0] * 3, conversion=values), LIMIT, GAIN)
     assert summary["cmrr_dc_db"]["worst"] == 26.2
 
 
@@ -162,22 +162,22 @@ def test_gain_row_without_minimum_fails(tmp_path):
 
 
 def test_one_sample_has_no_next_worst_or_sigma():
-    summary = score.summarise(samples([69.51]), LIMIT)
+    summary = score.summarise(samples([69.51]), LIMIT, GAIN)
     assert summary["cmrr_db"]["next"] is None and summary["cmrr_db"]["sigma"] is None
-    row = score.table({"ff_cold": summary}, LIMIT)[-1]
+    row = score.table({"ff_cold": summary}, LIMIT, GAIN)[-1]
     assert row.startswith("| ff_cold | 1 | 69.51 (9001) | - |")
 
 
 def test_no_samples_fail():
     with pytest.raises(ValueError, match="no samples"):
-        score.summarise([], LIMIT)
+        score.summarise([], LIMIT, GAIN)
 
 
 def test_sample_without_number_fails():
     broken = samples([72.0, 71.0])
     broken[1]["servo_ua"] = float("nan")
     with pytest.raises(ValueError, match="seed 9002: servo_ua"):
-        score.summarise(broken, LIMIT)
+        score.summarise(broken, LIMIT, GAIN)
 
 
 # RUNS

@@ -104,7 +104,7 @@ def ranked(samples, figure, greatest=False):
     return sorted(samples, key=lambda item: (sign * item[figure], item["seed"]))
 
 
-def summarise(samples, limit, gain=None):
+def summarise(samples, limit, gain):
     """Worst two, mean, sigma and count under the limit of cmrr_db; worst and mean of the others, and the
     count of aid_db under the gain limit."""
     if not samples:
@@ -128,20 +128,18 @@ def summarise(samples, limit, gain=None):
         "sigma": statistics.stdev(values) if len(values) > 1 else None,
         "under": sum(value < limit for value in values),
     }
-    gain = gain_limit(LIMITS) if gain is None else gain
     aid = worst("aid_db") | {"under": sum(item["aid_db"] < gain for item in samples)}
     return {"samples": len(samples), "cmrr_db": cmrr, "cmrr_dc_db": worst("cmrr_dc_db"), "aid_db": aid,
             "servo_ua": worst("servo_ua", greatest=True)}
 
 
-def table(summaries, limit, gain=None):
+def table(summaries, limit, gain):
     """Markdown table of one summary a corner."""
     def value(number, spec, seed=None):
         if number is None:
             return "-"
         return f"{number:{spec}}" + (f" ({seed})" if seed is not None else "")
 
-    gain = gain_limit(LIMITS) if gain is None else gain
     out = [f"| corner | samples | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma "
            f"| under {limit:g} dB | worst `cmrr_dc_db` (seed) | mean | worst `aid_db` (seed) | mean "
            f"| under {gain:g} dB | worst `servo_ua` (seed) | mean |",
