@@ -81,7 +81,7 @@ Steps refer to the numbered order of work in the architecture plan.
      - About 400 extracted COA runs per kit (90 per mismatch row and as many again for the CMRR fault) fit in 60 minutes on 2 cores only below about 14 s per run, and no run had been timed.
      - minor
      - One extracted ``cm`` run is timed before the COA is wired into CI, and CI prints the time of each configuration.
-     - Timed, and over the budget. Before the resistor revision one RC-extracted ``cm`` run took 74.7 s alone on one core and one extracted ``tran`` run 119 s at tt, and 46.3 s and 95 s with ``rshunt=1e12`` in the options. The supply meshes of the group cells' rings carried 54,267 of the 59,678 resistors, and with them merged the ``cm`` run took 11.1 s (``doc/coa_sky130.md``). The ``cmrr`` fault of ``coa_sky130`` (``tests/faults/coa_cmrr.patch``) adds the 90 runs that the plan counted, and the clean-clone CI run of ff6efa5 caught it with 44.69 dB at ``ff_cold``. On the block of 1ad51bc one extracted ``cm`` run takes 68.2 s and one ``tran`` run 108.9 s on one core, and that CI run simulated 255 extracted runs, 240 of them for ``coa_sky130``, in 20,970 run-seconds, about 2.9 hours on 2 cores. It took 5162 s in ``.ci/run`` on 8 cores with two scores beside it. ``unbuilt:ci_budget`` stays open (``doc/coa_sky130.md``).
+     - Timed, and over the budget. Before the resistor revision one RC-extracted ``cm`` run took 74.7 s alone on one core and one extracted ``tran`` run 119 s at tt, and 46.3 s and 95 s with ``rshunt=1e12`` in the options. The supply meshes of the group cells' rings carried 54,267 of the 59,678 resistors, and with them merged the ``cm`` run took 11.1 s (``doc/coa_sky130.md``). The ``cmrr`` fault of ``coa_sky130`` (``tests/faults/coa_cmrr.patch``) adds the 90 runs that the plan counted, and the clean-clone CI run of 34280b7 caught it with 43.86 dB at ``ff_cold``. On the block of 1ad51bc one extracted ``cm`` run takes 68.2 s and one ``tran`` run 108.9 s on one core, and that CI run simulated 255 extracted runs, 240 of them for ``coa_sky130``, in 20,970 run-seconds, about 2.9 hours on 2 cores. It took 5162 s in ``.ci/run`` on 8 cores with two scores beside it. ``unbuilt:ci_budget`` stays open (``doc/coa_sky130.md``).
 
 The 14 s limit of R13 holds for one kit (400 runs at 14 s on 2 cores take 47 minutes). When ``coa_sg13g2`` joins CI in step 9 the count doubles, and 800 runs at 14 s take 93 minutes, so the same budget then needs about 7 s per run, or the mismatch rows of one kit moved out of CI.
 

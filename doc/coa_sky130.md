@@ -494,18 +494,18 @@ The nulling resistors' string sits under the array, which holds C1 and C2 in one
 
 ## Faults
 
-Each fault of the specification is a patch under `tests/faults/` that `signoff run signoff/coa_sky130.toml` applies to a copy of the project, rebuilds and judges (`[[fault]]` entries of `signoff/coa_sky130.toml`). The figures and times below are those of the clean-clone CI run of ff6efa5, in which every fault was caught (`faults`, 4 of 4 items passed). Each time runs from the patch to the verdict, with the four faults planted side by side and each given two cores.
+Each fault of the specification is a patch under `tests/faults/` that `signoff run signoff/coa_sky130.toml` applies to a copy of the project, rebuilds and judges (`[[fault]]` entries of `signoff/coa_sky130.toml`). The figures and times below are those of the clean-clone CI run of 34280b7, in which every fault was caught (`faults`, 4 of 4 items passed, 1217 s). Each time runs from the patch to the verdict, with the four faults planted side by side and each given four of the sixteen run slots that `scripts/signoff-all` names on eight cores.
 
 | fault | patch | what it changes | caught by | figure | time |
 |---|---|---|---|---|---|
-| `rin` | `coa_rin.patch` | M2 drawn with fingers of w = 530 nm and l = 5000 nm in place of 5280 and 1000 nm, and its copies with it, because they share its group cell and one size; both finger counts kept | `spec:rin` | 157.8 Ohm at `ss_hot`, 3 of 5 corners over 100 Ohm | 225 s |
-| `cmrr` | `coa_cmrr.patch` | the source of `mopp`, side p's cross-coupled output PMOS mirror, on a net of its own in place of `vdd`, so the path from `vdd` into `outn` is open in schematic and layout alike | `spec:cmrr` | 44.69 dB at `ff_cold` sample 22, 78 of 90 samples under 70 dB | 2930 s |
-| `ring_space` | `coa_ring_space.patch` | the input pair's guard ring 265 nm from its end dummies, one grid step under the kit's tap-to-diffusion spacing of 270 nm | `drc` (`difftap.3`) | 4 markers at the input pair | 25 s |
-| `ring_missing` | `coa_ring_missing.patch` | `coa_nbias` drawn with no tap under its ring | `make rules`, which prints `coa: guard ring missing around group nbias` | exit 2 | 23 s |
+| `rin` | `coa_rin.patch` | M2 drawn with fingers of w = 530 nm and l = 5000 nm in place of 5280 and 1000 nm, and its copies with it, because they share its group cell and one size; both finger counts kept | `spec:rin` | 157.8 Ohm at `ss_hot`, 3 of 5 corners over 100 Ohm | 137 s |
+| `cmrr` | `coa_cmrr.patch` | the source of `mopp`, side p's cross-coupled output PMOS mirror, on a net of its own in place of `vdd`, so the path from `vdd` into `outn` is open in schematic and layout alike | `spec:cmrr` | 43.86 dB at `ff_cold` sample 8, 74 of 90 samples under 70 dB | 1216 s |
+| `ring_space` | `coa_ring_space.patch` | the input pair's guard ring 265 nm from its end dummies, one grid step under the kit's tap-to-diffusion spacing of 270 nm | `drc` (`difftap.3`) | 4 markers at the input pair | 22 s |
+| `ring_missing` | `coa_ring_missing.patch` | `coa_nbias` drawn with no tap under its ring | `make rules`, which prints `coa: guard ring missing around group nbias` | exit 2 | 21 s |
 
 The `rin` patch reads, at tt, `ss_hot`, `ff_cold`, `ss_cold_slow` and `ff_hot_high`, 105.4, 157.8, 77.2, 81.9 and 153.1 Ohm after extraction. The loop expression of `sizing.py`, 1/((gm1 + gmb1) gm2 (ro1 || r_src)) per side from the gm/ID tables, gives 101.5, 193.8 and 65.6 Ohm at tt, `ss_hot` and `ff_cold` for the patched sizes, against 20.5, 29.2 and 17.0 Ohm for the intact ones, and the schematic's bench read 104.4, 156.5 and 76.3 Ohm (both at 0ebe8f8, whose M1, M2 and bias are those of the present block). The estimate and the bench agree within a factor of 1.24, so a factor of 2 in either would show. A single slip of M2 does not reach the row: with 2 fingers in place of 20 Rin reads 43.4 Ohm at `ss_hot`, and with L = 3 um 96.7 Ohm (runs at 0ebe8f8), as case R12 of the review expected. The narrow, long device also starves the follower of headroom, and Aid falls to 15.8 dB at `ss_hot` and 10.3 dB at `ff_hot_high`.
 
-The `cmrr` patch opens the source and not the drain of `mopp`. With one drain open the block does not build, because `outp` and `outn` are a crossing pair whose routes must have equal via3 sites, and with both drains open the sides stay alike and the schematic read 117 to 146 dB. With the source open, `outn` loses its PMOS source while `outp` keeps `mopn`, DRC, LVS and extraction pass, and the intact block's worst samples of 79.86, 82.78 and 77.63 dB at tt, `ss_hot` and `ff_cold` fall to 45.94, 47.59 and 44.69 dB. Twelve of the 90 patched samples still read over the row, the best 95.03 dB, so a single sample would not always catch the fault.
+The `cmrr` patch opens the source and not the drain of `mopp`. With one drain open the block does not build, because `outp` and `outn` are a crossing pair whose routes must have equal via3 sites, and with both drains open the sides stay alike and the schematic read 117 to 146 dB. With the source open, `outn` loses its PMOS source while `outp` keeps `mopn`, DRC, LVS and extraction pass, and the intact block's worst samples of 81.97, 84.65 and 79.84 dB at tt, `ss_hot` and `ff_cold` fall to 44.99, 46.58 and 43.86 dB. Sixteen of the 90 patched samples still read over the row, the best 91.32 dB, so a single sample would not always catch the fault.
 
 The `ring_missing` patch takes the ring of `coa_nbias`, whose neighbours, `coa_auxin` below and `coa_pbias` above, have N-well rings. At 0ebe8f8 the same patch on `coa_input`, `coa_gain` or `coa_rbias`, each with a P+ ring of a neighbour within 5 um, made `make rules` print `guard ring around group ... is not closed` in place of `missing`. That still fails the block, but not with the line that the fault expects.
 
