@@ -308,14 +308,14 @@ At 0ab5f54, with both copies under cascodes, the same commands were run again wi
 
 | crossing | process, temperature, supply, resistors, capacitors | `aid_db` | `pm_deg` | `ugf_mhz` | `rin_ohm` | `idd_ua` | `in_pa` | `cmrr_db`, worst of 30 (sample) | `aid_db`, worst of 30 | `start_ok` | `start_mv` | `settle_dm_pct` | `settle_bias_pct` |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ss_cold` | ss, -40 C, 1.62 V, typical | 72.4 | 77.6 | 5.29 | 17.3 | 174.6 | 8.61 | 80.7 (30) | 72.0 | 1 | 1.1e-04 | 2.7e-05 | 1.8e-03 |
-| `ss_cold_slow` (case 2) | ss, -40 C, 1.62 V, high, high | 72.1 | 83.8 | 4.88 | 17.6 | 174.3 | 8.65 | 80.7 (30) | 71.7 | 1 | 7.8e-04 | 1.2e-05 | 1.3e-04 |
-| `ff_hot_low` | ff, 125 C, 1.62 V, typical | 70.2 | 77.0 | 3.84 | 44.5 | 184.6 | 7.86 | 86.1 (30) | 69.9 | 1 | 8.1e-05 | 1.6e-04 | 3.0e-05 |
-| `ff_hot_high` (cases 1 and 3) | ff, 125 C, 1.98 V, low, low | 70.5 | 72.0 | 4.26 | 38.7 | 191.8 | 8.01 | 86.6 (30) | 70.3 | 1 | 7.9e-06 | 5.9e-06 | 6.5e-04 |
-| `ff_hot_high_nom` (case 1) | ff, 125 C, 1.98 V, typical | 70.6 | 77.8 | 3.91 | 45.5 | 191.3 | 8.06 | 86.5 (30) | 70.4 | 1 | 2.2e-05 | 1.6e-05 | 5.8e-04 |
-| `ss_passives_low` | ss, 27 C, 1.8 V, low, low | 71.3 | 70.9 | 5.07 | 20.6 | 184.0 | 8.28 | 83.6 (30) | 70.9 | 1 | 1.2e-05 | 1.3e-05 | 9.4e-04 |
-| `ff_passives_high` | ff, 27 C, 1.8 V, high, high | 71.6 | 83.8 | 4.40 | 24.0 | 184.2 | 8.47 | 83.3 (30) | 71.3 | 1 | 1.1e-04 | 1.8e-04 | 6.8e-04 |
-| `ff_cold_res_high` (gain floor) | ff, -40 C, 1.98 V, high, low | 74.4 | 77.7 | 6.44 | 17.8 | 186.0 | 9.13 | 81.2 (22) | 74.0 | 1 | 1.4e-05 | 1.6e-04 | 1.1e-03 |
+| `ss_cold` | ss, -40 C, 1.62 V, typical | 72.4 | 77.6 | 5.29 | 17.3 | 174.6 | 8.61 | 80.7 (30) | 72.0 | 1 | 1.1e-4 | 2.7e-5 | 1.8e-3 |
+| `ss_cold_slow` (case 2) | ss, -40 C, 1.62 V, high, high | 72.1 | 83.8 | 4.88 | 17.6 | 174.3 | 8.65 | 80.7 (30) | 71.7 | 1 | 7.8e-4 | 1.2e-5 | 1.3e-4 |
+| `ff_hot_low` | ff, 125 C, 1.62 V, typical | 70.2 | 77.0 | 3.84 | 44.5 | 184.6 | 7.86 | 86.1 (30) | 69.9 | 1 | 8.1e-5 | 1.6e-4 | 3.0e-5 |
+| `ff_hot_high` (cases 1 and 3) | ff, 125 C, 1.98 V, low, low | 70.5 | 72.0 | 4.26 | 38.7 | 191.8 | 8.01 | 86.6 (30) | 70.3 | 1 | 7.9e-6 | 5.9e-6 | 6.5e-4 |
+| `ff_hot_high_nom` (case 1) | ff, 125 C, 1.98 V, typical | 70.6 | 77.8 | 3.91 | 45.5 | 191.3 | 8.06 | 86.5 (30) | 70.4 | 1 | 2.2e-5 | 1.6e-5 | 5.8e-4 |
+| `ss_passives_low` | ss, 27 C, 1.8 V, low, low | 71.3 | 70.9 | 5.07 | 20.6 | 184.0 | 8.28 | 83.6 (30) | 70.9 | 1 | 1.2e-5 | 1.3e-5 | 9.4e-4 |
+| `ff_passives_high` | ff, 27 C, 1.8 V, high, high | 71.6 | 83.8 | 4.40 | 24.0 | 184.2 | 8.47 | 83.3 (30) | 71.3 | 1 | 1.1e-4 | 1.8e-4 | 6.8e-4 |
+| `ff_cold_res_high` (gain floor) | ff, -40 C, 1.98 V, high, low | 74.4 | 77.7 | 6.44 | 17.8 | 186.0 | 9.13 | 81.2 (22) | 74.0 | 1 | 1.4e-5 | 1.6e-4 | 1.1e-3 |
 
 Every crossing meets every row of the specification and of the project, `ugf` and the other stretch rows aside, and no run printed an error. The least margin is 70.9 degrees at slow transistors with low passives, where the low MiM corner raises the unity-gain frequency and the low resistor corner raises the zero, 12.8 degrees more than with 18 units a side at a8cd876 (58.1 degrees). The least CMRR is 80.7 dB, at sample 30 at both cold and slow crossings, and the least Aid of a mismatch sample 69.9 dB at `ff_hot_low`. These are schematic figures. The extracted block is judged at `ss_cold_slow` and `ff_hot_high` in CI (Figures after RC extraction), and was not run at the other crossings.
 
@@ -352,7 +352,7 @@ Raising that sample over the row means smaller x or y, that is larger copy or ou
 
 #### The extracted block
 
-The same seeds on the present block, on a copy of the netlist that the sign-off run of 0ab5f54 extracted (md5 0beb23d3), with the `vss` and `vdd` resistors merged as below (5,935 resistors left) and the sign-off solver options:
+Seeds 10001 to 10300 at each corner of the row on the present block, outside CI, on a copy of the netlist that the sign-off run of 0ab5f54 extracted (md5 0beb23d3), with the `vss` and `vdd` resistors merged as described below (5,935 resistors left) and the sign-off solver options:
 
 | corner | samples | worst `cmrr_db` (seed) | next worst (seed) | mean | sigma | under 70 dB | worst `aid_db` (seed) | under 60 dB | worst `servo_ua` (seed) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -515,7 +515,7 @@ The `ring_missing` patch takes the ring of `coa_nbias`, whose neighbours, `coa_a
 - The internal loops are measured with ideal current sources at the inputs only.
 - The extracted runs do not fit the CI budget (Run times).
 - The copies of the parasitics study were run on the netlist extracted at 1ad51bc, before the cascode under the copy into the PMOS diode, on `ac` at tt, `ss_hot` and `ff_cold`, and not at the project's corners `ss_cold_slow` and `ff_hot_high`. The copies on `tran` at `ss_hot` were run before the resistor revision. No copy was run on `cm` or `noise`.
-- The scores on the extracted block ran on copies with the `vss` and `vdd` resistors merged: 900 samples of the block of 1ad51bc, and 300 samples of the present block at `ff_cold` only. The netlist as extracted ran only 90 seeds of the block of 1ad51bc at `ff_cold` (CMRR under mismatch).
+- The scores on the extracted block ran on copies with the `vss` and `vdd` resistors merged, 900 samples of the block of 1ad51bc and 900 of the present block. The netlist as extracted ran only 90 seeds of the block of 1ad51bc and two seeds of the present block, all at `ff_cold` (CMRR under mismatch).
 - The crossings have not been run on the extracted block.
 - Case 1's x y term of the equations study was not evaluated at `ff_hot_high`. The samples that failed there sat at an operating point on the old body's negative branch, and the equations study runs at the locked corners only. The present design holds the row there by 16.6 dB on the schematic and 15.0 dB after extraction.
 - The `tran` bench's window assumes a common-mode loop at 0.2 MHz or faster. With 32 units a side the loop crossed at 0.183 MHz after extraction at ff, 125 C, 1.98 V with low resistors and high capacitors on the block of 1ad51bc, a split of the passive corners that no corner of the project holds, so the window there was 9.1 time constants (case E1 of `doc/design_review.rst`). The present block's loop is faster at the sign-off corners in the loops study, and that split was not run again.
